@@ -1,0 +1,82 @@
+# prairie-gyrator (SKY130): `make` = set-up + the core flow; `make test` = the tests.
+#
+#   make            setup gds drc lvs pex figures spec   (the main job)
+#   make test       .venv/bin/python -m pytest -q tests  (CI runs this; no tests = failure)
+#   make spec       the spec checker alone: the ONE list of unmet binding rows + datasheet
+#
+# Build output only under build/<cell>/.  Flow steps call modules the lead fills in; a
+# step whose module is not written yet stops with a message, it never passes silently.
+
+SHELL       := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+.NOTPARALLEL:
+.DELETE_ON_ERROR:
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CELL    ?= gyrator_core
+BUILD   := build/$(CELL)
+SPEC    := spec/$(CELL).yaml
+FIGURES := $(BUILD)/figures.json
+# make spec SPECFLAGS=--release: every unmet binding row fails
+SPECFLAGS ?=
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all setup gds drc lvs pex figures spec test devices clean
+
+all: setup gds drc lvs pex figures spec
+
+# ---- set-up: the venv in the tree ------------------------------------------------------
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# $(call need,FILE): stop with a clear message when a flow file is not written yet
+need = test -f $(1) || { echo "make $@: $(1) is not written yet (the flow step is a stub)" >&2; exit 1; }
+
+# ---- the core flow ---------------------------------------------------------------------
+gds: setup
+	@$(call need,layout/$(CELL).py)
+	$(PY) layout/$(CELL).py
+
+drc: setup
+	@$(call need,pgflow/drc.py)
+	$(PY) -m pgflow.drc $(CELL)
+
+lvs: setup
+	@$(call need,pgflow/lvs.py)
+	$(PY) -m pgflow.lvs $(CELL)
+
+pex: setup
+	@$(call need,pgflow/pex.py)
+	$(PY) -m pgflow.pex $(CELL)
+
+figures: setup
+	@$(call need,sim/$(CELL)/run_benches.py)
+	$(PY) sim/$(CELL)/run_benches.py
+
+# exit 0 with the list printed before the first release; non-zero on missing / NaN
+# figures, a failing sign-off row, or (released / --release) any unmet binding row
+spec: setup
+	$(PY) -m pgflow.spec $(SPEC) $(FIGURES) $(SPECFLAGS)
+
+# ---- devices: characterisation of the kit's devices the design uses --------------------
+devices: setup
+	@$(call need,devices/run_devices.py)
+	$(PY) devices/run_devices.py
+
+# ---- tests -----------------------------------------------------------------------------
+# pytest exit 5 (no tests collected) is a failure, said so in words.
+test: setup
+	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests - counted as a failure" >&2; fi; \
+	exit $$rc
+
+clean:
+	rm -rf build

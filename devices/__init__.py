@@ -1,0 +1,1 @@
+"""Device characterisation: gm/ID tables of the kit transistors and their lookup."""

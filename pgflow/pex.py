@@ -1,0 +1,309 @@
+"""Parasitic extraction with Magic on a flattened copy of the layout.  Fails closed.
+
+    python -m pgflow.pex CELL [--mode c|rc|both] [--load-check]   (= build/CELL/CELL.gds)
+    python -m pgflow.pex --gds G --top T [--mode ...] [--out-dir DIR]
+
+Outputs (never committed; *.pex.spice is git-ignored):
+    build/<cell>/<cell>.pex.spice      C only: extract do local/capacitance/coupling,
+                                       ext2spice cthresh 0 rthresh 0
+    build/<cell>/<cell>.pex_rc.spice   R + C: also extract do resistance, ext2sim labels on,
+                                       ext2sim, extresist tolerance 10, extresist all,
+                                       ext2spice extresist on
+Run folders (each wiped before its run): build/<cell>/pex/flatten (KLayout flattens the GDS,
+top cell name kept), build/<cell>/pex/c and build/<cell>/pex/rc (Magic).
+
+Rules the scripts follow (shared notes):
+  * `ext2spice lvs` is never run here: it resets cthresh/rthresh (and the PEX netlist would
+    lose its small caps).  What it set that a PEX netlist needs is set explicitly instead:
+    `ext2spice format ngspice` (floating-node comments become "$ **FLOATING", which ngspice
+    reads as a comment) and `ext2spice subcircuit top on` (without it the top cell is written
+    as bare top-level elements, no .subckt);
+  * the extracted devices keep the kit names (sky130_fd_pr__nfet_01v8, ..._cap_mim_m3_1) with
+    W/L in um: the models carry `.option scale=1.0u` and the magicrc sets `ext2spice scale off`.
+Checks: Magic's console (sentinel, fatal texts, unknown warning/error lines), the LAST .subckt
+is the top cell, its ports are exactly the GDS pin names (texts on the xx/16 pin layers), it
+holds devices whose W/L are in um, and the count of parasitic capacitors (C elements) > 0.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pgflow import netlist
+from pgflow.lvs import SENTINEL, _safe, check_magic_console, run_magic
+from pgflow.paths import BUILD, MAGICRC, SPICE_LIB, cell_build
+from pgflow.xschem import fresh_run_dir
+
+PIN_DATATYPE = 16
+PIN_LAYERS = (67, 68, 69, 70, 71, 72)   # li, met1..met5 (<layer>/16 pin shapes + texts)
+
+_HEAD = r"""
+gds read {%(gds)s}
+if {[lsearch -exact [cellname list allcells] {%(top)s}] < 0} {
+    puts "PG_NOCELL"
+    quit -noprompt
+}
+load {%(top)s}
+select top cell
+puts "PG_BOX [box values]"
+extract do local
+extract do capacitance
+extract do coupling
+"""
+_SPICE_OPTS = r"""ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+"""
+MAGIC_PEX_C = _HEAD + r"""extract all
+""" + _SPICE_OPTS + r"""ext2spice -o {%(out)s}
+puts "%(sentinel)s"
+quit -noprompt
+"""
+MAGIC_PEX_RC = _HEAD + r"""extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+""" + _SPICE_OPTS + r"""ext2spice -o {%(out)s}
+puts "%(sentinel)s"
+quit -noprompt
+"""
+assert "ext2spice lvs" not in MAGIC_PEX_C + MAGIC_PEX_RC
+
+_WL = re.compile(r"\b([wl])=([0-9.eE+-]+)", re.IGNORECASE)
+
+
+@dataclass
+class PexResult:
+    gds: Path
+    top: str
+    mode: str
+    ok: bool = False
+    reasons: list[str] = field(default_factory=list)
+    spice: Path | None = None
+    ports: list[str] = field(default_factory=list)
+    devices: dict = field(default_factory=dict)   # model -> count
+    caps: int = 0                                 # parasitic capacitors (C elements)
+    resistors: int = 0                            # parasitic resistors (R elements)
+    floating: int = 0                             # elements Magic marked **FLOATING
+    total_cap_fF: float = 0.0
+    seconds: dict = field(default_factory=dict)
+    run_dir: Path | None = None
+
+    def summary(self) -> str:
+        t = ", ".join(f"{k} {v:.2f} s" for k, v in self.seconds.items())
+        if self.ok:
+            dev = ", ".join(f"{k.replace('sky130_fd_pr__', '')} x{v}" for k, v in sorted(self.devices.items()))
+            return (f"PEX {self.mode} OK {self.top}: {self.spice} (.subckt {self.top} {' '.join(self.ports)}; "
+                    f"{dev}; {self.caps} C ({self.total_cap_fF:.3f} fF), {self.resistors} R, "
+                    f"{self.floating} floating; {t})")
+        return f"PEX {self.mode} FAIL {self.top}: " + "; ".join(self.reasons) + f" ({self.run_dir})"
+
+
+def gds_pins(gds, top: str) -> set[str]:
+    """Names of the texts on the pin layers (<layer>/16) of `top`, hierarchy included."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise ValueError(f"top cell {top} not in {gds}")
+    cell = ly.cell(top)
+    names = set()
+    for ln in PIN_LAYERS:
+        li = ly.find_layer(ln, PIN_DATATYPE)
+        if li is None:
+            continue
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                names.add(s.text_string)
+            it.next()
+    return names
+
+
+def flatten_copy(gds, top: str, run_dir) -> tuple[Path, float]:
+    """KLayout: <run_dir>/<top>_flat.gds with `top` flattened (cell name kept), others dropped."""
+    import klayout.db as kdb
+    rd = fresh_run_dir(run_dir)
+    t0 = time.monotonic()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise ValueError(f"top cell {top} not in {gds}")
+    cell = ly.cell(top)
+    cell.flatten(-1, True)
+    for c in [c for c in ly.each_cell() if c.cell_index() != cell.cell_index()]:
+        ly.delete_cell(c.cell_index())
+    out = rd / f"{top}_flat.gds"
+    ly.write(str(out))
+    return out, time.monotonic() - t0
+
+
+def check_pex_netlist(path: Path, top: str, pins: set[str] | None, res: PexResult) -> None:
+    """Fill ports/devices/caps of `res` from the netlist; append failure reasons."""
+    text = path.read_text(errors="replace")
+    try:
+        blocks = netlist.subckts(text)
+    except ValueError as e:
+        res.reasons.append(f"unparsable PEX netlist: {e}")
+        return
+    if not blocks or blocks[-1].name.lower() != top.lower():
+        res.reasons.append(f"the last .subckt of {path.name} is not {top}")
+        return
+    sub = blocks[-1]
+    res.ports = sub.ports
+    if not sub.ports:
+        res.reasons.append(f".subckt {top} has no ports")
+    if pins is not None and {p.lower() for p in sub.ports} != {p.lower() for p in pins}:
+        res.reasons.append(f"ports {sorted(sub.ports)} differ from the GDS pins {sorted(pins)}")
+    for ln in sub.elements("X"):
+        toks = [t for t in ln.split("$")[0].split() if "=" not in t]
+        model = toks[-1]
+        res.devices[model] = res.devices.get(model, 0) + 1
+        if model.startswith("sky130_fd_pr__"):
+            wl = dict((k.lower(), v) for k, v in _WL.findall(ln))
+            try:
+                w, l = float(wl["w"]), float(wl["l"])
+            except (KeyError, ValueError):
+                res.reasons.append(f"device without numeric w/l: {ln[:80]}")
+                continue
+            if not (0.1 <= w <= 1e4 and 0.1 <= l <= 1e4):
+                res.reasons.append(f"device w/l not in um (scale?): {ln[:80]}")
+    if not any(m.startswith("sky130_fd_pr__") for m in res.devices):
+        res.reasons.append(f".subckt {top} holds no sky130_fd_pr device")
+    caps = sub.elements("C")
+    res.caps = len(caps)
+    res.resistors = len(sub.elements("R"))
+    res.floating = sum("**FLOATING" in ln for ln in sub.lines)
+    total = 0.0
+    for ln in caps:
+        toks = ln.split("$")[0].split()
+        try:
+            v = toks[3]
+            total += float(v[:-1]) if v.lower().endswith("f") else float(v) * 1e15
+        except (IndexError, ValueError):
+            res.reasons.append(f"unparsable capacitor line: {ln[:80]}")
+    res.total_cap_fF = total
+    if res.caps == 0:
+        res.reasons.append("no parasitic capacitor in the netlist")
+    if res.mode == "rc" and res.resistors == 0:
+        res.reasons.append("R+C netlist holds no resistor")
+
+
+def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=None) -> PexResult:
+    """Extract `top` from a flattened copy of `gds`; mode 'c' (C only) or 'rc' (R + C).
+
+    Writes <out_dir>/<top>.pex.spice (c) or <out_dir>/<top>.pex_rc.spice (rc); default
+    out_dir build/<top>/, run folders under build/<top>/pex/ (or run_dir).  flat_gds: reuse a
+    flattened copy made by flatten_copy()."""
+    if mode not in ("c", "rc"):
+        raise ValueError("mode is 'c' or 'rc'")
+    gds = Path(gds).resolve()
+    res = PexResult(gds, top, mode)
+    base = Path(run_dir) if run_dir else BUILD / top / "pex"
+    out_dir = Path(out_dir) if out_dir else cell_build(top)
+    final = out_dir / (f"{top}.pex.spice" if mode == "c" else f"{top}.pex_rc.spice")
+    if final.exists():
+        final.unlink()   # never leave a stale netlist behind a failed run
+    if not gds.is_file():
+        res.reasons.append(f"GDS not found: {gds}")
+        return res
+    if not MAGICRC.is_file() or shutil.which("magic") is None:
+        res.reasons.append(f"nokit: magic or {MAGICRC} missing")
+        return res
+    try:
+        if flat_gds is None:
+            flat_gds, res.seconds["flatten"] = flatten_copy(gds, top, base / "flatten")
+        pins = gds_pins(flat_gds, top)
+        rd = res.run_dir = fresh_run_dir(base / mode)
+    except (ValueError, RuntimeError, OSError) as e:
+        res.reasons.append(str(e))
+        return res
+    if not pins:
+        res.reasons.append(f"the GDS has no pin text on the <layer>/{PIN_DATATYPE} pin layers")
+    bad = _safe(top, flat_gds, rd)
+    if bad:
+        res.reasons.append(bad)
+        return res
+    out = rd / f"{top}.spice"
+    tcl = MAGIC_PEX_C if mode == "c" else MAGIC_PEX_RC
+    rc, console, dt = run_magic(tcl % {"gds": flat_gds, "top": top, "out": out, "sentinel": SENTINEL},
+                                rd, f"pex_{mode}")
+    res.seconds[f"magic_{mode}"] = dt
+    check_magic_console(rc, console, top, res)
+    if not out.is_file():
+        res.reasons.append(f"Magic wrote no netlist {out}")
+        return res
+    check_pex_netlist(out, top, pins, res)
+    if not res.reasons:
+        shutil.copyfile(out, final)
+        res.spice = final
+        res.ok = True
+    return res
+
+
+def load_deck(pex_spice: Path, top: str, ports: list[str], corner: str = "tt") -> str:
+    """A deck that loads the kit models and the PEX netlist, ties every port to ground
+    through 1 Gohm and runs an operating point (the test that ngspice can read it)."""
+    lines = [f"* load check of {pex_spice.name}", f".lib {SPICE_LIB} {corner}", f".include {pex_spice}",
+             f"Xdut {' '.join(ports)} {top}"]
+    lines += [f"Rtie{i} {p} 0 1e9" for i, p in enumerate(ports)]
+    lines += [".control", "op", f"let pg_v0 = v({ports[0]})", "print pg_v0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def load_check(res: PexResult, run_dir=None) -> None:
+    """Run load_deck in ngspice (pgflow.ngspice, one thread, own run folder); reasons on failure."""
+    from pgflow import ngspice
+    if not res.ok or res.spice is None:
+        return
+    rd = Path(run_dir) if run_dir else BUILD / res.top / "pex" / f"ngspice_{res.mode}"
+    t0 = time.monotonic()
+    try:
+        ngspice.run(load_deck(res.spice, res.top, res.ports), rd, f"load_{res.mode}", expect=["pg_v0"])
+    except Exception as e:  # NgspiceError or a missing kit: fail closed
+        res.reasons.append(f"ngspice cannot load the PEX netlist: {e}")
+        res.ok = False
+    res.seconds[f"ngspice_{res.mode}"] = time.monotonic() - t0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m pgflow.pex", description=__doc__.splitlines()[0])
+    ap.add_argument("cell", nargs="?", help="cell name: build/CELL/CELL.gds, top CELL")
+    ap.add_argument("--gds")
+    ap.add_argument("--top")
+    ap.add_argument("--mode", choices=["c", "rc", "both"], default="both")
+    ap.add_argument("--out-dir", help="where <top>.pex.spice goes (default build/<top>/)")
+    ap.add_argument("--load-check", action="store_true", help="also load each netlist in ngspice")
+    a = ap.parse_args(argv)
+    top = a.top or a.cell
+    if not top:
+        ap.error("give CELL, or --gds G --top T")
+    gds = a.gds or str(BUILD / top / f"{top}.gds")
+    modes = ["c", "rc"] if a.mode == "both" else [a.mode]
+    results = []
+    flat = None
+    for m in modes:
+        r = pex(gds, top, m, out_dir=a.out_dir, flat_gds=flat)
+        if r.ok and flat is None:
+            flat = BUILD / top / "pex" / "flatten" / f"{top}_flat.gds"
+        if a.load_check:
+            load_check(r)
+        print(r.summary())
+        results.append(r)
+    ok = all(r.ok for r in results)
+    print("PEX " + ("PASS" if ok else "FAIL"))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,858 @@
+"""Spec checker: spec/<cell>.yaml against build/<cell>/figures.json.
+
+    python -m pgflow.spec spec/gyrator_core.yaml build/gyrator_core/figures.json [--release]
+
+Prints, in this order:
+  1. ONE list "UNMET BINDING ROWS": every binding row not met at all of its binding
+     views x corners x supplies, with the worst measured figure and where, the limit
+     and the brief's figure; rows that cannot be measured yet read
+     "not yet measured (needs: banks)".
+  2. "STRETCH ROWS (gate nothing)" as measured.
+  3. "REPORTED (no limit)" figures at the fixed code.
+and writes a CACE-style pass table per view (Min/Typ/Max beside the limit, Pass/Fail)
+to datasheet.md beside the figures file (or --datasheet PATH).
+
+Worst case: a row with a minimum limit takes the smallest figure over its binding
+conditions, a row with a maximum limit the largest; a row with both takes the figure
+with the least margin (or the one outside).  A missing figure at a binding condition
+leaves the row unmet.  NaN / null / inf never pass.
+
+Exit status (fails closed):
+  0  the list was printed; misses of `gate: release` rows do not fail before the release
+  1  a `gate: now` row (sign-off: DRC, LVS, ring) is on the list, or - with --release or
+     `released: true` in the spec - any binding row is on the list
+  2  input error: spec invalid, figures file missing / unparsable / malformed, or a
+     measured figure is NaN, null or infinite
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any, Iterable
+
+import yaml
+
+EXIT_OK = 0
+EXIT_GATE = 1
+EXIT_INPUT = 2
+
+VIEWS = ("pex", "schematic")             # order used in reports: the binding view first
+CORNERS = ("tt", "ss", "ff", "ll", "hh")
+SUPPLIES = ("1.8", "1.62")
+KINDS = ("binding", "stretch", "reported")
+GATES = ("now", "release", "never")
+TYPES = ("real", "count", "boolean")
+SCOPES = ("condition", "signoff", "layout")
+TOP_LEVEL_RESERVED = ("signoff", "meta")  # besides views and layout figures; "meta" is ignored
+
+UNMET_TITLE = "UNMET BINDING ROWS"
+STRETCH_TITLE = "STRETCH ROWS (gate nothing)"
+REPORTED_TITLE = "REPORTED (no limit, gate nothing)"
+
+
+class SpecError(Exception):
+    """The spec file is missing, unparsable or does not follow the row schema."""
+
+
+class FiguresError(Exception):
+    """The figures file is missing, unparsable or not of the documented structure."""
+
+
+# ---------------------------------------------------------------------------------------
+# spec
+# ---------------------------------------------------------------------------------------
+@dataclass
+class Row:
+    id: str
+    name: str
+    kind: str
+    unit: str
+    type: str
+    key: str
+    scope: str
+    gate: str
+    brief: str
+    minimum: float | None = None
+    maximum: float | None = None
+    equals: bool | None = None
+    views_binding: tuple[str, ...] = ()
+    views_reported: tuple[str, ...] = ()
+    corners_binding: tuple[str, ...] = ()
+    corners_reported: tuple[str, ...] = ()
+    supplies: tuple[str, ...] = ()
+    needs: tuple[str, ...] = ()
+    at: str = ""
+    changed_from_brief: str | None = None
+    target: Any = None
+    raw: dict = field(default_factory=dict, repr=False)
+
+    @property
+    def has_limit(self) -> bool:
+        return self.minimum is not None or self.maximum is not None or self.equals is not None
+
+    def limit_text(self) -> str:
+        u = "" if self.unit in ("count", "match", "pass") else f" {self.unit}"
+        if self.equals is not None:
+            return f"= {str(self.equals).lower()}"
+        if self.minimum is not None and self.maximum is not None:
+            return f"{_num(self.minimum)} .. {_num(self.maximum)}{u}"
+        if self.minimum is not None:
+            return f">= {_num(self.minimum)}{u}"
+        if self.maximum is not None:
+            return f"<= {_num(self.maximum)}{u}"
+        if isinstance(self.target, dict) and "typical" in self.target:
+            return f"target ~{_num(self.target['typical'])}{u}"
+        return "-"
+
+    def binding_conditions(self) -> list[tuple[str, str, str]]:
+        return [(v, c, s) for v in self.views_binding for c in self.corners_binding for s in self.supplies]
+
+
+@dataclass
+class Spec:
+    path: Path
+    name: str
+    released: bool
+    temperature_C: float
+    supplies: tuple[str, ...]
+    corners_binding: tuple[str, ...]
+    corners_reported: tuple[str, ...]
+    extraction: dict
+    views_binding: tuple[str, ...]
+    views_reported: tuple[str, ...]
+    rows: list[Row]
+    placeholders: list[str]
+    raw: dict = field(repr=False, default_factory=dict)
+
+    def row(self, row_id: str) -> Row:
+        for r in self.rows:
+            if r.id == row_id:
+                return r
+        raise KeyError(row_id)
+
+
+def _num(x: Any) -> str:
+    if isinstance(x, bool):
+        return str(x).lower()
+    if isinstance(x, int):
+        return str(x)
+    if isinstance(x, float):
+        if math.isnan(x):
+            return "NaN"
+        return f"{x:.4g}"
+    return str(x)
+
+
+def _as_tuple(value: Any, allowed: Iterable[str], what: str, row_id: str) -> tuple[str, ...]:
+    if value is None:
+        return ()
+    if not isinstance(value, list) or not all(isinstance(v, str) for v in value):
+        raise SpecError(f"row {row_id}: {what} must be a list of strings, got {value!r}")
+    allowed = tuple(allowed)
+    bad = [v for v in value if v not in allowed]
+    if bad:
+        raise SpecError(f"row {row_id}: unknown {what} {bad} (allowed: {list(allowed)})")
+    return tuple(value)
+
+
+def _limit_number(value: Any, row_id: str, name: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"row {row_id}: spec.{name} must be a finite number, got {value!r}")
+    return value
+
+
+def _parse_row(d: Any, defaults: dict, section: str) -> Row:
+    if not isinstance(d, dict):
+        raise SpecError(f"{section}: each row must be a mapping, got {d!r}")
+    rid = d.get("id")
+    if not isinstance(rid, str) or not rid:
+        raise SpecError(f"{section}: row without an id: {d!r}")
+    for req in ("name", "kind", "unit", "key", "brief"):
+        if not isinstance(d.get(req), str) or not d.get(req):
+            raise SpecError(f"row {rid}: field '{req}' is required (a non-empty string)")
+    kind = d["kind"]
+    if kind not in KINDS:
+        raise SpecError(f"row {rid}: kind {kind!r} not in {KINDS}")
+    rtype = d.get("type", "real")
+    if rtype not in TYPES:
+        raise SpecError(f"row {rid}: type {rtype!r} not in {TYPES}")
+    scope = d.get("scope", "signoff" if section == "signoff" else "condition")
+    if scope not in SCOPES:
+        raise SpecError(f"row {rid}: scope {scope!r} not in {SCOPES}")
+    if section == "signoff" and scope != "signoff":
+        raise SpecError(f"row {rid}: rows under signoff: must have scope signoff")
+
+    # gate: default sign-off rows now, performance rows from the release, others never
+    default_gate = "never" if kind != "binding" else ("now" if scope == "signoff" else "release")
+    gate = d.get("gate", default_gate)
+    if gate not in GATES:
+        raise SpecError(f"row {rid}: gate {gate!r} not in {GATES}")
+    if kind == "binding" and gate == "never":
+        raise SpecError(f"row {rid}: a binding row must gate (now or release)")
+    if kind != "binding" and gate != "never":
+        raise SpecError(f"row {rid}: a {kind} row gates nothing: gate must be never")
+
+    spec = d.get("spec")
+    minimum = maximum = equals = None
+    if spec is not None:
+        if not isinstance(spec, dict) or not spec:
+            raise SpecError(f"row {rid}: spec must be a mapping with minimum/maximum/equals")
+        unknown = set(spec) - {"minimum", "maximum", "equals"}
+        if unknown:
+            raise SpecError(f"row {rid}: unknown spec fields {sorted(unknown)}")
+        if "minimum" in spec:
+            minimum = _limit_number(spec["minimum"], rid, "minimum")
+        if "maximum" in spec:
+            maximum = _limit_number(spec["maximum"], rid, "maximum")
+        if "equals" in spec:
+            equals = spec["equals"]
+            if not isinstance(equals, bool):
+                raise SpecError(f"row {rid}: spec.equals must be true or false")
+    if rtype == "boolean":
+        if equals is None or minimum is not None or maximum is not None:
+            raise SpecError(f"row {rid}: a boolean row takes spec: {{equals: true|false}} only")
+    elif equals is not None:
+        raise SpecError(f"row {rid}: spec.equals is for boolean rows only")
+    if rtype == "count":
+        for v, n in ((minimum, "minimum"), (maximum, "maximum")):
+            if v is not None and float(v) != int(v):
+                raise SpecError(f"row {rid}: a count row takes whole-number limits ({n} = {v})")
+    if minimum is not None and maximum is not None and minimum > maximum:
+        raise SpecError(f"row {rid}: minimum {minimum} > maximum {maximum}")
+    has_limit = minimum is not None or maximum is not None or equals is not None
+    if kind in ("binding", "stretch") and not has_limit:
+        raise SpecError(f"row {rid}: a {kind} row needs a limit (spec: minimum/maximum/equals)")
+    if kind == "reported" and has_limit:
+        raise SpecError(f"row {rid}: a reported row has no limit (use target:)")
+
+    needs = d.get("needs") or []
+    if not isinstance(needs, list) or not all(isinstance(n, str) and n for n in needs):
+        raise SpecError(f"row {rid}: needs must be a list of names")
+    cfb = d.get("changed_from_brief")
+    if cfb is not None and (not isinstance(cfb, str) or not cfb.strip()):
+        raise SpecError(f"row {rid}: changed_from_brief must be a written reason")
+
+    views = d.get("views") or {}
+    corners = d.get("corners") or {}
+    if not isinstance(views, dict) or not isinstance(corners, dict):
+        raise SpecError(f"row {rid}: views / corners must be {{binding: [...], reported: [...]}}")
+    row = Row(
+        id=rid, name=d["name"], kind=kind, unit=d["unit"], type=rtype, key=d["key"],
+        scope=scope, gate=gate, brief=d["brief"], minimum=minimum, maximum=maximum,
+        equals=equals, needs=tuple(needs), at=str(d.get("at", "")),
+        changed_from_brief=cfb, target=d.get("target"), raw=d,
+    )
+    if scope == "condition":
+        row.views_binding = _as_tuple(views.get("binding", list(defaults["views_binding"])), VIEWS, "views", rid)
+        row.views_reported = _as_tuple(views.get("reported", list(defaults["views_reported"])), VIEWS, "views", rid)
+        row.corners_binding = _as_tuple(corners.get("binding", list(defaults["corners_binding"])), CORNERS, "corners", rid)
+        row.corners_reported = _as_tuple(corners.get("reported", list(defaults["corners_reported"])), CORNERS, "corners", rid)
+        row.supplies = _as_tuple(d.get("supplies", list(defaults["supplies"])), SUPPLIES, "supplies", rid)
+        if not row.views_binding and kind != "reported":
+            raise SpecError(f"row {rid}: no binding view")
+        if not row.corners_binding or not row.supplies:
+            raise SpecError(f"row {rid}: no binding corner or supply")
+        if set(row.views_binding) & set(row.views_reported):
+            raise SpecError(f"row {rid}: a view is both binding and reported")
+        if set(row.corners_binding) & set(row.corners_reported):
+            raise SpecError(f"row {rid}: a corner is both binding and reported")
+    else:
+        for k in ("views", "corners", "supplies"):
+            if k in d:
+                raise SpecError(f"row {rid}: scope {scope} has no {k}")
+    return row
+
+
+def load_spec(path: str | Path) -> Spec:
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except FileNotFoundError as e:
+        raise SpecError(f"spec file missing: {path}") from e
+    except yaml.YAMLError as e:
+        raise SpecError(f"spec file unparsable: {path}: {e}") from e
+    return spec_from_dict(data, path)
+
+
+def spec_from_dict(data: Any, path: str | Path = "<dict>") -> Spec:
+    path = Path(path)
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: top level must be a mapping")
+    for req in ("name", "pins", "conditions", "electrical_parameters"):
+        if req not in data:
+            raise SpecError(f"{path}: '{req}' is required")
+    released = data.get("released", False)
+    if not isinstance(released, bool):
+        raise SpecError(f"{path}: released must be true or false")
+    cond = data["conditions"]
+    if not isinstance(cond, dict):
+        raise SpecError(f"{path}: conditions must be a mapping")
+    try:
+        supplies = tuple(cond["supplies"])
+        corners_b = tuple(cond["corners"]["binding"])
+        corners_r = tuple(cond["corners"].get("reported") or ())
+        views_b = tuple(cond["views"]["binding"])
+        views_r = tuple(cond["views"].get("reported") or ())
+        extraction = dict(cond["extraction"])
+        temperature = cond["temperature_C"]
+    except (KeyError, TypeError, AttributeError) as e:
+        raise SpecError(f"{path}: conditions need supplies, corners.binding, views.binding, "
+                        f"extraction and temperature_C ({e!r})") from e
+    for vals, allowed, what in ((supplies, SUPPLIES, "supply"), (corners_b + corners_r, CORNERS, "corner"),
+                                (views_b + views_r, VIEWS, "view")):
+        bad = [v for v in vals if v not in allowed]
+        if bad:
+            raise SpecError(f"{path}: unknown {what} {bad} (figures.json uses {list(allowed)})")
+    missing_ext = [c for c in corners_b + corners_r if c not in extraction]
+    if missing_ext:
+        raise SpecError(f"{path}: conditions.extraction has no pairing for corners {missing_ext}")
+    defaults = dict(supplies=supplies, corners_binding=corners_b, corners_reported=corners_r,
+                    views_binding=views_b, views_reported=views_r)
+
+    rows: list[Row] = []
+    for section in ("electrical_parameters", "signoff"):
+        items = data.get(section) or []
+        if not isinstance(items, list):
+            raise SpecError(f"{path}: {section} must be a list of rows")
+        rows += [_parse_row(d, defaults, section) for d in items]
+    seen: set[str] = set()
+    for r in rows:
+        if r.id in seen:
+            raise SpecError(f"{path}: duplicate row id {r.id!r}")
+        seen.add(r.id)
+    # a key read at two scopes would be ambiguous
+    scope_of: dict[str, str] = {}
+    for r in rows:
+        if scope_of.setdefault(r.key, r.scope) != r.scope:
+            raise SpecError(f"{path}: key {r.key!r} is used with two scopes")
+
+    placeholders = []
+    pins = data["pins"]
+    if not isinstance(pins, dict):
+        raise SpecError(f"{path}: pins must be a mapping of pin name to fields")
+    for pname, pin in pins.items():
+        if not isinstance(pin, dict) or "direction" not in pin:
+            raise SpecError(f"{path}: pin {pname!r} needs a direction")
+        bv = pin.get("bench_value")
+        if isinstance(bv, dict) and bv.get("status") == "placeholder":
+            placeholders.append(f"pin {pname} bench_value")
+    for r in rows:
+        if isinstance(r.target, dict) and r.target.get("status") == "placeholder":
+            placeholders.append(f"row {r.id} target")
+
+    return Spec(path=path, name=str(data["name"]), released=released, temperature_C=temperature,
+                supplies=supplies, corners_binding=corners_b, corners_reported=corners_r,
+                extraction=extraction, views_binding=views_b, views_reported=views_r,
+                rows=rows, placeholders=placeholders, raw=data)
+
+
+# ---------------------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------------------
+def _scalar_ok(v: Any) -> bool:
+    return v is None or isinstance(v, (bool, int, float))
+
+
+def load_figures(path: str | Path) -> dict:
+    """Read figures.json; raise FiguresError when missing, unparsable or malformed.
+
+    NaN / Infinity / null are accepted here (json reads them) and judged by evaluate():
+    they fail their row and make the CLI exit non-zero."""
+    path = Path(path)
+    if not path.is_file():
+        raise FiguresError(f"figures file missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise FiguresError(f"figures file unparsable: {path}: {e}") from e
+    validate_figures(data, str(path))
+    return data
+
+
+def validate_figures(data: Any, where: str = "figures") -> None:
+    if not isinstance(data, dict):
+        raise FiguresError(f"{where}: top level must be an object")
+    for top, val in data.items():
+        if top in VIEWS:
+            if not isinstance(val, dict):
+                raise FiguresError(f"{where}: {top} must be {{corner: {{supply: {{figure: value}}}}}}")
+            for corner, by_supply in val.items():
+                if corner not in CORNERS:
+                    raise FiguresError(f"{where}: {top}: unknown corner {corner!r} (use {list(CORNERS)})")
+                if not isinstance(by_supply, dict):
+                    raise FiguresError(f"{where}: {top}/{corner} must be {{supply: {{...}}}}")
+                for supply, figs in by_supply.items():
+                    if supply not in SUPPLIES:
+                        raise FiguresError(f"{where}: {top}/{corner}: unknown supply {supply!r} "
+                                           f"(use {list(SUPPLIES)})")
+                    if not isinstance(figs, dict):
+                        raise FiguresError(f"{where}: {top}/{corner}/{supply} must be {{figure: value}}")
+                    for name, v in figs.items():
+                        if not _scalar_ok(v):
+                            raise FiguresError(f"{where}: {top}/{corner}/{supply}/{name} is not a number: {v!r}")
+        elif top == "signoff":
+            if not isinstance(val, dict):
+                raise FiguresError(f"{where}: signoff must be an object")
+            for name, v in val.items():
+                if not _scalar_ok(v):
+                    raise FiguresError(f"{where}: signoff/{name} is not a number or boolean: {v!r}")
+        elif top == "meta":
+            continue
+        else:
+            if not _scalar_ok(val):
+                raise FiguresError(f"{where}: top-level {top!r} is neither a view ({list(VIEWS)}), "
+                                   f"'signoff', 'meta' nor a number")
+
+
+def nonfinite_figures(data: dict) -> list[str]:
+    """Paths of every measured figure that is NaN, infinite or null."""
+    bad = []
+
+    def chk(p: str, v: Any) -> None:
+        if v is None or (isinstance(v, float) and not math.isfinite(v)):
+            bad.append(f"{p} = {'null' if v is None else v}")
+
+    for top, val in data.items():
+        if top in VIEWS:
+            for corner, by_supply in val.items():
+                for supply, figs in by_supply.items():
+                    for name, v in figs.items():
+                        chk(f"{top}/{corner}/{supply}/{name}", v)
+        elif top == "signoff":
+            for name, v in val.items():
+                chk(f"signoff/{name}", v)
+        elif top != "meta":
+            chk(top, val)
+    return bad
+
+
+# ---------------------------------------------------------------------------------------
+# evaluation
+# ---------------------------------------------------------------------------------------
+@dataclass
+class Sample:
+    where: str
+    value: Any
+    ok: bool
+
+
+@dataclass
+class Result:
+    row: Row
+    status: str                   # met | unmet | needs | missing | reported
+    worst: Sample | None = None
+    samples: list[Sample] = field(default_factory=list)
+    missing: list[str] = field(default_factory=list)
+    problems: list[str] = field(default_factory=list)   # wrong type, NaN at a binding condition
+
+    @property
+    def met(self) -> bool:
+        return self.status == "met"
+
+    def describe(self) -> str:
+        """The measured part of a line of the list."""
+        r = self.row
+        if self.status == "needs":
+            return f"not yet measured (needs: {', '.join(r.needs)})"
+        if self.status == "missing":
+            return f"not measured: '{r.key}' missing at {_where_list(self.missing)}"
+        if self.status == "reported":
+            if not self.samples:
+                return f"not measured ('{r.key}' missing)"
+            vals = [s.value for s in self.samples if _is_number(s.value)]
+            if not vals:
+                return "no finite figure"
+            return f"{_num(min(vals))} .. {_num(max(vals))} {r.unit}"
+        parts = []
+        if self.worst is not None:
+            unit = "" if r.type == "boolean" else f" {r.unit}"
+            word = "worst" if len(self.samples) > 1 else "measured"
+            parts.append(f"{word} {_num(self.worst.value)}{unit} at {self.worst.where}")
+        if self.missing:
+            parts.append(f"missing at {_where_list(self.missing)}")
+        if self.problems:
+            parts.append("; ".join(self.problems))
+        return ", ".join(parts) if parts else "-"
+
+
+def _where_list(ws: list[str], most: int = 4) -> str:
+    if len(ws) <= most:
+        return ", ".join(ws)
+    return ", ".join(ws[:most]) + f" (+{len(ws) - most} more)"
+
+
+def _is_number(v: Any) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def value_ok(row: Row, v: Any) -> tuple[bool, str | None]:
+    """(passes, problem) for one figure of a row; NaN, null and wrong types never pass."""
+    if row.type == "boolean":
+        if not isinstance(v, bool):
+            return False, f"'{row.key}' must be true/false, got {v!r}"
+        return v == row.equals, None
+    if v is None:
+        return False, f"'{row.key}' is null"
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return False, f"'{row.key}' must be a number, got {v!r}"
+    if not math.isfinite(v):
+        return False, f"'{row.key}' is {v}"
+    if row.type == "count" and float(v) != int(v):
+        return False, f"'{row.key}' must be a whole count, got {v!r}"
+    if row.minimum is not None and v < row.minimum:
+        return False, None
+    if row.maximum is not None and v > row.maximum:
+        return False, None
+    return True, None
+
+
+def _lookup(figures: dict, row: Row, view: str, corner: str, supply: str) -> tuple[bool, Any]:
+    figs = figures.get(view, {}).get(corner, {}).get(supply, {})
+    if row.key in figs:
+        return True, figs[row.key]
+    return False, None
+
+
+def where_text(view: str, corner: str, supply: str) -> str:
+    return f"{view}/{corner}/{supply}V"
+
+
+def collect(row: Row, figures: dict, views: Iterable[str], corners: Iterable[str],
+            supplies: Iterable[str] | None = None) -> tuple[list[Sample], list[str], list[str]]:
+    """Samples, missing places and problems of a row over the given conditions."""
+    samples: list[Sample] = []
+    missing: list[str] = []
+    problems: list[str] = []
+    if row.scope == "condition":
+        for v in views:
+            for c in corners:
+                for s in (row.supplies if supplies is None else supplies):
+                    w = where_text(v, c, s)
+                    present, val = _lookup(figures, row, v, c, s)
+                    if not present:
+                        missing.append(w)
+                        continue
+                    ok, prob = value_ok(row, val)
+                    samples.append(Sample(w, val, ok))
+                    if prob:
+                        problems.append(f"{prob} at {w}")
+    else:
+        src = figures.get("signoff", {}) if row.scope == "signoff" else figures
+        w = "signoff" if row.scope == "signoff" else "layout"
+        if row.key in src and row.key not in VIEWS + TOP_LEVEL_RESERVED:
+            ok, prob = value_ok(row, src[row.key])
+            samples.append(Sample(w, src[row.key], ok))
+            if prob:
+                problems.append(prob)
+        else:
+            missing.append(w)
+    return samples, missing, problems
+
+
+def worst_sample(row: Row, samples: list[Sample]) -> Sample | None:
+    """Worst case: the smallest figure for a minimum limit, the largest for a maximum
+    limit, the least margin when both; a failing, NaN or mistyped figure comes first."""
+    if not samples:
+        return None
+    bad = [s for s in samples if not _is_number(s.value) and row.type != "boolean"]
+    if bad:
+        return bad[0]
+    if row.type == "boolean":
+        failing = [s for s in samples if not s.ok]
+        return failing[0] if failing else samples[0]
+    if row.minimum is not None and row.maximum is None:
+        return min(samples, key=lambda s: s.value)
+    if row.maximum is not None and row.minimum is None:
+        return max(samples, key=lambda s: s.value)
+    if row.minimum is not None and row.maximum is not None:
+        return min(samples, key=lambda s: min(s.value - row.minimum, row.maximum - s.value))
+    return samples[0]
+
+
+def evaluate_row(row: Row, figures: dict) -> Result:
+    if row.scope == "condition":
+        samples, missing, problems = collect(row, figures, row.views_binding, row.corners_binding)
+    else:
+        samples, missing, problems = collect(row, figures, (), ())
+    if row.kind == "reported":
+        return Result(row, "reported", worst_sample(row, samples), samples, missing, problems)
+    if not samples:
+        status = "needs" if row.needs else "missing"
+        return Result(row, status, None, samples, missing, problems)
+    ok = not missing and all(s.ok for s in samples)
+    return Result(row, "met" if ok else "unmet", worst_sample(row, samples), samples, missing, problems)
+
+
+@dataclass
+class Report:
+    spec: Spec
+    figures: dict
+    figures_path: Path | None
+    results: list[Result]
+    nonfinite: list[str]
+    release: bool
+
+    @property
+    def binding(self) -> list[Result]:
+        return [r for r in self.results if r.row.kind == "binding"]
+
+    @property
+    def unmet(self) -> list[Result]:
+        return [r for r in self.binding if not r.met]
+
+    @property
+    def stretch(self) -> list[Result]:
+        return [r for r in self.results if r.row.kind == "stretch"]
+
+    @property
+    def reported(self) -> list[Result]:
+        return [r for r in self.results if r.row.kind == "reported"]
+
+    def gating_failures(self) -> list[Result]:
+        """Rows on the list that fail the checker now."""
+        return [r for r in self.unmet if r.row.gate == "now" or self.release]
+
+    def result(self, row_id: str) -> Result:
+        for r in self.results:
+            if r.row.id == row_id:
+                return r
+        raise KeyError(row_id)
+
+    def exit_code(self) -> int:
+        if self.nonfinite:
+            return EXIT_INPUT
+        if self.gating_failures():
+            return EXIT_GATE
+        return EXIT_OK
+
+
+def evaluate(spec: Spec, figures: dict, *, release: bool = False,
+             figures_path: Path | None = None) -> Report:
+    validate_figures(figures)
+    results = [evaluate_row(r, figures) for r in spec.rows]
+    return Report(spec, figures, figures_path, results, nonfinite_figures(figures),
+                  release or spec.released)
+
+
+# ---------------------------------------------------------------------------------------
+# printing
+# ---------------------------------------------------------------------------------------
+def _gate_word(r: Result, release: bool) -> str:
+    if r.row.gate == "now":
+        return "gate: now"
+    return "gate: release (FAILS now)" if release else "gate: release"
+
+
+def format_unmet(report: Report) -> str:
+    s = report.spec
+    lines = []
+    lines.append(f"{UNMET_TITLE} ({len(report.unmet)} of {len(report.binding)} binding rows) "
+                 f"- {s.name}, binding: {'+'.join(s.views_binding)} x {{{', '.join(s.corners_binding)}}} x "
+                 f"{{{', '.join(x + ' V' for x in s.supplies)}}}, {_num(s.temperature_C)} C")
+    if not report.unmet:
+        lines.append("  (none: every binding row is met)")
+    for r in report.unmet:
+        row = r.row
+        lines.append(f"  - {row.id}: {r.describe()} | limit {row.limit_text()} | brief: {row.brief} "
+                     f"| {_gate_word(r, report.release)}")
+    return "\n".join(lines)
+
+
+def format_stretch(report: Report) -> str:
+    lines = [STRETCH_TITLE]
+    for r in report.stretch:
+        row = r.row
+        state = {"met": "met", "unmet": "not met", "needs": "not yet measured",
+                 "missing": "not measured"}[r.status]
+        meas = r.describe() if r.status != "needs" else f"(needs: {', '.join(row.needs)})"
+        lines.append(f"  - {row.id}: {state}: {meas} | limit {row.limit_text()} | brief: {row.brief}")
+    if not report.stretch:
+        lines.append("  (none)")
+    return "\n".join(lines)
+
+
+def format_reported(report: Report) -> str:
+    lines = [REPORTED_TITLE]
+    for r in report.reported:
+        row = r.row
+        lines.append(f"  - {row.id}: {r.describe()} over {'+'.join(row.views_binding)} binding corners "
+                     f"| {row.limit_text()} | {row.brief}")
+    return "\n".join(lines)
+
+
+def format_report(report: Report) -> str:
+    parts = [format_unmet(report), "", format_stretch(report), "", format_reported(report)]
+    if report.spec.placeholders:
+        parts += ["", "PLACEHOLDERS still to be fixed by the lead: " + ", ".join(report.spec.placeholders)]
+    known = {r.key for r in report.spec.rows}
+    extra = sorted({n for v in VIEWS for c in report.figures.get(v, {}).values()
+                    for sfigs in c.values() for n in sfigs if n not in known}
+                   | {n for n in report.figures.get("signoff", {}) if n not in known})
+    if extra:
+        parts += ["", "note: figures not named by any spec row (ignored): " + ", ".join(extra)]
+    parts += ["", gate_line(report)]
+    return "\n".join(parts)
+
+
+def gate_line(report: Report) -> str:
+    problems = []
+    if report.nonfinite:
+        problems.append(f"non-finite figures: {_where_list(report.nonfinite, 6)}")
+    g = report.gating_failures()
+    if g:
+        why = "release" if report.release else "gate: now"
+        problems.append(f"{len(g)} gating row(s) unmet ({why}): {', '.join(r.row.id for r in g)}")
+    if problems:
+        return f"SPEC CHECK: FAIL (exit {report.exit_code()}) - " + "; ".join(problems)
+    pending = len(report.unmet)
+    tail = f", {pending} binding row(s) still on the list (gate: release)" if pending else ""
+    return f"SPEC CHECK: ok (exit 0{'' if not report.release else ', release'}){tail}"
+
+
+# ---------------------------------------------------------------------------------------
+# datasheet
+# ---------------------------------------------------------------------------------------
+def _stats(row: Row, samples: list[Sample]) -> tuple[str, str]:
+    vals = [s.value for s in samples]
+    if not vals:
+        return "-", "-"
+    if row.type == "boolean":
+        return (_num(all(v is True for v in vals)),) * 2
+    if not all(_is_number(v) for v in vals):
+        return "NaN", "NaN"
+    return _num(min(vals)), _num(max(vals))
+
+
+def _cell_result(row: Row, samples: list[Sample], missing: list[str], reported_only: bool) -> str:
+    if row.kind == "reported":
+        return "-"
+    if not samples:
+        return f"needs {', '.join(row.needs)}" if row.needs else "missing"
+    if not all(s.ok for s in samples):
+        word = "Fail"
+    elif missing:
+        word = f"Incomplete ({len(missing)} missing)"
+    else:
+        word = "Pass"
+    return word if not reported_only else f"{word} (reported)"
+
+
+def _md(text: Any) -> str:
+    """A markdown table cell: '|' would split the cell."""
+    return str(text).replace("|", "\\|")
+
+
+def render_datasheet(report: Report) -> str:
+    s = report.spec
+    out = [f"# {s.name} datasheet", "",
+           f"Generated by `python -m pgflow.spec` from `{s.path}` and "
+           f"`{report.figures_path or 'figures'}`. Temperature {_num(s.temperature_C)} C; "
+           f"supplies {', '.join(x + ' V' for x in s.supplies)}; binding corners "
+           f"{', '.join(s.corners_binding)}; reported corners {', '.join(s.corners_reported) or '-'}; "
+           f"extraction per corner: {', '.join(f'{k}: {v}' for k, v in s.extraction.items())}.",
+           "",
+           "Min / Max: over the binding corners x the row's supplies in that view. "
+           "Typ: tt at the first supply. "
+           f"{'/'.join(s.corners_reported)}: min .. max over the reported corners (never gates).",
+           ""]
+    views = [v for v in VIEWS if v in s.views_binding + s.views_reported]
+    for view in views:
+        binding_view = view in s.views_binding
+        out.append(f"## View: {view} ({'binding' if binding_view else 'reported only, gates nothing'})")
+        out.append("")
+        out.append(f"| ID | Parameter | Kind | Gate | Limit | Brief | Min | Typ | Max | "
+                   f"{'/'.join(s.corners_reported) or 'reported'} | Result |")
+        out.append("|---|---|---|---|---|---|---|---|---|---|---|")
+        for row in s.rows:
+            if row.scope != "condition" or view not in row.views_binding + row.views_reported:
+                continue
+            samples, missing, _ = collect(row, report.figures, (view,), row.corners_binding)
+            mn, mx = _stats(row, samples)
+            typ_c = "tt" if "tt" in row.corners_binding else row.corners_binding[0]
+            tp = [x for x in samples if x.where == where_text(view, typ_c, row.supplies[0])]
+            typ = _num(tp[0].value) if tp else "-"
+            rs, _, _ = collect(row, report.figures, (view,), row.corners_reported)
+            rmn, rmx = _stats(row, rs)
+            rep = "-" if not rs else (rmn if rmn == rmx else f"{rmn} .. {rmx}")
+            res = _cell_result(row, samples, missing, reported_only=view not in row.views_binding)
+            out.append(f"| {row.id} | {_md(row.name)} | {row.kind} | {row.gate} | {row.limit_text()} | "
+                       f"{_md(row.brief)} | {mn} | {typ} | {mx} | {rep} | {res} |")
+        out.append("")
+    out.append("## Sign-off and layout")
+    out.append("")
+    out.append("| ID | Parameter | Kind | Gate | Limit | Brief | Value | Result |")
+    out.append("|---|---|---|---|---|---|---|---|")
+    for r in report.results:
+        row = r.row
+        if row.scope == "condition":
+            continue
+        val = _num(r.samples[0].value) if r.samples else "-"
+        res = _cell_result(row, r.samples, r.missing, reported_only=False)
+        out.append(f"| {row.id} | {_md(row.name)} | {row.kind} | {row.gate} | {row.limit_text()} | "
+                   f"{_md(row.brief)} | {val} | {res} |")
+    out += ["", "## Unmet binding rows", "", "```", format_unmet(report), "```", "",
+            gate_line(report), ""]
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------------------------------
+# entry points
+# ---------------------------------------------------------------------------------------
+def check(spec_path: str | Path, figures_path: str | Path, *, release: bool = False) -> Report:
+    """Load both files and evaluate; raises SpecError / FiguresError on input errors."""
+    spec = load_spec(spec_path)
+    figures = load_figures(figures_path)
+    return evaluate(spec, figures, release=release, figures_path=Path(figures_path))
+
+
+def unmet_summary(spec_path: str | Path, figures_path: str | Path) -> str:
+    """The unmet list and the gate line, for the test run's terminal summary."""
+    figures_path = Path(figures_path)
+    if not figures_path.is_file():
+        shown = figures_path
+        try:
+            shown = figures_path.resolve().relative_to(Path(__file__).resolve().parent.parent)
+        except ValueError:
+            pass
+        return (f"figures are missing: {shown} does not exist "
+                f"(run `make` to build them); every binding row is unmeasured")
+    try:
+        report = check(spec_path, figures_path)
+    except (SpecError, FiguresError) as e:
+        return f"SPEC CHECK: input error: {e}"
+    return format_unmet(report) + "\n" + gate_line(report)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m pgflow.spec", description=__doc__.split("\n\n")[0])
+    ap.add_argument("spec", help="spec/<cell>.yaml")
+    ap.add_argument("figures", help="build/<cell>/figures.json")
+    ap.add_argument("--release", action="store_true",
+                    help="every binding row on the list fails (also when the spec says released: true)")
+    ap.add_argument("--datasheet", help="where to write the datasheet (default: datasheet.md beside figures)")
+    a = ap.parse_args(argv)
+    try:
+        spec = load_spec(a.spec)
+    except SpecError as e:
+        print(f"SPEC CHECK: FAIL (exit {EXIT_INPUT}) - {e}", file=sys.stderr)
+        return EXIT_INPUT
+    try:
+        figures = load_figures(a.figures)
+    except FiguresError as e:
+        print(f"SPEC CHECK: FAIL (exit {EXIT_INPUT}) - {e}", file=sys.stderr)
+        return EXIT_INPUT
+    report = evaluate(spec, figures, release=a.release, figures_path=Path(a.figures))
+    print(format_report(report))
+    ds = Path(a.datasheet) if a.datasheet else Path(a.figures).parent / "datasheet.md"
+    ds.parent.mkdir(parents=True, exist_ok=True)
+    ds.write_text(render_datasheet(report))
+    print(f"datasheet: {ds}")
+    return report.exit_code()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

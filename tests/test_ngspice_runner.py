@@ -1,0 +1,179 @@
+"""pgflow.ngspice: parses good decks, fails closed on bad ones, always one thread."""
+import re
+
+import numpy as np
+import pytest
+
+from pgflow import ngspice
+from pgflow.ngspice import NgspiceError
+
+NFET = "sky130_fd_pr__nfet_01v8"
+DEV = f"@m.xm1.m{NFET}"
+
+
+def nfet_deck(corner="tt", model=NFET, extra_ctrl="", extra_dot=""):
+    return f"""* pgflow runner test: nfet W=5 L=0.15
+{ngspice.lib_line(corner)}
+.temp 27
+Vd d 0 0.9
+Vg g 0 0.8
+Vb b 0 0
+Xm1 d g 0 b {model} W=5 L=0.15 nf=1
+{extra_dot}
+.control
+op
+print {DEV}[gm] {DEV}[id] i(vd)
+dc vg 0.2 1.8 0.05
+meas dc id_at_1v find i(vd) at=1.0
+meas dc vg_at_10u find v(g) when i(vd)=-10u
+{ngspice.wrdata_lines('iv.txt', ['i(vd)'])}
+print i(vd)
+{extra_ctrl}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------- with the kit
+
+def test_good_deck_parses(kit, test_build):
+    r = ngspice.run(nfet_deck(), test_build / "good", "good",
+                    expect=[f"{DEV}[gm]", f"{DEV}[id]", "id_at_1v", "vg_at_10u"],
+                    expect_files=["iv.txt"])
+    gm, idop = r[f"{DEV}[gm]"], r[f"{DEV}[id]"]
+    assert 1e-4 < gm < 1e-2 and 1e-6 < idop < 1e-3
+    assert r["i(vd)"] == pytest.approx(-idop, rel=1e-3)     # op-point id == source current
+    assert r["id_at_1v"] < 0 and 0.4 < r["vg_at_10u"] < 0.8
+    t = r.wrdata("iv.txt")
+    assert t.names == ["v-sweep", "i(vd)"] and len(t) == 33
+    assert np.allclose(t["v-sweep"], np.linspace(0.2, 1.8, 33))
+    assert np.all(np.diff(-t["i(vd)"]) > 0)                  # drain current rises with VGS
+    # the print table holds the same numbers as the wrdata file
+    assert np.allclose(r.vectors["i(vd)"], t["i(vd)"], rtol=1e-5)
+    assert np.interp(1.0, t["v-sweep"], t["i(vd)"]) == pytest.approx(r["id_at_1v"], rel=1e-5)
+
+
+def test_missing_model_fails(kit, test_build):
+    with pytest.raises(NgspiceError, match=r"(?i)unknown subckt"):
+        ngspice.run(nfet_deck(model="sky130_fd_pr__nfet_bogus"), test_build / "r", "missing_model")
+
+
+def test_missing_plain_model_fails(test_build):
+    deck = "* plain missing model\nV1 a 0 1\nD1 a 0 nomodel\n.control\nop\nprint i(v1)\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="(?i)find model|could not find"):
+        ngspice.run(deck, test_build / "r", "missing_plain_model", spiceinit=None)
+
+
+def test_failed_measure_fails(kit, test_build):
+    deck = nfet_deck(extra_ctrl="meas dc never find v(g) when i(vd)=-1")  # 1 A never reached
+    with pytest.raises(NgspiceError, match="(?i)failed"):
+        ngspice.run(deck, test_build / "r", "failed_meas", expect=["never"])
+
+
+def test_num_threads_is_set_in_the_run(kit, test_build):
+    r = ngspice.run(nfet_deck(extra_ctrl="echo threads=$num_threads"), test_build / "r", "threads")
+    assert re.search(r"^threads=1\s*$", r.stdout, re.M), r.stdout
+    deck = r.deck_path.read_text().splitlines()
+    i = next(i for i, ln in enumerate(deck) if ln.strip() == ".control")
+    assert deck[i + 1] == "set num_threads=1"
+    assert "set num_threads=1" in (r.run_dir / ".spiceinit").read_text()
+
+
+# ----------------------------------------------------------------- without the kit
+
+def test_num_threads_inserted_without_control_block():
+    out = ngspice.ensure_num_threads("* t\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n").splitlines()
+    assert out[-4:] == [".control", "set num_threads=1", ".endc", ".end"]
+    out = ngspice.ensure_num_threads("* t\nR1 a 0 1k\n.control\nop\n.endc\n.end\n").splitlines()
+    assert out[out.index(".control") + 1] == "set num_threads=1"
+    assert sum("num_threads" in ln for ln in out) == 1
+    with pytest.raises(ValueError, match="num_threads=4"):
+        ngspice.ensure_num_threads("* t\n.control\nset num_threads=4\n.endc\n.end\n")
+
+
+def test_dot_meas_without_control_block(test_build):
+    deck = """* divider, dot analyses only
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.dc V1 0 1 0.1
+.meas dc vb_half find v(b) at=0.5
+.end
+"""
+    r = ngspice.run(deck, test_build / "r", "divider", expect=["vb_half"], spiceinit=None)
+    assert r["vb_half"] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_singular_matrix_fails(test_build):
+    deck = "* floating node\nV1 a 0 1\nR1 a 0 1k\nI1 0 d 1m\nC2 d 0 1p\n.control\nop\nprint v(d)\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="(?i)singular"):
+        ngspice.run(deck, test_build / "r", "singular", spiceinit=None)
+
+
+def test_missing_vector_fails(test_build):
+    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n"
+    with pytest.raises(NgspiceError):
+        ngspice.run(deck, test_build / "r", "novector", spiceinit=None)
+
+
+def test_missing_expected_measure_fails(test_build):
+    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="nosuch"):
+        ngspice.run(deck, test_build / "r", "noexpect", expect=["v(a)", "nosuch"], spiceinit=None)
+
+
+def test_run_folder_rules(test_build, tmp_path):
+    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(ValueError, match="build"):
+        ngspice.run(deck, tmp_path / "x", "outside", spiceinit=None)
+    foreign = test_build / "foreign"
+    foreign.mkdir(exist_ok=True)
+    (foreign / "somebody_elses.txt").write_text("x")
+    with pytest.raises(NgspiceError, match="did not write"):
+        ngspice.run(deck, foreign, "foreign", spiceinit=None)
+    # a folder of ours is wiped: no stale output survives into the next run
+    own = test_build / "own"
+    ngspice.run(deck.replace("op\n", f"op\n{ngspice.wrdata_lines('stale.txt', ['v(a)'])}"),
+                own, "first", spiceinit=None)
+    assert (own / "stale.txt").exists()
+    ngspice.run(deck, own, "second", spiceinit=None)
+    assert not (own / "stale.txt").exists() and not (own / "first.sp").exists()
+
+
+def test_run_many_order_and_failures(test_build):
+    jobs = [(f"* r{k}\nV1 a 0 {k}\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n",
+             test_build / f"r{k}", f"r{k}") for k in range(1, 6)]
+    res = ngspice.run_many(jobs, workers=3, spiceinit=None)
+    assert [r["v(a)"] for r in res] == [1.0, 2.0, 3.0, 4.0, 5.0]
+    with pytest.raises(ValueError, match="share a run folder"):
+        ngspice.run_many([jobs[0], (jobs[1][0], jobs[0][1], "dup")], workers=2)
+    bad = jobs[:2] + [("* bad\nV1 a 0 1\nD1 a 0 nomodel\n.control\nop\n.endc\n.end\n",
+                       test_build / "bad", "bad")]
+    with pytest.raises(NgspiceError, match=r"1 of 3 .*\n.*\[bad\]"):
+        ngspice.run_many(bad, workers=3, spiceinit=None)
+
+
+def test_wrdata_round_trip_and_complex(test_build):
+    p = ngspice.write_wrdata(test_build / "t.txt", {"v-sweep": [0.0, 0.5, 1.0], "i(vd)": [1e-9, -2e-6, 3.5e-3]})
+    t = ngspice.read_wrdata(p)
+    assert t.names == ["v-sweep", "i(vd)"]
+    assert np.allclose(t["i(vd)"], [1e-9, -2e-6, 3.5e-3])
+    deck = "* rc ac\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1n\n.control\nac dec 2 1e3 1e6\n" \
+           + ngspice.wrdata_lines("ac.txt", ["v(b)"]) + "print v(b)\n.endc\n.end\n"
+    r = ngspice.run(deck, test_build / "ac", "ac", expect_files=["ac.txt"], spiceinit=None)
+    t = r.wrdata("ac.txt")
+    f, vb = t["frequency"], t["v(b)"]
+    assert np.allclose(vb, 1 / (1 + 2j * np.pi * f * 1e-6), rtol=1e-5)
+    assert np.allclose(r.vectors["v(b)"], vb, rtol=1e-5)
+    bad = test_build / "bad.txt"
+    bad.write_text(" a b\n 1 2\n 3\n")
+    with pytest.raises(NgspiceError, match="ragged"):
+        ngspice.read_wrdata(bad)
+    with pytest.raises(NgspiceError, match="not written"):
+        ngspice.read_wrdata(test_build / "nothing.txt")
+
+
+def test_lib_line(kit):
+    assert ngspice.lib_line("ss") == f".lib {ngspice.paths.SPICE_LIB} ss"
+    with pytest.raises(ValueError, match="unknown corner"):
+        ngspice.lib_line("typical")
