@@ -127,7 +127,7 @@ class LvsResult:
     devices: tuple[int, int] | None = None  # (layout, schematic) after Netgen's merging
     nets: tuple[int, int] | None = None
     classes: dict = field(default_factory=dict)   # class -> (layout text, schematic text)
-    raw_devices: dict = field(default_factory=dict)  # circuit 1/2 -> {class: count} before merging
+    raw_devices: dict = field(default_factory=dict)  # circuit 1/2 -> {class: count} before merging (console)
     pins: list[tuple[str, str]] = field(default_factory=list)
     property_errors: list[str] = field(default_factory=list)
     seconds: dict = field(default_factory=dict)   # step -> wall time (reported, never a limit)
@@ -323,9 +323,12 @@ def parse_netgen(report: str, console: str, res: LvsResult) -> None:
     cur = None
     for ln in cl:
         m = _CONTENTS.match(ln)
-        if m:
+        if m:   # first listing = before parallel/series merging; later ones are ignored
             cur = int(m.group(1))
-            res.raw_devices[cur] = {}
+            if cur in res.raw_devices:
+                cur = None
+            else:
+                res.raw_devices[cur] = {}
             continue
         m = _CLASS_N.match(ln)
         if m and cur:

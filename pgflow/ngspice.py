@@ -227,12 +227,13 @@ def _to_float(s: str) -> float | None:
     return None
 
 
-def scan_errors(text: str, allow: Sequence[str] = ()) -> list[str]:
-    """Output lines that match ERROR_PATTERNS, minus the deck title and lines matching ``allow``."""
+def scan_errors(text: str, allow: Sequence[str] = (), title: str | None = None) -> list[str]:
+    """Output lines that match ERROR_PATTERNS, minus the echoed deck title and lines matching ``allow``."""
     allow_re = [re.compile(a) for a in allow]
+    title = title.strip() if title else None
     bad = []
     for ln in text.splitlines():
-        if any(r.search(ln) for r in _NEVER_SCANNED):
+        if any(r.search(ln) for r in _NEVER_SCANNED) or (title and ln.strip() == title):
             continue
         if _ERROR_RE.search(ln) and not any(r.search(ln) for r in allow_re):
             bad.append(ln.rstrip())
@@ -318,7 +319,7 @@ class Result:
 
     def __getitem__(self, name: str) -> float:
         try:
-            return self.measures[name]
+            return self.measures[name] if name in self.measures else self.measures[name.lower()]
         except KeyError:
             raise KeyError(f"{self.name}: no measure {name!r} (have {sorted(self.measures)})") from None
 
@@ -397,14 +398,15 @@ def run(deck_text: str, run_dir: str | os.PathLike, name: str, *,
     if proc.returncode != 0:
         problems.append(f"exit status {proc.returncode}")
     both = proc.stdout + "\n" + proc.stderr
-    bad_lines = scan_errors(both, allow)
+    title = deck.splitlines()[0] if deck.strip() else None
+    bad_lines = scan_errors(both, allow, title)
     if bad_lines:
         problems.append("error lines:\n    " + "\n    ".join(bad_lines[:30]))
     res.measures, res.series, nonnum = parse_assignments(proc.stdout)
     res.vectors = parse_print_tables(proc.stdout)
     if nonnum:
         problems.append(f"non-numeric results: {sorted(set(nonnum))}")
-    missing = [m for m in expect if m not in res.measures]
+    missing = [m for m in expect if m not in res.measures and m.lower() not in res.measures]
     if missing:
         problems.append(f"expected measures missing or not numeric: {missing}")
     for f in expect_files:

@@ -211,6 +211,7 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
     res = PexResult(gds, top, mode)
     base = Path(run_dir) if run_dir else BUILD / top / "pex"
     out_dir = Path(out_dir) if out_dir else cell_build(top)
+    out_dir.mkdir(parents=True, exist_ok=True)
     final = out_dir / (f"{top}.pex.spice" if mode == "c" else f"{top}.pex_rc.spice")
     if final.exists():
         final.unlink()   # never leave a stale netlist behind a failed run

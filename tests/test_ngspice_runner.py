@@ -1,14 +1,37 @@
 """pgflow.ngspice: parses good decks, fails closed on bad ones, always one thread."""
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pgflow import ngspice
+from pgflow import ngspice, paths
 from pgflow.ngspice import NgspiceError
 
 NFET = "sky130_fd_pr__nfet_01v8"
 DEV = f"@m.xm1.m{NFET}"
+
+
+# ----------------------------------------------------------------- fixtures (self-contained: no tests/conftest.py needed)
+
+@pytest.fixture(scope="session")
+def spice_kit():
+    """The sky130A model library and ngspice; fails (never skips) with 'nokit' when absent."""
+    if not paths.SPICE_LIB.is_file():
+        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT}); "
+                    "install the sky130A kit to run this test", pytrace=False)
+    if shutil.which(ngspice.NGSPICE) is None:
+        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
+    return paths.KIT
+
+
+@pytest.fixture
+def run_root(request) -> Path:
+    """build/tests/<module>/<test>/: parent of this test's run folders (all run output under build/)."""
+    d = paths.BUILD / "tests" / Path(request.node.fspath).stem / re.sub(r"[^\w.-]", "_", request.node.name)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
 
 
 def nfet_deck(corner="tt", model=NFET, extra_ctrl="", extra_dot=""):
@@ -36,8 +59,8 @@ print i(vd)
 
 # ----------------------------------------------------------------- with the kit
 
-def test_good_deck_parses(kit, test_build):
-    r = ngspice.run(nfet_deck(), test_build / "good", "good",
+def test_good_deck_parses(spice_kit, run_root):
+    r = ngspice.run(nfet_deck(), run_root / "good", "good",
                     expect=[f"{DEV}[gm]", f"{DEV}[id]", "id_at_1v", "vg_at_10u"],
                     expect_files=["iv.txt"])
     gm, idop = r[f"{DEV}[gm]"], r[f"{DEV}[id]"]
@@ -53,25 +76,25 @@ def test_good_deck_parses(kit, test_build):
     assert np.interp(1.0, t["v-sweep"], t["i(vd)"]) == pytest.approx(r["id_at_1v"], rel=1e-5)
 
 
-def test_missing_model_fails(kit, test_build):
+def test_missing_model_fails(spice_kit, run_root):
     with pytest.raises(NgspiceError, match=r"(?i)unknown subckt"):
-        ngspice.run(nfet_deck(model="sky130_fd_pr__nfet_bogus"), test_build / "r", "missing_model")
+        ngspice.run(nfet_deck(model="sky130_fd_pr__nfet_bogus"), run_root / "r", "missing_model")
 
 
-def test_missing_plain_model_fails(test_build):
+def test_missing_plain_model_fails(run_root):
     deck = "* plain missing model\nV1 a 0 1\nD1 a 0 nomodel\n.control\nop\nprint i(v1)\n.endc\n.end\n"
     with pytest.raises(NgspiceError, match="(?i)find model|could not find"):
-        ngspice.run(deck, test_build / "r", "missing_plain_model", spiceinit=None)
+        ngspice.run(deck, run_root / "r", "missing_plain_model", spiceinit=None)
 
 
-def test_failed_measure_fails(kit, test_build):
+def test_failed_measure_fails(spice_kit, run_root):
     deck = nfet_deck(extra_ctrl="meas dc never find v(g) when i(vd)=-1")  # 1 A never reached
     with pytest.raises(NgspiceError, match="(?i)failed"):
-        ngspice.run(deck, test_build / "r", "failed_meas", expect=["never"])
+        ngspice.run(deck, run_root / "r", "failed_meas", expect=["never"])
 
 
-def test_num_threads_is_set_in_the_run(kit, test_build):
-    r = ngspice.run(nfet_deck(extra_ctrl="echo threads=$num_threads"), test_build / "r", "threads")
+def test_num_threads_is_set_in_the_run(spice_kit, run_root):
+    r = ngspice.run(nfet_deck(extra_ctrl="echo threads=$num_threads"), run_root / "r", "threads")
     assert re.search(r"^threads=1\s*$", r.stdout, re.M), r.stdout
     deck = r.deck_path.read_text().splitlines()
     i = next(i for i, ln in enumerate(deck) if ln.strip() == ".control")
@@ -91,7 +114,7 @@ def test_num_threads_inserted_without_control_block():
         ngspice.ensure_num_threads("* t\n.control\nset num_threads=4\n.endc\n.end\n")
 
 
-def test_dot_meas_without_control_block(test_build):
+def test_dot_meas_without_control_block(run_root):
     deck = """* divider, dot analyses only
 V1 a 0 1
 R1 a b 1k
@@ -100,39 +123,49 @@ R2 b 0 1k
 .meas dc vb_half find v(b) at=0.5
 .end
 """
-    r = ngspice.run(deck, test_build / "r", "divider", expect=["vb_half"], spiceinit=None)
+    r = ngspice.run(deck, run_root / "r", "divider", expect=["vb_half"], spiceinit=None)
     assert r["vb_half"] == pytest.approx(0.25, rel=1e-9)
 
 
-def test_singular_matrix_fails(test_build):
+def test_singular_matrix_fails(run_root):
     deck = "* floating node\nV1 a 0 1\nR1 a 0 1k\nI1 0 d 1m\nC2 d 0 1p\n.control\nop\nprint v(d)\n.endc\n.end\n"
     with pytest.raises(NgspiceError, match="(?i)singular"):
-        ngspice.run(deck, test_build / "r", "singular", spiceinit=None)
+        ngspice.run(deck, run_root / "r", "singular", spiceinit=None)
 
 
-def test_missing_vector_fails(test_build):
+def test_missing_vector_fails(run_root):
     deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n"
     with pytest.raises(NgspiceError):
-        ngspice.run(deck, test_build / "r", "novector", spiceinit=None)
+        ngspice.run(deck, run_root / "r", "novector", spiceinit=None)
 
 
-def test_missing_expected_measure_fails(test_build):
+def test_title_with_trigger_word_is_not_an_error(run_root):
+    deck = "* this deck must not fail on its title: error failed unknown\nV1 a 0 1\nR1 a 0 1k\n" \
+           ".control\ndc V1 0 1 0.5\nprint v(a)\n.endc\n.end\n"
+    r = ngspice.run(deck, run_root / "r", "title", spiceinit=None)
+    assert np.allclose(r.vectors["v(a)"], [0, 0.5, 1.0])
+    deck = deck.replace("print v(a)", "print v(a)\necho Error: real one")
+    with pytest.raises(NgspiceError, match="real one"):
+        ngspice.run(deck, run_root / "r2", "title2", spiceinit=None)
+
+
+def test_missing_expected_measure_fails(run_root):
     deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(NgspiceError, match="nosuch"):
-        ngspice.run(deck, test_build / "r", "noexpect", expect=["v(a)", "nosuch"], spiceinit=None)
+        ngspice.run(deck, run_root / "r", "noexpect", expect=["v(a)", "nosuch"], spiceinit=None)
 
 
-def test_run_folder_rules(test_build, tmp_path):
+def test_run_folder_rules(run_root, tmp_path):
     deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(ValueError, match="build"):
         ngspice.run(deck, tmp_path / "x", "outside", spiceinit=None)
-    foreign = test_build / "foreign"
+    foreign = run_root / "foreign"
     foreign.mkdir(exist_ok=True)
     (foreign / "somebody_elses.txt").write_text("x")
     with pytest.raises(NgspiceError, match="did not write"):
         ngspice.run(deck, foreign, "foreign", spiceinit=None)
     # a folder of ours is wiped: no stale output survives into the next run
-    own = test_build / "own"
+    own = run_root / "own"
     ngspice.run(deck.replace("op\n", f"op\n{ngspice.wrdata_lines('stale.txt', ['v(a)'])}"),
                 own, "first", spiceinit=None)
     assert (own / "stale.txt").exists()
@@ -140,40 +173,40 @@ def test_run_folder_rules(test_build, tmp_path):
     assert not (own / "stale.txt").exists() and not (own / "first.sp").exists()
 
 
-def test_run_many_order_and_failures(test_build):
+def test_run_many_order_and_failures(run_root):
     jobs = [(f"* r{k}\nV1 a 0 {k}\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n",
-             test_build / f"r{k}", f"r{k}") for k in range(1, 6)]
+             run_root / f"r{k}", f"r{k}") for k in range(1, 6)]
     res = ngspice.run_many(jobs, workers=3, spiceinit=None)
     assert [r["v(a)"] for r in res] == [1.0, 2.0, 3.0, 4.0, 5.0]
     with pytest.raises(ValueError, match="share a run folder"):
         ngspice.run_many([jobs[0], (jobs[1][0], jobs[0][1], "dup")], workers=2)
     bad = jobs[:2] + [("* bad\nV1 a 0 1\nD1 a 0 nomodel\n.control\nop\n.endc\n.end\n",
-                       test_build / "bad", "bad")]
+                       run_root / "bad", "bad")]
     with pytest.raises(NgspiceError, match=r"1 of 3 .*\n.*\[bad\]"):
         ngspice.run_many(bad, workers=3, spiceinit=None)
 
 
-def test_wrdata_round_trip_and_complex(test_build):
-    p = ngspice.write_wrdata(test_build / "t.txt", {"v-sweep": [0.0, 0.5, 1.0], "i(vd)": [1e-9, -2e-6, 3.5e-3]})
+def test_wrdata_round_trip_and_complex(run_root):
+    p = ngspice.write_wrdata(run_root / "t.txt", {"v-sweep": [0.0, 0.5, 1.0], "i(vd)": [1e-9, -2e-6, 3.5e-3]})
     t = ngspice.read_wrdata(p)
     assert t.names == ["v-sweep", "i(vd)"]
     assert np.allclose(t["i(vd)"], [1e-9, -2e-6, 3.5e-3])
     deck = "* rc ac\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1n\n.control\nac dec 2 1e3 1e6\n" \
            + ngspice.wrdata_lines("ac.txt", ["v(b)"]) + "print v(b)\n.endc\n.end\n"
-    r = ngspice.run(deck, test_build / "ac", "ac", expect_files=["ac.txt"], spiceinit=None)
+    r = ngspice.run(deck, run_root / "ac", "ac", expect_files=["ac.txt"], spiceinit=None)
     t = r.wrdata("ac.txt")
     f, vb = t["frequency"], t["v(b)"]
     assert np.allclose(vb, 1 / (1 + 2j * np.pi * f * 1e-6), rtol=1e-5)
     assert np.allclose(r.vectors["v(b)"], vb, rtol=1e-5)
-    bad = test_build / "bad.txt"
+    bad = run_root / "bad.txt"
     bad.write_text(" a b\n 1 2\n 3\n")
     with pytest.raises(NgspiceError, match="ragged"):
         ngspice.read_wrdata(bad)
     with pytest.raises(NgspiceError, match="not written"):
-        ngspice.read_wrdata(test_build / "nothing.txt")
+        ngspice.read_wrdata(run_root / "nothing.txt")
 
 
-def test_lib_line(kit):
+def test_lib_line(spice_kit):
     assert ngspice.lib_line("ss") == f".lib {ngspice.paths.SPICE_LIB} ss"
     with pytest.raises(ValueError, match="unknown corner"):
         ngspice.lib_line("typical")
