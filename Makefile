@@ -1,6 +1,6 @@
 # prairie-gyrator (SKY130): `make` = set-up + the core flow; `make test` = the tests.
 #
-#   make            setup gds drc lvs pex figures spec   (the main job)
+#   make            setup netlist gds drc lvs pex figures spec   (the main job)
 #   make test       .venv/bin/python -m pytest -q tests  (CI runs this; no tests = failure)
 #   make spec       the spec checker alone: the ONE list of unmet binding rows + datasheet
 #
@@ -25,9 +25,9 @@ SPECFLAGS ?=
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gds drc lvs pex figures spec test devices clean
+.PHONY: all setup netlist gds drc lvs pex figures spec test devices clean
 
-all: setup gds drc lvs pex figures spec
+all: setup netlist gds drc lvs pex figures spec
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -41,6 +41,12 @@ $(VENV)/.installed: requirements.txt
 need = test -f $(1) || { echo "make $@: $(1) is not written yet (the flow step is a stub)" >&2; exit 1; }
 
 # ---- the core flow ---------------------------------------------------------------------
+# schematic netlists: build/$(CELL)/$(CELL).lvs.spice (LVS) and $(CELL).sch.spice (benches);
+# fails when xschem/$(CELL).sch/.sym are not what design/$(CELL).yaml gives
+netlist: setup
+	@$(call need,xschem/gen_$(CELL).py)
+	$(PY) xschem/gen_$(CELL).py --netlist
+
 gds: setup
 	@$(call need,layout/$(CELL).py)
 	$(PY) layout/$(CELL).py
@@ -49,7 +55,7 @@ drc: setup
 	@$(call need,pgflow/drc.py)
 	$(PY) -m pgflow.drc $(CELL)
 
-lvs: setup
+lvs: setup netlist
 	@$(call need,pgflow/lvs.py)
 	$(PY) -m pgflow.lvs $(CELL)
 
@@ -57,7 +63,7 @@ pex: setup
 	@$(call need,pgflow/pex.py)
 	$(PY) -m pgflow.pex $(CELL)
 
-figures: setup
+figures: setup netlist
 	@$(call need,sim/$(CELL)/run_benches.py)
 	$(PY) sim/$(CELL)/run_benches.py
 

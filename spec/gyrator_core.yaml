@@ -65,23 +65,34 @@ pins:
     description: Ground, the port's return
     direction: inout
     type: ground
-  # Bias pins are driven by the bench.  The values are PLACEHOLDERS: the lead fixes them
-  # (status: placeholder -> fixed).  The checker prints a reminder while any is a placeholder.
-  vbn:
-    description: NMOS-side bias voltage, driven by the bench
+  # Bias pins are driven by the bench through a bias emulation (tests/cases/bias_emulation.spice):
+  # ideal currents into one-finger replicas of the core's own devices, as the bias block will
+  # do later.  `current` is the core device's total current the replica is scaled to.
+  vbn1:
+    description: Gate bias of M1 (through RB1), NMOS mirror
     direction: input
     type: bias
-    bench_value: {value: 0.70, unit: V, status: placeholder}
-  vbp:
-    description: PMOS-side bias voltage, driven by the bench
+    bench_value: {kind: mirror, device: M1, current: 675.0e-6, unit: A, status: design}
+  vbn6:
+    description: Gate bias of M6 (through RB6), NMOS lvt mirror; sets the feedback-cascode current
     direction: input
     type: bias
-    bench_value: {value: 1.00, unit: V, status: placeholder}
+    bench_value: {kind: mirror, device: M6, current: 550.0e-6, unit: A, status: design}
+  vb2:
+    description: Gate of the cascode M2; puts V1 at v1 above an M2 replica carrying I1
+    direction: input
+    type: bias
+    bench_value: {kind: level, device: M2, current: 500.0e-6, v1: 0.60, unit: V, status: design}
   vbc:
-    description: Cascode bias voltage, driven by the bench
+    description: Gate of the port cascode M8
     direction: input
     type: bias
-    bench_value: {value: 1.10, unit: V, status: placeholder}
+    bench_value: {kind: voltage, value: 1.50, unit: V, status: design}
+  vbp:
+    description: PMOS mirror gate of MP2 and MPI (MPI/MP2 width ratio sets the port current)
+    direction: input
+    type: bias
+    bench_value: {kind: mirror, device: MP2, current: 1020.0e-6, unit: A, status: design}
 
 # --------------------------------------------------------------------------------------
 conditions:

@@ -57,8 +57,8 @@ BRIEF_SIGNOFF = {
 }
 
 REPORTED_KEYS = {"leq_100M_nH", "rloss_100M_ohm"}   # informational at the fixed code
-PINS = {"in", "vdd", "vss", "vbn", "vbp", "vbc"}
-BIAS_PINS = {"vbn", "vbp", "vbc"}
+PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbc", "vbp"}  # project choice: design/gyrator_core.yaml
+BIAS_PINS = ("vbn1", "vbn6", "vb2", "vbc", "vbp")
 
 MAX_FACTOR = 2.0
 
@@ -153,8 +153,12 @@ def test_pins(spec):
         assert p["direction"] in {"input", "output", "inout"}
     for p in BIAS_PINS:
         bv = pins[p]["bench_value"]
-        assert bv["unit"] == "V" and isinstance(bv["value"], (int, float))
-        assert bv["status"] in {"placeholder", "fixed"}
+        assert bv["kind"] in {"mirror", "level", "voltage"}
+        assert bv["unit"] in {"A", "V"}
+        assert bv["status"] in {"placeholder", "design", "fixed"}
+    import yaml as _y
+    design = _y.safe_load((Path(__file__).resolve().parent.parent / "design" / "gyrator_core.yaml").read_text())
+    assert set(design["pins"]) == PINS, "spec pins and the design's subckt pins differ"
     assert pins["vdd"]["Vmin"] == min(SUPPLIES_V) and pins["vdd"]["Vmax"] == max(SUPPLIES_V)
 
 
