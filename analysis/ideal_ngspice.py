@@ -1,0 +1,82 @@
+"""Run analysis/gyrator_ideal.cir in ngspice .ac and compare Leq, Rloss with the symbolic solution.
+
+The ideal network has a floating-capacitor mode (its determinant carries a factor s), so its DC
+operating point is singular: the deck adds `.option rshunt=1e15` (1e15 ohm from every node to
+ground), which moves that pole to ~1e-4 Hz and changes nothing at the test frequencies.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import sympy as sp
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parent
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from analysis import zin_symbolic as zs  # noqa: E402
+from pgflow import ngspice  # noqa: E402
+
+FREQS_HZ = (30e6, 100e6, 300e6)
+# two parameter sets: near the design point, and a strongly different one (gm2 < gm3: Rloss > 0)
+PARAM_SETS = (
+    dict(gm2=6e-3, gm3=3e-3, gm4=7e-3, gm5=11e-3, gm8=6e-3, c1=0.48e-12, c2=0.2e-12),
+    dict(gm2=2e-3, gm3=5e-3, gm4=4e-3, gm5=3e-3, gm8=9e-3, c1=1.5e-12, c2=0.6e-12),
+)
+
+
+def deck(p: dict) -> str:
+    net = (HERE / "gyrator_ideal.cir").read_text()
+    params = " ".join(f"{k}={v}" for k, v in p.items())
+    lines = [
+        "* ideal gyrator .ac check",
+        net,
+        f".param {params}",
+        ".option rshunt=1e15",
+        "IAC 0 in dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+    ]
+    for i, f in enumerate(FREQS_HZ):
+        lines += [f"ac lin 1 {f} {f}", f"let z{i} = v(in)",
+                  f"print real(z{i}) imag(z{i})"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def symbolic(p: dict) -> tuple[float, float]:
+    res = zs.solve(matched=True)
+    leq, rloss = zs.leq_rloss(res["Zin"])
+    subs = {zs.GM[2]: p["gm2"], zs.GM[3]: p["gm3"], zs.GM[4]: p["gm4"], zs.GM[5]: p["gm5"],
+            zs.GM[8]: p["gm8"], zs.C1: p["c1"], zs.C2: p["c2"]}
+    return float(leq.subs(subs)), float(rloss.subs(subs))
+
+
+def compare(run_root: Path) -> list[dict]:
+    """Every (parameter set, frequency): ngspice Leq/Rloss beside the symbolic ones."""
+    rows = []
+    for k, p in enumerate(PARAM_SETS):
+        res = ngspice.run(deck(p), run_root / f"set{k}", "ideal")
+        leq_s, r_s = symbolic(p)
+        for i, f in enumerate(FREQS_HZ):
+            re_, im_ = res.measures.get(f"real(z{i})"), res.measures.get(f"imag(z{i})")
+            if re_ is None or im_ is None or not (math.isfinite(re_) and math.isfinite(im_)):
+                raise ngspice.NgspiceError(f"no Z at {f} Hz in set {k}")
+            rows.append(dict(set=k, f=f, leq_spice=im_ / (2 * math.pi * f), rloss_spice=re_,
+                             leq_sym=leq_s, rloss_sym=r_s))
+    return rows
+
+
+def main():
+    rows = compare(REPO / "build" / "analysis" / "ideal_ngspice")
+    for r in rows:
+        print(f"set {r['set']} f={r['f']/1e6:6.0f} MHz  Leq spice {r['leq_spice']*1e9:8.3f} nH  "
+              f"sym {r['leq_sym']*1e9:8.3f} nH   Rloss spice {r['rloss_spice']:9.3f}  sym {r['rloss_sym']:9.3f} ohm")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
