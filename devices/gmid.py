@@ -3,10 +3,14 @@
     from devices import gmid
     p = gmid.lookup("nfet", "tt", 0.5, gm_id=12)        # -> dict vgs, id_per_w, gm_id, gm_gds, ft_GHz, cgg_per_w, vth
     p = gmid.lookup("pfet", "ss", 0.35, vgs=0.9)          # pfet: vgs means |VGS| = VSG
+    p = gmid.lookup("nfet_lvt", "tt", 0.15, gm_id=15, vsb=0.3)   # also "nfet_01v8_lvt" (yaml model name)
     W = gmid.width_for(1e-3, 12, "nfet", "tt", 0.5)      # um, for gm = 1 mS at gm/ID = 12
     s = gmid.size(1e-3, 12, "nfet", "tt", 0.5)           # W_um, id_A, vgs, ... in one dict
+    p = gmid.at_current("nfet_lvt", "tt", 0.15, 550e-6 / 100)   # at a current density ID/W (A/um)
 
 Units: id_per_w A/um, cgg_per_w F/um (intrinsic + overlap), ft_GHz GHz, vgs/vth V.
+Devices: nfet, pfet (sky130_fd_pr__nfet/pfet_01v8), nfet_lvt, pfet_lvt (..._01v8_lvt; the pfet_lvt
+table starts at L = 0.35 um, the kit's shortest bin); the yaml/kit names are accepted as aliases.
 The table is for |VDS| = 0.9 V, W = 5 um, nf = 1, 27 C; W scaling is linear.
 
 Along VGS: values between table points are interpolated (log for id_per_w and
@@ -29,18 +33,33 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-TABLES = {"nfet": HERE / "gmid_nfet_01v8.csv", "pfet": HERE / "gmid_pfet_01v8.csv"}
+TABLES = {"nfet": HERE / "gmid_nfet_01v8.csv", "pfet": HERE / "gmid_pfet_01v8.csv",
+          "nfet_lvt": HERE / "gmid_nfet_01v8_lvt.csv", "pfet_lvt": HERE / "gmid_pfet_01v8_lvt.csv"}
+#: other spellings of the same devices (design yaml model names, kit cell names) -> TABLES key
+ALIASES = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "nfet_01v8_lvt": "nfet_lvt", "pfet_01v8_lvt": "pfet_lvt"}
+ALIASES.update({"sky130_fd_pr__" + k: v for k, v in list(ALIASES.items())})
 QUANTITIES = ("vgs", "id_per_w", "gm_id", "gm_gds", "ft_GHz", "cgg_per_w", "vth")
 _LOG = {"id_per_w", "ft_GHz", "gm_gds", "cgg_per_w"}          # positive, interpolated in log
 ID_FLOOR = 1e-12   # A/um: a gm/ID target is only solved where ID/W is at least this (below it: leakage, fA)
+VGS_MIN, VGS_MAX = 0.2, 1.8   # |VGS| range of the tables (V)
 _NUM = ("L", "vsb", "vgs", "id_per_w", "gm_id", "gm_gds", "ft_GHz", "cgg_per_w", "vth")
 
 
-@functools.lru_cache(maxsize=None)
+def device_key(device: str) -> str:
+    """TABLES key for a device name: 'nfet', 'nfet_01v8', 'sky130_fd_pr__nfet_01v8' are the same table."""
+    key = ALIASES.get(device, device)
+    if key not in TABLES:
+        raise ValueError(f"device must be one of {sorted(TABLES)} (or {sorted(ALIASES)}), not {device!r}")
+    return key
+
+
 def load(device: str) -> dict[tuple[str, float, float], dict[str, np.ndarray]]:
-    """{(corner, L, vsb): {column: array over vgs}} for 'nfet' or 'pfet'."""
-    if device not in TABLES:
-        raise ValueError(f"device must be one of {sorted(TABLES)}, not {device!r}")
+    """{(corner, L, vsb): {column: array over vgs}} for 'nfet', 'pfet', 'nfet_lvt' or 'pfet_lvt'."""
+    return _load(device_key(device))
+
+
+@functools.lru_cache(maxsize=None)
+def _load(device: str) -> dict[tuple[str, float, float], dict[str, np.ndarray]]:
     path = TABLES[device]
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; regenerate with: .venv/bin/python -m devices.gmid_sweep")
@@ -135,6 +154,24 @@ def lookup(device: str, corner: str, L: float, gm_id: float | None = None,
                 out[q] = (1 - t) * a[q] + t * b[q]
     out["L"] = float(L)
     return out
+
+
+def at_current(device: str, corner: str, L: float, id_per_w: float, vsb: float = 0.0) -> dict[str, float]:
+    """Device quantities at a drain current density ``id_per_w`` (A/um): the lookup dict at the VGS that
+    carries it (solved by bisection on the interpolated table; ID/W rises monotonically with VGS)."""
+    if not id_per_w > 0:
+        raise ValueError("id_per_w must be positive")
+    lo, hi = lookup(device, corner, L, vgs=VGS_MIN, vsb=vsb), lookup(device, corner, L, vgs=VGS_MAX, vsb=vsb)
+    if not (lo["id_per_w"] <= id_per_w <= hi["id_per_w"]):
+        raise ValueError(f"ID/W={id_per_w:.3g} A/um outside the table ({lo['id_per_w']:.3g}..{hi['id_per_w']:.3g})")
+    a, b = VGS_MIN, VGS_MAX
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        if lookup(device, corner, L, vgs=m, vsb=vsb)["id_per_w"] < id_per_w:
+            a = m
+        else:
+            b = m
+    return lookup(device, corner, L, vgs=0.5 * (a + b), vsb=vsb)
 
 
 def size(gm: float, gm_id: float, device: str, corner: str, L: float, vsb: float = 0.0) -> dict[str, float]:

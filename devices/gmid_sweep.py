@@ -1,8 +1,9 @@
-"""gm/ID characterisation of sky130_fd_pr__nfet_01v8 / pfet_01v8.
+"""gm/ID characterisation of sky130_fd_pr__nfet_01v8 / pfet_01v8 / nfet_01v8_lvt / pfet_01v8_lvt.
 
 One ngspice run (own folder under build/devices/) per device, corner and L,
-at |VDS| = 0.9 V, W = 5 um, nf = 1, 27 C; the nfet at VSB = 0 and 0.3 V, the
-pfet at VSB = 0.  Each run does, per VSB:
+at |VDS| = 0.9 V, W = 5 um, nf = 1, 27 C; the nfets at VSB = 0 and 0.3 V, the
+pfets at VSB = 0.  L = 0.15..1.0 um, except pfet_01v8_lvt: 0.35, 0.5, 1.0 um
+(the kit has no bin below 0.35 um for it).  Each run does, per VSB:
 
 1. a DC sweep of VGS 0.2..1.8 V in 5 mV steps that writes the BSIM4 operating
    point of the instance inside the kit's subcircuit wrapper,
@@ -48,12 +49,17 @@ if __package__ in (None, ""):
 
 from pgflow import ngspice, paths  # noqa: E402
 
-DEVICES = {
-    "nfet": {"cell": "sky130_fd_pr__nfet_01v8", "sign": +1, "vsb": (0.0, 0.3)},
-    "pfet": {"cell": "sky130_fd_pr__pfet_01v8", "sign": -1, "vsb": (0.0,)},
-}
 CORNERS = ("tt", "ss", "ff")
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)    # um
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)    # um, the default L list
+# L list per device: the kit's pfet_01v8_lvt has no model bin below L = 0.35 um
+# (its tt/ss/ff bins start at lmin = 0.35 um), so its table starts there.
+LENGTHS_PFET_LVT = (0.35, 0.5, 1.0)             # um
+DEVICES = {
+    "nfet": {"cell": "sky130_fd_pr__nfet_01v8", "sign": +1, "vsb": (0.0, 0.3), "L": LENGTHS},
+    "pfet": {"cell": "sky130_fd_pr__pfet_01v8", "sign": -1, "vsb": (0.0,), "L": LENGTHS},
+    "nfet_lvt": {"cell": "sky130_fd_pr__nfet_01v8_lvt", "sign": +1, "vsb": (0.0, 0.3), "L": LENGTHS},
+    "pfet_lvt": {"cell": "sky130_fd_pr__pfet_01v8_lvt", "sign": -1, "vsb": (0.0,), "L": LENGTHS_PFET_LVT},
+}
 W = 5.0            # um, one finger
 NF = 1
 VDS = 0.9          # |VDS|
@@ -136,7 +142,7 @@ def jobs():
     out = []
     for dev in DEVICES:
         for corner in CORNERS:
-            for L in LENGTHS:
+            for L in DEVICES[dev]["L"]:
                 name = run_name(dev, corner, L)
                 files = [f"sweep_vsb{k}.txt" for k in range(len(DEVICES[dev]["vsb"]))]
                 out.append(((dev, corner, L),

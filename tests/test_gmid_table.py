@@ -42,14 +42,19 @@ def spice_kit():
 
 
 # (device, corner, L, vsb, |vgs|) -- all on the table's VGS grid, so no interpolation is involved
+SHORT_STRONG = [
+    ("nfet", "ff", 0.15, 0.0, 1.200),   # short channel, strong inversion: op-point gm is ~5 % high here
+    ("pfet", "ff", 0.15, 0.0, 1.500),   # ~7 % high here
+]
 POINTS = [
     ("nfet", "tt", 0.15, 0.0, 0.750),
     ("nfet", "ss", 0.5, 0.3, 0.900),
     ("pfet", "tt", 0.35, 0.0, 1.000),
-    ("nfet", "ff", 0.15, 0.0, 1.200),   # short channel, strong inversion: op-point gm is ~5 % high here
-    ("pfet", "ff", 0.15, 0.0, 1.500),   # ~7 % high here
+    *SHORT_STRONG,
+    # one point per lvt table, near where design/gyrator_core.yaml uses them
+    ("nfet_lvt", "tt", 0.15, 0.3, 0.700),   # M2/M4/M9-like: moderate inversion, source lifted by 0.3 V
+    ("pfet_lvt", "ss", 0.35, 0.0, 0.900),   # M3-like: the shortest pfet_lvt bin
 ]
-SHORT_STRONG = POINTS[3:]
 
 
 def table_row(dev, corner, L, vsb, vgs):
@@ -62,9 +67,13 @@ def table_row(dev, corner, L, vsb, vgs):
     raise AssertionError(f"{path.name}: no row for {corner} L={L} vsb={vsb} vgs={vgs}")
 
 
+CELLS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+         "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt"}   # written out, not imported
+
+
 def check_deck(dev, corner, L, vsb, vgs):
-    cell = f"sky130_fd_pr__{dev}_01v8"
-    if dev == "nfet":
+    cell = CELLS[dev]
+    if dev.startswith("nfet"):
         vs, vb = vsb, 0.0
         vd = vs + 0.9
         gate = [vs + vgs - DV, vs + vgs + DV, vs + vgs]
@@ -146,13 +155,24 @@ def test_table_shape_and_size():
             assert tuple(next(rd)) == sw.COLUMNS
             rows = list(rd)
         npts = (sw.N_SWEEP - 1) // sw.THIN + 1
-        assert len(rows) == len(sw.CORNERS) * len(sw.LENGTHS) * len(spec["vsb"]) * npts
+        assert len(rows) == len(sw.CORNERS) * len(spec["L"]) * len(spec["vsb"]) * npts
         vals = np.array([[float(x) for x in r[1:]] for r in rows])
         assert np.all(np.isfinite(vals)) and np.all(vals[:, 3:8] > 0)
-        assert set(gmid.lengths(dev)) == set(sw.LENGTHS)
+        assert set(gmid.lengths(dev)) == set(spec["L"])
+    assert set(sw.DEVICES) == set(gmid.TABLES)
+    assert sw.DEVICES["pfet_lvt"]["L"][0] == 0.35     # the kit's pfet_01v8_lvt has no bin below 0.35 um
 
 
-@pytest.mark.parametrize("dev", ["nfet", "pfet"])
+def test_aliases():
+    assert gmid.load("nfet_01v8_lvt") is gmid.load("nfet_lvt")
+    assert gmid.load("sky130_fd_pr__pfet_01v8") is gmid.load("pfet")
+    with pytest.raises(ValueError):
+        gmid.load("nfet_03v3_nvt")
+    with pytest.raises(ValueError):
+        gmid.lookup("pfet_lvt", "tt", 0.25, gm_id=10)      # below the table's shortest L: never extrapolated
+
+
+@pytest.mark.parametrize("dev", ["nfet", "pfet", "nfet_lvt", "pfet_lvt"])
 def test_gm_id_falls_with_vgs_in_strong_inversion(dev):
     n = 0
     for (corner, L, vsb), c in gmid.load(dev).items():
@@ -164,7 +184,7 @@ def test_gm_id_falls_with_vgs_in_strong_inversion(dev):
     assert n == len(gmid.load(dev))
 
 
-@pytest.mark.parametrize("dev", ["nfet", "pfet"])
+@pytest.mark.parametrize("dev", ["nfet", "pfet", "nfet_lvt", "pfet_lvt"])
 def test_ss_slower_than_ff(dev):
     tab = gmid.load(dev)
     for (corner, L, vsb) in tab:
@@ -179,21 +199,22 @@ def test_ss_slower_than_ff(dev):
         assert np.all(ss["ft_GHz"][mid] < ff["ft_GHz"][mid])
 
 
-def test_body_effect_nfet():
-    tab = gmid.load("nfet")
+@pytest.mark.parametrize("dev", ["nfet", "nfet_lvt"])
+def test_body_effect_nfet(dev):
+    tab = gmid.load(dev)
     for corner in ("tt", "ss", "ff"):
-        for L in gmid.lengths("nfet", corner):
+        for L in gmid.lengths(dev, corner):
             a, b = tab[(corner, L, 0.0)], tab[(corner, L, 0.3)]
             assert np.all(b["vth"] > a["vth"] + 0.03)
             assert np.all(b["id_per_w"] < a["id_per_w"])
 
 
-@pytest.mark.parametrize("dev", ["nfet", "pfet"])
+@pytest.mark.parametrize("dev", ["nfet", "pfet", "nfet_lvt", "pfet_lvt"])
 def test_gain_rises_with_L(dev):
     for corner in ("tt", "ss", "ff"):
         g = [gmid.lookup(dev, corner, L, gm_id=10)["gm_gds"] for L in gmid.lengths(dev, corner)]
         assert np.all(np.diff(g) > 0), f"{dev} {corner}: gm/gds at gm/ID=10 vs L: {g}"
-        if dev == "nfet":   # the short pfet's fT is not monotonic in L (0.15 vs 0.18 at ff)
+        if dev.startswith("nfet"):   # the short pfet's fT is not monotonic in L (0.15 vs 0.18 at ff)
             ft = [gmid.lookup(dev, corner, L, gm_id=10)["ft_GHz"] for L in gmid.lengths(dev, corner)]
             assert np.all(np.diff(ft) < 0), f"{dev} {corner}: fT vs L {ft}"
 
