@@ -1,4 +1,6 @@
 """Generators of planted-fault and at-the-limit layouts, one cell per file.
 
 Each module has build(...) -> (gds_path, top_cell) and writes under build/<top>/ only.
+The *.spice files are the gyrator_core simulation bench templates (zin_ac, zin_s11, zin_tran,
+idd_op, bias_emulation), rendered and evaluated by sim/gyrator_core/benches.py.
 """

@@ -1,0 +1,299 @@
+"""The `figures` step of gyrator_core: every bench x view x corner x supply -> figures.json.
+
+    python sim/gyrator_core/run_benches.py                       (make figures)
+    python sim/gyrator_core/run_benches.py --require-views schematic,pex
+    python sim/gyrator_core/run_benches.py --views schematic --corners tt --supplies 1.8 \\
+        --figures build/x/figures.json                            (a partial run: own figures file)
+    python sim/gyrator_core/run_benches.py --netlist schematic=build/.../other.spice --figures ...
+
+Views (spec conditions.views binding + reported) and their netlists:
+    schematic  build/gyrator_core/gyrator_core.sch.spice  (python xschem/gen_gyrator_core.py --netlist)
+    pex        build/gyrator_core/gyrator_core.pex.spice  (make pex)
+A view whose netlist does not exist is skipped with a printed line (the spec checker then
+lists its figures as missing); with --require-views a missing netlist of a listed view is an
+error (exit 2).
+
+Corners: conditions.corners binding + reported (the lib section from conditions.model_lib);
+supplies: conditions.supplies; temperature: conditions.temperature_C.  Benches: tests/cases/
+(zin_ac, zin_s11, zin_tran, idd_op; the bias pins driven by bias_emulation.spice), one run
+folder each under build/gyrator_core/benches/<view>/<corner>/<supply>/<bench>, run with
+pgflow.ngspice.run_many on at most min(cpu, 6) workers.
+
+figures.json: {view: {corner: {supply: {figure: value}}}} as pgflow/spec.py reads it.  Only
+this step's figure names (benches.MY_FIGURES) are touched: on a full run they are first removed
+from every view / corner / supply (a skipped view or a failed bench leaves its figures MISSING,
+never stale; a partial run clears only the conditions it runs), then written; every other key
+(signoff, area_mm2, other steps' figures, other meta entries) is kept.  meta.benches records the netlists, settings and the wall time.
+A partial run (--views/--corners/--supplies subsets or --netlist) must name its own
+--figures file: the flow's figures.json only ever holds one complete, consistent run.
+
+Exit: 0 every figure produced; 1 a run or an evaluation failed (its figures are missing,
+the rest are written); 2 input error (spec/design, a required netlist missing, bad arguments).
+"""
+from __future__ import annotations
+
+import argparse
+import datetime as _dt
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import benches as B  # noqa: E402
+
+from pgflow import ngspice  # noqa: E402
+from pgflow import spec as pgspec  # noqa: E402
+
+DEFAULT_FIGURES = B.BUILD / B.CELL / "figures.json"
+DEFAULT_RUN_ROOT = B.BUILD / B.CELL / "benches"
+MAX_WORKERS = 6
+EXIT_OK, EXIT_FAIL, EXIT_INPUT = 0, 1, 2
+
+
+def _csv(s: str | None) -> list[str] | None:
+    return None if s is None else [x.strip() for x in s.split(",") if x.strip()]
+
+
+def _round(v: float) -> float:
+    return float(f"{v:.6g}")
+
+
+def conditions(spec: dict) -> tuple[list[str], list[str], list[str]]:
+    c = spec["conditions"]
+    views = list(c["views"]["binding"]) + list(c["views"].get("reported") or [])
+    corners = list(c["corners"]["binding"]) + list(c["corners"].get("reported") or [])
+    supplies = [str(s) for s in c["supplies"]]
+    return views, corners, supplies
+
+
+def read_figures(path: Path) -> dict:
+    """The existing figures file (or {}); a file that exists but does not parse is an error
+    (it is never overwritten blindly)."""
+    if not path.exists():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise B.BenchError(f"{path} exists but does not parse ({e}); not overwriting it") from e
+    if not isinstance(data, dict):
+        raise B.BenchError(f"{path}: top level is not an object; not overwriting it")
+    return data
+
+
+def merge(old: dict, new: dict[tuple[str, str, str], dict], clear_views: list[str], meta: dict,
+          only: set[tuple[str, str, str]] | None = None) -> dict:
+    """old + new: this step's figure names are removed from clear_views first (on a partial run
+    only from the conditions it ran, `only`), then `new` is set; every other key is kept."""
+    out = json.loads(json.dumps(old))   # deep copy
+    for view in clear_views:
+        for corner, by_s in list((out.get(view) or {}).items()):
+            for supply, figs in list(by_s.items()):
+                if only is not None and (view, corner, supply) not in only:
+                    continue
+                for k in B.MY_FIGURES:
+                    figs.pop(k, None)
+                if not figs:
+                    del by_s[supply]
+            if not by_s:
+                del out[view][corner]
+        if view in out and not out[view]:
+            del out[view]
+    for (view, corner, supply), figs in new.items():
+        out.setdefault(view, {}).setdefault(corner, {}).setdefault(supply, {}).update(figs)
+    m = out.setdefault("meta", {})
+    if not isinstance(m, dict):
+        raise B.BenchError("figures.json: meta is not an object")
+    m["benches"] = meta
+    return out
+
+
+def write_figures(path: Path, data: dict) -> None:
+    pgspec.validate_figures(data, str(path))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    os.replace(tmp, path)
+
+
+def _cell(v, fmt: str) -> str:
+    return "FAILED" if v is None else format(v, fmt)
+
+
+def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, str]],
+          failed: dict[tuple[str, str, str], list[str]]) -> str:
+    hdr = (f"{'view':9s} {'corner':6s} {'VDD':4s} | {'Leq nH ac/s11/tran':>24s} | "
+           f"{'Rloss ohm ac/s11/tran':>26s} | {'SRF GHz ac/s11':>15s} | {'Idd mA op/tran':>15s} | "
+           f"{'ReZ@SRF':>8s} | worst dev")
+    lines = [hdr, "-" * len(hdr)]
+    for c in conds:
+        f = figs.get(c, {})
+        g = f.get
+        try:
+            ag = B.agreement(f)
+            worst = max(ag.items(), key=lambda kv: kv[1])
+            dev = f"{worst[1] * 100:.3g} % ({worst[0]})"
+        except (KeyError, ZeroDivisionError):
+            dev = "n/a"
+        note = "" if not failed.get(c) else "  FAILED: " + ", ".join(failed[c])
+        rz = g("rez_srf_ohm")
+        if rz is not None and rz < 0:
+            note += "  (Re Z < 0 at the SRF: open port likely unstable)"
+        lines.append(
+            f"{c[0]:9s} {c[1]:6s} {c[2]:4s} | "
+            f"{_cell(g('leq_100M_nH'), '7.3f')} {_cell(g('leq_100M_nH_s11'), '7.3f')} "
+            f"{_cell(g('leq_100M_nH_tran'), '8.3f')} | "
+            f"{_cell(g('rloss_100M_ohm'), '8.2f')} {_cell(g('rloss_100M_ohm_s11'), '8.2f')} "
+            f"{_cell(g('rloss_100M_ohm_tran'), '8.2f')} | "
+            f"{_cell(g('srf_GHz'), '7.4f')} {_cell(g('srf_GHz_s11'), '7.4f')} | "
+            f"{_cell(g('idd_mA'), '7.4f')} {_cell(g('idd_mA_tran'), '7.4f')} | "
+            f"{_cell(rz, '8.1f')} | {dev}{note}")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    t_wall = time.monotonic()
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--require-views", help="comma list: a missing netlist of these views is an error")
+    ap.add_argument("--views", help="comma list (default: the spec's views)")
+    ap.add_argument("--corners", help="comma list (default: the spec's binding + reported corners)")
+    ap.add_argument("--supplies", help="comma list (default: the spec's supplies)")
+    ap.add_argument("--netlist", action="append", default=[], metavar="VIEW=PATH",
+                    help="use PATH as the netlist of VIEW (needs --figures)")
+    ap.add_argument("--figures", help=f"figures file (default {DEFAULT_FIGURES})")
+    ap.add_argument("--run-root", help=f"parent of the run folders (default {DEFAULT_RUN_ROOT})")
+    ap.add_argument("--workers", type=int, help=f"ngspice processes (at most min(cpu, {MAX_WORKERS}))")
+    a = ap.parse_args(argv)
+
+    try:
+        spec, design = B.load_inputs()
+        all_views, all_corners, all_supplies = conditions(spec)
+    except (B.BenchError, KeyError, TypeError) as e:
+        print(f"run_benches: input error: {e}", file=sys.stderr)
+        return EXIT_INPUT
+    views = _csv(a.views) or all_views
+    corners = _csv(a.corners) or all_corners
+    supplies = _csv(a.supplies) or all_supplies
+    require = _csv(a.require_views) or []
+    netlists = dict(B.NETLISTS)
+    for item in a.netlist:
+        if "=" not in item:
+            print(f"run_benches: --netlist wants VIEW=PATH, got {item!r}", file=sys.stderr)
+            return EXIT_INPUT
+        v, p = item.split("=", 1)
+        netlists[v] = Path(p).resolve()
+    bad = ([v for v in views + require if v not in B.NETLISTS] + [c for c in corners if c not in all_corners]
+           + [s for s in supplies if s not in all_supplies])
+    if bad:
+        print(f"run_benches: not in the spec's conditions: {bad}", file=sys.stderr)
+        return EXIT_INPUT
+    partial = (set(views) != set(all_views) or set(corners) != set(all_corners)
+               or set(supplies) != set(all_supplies) or bool(a.netlist))
+    figures_path = Path(a.figures).resolve() if a.figures else DEFAULT_FIGURES
+    if partial and figures_path == DEFAULT_FIGURES.resolve():
+        print(f"run_benches: a partial run (view/corner/supply subset or --netlist) needs its own "
+              f"--figures file, not {DEFAULT_FIGURES}", file=sys.stderr)
+        return EXIT_INPUT
+    run_root = Path(a.run_root).resolve() if a.run_root else DEFAULT_RUN_ROOT
+    cpu = os.cpu_count() or 1
+    workers = min(cpu, MAX_WORKERS, a.workers or MAX_WORKERS)
+    if workers < 1:
+        print("run_benches: --workers must be >= 1", file=sys.stderr)
+        return EXIT_INPUT
+
+    # ---- which views can run
+    run_views, skipped = [], []
+    for v in views:
+        nl = Path(netlists[v])
+        if nl.is_file():
+            run_views.append(v)
+            continue
+        if v in require:
+            print(f"run_benches: ERROR view {v}: netlist {nl} does not exist (required by --require-views)",
+                  file=sys.stderr)
+            return EXIT_INPUT
+        skipped.append(v)
+        print(f"run_benches: skip view {v}: netlist {nl} does not exist yet "
+              f"(the spec checker lists its figures as missing)")
+
+    # ---- decks
+    jobs, keys = [], []
+    conds = [(v, c, s) for v in run_views for c in corners for s in supplies]
+    try:
+        for v, c, s in conds:
+            for b in B.BENCHES:
+                deck = B.render_bench(b, spec=spec, design=design, corner=c, supply=s, netlist_path=netlists[v])
+                jobs.append((deck, run_root / v / c / s / b, b, B.run_kwargs(b)))
+                keys.append((v, c, s, b))
+    except (B.BenchError, ngspice.NgspiceError, ValueError) as e:
+        print(f"run_benches: cannot render the benches: {e}", file=sys.stderr)
+        return EXIT_INPUT
+    print(f"run_benches: {len(jobs)} ngspice runs ({len(run_views)} view(s) x {len(corners)} corner(s) x "
+          f"{len(supplies)} supply(ies) x {len(B.BENCHES)} benches) on {workers} workers")
+
+    # ---- run
+    figs: dict[tuple[str, str, str], dict] = {c: {} for c in conds}
+    failed: dict[tuple[str, str, str], list[str]] = {}
+    errors: list[str] = []
+    t_sim = time.monotonic()
+    try:
+        results = ngspice.run_many(jobs, workers=workers) if jobs else []
+    except ngspice.NgspiceError as e:
+        results = None
+        errors.append(str(e))
+        for c in conds:
+            failed[c] = ["ngspice"]
+    sim_s = time.monotonic() - t_sim
+    if results is not None:
+        for (v, c, s, b), r in zip(keys, results):
+            try:
+                vals = B.evaluate(b, r, spec)
+                for k, x in vals.items():
+                    if not math.isfinite(x):
+                        raise B.BenchError(f"{k} is not finite ({x})")
+                figs[(v, c, s)].update({k: _round(x) for k, x in vals.items()})
+            except (B.BenchError, ngspice.NgspiceError, KeyError) as e:
+                failed.setdefault((v, c, s), []).append(b)
+                errors.append(f"{v}/{c}/{s}/{b} (run folder {r.run_dir}): {e}")
+
+    # ---- figures.json
+    wall = time.monotonic() - t_wall
+    meta = {
+        "netlists": {v: {"path": str(netlists[v]), "mtime": Path(netlists[v]).stat().st_mtime} for v in run_views},
+        "skipped_views": skipped,
+        "corners": corners, "supplies": supplies,
+        "runs": len(jobs), "workers": workers,
+        "failed": sorted(f"{v}/{c}/{s}/{b}" for (v, c, s), bs in failed.items() for b in bs),
+        "settings": {"ac": B.AC, "iac_A": B.IAC_A, "z0_ohm": B.Z0, "cblk_F": B.CBLK_F, "tran": B.TRAN,
+                     "f0_Hz": B.f0_hz(spec)},
+        "sim_s": round(sim_s, 2),
+        "wall_s": round(wall, 2),
+        "finished": _dt.datetime.now().isoformat(timespec="seconds"),
+    }
+    try:
+        old = read_figures(figures_path)
+        new = merge(old, {c: f for c, f in figs.items() if f}, views, meta,
+                    only=set(conds) if partial else None)
+        write_figures(figures_path, new)
+    except (B.BenchError, pgspec.FiguresError) as e:
+        print(f"run_benches: {e}", file=sys.stderr)
+        return EXIT_INPUT
+
+    print()
+    print(table(figs, conds, failed))
+    if skipped:
+        print(f"skipped views (no netlist): {', '.join(skipped)}")
+    for e in errors:
+        print(f"ERROR {e}", file=sys.stderr)
+    n_fig = sum(len(f) for f in figs.values())
+    wall = time.monotonic() - t_wall
+    print(f"\nfigures: {figures_path} ({n_fig} figures written, {len(meta['failed'])} bench(es) failed)")
+    print(f"wall time: {wall:.1f} s for {len(jobs)} runs on {workers} workers (simulation {sim_s:.1f} s)")
+    return EXIT_FAIL if errors else EXIT_OK
+
+
+if __name__ == "__main__":
+    sys.exit(main())

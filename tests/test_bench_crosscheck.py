@@ -1,0 +1,364 @@
+"""gyrator_core benches: every figure agrees with its independent method, and faults are caught.
+
+Cross-check (schematic view, tt, 1.8 V; the other corners only in `make figures`):
+  Leq   zin_ac vs zin_s11 and zin_tran        within 2 % of Leq
+  Rloss zin_ac vs zin_s11 and zin_tran        within 2 % of |Z(100 MHz)|: Rloss is near zero by
+        design, so 2 % of Rloss itself would ask for an agreement no method has (and would fail
+        or pass by accident as Rloss crosses zero); |Z| is the scale the methods measure on
+  SRF   zin_ac vs zin_s11                     within 2 %
+  Idd   idd_op vs zin_tran (whole-period mean) within 2 %
+The figures come from build/gyrator_core/figures.json when it is newer than the schematic
+netlist and every bench input (templates, bench code, design and spec yaml) and was made from
+that netlist; otherwise the four benches run here (tt / 1.8 V only) on the flow's netlist, or -
+when that is missing or stale - on a netlist this test makes from xschem/gyrator_core.sch with
+pgflow.xschem.  The fault copies below always run (4 runs, in the same batch).
+
+Faults that must be caught (planted in copies of the rendered decks, same DUT):
+  * current injected with the wrong sign (zin_ac), current sense reversed (zin_tran);
+  * a factor of 2 in the probe current (zin_ac);
+  * the bias emulation's supply counted as core current (idd_op);
+  * unit tests: the 2 pi in Leq, min/max confusion in the SRF pick (highest DOWNWARD crossing,
+    not the lowest one, not an upward one) and in the supply current (mean over whole periods,
+    not the peak), Rloss scaled by |Z| and not by Rloss.
+Known answer: the same benches on an ideal series R-L || C "DUT" with its pins in a shuffled
+order must give the analytic Leq, Rloss, SRF and Idd.
+"""
+from __future__ import annotations
+
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+for p in (REPO, REPO / "sim" / "gyrator_core"):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+import benches as B  # noqa: E402
+
+from pgflow import ngspice, paths  # noqa: E402
+
+TB = paths.BUILD / "tests" / "test_bench_crosscheck"
+CORNER, SUPPLY = "tt", "1.8"
+WORKERS = min(6, __import__("os").cpu_count() or 1)
+
+# the ideal known-answer DUT: series R-L from in to vss, C across it, a resistor for Idd
+G_R, G_L, G_C, G_RDD = 2.0, 60e-9, 0.1e-12, 900.0
+G_PINS = ["vbp", "vss", "in", "vdd", "vbc", "vb2", "vbn6", "vbn1"]     # not the yaml order
+
+
+# ----------------------------------------------------------------------------- helpers
+def z_golden(f):
+    w = 2 * np.pi * np.asarray(f, float)
+    return 1.0 / (1.0 / (G_R + 1j * w * G_L) + 1j * w * G_C)
+
+
+def srf_golden() -> float:
+    return math.sqrt(1.0 / (G_L * G_C) - (G_R / G_L) ** 2) / (2 * math.pi)
+
+
+def golden_netlist(path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([
+        "* known-answer DUT for the bench tests (ideal parts: a test fixture, never a design)",
+        f".subckt gyrator_core {' '.join(G_PINS)}",
+        f"RS in m {G_R}", f"LS m vss {G_L}", f"CP in vss {G_C}", f"RDD vdd vss {G_RDD}",
+        ".ends", ""]))
+    return path
+
+
+def decks_for(netlist: Path, tag: str, spec, design, faults: dict[str, tuple[str, str, str]] | None = None,
+              clean: bool = True) -> list[tuple]:
+    """Jobs (deck, run folder, name, kwargs) of the four benches (clean) and of faulted copies
+    (name -> (bench, old text, new text): the text must occur exactly once)."""
+    jobs = []
+    for b in B.BENCHES if clean else ():
+        deck = B.render_bench(b, spec=spec, design=design, corner=CORNER, supply=SUPPLY, netlist_path=netlist)
+        jobs.append((deck, TB / tag / b, b, B.run_kwargs(b)))
+    for fname, (b, old, new) in (faults or {}).items():
+        deck = B.render_bench(b, spec=spec, design=design, corner=CORNER, supply=SUPPLY, netlist_path=netlist)
+        assert deck.count(old) == 1, f"fault {fname}: {old!r} not found exactly once in {b}"
+        jobs.append((deck.replace(old, new), TB / tag / fname, fname, B.run_kwargs(b)))
+    return jobs
+
+
+def run_batch(groups: dict[str, list[tuple]]) -> dict[str, dict]:
+    """Run every group's jobs in ONE run_many batch; results by group, then by run name."""
+    flat = [(g, j) for g, jobs in groups.items() for j in jobs]
+    res = ngspice.run_many([j for _, j in flat], workers=WORKERS)
+    out: dict[str, dict] = {g: {} for g in groups}
+    for (g, j), r in zip(flat, res):
+        out[g][j[2]] = r
+    return out
+
+
+def figures_of(results: dict, spec, benches=B.BENCHES) -> dict:
+    figs = {}
+    for b in benches:
+        figs.update(B.evaluate(b, results[b], spec))
+    return figs
+
+
+def with_fault(figs: dict, results: dict, fault: str, bench: str, spec) -> dict:
+    bad = dict(figs)
+    bad.update(B.evaluate(bench, results[fault], spec))
+    return bad
+
+
+# ----------------------------------------------------------------------------- fixtures
+@pytest.fixture(scope="module")
+def kit():
+    if not paths.SPICE_LIB.is_file():
+        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT})", pytrace=False)
+    if shutil.which(ngspice.NGSPICE) is None:
+        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
+    return paths.KIT
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return B.load_inputs()
+
+
+def _inputs_mtime() -> float:
+    files = list(B.TEMPLATE_FILES) + [B.SPEC_YAML, B.DESIGN_YAML, Path(B.__file__),
+                                      REPO / "pgflow" / "ngspice.py"]
+    return max(f.stat().st_mtime for f in files)
+
+
+@pytest.fixture(scope="module")
+def schematic_netlist(kit, inputs):
+    """The flow's schematic netlist when present and fresh, else one made here from the .sch."""
+    spec, design = inputs
+    flow = B.NETLISTS["schematic"]
+    if flow.is_file():
+        try:
+            B.dut_ports(flow, design)
+            return flow
+        except B.BenchError:
+            pass   # stale: make our own below
+    from pgflow.xschem import netlist_sch
+    sch = REPO / "xschem" / f"{B.CELL}.sch"
+    r = netlist_sch(sch, lvs=False, run_dir=TB / "xschem_sim")
+    assert r.ok, r.summary()
+    return r.spice
+
+
+FAULTS = {
+    "ac_wrong_sign": ("zin_ac", "IAC 0 in dc 0 ac 1", "IAC in 0 dc 0 ac 1"),
+    "ac_factor_2": ("zin_ac", "IAC 0 in dc 0 ac 1", "IAC 0 in dc 0 ac 2"),
+    "tran_sense_reversed": ("zin_tran", "VSNS inj in dc 0", "VSNS in inj dc 0"),
+    "op_counts_bias_supply": ("idd_op", "let idd_a = -i(vdd)", "let idd_a = -i(vdd) - i(vddb)"),
+}
+
+
+def reusable_figures(netlist: Path) -> dict | None:
+    """schematic/tt/1.8 figures of build/gyrator_core/figures.json if it is newer than the
+    netlist and every bench input and was made from this netlist; else None."""
+    fj = B.BUILD / B.CELL / "figures.json"
+    if not fj.is_file() or netlist != B.NETLISTS["schematic"]:
+        return None
+    try:
+        data = json.loads(fj.read_text())
+    except json.JSONDecodeError:
+        return None
+    meta = (data.get("meta") or {}).get("benches") or {}
+    used = (meta.get("netlists") or {}).get("schematic", {}).get("path")
+    figs = data.get("schematic", {}).get(CORNER, {}).get(SUPPLY, {})
+    newer = fj.stat().st_mtime > max(netlist.stat().st_mtime, _inputs_mtime())
+    if newer and used == str(netlist) and all(k in figs for k in B.MY_FIGURES):
+        return figs
+    return None
+
+
+@pytest.fixture(scope="module")
+def runs(kit, inputs, schematic_netlist):
+    """One batch: the known-answer DUT's four benches, the schematic's fault copies and - only
+    when figures.json cannot be re-used - the schematic's four clean benches."""
+    spec, design = inputs
+    golden = golden_netlist(TB / "golden" / "golden_dut.spice")
+    reuse = reusable_figures(schematic_netlist)
+    groups = {"golden": decks_for(golden, "golden", spec, design),
+              "schematic": decks_for(schematic_netlist, "schematic", spec, design, FAULTS, clean=reuse is None)}
+    out = run_batch(groups)
+    if reuse is not None:
+        out["schematic_figures"] = ("figures.json", reuse)
+    else:
+        out["schematic_figures"] = ("ran here", figures_of(out["schematic"], spec))
+    return out
+
+
+@pytest.fixture(scope="module")
+def schematic(runs):
+    """(source, tt/1.8 V figures, results of the fault copies)."""
+    source, figs = runs["schematic_figures"]
+    return source, figs, runs["schematic"]
+
+
+@pytest.fixture(scope="module")
+def golden_runs(runs):
+    return runs["golden"]
+
+
+# ----------------------------------------------------------------------------- the cross-check
+def test_crosscheck_schematic_tt_1v8(schematic):
+    source, figs, _ = schematic
+    fails = B.crosscheck(figs)
+    print(f"schematic {CORNER}/{SUPPLY} V figures ({source}): "
+          + ", ".join(f"{k}={figs[k]:.6g}" for k in B.MY_FIGURES if k in figs))
+    if not fails or "missing" not in fails[0]:
+        print("agreement: " + ", ".join(f"{k} {v * 100:.3g} %" for k, v in B.agreement(figs).items()))
+    assert not fails, f"methods disagree at schematic {CORNER}/{SUPPLY} V ({source}): {fails}"
+
+
+# ----------------------------------------------------------------------------- planted faults
+def test_wrong_sign_injection_is_caught(inputs, schematic):
+    spec, _ = inputs
+    _, good, res = schematic
+    bad = with_fault(good, res, "ac_wrong_sign", "zin_ac", spec)
+    assert bad["leq_100M_nH"] == pytest.approx(-good["leq_100M_nH"], rel=1e-5)
+    assert bad["rloss_100M_ohm"] == pytest.approx(-good["rloss_100M_ohm"], rel=1e-5)
+    fails = B.crosscheck(bad)
+    assert any(f.startswith("leq_s11") for f in fails) and any(f.startswith("leq_tran") for f in fails), fails
+
+
+def test_factor_2_is_caught(inputs, schematic):
+    spec, _ = inputs
+    _, good, res = schematic
+    bad = with_fault(good, res, "ac_factor_2", "zin_ac", spec)
+    assert bad["leq_100M_nH"] == pytest.approx(2 * good["leq_100M_nH"], rel=1e-5)
+    fails = B.crosscheck(bad)
+    assert any(f.startswith("leq_s11") for f in fails) and any(f.startswith("leq_tran") for f in fails), fails
+
+
+def test_reversed_current_sense_in_tran_is_caught(inputs, schematic):
+    spec, _ = inputs
+    _, good, res = schematic
+    bad = with_fault(good, res, "tran_sense_reversed", "zin_tran", spec)
+    assert bad["leq_100M_nH_tran"] == pytest.approx(-good["leq_100M_nH_tran"], rel=1e-3)
+    assert any(f.startswith("leq_tran") for f in B.crosscheck(bad))
+
+
+def test_bias_supply_counted_as_core_current_is_caught(inputs, schematic):
+    spec, _ = inputs
+    _, good, res = schematic
+    bad = with_fault(good, res, "op_counts_bias_supply", "idd_op", spec)
+    assert bad["idd_mA"] > good["idd_mA"]
+    assert any(f.startswith("idd_tran") for f in B.crosscheck(bad))
+
+
+# ----------------------------------------------------------------------------- known answer
+def test_known_answer_dut(inputs, golden_runs):
+    """Every bench on the ideal R-L || C DUT (pins shuffled) gives the analytic figures."""
+    spec, _ = inputs
+    f0 = B.f0_hz(spec)
+    figs = figures_of(golden_runs, spec)
+    z0 = complex(z_golden(f0))
+    leq, rl, srf = z0.imag / (2 * math.pi * f0) * 1e9, z0.real, srf_golden() / 1e9
+    for k in ("leq_100M_nH", "leq_100M_nH_s11"):
+        assert figs[k] == pytest.approx(leq, rel=1e-4), k
+    assert figs["leq_100M_nH_tran"] == pytest.approx(leq, rel=5e-3)
+    for k, tol in (("rloss_100M_ohm", 1e-4), ("rloss_100M_ohm_s11", 1e-4), ("rloss_100M_ohm_tran", 5e-3)):
+        assert abs(figs[k] - rl) <= tol * abs(z0), (k, figs[k], rl)
+    for k in ("srf_GHz", "srf_GHz_s11"):
+        assert figs[k] == pytest.approx(srf, rel=2e-3), k
+    idd = float(SUPPLY) / G_RDD * 1e3
+    assert figs["idd_mA"] == pytest.approx(idd, rel=1e-5)
+    assert figs["idd_mA_tran"] == pytest.approx(idd, rel=1e-4)
+    for fx in B.F_EXTRA:
+        zx = complex(z_golden(fx))
+        tag = f"{fx / 1e6:g}M"
+        assert figs[f"leq_{tag}_nH"] == pytest.approx(zx.imag / (2 * math.pi * fx) * 1e9, rel=1e-4)
+    assert B.crosscheck(figs) == []
+
+
+# ----------------------------------------------------------------------------- unit checks (no ngspice)
+def test_leq_is_im_z_over_omega():
+    for L in (10e-9, 60e-9):
+        z = complex(3.0, 2 * math.pi * 1e8 * L)
+        assert B.leq_nH(z, 1e8) == pytest.approx(L * 1e9, rel=1e-12)   # not /f, not /(pi f)
+
+
+def test_srf_is_the_highest_downward_crossing():
+    f = np.logspace(7, math.log10(5e9), 301)
+    # Im Z: + up to 0.5 GHz, - to 0.8 GHz, + to 2 GHz, - above: crossings down 0.5, up 0.8, down 2.0
+    im = np.where(f < 0.5e9, 1.0, np.where(f < 0.8e9, -1.0, np.where(f < 2e9, 1.0, -1.0))) * (1 + f / 1e9)
+    srf = B.srf_hz(f, 1.0 + 1j * im)
+    assert 1.9e9 < srf <= 2.0e9 * 1.03            # not 0.5 GHz (the lowest), not 0.8 GHz (upward)
+    with pytest.raises(B.BenchError):
+        B.srf_hz(f, 1.0 + 1j * np.ones_like(f))     # never capacitive: no SRF, no number
+
+
+def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8) -> ngspice.Table:
+    """A zin_tran wrdata table as ngspice would write it: V(in) = 1.2 + Re(Z I), I = 20 uA cos,
+    i(vdd) = -(2 mA + 0.5 mA sin + 0.3 mA cos 2wt) (the source delivers current)."""
+    tt = B.tran_times(f0)
+    t = np.arange(tt["TSTART"], tt["TSTOP"] + 1e-3 * tt["TSTEP"], tt["TSTEP"])
+    w = 2 * np.pi * f0
+    i = 20e-6 * np.cos(w * t)
+    v = 1.2 + 20e-6 * abs(z) * np.cos(w * t + np.angle(z))
+    if extra_v is not None:
+        v = v + extra_v(t)
+    ivdd = -(2e-3 + 0.5e-3 * np.sin(w * t) + 0.3e-3 * np.cos(2 * w * t))
+    return ngspice.Table(["time", "v(in)", "i(vsns)", "i(vdd)"], np.column_stack([t, v, i, ivdd]))
+
+
+def test_tran_evaluation_on_a_known_waveform():
+    """Fourier over whole periods, sign conventions, and the supply current = the whole-period
+    MEAN of the vdd current (2 mA here; its peak is 2.8 mA and its minimum 1.2 mA)."""
+    f0 = 1e8
+    z = complex(0.4, 2 * np.pi * f0 * 60e-9)
+    out = B.eval_tran(_synthetic_tran(z), f0)
+    assert out["leq_100M_nH_tran"] == pytest.approx(60.0, rel=1e-4)
+    assert abs(out["rloss_100M_ohm_tran"] - 0.4) <= 1e-4 * abs(z)
+    assert out["idd_mA_tran"] == pytest.approx(2.0, rel=1e-9)
+    # a transient still decaying in the kept window, or a large 3rd harmonic, fails closed
+    T = 1 / f0
+    t0 = B.tran_times(f0)["WSTART"]
+    with pytest.raises(B.BenchError, match="not settled"):
+        B.eval_tran(_synthetic_tran(z, lambda t: 2e-4 * np.exp(-(t - t0) / (5 * T)) * np.sin(2 * np.pi * f0 * t)), f0)
+    with pytest.raises(B.BenchError, match="small-signal"):
+        B.eval_tran(_synthetic_tran(z, lambda t: 1e-5 * np.cos(6 * np.pi * f0 * t)), f0)
+
+
+def test_rloss_is_compared_on_the_scale_of_z():
+    figs = {"leq_100M_nH": 60.0, "leq_100M_nH_s11": 60.1, "leq_100M_nH_tran": 59.9,
+            "rloss_100M_ohm": 0.1, "rloss_100M_ohm_s11": 0.3, "rloss_100M_ohm_tran": -0.2,
+            "zmag_100M_ohm": 37.7, "srf_GHz": 1.5, "srf_GHz_s11": 1.5,
+            "idd_mA": 2.0, "idd_mA_tran": 2.01}
+    full = {k: figs.get(k, 1.0) for k in B.MY_FIGURES} | figs
+    assert B.crosscheck(full) == []                 # 0.2 ohm of 37.7 ohm: agrees (it is 200 % of Rloss)
+    bad = dict(full, rloss_100M_ohm_s11=0.1 + 0.03 * 37.7)
+    assert any(f.startswith("rloss_s11") for f in B.crosscheck(bad))
+    assert any(f.startswith("srf_s11") for f in B.crosscheck(dict(full, srf_GHz_s11=3.0)))
+    assert any(f.startswith("idd_tran") for f in B.crosscheck(dict(full, idd_mA_tran=1.0)))
+    assert B.crosscheck(dict(full, leq_100M_nH_tran=float("nan")))
+
+
+def test_bias_replicas_are_computed_from_the_yaml(inputs):
+    spec, design = inputs
+    reps = {r.pin: r for r in B.bias_replicas(spec, design)}
+    for pin, p in spec["pins"].items():
+        if p.get("type") != "bias":
+            continue
+        bv = p["bench_value"]
+        if bv["kind"] == "voltage":
+            assert float(reps[pin].values["V"]) == bv["value"]
+            continue
+        model, *_, w, l, nf = design["devices"][bv["device"]]
+        v = reps[pin].values
+        assert (v["MODEL"], float(v["W"]), float(v["L"])) == (model, w / nf, l)
+        assert float(v["I"]) == pytest.approx(bv["current"] / nf, rel=1e-12)
+    # a change in the design moves the replica (nothing copied by hand)
+    d2 = json.loads(json.dumps(design))
+    d2["devices"]["M1"][5] *= 2
+    pin_m1 = next(p for p, x in spec["pins"].items() if (x.get("bench_value") or {}).get("device") == "M1")
+    r2 = {r.pin: r for r in B.bias_replicas(spec, d2)}
+    assert float(r2[pin_m1].values["W"]) == 2 * float(reps[pin_m1].values["W"])
+    text = B.render_bias_emulation(spec, design)
+    assert "${" not in text and text.count(".subckt biasemu") == 1
