@@ -1,6 +1,6 @@
 # prairie-gyrator (SKY130): `make` = set-up + the core flow; `make test` = the tests.
 #
-#   make            setup netlist gds drc lvs pex figures spec   (the main job)
+#   make            setup netlist gds signoff pex figures spec   (the main job)
 #   make test       .venv/bin/python -m pytest -q tests  (CI runs this; no tests = failure)
 #   make spec       the spec checker alone: the ONE list of unmet binding rows + datasheet
 #
@@ -25,9 +25,9 @@ SPECFLAGS ?=
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup netlist gds drc lvs pex figures spec test devices clean
+.PHONY: all setup netlist gds drc lvs signoff pex figures spec test devices hand clean
 
-all: setup netlist gds drc lvs pex figures spec
+all: setup hand netlist gds signoff pex figures spec
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -59,6 +59,10 @@ lvs: setup netlist
 	@$(call need,pgflow/lvs.py)
 	$(PY) -m pgflow.lvs $(CELL)
 
+# both DRC decks, the guard-ring check, LVS and the area -> figures.json "signoff" (exit 1 on a miss)
+signoff: setup netlist
+	$(PY) -m pgflow.signoff $(CELL)
+
 pex: setup
 	@$(call need,pgflow/pex.py)
 	$(PY) -m pgflow.pex $(CELL)
@@ -71,6 +75,12 @@ figures: setup netlist
 # figures, a failing sign-off row, or (released / --release) any unmet binding row
 spec: setup
 	$(PY) -m pgflow.spec $(SPEC) $(FIGURES) $(SPECFLAGS)
+
+# ---- hand analysis: symbolic Zin, the ideal netlist in ngspice, gm/ID sizing predictions ---------
+hand: setup
+	$(PY) analysis/zin_symbolic.py
+	$(PY) analysis/ideal_ngspice.py
+	$(PY) analysis/sizing.py
 
 # ---- devices: characterisation of the kit's devices the design uses --------------------
 devices: setup

@@ -28,6 +28,12 @@ Terminal names and layers:
                 plate: a clean landing spot)] ; "CBOT" [met3 bottom-plate tab (primary, left
                 of capm), met2 pad under that tab (via2 array to the tab), met3 whole plate].
   ptap_ring / ntap_ring : "B" four met1 boxes (bottom, top, left, right) forming the closed ring.
+  nfet_lvt / pfet_lvt (or nfet/pfet with lvt=True): as nfet/pfet, plus LVTN 125/44 over the
+                diffusion + 0.18; Magic extracts sky130_fd_pr__{n,p}fet_01v8_lvt (pfet: l >= 0.35).
+  res_xhigh_po_0p35 : "A", "B" [met1 bar over the contact slot (primary), li] at the two ends of a
+                serpentine; Magic extracts ONE sky130_fd_pr__res_xhigh_po_0p35 with l = the l asked
+                for (xpo_length() is the measured rule); the body is the substrate.
+  mim_cap(top_m2=True) : "CTOP" gets a third term, the met2 pad of a met4 -> met2 stack in the tab.
 
 Helpers for a core generator: ``rect``, ``wire`` (Manhattan path), ``via_stack`` (li..met4),
 ``pin`` (xx/16 rectangle with text on xx/16 and xx/5), ``um``/``to_um`` unit conversion.
@@ -62,6 +68,9 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
+    "lvtn": (125, 44),        # low-Vt implant (nfet_01v8_lvt / pfet_01v8_lvt)
+    "urpm": (79, 20),         # 2 kohm/sq poly implant (res_xhigh_po)
+    "polyres": (66, 13),      # poly resistor id (the resistor body, terminals excluded)
 }
 # pin (xx/16) and label (xx/5) purposes exist for these conducting layers
 PIN_LAYERS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
@@ -107,6 +116,21 @@ RULES = {
     "capm_w": 1000, "capm_space": 840, "m3_capm_enc": 140, "capm_via3_enc": 140,
     "capm_via2_space": 140,    # capm.8 as Magic sees it (0.10 + via2.4 0.04)
     "capm_m3_space": 1340,     # capm.11 (Magic) capm to unrelated met3
+    # low-Vt implant
+    "lvtn_enc": 180,           # LVTN around the diffusion (Magic writes gate + 0.18; lvtn.4b)
+    "lvtn_w": 380,             # lvtn.1a / lvtn.2 (width, spacing)
+    "lvt_pfet_l": 350,         # pfet_01v8_lvt model bins start at L = 0.35
+    # res_xhigh_po_0p35 (Magic uhrpoly / xpc; KLayout urpm.*)
+    "xpo_w": 350,              # the 0p35 device width
+    "xpo_space": 210,          # poly.2 between resistor segments (Magic: xhrpoly/uhrpoly/xpc 0.21)
+    "xpo_term": 2080,          # poly terminal beyond POLYRES: xpc = term + 0.08 >= 2.16 (Magic extend)
+    "xpo_licon_w": 190,        # licon.1b poly-resistor contact slot 0.19 x 2.0
+    "xpo_licon_l": 2000,       # licon.1c
+    "xpo_licon_enc": 80,       # slot border inside xpc (Magic's own output)
+    "xpo_npc_enc": 95,         # NPC = resistor + 0.095 (Magic's own output)
+    "xpo_psdm_enc": 110,       # PSDM = resistor + 0.11 (Magic's own output)
+    "urpm_enc": 200,           # URPM = resistor + 0.2 (Magic's own output)
+    "urpm_w": 1270,            # urpm.1a
 }
 
 # ordered routing stack: (layer, cut above it)
@@ -353,26 +377,31 @@ def pin(cell: kdb.Cell, layer: str, box, text: str) -> kdb.Box:
     ln = PIN_LAYERS[layer]
     ly = cell.layout()
     cell.shapes(ly.layer(ln, 16)).insert(b)
-    c = b.center()
+    # text at the centre, on the 5 nm grid (an off-grid text makes Magic rescale its units)
+    cx, cy = snap_down((b.left + b.right) / 2), snap_down((b.bottom + b.top) / 2)
     for dt in (16, 5):
-        cell.shapes(ly.layer(ln, dt)).insert(kdb.Text(text, kdb.Trans(c.x, c.y)))
+        cell.shapes(ly.layer(ln, dt)).insert(kdb.Text(text, kdb.Trans(cx, cy)))
     return b
 
 
 # ----------------------------------------------------------------------------- MOSFETs
 def _mos(layout: kdb.Layout, w_finger: float, l: float, nf: int, kind: str, name: str | None,
-         d_strap: bool | None, rules: dict | None) -> Device:
+         d_strap: bool | None, rules: dict | None, lvt: bool = False) -> Device:
     r = _rules(rules)
     W, L = um(w_finger), um(l)
     if nf < 1:
         raise ValueError("nf >= 1")
     if L < r["poly_w"]:
         raise ValueError(f"l={l} below poly.1a")
+    if lvt and kind == "p" and L < r["lvt_pfet_l"]:
+        raise ValueError(f"pfet_01v8_lvt needs l >= {r['lvt_pfet_l'] / 1000} um (l={l})")
     min_w = 2 * r["diff_licon_enc"] + r["licon"]
     if W < max(min_w, 420):
         raise ValueError(f"w_finger={w_finger} below {max(min_w, 420) / 1000} um")
     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
-    cell = new_cell(layout, name or f"{kind}fet_W{_fmt(w_finger)}_L{_fmt(l)}_nf{nf}")
+    if lvt:
+        model += "_lvt"
+    cell = new_cell(layout, name or f"{kind}fet{'_lvt' if lvt else ''}_W{_fmt(w_finger)}_L{_fmt(l)}_nf{nf}")
 
     lc, lg = r["licon"], r["licon_gate"]
     sd_w = 2 * lg + lc                                          # contacted S/D region between gates
@@ -493,13 +522,15 @@ def _mos(layout: kdb.Layout, w_finger: float, l: float, nf: int, kind: str, name
     rect(cell, sd, _grow_to_min(imp, r["sdm_w"], 0))
     if kind == "p":
         rect(cell, "nwell", _grow_to_min(diff.enlarged(r["nwell_enc"], r["nwell_enc"]), r["nwell_w"], 0))
+    if lvt:   # LVTN over the whole diffusion (every gate) + 0.18
+        rect(cell, "lvtn", _grow_to_min(diff.enlarged(r["lvtn_enc"], r["lvtn_enc"]), r["lvtn_w"], 0))
 
     params = {"model": model, "w_finger": W / 1000, "l": L / 1000, "nf": nf, "w_total": nf * W / 1000}
     return Device(terms={"G": [Term("met1", g_m1)], "S": s_terms, "D": d_terms}, cell=cell, params=params)
 
 
 def nfet(layout: kdb.Layout, w_finger: float, l: float, nf: int = 1, name: str | None = None,
-         d_strap: bool | None = None, rules: dict | None = None) -> Device:
+         d_strap: bool | None = None, rules: dict | None = None, lvt: bool = False) -> Device:
     """Multi-finger sky130_fd_pr__nfet_01v8 (no body contact: place it in a ptap_ring).
 
     w_finger : width of one finger in um (total W = nf * w_finger); >= 0.42
@@ -508,32 +539,53 @@ def nfet(layout: kdb.Layout, w_finger: float, l: float, nf: int = 1, name: str |
     name     : cell name (made unique); default nfet_W<w>_L<l>_nf<nf>
     d_strap  : met2 strap over the drain columns (default: when there are >= 2 drain columns)
     rules    : rule overrides in nm (planted-fault test cases only)
+    lvt      : sky130_fd_pr__nfet_01v8_lvt (LVTN 125/44 = diffusion + 0.18); see nfet_lvt
 
     Geometry: diffusion from (0, 0) to (total, W); poly fingers vertical; gates tied by a
     contacted poly bar above the diffusion (licon + NPC + li + mcon + met1 "G" strap);
     sources strapped on met1 below the diffusion; nsdm = diff + 0.125.
     """
-    return _mos(layout, w_finger, l, nf, "n", name, d_strap, rules)
+    return _mos(layout, w_finger, l, nf, "n", name, d_strap, rules, lvt)
 
 
 def pfet(layout: kdb.Layout, w_finger: float, l: float, nf: int = 1, name: str | None = None,
-         d_strap: bool | None = None, rules: dict | None = None) -> Device:
+         d_strap: bool | None = None, rules: dict | None = None, lvt: bool = False) -> Device:
     """Multi-finger sky130_fd_pr__pfet_01v8: same as nfet with psdm and nwell = diff + 0.18.
 
     Put it inside an ntap_ring (n-tap + nsdm + nwell) which provides the body.
+    lvt=True: sky130_fd_pr__pfet_01v8_lvt (LVTN = diffusion + 0.18; needs l >= 0.35).
     """
-    return _mos(layout, w_finger, l, nf, "p", name, d_strap, rules)
+    return _mos(layout, w_finger, l, nf, "p", name, d_strap, rules, lvt)
+
+
+def nfet_lvt(layout: kdb.Layout, w_finger: float, l: float, nf: int = 1, name: str | None = None,
+             d_strap: bool | None = None, rules: dict | None = None) -> Device:
+    """sky130_fd_pr__nfet_01v8_lvt: nfet() plus LVTN (125/44) = diffusion + 0.18 (Magic reads the
+    gate under LVTN as nfetlvt).  Keep >= 0.36 um (lvtn.3a; 0.415 in the S/D direction,
+    lvtn.3b) between its LVTN and the gate of a non-lvt fet, and LVTN of two devices either
+    merged or >= 0.38 apart (lvtn.2)."""
+    return _mos(layout, w_finger, l, nf, "n", name, d_strap, rules, True)
+
+
+def pfet_lvt(layout: kdb.Layout, w_finger: float, l: float, nf: int = 1, name: str | None = None,
+             d_strap: bool | None = None, rules: dict | None = None) -> Device:
+    """sky130_fd_pr__pfet_01v8_lvt: pfet() plus LVTN = diffusion + 0.18; l >= 0.35 um."""
+    return _mos(layout, w_finger, l, nf, "p", name, d_strap, rules, True)
 
 
 # ----------------------------------------------------------------------------- MiM capacitor
 def mim_cap(layout: kdb.Layout, w: float, l: float, name: str | None = None, tab: float = 1.5,
-            rules: dict | None = None) -> Device:
+            rules: dict | None = None, top_m2: bool = False, top_m2_pos: float = 0.5) -> Device:
     """sky130_fd_pr__cap_mim_m3_1 unit.
 
     w, l   : capm (89/44) size in um along x and y (this is the W/L Magic extracts); >= 1.0
     tab    : length (um) of the met3 bottom-plate tab (left, -x) and the met4 top-plate tab
              (right, +x) that carry the connection points
     rules  : rule overrides in nm (planted-fault test cases only, e.g. {"via3_space": 195})
+    top_m2 : also bring the top plate down to met2: a via stack met4 -> met2 (0.6 um landing)
+             in the met4 tab, its met3 pad >= capm_m3_space (1.34) from capm (needs tab >= 2.0);
+             appended to "CTOP" as a third term ("met2" pad), so CTOP[0], [1] keep their meaning
+    top_m2_pos : where that stack sits along the tab, 0 = bottom end .. 1 = top end (0.5: middle)
 
     Drawn: capm (0,0)-(w,l); met3 bottom plate = capm + 0.14 on every side, plus a tab to the
     left holding a via2 array down to a met2 pad ("CBOT"), the via2 cuts >= 1 um from capm
@@ -566,10 +618,112 @@ def mim_cap(layout: kdb.Layout, w: float, l: float, name: str | None = None, tab
     top4 = kdb.Box(0, 0, W + T, Lc)
     rect(cell, "met4", top4)
     tab4 = kdb.Box(plate.right, 0, W + T, Lc)
+    ctop = [Term("met4", top4), Term("met4", tab4)]
+    if top_m2:
+        land = 600
+        x0 = W + r["capm_m3_space"] + 20
+        y0 = snap_down((Lc - land) * min(max(top_m2_pos, 0.0), 1.0))
+        pads = via_stack(cell, kdb.Box(x0, y0, x0 + land, y0 + land), "met2", "met4", rules=rules)
+        if pads["met3"].left < W + r["capm_m3_space"] or pads["met4"].right > W + T:
+            raise ValueError(f"tab={tab} too short for the top-plate via stack (top_m2); use >= 2.0")
+        ctop.append(Term("met2", pads["met2"]))
     params = {"model": "sky130_fd_pr__cap_mim_m3_1", "w": W / 1000, "l": Lc / 1000}
-    return Device(terms={"CTOP": [Term("met4", top4), Term("met4", tab4)],
+    return Device(terms={"CTOP": ctop,
                          "CBOT": [Term("met3", tab3), Term("met2", m2pad), Term("met3", plate)]},
                   cell=cell, params=params)
+
+
+# ----------------------------------------------------------------------------- poly resistor
+XPO_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def xpo_length(nseg: int, seg: int, ext: int, rules: dict | None = None) -> int:
+    """Length (nm) Magic extracts for a res_xhigh_po_0p35 serpentine (measured, Magic 8.3):
+    the straight lengths of the POLYRES body plus, per bend, the space between the segments
+    plus one square (two corner squares counted half each): nseg*seg + ext + (nseg-1)*(w + space)."""
+    r = _rules(rules)
+    return nseg * seg + ext + (nseg - 1) * (r["xpo_w"] + r["xpo_space"])
+
+
+def res_xhigh_po_0p35(layout: kdb.Layout, l: float, nseg: int | None = None, seg_max: float = 10.0,
+                      name: str | None = None, rules: dict | None = None) -> Device:
+    """sky130_fd_pr__res_xhigh_po_0p35 (W = 0.35 um), one device folded into a serpentine.
+
+    l       : the resistor length Magic extracts (= the schematic's L), um
+    nseg    : number of vertical segments joined by poly bends (default: the fewest with each
+              segment <= seg_max um)
+    Drawn (vertical segments, pitch w + 0.21, segment 0 at x = 0, bodies from y = 0 up):
+      poly 66/20 body + bends + two terminals (2.08 um of poly beyond the body);
+      POLYRES 66/13 over the body only (Magic: xpc = terminal + 0.08, uhrpoly = the rest);
+      licon slot 0.19 x 2.0 per terminal (licon.1b/c), li over the terminal, mcon row, met1;
+      NPC = poly bbox + 0.095, PSDM = + 0.11, URPM 79/20 = + 0.2 (>= 1.27 wide).
+    Magic extracts ONE device with l = xpo_length(...) (= l, exactly: the spare nm left over by
+    the segment split lengthen segment 0 at its terminal end).  The body is the substrate.
+    Terminals "A" (segment 0, bottom end) and "B" (the last segment: top end for odd nseg,
+    bottom end for even), each a met1 bar (0.29 wide) over the contact slot; also li boxes.
+    Keep other poly >= 0.48 um, diffusion >= 0.48 um and n+ diffusion >= 0.53 um away.
+    """
+    r = _rules(rules)
+    L = um(l)
+    W, sp = r["xpo_w"], r["xpo_space"]
+    bend = W + sp
+    if nseg is None:
+        nseg = max(1, math.ceil((L + bend) / (um(seg_max) + bend)))
+    seg = snap_down((L - (nseg - 1) * bend) / nseg)
+    ext = L - (nseg - 1) * bend - nseg * seg
+    if seg < 2 * W or ext < 0:
+        raise ValueError(f"l={l} too short for {nseg} segments")
+    cell = new_cell(layout, name or f"rxpo_L{_fmt(l)}")
+    xs = [i * bend for i in range(nseg)]
+    body = kdb.Region()
+    for i, x in enumerate(xs):
+        body.insert(kdb.Box(x, -ext if i == 0 else 0, x + W, seg))
+        if i < nseg - 1:
+            if i % 2 == 0:
+                body.insert(kdb.Box(x, seg, xs[i + 1] + W, seg + W))
+            else:
+                body.insert(kdb.Box(x, -W, xs[i + 1] + W, 0))
+    body.merge()
+    T = r["xpo_term"]
+    ends = [(xs[0], -ext, -1)]                        # (x, body end y, direction)
+    ends.append((xs[-1], seg, +1) if nseg % 2 == 1 else (xs[-1], 0 if nseg > 1 else -ext, -1))
+    if nseg == 1:
+        ends = [(0, -ext, -1), (0, seg, +1)]
+    poly = body.dup()
+    terms = {}
+    e, lw, ll = r["xpo_licon_enc"], r["xpo_licon_w"], r["xpo_licon_l"]
+    for key, (x, y, d) in zip(("A", "B"), ends):
+        tp = kdb.Box(x, y, x + W, y + d * T)
+        poly.insert(tp)
+        y_in, y_out = y, y + d * (T - e)                       # licon from the body end outwards
+        lic = rect(cell, "licon", kdb.Box(x + (W - lw) // 2, min(y_in, y_out), x + (W + lw) // 2,
+                                          max(y_in, y_out)))
+        assert lic.height() == ll, (lic.height(), ll)
+        li = rect(cell, "li", kdb.Box(x, min(y - d * e, y + d * T), x + W, max(y - d * e, y + d * T)))
+        mc = r["mcon"]
+        cx = x + W // 2
+        ys = cut_positions(lic.bottom, lic.top, mc, r["mcon_space"])
+        mx0 = snap_down(cx - mc / 2)
+        for yy in ys:
+            rect(cell, "mcon", kdb.Box(mx0, yy, mx0 + mc, yy + mc))
+        m1 = kdb.Box(mx0 - r["m1_mcon_enc1"], ys[0] - r["m1_mcon_enc1"], mx0 + mc + r["m1_mcon_enc1"],
+                     ys[-1] + mc + r["m1_mcon_enc1"])
+        rect(cell, "met1", m1)
+        terms[key] = [Term("met1", m1), Term("li", li)]
+    poly.merge()
+    for pp in poly.each():
+        cell.shapes(layer_index(layout, "poly")).insert(pp)
+    for pp in body.each():
+        cell.shapes(layer_index(layout, "polyres")).insert(pp)
+    pb = poly.bbox()
+    rect(cell, "npc", pb.enlarged(r["xpo_npc_enc"], r["xpo_npc_enc"]))
+    rect(cell, "psdm", pb.enlarged(r["xpo_psdm_enc"], r["xpo_psdm_enc"]))
+    rect(cell, "urpm", _grow_to_min(pb.enlarged(r["urpm_enc"], r["urpm_enc"]), r["urpm_w"], 0))
+    if xpo_length(nseg, seg, ext, rules) != L:
+        raise AssertionError("resistor length bookkeeping")
+    params = {"model": XPO_MODEL, "l": L / 1000, "w": W / 1000, "nseg": nseg, "seg": seg / 1000,
+              "ext": ext / 1000}
+    return Device(terms=terms, cell=cell, params=params)
 
 
 # ----------------------------------------------------------------------------- tap rings
