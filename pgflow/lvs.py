@@ -58,6 +58,9 @@ TIGHT_CLASSES = (
     "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_g5v0d10v5",
     "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2",
 )
+#: poly resistors: only L is a property (W is in the model name); tightened the same way
+TIGHT_RES_CLASSES = tuple(f"sky130_fd_pr__res_{k}_po_{w}" for k in ("high", "xhigh")
+                          for w in ("0p35", "0p69", "1p41", "2p85", "5p73"))
 
 #: Magic console lines that mention warning/error but are expected on every run
 MAGIC_BENIGN = (
@@ -94,6 +97,13 @@ foreach pg_dev {%(classes)s} {
     foreach pg_c {1 2} {
         if {[lsearch [cells list -all -circuit$pg_c] $pg_dev] >= 0} {
             property "-circuit$pg_c $pg_dev" tolerance {w %(tol)g} {l %(tol)g}
+        }
+    }
+}
+foreach pg_dev {%(res_classes)s} {
+    foreach pg_c {1 2} {
+        if {[lsearch [cells list -all -circuit$pg_c] $pg_dev] >= 0} {
+            property "-circuit$pg_c $pg_dev" tolerance {l %(tol)g}
         }
     }
 }
@@ -254,7 +264,8 @@ def write_setup(run_dir: Path, tol: float | None) -> Path:
     if tol is None:
         return NETGEN_SETUP
     p = run_dir / "setup.tcl"
-    p.write_text(NETGEN_SETUP_TCL % {"kit": NETGEN_SETUP, "classes": " ".join(TIGHT_CLASSES), "tol": tol})
+    p.write_text(NETGEN_SETUP_TCL % {"kit": NETGEN_SETUP, "classes": " ".join(TIGHT_CLASSES),
+                                    "res_classes": " ".join(TIGHT_RES_CLASSES), "tol": tol})
     return p
 
 

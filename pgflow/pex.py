@@ -148,6 +148,18 @@ def flatten_copy(gds, top: str, run_dir) -> tuple[Path, float]:
     return out, time.monotonic() - t0
 
 
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(tok: str) -> float:
+    """A SPICE value with an optional scale suffix (0.2p, 12f, 1.5meg, 3e-15); ValueError if not."""
+    m = _NUM.match(tok.strip())
+    if not m:
+        raise ValueError(tok)
+    return float(m.group(1)) * (_SUFFIX[m.group(2).lower()] if m.group(2) else 1.0)
+
+
 def check_pex_netlist(path: Path, top: str, pins: set[str] | None, res: PexResult) -> None:
     """Fill ports/devices/caps of `res` from the netlist; append failure reasons."""
     text = path.read_text(errors="replace")
@@ -171,12 +183,14 @@ def check_pex_netlist(path: Path, top: str, pins: set[str] | None, res: PexResul
         res.devices[model] = res.devices.get(model, 0) + 1
         if model.startswith("sky130_fd_pr__"):
             wl = dict((k.lower(), v) for k, v in _WL.findall(ln))
+            # poly resistors carry only l (their W is fixed by the model name, e.g. _0p35)
+            need = ("l",) if "__res_" in model else ("w", "l")
             try:
-                w, l = float(wl["w"]), float(wl["l"])
+                vals = [float(wl[k]) for k in need]
             except (KeyError, ValueError):
-                res.reasons.append(f"device without numeric w/l: {ln[:80]}")
+                res.reasons.append(f"device without numeric {'/'.join(need)}: {ln[:80]}")
                 continue
-            if not (0.1 <= w <= 1e4 and 0.1 <= l <= 1e4):
+            if not all(0.1 <= x <= 1e4 for x in vals):
                 res.reasons.append(f"device w/l not in um (scale?): {ln[:80]}")
     if not any(m.startswith("sky130_fd_pr__") for m in res.devices):
         res.reasons.append(f".subckt {top} holds no sky130_fd_pr device")
@@ -188,8 +202,7 @@ def check_pex_netlist(path: Path, top: str, pins: set[str] | None, res: PexResul
     for ln in caps:
         toks = ln.split("$")[0].split()
         try:
-            v = toks[3]
-            total += float(v[:-1]) if v.lower().endswith("f") else float(v) * 1e15
+            total += spice_number(toks[3]) * 1e15
         except (IndexError, ValueError):
             res.reasons.append(f"unparsable capacitor line: {ln[:80]}")
     res.total_cap_fF = total

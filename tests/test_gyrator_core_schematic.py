@@ -176,7 +176,7 @@ def test_lvs_netlist_is_the_yaml(lvs_net, design, gen):
     assert_netlist_is_yaml(lvs_net, design, lvs=True)
     text = lvs_net.read_text()
     # one line of each kind, as xschem writes them (documented in the hand-over)
-    assert "XM1 v1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 m=1\n" in text
+    assert "XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 m=1\n" in text
     assert "XMP2 v2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=400 nf=40 m=1\n" in text
     assert "XC1 v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.35 L=15.35 m=1\n" in text
     assert "XRB1 vbn1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.2 mult=1 m=1\n" in text
@@ -194,15 +194,15 @@ def test_netlist_checker_fails_closed(lvs_net, gen, fault):
     text = lvs_net.read_text()
     bad = {
         "cap_swapped": text.replace("XC1 v2 v1 ", "XC1 v1 v2 "),
-        "w_changed": text.replace("XM1 v1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 ",
-                                  "XM1 v1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40.005 "),
+        "w_changed": text.replace("XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 ",
+                                  "XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40.005 "),
         "device_dropped": re.sub(r"^XRT .*\n", "", text, flags=re.M),
         "ideal_added": text.replace(".ends", "R99 v1 v2 1k\n.ends"),
         "missing_symbol": text.replace(".ends", "*  C9 -  cap_mim_bogus  IS MISSING !!!!\n.ends"),
         "port_order": text.replace(".subckt gyrator_core in vdd vss", ".subckt gyrator_core in vss vdd"),
         "res_body": text.replace("XRB1 vbn1 g1 vss ", "XRB1 vbn1 g1 vdd "),
-        "sim_param_in_lvs": text.replace("XM1 v1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 m=1",
-                                         "XM1 v1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 sa=0 m=1"),
+        "sim_param_in_lvs": text.replace("XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 m=1",
+                                         "XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 sa=0 m=1"),
     }[fault]
     assert bad != text, f"fault {fault} was not planted"
     assert gen.check_netlist(bad, gen.load_design(), lvs=True), fault
