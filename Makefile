@@ -25,9 +25,9 @@ SPECFLAGS ?=
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup netlist gds drc lvs signoff pex figures spec test devices hand clean
+.PHONY: all setup netlist gds drc lvs signoff pex figures kfit report spec test devices hand clean
 
-all: setup hand netlist gds signoff pex figures spec
+all: setup hand netlist gds signoff pex figures kfit report spec
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -70,6 +70,14 @@ pex: setup
 figures: setup netlist
 	@$(call need,sim/$(CELL)/run_benches.py)
 	$(PY) sim/$(CELL)/run_benches.py
+
+# eq. 5's K from a C2 sweep of the schematic core (needs `make hand` for the gm values)
+kfit: setup netlist
+	$(PY) sim/$(CELL)/fit_k.py
+
+# hand prediction beside the schematic and pex figures, per corner and supply -> summary.md
+report: setup
+	$(PY) sim/$(CELL)/report.py
 
 # exit 0 with the list printed before the first release; non-zero on missing / NaN
 # figures, a failing sign-off row, or (released / --release) any unmet binding row

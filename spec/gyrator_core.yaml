@@ -257,7 +257,7 @@ electrical_parameters:
     name: Leq at 100 MHz at the fixed code
     kind: reported
     unit: nH
-    target: {typical: 60, status: placeholder}    # the lead fixes the design target
+    target: {typical: 60, status: fixed}          # mid-range, the MC target
     brief: "design target near 60 nH (mid-range, the MC target)"
     key: leq_100M_nH
     at: fixed code
@@ -268,9 +268,19 @@ electrical_parameters:
     name: Rloss at 100 MHz at the fixed code
     kind: reported
     unit: ohm
-    target: {typical: 0, status: placeholder}     # the lead fixes the design target
+    target: {typical: 0, status: fixed}
     brief: "design target near 0 ohm"
     key: rloss_100M_ohm
+    at: fixed code
+    needs: []
+    gate: never
+
+  - id: rez_srf_ohm
+    name: Re Z at the SRF (negative - the open port oscillates there; a terminated port may not)
+    kind: reported
+    unit: ohm
+    brief: "not in the brief: stability of the open port, printed for the designer using the block"
+    key: rez_srf_ohm
     at: fixed code
     needs: []
     gate: never

@@ -89,5 +89,7 @@ ngspice agrees with the symbolic result to < 1e-6 at 30/100/300 MHz for two para
 - Tying the bodies of M2/M4 (a deep-nwell pwell at v1), M5 (at v3), M9 (at vd) and M3 (its own
   nwell at v2) brings back the C2 lever in simulation, but then the DC balance I7 = I4 (a replica
   of VGS9 in the bias) decides everything.  That is the next redesign, not done here.
-- K: with the fixed code the bulk core has no C2 -> Rloss slope to fit (K ~ 0 by eq. 5); the K of
-  eq. 5 is fitted in `sizing.py`'s report for the record.
+- K: `sim/gyrator_core/fit_k.py` (`make kfit`) sweeps C2 over 0.5-4x its fixed-code value on the
+  schematic core (tt, 1.8 V) and fits eq. 5's K against the hand gm: **K = 0.0006** (the MESFET
+  original: 0.3-0.4), while Leq moves 58 % over the same sweep.  In the bulk port C2 is an Leq
+  knob, not an Rloss knob.
