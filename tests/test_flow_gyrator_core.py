@@ -110,3 +110,16 @@ def test_spec_checker_gates(flow):
     p = _step([PY, "-m", "pgflow.spec", str(SPEC), str(FIGURES)], REPO / "build" / "flow_logs" / "spec.log")
     assert p.returncode == 0, p.stdout[-4000:] + p.stderr[-2000:]
     assert "UNMET BINDING ROWS" in p.stdout
+
+
+def test_every_figure_agrees_with_its_independent_method(flow):
+    """AC vs S11 vs transient (and op vs transient supply current) at every view/corner/supply."""
+    sys.path.insert(0, str(REPO / "sim" / "gyrator_core"))
+    import benches  # noqa: E402
+    f = _figures()
+    bad = []
+    for view in ("schematic", "pex"):
+        for corner, per_v in f[view].items():
+            for v, figs in per_v.items():
+                bad += [f"{view}/{corner}/{v}: {m}" for m in benches.crosscheck(figs)]
+    assert not bad, "\n".join(bad)
