@@ -1,6 +1,6 @@
 # gyrator_core hand sizing (tt, from devices/ gm/ID tables)
 
-Written by `analysis/sizing.py --target` (do not edit by hand). Currents: spec bench values; MPI = MP2 x W_MPI/W_MP2 = 1020 uA x 160/400; M3 = MP2 - M2 (KCL at v2). Table conditions |VDS| = 0.9 V, 27 C. VSB tab 0.3 = nearest table to the real VSB (0.6-1.0 V): VGS is low and gm slightly off for those rows; M3 (pfet, body at vdd) has no VSB table. gmb/gm: secant over VSB 0-0.3 V (upper estimate).
+Written by `analysis/sizing.py --target` (do not edit by hand). Currents: spec bench values; MPI = MP2 x W_MPI/W_MP2 = 1020 uA x 80/200; M3 = MP2 - M2 (KCL at v2). Table conditions |VDS| = 0.9 V, 27 C. VSB tab 0.3 = nearest table to the real VSB (0.6-1.0 V): VGS is low and gm slightly off for those rows; M3 (pfet, body at vdd) has no VSB table. gmb/gm: secant over VSB 0-0.3 V (upper estimate).
 
 | dev | model | W/L um | nf | ID uA | VSB tab | VGS V | Vth V | gm/ID | gm mS | gm/gds | fT GHz | Cgg fF | Vdsat~ | gmb/gm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -13,8 +13,8 @@ Written by `analysis/sizing.py --target` (do not edit by hand). Currents: spec b
 | M7 | nfet_lvt | 80/0.15 | 16 | 408 | 0 | 0.617 | 0.574 | 18.42 | 7.51 | 17.7 | 13.01 | 91.8 | 0.109 | - |
 | M8 | nfet_lvt | 40/0.15 | 8 | 408 | 0.3 | 0.689 | 0.611 | 15.86 | 6.47 | 16.7 | 22.16 | 46.4 | 0.126 | 0.12 |
 | M9 | nfet_lvt | 100/0.15 | 20 | 550 | 0.3 | 0.652 | 0.611 | 18.47 | 10.16 | 16.8 | 14.17 | 114.0 | 0.108 | 0.13 |
-| MP2 | pfet_lvt | 400/1 | 40 | 1020 | 0 | 0.759 | 0.444 | 6.41 | 6.53 | 62.1 | 0.48 | 2159.8 | 0.312 | - |
-| MPI | pfet_lvt | 160/1 | 16 | 408 | 0 | 0.759 | 0.444 | 6.41 | 2.61 | 62.1 | 0.48 | 863.9 | 0.312 | - |
+| MP2 | pfet_lvt | 200/0.5 | 20 | 1020 | 0 | 0.698 | 0.409 | 6.22 | 6.34 | 23.6 | 1.87 | 539.8 | 0.322 | - |
+| MPI | pfet_lvt | 80/0.5 | 8 | 408 | 0 | 0.698 | 0.409 | 6.22 | 2.54 | 23.6 | 1.87 | 215.9 | 0.322 | - |
 
 ## Predictions (eqs. 4-5 with these gm; gmb not included)
 
@@ -22,22 +22,10 @@ Written by `analysis/sizing.py --target` (do not edit by hand). Currents: spec b
 - eq. 4  Leq   = 47.74 nH
 - eq. 5  Rloss = -1018.0 ohm (K = 1) = R0 216.6 ohm + K term -1234.5 ohm
 - nodes: V1 ~ VGS6 = 0.621 V (spec vb2 level 0.6 V), V2 = V1 + VGS4 = 1.269 V, vd = VGS7 = 0.617 V (V2 - VGS9 = 0.617 V), V3 = 1.148 / 0.968 V (1.8 / 1.62), n8 = 0.811 V, g3 = 0.640 V, in = g3/alpha = 1.152 V
-- MP2 headroom at 1.62 V: VDD - V2 = 0.351 V vs Vdsat~2/(gm/ID) = 0.312 V (|VGS|-|Vth| = 0.315 V)
+- MP2 headroom at 1.62 V: VDD - V2 = 0.351 V vs Vdsat~2/(gm/ID) = 0.322 V (|VGS|-|Vth| = 0.290 V)
 - KCL at v1 with these currents: in I2 + I4 = 908 uA, out I1 + I7 = 1083 uA; with I1, I2, I4 held, M7 settles at I7 = I2 + I4 - I1 = 233 uA (gm7 < gm4: the M4 = M7 match of eqs. 4-5 does not hold)
 - IDD = MP2 + MPI + M5 = 1.978 mA
 - SRF ~ 1/(2 pi sqrt(Leq Cport)), Cport = Cgg3 115.6 fF in series with CC3 1999 fF = 109.3 fF: 2.20 GHz
 - VDS below Vdsat~2/(gm/ID) at 1.62 V (hand estimate): none (VDS: M1 0.62, M2 0.65, M3 1.27, M4 0.19, M5 0.65, M6 0.62, M7 0.62, M8 0.34, M9 0.35, MP2 0.35, MPI 0.47 V)
-
-## Inverse: W for the design's target gm at the same L and current
-
-| target | dev | gm mS | ID uA | L | VSB tab | gm/ID need | W need um | W yaml | gm now mS | VGS | fT GHz |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gm2 | M2 | 6 | 500 | 0.15 | 0.3 | 12.0 | 28.0 | 40 | 6.76 | 0.842 | 28.1 |
-| gm3 | M3 | 3 | 520 | 0.35 | 0 | 5.8 | 63.5 | 60 | 2.93 | 0.619 | 3.9 |
-| gm4 | M4 | 7 | 408 | 0.15 | 0.3 | 17.2 | 53.3 | 80 | 7.65 | 0.671 | 18.2 |
-| gm4 | M7 | 7 | 408 | 0.15 | 0 | 17.2 | 56.6 | 80 | 7.51 | 0.636 | 17.0 |
-| gm5 | M5 | 11 | 550 | 0.15 | 0.3 | 20.0 | 162.2 | 100 | 10.16 | 0.627 | 9.6 |
-| gm5 | M6 | 11 | 550 | 0.15 | 0 | 20.0 | 190.0 | 100 | 10.00 | 0.587 | 8.2 |
-| gm5 | M9 | 11 | 550 | 0.15 | 0.3 | 20.0 | 162.2 | 100 | 10.16 | 0.627 | 9.6 |
 
 JSON for the datasheet: `build/gyrator_core/hand_predictions.json` (leq_100M_nH, rloss_100M_ohm, r0_ohm, idd_mA, srf_GHz, gm_mS).
