@@ -86,6 +86,15 @@ ngspice agrees with the symbolic result to < 1e-6 at 30/100/300 MHz for two para
   Rloss**, while **the M1:M2 strength ratio moves Rloss** (+160 ohm to -150 ohm for M1 nf 8 -> 12 at
   M2 nf 8).  The fixed code takes M1 at 1.35 x M2 (Rloss ~ 0 at tt 1.8 V).  The Rloss tuning of the
   banks issue therefore needs an M1 (or I1) trim, not only the C2 bank.
+- What the bulk core's knobs really are (schematic, tt, 1.8 V, C2 50/100/200 fF): Leq grows
+  ~0.3 nH/fF with C2 whatever the other sizes; Rloss does not move with C2 (< 1 ohm) but moves
+  about -80 ohm per +10 % of M1 (width or I1), +20 ohm per -10 % of M7, and with M5's width;
+  C1 from 0.48 to 0.39 pF moved Leq by < 1 %.  A banks issue built on eqs. 4-5 (C1 -> Leq,
+  C2 -> Rloss) would therefore not tune this core; either the bodies are isolated (below) or the
+  banks become C2 -> Leq and an M1/I1 trim -> Rloss.
+- The open port is not stable: Re Z at the SRF is negative at every corner (the benches print it,
+  spec row rez_srf_ohm), so the core with its port left open oscillates near the SRF; the
+  transient bench therefore drives it through a 50 ohm port.
 - Tying the bodies of M2/M4 (a deep-nwell pwell at v1), M5 (at v3), M9 (at vd) and M3 (its own
   nwell at v2) brings back the C2 lever in simulation, but then the DC balance I7 = I4 (a replica
   of VGS9 in the bias) decides everything.  That is the next redesign, not done here.
