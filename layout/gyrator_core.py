@@ -41,11 +41,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
-import yaml
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout import primitives as P  # noqa: E402
 from layout.router import Router  # noqa: E402
+from pgflow import design as _design  # noqa: E402
+from pgflow.design import Cap, Design, Fet, Res  # noqa: E402,F401
 from pgflow.paths import REPO, cell_build  # noqa: E402
 
 TOP = "gyrator_core"
@@ -83,80 +84,9 @@ CAP_KEEP = 0.5               # um around capm kept free of met1/met2 routes
 
 
 # ---------------------------------------------------------------- the design
-@dataclass
-class Fet:
-    name: str
-    model: str
-    d: str
-    g: str
-    s: str
-    b: str
-    w: float
-    l: float
-    nf: int
-
-    @property
-    def kind(self) -> str:
-        return "p" if self.model.startswith("pfet") else "n"
-
-    @property
-    def lvt(self) -> bool:
-        return self.model.endswith("_lvt")
-
-
-@dataclass
-class Cap:
-    name: str
-    top: str
-    bot: str
-    w: float
-    l: float
-
-
-@dataclass
-class Res:
-    name: str
-    a: str
-    b: str
-    l: float
-
-
-@dataclass
-class Design:
-    cell: str
-    pins: list
-    fets: dict
-    caps: dict
-    res: dict
-
-
-FET_MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
-
-
 def load(path: Path = YAML, overrides: dict | None = None) -> Design:
-    """Read the yaml; `overrides` {"M7": {"w": 40}} changes entries (planted-fault cases only)."""
-    y = yaml.safe_load(Path(path).read_text())
-    ov = overrides or {}
-    fets, caps, res = {}, {}, {}
-    for n, v in y["devices"].items():
-        model, d, g, s, b, w, l, nf = v
-        if model not in FET_MODELS:
-            raise ValueError(f"{n}: model {model} is not drawn by this generator ({FET_MODELS})")
-        f = Fet(n, model, d, g, s, b, float(w), float(l), int(nf))
-        for k, val in ov.get(n, {}).items():
-            setattr(f, k, val)
-        fets[n] = f
-    for n, v in (y.get("capacitors") or {}).items():
-        c = Cap(n, v[0], v[1], float(v[2]), float(v[3]))
-        for k, val in ov.get(n, {}).items():
-            setattr(c, k, val)
-        caps[n] = c
-    for n, v in (y.get("resistors") or {}).items():
-        r = Res(n, v[0], v[1], float(v[2]))
-        for k, val in ov.get(n, {}).items():
-            setattr(r, k, val)
-        res[n] = r
-    return Design(y.get("cell", TOP), list(y["pins"]), fets, caps, res)
+    """Read the yaml (pgflow.design); `overrides` {"M7": {"w": 40}} changes entries (planted-fault cases only)."""
+    return _design.load(path, overrides)
 
 
 def _ordered(names, order):
@@ -485,9 +415,9 @@ def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP,
         for t in pl.terms["CTOP"]:
             name_shape(t.layer, t.box, c.top)
         for t in pl.terms["CBOT"]:
-            name_shape(t.layer, t.box, c.bot)
+            name_shape(t.layer, t.box, c.bottom)
         r.terminal(c.top, "met2", pl.box("CTOP", "met2"), f"{n}.top")
-        r.terminal(c.bot, "met2", pl.box("CBOT", "met2"), f"{n}.bot")
+        r.terminal(c.bottom, "met2", pl.box("CBOT", "met2"), f"{n}.bot")
         capm = pl.boxes("CBOT", "met3")[1].enlarged(-P.RULES["m3_capm_enc"], -P.RULES["m3_capm_enc"])
         for lay in ("met1", "met2"):
             r.block_area(lay, capm.enlarged(um(CAP_KEEP), um(CAP_KEEP)))

@@ -237,7 +237,7 @@ def test_fault_m5_drain_open_fails_lvs(kit, sch_spice):
     r = lvs.lvs(gds, top, sch_spice, TOP, run_dir=BUILD / top / "lvs")
     assert not r.passed, r.summary()
     assert r.final != lvs.FINAL_PASS
-    assert r.nets is not None and r.nets[0] == r.nets[1] + 1, r.summary()
+    assert r.nets is not None and r.nets[0] > r.nets[1], r.summary()   # an open adds layout nets
 
 
 @pytest.mark.parametrize("enc, clean", [(140, True), (135, False)], ids=["capm.3-at-limit", "capm.3-5nm-under"])

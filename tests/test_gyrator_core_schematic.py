@@ -175,11 +175,16 @@ def sim_net(kit):
 def test_lvs_netlist_is_the_yaml(lvs_net, design, gen):
     assert_netlist_is_yaml(lvs_net, design, lvs=True)
     text = lvs_net.read_text()
-    # one line of each kind, as xschem writes them (documented in the hand-over)
-    assert "XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 m=1\n" in text
-    assert "XMP2 v2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=400 nf=40 m=1\n" in text
-    assert "XC1 v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.35 L=15.35 m=1\n" in text
-    assert "XRB1 vbn1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.2 mult=1 m=1\n" in text
+    # one line of each kind, as xschem writes them (documented in the hand-over), from the yaml
+    d = gen.load_design()
+    for n in ("M2", "MP2"):
+        f = d.fets[n]
+        assert (f"X{n} {f.d} {f.g} {f.s} {f.b} sky130_fd_pr__{f.model} L={gen.fmt(f.l)} "
+                f"W={gen.fmt(f.w)} nf={f.nf} m=1\n") in text
+    c = d.caps["C1"]
+    assert f"XC1 {c.top} {c.bottom} sky130_fd_pr__cap_mim_m3_1 W={gen.fmt(c.w)} L={gen.fmt(c.l)} m=1\n" in text
+    r = d.res["RB1"]
+    assert f"XRB1 {r.a} {r.b} vss sky130_fd_pr__res_xhigh_po_0p35 L={gen.fmt(r.l)} mult=1 m=1\n" in text
     assert gen.check_netlist(text, gen.load_design(), lvs=True) == []
 
 

@@ -29,7 +29,6 @@ from __future__ import annotations
 import argparse
 import shutil
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
@@ -38,7 +37,9 @@ REPO = Path(__file__).resolve().parent.parent
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
+from pgflow import design as _design  # noqa: E402
 from pgflow import netlist as spnet  # noqa: E402
+from pgflow.design import Design  # noqa: E402
 from pgflow.paths import BUILD  # noqa: E402
 
 CELL = "gyrator_core"
@@ -80,48 +81,6 @@ PIN_X, PIN_Y0, PIN_DY = -600, -560, 40
 BODY_STUB = 100      # fet body wire length: the label sits right of the model/size texts
 
 
-@dataclass
-class Fet:
-    name: str
-    model: str
-    d: str
-    g: str
-    s: str
-    b: str
-    w: float
-    l: float
-    nf: int
-
-
-@dataclass
-class Cap:
-    name: str
-    top: str
-    bottom: str
-    w: float
-    l: float
-
-
-@dataclass
-class Res:
-    name: str
-    a: str
-    b: str
-    l: float
-
-
-@dataclass
-class Design:
-    cell: str
-    pins: list[str]
-    fets: list[Fet] = field(default_factory=list)
-    caps: list[Cap] = field(default_factory=list)
-    ress: list[Res] = field(default_factory=list)
-
-    def names(self) -> list[str]:
-        return [d.name for d in (*self.fets, *self.caps, *self.ress)]
-
-
 def fmt(v) -> str:
     """A yaml number as written into the schematic: 40 -> '40', 0.15 -> '0.15'."""
     f = float(v)
@@ -131,44 +90,19 @@ def fmt(v) -> str:
 
 
 def load_design(path=YAML) -> Design:
-    """Read and check the yaml (raises ValueError on anything the generator cannot map)."""
-    y = yaml.safe_load(Path(path).read_text())
-    pins = [str(p) for p in y["pins"]]
-    d = Design(str(y["cell"]), pins)
+    """Read the yaml (pgflow.design) and check what this generator needs on top (raises ValueError)."""
+    d = _design.load(path)
     errs: list[str] = []
-    for name, v in (y.get("devices") or {}).items():
-        if len(v) != 8:
-            errs.append(f"{name}: expected [model, d, g, s, b, W, L, nf], got {v}")
-            continue
-        model, dn, gn, sn, bn, w, l, nf = v
-        if model not in FET_MODELS:
-            errs.append(f"{name}: unknown fet model {model}")
-            continue
-        if int(nf) != nf or nf < 1:
-            errs.append(f"{name}: nf must be a positive integer ({nf})")
-            continue
-        if float(w) / int(nf) < 0.42:
-            errs.append(f"{name}: finger width {w}/{nf} < 0.42 um")
-        d.fets.append(Fet(str(name), model, str(dn), str(gn), str(sn), str(bn), float(w), float(l), int(nf)))
-    for name, v in (y.get("capacitors") or {}).items():
-        if len(v) != 4:
-            errs.append(f"{name}: expected [top, bottom, W, L], got {v}")
-            continue
-        d.caps.append(Cap(str(name), str(v[0]), str(v[1]), float(v[2]), float(v[3])))
-    for name, v in (y.get("resistors") or {}).items():
-        if len(v) != 3:
-            errs.append(f"{name}: expected [a, b, L], got {v}")
-            continue
-        d.ress.append(Res(str(name), str(v[0]), str(v[1]), float(v[2])))
-    names = d.names()
-    if len({n.lower() for n in names}) != len(names):
-        errs.append(f"repeated device name in {names}")
+    for f in d.fets.values():
+        if f.model not in FET_MODELS:
+            errs.append(f"{f.name}: no kit symbol mapped for {f.model}")
+        if f.w / f.nf < 0.42:
+            errs.append(f"{f.name}: finger width {f.w}/{f.nf} < 0.42 um")
     placed = [n for _, _, col in GROUPS for n, _ in col]
-    fet_names = [f.name for f in d.fets]
-    if sorted(placed) != sorted(fet_names):
-        errs.append(f"placement grid {sorted(placed)} does not list the yaml fets {sorted(fet_names)}")
-    if len(set(pins)) != len(pins) or "vss" not in pins or "vdd" not in pins:
-        errs.append(f"bad pin list {pins}")
+    if sorted(placed) != sorted(d.fets):
+        errs.append(f"placement grid {sorted(placed)} does not list the yaml fets {sorted(d.fets)}")
+    if len(set(d.pins)) != len(d.pins) or "vss" not in d.pins or "vdd" not in d.pins:
+        errs.append(f"bad pin list {d.pins}")
     if errs:
         raise ValueError(f"{path}: " + "; ".join(errs))
     return d
@@ -193,7 +127,7 @@ def sch_text(d: Design) -> str:
     out.append(f"T {{fet W = total width (nf fingers); MiM W x L in um; res L in um (W = 0.35)}} "
                f"{PIN_X} -680 0 0 0.25 0.25 {{}}")
     out.append(f"T {{pins}} {PIN_X - 20} {PIN_Y0 - 60} 0 0 0.3 0.3 {{}}")
-    fets = {f.name: f for f in d.fets}
+    fets = d.fets
     n = [0]
     for title, x, col in GROUPS:
         out.append(f"T {{{title}}} {x - 40} {col[0][1] - 90} 0 0 0.3 0.3 {{}}")
@@ -215,7 +149,7 @@ def sch_text(d: Design) -> str:
             out += _stub(x + 20, y + 30, 0, 20, bot, True, n)
     title, y, x0, dx = CAP_ROW
     out.append(f"T {{{title}}} {x0 - 40} {y - 90} 0 0 0.3 0.3 {{}}")
-    for i, c in enumerate(d.caps):
+    for i, c in enumerate(d.caps.values()):
         x = x0 + i * dx
         out.append(f"C {{sky130_fd_pr/{CAP_MODEL}.sym}} {x} {y} 0 0 "
                    f"{{name={c.name} model={CAP_MODEL} W={fmt(c.w)} L={fmt(c.l)} MF=1 spiceprefix=X}}")
@@ -223,7 +157,7 @@ def sch_text(d: Design) -> str:
         out += _stub(x, y + 30, 0, 20, c.bottom, True, n)    # c1 = bottom plate (met3)
     title, y, x0, dx = RES_ROW
     out.append(f"T {{{title}}} {x0 - 40} {y - 90} 0 0 0.3 0.3 {{}}")
-    for i, r in enumerate(d.ress):
+    for i, r in enumerate(d.res.values()):
         x = x0 + i * dx
         out.append(f"C {{sky130_fd_pr/{RES_MODEL}.sym}} {x} {y} 0 0 "
                    f"{{name={r.name} L={fmt(r.l)} model={RES_MODEL} spiceprefix=X mult=1}}")
@@ -331,18 +265,18 @@ def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
     if sub.ports != d.pins:
         bad.append(f"ports {sub.ports} != yaml pins {d.pins}")
     want: dict[str, tuple] = {}
-    for f in d.fets:
+    for f in d.fets.values():
         p = {"l": f.l, "w": f.w, "nf": f.nf, "m": 1}
         if not lvs:
             p["mult"] = 1
         want["X" + f.name] = ([f.d, f.g, f.s, f.b], "sky130_fd_pr__" + f.model, p,
                               None if lvs else FET_SIM_PARAMS)
-    for c in d.caps:
+    for c in d.caps.values():
         p = {"w": c.w, "l": c.l, "m": 1}
         if not lvs:
             p["mf"] = 1
         want["X" + c.name] = ([c.top, c.bottom], "sky130_fd_pr__" + CAP_MODEL, p, None)
-    for r in d.ress:
+    for r in d.res.values():
         want["X" + r.name] = ([r.a, r.b, "vss"], "sky130_fd_pr__" + RES_MODEL,
                               {"l": r.l, "mult": 1, "m": 1}, None)
     seen = set()
