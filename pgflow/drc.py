@@ -30,6 +30,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pgflow.magic import LOAD_CELL_TCL
 from pgflow.paths import BUILD, KLAYOUT_DRC, MAGICRC
 
 MIN_KLAYOUT_CATEGORIES = 201   # the sky130A_mr deck defines ~241 with every group on
@@ -164,16 +165,7 @@ def klayout_drc(gds, top: str, run_dir=None, groups=GROUPS) -> DrcResult:
 
 
 # ----------------------------------------------------------------------------- Magic
-MAGIC_TCL = r"""
-gds read {%(gds)s}
-if {[lsearch -exact [cellname list allcells] {%(top)s}] < 0} {
-    puts "PG_NOCELL"
-    quit -noprompt
-}
-load {%(top)s}
-select top cell
-puts "PG_BOX [box values]"
-drc style drc(full)
+MAGIC_TCL = LOAD_CELL_TCL + r"""drc style drc(full)
 puts "PG_STYLE [drc list style]"
 drc check
 drc catchup

@@ -47,6 +47,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pgflow import netlist
+from pgflow.magic import LOAD_CELL_TCL
 from pgflow.paths import BUILD, MAGICRC, NETGEN_SETUP, REPO
 from pgflow.xschem import fresh_run_dir, netlist_sch
 
@@ -75,16 +76,7 @@ FINAL_PASS = "Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
 PINS_EQUIVALENT = "Cell pin lists are equivalent."
 
-MAGIC_EXTRACT_TCL = r"""
-gds read {%(gds)s}
-if {[lsearch -exact [cellname list allcells] {%(top)s}] < 0} {
-    puts "PG_NOCELL"
-    quit -noprompt
-}
-load {%(top)s}
-select top cell
-puts "PG_BOX [box values]"
-extract all
+MAGIC_EXTRACT_TCL = LOAD_CELL_TCL + r"""extract all
 ext2spice lvs
 ext2spice -o {%(out)s}
 puts "%(sentinel)s"

@@ -35,6 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pgflow import netlist
+from pgflow.magic import LOAD_CELL_TCL
 from pgflow.lvs import SENTINEL, _safe, check_magic_console, run_magic
 from pgflow.paths import BUILD, MAGICRC, SPICE_LIB, cell_build
 from pgflow.xschem import fresh_run_dir
@@ -42,16 +43,7 @@ from pgflow.xschem import fresh_run_dir
 PIN_DATATYPE = 16
 PIN_LAYERS = (67, 68, 69, 70, 71, 72)   # li, met1..met5 (<layer>/16 pin shapes + texts)
 
-_HEAD = r"""
-gds read {%(gds)s}
-if {[lsearch -exact [cellname list allcells] {%(top)s}] < 0} {
-    puts "PG_NOCELL"
-    quit -noprompt
-}
-load {%(top)s}
-select top cell
-puts "PG_BOX [box values]"
-extract do local
+_HEAD = LOAD_CELL_TCL + r"""extract do local
 extract do capacitance
 extract do coupling
 """
