@@ -669,7 +669,9 @@ def format_stretch(report: Report) -> str:
         state = {"met": "met", "unmet": "not met", "needs": "not yet measured",
                  "missing": "not measured"}[r.status]
         meas = r.describe() if r.status != "needs" else f"(needs: {', '.join(row.needs)})"
-        lines.append(f"  - {row.id}: {state}: {meas} | limit {row.limit_text()} | brief: {row.brief}")
+        # describe() of a missing figure already starts with "not measured"
+        head = meas if r.status == "missing" else f"{state}: {meas}"
+        lines.append(f"  - {row.id}: {head} | limit {row.limit_text()} | brief: {row.brief}")
     if not report.stretch:
         lines.append("  (none)")
     return "\n".join(lines)

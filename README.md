@@ -12,7 +12,10 @@ make test   # the tests (.venv/bin/python -m pytest -q tests); CI runs this thro
 ```
 
 `make test` runs the whole flow once (tests/test_flow_gyrator_core.py) and ends with the unmet
-list; on a fresh 8-core machine it takes about 6 minutes (the benches ~3 of them).
+list; a clean clone passes `.ci/run` in about 5 minutes on 8 cores.  Wall time of the main job's
+steps (8 cores): hand 11 s, netlist 0.2 s, gds 2.3 s, signoff 10 s (KLayout DRC 4 s, Magic DRC
+1.6 s, LVS 4 s), pex 4 s, figures 158 s (80 ngspice runs: 2 views x 5 corners x 2 supplies x
+4 benches), kfit 4.5 s, report 1 s, spec 0.1 s.
 
 ## Where things are
 
