@@ -27,3 +27,15 @@ def kit():
     if missing:
         pytest.fail("nokit: missing " + ", ".join(missing), pytrace=False)
     return paths.KIT
+
+
+@pytest.fixture(scope="session")
+def spice_kit():
+    """The sky130A model library and ngspice; fails (never skips) with 'nokit' when absent."""
+    from pgflow import ngspice
+    if not paths.SPICE_LIB.is_file():
+        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT}); "
+                    "install the sky130A kit to run this test", pytrace=False)
+    if shutil.which(ngspice.NGSPICE) is None:
+        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
+    return paths.KIT

@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import json
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -111,13 +110,6 @@ def with_fault(figs: dict, results: dict, fault: str, bench: str, spec) -> dict:
 
 
 # ----------------------------------------------------------------------------- fixtures
-@pytest.fixture(scope="module")
-def kit():
-    if not paths.SPICE_LIB.is_file():
-        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT})", pytrace=False)
-    if shutil.which(ngspice.NGSPICE) is None:
-        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
-    return paths.KIT
 
 
 @pytest.fixture(scope="module")
@@ -132,7 +124,7 @@ def _inputs_mtime() -> float:
 
 
 @pytest.fixture(scope="module")
-def schematic_netlist(kit, inputs):
+def schematic_netlist(spice_kit, inputs):
     """The flow's schematic netlist when present and fresh, else one made here from the .sch."""
     spec, design = inputs
     flow = B.NETLISTS["schematic"]
@@ -177,7 +169,7 @@ def reusable_figures(netlist: Path) -> dict | None:
 
 
 @pytest.fixture(scope="module")
-def runs(kit, inputs, schematic_netlist):
+def runs(spice_kit, inputs, schematic_netlist):
     """One batch: the known-answer DUT's four benches, the schematic's fault copies and - only
     when figures.json cannot be re-used - the schematic's four clean benches."""
     spec, design = inputs

@@ -15,7 +15,6 @@ sweep's bias arrangement would show up.
 """
 import csv
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -28,17 +27,8 @@ VDD = 1.8
 DV = 0.005
 TOL = 0.03   # brief: within 3 %
 
-# ----------------------------------------------------------------- fixtures (self-contained: no tests/conftest.py needed)
+# ----------------------------------------------------------------- fixtures (spice_kit lives in tests/conftest.py)
 
-@pytest.fixture(scope="session")
-def spice_kit():
-    """The sky130A model library and ngspice; fails (never skips) with 'nokit' when absent."""
-    if not paths.SPICE_LIB.is_file():
-        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT}); "
-                    "install the sky130A kit to run this test", pytrace=False)
-    if shutil.which(ngspice.NGSPICE) is None:
-        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
-    return paths.KIT
 
 
 # (device, corner, L, vsb, |vgs|) -- all on the table's VGS grid, so no interpolation is involved

@@ -1,6 +1,5 @@
 """pgflow.ngspice: parses good decks, fails closed on bad ones, always one thread."""
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,17 +12,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 DEV = f"@m.xm1.m{NFET}"
 
 
-# ----------------------------------------------------------------- fixtures (self-contained: no tests/conftest.py needed)
+# ----------------------------------------------------------------- fixtures (spice_kit lives in tests/conftest.py)
 
-@pytest.fixture(scope="session")
-def spice_kit():
-    """The sky130A model library and ngspice; fails (never skips) with 'nokit' when absent."""
-    if not paths.SPICE_LIB.is_file():
-        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT}); "
-                    "install the sky130A kit to run this test", pytrace=False)
-    if shutil.which(ngspice.NGSPICE) is None:
-        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
-    return paths.KIT
 
 
 @pytest.fixture

@@ -14,7 +14,6 @@ import contextlib
 import io
 import json
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -37,13 +36,6 @@ CELLS = {"nfet": "sky130_fd_pr__nfet_01v8", "nfet_lvt": "sky130_fd_pr__nfet_01v8
 VDS, GAIN, DI = 0.9, 1000.0, 0.01
 
 
-@pytest.fixture(scope="session")
-def spice_kit():
-    if not paths.SPICE_LIB.is_file():
-        pytest.fail(f"nokit: {paths.SPICE_LIB} is missing (PDK_ROOT={paths.PDK_ROOT})", pytrace=False)
-    if shutil.which(ngspice.NGSPICE) is None:
-        pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
-    return paths.KIT
 
 
 @pytest.fixture(scope="module")
