@@ -36,7 +36,7 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 from devices import gmid  # noqa: E402
-from pgflow import paths  # noqa: E402
+from pgflow import design, paths  # noqa: E402
 
 CELL = "gyrator_core"
 DESIGN_YAML = REPO / "design" / f"{CELL}.yaml"
@@ -72,12 +72,12 @@ def xhigh_res(L: float) -> float:
 
 
 def load_design(path: Path = DESIGN_YAML) -> dict:
-    d = yaml.safe_load(path.read_text())
-    fets = {}
-    for name, (model, dr, g, s, b, W, L, nf) in d["devices"].items():
-        fets[name] = dict(model=model, d=dr, g=g, s=s, b=b, W=float(W), L=float(L), nf=int(nf))
-    caps = {k: mim_cap(float(v[2]), float(v[3])) for k, v in d["capacitors"].items()}
-    res = {k: xhigh_res(float(v[2])) for k, v in d["resistors"].items()}
+    """The yaml through pgflow.design, as the plain dicts this script computes with."""
+    d = design.load(path)
+    fets = {n: dict(model=f.model, d=f.d, g=f.g, s=f.s, b=f.b, W=f.w, L=f.l, nf=f.nf)
+            for n, f in d.fets.items()}
+    caps = {n: mim_cap(c.w, c.l) for n, c in d.caps.items()}
+    res = {n: xhigh_res(r.l) for n, r in d.res.items()}
     return {"fets": fets, "caps": caps, "res": res}
 
 
