@@ -40,7 +40,7 @@ EXIT_OK = 0
 EXIT_GATE = 1
 EXIT_INPUT = 2
 
-VIEWS = ("pex", "schematic")             # order used in reports: the binding view first
+VIEWS = ("pex_rc", "pex_c", "schematic")  # order used in reports: the binding view (R+C extraction) first
 CORNERS = ("tt", "ss", "ff", "ll", "hh")
 SUPPLIES = ("1.8", "1.62")
 KINDS = ("binding", "stretch", "reported")

@@ -109,8 +109,8 @@ conditions:
   # (no RC corners), so every corner pairs with the nominal one, written out explicitly.
   extraction: {tt: nom, ss: nom, ff: nom, ll: nom, hh: nom}
   views:
-    binding: [pex]                 # limits bind after parasitic extraction
-    reported: [schematic]          # pre-layout figures are printed beside, never gate
+    binding: [pex_rc]              # limits bind on the R+C extraction (series R adds into Rloss)
+    reported: [pex_c, schematic]   # C-only extraction and pre-layout figures: printed beside, never gate
   frequency_MHz: 100               # the frequency of every "at 100 MHz" figure
 
 # --------------------------------------------------------------------------------------

@@ -45,7 +45,7 @@ def flow():
         "gds": [PY, "layout/gyrator_core.py"],
         "signoff": [PY, "-m", "pgflow.signoff", CELL],
         "pex": [PY, "-m", "pgflow.pex", CELL],
-        "figures": [PY, "sim/gyrator_core/run_benches.py", "--require-views", "schematic,pex"],
+        "figures": [PY, "sim/gyrator_core/run_benches.py", "--require-views", "schematic,pex_c,pex_rc"],
     }
     done = {}
     for name, args in steps.items():
@@ -91,7 +91,7 @@ def test_figures_cover_every_condition(flow):
     cond = spec["conditions"]
     corners = cond["corners"]["binding"] + cond["corners"]["reported"]
     f = _figures()
-    for view in ("schematic", "pex"):
+    for view in ("schematic", "pex_c", "pex_rc"):
         for c in corners:
             for v in cond["supplies"]:
                 fig = f[view][c][v]
@@ -102,7 +102,7 @@ def test_figures_cover_every_condition(flow):
 def test_pex_differs_from_schematic(flow):
     """The extracted view must really carry parasitics: the SRF drops after extraction."""
     f = _figures()
-    assert f["pex"]["tt"]["1.8"]["srf_GHz"] < f["schematic"]["tt"]["1.8"]["srf_GHz"]
+    assert f["pex_rc"]["tt"]["1.8"]["srf_GHz"] < f["schematic"]["tt"]["1.8"]["srf_GHz"]
 
 
 def test_spec_checker_gates(flow):
@@ -118,7 +118,7 @@ def test_every_figure_agrees_with_its_independent_method(flow):
     import benches  # noqa: E402
     f = _figures()
     bad = []
-    for view in ("schematic", "pex"):
+    for view in ("schematic", "pex_c", "pex_rc"):
         for corner, per_v in f[view].items():
             for v, figs in per_v.items():
                 bad += [f"{view}/{corner}/{v}: {m}" for m in benches.crosscheck(figs)]

@@ -261,8 +261,8 @@ def test_missing_figures_file_fails(tmp_path):
         S.load_figures(tmp_path / "nope.json")
 
 
-@pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"pex": {"TT": {}}}',
-                                  '{"pex": {"tt": {"1.80": {}}}}', '{"pex": {"tt": {"1.8": {"idd_mA": "3"}}}}',
+@pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"pex_rc": {"TT": {}}}',
+                                  '{"pex_rc": {"tt": {"1.80": {}}}}', '{"pex_rc": {"tt": {"1.8": {"idd_mA": "3"}}}}',
                                   '{"signoff": {"lvs": "yes"}}', ""],
                          ids=["garbage", "list", "bad-corner", "bad-supply", "string-figure",
                               "string-signoff", "empty"])

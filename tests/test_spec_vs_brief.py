@@ -21,8 +21,8 @@ REPORTED_CORNERS = {"ll", "hh"}            # MiM corners: reported only
 SUPPLIES_V = {1.8, 1.62}
 TEMPERATURE_C = 27
 EXTRACTION = {"tt": "nom", "ss": "nom", "ff": "nom"}   # Magic: one typical extraction
-BINDING_VIEWS = {"pex"}
-REPORTED_VIEWS = {"schematic"}
+BINDING_VIEWS = {"pex_rc"}
+REPORTED_VIEWS = {"pex_c", "schematic"}
 
 # id: (side, value, unit, key, needs)
 BRIEF_BINDING = {

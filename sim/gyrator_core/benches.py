@@ -46,7 +46,8 @@ TEMPLATE_FILES = tuple(CASES / f"{b}.spice" for b in BENCHES) + (CASES / "bias_e
 #: the netlist of each view (schematic: xschem/gen_gyrator_core.py --netlist; pex: make pex)
 NETLISTS = {
     "schematic": BUILD / CELL / f"{CELL}.sch.spice",
-    "pex": BUILD / CELL / f"{CELL}.pex.spice",
+    "pex_c": BUILD / CELL / f"{CELL}.pex.spice",
+    "pex_rc": BUILD / CELL / f"{CELL}.pex_rc.spice",
 }
 
 # ---- bench settings (the templates get them from here, the evaluation reads them back) ----

@@ -41,7 +41,7 @@ def main() -> int:
                 if k == "idd_mA" and isinstance(h.get("per_vdd"), dict):
                     hv = (h["per_vdd"].get(v) or {}).get("idd_mA", hv)
                 s = figs.get("schematic", {}).get(c, {}).get(v, {}).get(k)
-                p = figs.get("pex", {}).get(c, {}).get(v, {}).get(k)
+                p = figs.get("pex_rc", {}).get(c, {}).get(v, {}).get(k)
                 cells.append(f"{fmt(hv)} / {fmt(s)} / {fmt(p)}")
             lines.append(f"| {c} | {v} | " + " | ".join(cells) + " |")
     so = figs.get("signoff", {})
