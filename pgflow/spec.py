@@ -1,12 +1,17 @@
-"""Spec checker: spec/<cell>.yaml against build/<cell>/figures.json.
+"""Spec checker: spec/<cell>.yaml against build/<cell>/figures.json and the recorded test results.
 
     python -m pgflow.spec spec/gyrator_core.yaml build/gyrator_core/figures.json [--release]
+                          [--results build/test_results.json]
 
 Prints, in this order:
-  1. ONE list "UNMET BINDING ROWS": every binding row not met at all of its binding
-     views x corners x supplies, with the worst measured figure and where, the limit
-     and the brief's figure; rows that cannot be measured yet read
-     "not yet measured (needs: banks)".
+  1. THE ONE LIST:
+     a. "UNMET BINDING ROWS": every binding row not met at all of its binding views x corners x
+        supplies, with the worst measured figure and where, the limit and the brief's figure;
+        a row whose condition is not built yet reads "not yet measured at its condition
+        (needs: ...)" with the fixed-code figure beside it;
+     b. "NOT YET BUILT": every inventory item of this release (row, block, bench, view, planted
+        fault of the brief) whose proof tests have not all passed, grouped by block;
+     c. "NEXT RELEASE": the brief's next-release items, marked, gating nothing.
   2. "STRETCH ROWS (gate nothing)" as measured.
   3. "REPORTED (no limit)" figures at the fixed code.
 and writes a CACE-style pass table per view (Min/Typ/Max beside the limit, Pass/Fail)
@@ -17,12 +22,17 @@ conditions, a row with a maximum limit the largest; a row with both takes the fi
 with the least margin (or the one outside).  A missing figure at a binding condition
 leaves the row unmet.  NaN / null / inf never pass.
 
+An inventory item is built only when every one of its proof tests ran and passed in the
+recorded results (build/test_results.json, written by each pytest session, see ./conftest.py);
+without a results file every item with a proof reads "proof not run".
+
 Exit status (fails closed):
-  0  the list was printed; misses of `gate: release` rows do not fail before the release
+  0  the list was printed; misses of `gate: release` rows and unbuilt items do not fail
+     before the release
   1  a `gate: now` row (sign-off: DRC, LVS, ring) is on the list, or - with --release or
-     `released: true` in the spec - any binding row is on the list
-  2  input error: spec invalid, figures file missing / unparsable / malformed, or a
-     measured figure is NaN, null or infinite
+     `released: true` in the spec - any binding row or unbuilt first-release item is on the list
+  2  input error: spec invalid, figures or results file missing / unparsable / malformed, or a
+     measured figure is NaN, null, infinite or an impossible count (< 0, or above its natural bound)
 """
 from __future__ import annotations
 
@@ -48,8 +58,13 @@ GATES = ("now", "release", "never")
 TYPES = ("real", "count", "boolean")
 SCOPES = ("condition", "signoff", "layout")
 TOP_LEVEL_RESERVED = ("signoff", "meta")  # besides views and layout figures; "meta" is ignored
+RELEASES = ("first", "next")
+RESULTS_DEFAULT = Path(__file__).resolve().parent.parent / "build" / "test_results.json"
 
+LIST_TITLE = "THE ONE LIST"
 UNMET_TITLE = "UNMET BINDING ROWS"
+UNBUILT_TITLE = "NOT YET BUILT"
+NEXT_TITLE = "NEXT RELEASE"
 STRETCH_TITLE = "STRETCH ROWS (gate nothing)"
 REPORTED_TITLE = "REPORTED (no limit, gate nothing)"
 
@@ -60,6 +75,10 @@ class SpecError(Exception):
 
 class FiguresError(Exception):
     """The figures file is missing, unparsable or not of the documented structure."""
+
+
+class ResultsError(Exception):
+    """The recorded test results exist but are unparsable or malformed."""
 
 
 # ---------------------------------------------------------------------------------------
@@ -86,7 +105,8 @@ class Row:
     supplies: tuple[str, ...] = ()
     needs: tuple[str, ...] = ()
     at: str = ""
-    changed_from_brief: str | None = None
+    natural_max: int | None = None
+    added_by: str | None = None
     target: Any = None
     raw: dict = field(default_factory=dict, repr=False)
 
@@ -113,6 +133,16 @@ class Row:
 
 
 @dataclass
+class Item:
+    """One inventory item: a row, block, bench, view or planted fault of the brief."""
+    id: str
+    block: str
+    item: str
+    release: str
+    proof: tuple[str, ...]
+
+
+@dataclass
 class Spec:
     path: Path
     name: str
@@ -126,7 +156,14 @@ class Spec:
     views_reported: tuple[str, ...]
     rows: list[Row]
     placeholders: list[str]
+    inventory: list[Item] = field(default_factory=list)
     raw: dict = field(repr=False, default_factory=dict)
+
+    def item(self, item_id: str) -> Item:
+        for it in self.inventory:
+            if it.id == item_id:
+                return it
+        raise KeyError(item_id)
 
     def row(self, row_id: str) -> Row:
         for r in self.rows:
@@ -232,9 +269,19 @@ def _parse_row(d: Any, defaults: dict, section: str) -> Row:
     needs = d.get("needs") or []
     if not isinstance(needs, list) or not all(isinstance(n, str) and n for n in needs):
         raise SpecError(f"row {rid}: needs must be a list of names")
-    cfb = d.get("changed_from_brief")
-    if cfb is not None and (not isinstance(cfb, str) or not cfb.strip()):
-        raise SpecError(f"row {rid}: changed_from_brief must be a written reason")
+    if "changed_from_brief" in d:
+        raise SpecError(f"row {rid}: changed_from_brief is not allowed: a limit never moves from the brief")
+    natural_max = d.get("natural_max")
+    if natural_max is not None:
+        if rtype != "count" or isinstance(natural_max, bool) or not isinstance(natural_max, int) \
+                or natural_max < 0:
+            raise SpecError(f"row {rid}: natural_max is a whole number >= 0 of a count row")
+        for v, n in ((minimum, "minimum"), (maximum, "maximum")):
+            if v is not None and v > natural_max:
+                raise SpecError(f"row {rid}: {n} {v} is above natural_max {natural_max}")
+    added_by = d.get("added_by")
+    if added_by is not None and added_by != "project":
+        raise SpecError(f"row {rid}: added_by, when given, is 'project'")
 
     views = d.get("views") or {}
     corners = d.get("corners") or {}
@@ -244,7 +291,7 @@ def _parse_row(d: Any, defaults: dict, section: str) -> Row:
         id=rid, name=d["name"], kind=kind, unit=d["unit"], type=rtype, key=d["key"],
         scope=scope, gate=gate, brief=d["brief"], minimum=minimum, maximum=maximum,
         equals=equals, needs=tuple(needs), at=str(d.get("at", "")),
-        changed_from_brief=cfb, target=d.get("target"), raw=d,
+        natural_max=natural_max, added_by=added_by, target=d.get("target"), raw=d,
     )
     if scope == "condition":
         row.views_binding = _as_tuple(views.get("binding", list(defaults["views_binding"])), VIEWS, "views", rid)
@@ -344,10 +391,50 @@ def spec_from_dict(data: Any, path: str | Path = "<dict>") -> Spec:
         if isinstance(r.target, dict) and r.target.get("status") == "placeholder":
             placeholders.append(f"row {r.id} target")
 
+    inventory = _parse_inventory(data.get("inventory"), path)
+    ids = {it.id for it in inventory}
+    for r in rows:
+        unknown = [n for n in r.needs if n not in ids]
+        if unknown:
+            raise SpecError(f"row {r.id}: needs {unknown}, which are not inventory ids")
+
     return Spec(path=path, name=str(data["name"]), released=released, temperature_C=temperature,
                 supplies=supplies, corners_binding=corners_b, corners_reported=corners_r,
                 extraction=extraction, views_binding=views_b, views_reported=views_r,
-                rows=rows, placeholders=placeholders, raw=data)
+                rows=rows, placeholders=placeholders, inventory=inventory, raw=data)
+
+
+def _parse_inventory(items: Any, path: Path) -> list[Item]:
+    if not isinstance(items, list) or not items:
+        raise SpecError(f"{path}: 'inventory' (the brief's rows, blocks, benches, views and faults) "
+                        "must be a non-empty list")
+    out: list[Item] = []
+    seen: set[str] = set()
+    for d in items:
+        if not isinstance(d, dict):
+            raise SpecError(f"{path}: inventory entries are mappings, got {d!r}")
+        iid = d.get("id")
+        for req in ("id", "block", "item", "release"):
+            if not isinstance(d.get(req), str) or not d.get(req):
+                raise SpecError(f"{path}: inventory item {iid!r}: field '{req}' is required")
+        if iid in seen:
+            raise SpecError(f"{path}: duplicate inventory id {iid!r}")
+        seen.add(iid)
+        if d["release"] not in RELEASES:
+            raise SpecError(f"inventory item {iid}: release {d['release']!r} not in {RELEASES}")
+        proof = d.get("proof")
+        if not isinstance(proof, list) or not all(isinstance(p, str) for p in proof):
+            raise SpecError(f"inventory item {iid}: proof is a list of pytest node ids ([] = not built)")
+        for p in proof:
+            if not p.startswith("tests/") or ".py::" not in p:
+                raise SpecError(f"inventory item {iid}: proof {p!r} is not a node id tests/<file>.py::<test>")
+        if d["release"] == "next" and proof:
+            raise SpecError(f"inventory item {iid}: a next-release item has no proof in this release")
+        unknown = set(d) - {"id", "block", "item", "release", "proof"}
+        if unknown:
+            raise SpecError(f"inventory item {iid}: unknown fields {sorted(unknown)}")
+        out.append(Item(iid, d["block"], d["item"], d["release"], tuple(proof)))
+    return out
 
 
 # ---------------------------------------------------------------------------------------
@@ -448,6 +535,7 @@ class Result:
     samples: list[Sample] = field(default_factory=list)
     missing: list[str] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)   # wrong type, NaN at a binding condition
+    unbuilt_needs: tuple[str, ...] = ()                  # inventory items the condition waits for
 
     @property
     def met(self) -> bool:
@@ -457,7 +545,13 @@ class Result:
         """The measured part of a line of the list."""
         r = self.row
         if self.status == "needs":
-            return f"not yet measured (needs: {', '.join(r.needs)})"
+            text = f"not yet measured at its condition (needs: {', '.join(self.unbuilt_needs)})"
+            nums = [s for s in self.samples if _is_number(s.value) or isinstance(s.value, bool)]
+            if self.worst is not None and nums:
+                unit = "" if r.type == "boolean" else f" {r.unit}"
+                text += (f"; fixed-code figure: worst {_num(self.worst.value)}{unit} at "
+                         f"{self.worst.where}")
+            return text
         if self.status == "missing":
             return f"not measured: '{r.key}' missing at {_where_list(self.missing)}"
         if self.status == "reported":
@@ -503,11 +597,18 @@ def value_ok(row: Row, v: Any) -> tuple[bool, str | None]:
         return False, f"'{row.key}' is {v}"
     if row.type == "count" and float(v) != int(v):
         return False, f"'{row.key}' must be a whole count, got {v!r}"
+    if row.type == "count" and v < 0:
+        return False, f"{IMPOSSIBLE}: '{row.key}' = {_num(v)} is a negative count"
+    if row.type == "count" and row.natural_max is not None and v > row.natural_max:
+        return False, f"{IMPOSSIBLE}: '{row.key}' = {_num(v)} is above its natural bound {row.natural_max}"
     if row.minimum is not None and v < row.minimum:
         return False, None
     if row.maximum is not None and v > row.maximum:
         return False, None
     return True, None
+
+
+IMPOSSIBLE = "impossible figure"
 
 
 def _lookup(figures: dict, row: Row, view: str, corner: str, supply: str) -> tuple[bool, Any]:
@@ -573,18 +674,72 @@ def worst_sample(row: Row, samples: list[Sample]) -> Sample | None:
     return samples[0]
 
 
-def evaluate_row(row: Row, figures: dict) -> Result:
+def evaluate_row(row: Row, figures: dict, built: set[str] | None = None) -> Result:
+    """`built`: the inventory ids built; a row needing an unbuilt item is "needs" (not met),
+    whatever figure was taken at the fixed code (kept as samples, printed beside)."""
     if row.scope == "condition":
         samples, missing, problems = collect(row, figures, row.views_binding, row.corners_binding)
     else:
         samples, missing, problems = collect(row, figures, (), ())
     if row.kind == "reported":
         return Result(row, "reported", worst_sample(row, samples), samples, missing, problems)
+    unbuilt = tuple(n for n in row.needs if n not in (built or set()))
+    if unbuilt:
+        return Result(row, "needs", worst_sample(row, samples), samples, missing, problems, unbuilt)
     if not samples:
-        status = "needs" if row.needs else "missing"
-        return Result(row, status, None, samples, missing, problems)
+        return Result(row, "missing", None, samples, missing, problems)
     ok = not missing and all(s.ok for s in samples)
     return Result(row, "met" if ok else "unmet", worst_sample(row, samples), samples, missing, problems)
+
+
+# ---------------------------------------------------------------------------------------
+# inventory: proofs from the recorded test results
+# ---------------------------------------------------------------------------------------
+OUTCOMES = ("passed", "failed", "skipped")
+
+
+def load_results(path: str | Path | None = None) -> dict[str, str] | None:
+    """{pytest node id: passed|failed|skipped} of the last recorded runs, or None when no
+    results were recorded; ResultsError when the file is unparsable or malformed."""
+    path = Path(path) if path else RESULTS_DEFAULT
+    if not path.is_file():
+        return None
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise ResultsError(f"test results unparsable: {path}: {e}") from e
+    outcomes = data.get("outcomes") if isinstance(data, dict) else None
+    if not isinstance(outcomes, dict) or not all(
+            isinstance(k, str) and v in OUTCOMES for k, v in outcomes.items()):
+        raise ResultsError(f"{path}: expected {{'outcomes': {{node id: {'|'.join(OUTCOMES)}}}}}")
+    return outcomes
+
+
+@dataclass
+class ItemResult:
+    item: Item
+    built: bool
+    why: str = ""          # why it is not built
+
+
+def proof_of(item: Item, results: dict[str, str] | None) -> ItemResult:
+    """Built only when every proof test ran and passed: a test function stands for all of its
+    parametrised cases ("name" and "name[...]"), and at least one must have run."""
+    if not item.proof:
+        return ItemResult(item, False, "no proof yet")
+    if results is None:
+        return ItemResult(item, False, "proof not run (no recorded test results: make test)")
+    not_run, failed = [], []
+    for p in item.proof:
+        runs = {n: o for n, o in results.items() if n == p or n.startswith(p + "[")}
+        if not runs:
+            not_run.append(p)
+        failed += [n for n, o in runs.items() if o != "passed"]
+    if failed:
+        return ItemResult(item, False, f"proof failed: {_where_list(sorted(failed), 3)}")
+    if not_run:
+        return ItemResult(item, False, f"proof not run: {_where_list(not_run, 3)}")
+    return ItemResult(item, True)
 
 
 @dataclass
@@ -595,6 +750,20 @@ class Report:
     results: list[Result]
     nonfinite: list[str]
     release: bool
+    items: list[ItemResult] = field(default_factory=list)
+
+    @property
+    def unbuilt(self) -> list[ItemResult]:
+        """First-release items not built yet (on the list)."""
+        return [i for i in self.items if not i.built and i.item.release == "first"]
+
+    @property
+    def next_release(self) -> list[ItemResult]:
+        return [i for i in self.items if i.item.release == "next"]
+
+    @property
+    def impossible(self) -> list[str]:
+        return [f"{r.row.id}: {p}" for r in self.results for p in r.problems if p.startswith(IMPOSSIBLE)]
 
     @property
     def binding(self) -> list[Result]:
@@ -616,6 +785,10 @@ class Report:
         """Rows on the list that fail the checker now."""
         return [r for r in self.unmet if r.row.gate == "now" or self.release]
 
+    def gating_items(self) -> list[ItemResult]:
+        """Unbuilt first-release items fail the checker from the release on."""
+        return self.unbuilt if self.release else []
+
     def result(self, row_id: str) -> Result:
         for r in self.results:
             if r.row.id == row_id:
@@ -623,19 +796,22 @@ class Report:
         raise KeyError(row_id)
 
     def exit_code(self) -> int:
-        if self.nonfinite:
+        if self.nonfinite or self.impossible:
             return EXIT_INPUT
-        if self.gating_failures():
+        if self.gating_failures() or self.gating_items():
             return EXIT_GATE
         return EXIT_OK
 
 
 def evaluate(spec: Spec, figures: dict, *, release: bool = False,
-             figures_path: Path | None = None) -> Report:
+             figures_path: Path | None = None, test_results: dict[str, str] | None = None) -> Report:
+    """`test_results`: {node id: outcome} proving the inventory (None: nothing recorded)."""
     validate_figures(figures)
-    results = [evaluate_row(r, figures) for r in spec.rows]
+    items = [proof_of(it, test_results) for it in spec.inventory]
+    built = {i.item.id for i in items if i.built}
+    results = [evaluate_row(r, figures, built) for r in spec.rows]
     return Report(spec, figures, figures_path, results, nonfinite_figures(figures),
-                  release or spec.released)
+                  release or spec.released, items)
 
 
 # ---------------------------------------------------------------------------------------
@@ -657,9 +833,44 @@ def format_unmet(report: Report) -> str:
         lines.append("  (none: every binding row is met)")
     for r in report.unmet:
         row = r.row
-        lines.append(f"  - {row.id}: {r.describe()} | limit {row.limit_text()} | brief: {row.brief} "
+        added = " (added by the project)" if row.added_by == "project" else ""
+        lines.append(f"  - {row.id}{added}: {r.describe()} | limit {row.limit_text()} | brief: {row.brief} "
                      f"| {_gate_word(r, report.release)}")
     return "\n".join(lines)
+
+
+def _by_block(items: list[ItemResult]) -> list[str]:
+    lines, blocks = [], []
+    for i in items:
+        if i.item.block not in blocks:
+            blocks.append(i.item.block)
+    for b in blocks:
+        lines.append(f"  {b}:")
+        lines += [f"    - {i.item.id}: {i.item.item} | {i.why}" for i in items if i.item.block == b]
+    return lines
+
+
+def format_unbuilt(report: Report) -> str:
+    first = [i for i in report.items if i.item.release == "first"]
+    gate = "release (FAILS now)" if report.release else "release"
+    lines = [f"{UNBUILT_TITLE} ({len(report.unbuilt)} of {len(first)} items of this release; "
+             f"gate: {gate})"]
+    lines += _by_block(report.unbuilt) or ["  (none: every item of the brief is built and proven)"]
+    return "\n".join(lines)
+
+
+def format_next(report: Report) -> str:
+    lines = [f"{NEXT_TITLE} (the brief's next release: not built, marked, gates nothing)"]
+    lines += [f"  - {i.item.id}: {i.item.item} | next release" for i in report.next_release] or ["  (none)"]
+    return "\n".join(lines)
+
+
+def format_list(report: Report) -> str:
+    """THE ONE LIST: binding rows not met, then every unbuilt item, then the next release."""
+    n = len(report.unmet) + len(report.unbuilt)
+    head = f"{LIST_TITLE} ({n} entr{'y' if n == 1 else 'ies'}: {len(report.unmet)} binding rows not met, " \
+           f"{len(report.unbuilt)} items not built)"
+    return "\n".join([head, format_unmet(report), format_unbuilt(report), format_next(report)])
 
 
 def format_stretch(report: Report) -> str:
@@ -668,9 +879,9 @@ def format_stretch(report: Report) -> str:
         row = r.row
         state = {"met": "met", "unmet": "not met", "needs": "not yet measured",
                  "missing": "not measured"}[r.status]
-        meas = r.describe() if r.status != "needs" else f"(needs: {', '.join(row.needs)})"
-        # describe() of a missing figure already starts with "not measured"
-        head = meas if r.status == "missing" else f"{state}: {meas}"
+        meas = r.describe()
+        # describe() of a missing or not-yet-measurable figure already says so
+        head = meas if r.status in ("missing", "needs") else f"{state}: {meas}"
         lines.append(f"  - {row.id}: {head} | limit {row.limit_text()} | brief: {row.brief}")
     if not report.stretch:
         lines.append("  (none)")
@@ -687,7 +898,7 @@ def format_reported(report: Report) -> str:
 
 
 def format_report(report: Report) -> str:
-    parts = [format_unmet(report), "", format_stretch(report), "", format_reported(report)]
+    parts = [format_list(report), "", format_stretch(report), "", format_reported(report)]
     if report.spec.placeholders:
         parts += ["", "PLACEHOLDERS still to be fixed by the lead: " + ", ".join(report.spec.placeholders)]
     known = {r.key for r in report.spec.rows}
@@ -704,14 +915,21 @@ def gate_line(report: Report) -> str:
     problems = []
     if report.nonfinite:
         problems.append(f"non-finite figures: {_where_list(report.nonfinite, 6)}")
+    if report.impossible:
+        problems.append(f"impossible figures: {_where_list(report.impossible, 4)}")
     g = report.gating_failures()
     if g:
         why = "release" if report.release else "gate: now"
         problems.append(f"{len(g)} gating row(s) unmet ({why}): {', '.join(r.row.id for r in g)}")
+    gi = report.gating_items()
+    if gi:
+        problems.append(f"{len(gi)} item(s) not built (release): {_where_list([i.item.id for i in gi], 6)}")
     if problems:
         return f"SPEC CHECK: FAIL (exit {report.exit_code()}) - " + "; ".join(problems)
-    pending = len(report.unmet)
-    tail = f", {pending} binding row(s) still on the list (gate: release)" if pending else ""
+    tail = ""
+    if report.unmet or report.unbuilt:
+        tail = (f", the list holds {len(report.unmet)} binding row(s) and {len(report.unbuilt)} "
+                f"unbuilt item(s) (gate: release)")
     return f"SPEC CHECK: ok (exit 0{'' if not report.release else ', release'}){tail}"
 
 
@@ -729,11 +947,14 @@ def _stats(row: Row, samples: list[Sample]) -> tuple[str, str]:
     return _num(min(vals)), _num(max(vals))
 
 
-def _cell_result(row: Row, samples: list[Sample], missing: list[str], reported_only: bool) -> str:
+def _cell_result(row: Row, samples: list[Sample], missing: list[str], reported_only: bool,
+                 unbuilt: tuple[str, ...] = ()) -> str:
     if row.kind == "reported":
         return "-"
+    if unbuilt:
+        return f"fixed code only, not at its condition (needs: {', '.join(unbuilt)})"
     if not samples:
-        return f"needs {', '.join(row.needs)}" if row.needs else "missing"
+        return "missing"
     if not all(s.ok for s in samples):
         word = "Fail"
     elif missing:
@@ -780,7 +1001,8 @@ def render_datasheet(report: Report) -> str:
             rs, _, _ = collect(row, report.figures, (view,), row.corners_reported)
             rmn, rmx = _stats(row, rs)
             rep = "-" if not rs else (rmn if rmn == rmx else f"{rmn} .. {rmx}")
-            res = _cell_result(row, samples, missing, reported_only=view not in row.views_binding)
+            res = _cell_result(row, samples, missing, reported_only=view not in row.views_binding,
+                               unbuilt=report.result(row.id).unbuilt_needs)
             out.append(f"| {row.id} | {_md(row.name)} | {row.kind} | {row.gate} | {row.limit_text()} | "
                        f"{_md(row.brief)} | {mn} | {typ} | {mx} | {rep} | {res} |")
         out.append("")
@@ -793,10 +1015,10 @@ def render_datasheet(report: Report) -> str:
         if row.scope == "condition":
             continue
         val = _num(r.samples[0].value) if r.samples else "-"
-        res = _cell_result(row, r.samples, r.missing, reported_only=False)
+        res = _cell_result(row, r.samples, r.missing, reported_only=False, unbuilt=r.unbuilt_needs)
         out.append(f"| {row.id} | {_md(row.name)} | {row.kind} | {row.gate} | {row.limit_text()} | "
                    f"{_md(row.brief)} | {val} | {res} |")
-    out += ["", "## Unmet binding rows", "", "```", format_unmet(report), "```", "",
+    out += ["", "## The one list", "", "```", format_list(report), "```", "",
             gate_line(report), ""]
     return "\n".join(out)
 
@@ -804,29 +1026,36 @@ def render_datasheet(report: Report) -> str:
 # ---------------------------------------------------------------------------------------
 # entry points
 # ---------------------------------------------------------------------------------------
-def check(spec_path: str | Path, figures_path: str | Path, *, release: bool = False) -> Report:
+def check(spec_path: str | Path, figures_path: str | Path, *, release: bool = False,
+          test_results: dict[str, str] | None = None) -> Report:
     """Load both files and evaluate; raises SpecError / FiguresError on input errors."""
     spec = load_spec(spec_path)
     figures = load_figures(figures_path)
-    return evaluate(spec, figures, release=release, figures_path=Path(figures_path))
+    return evaluate(spec, figures, release=release, figures_path=Path(figures_path),
+                    test_results=test_results)
 
 
-def unmet_summary(spec_path: str | Path, figures_path: str | Path) -> str:
-    """The unmet list and the gate line, for the test run's terminal summary."""
+def unmet_summary(spec_path: str | Path, figures_path: str | Path,
+                  test_results: dict[str, str] | None = None) -> str:
+    """The one list and the gate line, for the test run's terminal summary.  Without figures
+    every binding row is unmeasured: the list is printed with empty figures."""
     figures_path = Path(figures_path)
-    if not figures_path.is_file():
-        shown = figures_path
-        try:
-            shown = figures_path.resolve().relative_to(Path(__file__).resolve().parent.parent)
-        except ValueError:
-            pass
-        return (f"figures are missing: {shown} does not exist "
-                f"(run `make` to build them); every binding row is unmeasured")
+    note = ""
     try:
-        report = check(spec_path, figures_path)
+        if figures_path.is_file():
+            report = check(spec_path, figures_path, test_results=test_results)
+        else:
+            shown = figures_path
+            try:
+                shown = figures_path.resolve().relative_to(Path(__file__).resolve().parent.parent)
+            except ValueError:
+                pass
+            note = (f"figures are missing: {shown} does not exist (run `make` to build them); "
+                    "every binding row is unmeasured\n")
+            report = evaluate(load_spec(spec_path), {}, test_results=test_results)
     except (SpecError, FiguresError) as e:
         return f"SPEC CHECK: input error: {e}"
-    return format_unmet(report) + "\n" + gate_line(report)
+    return note + format_list(report) + "\n" + gate_line(report)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -836,6 +1065,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--release", action="store_true",
                     help="every binding row on the list fails (also when the spec says released: true)")
     ap.add_argument("--datasheet", help="where to write the datasheet (default: datasheet.md beside figures)")
+    ap.add_argument("--results", help=f"recorded test results proving the inventory (default {RESULTS_DEFAULT})")
     a = ap.parse_args(argv)
     try:
         spec = load_spec(a.spec)
@@ -847,7 +1077,16 @@ def main(argv: list[str] | None = None) -> int:
     except FiguresError as e:
         print(f"SPEC CHECK: FAIL (exit {EXIT_INPUT}) - {e}", file=sys.stderr)
         return EXIT_INPUT
-    report = evaluate(spec, figures, release=a.release, figures_path=Path(a.figures))
+    try:
+        test_results = load_results(a.results)
+    except ResultsError as e:
+        print(f"SPEC CHECK: FAIL (exit {EXIT_INPUT}) - {e}", file=sys.stderr)
+        return EXIT_INPUT
+    if a.results and test_results is None:
+        print(f"SPEC CHECK: FAIL (exit {EXIT_INPUT}) - test results missing: {a.results}", file=sys.stderr)
+        return EXIT_INPUT
+    report = evaluate(spec, figures, release=a.release, figures_path=Path(a.figures),
+                      test_results=test_results)
     print(format_report(report))
     ds = Path(a.datasheet) if a.datasheet else Path(a.figures).parent / "datasheet.md"
     ds.parent.mkdir(parents=True, exist_ok=True)

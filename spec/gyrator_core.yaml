@@ -3,8 +3,12 @@
 # The single source of every limit for the gyrator-C active inductor core.
 # Read by pgflow/spec.py (the checker, the unmet list and build/gyrator_core/datasheet.md)
 # and by the benches.  tests/test_spec_vs_brief.py compares it with the brief's figures,
-# which that test writes out by hand: change a limit here only together with a
-# `changed_from_brief:` reason (at most a factor 2 from the brief).
+# which that test writes out by hand: every limit, side, unit, corner, supply, temperature
+# and corner/extraction pair equals the brief's.  A limit never moves.
+#
+# It also holds the INVENTORY: every row, block, bench, view and planted fault of the brief,
+# each with the tests that prove it built.  The checker prints ONE list: binding rows not
+# met, then every inventory item not yet built (grouped by block), then the next release.
 #
 # Row schema (electrical_parameters and signoff):
 #   id          unique name of the row
@@ -24,11 +28,15 @@
 #   corners     {binding: [...], reported: [...]} override of conditions.corners
 #   supplies    list of supply keys, override of conditions.supplies
 #   at          the operating point / code the figure is taken at
-#   needs       what must exist before the row can be measured (banks, mc); empty = measurable now
+#   needs       inventory ids that must be built before the row is measured at its condition;
+#               until then the row reads "not yet measured at its condition" (a figure taken at
+#               the fixed code is printed beside it) and stays on the list
+#   natural_max (count rows) the largest count that can exist (e.g. 40 of 40 seeds); a count
+#               above it, or below 0, is an impossible figure and fails the checker
+#   added_by    project - a row the project added to the brief (printed as such)
 #   gate        now     - a miss fails `python -m pgflow.spec` (and `make spec`) today
 #               release - a miss fails only with --release or `released: true` below
 #               never   - stretch and reported rows
-#   changed_from_brief  (optional) written reason when a limit differs from the brief (<= factor 2)
 #
 # Worst case: a minimum-limit row takes the smallest figure over its binding
 # views x corners x supplies, a maximum-limit row the largest.
@@ -105,9 +113,9 @@ conditions:
   # sky130.lib.spice section used for each corner, and the mismatch twin for Monte Carlo.
   model_lib: {tt: tt, ss: ss, ff: ff, ll: ll, hh: hh}
   mismatch_lib: {tt: tt_mm, ss: ss_mm, ff: ff_mm}
-  # Which extraction goes with which corner.  Magic gives one typical extraction
-  # (no RC corners), so every corner pairs with the nominal one, written out explicitly.
-  extraction: {tt: nom, ss: nom, ff: nom, ll: nom, hh: nom}
+  # Which extraction goes with which corner in the binding view: Magic's R+C extraction has no
+  # RC corners, so every corner pairs with the nominal R+C netlist, written out explicitly.
+  extraction: {tt: rc_nom, ss: rc_nom, ff: rc_nom, ll: rc_nom, hh: rc_nom}
   views:
     binding: [pex_rc]              # limits bind on the R+C extraction (series R adds into Rloss)
     reported: [pex_c, schematic]   # C-only extraction and pre-layout figures: printed beside, never gate
@@ -125,7 +133,7 @@ electrical_parameters:
     brief: "Leq at 100 MHz tunable down to <= 40 nH"
     key: leq_min_nH
     at: code giving the smallest Leq, Rloss code free
-    needs: [banks]
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: leq_max_nH
@@ -136,7 +144,7 @@ electrical_parameters:
     brief: "Leq at 100 MHz tunable up to >= 80 nH"
     key: leq_max_nH
     at: code giving the largest Leq, Rloss code free
-    needs: [banks]
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: rloss_tune_low
@@ -147,7 +155,7 @@ electrical_parameters:
     brief: "Rloss tunable down to <= -10 ohm"
     key: rloss_low_ohm
     at: code giving the lowest Rloss
-    needs: [banks]
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: rloss_tune_high
@@ -158,7 +166,7 @@ electrical_parameters:
     brief: "Rloss tunable up to >= +10 ohm"
     key: rloss_high_ohm
     at: code giving the highest Rloss
-    needs: [banks]
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: leq_shift_c2_pct
@@ -169,13 +177,13 @@ electrical_parameters:
     brief: "Leq moves <= 10 % across the C2 range at 100 MHz"
     key: leq_shift_c2_pct
     at: every Leq code, C2 swept over its range; the largest shift
-    needs: [banks]
+    needs: [c1_bank, c2_bank, nfet_switches, decoder, core_c2_invariance_bench]
     gate: release
 
-  # ---- binding: measurable now at the fixed code ------------------------------------
-  # idd and srf are measurable today but gate from the release like every performance
-  # row: before the first release a miss is listed, it does not stop `make`.
-  # Ratchet: once the fixed-code design meets them, the lead may set gate: now.
+  # ---- binding: measured at the fixed code today, bound at their condition -----------
+  # SRF binds at the largest Leq and Idd at the code drawing the most: both conditions need
+  # the banks, so the rows read "not yet measured at their condition" until the banks are
+  # built, with today's fixed-code figure printed beside them.
   - id: srf_GHz
     name: Self-resonant frequency at the largest Leq
     kind: binding
@@ -183,19 +191,19 @@ electrical_parameters:
     spec: {minimum: 1.0}
     brief: "SRF >= 1 GHz at the largest Leq"
     key: srf_GHz
-    at: largest-Leq code (today the fixed code, the only Leq there is)
-    needs: []
+    at: largest-Leq code (the fixed-code figure is printed beside until the banks exist)
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: idd_mA
-    name: Supply current of the core from vdd
+    name: Supply current of the core from vdd, every branch (bias replicas included)
     kind: binding
     unit: mA
     spec: {maximum: 4}
     brief: "supply current <= 4 mA"
     key: idd_mA
-    at: fixed code (with banks - the code drawing the most)
-    needs: []
+    at: the code drawing the most (the fixed-code figure is printed beside until the banks exist)
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   # ---- binding: Monte Carlo yield ---------------------------------------------------
@@ -215,7 +223,22 @@ electrical_parameters:
       leq_target_nH: 60
       leq_tol_pct: 5
       seed_base: 1            # fixed seeds 1..40
-    needs: [banks, mc]
+    natural_max: 40           # no more seeds than were run
+    needs: [c1_bank, c2_bank, nfet_switches, decoder, monte_carlo]
+    gate: release
+
+  # ---- binding, added by the project ------------------------------------------------
+  - id: port_stable
+    name: Port stable at every code with Rloss >= 0 (no right-half-plane pole of Zin with the port open, nor of 1/(Zin + 50 ohm))
+    kind: binding
+    added_by: project
+    unit: pass
+    type: boolean
+    spec: {equals: true}
+    brief: "added by the project: the port is stable (no RHP pole, open or into 50 ohm) at every code with Rloss >= 0"
+    key: port_stable
+    at: every C1/C2 code with Rloss >= 0, port open and into 50 ohm
+    needs: [c1_bank, c2_bank, nfet_switches, decoder, core_stability_bench]
     gate: release
 
   # ---- stretch: measured only, gate nothing -----------------------------------------
@@ -227,7 +250,7 @@ electrical_parameters:
     brief: "stretch: SRF >= 2 GHz"
     key: srf_GHz
     at: largest-Leq code
-    needs: []
+    needs: [c1_bank, c2_bank, nfet_switches, decoder]
     gate: never
 
   - id: area_mm2
@@ -249,7 +272,7 @@ electrical_parameters:
     brief: "stretch: input level for a 5 % Leq shift >= -10 dBm"
     key: p5pct_dBm
     at: fixed code, 50 ohm source available power
-    needs: []
+    needs: [core_input_level_bench]
     gate: never
 
   # ---- reported at the fixed code: the design targets, no limit ---------------------
@@ -335,3 +358,280 @@ signoff:
     scope: signoff
     needs: []
     gate: now
+
+# --------------------------------------------------------------------------------------
+# INVENTORY: every row, block, bench, view and planted fault of the brief.
+#   id       unique; rows name these in `needs`
+#   block    the group the list prints it under
+#   item     what it is, in the brief's words where it has them
+#   release  first (this release) | next (the brief's "next release": listed, marked, gates nothing)
+#   proof    pytest node ids (a test function stands for all its parametrised cases).  The item
+#            is BUILT only when every proof test has run and passed in the recorded test results
+#            (build/test_results.json, written by every pytest session).  An empty proof means
+#            not built yet.  Removing a proof, or its test failing, puts the item back on the list.
+inventory:
+  # ---- (1) hand analysis as code ---------------------------------------------------------
+  - id: hand_symbolic_zin
+    block: hand analysis
+    item: symbolic Zin of the ideal network; eqs. 2-5 as identities
+    release: first
+    proof:
+      - tests/test_hand_analysis.py::test_eq2_eq3_are_identities
+      - tests/test_hand_analysis.py::test_eq4_leq_identity
+      - tests/test_hand_analysis.py::test_eq5_rloss_identity_with_k_1
+  - id: hand_ngspice_check
+    block: hand analysis
+    item: eqs. 2-5 checked in ngspice (ideal netlist vs symbolic Zin)
+    release: first
+    proof: [tests/test_hand_analysis.py::test_ngspice_agrees_with_symbolic]
+  - id: hand_gmid_sizing
+    block: hand analysis
+    item: gm/ID sizing from the committed tables, checked against the devices alone
+    release: first
+    proof: [tests/test_sizing.py::test_predicted_gm_matches_device_alone]
+  - id: hand_k_fit
+    block: hand analysis
+    item: K of eq. 5 fitted (per C1 and overall, beside the paper's 0.3-0.4)
+    release: first
+    proof: []
+
+  # ---- (2) the inductor core, its benches, its layout --------------------------------------
+  - id: core_schematic
+    block: inductor core
+    item: xschem schematic of the core, netlists for LVS and simulation
+    release: first
+    proof:
+      - tests/test_gyrator_core_schematic.py::test_lvs_netlist_is_the_yaml
+      - tests/test_gyrator_core_schematic.py::test_sim_netlist_is_the_yaml
+  - id: core_layout
+    block: inductor core
+    item: full layout of the core, both DRC decks clean, LVS unique, guard ring checked
+    release: first
+    proof:
+      - tests/test_gyrator_core_layout.py::test_core_drc_klayout_clean
+      - tests/test_gyrator_core_layout.py::test_core_drc_magic_clean
+      - tests/test_gyrator_core_layout.py::test_core_lvs_passes
+      - tests/test_gyrator_core_layout.py::test_core_rings
+  - id: core_zin_benches
+    block: inductor core
+    item: Zin benches (Leq, Rloss at 100 MHz, SRF, Idd) on schematic, C-only and R+C views, each figure against an independent method
+    release: first
+    proof:
+      - tests/test_flow_gyrator_core.py::test_figures_cover_every_condition
+      - tests/test_flow_gyrator_core.py::test_every_figure_agrees_with_its_independent_method
+  - id: core_c2_invariance_bench
+    block: inductor core
+    item: "bench: Leq invariance over the whole C2 range at every C1 code"
+    release: first
+    proof: []
+  - id: core_input_level_bench
+    block: inductor core
+    item: "bench: input-level sweep at 100 MHz (Leq against incident power, the 5 % point)"
+    release: first
+    proof: []
+  - id: core_stability_bench
+    block: inductor core
+    item: "bench: port stability, open and into 50 ohm, by a pole fit and a transient kick that agree"
+    release: first
+    proof: []
+
+  # ---- (3) C1/C2 banks -------------------------------------------------------------------
+  - id: c1_bank
+    block: C1/C2 banks
+    item: C1 bank of cap_mim_m3_1 units with nfet switches (sets Leq)
+    release: first
+    proof: []
+  - id: c2_bank
+    block: C1/C2 banks
+    item: C2 bank of cap_mim_m3_1 units with nfet switches (sets Rloss)
+    release: first
+    proof: []
+  - id: mim_array_cc
+    block: C1/C2 banks
+    item: common-centroid MiM array with dummies
+    release: first
+    proof: []
+  - id: mim_array_ring
+    block: C1/C2 banks
+    item: guard ring around the MiM array, verified by the ring check
+    release: first
+    proof: []
+  - id: nfet_switches
+    block: C1/C2 banks
+    item: nfet switches of the banks (on-resistance and off-capacitance in the benches)
+    release: first
+    proof: []
+  - id: decoder
+    block: C1/C2 banks
+    item: decoder keeping C1/C2 constant across C1 codes
+    release: first
+    proof: []
+
+  # ---- (4) constant-gm bias ---------------------------------------------------------------
+  - id: cgm_bias
+    block: constant-gm bias
+    item: constant-gm bias (pnp_05v5, res_xhigh_po) replacing the bench's bias emulation
+    release: first
+    proof: []
+  - id: bias_startup
+    block: constant-gm bias
+    item: start-up circuit of the bias
+    release: first
+    proof: []
+  - id: bias_startup_bench
+    block: constant-gm bias
+    item: "bench: bias start-up (supply ramps, every corner)"
+    release: first
+    proof: []
+
+  # ---- (5) second-order bandpass top ------------------------------------------------------
+  - id: bp_gm_input
+    block: bandpass top
+    item: gm input stage
+    release: first
+    proof: []
+  - id: bp_mim_tank
+    block: bandpass top
+    item: MiM tank capacitor with the inductor
+    release: first
+    proof: []
+  - id: bp_probe_buffer
+    block: bandpass top
+    item: source-follower probe buffer
+    release: first
+    proof: []
+  - id: bp_top
+    block: bandpass top
+    item: the bandpass top assembled (gm input, inductor, MiM tank, buffer), schematic and layout
+    release: first
+    proof: []
+  - id: bp_f0_q_sweeps
+    block: bandpass top
+    item: "bench: f0 and Q code sweeps"
+    release: first
+    proof: []
+  - id: bp_tran_startup
+    block: bandpass top
+    item: "bench: transient start-up at the most negative Rloss code"
+    release: first
+    proof: []
+
+  # ---- (6) hand-over views ----------------------------------------------------------------
+  - id: symbol_core
+    block: hand-over views
+    item: xschem symbol of the core, pins in the netlist order
+    release: first
+    proof:
+      - tests/test_gyrator_core_schematic.py::test_symbol_pins_in_yaml_order
+      - tests/test_gyrator_core_schematic.py::test_symbol_instance_netlists_in_yaml_order
+  - id: symbol_top
+    block: hand-over views
+    item: xschem symbol of the bandpass top
+    release: first
+    proof: []
+  - id: lef
+    block: hand-over views
+    item: LEF written by the project's own script
+    release: first
+    proof: []
+  - id: veriloga_model
+    block: hand-over views
+    item: Verilog-A R + jwL parallel C model compiled by OpenVAF
+    release: first
+    proof: []
+  - id: veriloga_matched
+    block: hand-over views
+    item: the Verilog-A model matched to the extracted .ac
+    release: first
+    proof: []
+  - id: datasheet_core
+    block: hand-over views
+    item: datasheet of the core (every row per view, sign-off, Pass/Fail)
+    release: first
+    proof: [tests/test_flow_gyrator_core.py::test_spec_checker_gates]
+  - id: datasheet_top
+    block: hand-over views
+    item: datasheet of the bandpass top (pins, conditions, every row, DRC/LVS/area)
+    release: first
+    proof: []
+
+  # ---- Monte Carlo -------------------------------------------------------------------------
+  - id: monte_carlo
+    block: Monte Carlo
+    item: mismatch Monte Carlo, 40 fixed seeds in CI
+    release: first
+    proof: []
+  - id: make_yield
+    block: Monte Carlo
+    item: "`make yield`: the same with more seeds"
+    release: first
+    proof: []
+
+  # ---- planted faults, each against its named check ---------------------------------------
+  - id: fault_m7_half_rloss_range
+    block: planted faults
+    item: M7 W halved fails the Rloss-range row
+    release: first
+    proof: []
+  - id: fault_m7_half_lvs
+    block: planted faults
+    item: M7 W halved fails LVS (property error)
+    release: first
+    proof: [tests/test_gyrator_core_layout.py::test_fault_m7_half_w_is_a_property_error]
+  - id: fault_m5_open_invariance
+    block: planted faults
+    item: M5 drain opened fails the invariance row
+    release: first
+    proof: []
+  - id: fault_m5_open_lvs
+    block: planted faults
+    item: M5 drain opened fails LVS
+    release: first
+    proof: [tests/test_gyrator_core_layout.py::test_fault_m5_drain_open_fails_lvs]
+  - id: fault_c2_short_rloss_range
+    block: planted faults
+    item: a C2 unit shorted fails the Rloss-range row
+    release: first
+    proof: []
+  - id: fault_c2_short_lvs
+    block: planted faults
+    item: a C2 unit shorted fails LVS
+    release: first
+    proof: []
+  - id: fault_mim_spacing_array_drc
+    block: planted faults
+    item: a MiM spacing cut in the array fails DRC
+    release: first
+    proof: []
+  - id: fault_decoder_swap_invariance
+    block: planted faults
+    item: the decoder mapping swapped fails the invariance row
+    release: first
+    proof: []
+  - id: fault_ring_missing_core
+    block: planted faults
+    item: the guard ring missing around the core fails the ring check
+    release: first
+    proof: []
+  - id: fault_ring_missing_mim_array
+    block: planted faults
+    item: the guard ring missing around the MiM array fails the ring check
+    release: first
+    proof: []
+
+  # ---- next release (the brief's; listed and marked, not part of this release) -------------
+  - id: varactor_tuning
+    block: next release
+    item: varactor tuning with series DC blocks
+    release: next
+    proof: []
+  - id: negative_capacitance_converter
+    block: next release
+    item: a tunable negative-capacitance converter
+    release: next
+    proof: []
+  - id: four_transistor_peer
+    block: next release
+    item: the four-transistor two-loop peer
+    release: next
+    proof: []

@@ -1,12 +1,14 @@
 """spec/gyrator_core.yaml against the brief.
 
-The brief's figures are written out HERE, by hand, and never read from the spec: the
-spec may only move away from them by at most a factor 2, and only on a row that carries
-`changed_from_brief:` with a written reason.  This test reads the YAML directly (not
-through pgflow.spec), so a checker bug cannot hide a spec drift.
+The brief's figures are written out HERE, by hand, and never read from the spec.  Every limit,
+side, unit, corner, supply, temperature, view and corner/extraction pair of the spec must EQUAL
+the brief's: a limit never moves, not even by a reason written beside it.  The test reads the
+YAML directly (not through pgflow.spec), so a checker bug cannot hide a spec drift, and planted
+eased limits (40 -> 41 nH, 1.0 -> 0.99 GHz, ...) must fail it.
 """
 from __future__ import annotations
 
+import copy
 from pathlib import Path
 
 import pytest
@@ -15,40 +17,41 @@ import yaml
 REPO = Path(__file__).resolve().parent.parent
 SPEC_FILE = REPO / "spec" / "gyrator_core.yaml"
 
-# ---- the brief ------------------------------------------------------------------------
-BINDING_CORNERS = {"tt", "ss", "ff"}
-REPORTED_CORNERS = {"ll", "hh"}            # MiM corners: reported only
+# ---- the brief, written out -----------------------------------------------------------
+PDK = "sky130A"
+BINDING_CORNERS = {"tt", "ss", "ff"}            # "core, 1.8 and 1.62 V, tt/ss/ff, after extraction"
+REPORTED_CORNERS = {"ll", "hh"}                 # MiM / resistor corners: the project reports them
 SUPPLIES_V = {1.8, 1.62}
-TEMPERATURE_C = 27
-EXTRACTION = {"tt": "nom", "ss": "nom", "ff": "nom"}   # Magic: one typical extraction
-BINDING_VIEWS = {"pex_rc"}
+TEMPERATURE_C = 27                              # the brief names none; the project's one temperature
+BINDING_VIEWS = {"pex_rc"}                      # "after extraction": R+C, series R adds into Rloss
 REPORTED_VIEWS = {"pex_c", "schematic"}
+EXTRACTION = {"tt": "rc_nom", "ss": "rc_nom", "ff": "rc_nom"}   # Magic: one nominal R+C extraction
 
-# id: (side, value, unit, key, needs)
+# id: (side, value, unit, key)
 BRIEF_BINDING = {
-    "leq_min_nH":       ("maximum", 40.0, "nH", "leq_min_nH", {"banks"}),
-    "leq_max_nH":       ("minimum", 80.0, "nH", "leq_max_nH", {"banks"}),
-    "rloss_tune_low":   ("maximum", -10.0, "ohm", None, {"banks"}),
-    "rloss_tune_high":  ("minimum", 10.0, "ohm", None, {"banks"}),
-    "leq_shift_c2_pct": ("maximum", 10.0, "%", "leq_shift_c2_pct", {"banks"}),
-    "srf_GHz":          ("minimum", 1.0, "GHz", "srf_GHz", set()),
-    "idd_mA":           ("maximum", 4.0, "mA", "idd_mA", set()),
-    "mc_yield":         ("minimum", 38, "seeds", None, {"banks", "mc"}),
+    "leq_min_nH":       ("maximum", 40.0, "nH", "leq_min_nH"),       # Leq tunable <= 40 nH
+    "leq_max_nH":       ("minimum", 80.0, "nH", "leq_max_nH"),       # ... to >= 80 nH
+    "rloss_tune_low":   ("maximum", -10.0, "ohm", "rloss_low_ohm"),  # Rloss over >= -10 ..
+    "rloss_tune_high":  ("minimum", 10.0, "ohm", "rloss_high_ohm"),  # .. +10 ohm
+    "leq_shift_c2_pct": ("maximum", 10.0, "%", "leq_shift_c2_pct"),  # Leq moves <= 10 % over C2
+    "srf_GHz":          ("minimum", 1.0, "GHz", "srf_GHz"),          # SRF >= 1 GHz at the largest Leq
+    "idd_mA":           ("maximum", 4.0, "mA", "idd_mA"),            # <= 4 mA
+    "mc_yield":         ("minimum", 38, "seeds", "mc_pass_seeds"),   # 38 of 40 seeds
+    "port_stable":      ("equals", True, "pass", "port_stable"),     # added by the project
 }
-MC_SEEDS = 40
-MC_RLOSS_ABS_MAX_OHM = 2.0
-MC_LEQ_TARGET_NH = 60.0
-MC_LEQ_TOL_PCT = 5.0
+ADDED_BY_PROJECT = {"port_stable"}
+MC = {"seeds": 40, "rloss_abs_max_ohm": 2.0, "leq_target_nH": 60.0, "leq_tol_pct": 5.0, "seed_base": 1}
 MC_SUPPLY_V = 1.62
+MC_NATURAL_MAX = 40
 
-# key: (side, value, unit)  -- stretch rows, found by the figure they read
+# id: (side, value, unit, key) -- stretch rows gate nothing
 BRIEF_STRETCH = {
-    "srf_GHz":   ("minimum", 2.0, "GHz"),
-    "area_mm2":  ("maximum", 0.05, "mm2"),
-    "p5pct_dBm": ("minimum", -10.0, "dBm"),
+    "srf_stretch_GHz": ("minimum", 2.0, "GHz", "srf_GHz"),
+    "area_mm2":        ("maximum", 0.05, "mm2", "area_mm2"),
+    "p5pct_dBm":       ("minimum", -10.0, "dBm", "p5pct_dBm"),
 }
 
-# sign-off rows, as the efabless template: id: (side, value)
+# sign-off rows: id: (side, value)
 BRIEF_SIGNOFF = {
     "drc_klayout": ("maximum", 0),
     "drc_magic":   ("maximum", 0),
@@ -60,89 +63,215 @@ REPORTED_KEYS = {"leq_100M_nH", "rloss_100M_ohm"}   # informational at the fixed
 PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbc", "vbp"}  # project choice: design/gyrator_core.yaml
 BIAS_PINS = ("vbn1", "vbn6", "vb2", "vbc", "vbp")
 
-MAX_FACTOR = 2.0
+# The brief's inventory: block -> item ids (first release), and the next release.
+BRIEF_INVENTORY = {
+    "hand analysis": {"hand_symbolic_zin", "hand_ngspice_check", "hand_gmid_sizing", "hand_k_fit"},
+    "inductor core": {"core_schematic", "core_layout", "core_zin_benches", "core_c2_invariance_bench",
+                      "core_input_level_bench", "core_stability_bench"},
+    "C1/C2 banks": {"c1_bank", "c2_bank", "mim_array_cc", "mim_array_ring", "nfet_switches", "decoder"},
+    "constant-gm bias": {"cgm_bias", "bias_startup", "bias_startup_bench"},
+    "bandpass top": {"bp_gm_input", "bp_mim_tank", "bp_probe_buffer", "bp_top", "bp_f0_q_sweeps",
+                     "bp_tran_startup"},
+    "hand-over views": {"symbol_core", "symbol_top", "lef", "veriloga_model", "veriloga_matched",
+                        "datasheet_core", "datasheet_top"},
+    "Monte Carlo": {"monte_carlo", "make_yield"},
+    "planted faults": {"fault_m7_half_rloss_range", "fault_m7_half_lvs", "fault_m5_open_invariance",
+                       "fault_m5_open_lvs", "fault_c2_short_rloss_range", "fault_c2_short_lvs",
+                       "fault_mim_spacing_array_drc", "fault_decoder_swap_invariance",
+                       "fault_ring_missing_core", "fault_ring_missing_mim_array"},
+}
+NEXT_RELEASE = {"varactor_tuning", "negative_capacitance_converter", "four_transistor_peer"}
+BANKS = {"c1_bank", "c2_bank", "nfet_switches", "decoder"}
+# rows whose condition needs built items (the rest are measurable now)
+NEEDS = {
+    "leq_min_nH": BANKS, "leq_max_nH": BANKS, "rloss_tune_low": BANKS, "rloss_tune_high": BANKS,
+    "leq_shift_c2_pct": BANKS | {"core_c2_invariance_bench"},
+    "srf_GHz": BANKS, "idd_mA": BANKS, "mc_yield": BANKS | {"monte_carlo"},
+    "port_stable": BANKS | {"core_stability_bench"},
+    "srf_stretch_GHz": BANKS, "p5pct_dBm": {"core_input_level_bench"}, "area_mm2": set(),
+}
 
 
-# ---- helpers --------------------------------------------------------------------------
+# ---- the comparison ------------------------------------------------------------------
+def _rows(spec: dict) -> dict:
+    return {r["id"]: r for r in list(spec.get("electrical_parameters") or []) + list(spec.get("signoff") or [])}
+
+
+def _eq(a, b) -> bool:
+    """Equal, and of the same kind (True is not 1)."""
+    return type(a) is type(b) and a == b if isinstance(b, bool) or isinstance(a, bool) else a == b
+
+
+def _limit(problems: list, rid: str, row: dict, side: str, value) -> None:
+    lim = row.get("spec")
+    if lim != {side: value} or not all(_eq(lim[k], value) for k in lim):
+        problems.append(f"{rid}: limit {lim!r}, the brief's is {{{side}: {value!r}}}")
+
+
+def mismatches(spec: dict) -> list[str]:
+    """Every way the spec differs from the brief (empty = equal)."""
+    bad: list[str] = []
+    if spec.get("PDK") != PDK:
+        bad.append(f"PDK {spec.get('PDK')!r}, the brief's is {PDK}")
+    if any("changed_from_brief" in r for r in _rows(spec).values()):
+        bad.append("a row carries changed_from_brief: limits never move")
+    c = spec["conditions"]
+    if set(c["corners"]["binding"]) != BINDING_CORNERS or len(c["corners"]["binding"]) != 3:
+        bad.append(f"binding corners {c['corners']['binding']}")
+    if set(c["corners"].get("reported") or []) != REPORTED_CORNERS:
+        bad.append(f"reported corners {c['corners'].get('reported')}")
+    if {float(s) for s in c["supplies"]} != SUPPLIES_V or len(c["supplies"]) != 2 \
+            or not all(isinstance(s, str) for s in c["supplies"]):
+        bad.append(f"supplies {c['supplies']} (strings as in figures.json)")
+    if not _eq(c["temperature_C"], TEMPERATURE_C):
+        bad.append(f"temperature {c['temperature_C']}")
+    if set(c["views"]["binding"]) != BINDING_VIEWS or set(c["views"].get("reported") or []) != REPORTED_VIEWS:
+        bad.append(f"views {c['views']}")
+    for corner, ext in EXTRACTION.items():
+        if c["extraction"].get(corner) != ext:
+            bad.append(f"corner {corner} pairs with extraction {c['extraction'].get(corner)!r}, not {ext}")
+    for corner in REPORTED_CORNERS:
+        if corner not in c["extraction"]:
+            bad.append(f"reported corner {corner} has no extraction pairing")
+    if c.get("frequency_MHz") != 100:
+        bad.append(f"frequency {c.get('frequency_MHz')} MHz: the brief's figures are at 100 MHz")
+
+    rows = _rows(spec)
+    for rid, (side, value, unit, key) in BRIEF_BINDING.items():
+        row = rows.get(rid)
+        if row is None:
+            bad.append(f"brief row {rid} missing")
+            continue
+        if row.get("kind") != "binding" or row.get("gate", "release") not in ("now", "release"):
+            bad.append(f"{rid}: kind {row.get('kind')} gate {row.get('gate')}")
+        if row.get("unit") != unit or row.get("key") != key:
+            bad.append(f"{rid}: unit {row.get('unit')} key {row.get('key')}")
+        _limit(bad, rid, row, side, value)
+        if (row.get("added_by") == "project") != (rid in ADDED_BY_PROJECT):
+            bad.append(f"{rid}: added_by {row.get('added_by')!r}")
+        for k in ("views", "corners"):
+            if k in row:
+                bad.append(f"{rid}: overrides the spec's {k}")
+        want_s = {MC_SUPPLY_V} if rid == "mc_yield" else SUPPLIES_V
+        if {float(s) for s in row.get("supplies", c["supplies"])} != want_s:
+            bad.append(f"{rid}: supplies {row.get('supplies')}")
+        if set(row.get("needs") or []) != NEEDS[rid]:
+            bad.append(f"{rid}: needs {row.get('needs')}, expected {sorted(NEEDS[rid])}")
+    mc = rows.get("mc_yield", {})
+    if mc.get("criterion") != MC or not all(_eq(mc["criterion"][k], v) for k, v in MC.items()):
+        bad.append(f"mc_yield criterion {mc.get('criterion')}, the brief's {MC}")
+    if mc.get("natural_max") != MC_NATURAL_MAX or mc.get("type") != "count":
+        bad.append(f"mc_yield natural_max {mc.get('natural_max')} type {mc.get('type')}")
+
+    for rid, (side, value, unit, key) in BRIEF_STRETCH.items():
+        row = rows.get(rid)
+        if row is None:
+            bad.append(f"stretch row {rid} missing")
+            continue
+        if row.get("kind") != "stretch" or row.get("gate") != "never" or row.get("unit") != unit \
+                or row.get("key") != key:
+            bad.append(f"{rid}: kind/gate/unit/key {row.get('kind')}/{row.get('gate')}/{row.get('unit')}/{row.get('key')}")
+        _limit(bad, rid, row, side, value)
+        if set(row.get("needs") or []) != NEEDS[rid]:
+            bad.append(f"{rid}: needs {row.get('needs')}")
+    for rid, (side, value) in BRIEF_SIGNOFF.items():
+        row = {r["id"]: r for r in spec.get("signoff") or []}.get(rid)
+        if row is None:
+            bad.append(f"sign-off row {rid} missing")
+            continue
+        if row.get("kind") != "binding" or row.get("gate") != "now" or row.get("key") != rid:
+            bad.append(f"{rid}: kind/gate/key")
+        _limit(bad, rid, row, side, value)
+    binding = {r for r, row in rows.items() if row.get("kind") == "binding"}
+    if binding != set(BRIEF_BINDING) | set(BRIEF_SIGNOFF):
+        bad.append(f"binding rows outside the brief: {sorted(binding ^ (set(BRIEF_BINDING) | set(BRIEF_SIGNOFF)))}")
+    stretch = {r for r, row in rows.items() if row.get("kind") == "stretch"}
+    if stretch != set(BRIEF_STRETCH):
+        bad.append(f"stretch rows {sorted(stretch)}")
+
+    inv = {i["id"]: i for i in spec.get("inventory") or []}
+    want = {i for ids in BRIEF_INVENTORY.values() for i in ids} | NEXT_RELEASE
+    if set(inv) != want:
+        bad.append(f"inventory differs from the brief: missing {sorted(want - set(inv))}, "
+                   f"extra {sorted(set(inv) - want)}")
+    for block, ids in BRIEF_INVENTORY.items():
+        for i in ids & set(inv):
+            if inv[i]["block"] != block or inv[i]["release"] != "first":
+                bad.append(f"inventory {i}: block {inv[i]['block']!r} release {inv[i]['release']!r}")
+    for i in NEXT_RELEASE & set(inv):
+        if inv[i]["release"] != "next":
+            bad.append(f"inventory {i} is the brief's next release")
+    return bad
+
+
+# ---- tests ----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def spec():
     return yaml.safe_load(SPEC_FILE.read_text())
 
 
-def all_rows(spec):
-    return list(spec.get("electrical_parameters") or []) + list(spec.get("signoff") or [])
+def test_spec_equals_the_brief(spec):
+    assert mismatches(spec) == []
 
 
-def rows_by_id(spec):
-    return {r["id"]: r for r in all_rows(spec)}
+def _set_limit(spec: dict, rid: str, value) -> dict:
+    s = copy.deepcopy(spec)
+    row = _rows(s)[rid]
+    (side,) = row["spec"]
+    row["spec"][side] = value
+    return s
 
 
-def limit_matches_brief(spec_value, brief_value, reason) -> tuple[bool, str]:
-    """Equal to the brief, or within a factor 2 (same sign) with a written reason."""
-    if spec_value == brief_value:
-        return True, ""
-    if not (isinstance(reason, str) and reason.strip()):
-        return False, f"{spec_value} differs from the brief's {brief_value} without changed_from_brief"
-    if brief_value == 0 or spec_value == 0 or (spec_value > 0) != (brief_value > 0):
-        return False, f"{spec_value} vs the brief's {brief_value}: not a factor of the same sign"
-    factor = max(spec_value / brief_value, brief_value / spec_value)
-    if factor > MAX_FACTOR:
-        return False, f"{spec_value} is a factor {factor:.3g} from the brief's {brief_value} (> {MAX_FACTOR})"
-    return True, ""
+# eased (and tightened) by one small step on every limit: each must fail
+def _steps():
+    out = []
+    for table in (BRIEF_BINDING, BRIEF_STRETCH, BRIEF_SIGNOFF):
+        for rid, (side, value, *_) in table.items():
+            if isinstance(value, bool):
+                out.append((rid, not value))
+            elif isinstance(value, int):
+                out += [(rid, value + 1), (rid, value - 1)]
+            else:
+                step = 0.01 * max(abs(value), 1.0) * (0.1 if value != 0 else 1)
+                out += [(rid, value + step), (rid, value - step)]
+    return out
 
 
-def check_limit(row, side, value):
-    lim = row.get("spec") or {}
-    assert side in lim, f"{row['id']}: the brief gives a {side} limit; spec has {sorted(lim)}"
-    other = {"minimum", "maximum", "equals"} - {side}
-    assert not (other & set(lim)), f"{row['id']}: limit on a side the brief does not give: {lim}"
-    ok, why = limit_matches_brief(lim[side], value, row.get("changed_from_brief"))
-    assert ok, f"{row['id']}: {why}"
+@pytest.mark.parametrize("rid,value", [("leq_min_nH", 41.0), ("srf_GHz", 0.99), ("leq_max_nH", 79.0),
+                                       ("rloss_tune_low", -9.0), ("idd_mA", 4.1), ("mc_yield", 37)])
+def test_planted_eased_limit_fails(spec, rid, value):
+    assert mismatches(_set_limit(spec, rid, value))
 
 
-def row_views(spec, row):
-    v = row.get("views") or {}
-    return (set(v.get("binding", spec["conditions"]["views"]["binding"])),
-            set(v.get("reported", spec["conditions"]["views"].get("reported", []))))
+@pytest.mark.parametrize("rid,value", _steps(), ids=[f"{r}={v}" for r, v in _steps()])
+def test_every_limit_moved_one_step_fails(spec, rid, value):
+    assert mismatches(_set_limit(spec, rid, value))
 
 
-def row_corners(spec, row):
-    c = row.get("corners") or {}
-    return set(c.get("binding", spec["conditions"]["corners"]["binding"]))
-
-
-def row_supplies(spec, row):
-    return {float(s) for s in row.get("supplies", spec["conditions"]["supplies"])}
-
-
-# ---- the rule itself ------------------------------------------------------------------
-def test_factor_rule():
-    assert limit_matches_brief(40.0, 40, None)[0]
-    assert not limit_matches_brief(44.0, 40, None)[0]               # no reason
-    assert not limit_matches_brief(44.0, 40, "   ")[0]              # empty reason
-    assert limit_matches_brief(80.0, 40, "reason")[0]               # factor 2 exactly
-    assert limit_matches_brief(20.0, 40, "reason")[0]
-    assert not limit_matches_brief(81.0, 40, "reason")[0]           # factor > 2
-    assert not limit_matches_brief(19.0, 40, "reason")[0]
-    assert limit_matches_brief(-15.0, -10, "reason")[0]
-    assert not limit_matches_brief(10.0, -10, "reason")[0]          # sign flip
-    assert not limit_matches_brief(-25.0, -10, "reason")[0]
-
-
-# ---- conditions -----------------------------------------------------------------------
-def test_conditions(spec):
-    c = spec["conditions"]
-    assert set(c["corners"]["binding"]) == BINDING_CORNERS
-    assert set(c["corners"]["reported"]) == REPORTED_CORNERS
-    assert {float(s) for s in c["supplies"]} == SUPPLIES_V
-    assert all(isinstance(s, str) for s in c["supplies"]), "supply keys are strings, as in figures.json"
-    assert c["temperature_C"] == TEMPERATURE_C
-    for corner, ext in EXTRACTION.items():
-        assert c["extraction"][corner] == ext, f"extraction for {corner}"
-    for corner in BINDING_CORNERS | REPORTED_CORNERS:
-        assert corner in c["extraction"], f"no extraction paired with corner {corner}"
-    assert set(c["views"]["binding"]) == BINDING_VIEWS
-    assert set(c["views"]["reported"]) == REPORTED_VIEWS
+@pytest.mark.parametrize("mutate", [
+    lambda s: s["electrical_parameters"][0].update(changed_from_brief="a reason"),
+    lambda s: s["electrical_parameters"][0].update(spec={"minimum": 40.0}),          # side swapped
+    lambda s: s["electrical_parameters"][0].update(unit="uH"),
+    lambda s: s["conditions"]["corners"]["binding"].remove("ss"),
+    lambda s: s["conditions"]["corners"]["binding"].append("ll"),
+    lambda s: s["conditions"].update(supplies=["1.8", "1.6"]),
+    lambda s: s["conditions"].update(temperature_C=25),
+    lambda s: s["conditions"]["views"].update(binding=["pex_c"]),
+    lambda s: s["conditions"]["extraction"].update(ss="c_nom"),
+    lambda s: _rows(s)["mc_yield"]["criterion"].update(rloss_abs_max_ohm=2.5),
+    lambda s: _rows(s)["mc_yield"]["criterion"].update(seeds=41),
+    lambda s: _rows(s)["mc_yield"].update(supplies=["1.8"]),
+    lambda s: _rows(s)["srf_GHz"].update(needs=[]),
+    lambda s: _rows(s)["port_stable"].pop("added_by"),
+    lambda s: s["inventory"].pop(),
+    lambda s: s.update(PDK="nokit"),
+], ids=["changed-from-brief", "side-swapped", "unit", "corner-dropped", "corner-added", "supply",
+        "temperature", "binding-view", "extraction-pair", "mc-rloss", "mc-seeds", "mc-supply",
+        "srf-needs-nothing", "stability-not-marked", "inventory-item-dropped", "pdk"])
+def test_planted_condition_change_fails(spec, mutate):
+    s = copy.deepcopy(spec)
+    mutate(s)
+    assert mismatches(s)
 
 
 def test_pins(spec):
@@ -156,80 +285,13 @@ def test_pins(spec):
         assert bv["kind"] in {"mirror", "level", "voltage"}
         assert bv["unit"] in {"A", "V"}
         assert bv["status"] in {"placeholder", "design", "fixed"}
-    import yaml as _y
-    design = _y.safe_load((Path(__file__).resolve().parent.parent / "design" / "gyrator_core.yaml").read_text())
+    design = yaml.safe_load((REPO / "design" / "gyrator_core.yaml").read_text())
     assert set(design["pins"]) == PINS, "spec pins and the design's subckt pins differ"
     assert pins["vdd"]["Vmin"] == min(SUPPLIES_V) and pins["vdd"]["Vmax"] == max(SUPPLIES_V)
 
 
-# ---- binding rows ---------------------------------------------------------------------
-@pytest.mark.parametrize("row_id", sorted(BRIEF_BINDING))
-def test_binding_row(spec, row_id):
-    side, value, unit, key, needs = BRIEF_BINDING[row_id]
-    rows = rows_by_id(spec)
-    assert row_id in rows, f"brief row {row_id} missing from the spec"
-    row = rows[row_id]
-    assert row["kind"] == "binding"
-    assert row["unit"] == unit
-    if key is not None:
-        assert row["key"] == key
-    check_limit(row, side, value)
-    assert set(row.get("needs") or []) == needs
-    assert row.get("gate", "release") in {"now", "release"}
-    assert row.get("scope", "condition") == "condition"
-    binding_views, reported_views = row_views(spec, row)
-    assert binding_views == BINDING_VIEWS and reported_views == REPORTED_VIEWS
-    assert row_corners(spec, row) == BINDING_CORNERS
-    expect_supplies = {MC_SUPPLY_V} if row_id == "mc_yield" else SUPPLIES_V
-    assert row_supplies(spec, row) == expect_supplies
-    assert isinstance(row.get("brief"), str) and row["brief"].strip()
-
-
-def test_mc_yield_criterion(spec):
-    row = rows_by_id(spec)["mc_yield"]
-    crit = row["criterion"]
-    assert crit["seeds"] == MC_SEEDS
-    assert crit["rloss_abs_max_ohm"] == MC_RLOSS_ABS_MAX_OHM
-    assert crit["leq_target_nH"] == MC_LEQ_TARGET_NH
-    assert crit["leq_tol_pct"] == MC_LEQ_TOL_PCT
-    assert row["spec"]["minimum"] <= crit["seeds"]
-    assert row.get("type") == "count"
-
-
-def test_no_binding_row_outside_the_brief(spec):
-    binding = {r["id"] for r in all_rows(spec) if r["kind"] == "binding"}
-    assert binding == set(BRIEF_BINDING) | set(BRIEF_SIGNOFF)
-
-
-def test_required_figure_keys_present(spec):
-    keys = {r["key"] for r in all_rows(spec)}
-    for k in ("leq_100M_nH", "rloss_100M_ohm", "srf_GHz", "idd_mA", "area_mm2", "p5pct_dBm"):
-        assert k in keys
-
-
-# ---- stretch, reported, sign-off ------------------------------------------------------
-@pytest.mark.parametrize("key", sorted(BRIEF_STRETCH))
-def test_stretch_row(spec, key):
-    side, value, unit = BRIEF_STRETCH[key]
-    rows = [r for r in all_rows(spec) if r["kind"] == "stretch" and r["key"] == key]
-    assert len(rows) == 1, f"one stretch row reading {key}"
-    row = rows[0]
-    assert row["unit"] == unit
-    assert row["gate"] == "never"
-    check_limit(row, side, value)
-
-
 def test_reported_rows(spec):
-    rows = [r for r in all_rows(spec) if r["key"] in REPORTED_KEYS]
+    rows = [r for r in _rows(spec).values() if r["key"] in REPORTED_KEYS]
     assert {r["key"] for r in rows} == REPORTED_KEYS
     for r in rows:
         assert r["kind"] == "reported" and r["gate"] == "never" and "spec" not in r
-
-
-@pytest.mark.parametrize("row_id", sorted(BRIEF_SIGNOFF))
-def test_signoff_row(spec, row_id):
-    side, value = BRIEF_SIGNOFF[row_id]
-    row = {r["id"]: r for r in spec["signoff"]}[row_id]
-    assert row["kind"] == "binding" and row["gate"] == "now"
-    assert row["spec"] == {side: value}, f"{row_id}: sign-off limits never move"
-    assert row["key"] == row_id
