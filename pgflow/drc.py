@@ -6,8 +6,10 @@
 exits 0 only when every deck asked for ran, its output parsed, and it found no violation.
 
 Why the gates look the way they do (see shared notes sky130-flow-facts.md):
-  * the KLayout deck runs no rule group unless told (-rd feol=1 -rd beol=1 ...): a report with
-    <= 200 rule categories means the rule set did not run -> failure;
+  * the KLayout deck runs no rule group unless told (-rd feol=1 -rd beol=1 ...), and a run
+    with one group left out still looks clean: the report's rule categories must be exactly
+    the committed full set (pgflow/klayout_drc_categories.json, feol/beol/offgrid/floating_met
+    all on); a missing category fails the run, naming the group it belongs to;
   * a relative `report=` path is resolved against the INPUT layout's folder, not the cwd:
     every path handed to KLayout here is absolute;
   * Magic exits 0 whatever happens; on a missing GDS or top cell it silently creates an empty
@@ -26,6 +28,7 @@ import shutil
 import subprocess
 import sys
 import time
+import json
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,8 +36,9 @@ from pathlib import Path
 from pgflow.magic import LOAD_CELL_TCL
 from pgflow.paths import BUILD, KLAYOUT_DRC, MAGICRC
 
-MIN_KLAYOUT_CATEGORIES = 201   # the sky130A_mr deck defines ~241 with every group on
 SENTINEL = "PG_DRC_END"
+# every rule category sky130A_mr.drc defines with all groups on, listed per group (measured)
+CATEGORIES_FILE = Path(__file__).resolve().parent / "klayout_drc_categories.json"
 
 
 @dataclass
@@ -87,8 +91,8 @@ def _check_inputs(res: DrcResult) -> bool:
 
 
 # ----------------------------------------------------------------------------- KLayout
-def parse_lyrdb(path: Path) -> tuple[int, dict, str]:
-    """(number of categories, {category: item count}, top cell) of a KLayout report database."""
+def parse_lyrdb(path: Path) -> tuple[set, dict, str]:
+    """({category names}, {category: item count}, top cell) of a KLayout report database."""
     root = ET.parse(path).getroot()
     if root.tag != "report-database":
         raise ValueError(f"not a report database: {root.tag}")
@@ -107,17 +111,46 @@ def parse_lyrdb(path: Path) -> tuple[int, dict, str]:
         if not cat:
             raise ValueError("item without category")
         counts[cat] = counts.get(cat, 0) + 1
-    return len(names), counts, (root.findtext("top-cell") or "").strip()
+    return names, counts, (root.findtext("top-cell") or "").strip()
 
 
 GROUPS = ("feol", "beol", "offgrid", "floating_met")
 
 
+def full_rule_set(path: Path = CATEGORIES_FILE) -> dict[str, list[str]]:
+    """{group: [category, ...]} of a full run (the committed list; every group of GROUPS)."""
+    groups = json.loads(Path(path).read_text())["groups"]
+    if set(groups) != set(GROUPS):
+        raise ValueError(f"{path}: groups {sorted(groups)} are not {sorted(GROUPS)}")
+    return groups
+
+
+def rule_set_gap(names: set, full: dict[str, list[str]] | None = None) -> str:
+    """'' when the report's category names are exactly the full rule set; else why not, naming
+    the group of every missing category (and any category the list does not know)."""
+    full = full if full is not None else full_rule_set()
+    known = {c for cats in full.values() for c in cats}
+    parts = []
+    for g, cats in full.items():
+        gone = [c for c in cats if c not in names]
+        if gone:
+            shown = ", ".join(gone[:8]) + (", ..." if len(gone) > 8 else "")
+            parts.append(f"group {g}: {len(gone)} of {len(cats)} categories missing ({shown})")
+    if parts:
+        return ("rule set incomplete, " + "; ".join(parts) +
+                f" -- the report holds {len(names & known)} of the {len(known)} categories of a full run")
+    extra = sorted(names - known)
+    if extra:
+        return (f"report holds {len(extra)} categories the full-run list ({CATEGORIES_FILE.name}) does not "
+                f"know: {', '.join(extra[:8])} -- not the deck the list was measured on")
+    return ""
+
+
 def klayout_drc(gds, top: str, run_dir=None, groups=GROUPS) -> DrcResult:
     """Run the kit's sky130A_mr.drc with every group on; count <item>s per <category>.
 
-    `groups` exists so a test can show the gate fails closed when the deck runs no rule
-    group (groups=()); sign-off always uses the default.
+    `groups` exists so a test can show the gate fails closed when the deck runs fewer rule
+    groups (any one dropped, or none); sign-off always uses the default.
     """
     gds = Path(gds).resolve()
     run_dir = _fresh(Path(run_dir) if run_dir else BUILD / top / "drc_klayout",
@@ -148,13 +181,17 @@ def klayout_drc(gds, top: str, run_dir=None, groups=GROUPS) -> DrcResult:
         res.reason = "no report written"
         return res
     try:
-        ncat, counts, rtop = parse_lyrdb(report)
+        names, counts, rtop = parse_lyrdb(report)
     except (ET.ParseError, ValueError) as e:
         res.reason = f"unparsable report: {e}"
         return res
-    res.categories = ncat
-    if ncat < MIN_KLAYOUT_CATEGORIES:
-        res.reason = f"report holds {ncat} rule categories (<= 200): the rule set did not run"
+    res.categories = len(names)
+    try:
+        gap = rule_set_gap(names)
+    except (OSError, ValueError, KeyError) as e:
+        gap = f"cannot read the full-run category list: {e}"
+    if gap:
+        res.reason = gap
         return res
     if rtop != top:
         res.reason = f"report is for top cell {rtop!r}, not {top!r}"

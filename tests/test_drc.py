@@ -42,7 +42,7 @@ def both(gds, top):
 def test_testcell_clean_on_both_decks(kit):
     gds, top = testcell.build()
     k, m = both(gds, top)
-    assert k.categories > 200
+    assert k.categories == _full_category_count()
     assert k.counts == {}, k.summary()
     assert m.counts == {}, m.summary()
     assert k.ok and m.ok
@@ -81,11 +81,48 @@ def test_one_5nm_step_under_the_limit(kit, case, limit, rule_k, rule_m):
         assert m.ok, f"Magic is not expected to see this rule (shared notes): {m.summary()}"
 
 
+def _full_category_count() -> int:
+    return sum(len(c) for c in drc.full_rule_set().values())
+
+
+def test_klayout_full_rule_set_passes_the_category_gate(kit):
+    """All four groups on (the sign-off run): the report's categories are the committed set."""
+    gds, top = met1_space.build(140)
+    r = drc.klayout_drc(gds, top, BUILD / top / "drc_klayout_full")
+    assert r.ran and r.ok, r.summary()
+    assert r.categories == _full_category_count() == 241
+
+
+@pytest.mark.parametrize("dropped", drc.GROUPS)
+def test_klayout_gate_fails_when_one_rule_group_is_dropped(kit, dropped):
+    """Each group left out in turn (floating_met alone keeps 236 of 241 categories): the run
+    fails and the reason names the missing group."""
+    gds, top = met1_space.build(140)   # clean: only the category gate can fail it
+    groups = tuple(g for g in drc.GROUPS if g != dropped)
+    r = drc.klayout_drc(gds, top, BUILD / top / f"drc_klayout_no_{dropped}", groups=groups)
+    assert not r.ran and not r.ok, r.summary()
+    assert f"group {dropped}: " in r.reason and "rule set incomplete" in r.reason, r.reason
+    assert 0 < r.categories < _full_category_count()
+
+
 def test_klayout_gate_fails_closed_when_no_rule_group_runs(kit):
     gds, top = met1_space.build(135)   # has a real violation
     r = drc.klayout_drc(gds, top, BUILD / top / "drc_klayout_nogroups", groups=())
     assert not r.ran and not r.ok
-    assert "did not run" in r.reason
+    assert all(f"group {g}: " in r.reason for g in drc.GROUPS), r.reason
+
+
+def test_rule_set_gap_names_groups():
+    full = drc.full_rule_set()
+    every = {c for cats in full.values() for c in cats}
+    assert drc.rule_set_gap(every) == ""
+    assert len(every) == 241 and set(full) == set(drc.GROUPS)
+    gap = drc.rule_set_gap(every - set(full["floating_met"]))
+    assert "group floating_met: 5 of 5 categories missing (m1.x" in gap and "group beol" not in gap, gap
+    one = full["feol"][0]
+    gap = drc.rule_set_gap(every - {one})
+    assert gap.startswith("rule set incomplete, group feol: 1 of 83 categories missing") and one in gap, gap
+    assert "does not know: zz.1" in drc.rule_set_gap(every | {"zz.1"})
 
 
 @pytest.mark.parametrize("runner", [drc.klayout_drc, drc.magic_drc], ids=["klayout", "magic"])
@@ -104,8 +141,8 @@ def test_parse_lyrdb_counts_items_per_category():
     items = ("<item><category>'r1'</category></item>" * 2) + "<item><category>r2</category></item>"
     (d / "x.lyrdb").write_text(f"<report-database><top-cell>T</top-cell><categories>{cats}</categories>"
                                f"<items>{items}</items></report-database>")
-    n, counts, top = drc.parse_lyrdb(d / "x.lyrdb")
-    assert (n, counts, top) == (3, {"r1": 2, "r2": 1}, "T")
+    names, counts, top = drc.parse_lyrdb(d / "x.lyrdb")
+    assert (names, counts, top) == ({"r0", "r1", "r2"}, {"r1": 2, "r2": 1}, "T")
 
 
 def test_magic_rule_id():

@@ -165,7 +165,7 @@ def test_core_pins_on_the_edge(core, design):
 def test_core_drc_klayout_clean(core_drc):
     k, _ = core_drc
     assert k.ran, k.summary()
-    assert k.categories > 200
+    assert k.categories == sum(len(c) for c in drc.full_rule_set().values())
     assert k.counts == {}, k.summary()
     print(k.summary())
 
