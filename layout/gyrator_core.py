@@ -177,9 +177,11 @@ def place_cap_in_ring(layout: kdb.Layout, cell: kdb.Cell, dev: P.Device, x0: int
 
 
 def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP,
-         rules: dict | None = None, route: bool = True) -> Built:
+         rules: dict | None = None, route: bool = True, leave_out_rings: tuple = ()) -> Built:
     """Draw the core into `layout`.  rules: {device or cap name: primitive rule overrides}
-    (planted-fault cases only).  route=False leaves the signal routing out (debug)."""
+    (planted-fault cases only).  route=False leaves the signal routing out (debug).
+    leave_out_rings: p-tap guard rings to leave out ("n" = the nfet row's ring, or a MiM's
+    name), removed once everything else is drawn and routed (planted-fault cases only)."""
     t0 = time.monotonic()
     d = design or load()
     cell = layout.create_cell(top)
@@ -489,16 +491,22 @@ def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP,
     if route:
         r.route(ROUTE_ORDER)
         r.draw(cell)
+    for key in leave_out_rings:
+        if key == "p" or key not in out.rings:
+            raise ValueError(f"no p-tap guard ring {key!r} (have {sorted(k for k in out.rings if k != 'p')})")
+        out.rings.pop(key).inst.delete()
     out.bbox = cell.bbox()
     out.seconds = time.monotonic() - t0
     return out
 
 
 def build(out_dir: Path | None = None, yaml_path: Path = YAML, overrides: dict | None = None,
-          rules: dict | None = None, top: str = TOP, route: bool = True) -> tuple[Path, str, Built]:
+          rules: dict | None = None, top: str = TOP, route: bool = True,
+          leave_out_rings: tuple = ()) -> tuple[Path, str, Built]:
     layout = kdb.Layout()
     layout.dbu = 0.001
-    b = draw(layout, load(yaml_path, overrides), top=top, rules=rules, route=route)
+    b = draw(layout, load(yaml_path, overrides), top=top, rules=rules, route=route,
+             leave_out_rings=leave_out_rings)
     dd = Path(out_dir) if out_dir else cell_build(TOP)
     dd.mkdir(parents=True, exist_ok=True)
     gds = dd / f"{top}.gds"

@@ -5,11 +5,15 @@ contacted p-tap ring.
 
 What "a ring around X" means here (all on the flattened top cell, klayout.db Regions):
   * tap   : X lies in a HOLE of one merged tap (65/44) polygon -- the ring is closed.  A gap
-            anywhere opens the hole and the check fails ("open/gapped" when tap is near X,
-            "missing" when none is);
+            anywhere opens the hole and the check fails ("open (gapped)" when a tap polygon's
+            bounding box still surrounds X, "missing" when none does: other rings nearby are
+            not X's ring);
   * psdm  : that tap polygon is entirely covered by psdm (a p-tap, not an n-tap) and lies
             outside nwell;
-  * licon : every point of the tap ring is within `max_licon_gap` of a licon on it;
+  * licon : no licon-free stretch of the tap ring is longer than `max_licon_gap` (1.0 um;
+            inclusive): each licon, grown by half the limit, must leave none of the ring
+            uncovered, so two licons up to max_licon_gap apart along the ring pass and
+            5 nm more fails (tests/cases/ring_licon_gap.py);
   * li    : X lies in a hole of one merged li polygon that covers every licon of the ring;
   * met1  : X lies in a hole of one merged met1 polygon that holds an mcon on that li ring.
 Checked objects: diff (65/20) polygons that interact with poly and not with nwell (nfets),
@@ -64,7 +68,7 @@ def _where(obj: kdb.Polygon, dbu: float) -> str:
 
 
 def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float = 1.0,
-                 near: float = 10.0, allow_empty: bool = False) -> RingResult:
+                 allow_empty: bool = False) -> RingResult:
     res = RingResult()
     if not layout.has_cell(top):
         res.reasons.append(f"top cell {top} not in layout")
@@ -87,16 +91,19 @@ def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float = 1.0,
             res.reasons.append("no nfet diffusion and no capm found: nothing was checked")
         return res
     gap = int(round(max_licon_gap / dbu))
-    nr = int(round(near / dbu))
+    if gap <= 0 or gap % 2:
+        res.reasons.append(f"max_licon_gap {max_licon_gap} um is not a positive even number of "
+                           f"database units ({dbu} um): the licon gap cannot be checked exactly")
+        return res
     for kind, obj in objects:
         where = f"{kind} at {_where(obj, dbu)}"
         tap_p = _enclosing(reg["tap"], obj)
         if tap_p is None:
-            close = reg["tap"].interacting(kdb.Region(obj.bbox().enlarged(nr, nr)))
-            if close.is_empty():
-                res.reasons.append(f"{where}: guard ring missing (no tap within {near} um)")
+            around = [p for p in reg["tap"].each_merged() if p.bbox().contains(obj.bbox().center())]
+            if around:
+                res.reasons.append(f"{where}: tap ring open (gapped): a tap surrounds it but is not closed")
             else:
-                res.reasons.append(f"{where}: tap ring open (gapped): tap nearby but no closed ring around it")
+                res.reasons.append(f"{where}: guard ring missing (no tap around it)")
             continue
         ring = kdb.Region(tap_p)
         if not (ring - reg["psdm"]).is_empty():
@@ -107,10 +114,12 @@ def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float = 1.0,
         if licons.is_empty():
             res.reasons.append(f"{where}: tap ring has no licon")
             continue
-        uncovered = ring - licons.sized(gap)
+        # boxes grow as boxes (sized mode 2 keeps 90-degree corners): a stretch of length s
+        # between two licons is covered exactly when s <= gap
+        uncovered = ring - licons.sized(gap // 2)
         if not uncovered.is_empty():
             b = uncovered.bbox()
-            res.reasons.append(f"{where}: tap ring has a stretch without licon within {max_licon_gap} um "
+            res.reasons.append(f"{where}: tap ring has a licon-free stretch longer than {max_licon_gap} um "
                                f"near ({b.center().x * dbu:.3f}, {b.center().y * dbu:.3f}) um")
         li_p = _enclosing(reg["li"], obj)
         if li_p is None:

@@ -1,4 +1,6 @@
-"""Guard-ring check: intact rings pass; a removed or gapped ring fails with the reason."""
+"""Guard-ring check: intact rings pass; a removed or gapped ring fails with the reason; a
+licon-free stretch of the ring at the 1.0 um limit passes and 5 nm more fails (around an nfet
+and around a MiM); the full core with its guard rings left out fails."""
 from __future__ import annotations
 
 import subprocess
@@ -9,8 +11,12 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
+import core_ring_removed  # noqa: E402
+import pytest  # noqa: E402
 import ring_gapped  # noqa: E402
+import ring_licon_gap  # noqa: E402
 import ring_removed  # noqa: E402
+from layout import gyrator_core as G  # noqa: E402
 from layout import primitives as P  # noqa: E402
 from layout import testcell  # noqa: E402
 from pgflow.paths import REPO  # noqa: E402
@@ -50,6 +56,39 @@ def test_met1_only_gap_fails():
     r = check_rings(gds, top)
     assert not r.ok
     assert len(r.reasons) == 1 and "met1 ring" in r.reasons[0], r.reasons
+
+
+@pytest.mark.parametrize("ring, stretch_nm, ok", [
+    ("M1", 1000, True), ("M1", 1005, False), ("C1", 1000, True), ("C1", 1005, False),
+], ids=["nfet-ring-1.000-at-limit", "nfet-ring-1.005-past", "mim-ring-1.000-at-limit", "mim-ring-1.005-past"])
+def test_licon_gap_limit(ring, stretch_nm, ok):
+    """max_licon_gap = 1.0 um (inclusive): the longest licon-free stretch of the ring is planted."""
+    gds, top = ring_licon_gap.build(ring, stretch_nm)
+    r = check_rings(gds, top)
+    assert r.checked == {"nfet diffusion": 1, "capm": 1}
+    if ok:
+        assert r.ok, r.summary()
+    else:
+        kind = "nfet" if ring == "M1" else "capm"
+        assert not r.ok and len(r.reasons) == 1, r.reasons
+        assert kind in r.reasons[0] and "licon-free stretch longer than 1.0 um" in r.reasons[0], r.reasons
+
+
+@pytest.mark.parametrize("which", ["all", "n"])
+def test_core_with_guard_rings_left_out_fails(which):
+    """The core cell itself (not the testcell): every device whose ring was left out is reported
+    'guard ring missing', and only those."""
+    d = G.load()
+    n_parts = sum(len(G._parts(f)) for f in d.fets.values() if f.kind == "n")
+    gds, top = core_ring_removed.build(which)
+    r = check_rings(gds, top)
+    assert r.checked == {"nfet diffusion": n_parts, "capm": len(d.caps)}, r.summary()
+    assert not r.ok
+    assert all("guard ring missing" in x for x in r.reasons), r.reasons
+    nfets = [x for x in r.reasons if x.startswith("nfet diffusion")]
+    caps = [x for x in r.reasons if x.startswith("capm")]
+    assert len(nfets) == n_parts
+    assert len(caps) == (len(d.caps) if which == "all" else 0)
 
 
 def test_ntap_ring_is_not_a_ptap_ring():
