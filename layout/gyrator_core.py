@@ -34,6 +34,7 @@ met4 -> met2 stack right at the top end of its tab, CAP_MIRROR flipped left-righ
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import sys
 import time
@@ -51,6 +52,7 @@ from pgflow.paths import REPO, cell_build  # noqa: E402
 
 TOP = "gyrator_core"
 YAML = REPO / "design" / f"{TOP}.yaml"
+OUTLINE_JSON = "layout.json"     # written beside the GDS: the outline from the placement
 
 # ---------------------------------------------------------------- floorplan knobs (not sizes)
 ORDER_N = ["M8", "M1", "M2", "M4", "M7", "M6", "M9", "M5"]   # nfet row, left to right
@@ -120,6 +122,7 @@ class Built:
     pins: dict = field(default_factory=dict)      # pin -> box
     supply_straps: dict = field(default_factory=dict)   # (device, part) -> met2 strap to the other ring
     bbox: kdb.Box | None = None
+    outline: kdb.Box | None = None                # the cell outline from the placement (DBU)
     seconds: float = 0.0
 
 
@@ -369,9 +372,19 @@ def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP,
                 ties[f.kind].append(bar)
 
     # ---------------- cell outline and pins
-    body = cell.bbox()
+    # the body from this generator's own placement (not from the drawn shapes): every p-tap
+    # ring's outer box plus its psdm, the pfet n-well and the resistors hold everything drawn;
+    # sign-off compares the GDS bounding box with this outline (layout.json), so a shape drawn
+    # outside the placement shows up as a mismatch
+    body = kdb.Box()
+    for ob in outers.values():
+        body += ob.enlarged(s_enc, s_enc)
+    body += nwell_p
+    for pl in out.res.values():
+        body += pl.bbox()
     e = um(EDGE)
     outline = kdb.Box(body.left - e, body.bottom, body.right + e, body.top)
+    out.outline = outline
     # power pins: vdd on the n-tap ring top side, vss on the bottom side of a MiM ring
     pw = um(PWR_PIN_W)
     top_band = ring_p.boxes("B")[1]
@@ -511,7 +524,22 @@ def build(out_dir: Path | None = None, yaml_path: Path = YAML, overrides: dict |
     dd.mkdir(parents=True, exist_ok=True)
     gds = dd / f"{top}.gds"
     layout.write(str(gds))
+    write_outline(dd / OUTLINE_JSON, b, top, gds, layout.dbu)
     return gds, top, b
+
+
+def write_outline(path: Path, b: Built, top: str, gds: Path, dbu: float) -> Path:
+    """The generator's own area figure beside the GDS: the outline its placement gives
+    (pgflow/signoff.py checks the GDS bounding box against it)."""
+    o = b.outline
+    w, h = o.width() * dbu, o.height() * dbu
+    data = {"top": top, "gds": gds.name, "dbu_um": dbu,
+            "outline_um": [round(v * dbu, 6) for v in (o.left, o.bottom, o.right, o.top)],
+            "width_um": round(w, 6), "height_um": round(h, 6), "area_mm2": w * h * 1e-6,
+            "from": "layout/gyrator_core.py placement: p-tap ring outer boxes + psdm, pfet n-well, "
+                    f"resistors, + EDGE ({EDGE} um) left and right"}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
 
 
 def main(argv=None) -> int:
@@ -525,6 +553,9 @@ def main(argv=None) -> int:
     w, h = bb.width() / 1000, bb.height() / 1000
     print(f"wrote {gds} (top {top}): bbox {w:.2f} x {h:.2f} um = {w * h:.0f} um2 = {w * h * 1e-6:.5f} mm2; "
           f"{b.seconds:.1f} s")
+    o = b.outline
+    print(f"wrote {gds.parent / OUTLINE_JSON}: outline from the placement "
+          f"{o.width() / 1000:.2f} x {o.height() / 1000:.2f} um")
     if b.router and b.router.results:
         for n, v in sorted(b.router.report().items()):
             print(f"  route {n:6s} {v['length_um']:8.1f} um  {v['vias']:3d} vias")

@@ -1,6 +1,12 @@
 """Sign-off of one cell: both DRC decks, the guard-ring check, LVS and the core area, merged into
 build/<cell>/figures.json under "signoff" (and "area_mm2") for the spec checker.
 
+The area is the KLayout bounding box of the top cell read back from the GDS, checked against an
+independent figure: the outline the layout generator derived from its own placement
+(layout.json beside the GDS, written by layout/gyrator_core.py).  They must agree to one
+database unit (both sit on the 5 nm grid); a mismatch, or a missing layout.json, fails the
+sign-off ("area_outline": false) -- a stray shape outside the placement, or a wrong area figure.
+
 Each gate is the project's own fail-closed runner; a run that did not complete counts as a
 failure (DRC: -1 violations is never written: a failed run writes a huge count instead, so the
 max-0 row fails).  CLI: `python -m pgflow.signoff CELL` exits 1 when any gate fails.
@@ -11,6 +17,7 @@ import argparse
 import json
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -20,14 +27,67 @@ from . import drc, lvs, paths, ringcheck
 FAILED_RUN = 10**9   # written as the violation count of a DRC run that did not complete
 
 
-def area_mm2(gds: Path, top: str) -> float:
+OUTLINE_JSON = "layout.json"   # the generator's outline, beside the GDS (layout/gyrator_core.py)
+
+
+def _bbox_um(gds: Path, top: str) -> kdb.DBox:
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
     if cell is None:
         raise ValueError(f"{gds}: no cell {top}")
-    box = cell.dbbox()
-    return box.width() * box.height() * 1e-6
+    return cell.dbbox()
+
+
+@dataclass
+class AreaCheck:
+    ok: bool = False
+    area_mm2: float | None = None           # KLayout bounding box of the top cell (the signoff figure)
+    outline_mm2: float | None = None        # the generator's outline
+    reason: str = ""
+
+    def summary(self) -> str:
+        a = f"{self.area_mm2:.6f}" if self.area_mm2 is not None else "?"
+        o = f"{self.outline_mm2:.6f}" if self.outline_mm2 is not None else "?"
+        state = "PASS" if self.ok else f"FAIL: {self.reason}"
+        return f"area: {state} (KLayout bbox {a} mm2, generator outline {o} mm2)"
+
+
+def area_check(gds: Path, top: str, outline_json: Path | None = None) -> AreaCheck:
+    """KLayout bounding box of `top` in `gds` against the generator's outline (layout.json)."""
+    gds = Path(gds)
+    res = AreaCheck()
+    try:
+        bb = _bbox_um(gds, top)
+    except (RuntimeError, ValueError) as e:
+        res.reason = f"cannot read the layout: {e}"
+        return res
+    if bb.empty():
+        res.reason = f"top cell {top} is empty"
+        return res
+    res.area_mm2 = bb.width() * bb.height() * 1e-6
+    oj = Path(outline_json) if outline_json else gds.parent / OUTLINE_JSON
+    try:
+        data = json.loads(oj.read_text())
+        x0, y0, x1, y1 = (float(v) for v in data["outline_um"])
+        tol = float(data["dbu_um"])
+        o_top, o_gds = data["top"], data["gds"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        res.reason = f"no usable generator outline {oj}: {type(e).__name__}: {e}"
+        return res
+    res.outline_mm2 = (x1 - x0) * (y1 - y0) * 1e-6
+    if (o_top, o_gds) != (top, gds.name):
+        res.reason = f"{oj.name} is the outline of {o_gds} / {o_top}, not of {gds.name} / {top}"
+        return res
+    off = {name: round(got - want, 6) for name, got, want in
+           (("left", bb.left, x0), ("bottom", bb.bottom, y0), ("right", bb.right, x1), ("top", bb.top, y1))
+           if abs(got - want) > tol / 2}
+    if off:
+        res.reason = ("GDS bounding box differs from the generator's outline "
+                      + ", ".join(f"{k} by {v:+.3f} um" for k, v in off.items()))
+        return res
+    res.ok = True
+    return res
 
 
 def merge_figures(figures: Path, update: dict) -> None:
@@ -58,15 +118,18 @@ def signoff(cell: str, gds: Path | None = None, figures: Path | None = None) -> 
     t = time.time()
     v = lvs.lvs_cell(cell, gds=gds)
     seconds["lvs"] = time.time() - t
+    a = area_check(gds, cell)
     result = {
         "drc_klayout": k.total if k.ran else FAILED_RUN,
         "drc_magic": m.total if m.ran else FAILED_RUN,
         "ring": bool(r.ok),
         "lvs": bool(v.passed),
+        "area_outline": bool(a.ok),
     }
-    lines += [k.summary(), m.summary(), r.summary(), v.summary()]
-    update = {"signoff": result, "area_mm2": area_mm2(gds, cell),
-              "meta": {"signoff_seconds": seconds}}
+    lines += [k.summary(), m.summary(), r.summary(), v.summary(), a.summary()]
+    update = {"signoff": result, "meta": {"signoff_seconds": seconds}}
+    if a.area_mm2 is not None:
+        update["area_mm2"] = a.area_mm2
     merge_figures(figures, update)
     return update, lines
 
@@ -80,8 +143,8 @@ def main(argv=None) -> int:
     update, lines = signoff(a.cell, a.gds, a.figures)
     print("\n".join(lines))
     s = update["signoff"]
-    print(f"signoff {a.cell}: {json.dumps(s)} area {update['area_mm2']:.4f} mm2")
-    ok = s["drc_klayout"] == 0 and s["drc_magic"] == 0 and s["ring"] and s["lvs"]
+    print(f"signoff {a.cell}: {json.dumps(s)} area {update.get('area_mm2', float('nan')):.4f} mm2")
+    ok = s["drc_klayout"] == 0 and s["drc_magic"] == 0 and s["ring"] and s["lvs"] and s["area_outline"]
     return 0 if ok else 1
 
 

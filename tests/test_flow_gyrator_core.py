@@ -73,7 +73,7 @@ def _figures():
     return json.loads(FIGURES.read_text())
 
 
-@pytest.mark.parametrize("gate", ["drc_klayout", "drc_magic", "ring", "lvs"])
+@pytest.mark.parametrize("gate", ["drc_klayout", "drc_magic", "ring", "lvs", "area_outline"])
 def test_signoff_gate(flow, gate):
     f = _figures()
     s = f.get("signoff", {})
