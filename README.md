@@ -26,7 +26,7 @@ steps (8 cores): hand 11 s, netlist 0.2 s, gds 2.3 s, signoff 10 s (KLayout DRC 
 | `design/gyrator_core.yaml` | the core's devices, nets and sizes: the single source for schematic and layout |
 | `xschem/` | `gyrator_core.sch/.sym`, generated from the yaml by `gen_gyrator_core.py` |
 | `layout/` | klayout.db primitives of our own (`primitives.py`), the router and the core generator |
-| `pgflow/` | fail-closed tool runners: ngspice, DRC (KLayout deck + Magic), ring check, LVS (Magic + Netgen), PEX, sign-off, spec checker |
+| `pgflow/` | fail-closed tool runners: ngspice, DRC (KLayout deck + Magic), ring check, LVS (Magic + Netgen), PEX, sign-off, spec checker; the kit check every flow target runs first (`kit.py`, refuses a kit other than the spec's with `nokit:`) and CI's tool-version check (`toolcheck.py`) |
 | `sim/gyrator_core/` | bench runner (`run_benches.py`), K fit, hand-vs-sim summary |
 | `spec/gyrator_core.yaml` | every limit, condition, corner/extraction pair and bias pin; the checker reads it |
 | `tests/` | pytest; `tests/cases/` holds the generated benches and planted-fault cells (one cell per file) |
