@@ -26,8 +26,16 @@ FLOW_TARGETS = ("gds", "netlist", "signoff")
 
 def _env(**kw) -> dict:
     env = dict(os.environ, PDK="sky130A", PDK_ROOT=MEASURED_PDK_ROOT, PYTHONPATH=str(REPO))
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):   # under `make test`: no variables from the outer make
+        env.pop(k, None)
     env.update(kw)
     return env
+
+
+def _make(target: str, env: dict) -> subprocess.CompletedProcess:
+    """`make TARGET` with the kit variables given on its command line too (they win over any
+    the environment or an outer make hands down)."""
+    return _run(["make", "-o", ".venv/.installed", target, f"PDK={env['PDK']}", f"PDK_ROOT={env['PDK_ROOT']}"], env)
 
 
 def _snapshot() -> dict:
@@ -56,6 +64,10 @@ def test_kit_check_passes_on_the_measured_kit():
     assert p.returncode == 0, p.stdout + p.stderr
     assert "kit: sky130A" in p.stdout and "nokit" not in p.stderr
     assert kit.kit_problems(pdk="sky130A", pdk_root=MEASURED_PDK_ROOT) == []
+    before = _snapshot()
+    m = _make("kit", _env())
+    assert m.returncode == 0 and "kit: sky130A" in m.stdout, m.stdout + m.stderr
+    assert _snapshot() == before
 
 
 @pytest.mark.parametrize("target", ("kit",) + FLOW_TARGETS)
@@ -66,7 +78,7 @@ def test_nokit_pdk_name_is_refused_and_build_untouched(target):
         p = _run([sys.executable, "-m", "pgflow.kit"], env)
         assert p.returncode == kit.EXIT_NOKIT
     else:
-        p = _run(["make", "-o", ".venv/.installed", target], env)
+        p = _make(target, env)
     _assert_refused(p, "PDK=nokit, but gyrator_core.yaml asks for PDK sky130A")
     assert _snapshot() == before, "build/ changed"
 
@@ -81,7 +93,7 @@ def test_nokit_empty_pdk_root_is_refused_and_build_untouched(target, tmp_path):
         p = _run([sys.executable, "-m", "pgflow.kit"], env)
         assert p.returncode == kit.EXIT_NOKIT
     else:
-        p = _run(["make", "-o", ".venv/.installed", target], env)
+        p = _make(target, env)
     _assert_refused(p, f"kit sky130A not found: {empty / 'sky130A'} is not a folder")
     assert _snapshot() == before, "build/ changed"
     assert list(empty.iterdir()) == []
