@@ -8,11 +8,11 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import core_ring_removed  # noqa: E402
-import pytest  # noqa: E402
 import ring_gapped  # noqa: E402
 import ring_licon_gap  # noqa: E402
 import ring_removed  # noqa: E402
