@@ -10,7 +10,7 @@ What "a ring around X" means here (all on the flattened top cell, klayout.db Reg
             not X's ring);
   * psdm  : that tap polygon is entirely covered by psdm (a p-tap, not an n-tap) and lies
             outside nwell;
-  * licon : no licon-free stretch of the tap ring is longer than `max_licon_gap` (1.0 um;
+  * licon : no licon-free stretch of the tap ring is longer than `max_licon_gap` (the spec's ring row, 1.0 um;
             inclusive): each licon, grown by half the limit, must leave none of the ring
             uncovered, so two licons up to max_licon_gap apart along the ring pass and
             5 nm more fails (tests/cases/ring_licon_gap.py);
@@ -67,7 +67,16 @@ def _where(obj: kdb.Polygon, dbu: float) -> str:
     return f"({c.x * dbu:.3f}, {c.y * dbu:.3f}) um"
 
 
-def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float = 1.0,
+SPEC = Path(__file__).resolve().parent.parent / "spec" / "gyrator_core.yaml"
+
+
+def spec_max_licon_gap(spec_path: Path = SPEC) -> float:
+    """The licon-gap limit (um) of the spec's `ring` sign-off row: the spec holds every limit."""
+    from pgflow.spec import load_spec
+    return float(load_spec(spec_path).row("ring").raw["max_licon_gap_um"])
+
+
+def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float | None = None,
                  allow_empty: bool = False) -> RingResult:
     res = RingResult()
     if not layout.has_cell(top):
@@ -90,6 +99,8 @@ def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float = 1.0,
         else:
             res.reasons.append("no nfet diffusion and no capm found: nothing was checked")
         return res
+    if max_licon_gap is None:
+        max_licon_gap = spec_max_licon_gap()
     gap = int(round(max_licon_gap / dbu))
     if gap <= 0 or gap % 2:
         res.reasons.append(f"max_licon_gap {max_licon_gap} um is not a positive even number of "
@@ -154,7 +165,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m pgflow.ringcheck", description=__doc__.splitlines()[0])
     ap.add_argument("gds")
     ap.add_argument("top")
-    ap.add_argument("--max-licon-gap", type=float, default=1.0, help="um (default 1.0)")
+    ap.add_argument("--max-licon-gap", type=float, help="um (default: the spec's ring row, max_licon_gap_um)")
     a = ap.parse_args(argv)
     r = check_rings(a.gds, a.top, max_licon_gap=a.max_licon_gap)
     print(r.summary())

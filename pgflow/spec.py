@@ -833,8 +833,8 @@ def format_unmet(report: Report) -> str:
         lines.append("  (none: every binding row is met)")
     for r in report.unmet:
         row = r.row
-        added = " (added by the project)" if row.added_by == "project" else ""
-        lines.append(f"  - {row.id}{added}: {r.describe()} | limit {row.limit_text()} | brief: {row.brief} "
+        added = "[added by the project] " if row.added_by == "project" else ""
+        lines.append(f"  - {row.id}: {added}{r.describe()} | limit {row.limit_text()} | brief: {row.brief} "
                      f"| {_gate_word(r, report.release)}")
     return "\n".join(lines)
 

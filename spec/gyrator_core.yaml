@@ -356,6 +356,20 @@ signoff:
     brief: "ring check passes"
     key: ring
     scope: signoff
+    max_licon_gap_um: 1.0     # the longest licon-free stretch of a guard ring (pgflow/ringcheck.py)
+    needs: []
+    gate: now
+
+  - id: area_outline
+    name: Sign-off area (KLayout bounding box of the top cell) equals the layout generator's own outline
+    kind: binding
+    added_by: project
+    unit: match
+    type: boolean
+    spec: {equals: true}
+    brief: "added by the project: the area figure checked against an independent measure"
+    key: area_outline
+    scope: signoff
     needs: []
     gate: now
 
@@ -612,7 +626,7 @@ inventory:
     block: planted faults
     item: the guard ring missing around the core fails the ring check
     release: first
-    proof: []
+    proof: [tests/test_ringcheck.py::test_core_with_guard_rings_left_out_fails]
   - id: fault_ring_missing_mim_array
     block: planted faults
     item: the guard ring missing around the MiM array fails the ring check

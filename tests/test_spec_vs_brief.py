@@ -53,11 +53,14 @@ BRIEF_STRETCH = {
 
 # sign-off rows: id: (side, value)
 BRIEF_SIGNOFF = {
-    "drc_klayout": ("maximum", 0),
-    "drc_magic":   ("maximum", 0),
-    "lvs":         ("equals", True),
-    "ring":        ("equals", True),
+    "drc_klayout":  ("maximum", 0),
+    "drc_magic":    ("maximum", 0),
+    "lvs":          ("equals", True),
+    "ring":         ("equals", True),
+    "area_outline": ("equals", True),   # added by the project: the area against an independent measure
 }
+SIGNOFF_ADDED_BY_PROJECT = {"area_outline"}
+RING_MAX_LICON_GAP_UM = 1.0             # the project's guard-ring rule: longest licon-free stretch
 
 REPORTED_KEYS = {"leq_100M_nH", "rloss_100M_ohm"}   # informational at the fixed code
 PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbc", "vbp"}  # project choice: design/gyrator_core.yaml
@@ -181,7 +184,12 @@ def mismatches(spec: dict) -> list[str]:
             continue
         if row.get("kind") != "binding" or row.get("gate") != "now" or row.get("key") != rid:
             bad.append(f"{rid}: kind/gate/key")
+        if (row.get("added_by") == "project") != (rid in SIGNOFF_ADDED_BY_PROJECT):
+            bad.append(f"{rid}: added_by {row.get('added_by')!r}")
         _limit(bad, rid, row, side, value)
+    ring = {r["id"]: r for r in spec.get("signoff") or []}.get("ring", {})
+    if ring.get("max_licon_gap_um") != RING_MAX_LICON_GAP_UM:
+        bad.append(f"ring: max_licon_gap_um {ring.get('max_licon_gap_um')}, the project's {RING_MAX_LICON_GAP_UM}")
     binding = {r for r, row in rows.items() if row.get("kind") == "binding"}
     if binding != set(BRIEF_BINDING) | set(BRIEF_SIGNOFF):
         bad.append(f"binding rows outside the brief: {sorted(binding ^ (set(BRIEF_BINDING) | set(BRIEF_SIGNOFF)))}")
@@ -265,9 +273,12 @@ def test_every_limit_moved_one_step_fails(spec, rid, value):
     lambda s: _rows(s)["port_stable"].pop("added_by"),
     lambda s: s["inventory"].pop(),
     lambda s: s.update(PDK="nokit"),
+    lambda s: _rows(s)["ring"].update(max_licon_gap_um=1.05),
+    lambda s: _rows(s)["area_outline"].pop("added_by"),
 ], ids=["changed-from-brief", "side-swapped", "unit", "corner-dropped", "corner-added", "supply",
         "temperature", "binding-view", "extraction-pair", "mc-rloss", "mc-seeds", "mc-supply",
-        "srf-needs-nothing", "stability-not-marked", "inventory-item-dropped", "pdk"])
+        "srf-needs-nothing", "stability-not-marked", "inventory-item-dropped", "pdk", "licon-gap-eased",
+        "area-check-not-marked"])
 def test_planted_condition_change_fails(spec, mutate):
     s = copy.deepcopy(spec)
     mutate(s)
