@@ -21,6 +21,11 @@ from analysis import zin_symbolic as zs  # noqa: E402
 from pgflow import ngspice  # noqa: E402
 
 FREQS_HZ = (30e6, 100e6, 300e6)
+# The gate of the hand analysis: ngspice's Leq and Rloss of the ideal netlist each within 1 % of
+# the symbolic figure (relative to the symbolic one); the absolute floor only keeps a zero Rloss
+# comparable.  tests/test_hand_analysis.py has the cases just inside and just past it.
+ZIN_REL_TOL = 0.01
+RLOSS_ABS_TOL_OHM = 1e-9
 # two parameter sets: near the design point, and a strongly different one (gm2 < gm3: Rloss > 0)
 PARAM_SETS = (
     dict(gm2=6e-3, gm3=3e-3, gm4=7e-3, gm5=11e-3, gm8=6e-3, c1=0.48e-12, c2=0.2e-12),
@@ -28,8 +33,9 @@ PARAM_SETS = (
 )
 
 
-def deck(p: dict) -> str:
-    net = (HERE / "gyrator_ideal.cir").read_text()
+def deck(p: dict, netlist: str | None = None) -> str:
+    """The .ac deck of one parameter set; `netlist` replaces analysis/gyrator_ideal.cir (planted variants)."""
+    net = zs.NETLIST.read_text() if netlist is None else netlist
     params = " ".join(f"{k}={v}" for k, v in p.items())
     lines = [
         "* ideal gyrator .ac check",
@@ -55,11 +61,14 @@ def symbolic(p: dict) -> tuple[float, float]:
     return float(leq.subs(subs)), float(rloss.subs(subs))
 
 
-def compare(run_root: Path) -> list[dict]:
-    """Every (parameter set, frequency): ngspice Leq/Rloss beside the symbolic ones."""
+def compare(run_root: Path, netlist: str | None = None) -> list[dict]:
+    """Every (parameter set, frequency): ngspice Leq/Rloss beside the symbolic ones.
+
+    The symbolic side is always that of analysis/gyrator_ideal.cir; `netlist` (a planted variant)
+    changes only what ngspice simulates."""
     rows = []
     for k, p in enumerate(PARAM_SETS):
-        res = ngspice.run(deck(p), run_root / f"set{k}", "ideal")
+        res = ngspice.run(deck(p, netlist), run_root / f"set{k}", "ideal")
         leq_s, r_s = symbolic(p)
         for i, f in enumerate(FREQS_HZ):
             re_, im_ = res.measures.get(f"real(z{i})"), res.measures.get(f"imag(z{i})")
@@ -70,12 +79,34 @@ def compare(run_root: Path) -> list[dict]:
     return rows
 
 
+def _off_by(sim: float, sym: float, abs_tol: float = 0.0) -> bool:
+    return abs(sim - sym) > max(ZIN_REL_TOL * abs(sym), abs_tol)
+
+
+def zin_mismatches(row: dict) -> list[str]:
+    """What of one compare() row is outside the gate (empty list: Leq and Rloss both within ZIN_REL_TOL)."""
+    out = []
+    where = f"set {row['set']} at {row['f'] / 1e6:g} MHz"
+    if _off_by(row["leq_spice"], row["leq_sym"]):
+        out.append(f"{where}: Leq ngspice {row['leq_spice'] * 1e9:.4f} nH vs symbolic {row['leq_sym'] * 1e9:.4f} nH "
+                   f"({row['leq_spice'] / row['leq_sym'] - 1:+.3%}, limit {ZIN_REL_TOL:.0%})")
+    if _off_by(row["rloss_spice"], row["rloss_sym"], RLOSS_ABS_TOL_OHM):
+        out.append(f"{where}: Rloss ngspice {row['rloss_spice']:.4f} ohm vs symbolic {row['rloss_sym']:.4f} ohm "
+                   f"(limit {ZIN_REL_TOL:.0%} of the symbolic figure)")
+    return out
+
+
 def main():
     rows = compare(REPO / "build" / "analysis" / "ideal_ngspice")
     for r in rows:
         print(f"set {r['set']} f={r['f']/1e6:6.0f} MHz  Leq spice {r['leq_spice']*1e9:8.3f} nH  "
               f"sym {r['leq_sym']*1e9:8.3f} nH   Rloss spice {r['rloss_spice']:9.3f}  sym {r['rloss_sym']:9.3f} ohm")
-    return 0
+    bad = [m for r in rows for m in zin_mismatches(r)]
+    for m in bad:
+        print("MISMATCH", m)
+    print(f"ngspice vs symbolic: {len(rows) - len({m.split(':')[0] for m in bad})} of {len(rows)} rows within "
+          f"{ZIN_REL_TOL:.0%}")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

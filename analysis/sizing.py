@@ -60,6 +60,10 @@ CPMIMC = 0.19e-15            # F/um   (same file)
 M3_DW = -0.025               # um     (libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice)
 # res_xhigh_po_0p35 at tt, as design/gyrator_core.yaml states it: R ~ 7377 ohm/um * L - 250
 R_PER_UM, R_END = 7377.0, 250.0
+# The check of this sizing (tests/test_sizing.py): the table-predicted gm of a device within 15 %
+# of the gm ngspice measures on that device alone at the same W/L/nf and drain current, relative
+# to the measured figure.  The test holds the cases just inside and just past it on each side.
+GM_CHECK_REL_TOL = 0.15
 
 
 def mim_cap(w: float, l: float) -> float:
@@ -116,6 +120,17 @@ def op(name: str, fet: dict, i_d: float, corner: str, vsb: float) -> dict:
         i0 = gmid.lookup(dev, corner, fet["L"], vgs=p["vgs"], vsb=0.0)["id_per_w"] * fet["W"]
         r["gmb_gm"] = (i0 - i_d) / VSB_TABLE / gm
     return r
+
+
+def gm_mismatch(predicted_S: float, measured_S: float) -> str | None:
+    """None when the predicted gm is within GM_CHECK_REL_TOL of the measured one, else why not."""
+    if not (math.isfinite(predicted_S) and math.isfinite(measured_S) and measured_S > 0):
+        return f"gm not comparable: predicted {predicted_S!r} S, measured {measured_S!r} S"
+    off = (predicted_S - measured_S) / measured_S
+    if abs(off) <= GM_CHECK_REL_TOL:
+        return None
+    return (f"predicted gm {predicted_S * 1e3:.4f} mS vs device alone {measured_S * 1e3:.4f} mS: "
+            f"{off:+.2%} of the measured figure (limit {GM_CHECK_REL_TOL:.0%})")
 
 
 def eq4(g2, g3, g4, g5, c1):

@@ -432,7 +432,7 @@ def run_many(jobs: Sequence[tuple], workers: int | None = None, **kwargs) -> lis
     ``kwargs`` are passed to every ``run`` (a job's own dict overrides them).
     """
     if workers is None:
-        workers = min(os.cpu_count() or 1, 4)
+        workers = min(len(os.sched_getaffinity(0)), 4)   # the CPUs this process may use
     workers = max(1, int(workers))
     norm = []
     for j in jobs:

@@ -1,6 +1,6 @@
 """The committed gm/ID tables against independent ngspice measurements, plus sanity checks.
 
-Independent measurement (one deck per point, written here, not by gmid_sweep):
+Independent measurement (one deck per point, tests/cases/gmid_check.spice rendered here, not by gmid_sweep):
   * gm by central finite difference of the DC drain current, two DC ops at VGS +- 5 mV;
   * ID/W by a plain DC op;
   * Cgg by an AC run (Im(Ig)/omega with drain, source and body AC-grounded), for fT.
@@ -15,12 +15,17 @@ sweep's bias arrangement would show up.
 """
 import csv
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from devices import gmid
 from pgflow import ngspice, paths
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from _decks import render  # noqa: E402
 
 W = 5.0
 VDD = 1.8
@@ -62,7 +67,7 @@ CELLS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
 
 
 def check_deck(dev, corner, L, vsb, vgs):
-    cell = CELLS[dev]
+    """tests/cases/gmid_check.spice for one table point (gate at |VGS| - DV, + DV, nominal)."""
     if dev.startswith("nfet"):
         vs, vb = vsb, 0.0
         vd = vs + 0.9
@@ -73,26 +78,9 @@ def check_deck(dev, corner, L, vsb, vgs):
         vd = VDD - 0.9
         gate = [VDD - vgs + DV, VDD - vgs - DV, VDD - vgs]   # |VGS| - 5 mV, + 5 mV, nominal
         isign = +1      # current out of the drain = +i(vd)
-    ops = "\n".join(f"alter vg dc = {g:.6f}\nop\nlet idrain = {isign}*i(vd)\nprint idrain" for g in gate)
-    return f"""* independent check {cell} {corner} L={L} vsb={vsb} |vgs|={vgs}
-{ngspice.lib_line(corner)}
-.temp 27
-Vd d 0 {vd}
-Vg g 0 {gate[2]:.6f} ac 1
-Vs s 0 {vs}
-Vb b 0 {vb}
-Xm1 d g s b {cell} W={W} L={L} nf=1
-.control
-{ops}
-ac lin 1 1e6 1e6
-let cgg_ac = -imag(i(vg))/(2*pi*1e6)
-print cgg_ac
-op
-let gm_op = abs(@m.xm1.m{cell}[gm])
-print gm_op
-.endc
-.end
-"""
+    return render("gmid_check", CELL=CELLS[dev], CORNER=corner, L=L, VSB=vsb, VGS=vgs, W=W,
+                  LIB=ngspice.lib_line(corner), VD=vd, VS=vs, VB=vb, ISIGN=isign,
+                  VG_LO=f"{gate[0]:.6f}", VG_HI=f"{gate[1]:.6f}", VG_NOM=f"{gate[2]:.6f}")
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,9 @@
 """Hand analysis as code: the ideal-VCCS netlist reproduces eqs. 2-5 exactly and ngspice agrees.
 
+The ngspice gate is analysis.ideal_ngspice.zin_mismatches (Leq and Rloss each within
+ZIN_REL_TOL = 1 % of the symbolic figure).  At its limit: the planted netlist
+tests/cases/ideal_m4m7_scaled.py moves ngspice's Zin by 1.05 % (must fail) and 0.95 % (must pass)
+above and below the symbolic figure, and the same four cases on numbers, for Leq and for Rloss.
 A missing kit or ngspice fails with 'nokit' (pgflow.ngspice raises); nothing here is skipped.
 """
 from __future__ import annotations
@@ -15,6 +19,13 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
 from analysis import ideal_ngspice, topology_search as ts, zin_symbolic as zs  # noqa: E402
+
+sys.path.insert(0, str(REPO / "tests" / "cases"))
+import ideal_m4m7_scaled  # noqa: E402
+
+TOL = ideal_ngspice.ZIN_REL_TOL
+PAST, INSIDE = TOL * 1.05, TOL * 0.95       # 5 % of the tolerance past it and inside it
+SHIFTS = {"above_past": +PAST, "above_inside": +INSIDE, "below_past": -PAST, "below_inside": -INSIDE}
 
 
 @pytest.fixture(scope="module")
@@ -63,17 +74,66 @@ def test_floating_capacitor_mode():
     assert sp.Poly(den, zs.s).degree() == 1  # first order after the s cancels with the numerator
 
 
-def test_ngspice_agrees_with_symbolic():
+def _need_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("nokit: ngspice not on PATH", pytrace=False)
+
+
+def test_ngspice_agrees_with_symbolic():
+    _need_ngspice()
     rows = ideal_ngspice.compare(REPO / "build" / "tests" / "hand_analysis")
     assert len(rows) == len(ideal_ngspice.FREQS_HZ) * len(ideal_ngspice.PARAM_SETS) == 6
     for r in rows:
-        assert r["leq_spice"] == pytest.approx(r["leq_sym"], rel=0.01), r
-        assert r["rloss_spice"] == pytest.approx(r["rloss_sym"], rel=0.01, abs=1e-9), r
+        assert ideal_ngspice.zin_mismatches(r) == [], r
     # the two parameter sets really differ (a check that only compares one point proves little)
     assert rows[0]["leq_sym"] / rows[3]["leq_sym"] < 0.5
     assert rows[0]["rloss_sym"] < 0 < rows[3]["rloss_sym"]
+
+
+# ---- the 1 % gate at its limit: a planted netlist in ngspice, and numbers ---------------
+@pytest.mark.parametrize("case", list(SHIFTS))
+def test_planted_netlist_at_the_limit(case):
+    """M4 = M7 scaled so ngspice's Zin sits 1.05 % (fails) / 0.95 % (passes) off, above and below."""
+    _need_ngspice()
+    shift = SHIFTS[case]
+    rows = ideal_ngspice.compare(REPO / "build" / "tests" / "hand_analysis_planted" / case,
+                                 netlist=ideal_m4m7_scaled.netlist(shift))
+    assert len(rows) == 6
+    for r in rows:
+        # the run moved Zin where it was aimed, on Leq and on Rloss (negative in set 0, positive in set 1)
+        assert r["leq_spice"] / r["leq_sym"] - 1 == pytest.approx(shift, abs=1e-5), r
+        assert r["rloss_spice"] / r["rloss_sym"] - 1 == pytest.approx(shift, abs=1e-5), r
+        why = ideal_ngspice.zin_mismatches(r)
+        if abs(shift) > TOL:
+            assert len(why) == 2 and "Leq" in why[0] and "Rloss" in why[1], why
+        else:
+            assert why == [], why
+
+
+def _row(leq_shift=0.0, rloss_shift=0.0, rloss_sym=-100.0):
+    leq_sym = 80e-9
+    return dict(set=0, f=100e6, leq_sym=leq_sym, rloss_sym=rloss_sym,
+                leq_spice=leq_sym * (1 + leq_shift), rloss_spice=rloss_sym * (1 + rloss_shift))
+
+
+@pytest.mark.parametrize("case", list(SHIFTS))
+@pytest.mark.parametrize("kind", ["leq", "rloss_negative", "rloss_positive"])
+def test_zin_gate_on_numbers(kind, case):
+    shift = SHIFTS[case]
+    row = {"leq": _row(leq_shift=shift), "rloss_negative": _row(rloss_shift=shift, rloss_sym=-100.0),
+           "rloss_positive": _row(rloss_shift=shift, rloss_sym=456.25)}[kind]
+    why = ideal_ngspice.zin_mismatches(row)
+    if abs(shift) > TOL:
+        assert len(why) == 1 and why[0].split(": ")[1].startswith("Leq" if kind == "leq" else "Rloss"), why
+    else:
+        assert why == [], why
+
+
+def test_zin_gate_zero_rloss_uses_the_floor():
+    """A symbolic Rloss of exactly 0: only the 1e-9 ohm floor separates pass from fail."""
+    row = _row(rloss_sym=0.0)
+    assert ideal_ngspice.zin_mismatches({**row, "rloss_spice": 0.5 * ideal_ngspice.RLOSS_ABS_TOL_OHM}) == []
+    assert ideal_ngspice.zin_mismatches({**row, "rloss_spice": 2 * ideal_ngspice.RLOSS_ABS_TOL_OHM}) != []
 
 
 # ---- the reconstruction: the chosen topology survives, planted variants do not ---------

@@ -1,5 +1,8 @@
-"""pgflow.ngspice: parses good decks, fails closed on bad ones, always one thread."""
+"""pgflow.ngspice: parses good decks, fails closed on bad ones, always one thread.
+
+Every deck is a template in tests/cases/runner_*.spice (one deck per file), rendered here."""
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +10,9 @@ import pytest
 
 from pgflow import ngspice, paths
 from pgflow.ngspice import NgspiceError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from _decks import render  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 DEV = f"@m.xm1.m{NFET}"
@@ -25,26 +31,13 @@ def run_root(request) -> Path:
 
 
 def nfet_deck(corner="tt", model=NFET, extra_ctrl="", extra_dot=""):
-    return f"""* pgflow runner test: nfet W=5 L=0.15
-{ngspice.lib_line(corner)}
-.temp 27
-Vd d 0 0.9
-Vg g 0 0.8
-Vb b 0 0
-Xm1 d g 0 b {model} W=5 L=0.15 nf=1
-{extra_dot}
-.control
-op
-print {DEV}[gm] {DEV}[id] i(vd)
-dc vg 0.2 1.8 0.05
-meas dc id_at_1v find i(vd) at=1.0
-meas dc vg_at_10u find v(g) when i(vd)=-10u
-{ngspice.wrdata_lines('iv.txt', ['i(vd)'])}
-print i(vd)
-{extra_ctrl}
-.endc
-.end
-"""
+    return render("runner_nfet", LIB=ngspice.lib_line(corner), MODEL=model, DEV=DEV,
+                  WRDATA=ngspice.wrdata_lines("iv.txt", ["i(vd)"]), EXTRA_CTRL=extra_ctrl, EXTRA_DOT=extra_dot)
+
+
+def resistor_deck(volts=1, extra_ctrl=""):
+    """V1 (volts) across 1 kohm, op, print v(a); extra_ctrl goes right after the op."""
+    return render("runner_resistor", V=volts, EXTRA_CTRL=extra_ctrl)
 
 
 # ----------------------------------------------------------------- with the kit
@@ -72,7 +65,7 @@ def test_missing_model_fails(spice_kit, run_root):
 
 
 def test_missing_plain_model_fails(run_root):
-    deck = "* plain missing model\nV1 a 0 1\nD1 a 0 nomodel\n.control\nop\nprint i(v1)\n.endc\n.end\n"
+    deck = render("runner_missing_plain_model")
     with pytest.raises(NgspiceError, match="(?i)find model|could not find"):
         ngspice.run(deck, run_root / "r", "missing_plain_model", spiceinit=None)
 
@@ -95,58 +88,46 @@ def test_num_threads_is_set_in_the_run(spice_kit, run_root):
 # ----------------------------------------------------------------- without the kit
 
 def test_num_threads_inserted_without_control_block():
-    out = ngspice.ensure_num_threads("* t\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n").splitlines()
+    out = ngspice.ensure_num_threads(render("runner_no_control")).splitlines()
     assert out[-4:] == [".control", "set num_threads=1", ".endc", ".end"]
-    out = ngspice.ensure_num_threads("* t\nR1 a 0 1k\n.control\nop\n.endc\n.end\n").splitlines()
+    out = ngspice.ensure_num_threads(render("runner_control_no_threads")).splitlines()
     assert out[out.index(".control") + 1] == "set num_threads=1"
     assert sum("num_threads" in ln for ln in out) == 1
     with pytest.raises(ValueError, match="num_threads=4"):
-        ngspice.ensure_num_threads("* t\n.control\nset num_threads=4\n.endc\n.end\n")
+        ngspice.ensure_num_threads(render("runner_threads4"))
 
 
 def test_dot_meas_without_control_block(run_root):
-    deck = """* divider, dot analyses only
-V1 a 0 1
-R1 a b 1k
-R2 b 0 1k
-.dc V1 0 1 0.1
-.meas dc vb_half find v(b) at=0.5
-.end
-"""
-    r = ngspice.run(deck, run_root / "r", "divider", expect=["vb_half"], spiceinit=None)
+    r = ngspice.run(render("runner_divider"), run_root / "r", "divider", expect=["vb_half"], spiceinit=None)
     assert r["vb_half"] == pytest.approx(0.25, rel=1e-9)
 
 
 def test_singular_matrix_fails(run_root):
-    deck = "* floating node\nV1 a 0 1\nR1 a 0 1k\nI1 0 d 1m\nC2 d 0 1p\n.control\nop\nprint v(d)\n.endc\n.end\n"
     with pytest.raises(NgspiceError, match="(?i)singular"):
-        ngspice.run(deck, run_root / "r", "singular", spiceinit=None)
+        ngspice.run(render("runner_singular"), run_root / "r", "singular", spiceinit=None)
 
 
 def test_missing_vector_fails(run_root):
-    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n"
     with pytest.raises(NgspiceError):
-        ngspice.run(deck, run_root / "r", "novector", spiceinit=None)
+        ngspice.run(render("runner_novector"), run_root / "r", "novector", spiceinit=None)
 
 
 def test_title_with_trigger_word_is_not_an_error(run_root):
-    deck = "* this deck must not fail on its title: error failed unknown\nV1 a 0 1\nR1 a 0 1k\n" \
-           ".control\ndc V1 0 1 0.5\nprint v(a)\n.endc\n.end\n"
-    r = ngspice.run(deck, run_root / "r", "title", spiceinit=None)
+    r = ngspice.run(render("runner_title", EXTRA_CTRL=""), run_root / "r", "title", spiceinit=None)
     assert np.allclose(r.vectors["v(a)"], [0, 0.5, 1.0])
-    deck = deck.replace("print v(a)", "print v(a)\necho Error: real one")
+    deck = render("runner_title", EXTRA_CTRL="echo Error: real one")
     with pytest.raises(NgspiceError, match="real one"):
         ngspice.run(deck, run_root / "r2", "title2", spiceinit=None)
 
 
 def test_missing_expected_measure_fails(run_root):
-    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    deck = resistor_deck()
     with pytest.raises(NgspiceError, match="nosuch"):
         ngspice.run(deck, run_root / "r", "noexpect", expect=["v(a)", "nosuch"], spiceinit=None)
 
 
 def test_run_folder_rules(run_root, tmp_path):
-    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    deck = resistor_deck()
     with pytest.raises(ValueError, match="build"):
         ngspice.run(deck, tmp_path / "x", "outside", spiceinit=None)
     foreign = run_root / "foreign"
@@ -156,7 +137,7 @@ def test_run_folder_rules(run_root, tmp_path):
         ngspice.run(deck, foreign, "foreign", spiceinit=None)
     # a folder of ours is wiped: no stale output survives into the next run
     own = run_root / "own"
-    ngspice.run(deck.replace("op\n", f"op\n{ngspice.wrdata_lines('stale.txt', ['v(a)'])}"),
+    ngspice.run(resistor_deck(extra_ctrl=ngspice.wrdata_lines("stale.txt", ["v(a)"])),
                 own, "first", spiceinit=None)
     assert (own / "stale.txt").exists()
     ngspice.run(deck, own, "second", spiceinit=None)
@@ -164,14 +145,12 @@ def test_run_folder_rules(run_root, tmp_path):
 
 
 def test_run_many_order_and_failures(run_root):
-    jobs = [(f"* r{k}\nV1 a 0 {k}\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n",
-             run_root / f"r{k}", f"r{k}") for k in range(1, 6)]
+    jobs = [(resistor_deck(k), run_root / f"r{k}", f"r{k}") for k in range(1, 6)]
     res = ngspice.run_many(jobs, workers=3, spiceinit=None)
     assert [r["v(a)"] for r in res] == [1.0, 2.0, 3.0, 4.0, 5.0]
     with pytest.raises(ValueError, match="share a run folder"):
         ngspice.run_many([jobs[0], (jobs[1][0], jobs[0][1], "dup")], workers=2)
-    bad = jobs[:2] + [("* bad\nV1 a 0 1\nD1 a 0 nomodel\n.control\nop\n.endc\n.end\n",
-                       run_root / "bad", "bad")]
+    bad = jobs[:2] + [(render("runner_missing_plain_model"), run_root / "bad", "bad")]
     with pytest.raises(NgspiceError, match=r"1 of 3 .*\n.*\[bad\]"):
         ngspice.run_many(bad, workers=3, spiceinit=None)
 
@@ -181,8 +160,7 @@ def test_wrdata_round_trip_and_complex(run_root):
     t = ngspice.read_wrdata(p)
     assert t.names == ["v-sweep", "i(vd)"]
     assert np.allclose(t["i(vd)"], [1e-9, -2e-6, 3.5e-3])
-    deck = "* rc ac\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1n\n.control\nac dec 2 1e3 1e6\n" \
-           + ngspice.wrdata_lines("ac.txt", ["v(b)"]) + "print v(b)\n.endc\n.end\n"
+    deck = render("runner_rc_ac", WRDATA=ngspice.wrdata_lines("ac.txt", ["v(b)"]))
     r = ngspice.run(deck, run_root / "ac", "ac", expect_files=["ac.txt"], spiceinit=None)
     t = r.wrdata("ac.txt")
     f, vb = t["frequency"], t["v(b)"]

@@ -1,0 +1,5 @@
+* dot analysis only, no control block
+V1 a 0 1
+R1 a 0 1k
+.op
+.end

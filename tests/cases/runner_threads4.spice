@@ -1,0 +1,5 @@
+* a control block asking for four threads
+.control
+set num_threads=4
+.endc
+.end
