@@ -9,10 +9,14 @@
 * the simulation netlist loads in ngspice with the kit models (tt) and `op` converges;
 * `python xschem/gen_gyrator_core.py --netlist` (make netlist) writes both netlists and refuses
   a stale committed schematic.
+Test inputs live in tests/cases/: the op bench (schematic_op.spice), one file per planted
+netlist fault (netlist_fault_*.py), the stale-schematic fault (sch_stale_c1_w.py) and the
+symbol bench (sym_bench.py).
 No test skips: a missing kit or tool fails with "nokit".
 """
 from __future__ import annotations
 
+import importlib
 import importlib.util
 import math
 import re
@@ -31,6 +35,11 @@ if str(REPO) not in sys.path:
 from pgflow import netlist, ngspice, paths  # noqa: E402
 from pgflow.paths import BUILD  # noqa: E402
 from pgflow.xschem import fresh_run_dir, netlist_sch  # noqa: E402
+
+sys.path.insert(0, str(REPO / "tests" / "cases"))
+import sch_stale_c1_w  # noqa: E402
+import sym_bench  # noqa: E402
+from _decks import render  # noqa: E402
 
 CELL = "gyrator_core"
 YAML = REPO / "design" / f"{CELL}.yaml"
@@ -193,22 +202,20 @@ def test_sim_netlist_is_the_yaml(sim_net, design, gen):
     assert gen.check_netlist(sim_net.read_text(), gen.load_design(), lvs=False) == []
 
 
-@pytest.mark.parametrize("fault", ["cap_swapped", "w_changed", "device_dropped", "ideal_added",
-                                   "missing_symbol", "port_order", "res_body", "sim_param_in_lvs"])
+NETLIST_FAULTS = ["cap_swapped", "w_changed", "device_dropped", "ideal_added",
+                  "missing_symbol", "port_order", "res_body", "sim_param_in_lvs"]
+
+
+def test_every_netlist_fault_case_is_run():
+    cases = REPO / "tests" / "cases"
+    on_disk = sorted(p.stem.removeprefix("netlist_fault_") for p in cases.glob("netlist_fault_*.py"))
+    assert on_disk == sorted(NETLIST_FAULTS)
+
+
+@pytest.mark.parametrize("fault", NETLIST_FAULTS)
 def test_netlist_checker_fails_closed(lvs_net, gen, fault):
     text = lvs_net.read_text()
-    bad = {
-        "cap_swapped": text.replace("XC1 v2 v1 ", "XC1 v1 v2 "),
-        "w_changed": text.replace("XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 ",
-                                  "XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40.005 "),
-        "device_dropped": re.sub(r"^XRT .*\n", "", text, flags=re.M),
-        "ideal_added": text.replace(".ends", "R99 v1 v2 1k\n.ends"),
-        "missing_symbol": text.replace(".ends", "*  C9 -  cap_mim_bogus  IS MISSING !!!!\n.ends"),
-        "port_order": text.replace(".subckt gyrator_core in vdd vss", ".subckt gyrator_core in vss vdd"),
-        "res_body": text.replace("XRB1 vbn1 g1 vss ", "XRB1 vbn1 g1 vdd "),
-        "sim_param_in_lvs": text.replace("XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 m=1",
-                                         "XM2 v2 vb2 v1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 sa=0 m=1"),
-    }[fault]
+    bad = importlib.import_module(f"netlist_fault_{fault}").plant(text)   # tests/cases/netlist_fault_<fault>.py
     assert bad != text, f"fault {fault} was not planted"
     assert gen.check_netlist(bad, gen.load_design(), lvs=True), fault
 
@@ -216,20 +223,11 @@ def test_netlist_checker_fails_closed(lvs_net, gen, fault):
 def test_symbol_instance_netlists_in_yaml_order(kit, design):
     """A bench instancing xschem/gyrator_core.sym: the X line follows the .subckt port order."""
     d = fresh_run_dir(TB / "sym_bench")
-    sym = SYM.read_text()
-    pins = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) ", sym, flags=re.M)
-    lines = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"C {{{SYM}}} 0 0 0 0 {{name=x1}}"]
-    for i, (x1, y1, x2, y2, name) in enumerate(pins):
-        x, y = (float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2
-        lines.append(f"C {{devices/lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{i} sig_type=std_logic lab=t_{name}}}")
-        lines.append(f"C {{devices/iopin.sym}} -400 {40 * i} 0 0 {{name=p{i} lab=t_{name}}}")
-    bench = d / "sym_bench.sch"
-    bench.write_text("\n".join(lines) + "\n")
+    bench = sym_bench.build(SYM, d)                      # tests/cases/sym_bench.py
     r = netlist_sch(bench, lvs=True, run_dir=d / "xschem")
     assert r.ok, r.summary()
     blocks = netlist.subckts(r.spice.read_text())
-    top = netlist.find(blocks, "sym_bench")
+    top = netlist.find(blocks, sym_bench.TOP)
     inst = [ln for ln in top.lines if ln.lower().startswith("x1 ")]
     assert len(inst) == 1, top.lines
     toks = inst[0].split()
@@ -240,23 +238,14 @@ def test_symbol_instance_netlists_in_yaml_order(kit, design):
 
 # ------------------------------------------------------------------ ngspice
 def op_deck(spice: Path, ports: list[str], internal: list[str], fets: dict[str, str]) -> str:
-    """Bench: kit models (tt), the schematic netlist, gyrator_core with ideal bias sources, `op`."""
+    """tests/cases/schematic_op.spice: kit models (tt), the schematic netlist, gyrator_core with
+    ideal bias sources, `op`."""
     src = [f"V{p} {p} 0 {BIAS[p]}" for p in ports if p in BIAS]
     prints = ["v(in)"] + [f"v(x1.{n})" for n in internal]
     ids = [f"@m.x1.x{n.lower()}.msky130_fd_pr__{m}[id]" for n, m in fets.items()]
-    return "\n".join([
-        "* gyrator_core schematic netlist: op with ideal bias (test bench only)",
-        ngspice.lib_line("tt"),
-        f".include {spice}",
-        *src,
-        f"X1 {' '.join(ports)} {CELL}",
-        ".control",
-        "op",
-        f"print {' '.join(prints)}",
-        *[f"print {i}" for i in ids],
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return render("schematic_op", LIB=ngspice.lib_line("tt"), NETLIST=spice, SOURCES="\n".join(src),
+                  PORTS=" ".join(ports), CELL=CELL, NODES=" ".join(prints),
+                  ID_PRINTS="\n".join(f"print {i}" for i in ids))
 
 
 def test_sim_netlist_loads_in_ngspice_op(sim_net, design):
@@ -290,7 +279,7 @@ def test_make_netlist_cli(kit, design):
 def test_make_netlist_refuses_stale_schematic(kit, gen):
     d = fresh_run_dir(TB / "stale")
     shutil.copy(SYM, d / SYM.name)
-    (d / SCH.name).write_text(SCH.read_text().replace("W=15.35 L=15.35", "W=15.3 L=15.35"))
+    (d / SCH.name).write_text(sch_stale_c1_w.plant(SCH.read_text()))   # tests/cases/sch_stale_c1_w.py
     out = TB / "stale_out"
     rc = gen.make_netlists(sch_dir=d, out_dir=out)
     assert rc != 0

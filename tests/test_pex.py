@@ -4,6 +4,7 @@ and ngspice (kit models, tt, one thread) loads it and solves an operating point.
 from __future__ import annotations
 
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,9 @@ import pytest
 from layout import testcell
 from pgflow import netlist, ngspice, paths, pex
 from pgflow.paths import BUILD
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from _decks import render  # noqa: E402
 
 PINS = {"D", "G", "S", "VSS", "CTOP", "CBOT"}
 DEVICES = {"sky130_fd_pr__nfet_01v8": 2, "sky130_fd_pr__cap_mim_m3_1": 1}   # nf=2 -> two fingers
@@ -49,15 +53,10 @@ def pex_rc(gds):
 
 
 def bias_deck(spice: Path, ports: list[str]) -> str:
-    """Instance the extracted top in ITS pin order; D=G=0.9 V, S=VSS=0, 1 V on the MiM."""
+    """tests/cases/pex_load_testcell.spice: the extracted top in ITS pin order; D=G=0.9 V, S=VSS=0, 1 V on the MiM."""
     v = {"D": 0.9, "G": 0.9, "S": 0.0, "VSS": 0.0, "CTOP": 1.0, "CBOT": 0.0}
-    return "\n".join([
-        f"* PEX load: {spice.name}",
-        f".lib {paths.SPICE_LIB} tt",
-        f".include {spice}",
-        f"Xdut {' '.join(ports)} testcell",
-        *[f"V{p} {p} 0 {v[p.upper()]}" for p in ports],
-        ".control", "op", "let idrain = -i(VD)", "print idrain", ".endc", ".end", ""])
+    return render("pex_load_testcell", NETLIST_NAME=spice.name, LIB=ngspice.lib_line("tt"), NETLIST=spice,
+                  PORTS=" ".join(ports), SOURCES="\n".join(f"V{p} {p} 0 {v[p.upper()]}" for p in ports))
 
 
 def check_netlist(r):

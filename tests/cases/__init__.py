@@ -1,6 +1,22 @@
-"""Generators of planted-fault and at-the-limit layouts, one cell per file.
+"""Test inputs the project writes, one cell (deck, circuit or layout generator) per file.
 
-Each module has build(...) -> (gds_path, top_cell) and writes under build/<top>/ only.
-The *.spice files are the gyrator_core simulation bench templates (zin_ac, zin_s11, zin_tran,
-idd_op, bias_emulation), rendered and evaluated by sim/gyrator_core/benches.py.
+Layout generators (planted faults and at-the-limit twins): build(...) -> (gds_path, top_cell),
+writing under build/<top>/ only.  Modules starting with `_` are shared helpers, not cells.
+
+SPICE deck templates (${NAME} placeholders):
+  zin_ac, zin_s11, zin_tran, idd_op, bias_emulation   gyrator_core benches, rendered and evaluated
+                                                       by sim/gyrator_core/benches.py
+  gmid_check       tests/test_gmid_table.py   one device: ID, gm, Cgg against the gm/ID tables
+  gm_forced        tests/test_sizing.py       one device at a forced current: gm vs the sizing
+  schematic_op     tests/test_gyrator_core_schematic.py   the schematic netlist at an op point
+  pex_load_testcell  tests/test_pex.py        the extracted testcell at a bias
+  runner_*         tests/test_ngspice_runner.py   small decks for the runner's parse / fail paths
+  (rendered by _decks.render, which refuses a missing, unused or left-over placeholder)
+
+Circuit and text cases:
+  ideal_m4m7_scaled   the ideal-VCCS netlist with M4 = M7 scaled: Zin moved a chosen amount
+                      (tests/test_hand_analysis.py, the 1 % gate at its limit)
+  netlist_fault_*     one planted fault each in the gyrator_core LVS netlist
+  sch_stale_c1_w      a committed schematic stale against the yaml
+  sym_bench           an xschem bench instancing one symbol
 """
