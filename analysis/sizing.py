@@ -17,8 +17,8 @@ Design currents (spec/gyrator_core.yaml pins.*.bench_value and the brief):
   M5 = M6 = M9 = vbn6 mirror (550 uA).  The port divider RT/RBOT (~1 uA) is neglected.
 Body effect: the tables hold VSB = 0 and 0.3 V (nfets) and 0 (pfets).  A FET whose source is off its
 body (M2, M4 at v1; M9 at vd; M5 at v3; M8 at n8) takes the VSB = 0.3 V table, the nearest; the
-real VSB (0.6-1.0 V) is printed beside it.  M3 (pfet, body at vdd, source at v2) has no VSB table:
-VSB = 0 is used and its |VGS| is too low by the body effect.
+real VSB (0.6-1.15 V; M5 at v3 the highest) is printed beside it.  M3 (pfet, body at vdd, source
+at v2) has no VSB table: VSB = 0 is used and its |VGS| is too low by the body effect.
 Table conditions: |VDS| = 0.9 V, W = 5 um per finger (MP2/MPI have 10 um fingers, M1 5.4 um), 27 C.
 """
 from __future__ import annotations
@@ -116,7 +116,7 @@ def op(name: str, fet: dict, i_d: float, corner: str, vsb: float) -> dict:
              ft_GHz=p["ft_GHz"], cgg_F=cgg, vdsat_V=2.0 / p["gm_id"])
     if dev.startswith("nfet") and vsb > 0:
         # body transconductance, secant of ID over VSB 0 -> 0.3 V at the same VGS (an over-estimate
-        # at the real VSB of 0.6-1 V, where gmb falls as 1/sqrt(2 phi + VSB))
+        # at the real VSB of 0.6-1.15 V, where gmb falls as 1/sqrt(2 phi + VSB))
         i0 = gmid.lookup(dev, corner, fet["L"], vgs=p["vgs"], vsb=0.0)["id_per_w"] * fet["W"]
         r["gmb_gm"] = (i0 - i_d) / VSB_TABLE / gm
     return r
@@ -300,9 +300,10 @@ def report_md(a: dict) -> str:
     lo = a["per_vdd"][f"{VDD_LO:g}"]
     sat = [n for n, v in lo["vds"].items() if v < a["rows"][n]["vdsat_V"]]
     md = [f"# gyrator_core hand sizing ({a['corner']}, from devices/ gm/ID tables)", "",
-          "Written by `analysis/sizing.py --target` (do not edit by hand). Currents: spec bench values; "
+          f"Written by `analysis/sizing.py{' --target' if 'targets' in a else ''}` (do not edit by hand). "
+          "Currents: spec bench values; "
           f"MPI = {a['current_notes']['MPI']}; M3 = {a['current_notes']['M3']}. Table conditions |VDS| = 0.9 V, 27 C. "
-          "VSB tab 0.3 = nearest table to the real VSB (0.6-1.0 V): VGS is low and gm slightly off for those rows; "
+          "VSB tab 0.3 = nearest table to the real VSB (0.6-1.15 V): VGS is low and gm slightly off for those rows; "
           "M3 (pfet, body at vdd) has no VSB table. gmb/gm: secant over VSB 0-0.3 V (upper estimate).", "",
           md_table(HDR, rows), "",
           "## Predictions (eqs. 4-5 with these gm; gmb not included)", ""]

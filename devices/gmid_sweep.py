@@ -223,7 +223,7 @@ def write_csv(path: Path, rows: list[dict]) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--workers", type=int, default=None, help="ngspice processes (default min(cpus, 4))")
+    ap.add_argument("--workers", type=int, default=None, help="ngspice processes (default min(usable CPUs, 4))")
     ap.add_argument("--out", type=Path, default=DEVICES_DIR, help="where the CSV tables go")
     a = ap.parse_args(argv)
 

@@ -11,7 +11,8 @@ was rebuilt from Sections II and IV and eqs. 2-5, then checked symbolically and 
 | `zin_symbolic.py` | parses that netlist, solves it with sympy, checks eqs. 2-5 as identities |
 | `ideal_ngspice.py` | the same netlist in ngspice `.ac`, compared with the symbolic Leq/Rloss |
 | `sizing.py` | gm/ID sizing from `devices/` tables, hand predictions for the benches |
-| `../tests/test_hand_analysis.py` | the identities, the 1 % ngspice agreement, planted wrong topologies |
+| `../tests/test_hand_analysis.py` | the identities, the ngspice gate (`ideal_ngspice.zin_mismatches`: Leq and Rloss each within `ZIN_REL_TOL` = 1 % of the symbolic figure) with its cases 1.05 % (fail) and 0.95 % (pass) above and below, planted in ngspice by `../tests/cases/ideal_m4m7_scaled.py`, and planted wrong topologies |
+| `../tests/test_sizing.py` | the sizing against each device alone in ngspice (`sizing.gm_mismatch`: gm within `GM_CHECK_REL_TOL` = 15 % of the measured gm) with its cases 15.75 % (fail) and 14.25 % (pass) on both sides, planted by scaling M6's multiplier and current together |
 
 ## The reconstruction
 
@@ -53,7 +54,8 @@ real FET whose gate is the internal node vd that M9/M6 build.
 
 `zin_symbolic.py` then shows V1, V2 (eqs. 2-3), Leq (eq. 4) and Rloss (eq. 5 with K = 1) as exact
 identities, vd = V2 - V1, and that without the matching Zin is not of the form s L + R.
-ngspice agrees with the symbolic result to < 1e-6 at 30/100/300 MHz for two parameter sets.
+ngspice agrees with the symbolic result to < 1e-6 at 30/100/300 MHz for two parameter sets
+(largest relative difference 3.6e-7, on Leq; `python analysis/ideal_ngspice.py` prints the rows).
 
 ## Hazards and the DC fixes chosen (design/gyrator_core.yaml)
 
@@ -65,40 +67,71 @@ ngspice agrees with the symbolic result to < 1e-6 at 30/100/300 MHz for two para
 2. **Gate-source chain above 1.62 V.** In - V2 - V1 - ground stacks three VGS (plus body effect):
    ~2.2 V with nfet_01v8.  Fixes: M3 is a **pfet_01v8_lvt follower** (source V2, drain ground), fed
    by the PMOS source MP2; its gate is **AC-coupled from the port** (CC3); the lvt nfets
-   (M4-M9) keep V2 = VGS7 + VGS9 near 1.25 V so that MP2 keeps ~0.3 V at 1.62 V.  The small-signal
-   stamp of a p-type follower is the same as the n-type one, so the network of eqs. 2-5 is unchanged.
+   (M4-M9) keep V2 = VGS7 + VGS9 low.  Measured at the operating point (the `idd_op` bench,
+   `tests/cases/idd_op.spice`, schematic netlist, bias emulation, printing `v(xdut.v2)`): V2 =
+   1.32 V at tt 1.8 V and 1.23-1.39 V over tt/ss/ff at both supplies, so MP2 keeps VDD - V2 =
+   0.31 V at tt 1.62 V but only 0.24 V at ss 1.62 V (0.39 V at ff).  The small-signal stamp of a
+   p-type follower is the same as the n-type one, so the network of eqs. 2-5 is unchanged.
 3. **The port between two current sources.** MPI (PMOS mirror) feeds the port, M8/M4 sink it.  The
    slow DC control: the divider RT/RBOT sets M3's gate DC at alpha V(in), so the port voltage
    moves V2 and thereby M4's current until I4 = I(MPI) (a DC loop closed through the inductor
-   itself; at 100 MHz CC3 bypasses the divider).  MP2 carries more than I1 + I7, otherwise a second
-   DC state with M4 off exists.
-4. **Body effect.** M2 (source v1), M4 (source v1), M5 (source v3) and M9 (source vd) sit off
-   ground: gmb/gm is 0.15-0.25 for these devices.  See the findings below.
+   itself; at 100 MHz CC3 bypasses the divider).  MP2 is meant to carry more than I1 + I7 (KCL:
+   I3 > I4), otherwise a second DC state with M4 off exists.  Measured at the same operating point
+   (device `[id]`): MP2 934 uA against I1 + I7 = 588 + 279 = 867 uA at tt 1.8 V, but 983 uA against
+   551 + 449 = 1000 uA at ff 1.8 V, where the margin is gone (M4 still conducts 387 uA there).
+4. **Body effect.** M2 (source v1), M4 (source v1), M5 (source v3), M8 (source n8) and M9 (source
+   vd) sit off ground.  Their operating-point gmbs/gm (same bench, `@m...[gmbs]` / `[gm]`) is 0.10
+   (M2), 0.08 (M4), 0.05 (M5), 0.07 (M8, M9) at tt 1.8 V and 0.035-0.12 over tt/ss/ff at both
+   supplies; the table secant of `sizing_report.md` (VSB 0-0.3 V, an upper estimate) gives
+   0.12-0.17.  See the findings below.
 
 ## What the transistor-level design showed (keep for the next designer)
 
-- The matched-pair cancellations are **hypersensitive**: in the ideal network a 3 % error in any of
-  gm1, gm5, gm6, gm7, gm9 moves Leq by 2-5x at C2 ~ 0.1 pF, because the floating mode's pole
-  leaves s = 0 (pole ~ eps gm / 2 C2, here ~100 MHz).  The paper's MESFET design had pF caps and
-  tens of mS; at <= 4 mA in sky130 the caps are ~0.05-0.5 pF.
+Bench figures are from `build/gyrator_core/figures.json` (`make figures`; the `zin_ac` bench at
+100 MHz, bias emulation) in its views `schematic` (xschem netlist) and `pex_c` (Magic C-only
+extraction); the sweeps name their own source.
+
+- The matched-pair cancellations are **hypersensitive**.  In the ideal network (the unmatched Zin
+  of `zin_symbolic.py` at 100 MHz, gm2/gm3/gm4/gm5 = 6/3/7/11 mS, C1 0.48 pF, C2 0.1 pF) a 3 %
+  error in one of gm1, gm5, gm6, gm9 multiplies Leq by 2 to 5.5, and in gm7 by 11 to 13; for one
+  sign of each error Leq turns negative.  At C2 0.2 pF the factors are 1.4 to 7.  The floating
+  mode's pole leaves s = 0 (pole ~ eps gm / 2 C2, here ~100 MHz).  The paper's MESFET design had
+  pF caps and tens of mS; at <= 4 mA in sky130 the caps are ~0.05-0.5 pF (C2 50 fF, C1 481 fF).
 - In bulk CMOS the body effect of M2 adds gmb2 at V1, uncancelled by M1.  The transistor core then
-  behaves like a mismatched ideal network: **C2 moves Leq (about +0.25 nH/fF) and barely moves
-  Rloss**, while **the M1:M2 strength ratio moves Rloss** (+160 ohm to -150 ohm for M1 nf 8 -> 12 at
-  M2 nf 8).  The fixed code takes M1 at 1.35 x M2 (Rloss ~ 0 at tt 1.8 V).  The Rloss tuning of the
-  banks issue therefore needs an M1 (or I1) trim, not only the C2 bank.
-- What the bulk core's knobs really are (schematic, tt, 1.8 V, C2 50/100/200 fF): Leq grows
-  ~0.3 nH/fF with C2 whatever the other sizes; Rloss does not move with C2 (< 1 ohm) but moves
-  about -80 ohm per +10 % of M1 (width or I1), +20 ohm per -10 % of M7, and with M5's width;
-  C1 from 0.48 to 0.39 pF moved Leq by < 1 %.  A banks issue built on eqs. 4-5 (C1 -> Leq,
-  C2 -> Rloss) would therefore not tune this core; either the bodies are isolated (below) or the
-  banks become C2 -> Leq and an M1/I1 trim -> Rloss.
-- The open port is not stable: Re Z at the SRF is negative at every corner (the benches print it,
-  spec row rez_srf_ohm), so the core with its port left open oscillates near the SRF; the
-  transient bench therefore drives it through a 50 ohm port.
+  behaves like a mismatched ideal network: **C2 moves Leq and barely moves Rloss, while the M1:M2
+  strength ratio moves Rloss** (the sweep below).  The fixed code takes M1 at 1.35 x M2 (W 54 against
+  40 um); its Rloss is **not ~0**: +97 ohm (schematic) and +104 ohm (pex_c) at tt 1.8 V
+  (`rloss_100M_ohm`), and over tt/ss/ff at both supplies +67 to +187 ohm (schematic) and +78 to
+  +249 ohm (pex_c).  The Rloss tuning of the banks issue therefore needs an M1 (or I1) trim, not
+  only the C2 bank.
+- What the bulk core's knobs really are: one element changed in a copy of the schematic netlist,
+  the `zin_ac` bench at tt, 1.8 V (M1's width also sets I1, through the vbn1 mirror):
+
+  | change | Leq nH | Rloss ohm |
+  |---|---|---|
+  | fixed code (C2 50 fF, M1 54 um nf 10) | 66.3 | +97.3 |
+  | C2 100 fF / 200 fF | 80.1 / 107.5 | +97.5 / +99.2 |
+  | M1 W +10 % / -10 % | 78.5 / 52.3 | -47.5 / +187.8 |
+  | M1 nf 12 / nf 8 (5.4 um fingers; M2 nf 8) | 87.1 / 51.8 | -119.0 / +188.4 |
+  | M7 W -10 % | 78.1 | +86.4 |
+  | M5 W +10 % | 63.3 | +109.7 |
+  | C1 0.48 -> 0.39 pF | 66.0 | +98.1 |
+
+  Leq grows 0.27-0.28 nH/fF with C2 while Rloss moves < 2 ohm over 50-200 fF; Rloss moves
+  -145 ohm for +10 % of M1 and +90 ohm for -10 %, -11 ohm for -10 % of M7 and +12 ohm for +10 % of
+  M5, and M1 and M7 move Leq by about 20 % as well; C1 from 0.48 to 0.39 pF moves Leq by 0.5 %.
+  A banks issue built on eqs. 4-5 (C1 -> Leq, C2 -> Rloss) would therefore not tune this core;
+  either the bodies are isolated (below) or the banks become C2 -> Leq and an M1/I1 trim -> Rloss.
+- Re Z at the SRF (`rez_srf_ohm`) is negative at every corner and supply of the schematic view
+  (-1188 to -32710 ohm) and of pex_c except two: **ss 1.62 V, +4138 ohm** (a binding corner) and
+  ll 1.62 V, +15386 ohm (reported).  Where it is negative the open port is likely unstable near
+  the SRF (the benches flag it; no open-port transient was run), so the transient bench drives the
+  core through a 50 ohm port.
 - Tying the bodies of M2/M4 (a deep-nwell pwell at v1), M5 (at v3), M9 (at vd) and M3 (its own
-  nwell at v2) brings back the C2 lever in simulation, but then the DC balance I7 = I4 (a replica
-  of VGS9 in the bias) decides everything.  That is the next redesign, not done here.
-- K: `sim/gyrator_core/fit_k.py` (`make kfit`) sweeps C2 over 0.5-4x its fixed-code value on the
-  schematic core (tt, 1.8 V) and fits eq. 5's K against the hand gm: **K = 0.0006** (the MESFET
-  original: 0.3-0.4), while Leq moves 58 % over the same sweep.  In the bulk port C2 is an Leq
-  knob, not an Rloss knob.
+  nwell at v2) brought back the C2 lever in an earlier simulation, but then the DC balance
+  I7 = I4 (a replica of VGS9 in the bias) decides everything.  No figure of the flow covers that
+  variant; it is the next redesign, not done here.
+- K: `sim/gyrator_core/fit_k.py` (`make kfit`, `build/gyrator_core/k_fit.json`) sweeps C2 over
+  0.5-4x its fixed-code value (25-200 fF) on the schematic core (tt, 1.8 V) and fits eq. 5's K
+  against the hand gm: **K = 0.0007** (0.00067, R0 fitted 98.6 ohm; the MESFET original: 0.3-0.4),
+  while Leq moves 61 % over the same sweep.  In the bulk port C2 is an Leq knob, not an Rloss knob.

@@ -1,6 +1,6 @@
 # gyrator_core hand sizing (tt, from devices/ gm/ID tables)
 
-Written by `analysis/sizing.py --target` (do not edit by hand). Currents: spec bench values; MPI = MP2 x W_MPI/W_MP2 = 1020 uA x 80/200; M3 = MP2 - M2 (KCL at v2). Table conditions |VDS| = 0.9 V, 27 C. VSB tab 0.3 = nearest table to the real VSB (0.6-1.0 V): VGS is low and gm slightly off for those rows; M3 (pfet, body at vdd) has no VSB table. gmb/gm: secant over VSB 0-0.3 V (upper estimate).
+Written by `analysis/sizing.py` (do not edit by hand). Currents: spec bench values; MPI = MP2 x W_MPI/W_MP2 = 1020 uA x 80/200; M3 = MP2 - M2 (KCL at v2). Table conditions |VDS| = 0.9 V, 27 C. VSB tab 0.3 = nearest table to the real VSB (0.6-1.15 V): VGS is low and gm slightly off for those rows; M3 (pfet, body at vdd) has no VSB table. gmb/gm: secant over VSB 0-0.3 V (upper estimate).
 
 | dev | model | W/L um | nf | ID uA | VSB tab | VGS V | Vth V | gm/ID | gm mS | gm/gds | fT GHz | Cgg fF | Vdsat~ | gmb/gm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -76,7 +76,7 @@ gmid.at_current("nfet_01v8_lvt", "tt", 0.15, 550e-6 / 100)   # at a current dens
 ## Regenerate
 ```sh
 make devices                                  # runs devices/run_devices.py
-.venv/bin/python -m devices.gmid_sweep        # the same; --workers N (default min(cpus, 4))
+.venv/bin/python -m devices.gmid_sweep        # the same; --workers N (default min(usable CPUs, 4))
 ```
 - A run takes about 70 s wall time with 4 workers (63 runs).
 - The output is deterministic: re-running rewrites identical CSVs (checked when the lvt tables were added:
