@@ -9,7 +9,7 @@ was rebuilt from Sections II and IV and eqs. 2-5, then checked symbolically and 
 | `topology_search.py` | enumerates VCCS connections of the nine FETs and keeps those that reproduce eqs. 2-5 |
 | `gyrator_ideal.cir` | the chosen topology as one VCCS per FET (`GMk drain source gate source gmk`) |
 | `zin_symbolic.py` | parses that netlist, solves it with sympy, checks eqs. 2-5 as identities |
-| `ideal_ngspice.py` | the same netlist in ngspice `.ac`, compared with the symbolic Leq/Rloss |
+| `ideal_ngspice.py` | the same netlist in ngspice `.ac`, compared with the symbolic Leq/Rloss (exit 1 past the 1 % gate) |
 | `sizing.py` | gm/ID sizing from `devices/` tables, hand predictions for the benches |
 | `../tests/test_hand_analysis.py` | the identities, the ngspice gate (`ideal_ngspice.zin_mismatches`: Leq and Rloss each within `ZIN_REL_TOL` = 1 % of the symbolic figure) with its cases 1.05 % (fail) and 0.95 % (pass) above and below, planted in ngspice by `../tests/cases/ideal_m4m7_scaled.py`, and planted wrong topologies |
 | `../tests/test_sizing.py` | the sizing against each device alone in ngspice (`sizing.gm_mismatch`: gm within `GM_CHECK_REL_TOL` = 15 % of the measured gm) with its cases 15.75 % (fail) and 14.25 % (pass) on both sides, planted by scaling M6's multiplier and current together |
