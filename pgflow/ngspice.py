@@ -430,9 +430,10 @@ def run_many(jobs: Sequence[tuple], workers: int | None = None, **kwargs) -> lis
     Results come back in job order.  Every job needs its own run folder.  If
     any run fails, the others still finish and one NgspiceError lists all failures.
     ``kwargs`` are passed to every ``run`` (a job's own dict overrides them).
+    Default workers: the CPUs this process may run on (its affinity), at most 4.
     """
     if workers is None:
-        workers = min(os.cpu_count() or 1, 4)
+        workers = min(len(os.sched_getaffinity(0)), 4)
     workers = max(1, int(workers))
     norm = []
     for j in jobs:

@@ -188,7 +188,7 @@ electrical_parameters:
     gate: release
 
   - id: idd_mA
-    name: Supply current of the core from vdd
+    name: Supply current from vdd, every branch of the core incl. the bias replicas
     kind: binding
     unit: mA
     spec: {maximum: 4}

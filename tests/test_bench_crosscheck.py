@@ -1,32 +1,40 @@
 """gyrator_core benches: every figure agrees with its independent method, and faults are caught.
 
-Cross-check (schematic view, tt, 1.8 V; the other corners only in `make figures`):
-  Leq   zin_ac vs zin_s11 and zin_tran        within 2 % of Leq
-  Rloss zin_ac vs zin_s11 and zin_tran        within 2 % of |Z(100 MHz)|: Rloss is near zero by
-        design, so 2 % of Rloss itself would ask for an agreement no method has (and would fail
-        or pass by accident as Rloss crosses zero); |Z| is the scale the methods measure on
-  SRF   zin_ac vs zin_s11                     within 2 %
-  Idd   idd_op vs zin_tran (whole-period mean) within 2 %
+Cross-check (benches.CHECKS; schematic view, tt, 1.8 V here; every view / corner / supply in
+tests/test_flow_gyrator_core.py):
+  Leq   zin_ac vs zin_vdrive and zin_tran      relative, benches.LEQ_REL_TOL (2 %)
+  Rloss zin_ac vs zin_vdrive and zin_tran      absolute: |dR| <= RLOSS_ABS_TOL_OHM (0.2 ohm)
+                                               + RLOSS_REL_TOL (1 %) of |Rloss(zin_ac)|
+  SRF   zin_ac vs zin_vdrive (both refined)    relative, SRF_REL_TOL (2 %)
+  Idd   idd_op vs zin_tran (whole-period mean) relative, IDD_REL_TOL (2 %); both count the core's
+                                               VDD and the bias emulation's VDDB
+zin_ac imposes a current and reads the voltage; zin_vdrive imposes a voltage and reads the current
+(an S11 from the same kind of .ac solve is not an independent method); zin_tran is a transient.
 The figures come from build/gyrator_core/figures.json when it is newer than the schematic
 netlist and every bench input (templates, bench code, design and spec yaml) and was made from
 that netlist; otherwise the four benches run here (tt / 1.8 V only) on the flow's netlist, or -
 when that is missing or stale - on a netlist this test makes from xschem/gyrator_core.sch with
-pgflow.xschem.  The fault copies below always run (4 runs, in the same batch).
+pgflow.xschem.  The fault copies below always run (in the same batch).
 
 Faults that must be caught (planted in copies of the rendered decks, same DUT):
-  * current injected with the wrong sign (zin_ac), current sense reversed (zin_tran);
+  * current injected with the wrong sign (zin_ac), current sense reversed (zin_vdrive, zin_tran);
   * a factor of 2 in the probe current (zin_ac);
-  * the bias emulation's supply counted as core current (idd_op);
+  * an Idd that leaves the bias branches out (idd_op counting the core's VDD only);
   * unit tests: the 2 pi in Leq, min/max confusion in the SRF pick (highest DOWNWARD crossing,
-    not the lowest one, not an upward one) and in the supply current (mean over whole periods,
-    not the peak), Rloss scaled by |Z| and not by Rloss.
-Known answer: the same benches on an ideal series R-L || C "DUT" with its pins in a shuffled
-order must give the analytic Leq, Rloss, SRF and Idd.
+    not the lowest one, not an upward one, refined inside the coarse bracket) and in the supply
+    current (mean over whole periods, not the peak; the bias supply included).
+Limits (unit tests of benches.crosscheck, no ngspice): for every tolerance a deviation just past
+the limit fails and one just inside passes, above and below the main figure; Rloss at 1 ohm: a
+sign flip (-1 vs +1) and a factor 2 (2 vs 1) fail.
+Known answer: the same benches on an ideal series R-L || C "DUT" (tests/cases/known_answer_dut.spice)
+with its pins in a shuffled order must give the analytic Leq, Rloss, SRF and Idd.
 """
 from __future__ import annotations
 
 import json
 import math
+import os
+import string
 import sys
 from pathlib import Path
 
@@ -44,9 +52,11 @@ from pgflow import ngspice, paths  # noqa: E402
 
 TB = paths.BUILD / "tests" / "test_bench_crosscheck"
 CORNER, SUPPLY = "tt", "1.8"
-WORKERS = min(6, __import__("os").cpu_count() or 1)
+WORKERS = min(6, len(os.sched_getaffinity(0)))
 
-# the ideal known-answer DUT: series R-L from in to vss, C across it, a resistor for Idd
+# the ideal known-answer DUT (tests/cases/known_answer_dut.spice): series R-L from in to vss,
+# C across it, a resistor for Idd
+KNOWN_DUT = B.CASES / "known_answer_dut.spice"
 G_R, G_L, G_C, G_RDD = 2.0, 60e-9, 0.1e-12, 900.0
 G_PINS = ["vbp", "vss", "in", "vdd", "vbc", "vb2", "vbn6", "vbn1"]     # not the yaml order
 
@@ -62,12 +72,11 @@ def srf_golden() -> float:
 
 
 def golden_netlist(path: Path) -> Path:
+    """Render the known-answer DUT cell into `path`."""
+    vals = dict(PINS=" ".join(G_PINS), R=repr(G_R), L=repr(G_L), C=repr(G_C), RDD=repr(G_RDD))
+    text = string.Template(KNOWN_DUT.read_text()).substitute(vals)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join([
-        "* known-answer DUT for the bench tests (ideal parts: a test fixture, never a design)",
-        f".subckt gyrator_core {' '.join(G_PINS)}",
-        f"RS in m {G_R}", f"LS m vss {G_L}", f"CP in vss {G_C}", f"RDD vdd vss {G_RDD}",
-        ".ends", ""]))
+    path.write_text(text)
     return path
 
 
@@ -109,6 +118,10 @@ def with_fault(figs: dict, results: dict, fault: str, bench: str, spec) -> dict:
     return bad
 
 
+def failing_checks(figs: dict) -> set[str]:
+    return {f.split(":")[0] for f in B.crosscheck(figs)}
+
+
 # ----------------------------------------------------------------------------- fixtures
 
 
@@ -144,8 +157,9 @@ def schematic_netlist(spice_kit, inputs):
 FAULTS = {
     "ac_wrong_sign": ("zin_ac", "IAC 0 in dc 0 ac 1", "IAC in 0 dc 0 ac 1"),
     "ac_factor_2": ("zin_ac", "IAC 0 in dc 0 ac 1", "IAC 0 in dc 0 ac 2"),
+    "vdrive_sense_reversed": ("zin_vdrive", "VSNS p in dc 0", "VSNS in p dc 0"),
     "tran_sense_reversed": ("zin_tran", "VSNS inj in dc 0", "VSNS in inj dc 0"),
-    "op_counts_bias_supply": ("idd_op", "let idd_a = -i(vdd)", "let idd_a = -i(vdd) - i(vddb)"),
+    "op_leaves_bias_out": ("idd_op", "let idd_a = -i(vdd) - i(vddb)", "let idd_a = -i(vdd)"),
 }
 
 
@@ -173,7 +187,7 @@ def runs(spice_kit, inputs, schematic_netlist):
     """One batch: the known-answer DUT's four benches, the schematic's fault copies and - only
     when figures.json cannot be re-used - the schematic's four clean benches."""
     spec, design = inputs
-    golden = golden_netlist(TB / "golden" / "golden_dut.spice")
+    golden = golden_netlist(TB / "golden" / "known_answer_dut.spice")
     reuse = reusable_figures(schematic_netlist)
     groups = {"golden": decks_for(golden, "golden", spec, design),
               "schematic": decks_for(schematic_netlist, "schematic", spec, design, FAULTS, clean=reuse is None)}
@@ -204,7 +218,7 @@ def test_crosscheck_schematic_tt_1v8(schematic):
     print(f"schematic {CORNER}/{SUPPLY} V figures ({source}): "
           + ", ".join(f"{k}={figs[k]:.6g}" for k in B.MY_FIGURES if k in figs))
     if not fails or "missing" not in fails[0]:
-        print("agreement: " + ", ".join(f"{k} {v * 100:.3g} %" for k, v in B.agreement(figs).items()))
+        print("deviation (limit): " + ", ".join(f"{k} {d:.3g} ({lim:.3g})" for k, (d, lim) in B.deviations(figs).items()))
     assert not fails, f"methods disagree at schematic {CORNER}/{SUPPLY} V ({source}): {fails}"
 
 
@@ -215,8 +229,7 @@ def test_wrong_sign_injection_is_caught(inputs, schematic):
     bad = with_fault(good, res, "ac_wrong_sign", "zin_ac", spec)
     assert bad["leq_100M_nH"] == pytest.approx(-good["leq_100M_nH"], rel=1e-5)
     assert bad["rloss_100M_ohm"] == pytest.approx(-good["rloss_100M_ohm"], rel=1e-5)
-    fails = B.crosscheck(bad)
-    assert any(f.startswith("leq_s11") for f in fails) and any(f.startswith("leq_tran") for f in fails), fails
+    assert {"leq_vdrive", "leq_tran"} <= failing_checks(bad), B.crosscheck(bad)
 
 
 def test_factor_2_is_caught(inputs, schematic):
@@ -224,8 +237,15 @@ def test_factor_2_is_caught(inputs, schematic):
     _, good, res = schematic
     bad = with_fault(good, res, "ac_factor_2", "zin_ac", spec)
     assert bad["leq_100M_nH"] == pytest.approx(2 * good["leq_100M_nH"], rel=1e-5)
-    fails = B.crosscheck(bad)
-    assert any(f.startswith("leq_s11") for f in fails) and any(f.startswith("leq_tran") for f in fails), fails
+    assert {"leq_vdrive", "leq_tran"} <= failing_checks(bad), B.crosscheck(bad)
+
+
+def test_reversed_current_sense_in_vdrive_is_caught(inputs, schematic):
+    spec, _ = inputs
+    _, good, res = schematic
+    bad = with_fault(good, res, "vdrive_sense_reversed", "zin_vdrive", spec)
+    assert bad["leq_100M_nH_vdrive"] == pytest.approx(-good["leq_100M_nH_vdrive"], rel=1e-5)
+    assert "leq_vdrive" in failing_checks(bad), B.crosscheck(bad)
 
 
 def test_reversed_current_sense_in_tran_is_caught(inputs, schematic):
@@ -233,35 +253,43 @@ def test_reversed_current_sense_in_tran_is_caught(inputs, schematic):
     _, good, res = schematic
     bad = with_fault(good, res, "tran_sense_reversed", "zin_tran", spec)
     assert bad["leq_100M_nH_tran"] == pytest.approx(-good["leq_100M_nH_tran"], rel=1e-3)
-    assert any(f.startswith("leq_tran") for f in B.crosscheck(bad))
+    assert "leq_tran" in failing_checks(bad), B.crosscheck(bad)
 
 
-def test_bias_supply_counted_as_core_current_is_caught(inputs, schematic):
+def test_idd_that_leaves_the_bias_branches_out_is_caught(inputs, schematic):
+    """idd_op counting the core's VDD only (the bias emulation's VDDB left out) must disagree
+    with the transient, which counts both."""
     spec, _ = inputs
     _, good, res = schematic
-    bad = with_fault(good, res, "op_counts_bias_supply", "idd_op", spec)
-    assert bad["idd_mA"] > good["idd_mA"]
-    assert any(f.startswith("idd_tran") for f in B.crosscheck(bad))
+    bad = with_fault(good, res, "op_leaves_bias_out", "idd_op", spec)
+    assert bad["idd_mA"] == pytest.approx(good["idd_core_mA"], rel=1e-6)
+    assert bad["idd_mA"] < good["idd_mA"]
+    assert "idd_tran" in failing_checks(bad), B.crosscheck(bad)
 
 
 # ----------------------------------------------------------------------------- known answer
 def test_known_answer_dut(inputs, golden_runs):
-    """Every bench on the ideal R-L || C DUT (pins shuffled) gives the analytic figures."""
-    spec, _ = inputs
+    """Every bench on the ideal R-L || C DUT (pins shuffled) gives the analytic figures; Idd is
+    the DUT's VDD / RDD plus the bias emulation's ideal currents (every replica's current comes
+    from VDDB)."""
+    spec, design = inputs
     f0 = B.f0_hz(spec)
     figs = figures_of(golden_runs, spec)
     z0 = complex(z_golden(f0))
     leq, rl, srf = z0.imag / (2 * math.pi * f0) * 1e9, z0.real, srf_golden() / 1e9
-    for k in ("leq_100M_nH", "leq_100M_nH_s11"):
-        assert figs[k] == pytest.approx(leq, rel=1e-4), k
-    assert figs["leq_100M_nH_tran"] == pytest.approx(leq, rel=5e-3)
-    for k, tol in (("rloss_100M_ohm", 1e-4), ("rloss_100M_ohm_s11", 1e-4), ("rloss_100M_ohm_tran", 5e-3)):
-        assert abs(figs[k] - rl) <= tol * abs(z0), (k, figs[k], rl)
-    for k in ("srf_GHz", "srf_GHz_s11"):
-        assert figs[k] == pytest.approx(srf, rel=2e-3), k
-    idd = float(SUPPLY) / G_RDD * 1e3
-    assert figs["idd_mA"] == pytest.approx(idd, rel=1e-5)
-    assert figs["idd_mA_tran"] == pytest.approx(idd, rel=1e-4)
+    for k in ("leq_100M_nH", "leq_100M_nH_vdrive"):
+        assert figs[k] == pytest.approx(leq, rel=1e-5), k
+    assert figs["leq_100M_nH_tran"] == pytest.approx(leq, rel=1e-3)
+    for k, tol_ohm in (("rloss_100M_ohm", 1e-3), ("rloss_100M_ohm_vdrive", 1e-3), ("rloss_100M_ohm_tran", 0.02)):
+        assert abs(figs[k] - rl) <= tol_ohm, (k, figs[k], rl)
+    for k in ("srf_GHz", "srf_GHz_vdrive"):
+        assert figs[k] == pytest.approx(srf, rel=1e-4), k
+    idd_core = float(SUPPLY) / G_RDD * 1e3
+    idd_bias = sum(float(r.values.get("I", 0.0)) for r in B.bias_replicas(spec, design)) * 1e3
+    assert idd_bias > 0
+    assert figs["idd_core_mA"] == pytest.approx(idd_core, rel=1e-5)
+    assert figs["idd_mA"] == pytest.approx(idd_core + idd_bias, rel=1e-5)
+    assert figs["idd_mA_tran"] == pytest.approx(idd_core + idd_bias, rel=1e-4)
     for fx in B.F_EXTRA:
         zx = complex(z_golden(fx))
         tag = f"{fx / 1e6:g}M"
@@ -318,18 +346,121 @@ def test_tran_evaluation_on_a_known_waveform():
         B.eval_tran(_synthetic_tran(z, lambda t: 1e-5 * np.cos(6 * np.pi * f0 * t)), f0)
 
 
-def test_rloss_is_compared_on_the_scale_of_z():
-    figs = {"leq_100M_nH": 60.0, "leq_100M_nH_s11": 60.1, "leq_100M_nH_tran": 59.9,
-            "rloss_100M_ohm": 0.1, "rloss_100M_ohm_s11": 0.3, "rloss_100M_ohm_tran": -0.2,
-            "zmag_100M_ohm": 37.7, "srf_GHz": 1.5, "srf_GHz_s11": 1.5,
-            "idd_mA": 2.0, "idd_mA_tran": 2.01}
-    full = {k: figs.get(k, 1.0) for k in B.MY_FIGURES} | figs
-    assert B.crosscheck(full) == []                 # 0.2 ohm of 37.7 ohm: agrees (it is 200 % of Rloss)
-    bad = dict(full, rloss_100M_ohm_s11=0.1 + 0.03 * 37.7)
-    assert any(f.startswith("rloss_s11") for f in B.crosscheck(bad))
-    assert any(f.startswith("srf_s11") for f in B.crosscheck(dict(full, srf_GHz_s11=3.0)))
-    assert any(f.startswith("idd_tran") for f in B.crosscheck(dict(full, idd_mA_tran=1.0)))
-    assert B.crosscheck(dict(full, leq_100M_nH_tran=float("nan")))
+def test_srf_refinement_stays_inside_the_coarse_bracket():
+    """The refined SRF is the downward crossing of the fine sweep inside the two coarse points
+    around the coarse crossing; a fine sweep that misses the bracket or has no crossing there fails."""
+    fc = np.logspace(7, math.log10(5e9), 271)
+    f_true = 1.2345e9
+    zc = 1.0 + 1j * (f_true - fc) / 1e9
+    ff = np.linspace(f_true / 1.03, f_true * 1.03, 301)
+    zf = 1.0 + 1j * (f_true - ff) / 1e9
+    assert B.srf_refined_hz((fc, zc), (ff, zf), "t") == pytest.approx(f_true, rel=1e-7)
+    with pytest.raises(B.BenchError, match="does not cover"):
+        B.srf_refined_hz((fc, zc), (ff * 1.1, zf), "t")
+    with pytest.raises(B.BenchError, match="no downward crossing"):
+        B.srf_refined_hz((fc, zc), (ff, 1.0 + 1j * np.ones_like(ff)), "t")
+
+
+def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8) -> ngspice.Table:
+    """A zin_tran wrdata table as ngspice would write it: V(in) = 1.2 + Re(Z I), I = 20 uA cos,
+    i(vdd) = -(2 mA + 0.5 mA sin + 0.3 mA cos 2wt) (the source delivers current), i(vddb) =
+    -0.2 mA (the bias emulation's supply)."""
+    tt = B.tran_times(f0)
+    t = np.arange(tt["TSTART"], tt["TSTOP"] + 1e-3 * tt["TSTEP"], tt["TSTEP"])
+    w = 2 * np.pi * f0
+    i = 20e-6 * np.cos(w * t)
+    v = 1.2 + 20e-6 * abs(z) * np.cos(w * t + np.angle(z))
+    if extra_v is not None:
+        v = v + extra_v(t)
+    ivdd = -(2e-3 + 0.5e-3 * np.sin(w * t) + 0.3e-3 * np.cos(2 * w * t))
+    ivddb = np.full_like(t, -0.2e-3)
+    return ngspice.Table(["time", "v(in)", "i(vsns)", "i(vdd)", "i(vddb)"],
+                         np.column_stack([t, v, i, ivdd, ivddb]))
+
+
+def test_tran_evaluation_on_a_known_waveform():
+    """Fourier over whole periods, sign conventions, and the supply current = the whole-period
+    MEAN of the vdd + vddb current (2.2 mA here; the vdd peak is 2.8 mA and its minimum 1.2 mA;
+    without the bias supply it would be 2.0 mA)."""
+    f0 = 1e8
+    z = complex(0.4, 2 * np.pi * f0 * 60e-9)
+    out = B.eval_tran(_synthetic_tran(z), f0)
+    assert out["leq_100M_nH_tran"] == pytest.approx(60.0, rel=1e-4)
+    assert abs(out["rloss_100M_ohm_tran"] - 0.4) <= 1e-3
+    assert out["idd_mA_tran"] == pytest.approx(2.2, rel=1e-9)
+    # a transient still decaying in the kept window, or a large 3rd harmonic, fails closed
+    T = 1 / f0
+    t0 = B.tran_times(f0)["WSTART"]
+    with pytest.raises(B.BenchError, match="not settled"):
+        B.eval_tran(_synthetic_tran(z, lambda t: 2e-4 * np.exp(-(t - t0) / (5 * T)) * np.sin(2 * np.pi * f0 * t)), f0)
+    with pytest.raises(B.BenchError, match="small-signal"):
+        B.eval_tran(_synthetic_tran(z, lambda t: 1e-5 * np.cos(6 * np.pi * f0 * t)), f0)
+
+
+# ---- the cross-check's limits: just past fails, just inside passes, above and below
+MAIN = {"leq_100M_nH": 60.0, "rloss_100M_ohm": 1.0, "srf_GHz": 1.5, "idd_mA": 2.0}
+PAST, INSIDE = 1.001, 0.999          # x the limit
+
+
+def agreeing_figures(**main) -> dict:
+    """Every figure of MY_FIGURES; every method equal to its main figure."""
+    figs = {k: 1.0 for k in B.MY_FIGURES} | MAIN | main
+    for c in B.CHECKS:
+        figs[c.method] = figs[c.main]
+    return figs
+
+
+def test_the_named_tolerances():
+    assert (B.LEQ_REL_TOL, B.SRF_REL_TOL, B.IDD_REL_TOL) == (0.02, 0.02, 0.02)
+    assert (B.RLOSS_ABS_TOL_OHM, B.RLOSS_REL_TOL) == (0.2, 0.01)
+    assert B.crosscheck(agreeing_figures()) == []
+
+
+REL_CHECKS = [c.name for c in B.CHECKS if c.rule == "rel"]
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("name", REL_CHECKS)
+def test_relative_limit(name, side):
+    """Leq (vdrive, tran), SRF (vdrive), Idd (tran): 2 % of the main figure."""
+    c = next(c for c in B.CHECKS if c.name == name)
+    assert c.tol == 0.02
+    figs = agreeing_figures()
+    m = figs[c.main]
+    past = dict(figs, **{c.method: m * (1 + side * c.tol * PAST)})
+    inside = dict(figs, **{c.method: m * (1 + side * c.tol * INSIDE)})
+    assert failing_checks(past) == {name}, B.crosscheck(past)
+    assert B.crosscheck(inside) == []
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("rloss", [1.0, -1.0, 0.0, 50.0])
+@pytest.mark.parametrize("name", ["rloss_vdrive", "rloss_tran"])
+def test_rloss_absolute_limit(name, rloss, side):
+    """|dR| <= 0.2 ohm + 1 % of |Rloss(zin_ac)|: 0.21 ohm at +-1 ohm, 0.2 ohm at 0, 0.7 ohm at 50 ohm."""
+    c = next(c for c in B.CHECKS if c.name == name)
+    lim = 0.2 + 0.01 * abs(rloss)
+    figs = agreeing_figures(rloss_100M_ohm=rloss)
+    past = dict(figs, **{c.method: rloss + side * lim * PAST})
+    inside = dict(figs, **{c.method: rloss + side * lim * INSIDE})
+    assert failing_checks(past) == {name}, B.crosscheck(past)
+    assert B.crosscheck(inside) == []
+
+
+@pytest.mark.parametrize("name", ["rloss_vdrive", "rloss_tran"])
+def test_rloss_sign_flip_and_factor_2_are_caught(name):
+    c = next(c for c in B.CHECKS if c.name == name)
+    figs = agreeing_figures(rloss_100M_ohm=1.0)
+    for wrong in (-1.0, 2.0):                         # a sign flip, a factor 2
+        assert name in failing_checks(dict(figs, **{c.method: wrong})), wrong
+    for main, method in ((-1.0, 1.0), (2.0, 1.0)):     # the same faults in the main figure
+        assert name in failing_checks(dict(figs, rloss_100M_ohm=main, **{c.method: method}))
+
+
+def test_missing_or_nan_figure_fails():
+    figs = agreeing_figures()
+    assert B.crosscheck(dict(figs, leq_100M_nH_tran=float("nan")))
+    assert B.crosscheck({k: v for k, v in figs.items() if k != "idd_core_mA"})
 
 
 def test_bias_replicas_are_computed_from_the_yaml(inputs):

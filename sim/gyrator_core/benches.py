@@ -3,15 +3,26 @@
 Used by sim/gyrator_core/run_benches.py (the `figures` step) and tests/test_bench_crosscheck.py.
 
 Benches (tests/cases/, one cell per file; ${...} placeholders filled here):
-  zin_ac.spice    1 A AC (0 DC) into `in`, .ac 10 MHz..5 GHz: Leq, Rloss at 100 MHz, Z at 10 and
-                  500 MHz, SRF (highest downward zero crossing of Im Z)
-  zin_s11.spice   50 ohm port, DC-blocked by an ideal 1 uF cap; S11 from the incident/reflected
-                  waves -> Zin = 50 (1+S11)/(1-S11) (block cap removed): Leq, Rloss, SRF
-  zin_tran.spice  20 uA sine at 100 MHz into `in` (Norton source with 50 ohm, DC-blocked like zin_s11),
-                  settled for a count of periods; Fourier of V(in) and of the current into `in`
-                  -> Z (Leq, Rloss); vdd current averaged over whole periods
-  idd_op.spice    operating point: the current of the core's VDD source only
+  zin_ac.spice      1 A AC (0 DC) into `in`, .ac 10 MHz..5 GHz: Leq, Rloss at 100 MHz, Z at 10 and
+                    500 MHz, SRF (highest downward zero crossing of Im Z, refined by a second
+                    linear sweep around the coarse crossing), Re Z at the SRF
+  zin_vdrive.spice  1 V AC voltage drive (AC-coupled by an ideal cap: the port's DC is zin_ac's),
+                    port current sensed by a 0 V source: Z = V(in) / I(in) -> Leq, Rloss, SRF
+                    (refined as in zin_ac)
+  zin_tran.spice    20 uA sine at 100 MHz into `in` (Norton source with 50 ohm, DC-blocked),
+                    settled for a count of periods; Fourier of V(in) and of the current into `in`
+                    -> Z (Leq, Rloss); supply current (core VDD + bias emulation VDDB) averaged
+                    over whole periods
+  idd_op.spice      operating point: supply current of the core's VDD plus the bias emulation's
+                    VDDB (idd_mA), and the core's VDD alone (idd_core_mA, reported)
   bias_emulation.spice  the bias pins' drive (rendered from design + spec yaml), inlined in each bench
+
+Independent methods and the cross-check (crosscheck(); tolerances named below):
+  Leq    zin_ac vs zin_vdrive and zin_tran       relative, LEQ_REL_TOL
+  Rloss  zin_ac vs zin_vdrive and zin_tran       absolute: |dR| <= RLOSS_ABS_TOL_OHM
+                                                 + RLOSS_REL_TOL |Rloss(zin_ac)|
+  SRF    zin_ac vs zin_vdrive                    relative, SRF_REL_TOL
+  Idd    idd_op vs zin_tran (whole-period mean)  relative, IDD_REL_TOL
 
 Every evaluation fails closed (BenchError) on missing / malformed data, a missing crossing,
 an unsettled transient or a non-linear response.
@@ -40,7 +51,7 @@ CELL = "gyrator_core"
 CASES = REPO / "tests" / "cases"
 SPEC_YAML = REPO / "spec" / f"{CELL}.yaml"
 DESIGN_YAML = REPO / "design" / f"{CELL}.yaml"
-BENCHES = ("zin_ac", "zin_s11", "zin_tran", "idd_op")
+BENCHES = ("zin_ac", "zin_vdrive", "zin_tran", "idd_op")
 TEMPLATE_FILES = tuple(CASES / f"{b}.spice" for b in BENCHES) + (CASES / "bias_emulation.spice",)
 
 #: the netlist of each view (schematic: xschem/gen_gyrator_core.py --netlist; pex: make pex)
@@ -52,9 +63,13 @@ NETLISTS = {
 
 # ---- bench settings (the templates get them from here, the evaluation reads them back) ----
 AC = dict(NPD=100, FSTART=10e6, FSTOP=5e9)     # points per decade, sweep ends (Hz)
+# SRF refinement (zin_ac, zin_vdrive): a linear sweep of SRF_NPTS points over fc/SPAN..fc*SPAN
+# around the coarse crossing fc; SPAN covers more than one coarse step (10^(1/NPD) = 1.023)
+SRF_REFINE = dict(SPAN=1.03, NPTS=301)
 IAC_A = 1.0                                    # zin_ac probe amplitude
-Z0 = 50.0                                      # zin_s11 port impedance; zin_tran source impedance
-CBLK_F = 1e-6                                  # ideal DC-block cap of zin_s11 (removed from Zin) and zin_tran
+VAC_V = 1.0                                    # zin_vdrive drive amplitude
+Z0 = 50.0                                      # zin_tran source impedance
+CBLK_F = 1e-6                                  # ideal DC-block cap of zin_vdrive and zin_tran
 F_EXTRA = (10e6, 500e6)                        # zin_ac: Z also reported here
 TRAN = dict(IAMP=20e-6,                        # sine amplitude into `in`
             NSETTLE=80,                        # periods before the kept window (counted, not seconds)
@@ -71,14 +86,22 @@ HD2_TOL = 5e-2                                 # |V(2 f0)| <= tol |V(f0)|
 #: figure names this step writes per view/corner/supply (and removes before each full run)
 FIGURES_AC = ("leq_100M_nH", "rloss_100M_ohm", "zmag_100M_ohm", "srf_GHz", "rez_srf_ohm",
               "leq_10M_nH", "rloss_10M_ohm", "leq_500M_nH", "rloss_500M_ohm")
-FIGURES_S11 = ("leq_100M_nH_s11", "rloss_100M_ohm_s11", "srf_GHz_s11")
+FIGURES_VDRIVE = ("leq_100M_nH_vdrive", "rloss_100M_ohm_vdrive", "srf_GHz_vdrive")
 FIGURES_TRAN = ("leq_100M_nH_tran", "rloss_100M_ohm_tran", "idd_mA_tran")
-FIGURES_OP = ("idd_mA",)
-BENCH_FIGURES = {"zin_ac": FIGURES_AC, "zin_s11": FIGURES_S11, "zin_tran": FIGURES_TRAN, "idd_op": FIGURES_OP}
-MY_FIGURES = FIGURES_AC + FIGURES_S11 + FIGURES_TRAN + FIGURES_OP
+# idd_mA: core VDD + bias emulation VDDB (the spec's figure); idd_core_mA: VDD alone (reported)
+FIGURES_OP = ("idd_mA", "idd_core_mA")
+BENCH_FIGURES = {"zin_ac": FIGURES_AC, "zin_vdrive": FIGURES_VDRIVE, "zin_tran": FIGURES_TRAN,
+                 "idd_op": FIGURES_OP}
+MY_FIGURES = FIGURES_AC + FIGURES_VDRIVE + FIGURES_TRAN + FIGURES_OP
 
-#: cross-check tolerances (tests/test_bench_crosscheck.py, and the table's agreement columns)
-XTOL = 0.02
+# ---- cross-check tolerances (crosscheck(); tests/test_bench_crosscheck.py; the run_benches table)
+LEQ_REL_TOL = 0.02          # |Leq(method) - Leq(zin_ac)| <= 2 % of Leq(zin_ac)
+SRF_REL_TOL = 0.02          # |SRF(zin_vdrive) - SRF(zin_ac)| <= 2 % of SRF(zin_ac)
+IDD_REL_TOL = 0.02          # |Idd(zin_tran) - Idd(idd_op)| <= 2 % of Idd(idd_op)
+# Rloss is near zero by design, so a relative rule would ask for no agreement at all near 0 and
+# for an impossible one as it crosses 0: |dR| <= RLOSS_ABS_TOL_OHM + RLOSS_REL_TOL |Rloss(zin_ac)|
+RLOSS_ABS_TOL_OHM = 0.2
+RLOSS_REL_TOL = 0.01
 
 
 class BenchError(RuntimeError):
@@ -278,10 +301,16 @@ def dut_line(name: str, ports: list[str]) -> str:
 
 
 # ------------------------------------------------------------------------------ decks
-def wrdata_vectors(bench: str) -> tuple[str, list[str]]:
-    return {"zin_ac": ("zin_ac.txt", ["v(in)"]),
-            "zin_s11": ("zin_s11.txt", ["s11"]),
-            "zin_tran": ("zin_tran.txt", ["v(in)", "i(vsns)", "i(vdd)"])}[bench]
+#: wrdata files each bench writes {file: vectors}; the AC benches write the coarse sweep and then
+#: the refined sweep around the SRF
+WRDATA_FILES = {
+    "zin_ac": {"zin_ac.txt": ["v(in)"], "zin_ac_srf.txt": ["v(in)"]},
+    "zin_vdrive": {"zin_vdrive.txt": ["v(in)", "i(vsns)"], "zin_vdrive_srf.txt": ["v(in)", "i(vsns)"]},
+    "zin_tran": {"zin_tran.txt": ["v(in)", "i(vsns)", "i(vdd)", "i(vddb)"]},
+}
+#: printed scalars each bench must give
+EXPECT = {"zin_ac": ["fsrf_coarse"], "zin_vdrive": ["fsrf_coarse"], "zin_tran": [],
+          "idd_op": ["idd_a", "idd_core_a"]}
 
 
 def tran_times(f0: float) -> dict:
@@ -309,7 +338,8 @@ def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: s
         BIAS_EMULATION=render_bias_emulation(spec, design).rstrip("\n"),
         BIAS_LINE=bias_line(spec, design),
         NPD=str(AC["NPD"]), FSTART=_fmt(AC["FSTART"]), FSTOP=_fmt(AC["FSTOP"]),
-        IAC=_fmt(IAC_A), Z0=_fmt(Z0), CBLK=_fmt(CBLK_F),
+        SRF_SPAN=_fmt(SRF_REFINE["SPAN"]), SRF_NPTS=str(SRF_REFINE["NPTS"]),
+        IAC=_fmt(IAC_A), VAC=_fmt(VAC_V), Z0=_fmt(Z0), CBLK=_fmt(CBLK_F),
     )
     if bench == "zin_tran":
         tt = tran_times(f0)
@@ -321,15 +351,15 @@ def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: s
         nodes = ["v(in)"] + [f"v({r.pin})" for r in bias_replicas(spec, design)]
         vals["PRINT_NODES"] = "\n".join(f"print {n}" for n in nodes)
     else:
-        fn, vecs = wrdata_vectors(bench)
-        vals["WRDATA"] = ngspice.wrdata_lines(fn, vecs).rstrip("\n")
+        lines = [ngspice.wrdata_lines(fn, vecs).rstrip("\n") for fn, vecs in WRDATA_FILES[bench].items()]
+        vals["WRDATA"] = lines[0]
+        if len(lines) > 1:
+            vals["WRDATA_SRF"] = lines[1]
     return _template((CASES / f"{bench}.spice").read_text(), vals, f"{bench}.spice")
 
 
 def run_kwargs(bench: str) -> dict:
-    if bench == "idd_op":
-        return dict(expect=["idd_a"])
-    return dict(expect_files=[wrdata_vectors(bench)[0]])
+    return dict(expect=list(EXPECT[bench]), expect_files=list(WRDATA_FILES.get(bench, {})))
 
 
 # ------------------------------------------------------------------------------ evaluation
@@ -373,35 +403,66 @@ def _check_sweep(f: np.ndarray, what: str) -> None:
                          f"{AC['FSTART']:g}..{AC['FSTOP']:g} Hz")
 
 
-def z_from_ac(table: ngspice.Table) -> tuple[np.ndarray, np.ndarray]:
-    f = table.col("frequency")
+def z_of_table(table: ngspice.Table, bench: str) -> tuple[np.ndarray, np.ndarray]:
+    """(f, Z) of one wrdata table of an AC bench: zin_ac Z = V(in) / IAC; zin_vdrive Z = V(in) / i(vsns)."""
+    f = np.real(table.col("frequency"))
     v = table.col("v(in)")
     if not np.iscomplexobj(v):
-        raise BenchError("zin_ac: v(in) is not complex (not an AC run?)")
-    _check_sweep(f, "zin_ac")
-    return f, v / IAC_A
+        raise BenchError(f"{bench}: v(in) is not complex (not an AC run?)")
+    if np.any(np.diff(f) <= 0):
+        raise BenchError(f"{bench}: frequency axis is not increasing")
+    if bench == "zin_ac":
+        return f, v / IAC_A
+    if bench == "zin_vdrive":
+        i = table.col("i(vsns)")
+        if not np.iscomplexobj(i):
+            raise BenchError(f"{bench}: i(vsns) is not complex (not an AC run?)")
+        if np.any(np.abs(i) < 1e-15 * VAC_V):
+            raise BenchError(f"{bench}: no current enters the port somewhere in the sweep (open port)")
+        return f, v / i
+    raise BenchError(f"{bench} is not an AC bench")
 
 
-def z_from_s11(table: ngspice.Table) -> tuple[np.ndarray, np.ndarray]:
-    f = table.col("frequency")
-    s = table.col("s11")
-    if not np.iscomplexobj(s):
-        raise BenchError("zin_s11: s11 is not complex")
-    _check_sweep(f, "zin_s11")
-    if np.any(np.abs(1 - s) < 1e-12):
-        raise BenchError("zin_s11: S11 = 1 (open port) somewhere in the sweep")
-    zp = Z0 * (1 + s) / (1 - s)
-    return f, zp - 1.0 / (1j * 2 * np.pi * f * CBLK_F)
+def srf_refined_hz(coarse: tuple[np.ndarray, np.ndarray], fine: tuple[np.ndarray, np.ndarray],
+                   what: str) -> float:
+    """The SRF from the refined sweep.  The highest downward crossing of the coarse sweep lies
+    between two of its points (fa, fb); the refined sweep must cover [fa, fb] and have a downward
+    crossing inside it (the highest one is taken).  Anything else fails closed."""
+    fc, zc = coarse
+    ff, zf = fine
+    srf_hz(fc, zc)                                         # raises when the coarse sweep has none
+    im = np.asarray(zc).imag
+    i = int(np.nonzero((im[:-1] > 0) & (im[1:] <= 0))[0][-1])
+    fa, fb = fc[i], fc[i + 1]
+    if not (ff[0] <= fa * (1 + 1e-9) and ff[-1] >= fb * (1 - 1e-9)):
+        raise BenchError(f"{what}: the refined sweep {ff[0]:g}..{ff[-1]:g} Hz does not cover the coarse "
+                         f"crossing {fa:g}..{fb:g} Hz")
+    imf = np.asarray(zf).imag
+    down = np.nonzero((imf[:-1] > 0) & (imf[1:] <= 0))[0]
+    inside = [k for k in down if ff[k + 1] >= fa * (1 - 1e-9) and ff[k] <= fb * (1 + 1e-9)]
+    if not inside:
+        raise BenchError(f"{what}: the refined sweep has no downward crossing of Im Z in {fa:g}..{fb:g} Hz")
+    k = inside[-1]
+    return srf_hz(ff[k:k + 2], zf[k:k + 2])
 
 
-def eval_ac(f: np.ndarray, z: np.ndarray, f0: float) -> dict:
+def ac_sweeps(result: ngspice.Result, bench: str) -> tuple[tuple, tuple]:
+    """(coarse, refined) (f, Z) sweeps of an AC bench's run."""
+    coarse_file, fine_file = WRDATA_FILES[bench]
+    coarse = z_of_table(result.wrdata(coarse_file), bench)
+    _check_sweep(coarse[0], bench)
+    return coarse, z_of_table(result.wrdata(fine_file), bench)
+
+
+def eval_ac(coarse: tuple, fine: tuple, f0: float) -> dict:
+    f, z = coarse
     z0 = z_at(f, z, f0)
-    srf = srf_hz(f, z)
+    srf = srf_refined_hz(coarse, fine, "zin_ac")
     # Re Z at the SRF: the parallel resonance's resistance.  Negative = negative conductance at
     # resonance, i.e. the port is (very likely) unstable when left open / driven by a current
     # source (a right-half-plane pole pair near the SRF).  Reported as an indicator.
     out = {"leq_100M_nH": leq_nH(z0, f0), "rloss_100M_ohm": z0.real, "zmag_100M_ohm": abs(z0),
-           "srf_GHz": srf / 1e9, "rez_srf_ohm": z_at(f, z, srf).real}
+           "srf_GHz": srf / 1e9, "rez_srf_ohm": z_at(*fine, srf).real}
     for fx in F_EXTRA:
         zx = z_at(f, z, fx)
         tag = f"{fx / 1e6:g}M"
@@ -410,10 +471,10 @@ def eval_ac(f: np.ndarray, z: np.ndarray, f0: float) -> dict:
     return out
 
 
-def eval_s11(f: np.ndarray, z: np.ndarray, f0: float) -> dict:
-    z0 = z_at(f, z, f0)
-    return {"leq_100M_nH_s11": leq_nH(z0, f0), "rloss_100M_ohm_s11": z0.real,
-            "srf_GHz_s11": srf_hz(f, z) / 1e9}
+def eval_vdrive(coarse: tuple, fine: tuple, f0: float) -> dict:
+    z0 = z_at(*coarse, f0)
+    return {"leq_100M_nH_vdrive": leq_nH(z0, f0), "rloss_100M_ohm_vdrive": z0.real,
+            "srf_GHz_vdrive": srf_refined_hz(coarse, fine, "zin_vdrive") / 1e9}
 
 
 def fourier(t: np.ndarray, x: np.ndarray, f: float) -> complex:
@@ -441,7 +502,8 @@ def eval_tran(table: ngspice.Table, f0: float) -> dict:
     g = whole_period_grid(tt["WSTART"], nm, T)
     v = np.interp(g, t, table.col("v(in)"))
     i = np.interp(g, t, table.col("i(vsns)"))
-    idd = -np.interp(g, t, table.col("i(vdd)"))
+    # the supply current: the core's VDD and the bias emulation's VDDB (idd_op counts both)
+    idd = -np.interp(g, t, table.col("i(vdd)") + table.col("i(vddb)"))
     V, I = fourier(g, v, f0), fourier(g, i, f0)
     if not abs(I) > 1e-3 * TRAN["IAMP"]:
         raise BenchError(f"zin_tran: current into `in` at f0 is {abs(I):g} A (source {TRAN['IAMP']:g} A)")
@@ -463,17 +525,18 @@ def eval_tran(table: ngspice.Table, f0: float) -> dict:
 
 
 def eval_op(measures: dict) -> dict:
-    if "idd_a" not in measures:
-        raise BenchError("idd_op: idd_a missing")
-    return {"idd_mA": measures["idd_a"] * 1e3}
+    for k in EXPECT["idd_op"]:
+        if k not in measures:
+            raise BenchError(f"idd_op: {k} missing")
+    return {"idd_mA": measures["idd_a"] * 1e3, "idd_core_mA": measures["idd_core_a"] * 1e3}
 
 
 def evaluate(bench: str, result: ngspice.Result, spec: dict) -> dict:
     f0 = f0_hz(spec)
     if bench == "zin_ac":
-        return eval_ac(*z_from_ac(result.wrdata("zin_ac.txt")), f0)
-    if bench == "zin_s11":
-        return eval_s11(*z_from_s11(result.wrdata("zin_s11.txt")), f0)
+        return eval_ac(*ac_sweeps(result, bench), f0)
+    if bench == "zin_vdrive":
+        return eval_vdrive(*ac_sweeps(result, bench), f0)
     if bench == "zin_tran":
         return eval_tran(result.wrdata("zin_tran.txt"), f0)
     if bench == "idd_op":
@@ -482,28 +545,53 @@ def evaluate(bench: str, result: ngspice.Result, spec: dict) -> dict:
 
 
 # ------------------------------------------------------------------------------ cross-check
-def agreement(figs: dict) -> dict[str, float]:
-    """Deviation of every independent method from the main figure, as a fraction of its scale.
-
-    Leq, SRF, Idd: relative to the main figure.  Rloss: relative to |Z(100 MHz)|, because Rloss
-    is near zero by design and a relative error of Rloss itself would be meaningless."""
-    def rel(a, b):
-        return abs(a - b) / abs(b) if b != 0 else math.inf
-    zm = figs["zmag_100M_ohm"]
-    return {
-        "leq_s11": rel(figs["leq_100M_nH_s11"], figs["leq_100M_nH"]),
-        "leq_tran": rel(figs["leq_100M_nH_tran"], figs["leq_100M_nH"]),
-        "rloss_s11": abs(figs["rloss_100M_ohm_s11"] - figs["rloss_100M_ohm"]) / zm if zm > 0 else math.inf,
-        "rloss_tran": abs(figs["rloss_100M_ohm_tran"] - figs["rloss_100M_ohm"]) / zm if zm > 0 else math.inf,
-        "srf_s11": rel(figs["srf_GHz_s11"], figs["srf_GHz"]),
-        "idd_tran": rel(figs["idd_mA_tran"], figs["idd_mA"]),
-    }
+@dataclass(frozen=True)
+class Check:
+    """One figure against its independent method."""
+    name: str           # e.g. leq_vdrive
+    main: str           # the figure (zin_ac / idd_op)
+    method: str         # the same quantity by the independent method
+    rule: str           # "rel": |d| <= tol |main|;  "rloss": |d| <= RLOSS_ABS_TOL_OHM + RLOSS_REL_TOL |main|
+    tol: float = 0.0    # the relative tolerance of a "rel" rule
 
 
-def crosscheck(figs: dict, tol: float = XTOL) -> list[str]:
+CHECKS = (
+    Check("leq_vdrive", "leq_100M_nH", "leq_100M_nH_vdrive", "rel", LEQ_REL_TOL),
+    Check("leq_tran", "leq_100M_nH", "leq_100M_nH_tran", "rel", LEQ_REL_TOL),
+    Check("rloss_vdrive", "rloss_100M_ohm", "rloss_100M_ohm_vdrive", "rloss"),
+    Check("rloss_tran", "rloss_100M_ohm", "rloss_100M_ohm_tran", "rloss"),
+    Check("srf_vdrive", "srf_GHz", "srf_GHz_vdrive", "rel", SRF_REL_TOL),
+    Check("idd_tran", "idd_mA", "idd_mA_tran", "rel", IDD_REL_TOL),
+)
+
+
+def deviation(check: Check, figs: dict) -> tuple[float, float]:
+    """(deviation, limit) of one check: relative (fraction of the main figure) for a "rel" rule,
+    in ohm for Rloss."""
+    main, other = figs[check.main], figs[check.method]
+    if check.rule == "rloss":
+        return abs(other - main), RLOSS_ABS_TOL_OHM + RLOSS_REL_TOL * abs(main)
+    if check.rule == "rel":
+        return (abs(other - main) / abs(main) if main != 0 else math.inf), check.tol
+    raise BenchError(f"check {check.name}: unknown rule {check.rule!r}")
+
+
+def deviations(figs: dict) -> dict[str, tuple[float, float]]:
+    """{check name: (deviation, limit)} over CHECKS (KeyError when a figure is missing)."""
+    return {c.name: deviation(c, figs) for c in CHECKS}
+
+
+def crosscheck(figs: dict) -> list[str]:
     """Failures of the cross-check (empty list = every figure agrees with its independent method)."""
     missing = [k for k in MY_FIGURES if k not in figs or figs[k] is None
                or not math.isfinite(figs[k])]
     if missing:
         return [f"missing or non-finite figures: {missing}"]
-    return [f"{k}: deviation {v:.4g} > {tol:g}" for k, v in agreement(figs).items() if not v <= tol]
+    unit = {"rel": "", "rloss": " ohm"}
+    out = []
+    for c in CHECKS:
+        dev, lim = deviation(c, figs)
+        if not dev <= lim:
+            out.append(f"{c.name}: {c.method} = {figs[c.method]:.6g} vs {c.main} = {figs[c.main]:.6g}: "
+                       f"deviation {dev:.4g}{unit[c.rule]} > limit {lim:.4g}{unit[c.rule]}")
+    return out

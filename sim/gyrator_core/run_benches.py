@@ -1,23 +1,30 @@
 """The `figures` step of gyrator_core: every bench x view x corner x supply -> figures.json.
 
     python sim/gyrator_core/run_benches.py                       (make figures)
-    python sim/gyrator_core/run_benches.py --require-views schematic,pex
+    python sim/gyrator_core/run_benches.py --require-views schematic,pex_c,pex_rc --workers 2
     python sim/gyrator_core/run_benches.py --views schematic --corners tt --supplies 1.8 \\
         --figures build/x/figures.json                            (a partial run: own figures file)
     python sim/gyrator_core/run_benches.py --netlist schematic=build/.../other.spice --figures ...
 
-Views (spec conditions.views binding + reported) and their netlists:
-    schematic  build/gyrator_core/gyrator_core.sch.spice  (python xschem/gen_gyrator_core.py --netlist)
-    pex        build/gyrator_core/gyrator_core.pex.spice  (make pex)
+Views (spec conditions.views binding + reported; benches.NETLISTS) and their netlists:
+    schematic  build/gyrator_core/gyrator_core.sch.spice     (python xschem/gen_gyrator_core.py --netlist)
+    pex_c      build/gyrator_core/gyrator_core.pex.spice     (make pex: Magic C-only extraction)
+    pex_rc     build/gyrator_core/gyrator_core.pex_rc.spice  (make pex: Magic R+C extraction, the
+               binding view)
 A view whose netlist does not exist is skipped with a printed line (the spec checker then
 lists its figures as missing); with --require-views a missing netlist of a listed view is an
 error (exit 2).
 
 Corners: conditions.corners binding + reported (the lib section from conditions.model_lib);
 supplies: conditions.supplies; temperature: conditions.temperature_C.  Benches: tests/cases/
-(zin_ac, zin_s11, zin_tran, idd_op; the bias pins driven by bias_emulation.spice), one run
-folder each under build/gyrator_core/benches/<view>/<corner>/<supply>/<bench>, run with
-pgflow.ngspice.run_many on at most min(cpu, 6) workers.
+(zin_ac, zin_vdrive, zin_tran, idd_op; the bias pins driven by bias_emulation.spice; see
+benches.py), one run folder each under build/gyrator_core/benches/<view>/<corner>/<supply>/<bench>,
+run with pgflow.ngspice.run_many on at most min(CPUs in this process's affinity, 6) workers.
+
+The printed table shows every figure beside its independent method (benches.CHECKS) and the
+worst deviation per condition as a share of its limit; below it, the worst deviation of each
+method over all conditions and any condition where a method disagrees (the flow's test
+tests/test_flow_gyrator_core.py fails on those; this step's exit status does not).
 
 figures.json: {view: {corner: {supply: {figure: value}}}} as pgflow/spec.py reads it.  Only
 this step's figure names (benches.MY_FIGURES) are touched: on a full run they are first removed
@@ -123,19 +130,31 @@ def _cell(v, fmt: str) -> str:
     return "FAILED" if v is None else format(v, fmt)
 
 
+def _worst(devs: dict[str, tuple[float, float]]) -> tuple[str, float, float]:
+    """(check, deviation, limit) of the check closest to (or furthest past) its limit."""
+    name = max(devs, key=lambda k: devs[k][0] / devs[k][1])
+    return (name, *devs[name])
+
+
+def _dev_text(name: str, dev: float, lim: float) -> str:
+    rule = next(c.rule for c in B.CHECKS if c.name == name)
+    if rule == "rloss":
+        return f"{dev:.3g} ohm (limit {lim:.3g} ohm)"
+    return f"{dev * 100:.3g} % (limit {lim * 100:.3g} %)"
+
+
 def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, str]],
           failed: dict[tuple[str, str, str], list[str]]) -> str:
-    hdr = (f"{'view':9s} {'corner':6s} {'VDD':4s} | {'Leq nH ac/s11/tran':>24s} | "
-           f"{'Rloss ohm ac/s11/tran':>26s} | {'SRF GHz ac/s11':>15s} | {'Idd mA op/tran':>15s} | "
-           f"{'ReZ@SRF':>8s} | worst dev")
+    hdr = (f"{'view':9s} {'corner':6s} {'VDD':4s} | {'Leq nH ac/vdrive/tran':>24s} | "
+           f"{'Rloss ohm ac/vdrive/tran':>26s} | {'SRF GHz ac/vdrive':>17s} | "
+           f"{'Idd mA op/tran (core)':>23s} | {'ReZ@SRF':>8s} | worst deviation, share of its limit")
     lines = [hdr, "-" * len(hdr)]
     for c in conds:
         f = figs.get(c, {})
         g = f.get
         try:
-            ag = B.agreement(f)
-            worst = max(ag.items(), key=lambda kv: kv[1])
-            dev = f"{worst[1] * 100:.3g} % ({worst[0]})"
+            name, d, lim = _worst(B.deviations(f))
+            dev = f"{100 * d / lim:.3g} % ({name})"
         except (KeyError, ZeroDivisionError):
             dev = "n/a"
         note = "" if not failed.get(c) else "  FAILED: " + ", ".join(failed[c])
@@ -144,13 +163,41 @@ def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, st
             note += "  (Re Z < 0 at the SRF: open port likely unstable)"
         lines.append(
             f"{c[0]:9s} {c[1]:6s} {c[2]:4s} | "
-            f"{_cell(g('leq_100M_nH'), '7.3f')} {_cell(g('leq_100M_nH_s11'), '7.3f')} "
+            f"{_cell(g('leq_100M_nH'), '7.3f')} {_cell(g('leq_100M_nH_vdrive'), '7.3f')} "
             f"{_cell(g('leq_100M_nH_tran'), '8.3f')} | "
-            f"{_cell(g('rloss_100M_ohm'), '8.2f')} {_cell(g('rloss_100M_ohm_s11'), '8.2f')} "
+            f"{_cell(g('rloss_100M_ohm'), '8.2f')} {_cell(g('rloss_100M_ohm_vdrive'), '8.2f')} "
             f"{_cell(g('rloss_100M_ohm_tran'), '8.2f')} | "
-            f"{_cell(g('srf_GHz'), '7.4f')} {_cell(g('srf_GHz_s11'), '7.4f')} | "
-            f"{_cell(g('idd_mA'), '7.4f')} {_cell(g('idd_mA_tran'), '7.4f')} | "
+            f"{_cell(g('srf_GHz'), '8.4f')} {_cell(g('srf_GHz_vdrive'), '8.4f')} | "
+            f"{_cell(g('idd_mA'), '7.4f')} {_cell(g('idd_mA_tran'), '7.4f')} "
+            f"({_cell(g('idd_core_mA'), '6.3f')}) | "
             f"{_cell(rz, '8.1f')} | {dev}{note}")
+    return "\n".join(lines)
+
+
+def crosscheck_summary(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, str]]) -> str:
+    """The worst deviation of each method over every condition that has all its figures, and
+    every cross-check failure."""
+    worst: dict[str, tuple[float, float, tuple]] = {}
+    fails, n = [], 0
+    for c in conds:
+        f = figs.get(c, {})
+        try:
+            devs = B.deviations(f)
+        except KeyError:
+            continue
+        n += 1
+        for name, (d, lim) in devs.items():
+            if name not in worst or d / lim > worst[name][0] / worst[name][1]:
+                worst[name] = (d, lim, c)
+        fails += [f"{'/'.join(c)}: {m}" for m in B.crosscheck(f)]
+    lines = [f"cross-check: worst deviation of each method over {n} condition(s) "
+             "(largest share of its limit)"]
+    for ch in B.CHECKS:
+        if ch.name in worst:
+            d, lim, c = worst[ch.name]
+            lines.append(f"  {ch.name:13s} {_dev_text(ch.name, d, lim):34s} {100 * d / lim:6.3g} % of the "
+                         f"limit  at {'/'.join(c)}")
+    lines += [f"  CROSS-CHECK FAILED {x}" for x in fails] or ["  every method agrees within its limit"]
     return "\n".join(lines)
 
 
@@ -165,7 +212,7 @@ def main(argv=None) -> int:
                     help="use PATH as the netlist of VIEW (needs --figures)")
     ap.add_argument("--figures", help=f"figures file (default {DEFAULT_FIGURES})")
     ap.add_argument("--run-root", help=f"parent of the run folders (default {DEFAULT_RUN_ROOT})")
-    ap.add_argument("--workers", type=int, help=f"ngspice processes (at most min(cpu, {MAX_WORKERS}))")
+    ap.add_argument("--workers", type=int, help=f"ngspice processes (at most min(CPUs in the affinity, {MAX_WORKERS}))")
     a = ap.parse_args(argv)
 
     try:
@@ -198,7 +245,7 @@ def main(argv=None) -> int:
               f"--figures file, not {DEFAULT_FIGURES}", file=sys.stderr)
         return EXIT_INPUT
     run_root = Path(a.run_root).resolve() if a.run_root else DEFAULT_RUN_ROOT
-    cpu = os.cpu_count() or 1
+    cpu = len(os.sched_getaffinity(0))
     workers = min(cpu, MAX_WORKERS, a.workers or MAX_WORKERS)
     if workers < 1:
         print("run_benches: --workers must be >= 1", file=sys.stderr)
@@ -267,8 +314,8 @@ def main(argv=None) -> int:
         "corners": corners, "supplies": supplies,
         "runs": len(jobs), "workers": workers,
         "failed": sorted(f"{v}/{c}/{s}/{b}" for (v, c, s), bs in failed.items() for b in bs),
-        "settings": {"ac": B.AC, "iac_A": B.IAC_A, "z0_ohm": B.Z0, "cblk_F": B.CBLK_F, "tran": B.TRAN,
-                     "f0_Hz": B.f0_hz(spec)},
+        "settings": {"ac": B.AC, "srf_refine": B.SRF_REFINE, "iac_A": B.IAC_A, "vac_V": B.VAC_V,
+                     "z0_ohm": B.Z0, "cblk_F": B.CBLK_F, "tran": B.TRAN, "f0_Hz": B.f0_hz(spec)},
         "sim_s": round(sim_s, 2),
         "wall_s": round(wall, 2),
         "finished": _dt.datetime.now().isoformat(timespec="seconds"),
@@ -284,6 +331,8 @@ def main(argv=None) -> int:
 
     print()
     print(table(figs, conds, failed))
+    print()
+    print(crosscheck_summary(figs, conds))
     if skipped:
         print(f"skipped views (no netlist): {', '.join(skipped)}")
     for e in errors:

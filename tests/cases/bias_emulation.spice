@@ -14,8 +14,9 @@
 * sim/gyrator_core/benches.py renders this file: it computes every placeholder from the yaml files
 * (nothing is copied by hand) and emits one block per bias pin from the *@block templates
 * below (those lines are SPICE comments; only the rendered text reaches ngspice).
-* The subckt has its own supply pin: the bench feeds it from a SEPARATE source, so its
-* current is never counted as core current.
+* The subckt has its own supply pin: the bench feeds it from a SEPARATE source VDDB at the same
+* voltage, so that its current can be reported apart; Idd (idd_op, zin_tran) counts it together
+* with the core's VDD current (every branch the core draws from the supply).
 .subckt biasemu ${PORTS}
 ${BLOCKS}
 .ends biasemu

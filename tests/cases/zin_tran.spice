@@ -1,7 +1,7 @@
 * zin_tran: gyrator_core 100 MHz impedance and supply current in the time domain
-* (independent of zin_ac / zin_s11 / idd_op).
-* Method: a small sine current (${IAMP} A, ${F0} Hz, 0 DC) into `in` through the same DC-free
-* injection as zin_s11: a Norton source (ISIG || ${Z0} ohm) behind an ideal ${CBLK} F block cap,
+* (independent of zin_ac / zin_vdrive / idd_op).
+* Method: a small sine current (${IAMP} A, ${F0} Hz, 0 DC) into `in` through a DC-free
+* injection: a Norton source (ISIG || ${Z0} ohm) behind an ideal ${CBLK} F block cap,
 * then the 0 V sense source VSNS (i(vsns) = the current that really enters `in`).  The 50 ohm
 * source impedance is what a measurement port gives: it keeps a core that has negative
 * resistance at its self-resonance from oscillating as it would behind an ideal current
@@ -12,7 +12,8 @@
 * sim/gyrator_core/benches.py resamples the kept periods on a uniform grid, takes the Fourier
 * coefficient at f0 of V(in) and of i(vsns) -> Z (Leq, Rloss), checks settling (first half vs
 * second half of the kept periods) and that the response is small-signal (harmonics), and
-* averages the vdd current over the whole kept periods.
+* averages the supply current over the whole kept periods: the core's VDD plus the bias
+* emulation's VDDB, as idd_op counts it.
 ${LIB}
 .temp ${TEMP}
 .option reltol=${RELTOL}

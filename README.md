@@ -40,6 +40,14 @@ Corners tt/ss/ff bind (ll/hh MiM-resistor corners are reported), supplies 1.8 an
 every corner pairs with Magic's nominal extraction.  The bias pins (`vbn1`, `vbn6`, `vb2`, `vbc`,
 `vbp`) are driven by the bench through a bias emulation: ideal currents into one-finger replicas of
 the core's own devices (`tests/cases/bias_emulation.spice`), which the bias block will replace.
+`idd_mA` counts every branch the core draws from the supply, these replicas included
+(`idd_core_mA`, the core's own VDD branch alone, is reported beside it).
+
+Every bench figure is checked against an independent method (`sim/gyrator_core/benches.py`):
+Leq and Rloss from a current-driven AC solve (`zin_ac`) against a voltage-driven one that reads the
+port current (`zin_vdrive`) and a small-signal transient (`zin_tran`); SRF `zin_ac` vs `zin_vdrive`
+(both refined by a second sweep around the crossing); Idd at the operating point vs the transient
+mean.  Leq, SRF and Idd agree within 2 %, Rloss within 0.2 ohm + 1 % of |Rloss|.
 
 ## Packages
 
