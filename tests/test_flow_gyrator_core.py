@@ -113,7 +113,8 @@ def test_spec_checker_gates(flow):
 
 
 def test_every_figure_agrees_with_its_independent_method(flow):
-    """AC vs S11 vs transient (and op vs transient supply current) at every view/corner/supply."""
+    """Current-driven AC vs voltage-driven AC vs transient (Leq, Rloss, SRF) and op vs transient
+    supply current (bias supply included), by benches.crosscheck, at every view/corner/supply."""
     sys.path.insert(0, str(REPO / "sim" / "gyrator_core"))
     import benches  # noqa: E402
     f = _figures()

@@ -62,6 +62,13 @@ NETLISTS = {
 }
 
 # ---- bench settings (the templates get them from here, the evaluation reads them back) ----
+# Matrix solver: KLU.  This ngspice (45) defaults to SPARSE 1.3; on the R+C extraction (~20k R)
+# KLU ran zin_ac 3.7x faster (AC part) and zin_tran in 758 s where SPARSE had not finished after
+# 1800 s, with the same figures (AC: 3e-7 relative; schematic zin_tran: Leq 4e-6, Rloss 6e-5 ohm).
+SOLVER_OPTION = ".option klu"
+# ngspice.run's guard against a hung process (never a pass criterion): the R+C transient takes
+# about 13 min on a loaded machine, so its guard is far above that
+TRAN_HANG_GUARD_S = 4 * 3600.0
 AC = dict(NPD=100, FSTART=10e6, FSTOP=5e9)     # points per decade, sweep ends (Hz)
 # SRF refinement (zin_ac, zin_vdrive): a linear sweep of SRF_NPTS points over fc/SPAN..fc*SPAN
 # around the coarse crossing fc; SPAN covers more than one coarse step (10^(1/NPD) = 1.023)
@@ -332,6 +339,7 @@ def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: s
     vals = dict(
         LIB=ngspice.lib_line(lib_section),
         TEMP=_fmt(float(cond["temperature_C"])),
+        SOLVER_OPTION=SOLVER_OPTION,
         VDD=_fmt(float(supply)),
         DUT_INCLUDE=f".include {Path(netlist_path).resolve()}",
         DUT_LINE=dut_line(name, ports),
@@ -359,7 +367,10 @@ def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: s
 
 
 def run_kwargs(bench: str) -> dict:
-    return dict(expect=list(EXPECT[bench]), expect_files=list(WRDATA_FILES.get(bench, {})))
+    kw = dict(expect=list(EXPECT[bench]), expect_files=list(WRDATA_FILES.get(bench, {})))
+    if bench == "zin_tran":
+        kw["timeout_s"] = TRAN_HANG_GUARD_S
+    return kw
 
 
 # ------------------------------------------------------------------------------ evaluation

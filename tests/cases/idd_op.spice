@@ -5,6 +5,7 @@
 * delivers current has i < 0:  idd_a = -i(vdd) - i(vddb),  idd_core_a = -i(vdd).
 ${LIB}
 .temp ${TEMP}
+${SOLVER_OPTION}
 ${DUT_INCLUDE}
 ${BIAS_EMULATION}
 VDD vdd 0 ${VDD}

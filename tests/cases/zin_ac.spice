@@ -9,6 +9,7 @@
 * around fc.
 ${LIB}
 .temp ${TEMP}
+${SOLVER_OPTION}
 ${DUT_INCLUDE}
 ${BIAS_EMULATION}
 * core supply and a separate source for the bias emulation (Idd counts both; see idd_op)

@@ -16,6 +16,7 @@
 * emulation's VDDB, as idd_op counts it.
 ${LIB}
 .temp ${TEMP}
+${SOLVER_OPTION}
 .option reltol=${RELTOL}
 ${DUT_INCLUDE}
 ${BIAS_EMULATION}

@@ -15,6 +15,7 @@
 * Evaluated by sim/gyrator_core/benches.py: Leq, Rloss at 100 MHz and the SRF.
 ${LIB}
 .temp ${TEMP}
+${SOLVER_OPTION}
 ${DUT_INCLUDE}
 ${BIAS_EMULATION}
 VDD vdd 0 ${VDD}
