@@ -424,11 +424,14 @@ def _run_job(job: tuple) -> Result:
     return run(deck, run_dir, name, **kwargs)
 
 
-def run_many(jobs: Sequence[tuple], workers: int | None = None, **kwargs) -> list[Result]:
+def run_many(jobs: Sequence[tuple], workers: int | None = None, *, keep_going: bool = False,
+             **kwargs) -> list:
     """Run many decks in a process pool; ``jobs`` = [(deck, run_dir, name) or (deck, run_dir, name, kw)].
 
     Results come back in job order.  Every job needs its own run folder.  If
-    any run fails, the others still finish and one NgspiceError lists all failures.
+    any run fails, the others still finish and one NgspiceError lists all failures;
+    with ``keep_going=True`` nothing is raised for a failed run: its place in the
+    list holds the NgspiceError instead of a Result (the caller must check each one).
     ``kwargs`` are passed to every ``run`` (a job's own dict overrides them).
     Default workers: the CPUs this process may run on (its affinity), at most 4.
     """
@@ -448,7 +451,7 @@ def run_many(jobs: Sequence[tuple], workers: int | None = None, **kwargs) -> lis
     dirs = [j[1].resolve() for j in norm]
     if len(set(dirs)) != len(dirs):
         raise ValueError("run_many: two jobs share a run folder; one folder per run")
-    results: list[Result | None] = [None] * len(norm)
+    results: list[Result | NgspiceError | None] = [None] * len(norm)
     errors: list[str] = []
     if workers == 1 or len(norm) <= 1:
         for i, j in enumerate(norm):
@@ -456,6 +459,7 @@ def run_many(jobs: Sequence[tuple], workers: int | None = None, **kwargs) -> lis
                 results[i] = _run_job(j)
             except Exception as e:  # collect, then fail closed below
                 errors.append(f"[{j[2]}] {e}")
+                results[i] = e if isinstance(e, NgspiceError) else NgspiceError(f"[{j[2]}] {e}")
     else:
         with ProcessPoolExecutor(max_workers=workers) as ex:
             futs = [ex.submit(_run_job, j) for j in norm]
@@ -464,6 +468,7 @@ def run_many(jobs: Sequence[tuple], workers: int | None = None, **kwargs) -> lis
                     results[i] = f.result()
                 except Exception as e:
                     errors.append(f"[{j[2]}] {e}")
-    if errors:
+                    results[i] = e if isinstance(e, NgspiceError) else NgspiceError(f"[{j[2]}] {e}")
+    if errors and not keep_going:
         raise NgspiceError(f"{len(errors)} of {len(norm)} ngspice runs failed:\n" + "\n".join(errors))
     return results  # type: ignore[return-value]

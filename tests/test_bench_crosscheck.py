@@ -314,7 +314,7 @@ def test_srf_is_the_highest_downward_crossing():
         B.srf_hz(f, 1.0 + 1j * np.ones_like(f))     # never capacitive: no SRF, no number
 
 
-def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8) -> ngspice.Table:
+def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8, extra_idd=None) -> ngspice.Table:
     """A zin_tran wrdata table as ngspice would write it: V(in) = 1.2 + Re(Z I), I = 20 uA cos,
     i(vdd) = -(2 mA + 0.5 mA sin + 0.3 mA cos 2wt) (the source delivers current)."""
     tt = B.tran_times(f0)
@@ -344,6 +344,11 @@ def test_tran_evaluation_on_a_known_waveform():
         B.eval_tran(_synthetic_tran(z, lambda t: 2e-4 * np.exp(-(t - t0) / (5 * T)) * np.sin(2 * np.pi * f0 * t)), f0)
     with pytest.raises(B.BenchError, match="small-signal"):
         B.eval_tran(_synthetic_tran(z, lambda t: 1e-5 * np.cos(6 * np.pi * f0 * t)), f0)
+    # a supply current that still moves (a relaxing or oscillating core) fails closed too:
+    # +1 % of 2.2 mA over the kept window moves the halves' means 0.5 % apart
+    ramp = lambda t: 0.022e-3 * (t - t0) / (B.TRAN["NMEAS"] * T)   # noqa: E731
+    with pytest.raises(B.BenchError, match="not settled"):
+        B.eval_tran(_synthetic_tran(z, extra_idd=ramp), f0)
 
 
 def test_srf_refinement_stays_inside_the_coarse_bracket():
@@ -361,7 +366,7 @@ def test_srf_refinement_stays_inside_the_coarse_bracket():
         B.srf_refined_hz((fc, zc), (ff, 1.0 + 1j * np.ones_like(ff)), "t")
 
 
-def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8) -> ngspice.Table:
+def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8, extra_idd=None) -> ngspice.Table:
     """A zin_tran wrdata table as ngspice would write it: V(in) = 1.2 + Re(Z I), I = 20 uA cos,
     i(vdd) = -(2 mA + 0.5 mA sin + 0.3 mA cos 2wt) (the source delivers current), i(vddb) =
     -0.2 mA (the bias emulation's supply)."""
@@ -373,6 +378,8 @@ def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8) -> ngspice.Table:
     if extra_v is not None:
         v = v + extra_v(t)
     ivdd = -(2e-3 + 0.5e-3 * np.sin(w * t) + 0.3e-3 * np.cos(2 * w * t))
+    if extra_idd is not None:
+        ivdd = ivdd - extra_idd(t)
     ivddb = np.full_like(t, -0.2e-3)
     return ngspice.Table(["time", "v(in)", "i(vsns)", "i(vdd)", "i(vddb)"],
                          np.column_stack([t, v, i, ivdd, ivddb]))
@@ -395,6 +402,11 @@ def test_tran_evaluation_on_a_known_waveform():
         B.eval_tran(_synthetic_tran(z, lambda t: 2e-4 * np.exp(-(t - t0) / (5 * T)) * np.sin(2 * np.pi * f0 * t)), f0)
     with pytest.raises(B.BenchError, match="small-signal"):
         B.eval_tran(_synthetic_tran(z, lambda t: 1e-5 * np.cos(6 * np.pi * f0 * t)), f0)
+    # a supply current that still moves (a relaxing or oscillating core) fails closed too:
+    # +1 % of 2.2 mA over the kept window moves the halves' means 0.5 % apart
+    ramp = lambda t: 0.022e-3 * (t - t0) / (B.TRAN["NMEAS"] * T)   # noqa: E731
+    with pytest.raises(B.BenchError, match="not settled"):
+        B.eval_tran(_synthetic_tran(z, extra_idd=ramp), f0)
 
 
 # ---- the cross-check's limits: just past fails, just inside passes, above and below

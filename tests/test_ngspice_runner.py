@@ -174,6 +174,10 @@ def test_run_many_order_and_failures(run_root):
                        run_root / "bad", "bad")]
     with pytest.raises(NgspiceError, match=r"1 of 3 .*\n.*\[bad\]"):
         ngspice.run_many(bad, workers=3, spiceinit=None)
+    # keep_going: the good runs' results stay, the failed one is its NgspiceError, in job order
+    kept = ngspice.run_many(bad, workers=3, spiceinit=None, keep_going=True)
+    assert [r["v(a)"] for r in kept[:2]] == [1.0, 2.0]
+    assert isinstance(kept[2], NgspiceError) and "bad" in str(kept[2])
 
 
 def test_wrdata_round_trip_and_complex(run_root):

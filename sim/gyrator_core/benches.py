@@ -84,7 +84,7 @@ TRAN = dict(IAMP=20e-6,                        # sine amplitude into `in`
             PPP=400,                           # max time step = 1/PPP period
             RELTOL=1e-4)
 DFT_PPP = 256                                  # uniform samples per period for the Fourier sums
-SETTLE_TOL = 2e-3                              # |Z(1st half) - Z(2nd half)| <= tol |Z|
+SETTLE_TOL = 2e-3                              # |Z(1st half) - Z(2nd half)| <= tol |Z|, same for Idd
 # small-signal check: the fundamental's gain compression is about 3 |V(3 f0)| / |V(f0)| (a3 term);
 # the 2nd harmonic does not touch the fundamental to first order and only needs to stay small
 HD3_COMPRESSION_TOL = 5e-3                     # 3 |V(3 f0)| <= tol |V(f0)|
@@ -523,9 +523,12 @@ def eval_tran(table: ngspice.Table, f0: float) -> dict:
     h = nm // 2 * DFT_PPP
     z1 = fourier(g[:h], v[:h], f0) / fourier(g[:h], i[:h], f0)
     z2 = fourier(g[h:], v[h:], f0) / fourier(g[h:], i[h:], f0)
-    if abs(z1 - z2) > SETTLE_TOL * abs(z):
+    # ... and the same mean supply current (a core that oscillates or relaxes moves both)
+    idd1, idd2 = float(np.mean(idd[:h])), float(np.mean(idd[h:]))
+    if abs(z1 - z2) > SETTLE_TOL * abs(z) or abs(idd1 - idd2) > SETTLE_TOL * abs(np.mean(idd)):
         raise BenchError(f"zin_tran: not settled after {TRAN['NSETTLE']} periods: Z = {z1:.5g} then "
-                         f"{z2:.5g} ohm (tolerance {SETTLE_TOL:g} of |Z|)")
+                         f"{z2:.5g} ohm, supply current {idd1 * 1e3:.5g} then {idd2 * 1e3:.5g} mA "
+                         f"(tolerance {SETTLE_TOL:g} of each; an unstable core never settles)")
     hd2 = abs(fourier(g, v, 2 * f0)) / abs(V)
     hd3 = abs(fourier(g, v, 3 * f0)) / abs(V)
     if hd2 > HD2_TOL or 3 * hd3 > HD3_COMPRESSION_TOL:

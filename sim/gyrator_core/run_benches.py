@@ -286,25 +286,27 @@ def main(argv=None) -> int:
     failed: dict[tuple[str, str, str], list[str]] = {}
     errors: list[str] = []
     t_sim = time.monotonic()
-    try:
-        results = ngspice.run_many(jobs, workers=workers) if jobs else []
-    except ngspice.NgspiceError as e:
-        results = None
-        errors.append(str(e))
-        for c in conds:
-            failed[c] = ["ngspice"]
+    # keep_going: a failed run leaves only its own figures missing
+    results = ngspice.run_many(jobs, workers=workers, keep_going=True) if jobs else []
     sim_s = time.monotonic() - t_sim
-    if results is not None:
-        for (v, c, s, b), r in zip(keys, results):
-            try:
-                vals = B.evaluate(b, r, spec)
-                for k, x in vals.items():
-                    if not math.isfinite(x):
-                        raise B.BenchError(f"{k} is not finite ({x})")
-                figs[(v, c, s)].update({k: _round(x) for k, x in vals.items()})
-            except (B.BenchError, ngspice.NgspiceError, KeyError) as e:
-                failed.setdefault((v, c, s), []).append(b)
-                errors.append(f"{v}/{c}/{s}/{b} (run folder {r.run_dir}): {e}")
+    # the longest ngspice run of each view and bench (s), for the record
+    run_s: dict[str, dict[str, float]] = {}
+    for (v, c, s, b), r in zip(keys, results):
+        if isinstance(r, ngspice.Result):
+            run_s.setdefault(v, {})[b] = round(max(run_s.get(v, {}).get(b, 0.0), r.elapsed_s), 1)
+    for (v, c, s, b), r in zip(keys, results):
+        try:
+            if not isinstance(r, ngspice.Result):
+                raise r
+            vals = B.evaluate(b, r, spec)
+            for k, x in vals.items():
+                if not math.isfinite(x):
+                    raise B.BenchError(f"{k} is not finite ({x})")
+            figs[(v, c, s)].update({k: _round(x) for k, x in vals.items()})
+        except (B.BenchError, ngspice.NgspiceError, KeyError) as e:
+            failed.setdefault((v, c, s), []).append(b)
+            where = f"run folder {r.run_dir}" if isinstance(r, ngspice.Result) else "ngspice"
+            errors.append(f"{v}/{c}/{s}/{b} ({where}): {e}")
 
     # ---- figures.json
     wall = time.monotonic() - t_wall
@@ -317,6 +319,7 @@ def main(argv=None) -> int:
         "settings": {"solver": B.SOLVER_OPTION, "ac": B.AC, "srf_refine": B.SRF_REFINE, "iac_A": B.IAC_A, "vac_V": B.VAC_V,
                      "z0_ohm": B.Z0, "cblk_F": B.CBLK_F, "tran": B.TRAN, "f0_Hz": B.f0_hz(spec)},
         "sim_s": round(sim_s, 2),
+        "longest_run_s": run_s,
         "wall_s": round(wall, 2),
         "finished": _dt.datetime.now().isoformat(timespec="seconds"),
     }
@@ -340,6 +343,8 @@ def main(argv=None) -> int:
     n_fig = sum(len(f) for f in figs.values())
     wall = time.monotonic() - t_wall
     print(f"\nfigures: {figures_path} ({n_fig} figures written, {len(meta['failed'])} bench(es) failed)")
+    for v, by_b in run_s.items():
+        print(f"longest run per bench, {v}: " + ", ".join(f"{b} {t:.0f} s" for b, t in by_b.items()))
     print(f"wall time: {wall:.1f} s for {len(jobs)} runs on {workers} workers (simulation {sim_s:.1f} s)")
     return EXIT_FAIL if errors else EXIT_OK
 
