@@ -23,8 +23,9 @@ run with pgflow.ngspice.run_many on at most min(CPUs in this process's affinity,
 
 The printed table shows every figure beside its independent method (benches.CHECKS) and the
 worst deviation per condition as a share of its limit; below it, the worst deviation of each
-method over all conditions and any condition where a method disagrees (the flow's test
-tests/test_flow_gyrator_core.py fails on those; this step's exit status does not).
+method over the conditions, every condition where a method disagrees and every check that could
+not be made because a figure is missing (tests/test_flow_gyrator_core.py fails on both; this
+step's exit status is 1 for a missing figure, not for a disagreement).
 
 figures.json: {view: {corner: {supply: {figure: value}}}} as pgflow/spec.py reads it.  Only
 this step's figure names (benches.MY_FIGURES) are touched: on a full run they are first removed
@@ -175,29 +176,35 @@ def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, st
 
 
 def crosscheck_summary(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, str]]) -> str:
-    """The worst deviation of each method over every condition that has all its figures, and
-    every cross-check failure."""
+    """The worst deviation of each method over every condition that has both of its figures,
+    every cross-check failure, and the checks that could not be made (a figure missing)."""
     worst: dict[str, tuple[float, float, tuple]] = {}
-    fails, n = [], 0
+    count = {ch.name: 0 for ch in B.CHECKS}
+    fails, unchecked = [], []
     for c in conds:
         f = figs.get(c, {})
-        try:
-            devs = B.deviations(f)
-        except KeyError:
-            continue
-        n += 1
-        for name, (d, lim) in devs.items():
-            if name not in worst or d / lim > worst[name][0] / worst[name][1]:
-                worst[name] = (d, lim, c)
-        fails += [f"{'/'.join(c)}: {m}" for m in B.crosscheck(f)]
-    lines = [f"cross-check: worst deviation of each method over {n} condition(s) "
+        for ch in B.CHECKS:
+            if ch.main not in f or ch.method not in f:
+                unchecked.append(f"{'/'.join(c)} {ch.name}")
+                continue
+            d, lim = B.deviation(ch, f)
+            count[ch.name] += 1
+            if ch.name not in worst or d / lim > worst[ch.name][0] / worst[ch.name][1]:
+                worst[ch.name] = (d, lim, c)
+            if not d <= lim:
+                fails.append(f"{'/'.join(c)}: {ch.name}: {ch.method} = {f[ch.method]:.6g} vs {ch.main} = "
+                             f"{f[ch.main]:.6g}: {_dev_text(ch.name, d, lim)}")
+    lines = ["cross-check: worst deviation of each method over the conditions that have its figures "
              "(largest share of its limit)"]
     for ch in B.CHECKS:
         if ch.name in worst:
             d, lim, c = worst[ch.name]
             lines.append(f"  {ch.name:13s} {_dev_text(ch.name, d, lim):34s} {100 * d / lim:6.3g} % of the "
-                         f"limit  at {'/'.join(c)}")
-    lines += [f"  CROSS-CHECK FAILED {x}" for x in fails] or ["  every method agrees within its limit"]
+                         f"limit  at {'/'.join(c)}  ({count[ch.name]} conditions)")
+    lines += [f"  CROSS-CHECK FAILED {x}" for x in fails]
+    lines += [f"  NOT CHECKED (figure missing) {x}" for x in unchecked]
+    if not fails and not unchecked:
+        lines.append("  every method agrees within its limit at every condition")
     return "\n".join(lines)
 
 
