@@ -4,8 +4,9 @@ Layout generators (planted faults and at-the-limit twins): build(...) -> (gds_pa
 writing under build/<top>/ only.  Modules starting with `_` are shared helpers, not cells.
 
 SPICE deck templates (${NAME} placeholders):
-  zin_ac, zin_s11, zin_tran, idd_op, bias_emulation   gyrator_core benches, rendered and evaluated
-                                                       by sim/gyrator_core/benches.py
+  zin_ac, zin_vdrive, zin_tran, idd_op, bias_emulation   gyrator_core benches, rendered and
+                                                          evaluated by sim/gyrator_core/benches.py
+  known_answer_dut  tests/test_bench_crosscheck.py: a DUT of known Zin for the benches
   gmid_check       tests/test_gmid_table.py   one device: ID, gm, Cgg against the gm/ID tables
   gm_forced        tests/test_sizing.py       one device at a forced current: gm vs the sizing
   schematic_op     tests/test_gyrator_core_schematic.py   the schematic netlist at an op point
