@@ -6,8 +6,8 @@ tests/test_flow_gyrator_core.py):
   Rloss zin_ac vs zin_vdrive and zin_tran      absolute: |dR| <= RLOSS_ABS_TOL_OHM (0.2 ohm)
                                                + RLOSS_REL_TOL (1 %) of |Rloss(zin_ac)|
   SRF   zin_ac vs zin_vdrive (both refined)    relative, SRF_REL_TOL (2 %)
-  Idd   idd_op vs zin_tran (whole-period mean) relative, IDD_REL_TOL (2 %); both count the core's
-                                               VDD and the bias emulation's VDDB
+  Idd   idd_op vs zin_vdrive's own op and      relative, IDD_REL_TOL (2 %); all count the core's
+        zin_tran (whole-period mean)           VDD and the bias emulation's VDDB
 zin_ac imposes a current and reads the voltage; zin_vdrive imposes a voltage and reads the current
 (an S11 from the same kind of .ac solve is not an independent method); zin_tran is a transient.
 The figures come from build/gyrator_core/figures.json when it is newer than the schematic
@@ -264,7 +264,7 @@ def test_idd_that_leaves_the_bias_branches_out_is_caught(inputs, schematic):
     bad = with_fault(good, res, "op_leaves_bias_out", "idd_op", spec)
     assert bad["idd_mA"] == pytest.approx(good["idd_core_mA"], rel=1e-6)
     assert bad["idd_mA"] < good["idd_mA"]
-    assert "idd_tran" in failing_checks(bad), B.crosscheck(bad)
+    assert {"idd_tran", "idd_vdrive"} <= failing_checks(bad), B.crosscheck(bad)
 
 
 # ----------------------------------------------------------------------------- known answer
@@ -290,6 +290,7 @@ def test_known_answer_dut(inputs, golden_runs):
     assert figs["idd_core_mA"] == pytest.approx(idd_core, rel=1e-5)
     assert figs["idd_mA"] == pytest.approx(idd_core + idd_bias, rel=1e-5)
     assert figs["idd_mA_tran"] == pytest.approx(idd_core + idd_bias, rel=1e-4)
+    assert figs["idd_mA_vdrive"] == pytest.approx(idd_core + idd_bias, rel=1e-5)
     for fx in B.F_EXTRA:
         zx = complex(z_golden(fx))
         tag = f"{fx / 1e6:g}M"
@@ -497,3 +498,21 @@ def test_bias_replicas_are_computed_from_the_yaml(inputs):
     assert float(r2[pin_m1].values["W"]) == 2 * float(reps[pin_m1].values["W"])
     text = B.render_bias_emulation(spec, design)
     assert "${" not in text and text.count(".subckt biasemu") == 1
+
+
+def test_rc_transient_only_at_tt_1v8_and_every_figure_still_checked():
+    """The R+C transient runs at tt / 1.8 V only (cost); elsewhere zin_vdrive still checks Leq,
+    Rloss, SRF and Idd, and a bench plan without zin_vdrive is refused."""
+    assert B.benches_for("pex_rc", "tt", "1.8") == B.BENCHES
+    for view in ("schematic", "pex_c"):
+        assert B.benches_for(view, "ss", "1.62") == B.BENCHES
+    plan = B.benches_for("pex_rc", "ss", "1.62")
+    assert "zin_tran" not in plan and set(B.INDEPENDENT_EVERYWHERE) <= set(plan)
+    figs = {k: v for k, v in agreeing_figures().items() if k not in B.FIGURES_TRAN}
+    assert B.crosscheck(figs, plan) == []
+    assert B.crosscheck(figs)                                    # the full plan wants the transient
+    assert {c.main for c in B.checks_for(plan)} == {"leq_100M_nH", "rloss_100M_ohm", "srf_GHz", "idd_mA"}
+    for name in ("leq_vdrive", "rloss_vdrive", "srf_vdrive", "idd_vdrive"):
+        c = next(c for c in B.CHECKS if c.name == name)
+        assert name in {f.split(":")[0] for f in B.crosscheck(dict(figs, **{c.method: -2 * figs[c.main]}), plan)}
+    assert B.crosscheck(figs, ("zin_ac", "idd_op"))             # no independent AC method: refused

@@ -122,5 +122,6 @@ def test_every_figure_agrees_with_its_independent_method(flow):
     for view in ("schematic", "pex_c", "pex_rc"):
         for corner, per_v in f[view].items():
             for v, figs in per_v.items():
-                bad += [f"{view}/{corner}/{v}: {m}" for m in benches.crosscheck(figs)]
+                bad += [f"{view}/{corner}/{v}: {m}"
+                        for m in benches.crosscheck(figs, benches.benches_for(view, corner, v))]
     assert not bad, "\n".join(bad)

@@ -3,7 +3,7 @@
 Used by sim/gyrator_core/run_benches.py (the `figures` step) and tests/test_bench_crosscheck.py.
 
 Benches (tests/cases/, one cell per file; ${...} placeholders filled here):
-  zin_ac.spice      1 A AC (0 DC) into `in`, .ac 10 MHz..5 GHz: Leq, Rloss at 100 MHz, Z at 10 and
+  zin_ac.spice      1 A AC (0 DC) into `in`, .ac 10 MHz..10 GHz: Leq, Rloss at 100 MHz, Z at 10 and
                     500 MHz, SRF (highest downward zero crossing of Im Z, refined by a second
                     linear sweep around the coarse crossing), Re Z at the SRF
   zin_vdrive.spice  1 V AC voltage drive (AC-coupled by an ideal cap: the port's DC is zin_ac's),
@@ -53,6 +53,18 @@ SPEC_YAML = REPO / "spec" / f"{CELL}.yaml"
 DESIGN_YAML = REPO / "design" / f"{CELL}.yaml"
 BENCHES = ("zin_ac", "zin_vdrive", "zin_tran", "idd_op")
 TEMPLATE_FILES = tuple(CASES / f"{b}.spice" for b in BENCHES) + (CASES / "bias_emulation.spice",)
+# The small-signal transient of the R+C extraction (20k R) takes 8-13 min a run even with KLU:
+# ten of them would not fit CI's hour on 2 cores.  It runs at tt / 1.8 V only; at every condition
+# of every view zin_vdrive checks Leq, Rloss, SRF and Idd (INDEPENDENT_EVERYWHERE).
+TRAN_ONLY_AT = {"pex_rc": (("tt", "1.8"),)}
+INDEPENDENT_EVERYWHERE = ("zin_ac", "zin_vdrive", "idd_op")
+
+
+def benches_for(view: str, corner: str, supply: str) -> tuple[str, ...]:
+    """The benches run at one condition of one view."""
+    if view in TRAN_ONLY_AT and (corner, supply) not in TRAN_ONLY_AT[view]:
+        return tuple(b for b in BENCHES if b != "zin_tran")
+    return BENCHES
 
 #: the netlist of each view (schematic: xschem/gen_gyrator_core.py --netlist; pex: make pex)
 NETLISTS = {
@@ -69,7 +81,9 @@ SOLVER_OPTION = ".option klu"
 # ngspice.run's guard against a hung process (never a pass criterion): the R+C transient takes
 # about 13 min on a loaded machine, so its guard is far above that
 TRAN_HANG_GUARD_S = 4 * 3600.0
-AC = dict(NPD=100, FSTART=10e6, FSTOP=5e9)     # points per decade, sweep ends (Hz)
+# whole decades: ngspice-45 spaces "ac dec" so that it ends exactly on FSTOP, so only a whole
+# number of decades keeps 100 MHz (f0) on the grid instead of between two points
+AC = dict(NPD=100, FSTART=10e6, FSTOP=10e9)    # points per decade, sweep ends (Hz)
 # SRF refinement (zin_ac, zin_vdrive): a linear sweep of SRF_NPTS points over fc/SPAN..fc*SPAN
 # around the coarse crossing fc; SPAN covers more than one coarse step (10^(1/NPD) = 1.023)
 SRF_REFINE = dict(SPAN=1.03, NPTS=301)
@@ -93,7 +107,7 @@ HD2_TOL = 5e-2                                 # |V(2 f0)| <= tol |V(f0)|
 #: figure names this step writes per view/corner/supply (and removes before each full run)
 FIGURES_AC = ("leq_100M_nH", "rloss_100M_ohm", "zmag_100M_ohm", "srf_GHz", "rez_srf_ohm",
               "leq_10M_nH", "rloss_10M_ohm", "leq_500M_nH", "rloss_500M_ohm")
-FIGURES_VDRIVE = ("leq_100M_nH_vdrive", "rloss_100M_ohm_vdrive", "srf_GHz_vdrive")
+FIGURES_VDRIVE = ("leq_100M_nH_vdrive", "rloss_100M_ohm_vdrive", "srf_GHz_vdrive", "idd_mA_vdrive")
 FIGURES_TRAN = ("leq_100M_nH_tran", "rloss_100M_ohm_tran", "idd_mA_tran")
 # idd_mA: core VDD + bias emulation VDDB (the spec's figure); idd_core_mA: VDD alone (reported)
 FIGURES_OP = ("idd_mA", "idd_core_mA")
@@ -316,7 +330,7 @@ WRDATA_FILES = {
     "zin_tran": {"zin_tran.txt": ["v(in)", "i(vsns)", "i(vdd)", "i(vddb)"]},
 }
 #: printed scalars each bench must give
-EXPECT = {"zin_ac": ["fsrf_coarse"], "zin_vdrive": ["fsrf_coarse"], "zin_tran": [],
+EXPECT = {"zin_ac": ["fsrf_coarse"], "zin_vdrive": ["fsrf_coarse", "idd_vdrive_a"], "zin_tran": [],
           "idd_op": ["idd_a", "idd_core_a"]}
 
 
@@ -482,10 +496,13 @@ def eval_ac(coarse: tuple, fine: tuple, f0: float) -> dict:
     return out
 
 
-def eval_vdrive(coarse: tuple, fine: tuple, f0: float) -> dict:
+def eval_vdrive(coarse: tuple, fine: tuple, f0: float, measures: dict) -> dict:
     z0 = z_at(*coarse, f0)
+    if "idd_vdrive_a" not in measures:
+        raise BenchError("zin_vdrive: idd_vdrive_a missing")
     return {"leq_100M_nH_vdrive": leq_nH(z0, f0), "rloss_100M_ohm_vdrive": z0.real,
-            "srf_GHz_vdrive": srf_refined_hz(coarse, fine, "zin_vdrive") / 1e9}
+            "srf_GHz_vdrive": srf_refined_hz(coarse, fine, "zin_vdrive") / 1e9,
+            "idd_mA_vdrive": measures["idd_vdrive_a"] * 1e3}
 
 
 def fourier(t: np.ndarray, x: np.ndarray, f: float) -> complex:
@@ -550,7 +567,7 @@ def evaluate(bench: str, result: ngspice.Result, spec: dict) -> dict:
     if bench == "zin_ac":
         return eval_ac(*ac_sweeps(result, bench), f0)
     if bench == "zin_vdrive":
-        return eval_vdrive(*ac_sweeps(result, bench), f0)
+        return eval_vdrive(*ac_sweeps(result, bench), f0, result.measures)
     if bench == "zin_tran":
         return eval_tran(result.wrdata("zin_tran.txt"), f0)
     if bench == "idd_op":
@@ -570,6 +587,7 @@ class Check:
 
 
 CHECKS = (
+    Check("idd_vdrive", "idd_mA", "idd_mA_vdrive", "rel", IDD_REL_TOL),
     Check("leq_vdrive", "leq_100M_nH", "leq_100M_nH_vdrive", "rel", LEQ_REL_TOL),
     Check("leq_tran", "leq_100M_nH", "leq_100M_nH_tran", "rel", LEQ_REL_TOL),
     Check("rloss_vdrive", "rloss_100M_ohm", "rloss_100M_ohm_vdrive", "rloss"),
@@ -590,20 +608,35 @@ def deviation(check: Check, figs: dict) -> tuple[float, float]:
     raise BenchError(f"check {check.name}: unknown rule {check.rule!r}")
 
 
-def deviations(figs: dict) -> dict[str, tuple[float, float]]:
-    """{check name: (deviation, limit)} over CHECKS (KeyError when a figure is missing)."""
-    return {c.name: deviation(c, figs) for c in CHECKS}
+def _bench_of(figure: str) -> str:
+    return next(b for b, names in BENCH_FIGURES.items() if figure in names)
 
 
-def crosscheck(figs: dict) -> list[str]:
-    """Failures of the cross-check (empty list = every figure agrees with its independent method)."""
-    missing = [k for k in MY_FIGURES if k not in figs or figs[k] is None
+def checks_for(benches: tuple[str, ...] = BENCHES) -> tuple[Check, ...]:
+    """The checks whose two figures come from benches that ran."""
+    return tuple(c for c in CHECKS if _bench_of(c.main) in benches and _bench_of(c.method) in benches)
+
+
+def deviations(figs: dict, benches: tuple[str, ...] = BENCHES) -> dict[str, tuple[float, float]]:
+    """{check name: (deviation, limit)} over the checks of the benches run (KeyError when a figure
+    is missing)."""
+    return {c.name: deviation(c, figs) for c in checks_for(benches)}
+
+
+def crosscheck(figs: dict, benches: tuple[str, ...] = BENCHES) -> list[str]:
+    """Failures of the cross-check (empty list = every figure agrees with its independent method).
+    `benches`: the benches run at this condition (benches_for); each of their figures must be there."""
+    if not set(INDEPENDENT_EVERYWHERE) <= set(benches):
+        return [f"the benches {sorted(benches)} lack {sorted(set(INDEPENDENT_EVERYWHERE) - set(benches))}: "
+                "a figure would go unchecked"]
+    want = [k for b in benches for k in BENCH_FIGURES[b]]
+    missing = [k for k in want if k not in figs or figs[k] is None
                or not math.isfinite(figs[k])]
     if missing:
         return [f"missing or non-finite figures: {missing}"]
     unit = {"rel": "", "rloss": " ohm"}
     out = []
-    for c in CHECKS:
+    for c in checks_for(benches):
         dev, lim = deviation(c, figs)
         if not dev <= lim:
             out.append(f"{c.name}: {c.method} = {figs[c.method]:.6g} vs {c.main} = {figs[c.main]:.6g}: "

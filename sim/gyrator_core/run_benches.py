@@ -154,7 +154,7 @@ def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, st
         f = figs.get(c, {})
         g = f.get
         try:
-            name, d, lim = _worst(B.deviations(f))
+            name, d, lim = _worst(B.deviations(f, B.benches_for(*c)))
             dev = f"{100 * d / lim:.3g} % ({name})"
         except (KeyError, ZeroDivisionError):
             dev = "n/a"
@@ -183,7 +183,7 @@ def crosscheck_summary(figs: dict[tuple[str, str, str], dict], conds: list[tuple
     fails, unchecked = [], []
     for c in conds:
         f = figs.get(c, {})
-        for ch in B.CHECKS:
+        for ch in B.checks_for(B.benches_for(*c)):
             if ch.main not in f or ch.method not in f:
                 unchecked.append(f"{'/'.join(c)} {ch.name}")
                 continue
@@ -278,7 +278,7 @@ def main(argv=None) -> int:
     conds = [(v, c, s) for v in run_views for c in corners for s in supplies]
     try:
         for v, c, s in conds:
-            for b in B.BENCHES:
+            for b in B.benches_for(v, c, s):
                 deck = B.render_bench(b, spec=spec, design=design, corner=c, supply=s, netlist_path=netlists[v])
                 jobs.append((deck, run_root / v / c / s / b, b, B.run_kwargs(b)))
                 keys.append((v, c, s, b))
@@ -286,7 +286,8 @@ def main(argv=None) -> int:
         print(f"run_benches: cannot render the benches: {e}", file=sys.stderr)
         return EXIT_INPUT
     print(f"run_benches: {len(jobs)} ngspice runs ({len(run_views)} view(s) x {len(corners)} corner(s) x "
-          f"{len(supplies)} supply(ies) x {len(B.BENCHES)} benches) on {workers} workers")
+          f"{len(supplies)} supply(ies) x up to {len(B.BENCHES)} benches; zin_tran only at "
+          f"{B.TRAN_ONLY_AT} in those views) on {workers} workers")
 
     # ---- run
     figs: dict[tuple[str, str, str], dict] = {c: {} for c in conds}

@@ -12,7 +12,8 @@
 * The SRF is refined as in zin_ac: a second, linear sweep of ${SRF_NPTS} points over
 * fc / ${SRF_SPAN} .. fc * ${SRF_SPAN} around the coarse crossing fc (meas: the LAST downward
 * crossing of Im Z, i.e. the highest one).
-* Evaluated by sim/gyrator_core/benches.py: Leq, Rloss at 100 MHz and the SRF.
+* Evaluated by sim/gyrator_core/benches.py: Leq, Rloss at 100 MHz, the SRF and the supply current
+* at the operating point (core VDD + bias emulation VDDB, as idd_op).
 ${LIB}
 .temp ${TEMP}
 ${SOLVER_OPTION}
@@ -27,6 +28,10 @@ VDRV drv 0 dc 0 ac ${VAC}
 CCPL drv p ${CBLK}
 VSNS p in dc 0
 .control
+* the supply current at this bench's own operating point: Idd's second method (idd_op is the first)
+op
+let idd_vdrive_a = -i(vdd) - i(vddb)
+print idd_vdrive_a
 ac dec ${NPD} ${FSTART} ${FSTOP}
 let imz = imag(v(in) / i(vsns))
 meas ac fsrf_coarse when imz=0 fall=last
