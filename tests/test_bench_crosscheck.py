@@ -96,25 +96,33 @@ def decks_for(netlist: Path, tag: str, spec, design, faults: dict[str, tuple[str
 
 
 def run_batch(groups: dict[str, list[tuple]]) -> dict[str, dict]:
-    """Run every group's jobs in ONE run_many batch; results by group, then by run name."""
+    """Run every group's jobs in ONE run_many batch; results by group, then by run name.  A failed
+    run is kept as its NgspiceError (the tests that need it fail with its message, the others run)."""
     flat = [(g, j) for g, jobs in groups.items() for j in jobs]
-    res = ngspice.run_many([j for _, j in flat], workers=WORKERS)
+    res = ngspice.run_many([j for _, j in flat], workers=WORKERS, keep_going=True)
     out: dict[str, dict] = {g: {} for g in groups}
     for (g, j), r in zip(flat, res):
         out[g][j[2]] = r
     return out
 
 
+def result_of(results: dict, name: str) -> ngspice.Result:
+    r = results[name]
+    if not isinstance(r, ngspice.Result):
+        pytest.fail(f"ngspice run {name} failed: {r}", pytrace=False)
+    return r
+
+
 def figures_of(results: dict, spec, benches=B.BENCHES) -> dict:
     figs = {}
     for b in benches:
-        figs.update(B.evaluate(b, results[b], spec))
+        figs.update(B.evaluate(b, result_of(results, b), spec))
     return figs
 
 
 def with_fault(figs: dict, results: dict, fault: str, bench: str, spec) -> dict:
     bad = dict(figs)
-    bad.update(B.evaluate(bench, results[fault], spec))
+    bad.update(B.evaluate(bench, result_of(results, fault), spec))
     return bad
 
 

@@ -9,7 +9,7 @@ Benches (tests/cases/, one cell per file; ${...} placeholders filled here):
   zin_vdrive.spice  1 V AC voltage drive (AC-coupled by an ideal cap: the port's DC is zin_ac's),
                     port current sensed by a 0 V source: Z = V(in) / I(in) -> Leq, Rloss, SRF
                     (refined as in zin_ac)
-  zin_tran.spice    20 uA sine at 100 MHz into `in` (Norton source with 50 ohm, DC-blocked),
+  zin_tran.spice    20 uA sine at 100 MHz into `in` (Norton source with RSRC_OHM, DC-blocked),
                     settled for a count of periods; Fourier of V(in) and of the current into `in`
                     -> Z (Leq, Rloss); supply current (core VDD + bias emulation VDDB) averaged
                     over whole periods
@@ -75,7 +75,13 @@ AC = dict(NPD=100, FSTART=10e6, FSTOP=5e9)     # points per decade, sweep ends (
 SRF_REFINE = dict(SPAN=1.03, NPTS=301)
 IAC_A = 1.0                                    # zin_ac probe amplitude
 VAC_V = 1.0                                    # zin_vdrive drive amplitude
-Z0 = 50.0                                      # zin_tran source impedance
+# zin_tran source impedance (Norton).  The bench is stable when Z(s) + RSRC has no right-half-
+# plane zeros (Nyquist of the port Z, 1 kHz..20 GHz, all 3 views x 5 corners x 2 supplies of the
+# first R+C layout): negative Re Z at a parallel resonance (down to -1068 ohm, pex_rc ss 1.62 V)
+# asks RSRC below that, negative Re Z at a series resonance (down to -185 ohm, pex_rc hh 1.62 V)
+# asks RSRC above it; with 50 ohm (a measurement port) pex_rc tt 1.62 V oscillated in the transient
+# (and the Nyquist plot says hh 1.62 V would).  450 ohm is near the geometric middle of 185..1068 ohm.
+RSRC_OHM = 450.0
 CBLK_F = 1e-6                                  # ideal DC-block cap of zin_vdrive and zin_tran
 F_EXTRA = (10e6, 500e6)                        # zin_ac: Z also reported here
 TRAN = dict(IAMP=20e-6,                        # sine amplitude into `in`
@@ -347,7 +353,7 @@ def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: s
         BIAS_LINE=bias_line(spec, design),
         NPD=str(AC["NPD"]), FSTART=_fmt(AC["FSTART"]), FSTOP=_fmt(AC["FSTOP"]),
         SRF_SPAN=_fmt(SRF_REFINE["SPAN"]), SRF_NPTS=str(SRF_REFINE["NPTS"]),
-        IAC=_fmt(IAC_A), VAC=_fmt(VAC_V), Z0=_fmt(Z0), CBLK=_fmt(CBLK_F),
+        IAC=_fmt(IAC_A), VAC=_fmt(VAC_V), RSRC=_fmt(RSRC_OHM), CBLK=_fmt(CBLK_F),
     )
     if bench == "zin_tran":
         tt = tran_times(f0)

@@ -324,7 +324,7 @@ def main(argv=None) -> int:
         "runs": len(jobs), "workers": workers,
         "failed": sorted(f"{v}/{c}/{s}/{b}" for (v, c, s), bs in failed.items() for b in bs),
         "settings": {"solver": B.SOLVER_OPTION, "ac": B.AC, "srf_refine": B.SRF_REFINE, "iac_A": B.IAC_A, "vac_V": B.VAC_V,
-                     "z0_ohm": B.Z0, "cblk_F": B.CBLK_F, "tran": B.TRAN, "f0_Hz": B.f0_hz(spec)},
+                     "rsrc_ohm": B.RSRC_OHM, "cblk_F": B.CBLK_F, "tran": B.TRAN, "f0_Hz": B.f0_hz(spec)},
         "sim_s": round(sim_s, 2),
         "longest_run_s": run_s,
         "wall_s": round(wall, 2),
