@@ -9,7 +9,7 @@ Benches (tests/cases/, one cell per file; ${...} placeholders filled here):
   zin_vdrive.spice  1 V AC voltage drive (AC-coupled by an ideal cap: the port's DC is zin_ac's),
                     port current sensed by a 0 V source: Z = V(in) / I(in) -> Leq, Rloss, SRF
                     (refined as in zin_ac)
-  zin_tran.spice    20 uA sine at 100 MHz into `in` (Norton source with RSRC_OHM, DC-blocked),
+  zin_tran.spice    5 uA sine at 100 MHz into `in` (Norton source with RSRC_OHM, DC-blocked),
                     settled for a count of periods; Fourier of V(in) and of the current into `in`
                     -> Z (Leq, Rloss); supply current (core VDD + bias emulation VDDB) averaged
                     over whole periods
@@ -89,16 +89,18 @@ AC = dict(NPD=100, FSTART=10e6, FSTOP=10e9)    # points per decade, sweep ends (
 SRF_REFINE = dict(SPAN=1.03, NPTS=301)
 IAC_A = 1.0                                    # zin_ac probe amplitude
 VAC_V = 1.0                                    # zin_vdrive drive amplitude
-# zin_tran source impedance (Norton).  The bench is stable when Z(s) + RSRC has no right-half-
-# plane zeros (Nyquist of the port Z, 1 kHz..20 GHz, all 3 views x 5 corners x 2 supplies of the
-# first R+C layout): negative Re Z at a parallel resonance (down to -1068 ohm, pex_rc ss 1.62 V)
-# asks RSRC below that, negative Re Z at a series resonance (down to -185 ohm, pex_rc hh 1.62 V)
-# asks RSRC above it; with 50 ohm (a measurement port) pex_rc tt 1.62 V oscillated in the transient
-# (and the Nyquist plot says hh 1.62 V would).  450 ohm is near the geometric middle of 185..1068 ohm.
-RSRC_OHM = 450.0
+# zin_tran source impedance (Norton).  The bench reaches a steady state only when Z(s) + RSRC has
+# no right-half-plane zeros: negative Re Z at a parallel resonance asks RSRC below |Re Z| there,
+# negative Re Z at a series resonance asks RSRC above it, and the window moves with the view and
+# corner.  50 ohm (a measurement port) settles at every condition the transient runs at
+# (TRAN_ONLY_AT); 450 ohm let the schematic at ss and tt, 1.62 V, oscillate, and 50 ohm let the
+# R+C netlist at tt 1.62 V oscillate (where the transient no longer runs).
+RSRC_OHM = 50.0
 CBLK_F = 1e-6                                  # ideal DC-block cap of zin_vdrive and zin_tran
 F_EXTRA = (10e6, 500e6)                        # zin_ac: Z also reported here
-TRAN = dict(IAMP=20e-6,                        # sine amplitude into `in`
+# 5 uA: at 20 uA the schematic at ss 1.62 V (354 nH, 222 ohm) read Leq 1.5 % and Rloss 2.5 ohm off
+# the AC figures with harmonics still under the HD limits; 5 uA gives 0.1 % and 0.17 ohm there
+TRAN = dict(IAMP=5e-6,                         # sine amplitude into `in`
             NSETTLE=80,                        # periods before the kept window (counted, not seconds)
             NMEAS=20,                          # kept periods (evaluated); one more is saved before
             PPP=400,                           # max time step = 1/PPP period

@@ -127,8 +127,11 @@ def write_figures(path: Path, data: dict) -> None:
     os.replace(tmp, path)
 
 
-def _cell(v, fmt: str) -> str:
-    return "FAILED" if v is None else format(v, fmt)
+def _cell(v, fmt: str, planned: bool = True) -> str:
+    """A figure, "n/r" for a bench not run at this condition (benches_for), FAILED when missing."""
+    if v is None:
+        return "FAILED" if planned else "n/r"
+    return format(v, fmt)
 
 
 def _worst(devs: dict[str, tuple[float, float]]) -> tuple[str, float, float]:
@@ -158,6 +161,7 @@ def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, st
             dev = f"{100 * d / lim:.3g} % ({name})"
         except (KeyError, ZeroDivisionError):
             dev = "n/a"
+        tran = "zin_tran" in B.benches_for(*c)
         note = "" if not failed.get(c) else "  FAILED: " + ", ".join(failed[c])
         rz = g("rez_srf_ohm")
         if rz is not None and rz < 0:
@@ -165,11 +169,11 @@ def table(figs: dict[tuple[str, str, str], dict], conds: list[tuple[str, str, st
         lines.append(
             f"{c[0]:9s} {c[1]:6s} {c[2]:4s} | "
             f"{_cell(g('leq_100M_nH'), '7.3f')} {_cell(g('leq_100M_nH_vdrive'), '7.3f')} "
-            f"{_cell(g('leq_100M_nH_tran'), '8.3f')} | "
+            f"{_cell(g('leq_100M_nH_tran'), '8.3f', tran)} | "
             f"{_cell(g('rloss_100M_ohm'), '8.2f')} {_cell(g('rloss_100M_ohm_vdrive'), '8.2f')} "
-            f"{_cell(g('rloss_100M_ohm_tran'), '8.2f')} | "
+            f"{_cell(g('rloss_100M_ohm_tran'), '8.2f', tran)} | "
             f"{_cell(g('srf_GHz'), '8.4f')} {_cell(g('srf_GHz_vdrive'), '8.4f')} | "
-            f"{_cell(g('idd_mA'), '7.4f')} {_cell(g('idd_mA_tran'), '7.4f')} "
+            f"{_cell(g('idd_mA'), '7.4f')} {_cell(g('idd_mA_tran'), '7.4f', tran)} "
             f"({_cell(g('idd_core_mA'), '6.3f')}) | "
             f"{_cell(rz, '8.1f')} | {dev}{note}")
     return "\n".join(lines)
