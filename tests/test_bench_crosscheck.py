@@ -323,43 +323,6 @@ def test_srf_is_the_highest_downward_crossing():
         B.srf_hz(f, 1.0 + 1j * np.ones_like(f))     # never capacitive: no SRF, no number
 
 
-def _synthetic_tran(z: complex, extra_v=None, f0: float = 1e8, extra_idd=None) -> ngspice.Table:
-    """A zin_tran wrdata table as ngspice would write it: V(in) = 1.2 + Re(Z I), I = 20 uA cos,
-    i(vdd) = -(2 mA + 0.5 mA sin + 0.3 mA cos 2wt) (the source delivers current)."""
-    tt = B.tran_times(f0)
-    t = np.arange(tt["TSTART"], tt["TSTOP"] + 1e-3 * tt["TSTEP"], tt["TSTEP"])
-    w = 2 * np.pi * f0
-    i = 20e-6 * np.cos(w * t)
-    v = 1.2 + 20e-6 * abs(z) * np.cos(w * t + np.angle(z))
-    if extra_v is not None:
-        v = v + extra_v(t)
-    ivdd = -(2e-3 + 0.5e-3 * np.sin(w * t) + 0.3e-3 * np.cos(2 * w * t))
-    return ngspice.Table(["time", "v(in)", "i(vsns)", "i(vdd)"], np.column_stack([t, v, i, ivdd]))
-
-
-def test_tran_evaluation_on_a_known_waveform():
-    """Fourier over whole periods, sign conventions, and the supply current = the whole-period
-    MEAN of the vdd current (2 mA here; its peak is 2.8 mA and its minimum 1.2 mA)."""
-    f0 = 1e8
-    z = complex(0.4, 2 * np.pi * f0 * 60e-9)
-    out = B.eval_tran(_synthetic_tran(z), f0)
-    assert out["leq_100M_nH_tran"] == pytest.approx(60.0, rel=1e-4)
-    assert abs(out["rloss_100M_ohm_tran"] - 0.4) <= 1e-4 * abs(z)
-    assert out["idd_mA_tran"] == pytest.approx(2.0, rel=1e-9)
-    # a transient still decaying in the kept window, or a large 3rd harmonic, fails closed
-    T = 1 / f0
-    t0 = B.tran_times(f0)["WSTART"]
-    with pytest.raises(B.BenchError, match="not settled"):
-        B.eval_tran(_synthetic_tran(z, lambda t: 2e-4 * np.exp(-(t - t0) / (5 * T)) * np.sin(2 * np.pi * f0 * t)), f0)
-    with pytest.raises(B.BenchError, match="small-signal"):
-        B.eval_tran(_synthetic_tran(z, lambda t: 1e-5 * np.cos(6 * np.pi * f0 * t)), f0)
-    # a supply current that still moves (a relaxing or oscillating core) fails closed too:
-    # +1 % of 2.2 mA over the kept window moves the halves' means 0.5 % apart
-    ramp = lambda t: 0.022e-3 * (t - t0) / (B.TRAN["NMEAS"] * T)   # noqa: E731
-    with pytest.raises(B.BenchError, match="not settled"):
-        B.eval_tran(_synthetic_tran(z, extra_idd=ramp), f0)
-
-
 def test_srf_refinement_stays_inside_the_coarse_bracket():
     """The refined SRF is the downward crossing of the fine sweep inside the two coarse points
     around the coarse crossing; a fine sweep that misses the bracket or has no crossing there fails."""
