@@ -1,5 +1,8 @@
 """Run analysis/gyrator_ideal.cir in ngspice .ac and compare Leq, Rloss with the symbolic solution.
 
+The same check runs on the redesigned input stage (analysis/gyrator_ideal_stacked.cir):
+`compare(..., source=zs.STACKED, param_sets=PARAM_SETS_STACKED)`.
+
 The ideal network has a floating-capacitor mode (its determinant carries a factor s), so its DC
 operating point is singular: the deck adds `.option rshunt=1e15` (1e15 ohm from every node to
 ground), which moves that pole to ~1e-4 Hz and changes nothing at the test frequencies.
@@ -31,11 +34,17 @@ PARAM_SETS = (
     dict(gm2=6e-3, gm3=3e-3, gm4=7e-3, gm5=11e-3, gm8=6e-3, c1=0.48e-12, c2=0.2e-12),
     dict(gm2=2e-3, gm3=5e-3, gm4=4e-3, gm5=3e-3, gm8=9e-3, c1=1.5e-12, c2=0.6e-12),
 )
+# the stacked input stage: the same two points, with gm4 deliberately away from gm7 (gm4 drops out;
+# Zin scales as 1/gm7), so agreement also shows that M4 = M7 is no longer needed
+PARAM_SETS_STACKED = (
+    dict(gm2=6e-3, gm3=3e-3, gm4=9e-3, gm7=7e-3, gm5=11e-3, c1=0.48e-12, c2=0.2e-12),
+    dict(gm2=2e-3, gm3=5e-3, gm4=2.5e-3, gm7=4e-3, gm5=3e-3, c1=1.5e-12, c2=0.6e-12),
+)
 
 
-def deck(p: dict, netlist: str | None = None) -> str:
-    """The .ac deck of one parameter set; `netlist` replaces analysis/gyrator_ideal.cir (planted variants)."""
-    net = zs.NETLIST.read_text() if netlist is None else netlist
+def deck(p: dict, netlist: str | None = None, source: Path = zs.NETLIST) -> str:
+    """The .ac deck of one parameter set; `netlist` replaces the `source` netlist (planted variants)."""
+    net = source.read_text() if netlist is None else netlist
     params = " ".join(f"{k}={v}" for k, v in p.items())
     lines = [
         "* ideal gyrator .ac check",
@@ -53,23 +62,28 @@ def deck(p: dict, netlist: str | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def symbolic(p: dict) -> tuple[float, float]:
-    res = zs.solve(matched=True)
+def symbolic(p: dict, source: Path = zs.NETLIST) -> tuple[float, float]:
+    """Leq, Rloss of the matched symbolic solution of `source` at the parameter set p."""
+    res = zs.solve(matched=True) if source == zs.NETLIST else zs.solve_stacked(matched=True)
     leq, rloss = zs.leq_rloss(res["Zin"])
-    subs = {zs.GM[2]: p["gm2"], zs.GM[3]: p["gm3"], zs.GM[4]: p["gm4"], zs.GM[5]: p["gm5"],
-            zs.GM[8]: p["gm8"], zs.C1: p["c1"], zs.C2: p["c2"]}
-    return float(leq.subs(subs)), float(rloss.subs(subs))
+    subs = {sym: p[f"gm{k}"] for k, sym in zs.GM.items() if f"gm{k}" in p}
+    subs.update({zs.C1: p["c1"], zs.C2: p["c2"]})
+    leq, rloss = leq.subs(subs), rloss.subs(subs)
+    if leq.free_symbols or rloss.free_symbols:
+        raise ValueError(f"parameter set leaves {leq.free_symbols | rloss.free_symbols} open")
+    return float(leq), float(rloss)
 
 
-def compare(run_root: Path, netlist: str | None = None) -> list[dict]:
+def compare(run_root: Path, netlist: str | None = None, source: Path = zs.NETLIST,
+            param_sets: tuple = PARAM_SETS) -> list[dict]:
     """Every (parameter set, frequency): ngspice Leq/Rloss beside the symbolic ones.
 
-    The symbolic side is always that of analysis/gyrator_ideal.cir; `netlist` (a planted variant)
-    changes only what ngspice simulates."""
+    The symbolic side is always that of `source` (analysis/gyrator_ideal.cir unless told); `netlist`
+    (a planted variant) changes only what ngspice simulates."""
     rows = []
-    for k, p in enumerate(PARAM_SETS):
-        res = ngspice.run(deck(p, netlist), run_root / f"set{k}", "ideal")
-        leq_s, r_s = symbolic(p)
+    for k, p in enumerate(param_sets):
+        res = ngspice.run(deck(p, netlist, source), run_root / f"set{k}", "ideal")
+        leq_s, r_s = symbolic(p, source)
         for i, f in enumerate(FREQS_HZ):
             re_, im_ = res.measures.get(f"real(z{i})"), res.measures.get(f"imag(z{i})")
             if re_ is None or im_ is None or not (math.isfinite(re_) and math.isfinite(im_)):

@@ -2,7 +2,9 @@
 
 The netlist is parsed (G and C lines only), nodal equations are built with sympy and solved for the
 node voltages and the port current.  Run as a script to print the results; the tests import
-`solve()` and `paper()`.
+`solve()` and `paper()`.  `solve_network()` does the same for any netlist text of this form (the
+stacked input stage of analysis/gyrator_ideal_stacked.cir and planted variants) and also returns
+every element's small-signal current, for KCL statements.
 """
 from __future__ import annotations
 
@@ -24,11 +26,17 @@ VIN = sp.Symbol("Vin")
 # the matched pairs of the reconstruction (analysis/README.md)
 MATCHED = {GM[1]: GM[2], GM[6]: GM[5], GM[9]: GM[5], GM[7]: GM[4]}
 
+# the redesigned input stage (issue 6): M4 stacked on M7 through a node e of their own.  Its
+# identities need only M1=M2 and M5=M6=M9; gm4 and gm7 stay free (analysis/zin_stacked.py).
+STACKED = HERE / "gyrator_ideal_stacked.cir"
+MATCHED_STACKED = {GM[1]: GM[2], GM[6]: GM[5], GM[9]: GM[5]}
 
-def parse(path: Path = NETLIST):
-    """Elements of the netlist as (kind, name, nodes, value-symbol)."""
+
+def parse(path: Path | str = NETLIST):
+    """Elements of the netlist as (kind, name, nodes, value-symbol); `path` may also be netlist text."""
+    text = path.read_text() if isinstance(path, Path) else path
     elems = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         line = line.split(";")[0].strip()
         if not line or line[0] in "*.":
             continue
@@ -44,30 +52,57 @@ def parse(path: Path = NETLIST):
     return elems
 
 
-@lru_cache(maxsize=None)
-def solve(matched: bool = False):
-    """Node voltages (per unit of Vin) and Zin.  Port current = current the source pushes into 'in'."""
-    elems = parse()
+def _kcl(elems):
+    """Node-voltage symbols, the KCL sums (current LEAVING each node through the elements) and each
+    element's current (G: drain -> source through the element; C: first node -> second)."""
     nodes = sorted({n for _, _, ns, _ in elems for n in ns} - {"0", "in"})
     V = {n: sp.Symbol("V_" + n) for n in nodes}
     V["0"] = 0
     V["in"] = VIN
-    kcl = {n: 0 for n in nodes + ["in"]}  # sum of currents LEAVING each node through elements
-    for kind, _, ns, val in elems:
+    kcl = {n: 0 for n in nodes + ["in"]}
+    branch = {}
+    for kind, name, ns, val in elems:
         if kind == "G":
             d, so, cp, cn = ns
-            i = val * (V[cp] - V[cn])  # flows d -> so through the element
-            if d in kcl:
-                kcl[d] += i
-            if so in kcl:
-                kcl[so] -= i
+            i = val * (V[cp] - V[cn])
         else:
-            a, b = ns
-            i = s * val * (V[a] - V[b])
-            if a in kcl:
-                kcl[a] += i
-            if b in kcl:
-                kcl[b] -= i
+            d, so = ns
+            i = s * val * (V[d] - V[so])
+        branch[name] = i
+        if d in kcl:
+            kcl[d] += i
+        if so in kcl:
+            kcl[so] -= i
+    return nodes, V, kcl, branch
+
+
+def solve_network(netlist: Path | str, ties: dict | None = None):
+    """Node voltages and element currents per unit of Vin, the port current `Iin` (what the source
+    pushes into 'in') and Zin of a netlist of this form; `ties` (a matched-pair substitution such
+    as MATCHED) is applied to every result."""
+    nodes, V, kcl, branch = _kcl(parse(netlist))
+    sol = sp.solve([kcl[n] for n in nodes], [V[n] for n in nodes], dict=True)[0]
+    iin = sp.simplify(kcl["in"].subs(sol) / VIN)
+    out = {n: sp.simplify(sol[V[n]] / VIN) for n in nodes}
+    out.update({"I_" + k: sp.simplify(v.subs(sol) / VIN) for k, v in branch.items()})
+    out["Iin"] = iin
+    out["Zin"] = sp.simplify(1 / iin)
+    if ties:
+        out = {k: sp.simplify(v.subs(ties)) for k, v in out.items()}
+    return out
+
+
+@lru_cache(maxsize=None)
+def solve_stacked(matched: bool = True):
+    """solve_network() of analysis/gyrator_ideal_stacked.cir, with MATCHED_STACKED when `matched`."""
+    return solve_network(STACKED, MATCHED_STACKED if matched else None)
+
+
+@lru_cache(maxsize=None)
+def solve(matched: bool = False):
+    """Node voltages (per unit of Vin) and Zin.  Port current = current the source pushes into 'in'."""
+    elems = parse()
+    nodes, V, kcl, _ = _kcl(elems)
     sol = sp.solve([kcl[n] for n in nodes], [V[n] for n in nodes], dict=True)[0]
     iin = sp.simplify(kcl["in"].subs(sol))  # current leaving 'in' into the circuit = source current
     zin = sp.simplify(VIN / iin)
