@@ -17,6 +17,12 @@ SPICE deck templates (${NAME} placeholders):
 Circuit and text cases:
   ideal_m4m7_scaled   the ideal-VCCS netlist with M4 = M7 scaled: Zin moved a chosen amount
                       (tests/test_hand_analysis.py, the 1 % gate at its limit)
+  ideal_stacked_m7_scaled    the stacked input stage (analysis/gyrator_ideal_stacked.cir) with M7's
+                      (or M4's) gm scaled in ngspice (tests/test_hand_analysis_v2.py, the 1 % gate
+                      at its limit; M4 must change nothing)
+  ideal_stacked_old_stage    the stacked netlist rewired to the old stage (M4 source, M7 drain on v1)
+  ideal_stacked_m7_gate_v2   the stacked netlist with M7's gate on v2 instead of v4
+  (_ideal_edit: the shared line-replacing helper of these three)
   netlist_fault_*     one planted fault each in the gyrator_core LVS netlist
   sch_stale_c1_w      a committed schematic stale against the yaml
   sym_bench           an xschem bench instancing one symbol
