@@ -11,6 +11,10 @@ was rebuilt from Sections II and IV and eqs. 2-5, then checked symbolically and 
 | `zin_symbolic.py` | parses that netlist, solves it with sympy, checks eqs. 2-5 as identities |
 | `ideal_ngspice.py` | the same netlist in ngspice `.ac`, compared with the symbolic Leq/Rloss (exit 1 past the 1 % gate) |
 | `sizing.py` | gm/ID sizing from `devices/` tables, hand predictions for the benches |
+| `gyrator_ideal_stacked.cir` | the redesigned input stage (issue 6): M4 stacked on M7 through a node `e` of their own |
+| `zin_stacked.py` | its identities (eqs. 2-5, KCL at `e` and `v1`, Zin ~ 1/gm7); `--ngspice` runs it through `ideal_ngspice.compare` and the 1 % gate |
+| `core_model.py` | small-signal model of the redesigned core with gds, gmb and node capacitances: Leq, Rloss, the floating-capacitor mode, Z_lf, the loop gain, against C1, C2, L and a trim current |
+| `../tests/test_hand_analysis_v2.py` | the stacked stage's identities, its ngspice agreement and the 1 % gate at its limit on it (`../tests/cases/ideal_stacked_m7_scaled.py`), planted topologies (`ideal_stacked_old_stage.py`, `ideal_stacked_m7_gate_v2.py`), and the model's known answer (gate `core_model.KNOWN_ANSWER_REL_TOL` = 1e-6 with its cases 1.05x and 0.95x on both sides) |
 | `../tests/test_hand_analysis.py` | the identities, the ngspice gate (`ideal_ngspice.zin_mismatches`: Leq and Rloss each within `ZIN_REL_TOL` = 1 % of the symbolic figure) with its cases 1.05 % (fail) and 0.95 % (pass) above and below, planted in ngspice by `../tests/cases/ideal_m4m7_scaled.py`, and planted wrong topologies |
 | `../tests/test_sizing.py` | the sizing against each device alone in ngspice (`sizing.gm_mismatch`: gm within `GM_CHECK_REL_TOL` = 15 % of the measured gm) with its cases 15.75 % (fail) and 14.25 % (pass) on both sides, planted by scaling M6's multiplier and current together |
 
@@ -135,3 +139,74 @@ extraction); the sweeps name their own source.
   0.5-4x its fixed-code value (25-200 fF) on the schematic core (tt, 1.8 V) and fits eq. 5's K
   against the hand gm: **K = 0.0007** (0.00067, R0 fitted 98.6 ohm; the MESFET original: 0.3-0.4),
   while Leq moves 61 % over the same sweep.  In the bulk port C2 is an Leq knob, not an Rloss knob.
+
+## The redesigned input stage (issue 6): M4 stacked on M7
+
+`gyrator_ideal_stacked.cir` keeps the six-FET generator (M1-M3, M5, M6, M9, C1, C2) and replaces
+the input stage: **M4 drain = the port, gate v2, source e; M7 drain e, gate v4, source gnd**, with
+v4 the old vd (= V2 - V1 by M9/M6) and e a node of its own.  M8 is left out: in the old netlist it
+is a pure cascode whose gm8 drops out, and here M4 is M7's cascode.  `python analysis/zin_stacked.py
+--ngspice` prints, each `True` as an exact sympy identity (M1 = M2, M5 = M6 = M9 only):
+
+- V1, V2 are eqs. 2-3; Leq, Rloss are eqs. 4-5 (K = 1) with the paper's gm4 read as gm7, and with
+  M4 = M7 they are the printed equations term for term;
+- KCL at e: i4 = i7, so the port current is gm7 v4 (`Iin/Vin = 2*C2*gm2*gm3*gm7/(...)`);
+- KCL at v1: only M1, M2 and C1 meet there, i1 - i2 = s C1 (V2 - V1), so I1 = I2 at DC on every
+  die, and V1, V2 contain neither gm4 nor gm7;
+- Zin contains no gm4 even with nothing matched, and gm7 Zin contains no gm7: Zin scales as 1/gm7.
+  M4 = M7 is no longer needed.  The old stage still needs it: `tests/cases/ideal_stacked_old_stage.py`
+  (M4's source and M7's drain back on v1) gives eqs. 2-5 with M4 = M7 and is not s L + R without.
+
+ngspice, with gm4 9 / 2.5 mS against gm7 7 / 4 mS on purpose: "ngspice vs symbolic: 6 rows, largest
+relative difference 3.57e-07 (gate 1%), 0 outside".  M7's gm scaled by 1/(1 +- 1.05 %) fails the gate
+and by 1/(1 +- 0.95 %) passes; M4's gm halved in ngspice changes nothing; M7's gate on v2 fails.
+
+### The small-signal model (`core_model.py`)
+
+Numeric nodal matrices G + sC of the linearised core (why numeric, the assumptions and the nominal
+sizing are in its docstring): gm, gds, Cgg from the committed gm/ID tables at each device's current
+density (sized at tt by gm/ID, then evaluated at the corner), Cgd = CGDO W from the kit model cards,
+Cgs = Cgg - Cgd, zero-bias junctions with the xschem default diffusion geometry, bodies tied to
+sources (no gmb) unless asked, no MIM bottom plate, no wiring.  It gives Zin at 100 MHz, the poles
+(open port and into 50 ohm), the floating-capacitor mode (the pole that leaves s = 0 as the
+parasitics are switched on) with its residue, Z_lf = Zin(0), and the DC loop gain A0 of the loop
+v1 -> v4 -> v3 -> v1 (det G = det G_broken (1 - A0): a real pole crosses the origin where A0 crosses 1).
+Known answer: with gds, gmb and device caps at 0 it gives "Leq 59.028 nH, Rloss 0.906 ohm; eqs. 4-5
+(gm7) 59.028 nH, 0.906 ohm", and the symbolic Zin within 1e-6 at 30/100/300 MHz.
+
+What `python analysis/core_model.py` prints (tt, C1 0.5 pF, C2 230 fF, nominal sizing of the
+docstring; "short" = every L 0.15 um, "M2,M6 L0.5" = the cascode across C1 and the CS device whose
+drain is v4 at L 0.5 um, same gm/ID).  The sizing is a point to show the mechanisms, not the
+schematic's; the schematic comparison is deliverable 2's.
+
+- **The mode term is what C2 moves Leq by.**  Over C2 100 -> 300 fF (trim 0) Leq moves +94.94 nH in
+  the short core, +96.97 nH of it the mode term, while the static part stays at 85.06 -> 83.02 nH.
+  With M2, M6 at L 0.5: +38.50 nH, +29.08 nH of it the mode term (static 67.02 -> 76.44 nH).
+- **Z_lf and its sign.**  1/gm7 = 166.7 ohm.  gds2 + gds6 carry Z_lf down by -110.9 ohm (short,
+  Z_lf 88.1 ohm) and -20.2 ohm (L 0.5, Z_lf 178.8 ohm); with 40 uA fed into v3 by -250.7 ohm
+  (short, Z_lf -51.6 ohm) and -46.1 ohm (L 0.5, Z_lf 152.9 ohm); L 0.35 gives -27.5 / -62.9 ohm.
+  So the longer channels shrink that term by about 5x here (the issue's note: about 10x), and the
+  mode's share of the Leq change over C2 by 96.97 -> 29.08 nH.
+- **The trim current at v3 sets the loop gain and places the pole.**  Drawing current out of v3
+  lowers A0, feeding it in raises it: short core A0 (open) 0.8794 / 0.9013 / 0.9498 at +20 / 0 /
+  -40 uA, the pole from -220.74 to -87.64 MHz.  Into 50 ohm the short core turns unstable at -40 uA:
+  "A0 50" 1.0003 and Z_lf -51.6 ohm (< -50 ohm) while the open port is still stable -- the issue's
+  trade.  With M2, M6 at L 0.5 the same trims stay stable (Z_lf 152.9 ohm at -40 uA).
+- **Per corner.**  The trim that puts the mode at -10 MHz (L 0.5 variant, same W, ideal bias
+  currents) is -66.6 / -39.9 / -58.0 uA at tt / ss / ff; there Leq moves +8.7 / +10.0 / +7.1 % over
+  C2 100 -> 300 fF, stable open and into 50 ohm, Z_lf 4.6 / 28.6 / -29.8 ohm.  The trim moves with
+  the corner, as the issue expects (a per-die code).
+- **What this sizing does not reach.**  Rloss stays positive: 106 / 129 / 219 ohm at C2 10 / 100 /
+  1000 fF (tt, trimmed), and the fitted eq. 5 K is 0.096 (short) and 0.044 (L 0.5) against the
+  paper's 0.3-0.4; node capacitances alone give K 0.101, gds alone -0.009 (the L 0.5 variant).
+  The L 0.5 devices at the same gm/ID put 707.0 fF of grounded capacitance on v1 (84.7 fF short),
+  more than C1.  Leq = L0 + slope x C1 at constant C1/C2: L0 71.02 nH, slope 99.0 nH/pF (short);
+  L0 8.57 nH, 73.6 nH/pF (L 0.5); eq. 4 gives 118.1 nH/pF.  Reaching Rloss 0 +- 10 ohm needs a
+  different gm split (R0 = (gm2 + gm3)/(2 gm3 gm7) is 250 ohm here) -- the schematic's job.
+- **Checks (L 0.5, trim 0, Leq / Rloss at 100 MHz, mode pole).**  As above 44.42 nH / 157.2 ohm /
+  -79.51 MHz.  The present core's AC couplings (2 pF, 200 kohm; port divider) give 27.25 nH /
+  178.1 ohm: their corners are far below 100 MHz, but each 2 pF coupling divides against the gate
+  capacitance behind it (Cgs6 442.4 fF at L 0.5, Cgs3 123.2 fF), so M6 and M3 see less than v1 and
+  the port: size the couplings against those gates or DC-couple.  Own-well junctions: 48.98 nH.  M2's
+  body at vss (gmb2): 22.13 nH, 180.8 ohm, the mode at -248.36 MHz.  M7's gm -10 %: 48.46 nH,
+  173.0 ohm, the mode unmoved (-79.41 MHz); M4's gm -10 %: 44.92 nH, 158.0 ohm.
