@@ -60,9 +60,9 @@ C1_DEFAULT, C2_DEFAULT = 0.6e-12, 0.15e-12
 
 # bench references (ideal, bench side): total current of the core device each pin mirrors
 BIAS = {
-    "I1": 400e-6,        # M1 (vbn1 mirror) = I2 by KCL at v1
+    "I1": 600e-6,        # M1 (vbn1 mirror) = I2 by KCL at v1
     "I6": 300e-6,        # M6 (vbn6 mirror) = I9; I5 = I6 + trim
-    "IMP2": 480e-6,      # MP2 (vbp mirror); MPI, MPIB by width ratio
+    "IMP2": 560e-6,      # MP2 (vbp mirror); MPI, MPIB by width ratio
     "V1_LEVEL": 0.30,    # vb2 = this + VGS of an M2 finger at I1 (sets v1)
     "VG3": 0.40,         # fixed gate reference of M3 (sets V2 = VG3 + VSG3)
 }
