@@ -51,7 +51,7 @@ is 0.34 V against the diode's), I6 300 uA, IMP2 560 uA, v1 level 0.30 V, vg3 0.4
 ## Figures reached (printed by `study.py`, this commit's sizes)
 | condition | Leq @R=0 min / max nH | Rloss span on grid ohm | +-10 ohm @40 / 60 / 80 nH: Leq shift % | Idd max mA | check point (band, trim uA, C1 pF, C2 fF): Leq nH, R ohm | SRF GHz | kick growth open / 50 ohm |
 |---|---|---|---|---|---|---|---|
-| tt 1.8 V | 14.6 / 405.4 | -331.6 .. 478.7 | miss / miss / miss | 1.74 | 2... see note: 1, -20, 1.2, 200: 55.5, 6.2 | 0.59 | 0.52 / 0.17 |
+| tt 1.8 V | 14.6 / 405.4 | -331.6 .. 478.7 | miss / miss / miss | 1.74 | 1, -20, 1.2, 200: 55.5, 6.2 | 0.59 | 0.52 / 0.17 |
 | tt 1.62 V | 37.0 / 493.7 | -566.9 .. 567.5 | miss / miss / miss | 1.65 | 1, -20, 1.0, 200: 88.2, 6.6 | 0.53 | 0.02 / 0.10 |
 | ss 1.8 V | 51.8 / 488.5 | -963.1 .. 546.7 | miss / 80.4 / miss | 1.69 | 2, +0, 1.2, 300: 96.6, 7.9 | 0.71 | 0.52 / 0.15 |
 | ss 1.62 V | 76.0 / 887.6 | -1744.9 .. 747.4 | miss / miss / miss | 1.60 | 2, +20, 1.2, 300: 91.9, 18.9 | 0.53 | 0.05 / 0.16 |
@@ -64,8 +64,6 @@ How to read the table:
 - **Kick growth:** the peak |v(in) - v_end| in the last third of 3 us over the peak in the middle third. Below 1 means
   decaying, and no check point grew. This was checked at one point per condition only, with Rloss > 0 there.
   No pole fit was done, so the stability row is not covered.
-- **Correction to the tt 1.8 V row:** the check-point cell carries a stray "2... see note:" prefix. The printed tuple is
-  "1, -20, 1.2, 200: 55.5, 6.2" (band 1, trim -20 uA, C1 1.2 pF, C2 200 fF: 55.5 nH, 6.2 ohm).
 
 Rows against the issue:
 
