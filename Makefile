@@ -94,6 +94,8 @@ hand: setup kit
 	$(PY) analysis/zin_symbolic.py
 	$(PY) analysis/ideal_ngspice.py
 	$(PY) analysis/sizing.py
+	$(PY) analysis/zin_stacked.py --ngspice
+	$(PY) analysis/core_model.py
 
 # ---- devices: characterisation of the kit's devices the design uses --------------------
 devices: setup kit
