@@ -447,7 +447,12 @@ inventory:
     block: inductor core
     item: "bench: port stability, open and into 50 ohm, by a pole fit and a transient kick that agree"
     release: first
-    proof: []
+    proof:
+      - tests/test_stability.py::test_known_answer_both_methods
+      - tests/test_stability.py::test_kick_limit
+      - tests/test_stability.py::test_runaway_limit
+      - tests/test_stability.py::test_fit_finds_the_pole_side
+      - tests/test_stability.py::test_core_schematic_both_methods_agree
 
   # ---- (3) C1/C2 banks -------------------------------------------------------------------
   - id: c1_bank

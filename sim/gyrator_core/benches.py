@@ -350,15 +350,13 @@ def tran_times(f0: float) -> dict:
     return dict(T=T, TSTART=(n0 - 1) * T, WSTART=n0 * T, TSTOP=(n0 + nm) * T, TSTEP=T / ppp, TMAX=T / ppp)
 
 
-def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: str,
-                 netlist_path: Path) -> str:
-    if bench not in BENCHES:
-        raise BenchError(f"unknown bench {bench!r}")
+def common_values(*, spec: dict, design: dict, corner: str, supply: str, netlist_path: Path) -> dict:
+    """The placeholders every bench template shares: models, temperature, solver, supplies, the DUT
+    and the bias emulation."""
     cond = spec["conditions"]
     lib_section = (cond.get("model_lib") or {}).get(corner, corner)
     name, ports = dut_ports(netlist_path, design)
-    f0 = f0_hz(spec)
-    vals = dict(
+    return dict(
         LIB=ngspice.lib_line(lib_section),
         TEMP=_fmt(float(cond["temperature_C"])),
         SOLVER_OPTION=SOLVER_OPTION,
@@ -367,6 +365,16 @@ def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: s
         DUT_LINE=dut_line(name, ports),
         BIAS_EMULATION=render_bias_emulation(spec, design).rstrip("\n"),
         BIAS_LINE=bias_line(spec, design),
+    )
+
+
+def render_bench(bench: str, *, spec: dict, design: dict, corner: str, supply: str,
+                 netlist_path: Path) -> str:
+    if bench not in BENCHES:
+        raise BenchError(f"unknown bench {bench!r}")
+    f0 = f0_hz(spec)
+    vals = dict(
+        **common_values(spec=spec, design=design, corner=corner, supply=supply, netlist_path=netlist_path),
         NPD=str(AC["NPD"]), FSTART=_fmt(AC["FSTART"]), FSTOP=_fmt(AC["FSTOP"]),
         SRF_SPAN=_fmt(SRF_REFINE["SPAN"]), SRF_NPTS=str(SRF_REFINE["NPTS"]),
         IAC=_fmt(IAC_A), VAC=_fmt(VAC_V), RSRC=_fmt(RSRC_OHM), CBLK=_fmt(CBLK_F),

@@ -66,6 +66,14 @@ own operating point and the transient mean.  Leq, SRF and Idd agree within 2 %, 
 resistors).  The R+C transient takes 8-13 minutes a run, so it runs at tt / 1.8 V only; the
 voltage-driven bench checks every figure of every condition.
 
+Port stability (`sim/gyrator_core/stability.py`, tests in `tests/test_stability.py`): an AAA
+rational fit of Z(s) and of 1/(Z(s) + 50 ohm) over 10 kHz-10 GHz with no stability enforced (right-
+half-plane poles inside the trusted band), and a transient kick (1 fC) with the port open and into
+50 ohm (the response must decay and the port must come back to its operating point).  Both
+methods must agree; known-answer tanks with their pole at +-1 % of omega, and the kick's own limits,
+are tested.  The fixed-code core: open port unstable (pole at 1.22 GHz, the port runs to the rail),
+stable into 50 ohm, at tt 1.8 V on the schematic.
+
 ## CI
 
 `.ci/run` installs what the base image lacks (apt-get), then `pgflow/toolcheck.py` fails clearly
