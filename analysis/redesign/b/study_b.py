@@ -1,0 +1,297 @@
+"""Strategy B study: large C1/C2, continuous trim root-found per point; print the issue-6 rows per condition.
+
+    PYTHONPATH=. taskset -c 2-7 .venv/bin/python -m analysis.redesign.b.study_b            # 6 conditions
+    PYTHONPATH=. taskset -c 2-7 .venv/bin/python -m analysis.redesign.b.study_b --only tt/1.8
+
+Per condition (tt/ss/ff x 1.8/1.62 V, 27 C), each ngspice run in its own folder under
+build/redesign_b/, `set num_threads=1` (pgflow.ngspice), at most 2 runs at a time:
+
+  map     per band: one process loops (`alter`) over trim x C1 x C2, Zin at 100 MHz, Idd per trim.
+  solve   (Python, on the map) for each band and C1 line: the C2 crossings of Rloss = -10, 0, +10 ohm
+          (linear interpolation along C2) and the signed Leq slope s = (L(+10) - L(-10)) / L(0);
+          the trim is root-found where s = 0 (Leq flat over the +-10 ohm C2 span: the
+          floating-capacitor mode's share of Leq stops moving with C2), linear between grid trims;
+          then C1 for 40 / 60 / 80 nH at Rloss 0 on that line (linear in C1).
+  refine  one process: at each target's (band, trim*, C1*) a dense C2 sweep, crossings re-measured
+          (exact trim/C1, dense C2), Leq change over -10..+10 ohm.
+  check   one process: at each target's Rloss 0 and +10 ohm points, Zin 10 kHz - 5 GHz (SRF at the
+          80 nH point, pole fit of Zin and of 1/(Zin + 50): analysis/redesign/b/polefit.py), and a
+          current kick (1 uA x 1 ns) with the port open and into 50 ohm, 1 us: peak |v(in) - v_end|
+          in the last half over the first half (< 1: decaying).  Counts only, no time limits.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[3]
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from analysis.redesign.b import core_b, polefit, sim_b  # noqa: E402
+from pgflow import ngspice  # noqa: E402
+
+CONDITIONS = [(c, v) for c in ("tt", "ss", "ff") for v in ("1.8", "1.62")]
+BANDS = (1, 2)
+TRIMS_A = tuple(x * 1e-6 for x in range(-140, 81, 10))     # > 0 drawn out of v3, < 0 fed into it
+C1S_F = tuple(x * 1e-12 for x in (0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0))
+C2S_F = tuple(x * 1e-12 for x in (0.03, 0.05, 0.07, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4,
+                                   0.5, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2))
+TARGETS_NH = (40.0, 60.0, 80.0)
+R_SPAN = 10.0
+N_C2_REFINE = 41
+KICK = dict(AMP=1e-6, WIDTH=1e-9, TSTOP=1e-6, TSTEP=0.2e-9)
+MAX_PROCS = 2
+
+
+def tag_of(corner: str, vdd: str) -> str:
+    return f"{corner}_{vdd.replace('.', 'p')}"
+
+
+# ---------------------------------------------------------------- map + solve
+def crossing(x: np.ndarray, r: np.ndarray, leq: np.ndarray, target: float):
+    """First C2 where Rloss crosses target (rising or falling), with Leq there; None if not."""
+    for i in range(len(x) - 1):
+        a, b = r[i] - target, r[i + 1] - target
+        if a == 0 or a * b < 0:
+            t = a / (a - b)
+            return x[i] + t * (x[i + 1] - x[i]), leq[i] + t * (leq[i + 1] - leq[i])
+    return None
+
+
+def line_figures(c2, r, leq) -> dict | None:
+    lo, z, hi = (crossing(c2, r, leq, t) for t in (-R_SPAN, 0.0, R_SPAN))
+    if not (lo and z and hi):
+        return None
+    return dict(c2_lo=lo[0], c2_0=z[0], c2_hi=hi[0], l_lo=lo[1], l0=z[1], l_hi=hi[1],
+                slope=(hi[1] - lo[1]) / z[1])
+
+
+def solve_band(arr: np.ndarray) -> dict:
+    """Per C1: the trim where the signed Leq slope over the +-10 ohm span crosses 0, and Leq there."""
+    per_c1 = {}
+    for c1 in C1S_F:
+        figs = []
+        for trim in TRIMS_A:
+            sel = arr[(arr[:, 0] == trim) & (arr[:, 1] == c1)]
+            sel = sel[np.argsort(sel[:, 2])]
+            f = line_figures(sel[:, 2], sel[:, 3], sel[:, 4])
+            figs.append((trim, f))
+        roots = []
+        for (t0, f0), (t1, f1) in zip(figs, figs[1:]):
+            if f0 and f1 and f0["slope"] * f1["slope"] <= 0 and f0["slope"] != f1["slope"]:
+                u = f0["slope"] / (f0["slope"] - f1["slope"])
+                roots.append(dict(trim=t0 + u * (t1 - t0),
+                                  **{k: f0[k] + u * (f1[k] - f0[k]) for k in f0 if k != "slope"}))
+        if roots:
+            # several roots: the one with the smallest Leq change is the flat point we want
+            per_c1[c1] = min(roots, key=lambda q: abs(q["l_hi"] - q["l_lo"]) / q["l0"])
+    return per_c1
+
+
+def target_point(per_c1: dict, l_target: float):
+    """Interpolate C1 (and trim) for Leq0 = l_target along the flat-trim line; None if out of range."""
+    c1s = sorted(per_c1)
+    for a, b in zip(c1s, c1s[1:]):
+        la, lb = per_c1[a]["l0"], per_c1[b]["l0"]
+        if (la - l_target) * (lb - l_target) <= 0 and la != lb:
+            u = (l_target - la) / (lb - la)
+            q = {k: per_c1[a][k] + u * (per_c1[b][k] - per_c1[a][k]) for k in per_c1[a]}
+            q["c1"] = a + u * (b - a)
+            return q
+    return None
+
+
+def choose_points(solved: dict) -> dict:
+    """For each target: band 1 where it reaches, else band 2 (40 nH prefers band 2)."""
+    out = {}
+    for tgt in TARGETS_NH:
+        order = (2, 1) if tgt <= 40.0 else (1, 2)
+        for band in order:
+            q = target_point(solved[band], tgt)
+            if q is not None:
+                out[tgt] = dict(band=band, **q)
+                break
+        else:
+            # nearest reachable Leq0 on any flat line, for the miss row
+            near = [(abs(v["l0"] - tgt), band, c1, v) for band in BANDS for c1, v in solved[band].items()]
+            out[tgt] = None if not near else dict(miss=True, band=min(near)[1], c1=min(near)[2],
+                                                   **min(near)[3])
+    return out
+
+
+# ---------------------------------------------------------------- refine (dense C2 at the exact point)
+def refine(corner: str, vdd: str, pts: dict) -> dict:
+    """Dense C2 sweep at each target's exact (band, trim, C1), both bands in one process."""
+    out = {}
+    for band in BANDS:
+        mine = {t: q for t, q in pts.items() if q and not q.get("miss") and q["band"] == band}
+        if not mine:
+            continue
+        plist, owner = [], []
+        for tgt, q in mine.items():
+            c2s = np.linspace(0.5 * q["c2_lo"], 1.6 * q["c2_hi"], N_C2_REFINE)
+            plist += [(q["trim"], q["c1"], c2) for c2 in c2s]
+            owner += [tgt] * len(c2s)
+        arr, idd = sim_b.run_points(corner, vdd, plist, f"refine{band}", band=band)
+        for tgt in mine:
+            sel = arr[np.array(owner) == tgt]
+            f = line_figures(sel[:, 2], sel[:, 3], sel[:, 4])
+            out[tgt] = dict(band=band, trim=mine[tgt]["trim"], c1=mine[tgt]["c1"], figs=f,
+                            idd_mA=idd[min(idd, key=lambda t: abs(t - mine[tgt]["trim"]))])
+    return out
+
+
+# ---------------------------------------------------------------- check (AC sweep, pole fit, kick)
+def check(corner: str, vdd: str, ref: dict) -> dict:
+    """Per band one process: for each point (R 0 and +10 of each target) AC 10k-5G and two kicks."""
+    res = {}
+    k = KICK
+    for band in BANDS:
+        pts = [(tgt, which, r) for tgt, r in ref.items() if r["band"] == band and r["figs"]
+               for which in ("0", "hi")]
+        if not pts:
+            continue
+        run_dir = sim_b.OUT / f"{tag_of(corner, vdd)}_check{band}"
+        lines = [sim_b.header(corner, vdd, band=band),
+                 f"IAC 0 in dc 0 ac 1 pulse(0 {k['AMP']:g} 10n 0.1n 0.1n {k['WIDTH']:g} 1)",
+                 "RLOAD in rl 50", "SLOAD rl 0 sw 0 swmod", "VSWC sw 0 0",
+                 ".model swmod sw vt=0.5 ron=1e-3 roff=1e15", ".control"]
+        for i, (tgt, which, r) in enumerate(pts):
+            f = r["figs"]
+            c2 = f["c2_0"] if which == "0" else f["c2_hi"]
+            lines += sim_b.trim_lines(r["trim"]) + [
+                f"alter c.xdut.c1 = {r['c1']:g}", f"alter c.xdut.c2 = {c2:g}", "alter VSWC dc = 0",
+                "ac dec 40 1e4 5e9", ngspice.wrdata_lines(f"z{i}.txt", ["v(in)"]).strip(),
+                f"tran {k['TSTEP']:g} {k['TSTOP']:g} 0 {k['TSTEP']:g}",
+                "let dv = abs(v(in) - v(in)[length(v(in))-1])",
+                f"meas tran pa{i} max dv from=10n to={k['TSTOP'] / 2:g}",
+                f"meas tran pb{i} max dv from={k['TSTOP'] / 2:g} to={k['TSTOP']:g}",
+                "alter VSWC dc = 1",
+                f"tran {k['TSTEP']:g} {k['TSTOP']:g} 0 {k['TSTEP']:g}",
+                "let dv = abs(v(in) - v(in)[length(v(in))-1])",
+                f"meas tran qa{i} max dv from=10n to={k['TSTOP'] / 2:g}",
+                f"meas tran qb{i} max dv from={k['TSTOP'] / 2:g} to={k['TSTOP']:g}"]
+        lines += [".endc", ".end"]
+        r = ngspice.run("\n".join(lines) + "\n", run_dir, "check")
+        m = r.measures
+        for i, (tgt, which, rr) in enumerate(pts):
+            tb = ngspice.read_wrdata(run_dir / f"z{i}.txt")
+            f_hz, z = tb.data[:, 0], tb.col("v(in)")
+            w = 2 * np.pi * f_hz
+            i100 = int(np.argmin(abs(f_hz - 1e8)))
+            # SRF: highest downward zero crossing of Im Z
+            im = z.imag
+            dn = [j for j in range(len(im) - 1) if im[j] > 0 >= im[j + 1]]
+            srf = None
+            if dn:
+                j = dn[-1]
+                srf = f_hz[j] + im[j] / (im[j] - im[j + 1]) * (f_hz[j + 1] - f_hz[j])
+            fits = {}
+            for name, h in (("open", z), ("r50", 1.0 / (z + 50.0))):
+                fit = polefit.vector_fit(f_hz, h, n_poles=20)
+                rhp = polefit.rhp_poles(fit, f_max_hz=5e9)
+                fits[name] = dict(rel_err=fit["rel_err"],
+                                  max_re_hz=float(max(p.real for p in fit["poles"]) / (2 * np.pi)),
+                                  rhp_hz=[(p.real / (2 * np.pi), p.imag / (2 * np.pi)) for p in rhp])
+            res[(tgt, which)] = dict(
+                band=band, leq_100M_nH=float(z[i100].imag / w[i100] * 1e9), r_100M=float(z[i100].real),
+                srf_hz=srf, z_lf=float(z[0].real), fits=fits,
+                kick_open=m[f"pb{i}"] / m[f"pa{i}"], kick_50=m[f"qb{i}"] / m[f"qa{i}"])
+    return res
+
+
+# ---------------------------------------------------------------- one condition
+def run_condition(corner: str, vdd: str) -> dict:
+    out: dict = {"idd_mA": {}}
+    solved = {}
+    for band in BANDS:
+        pts = [(t, a, b) for t in TRIMS_A for a in C1S_F for b in C2S_F]
+        arr, idd = sim_b.run_points(corner, vdd, pts, f"map{band}", band=band)
+        solved[band] = solve_band(arr)
+        out["idd_mA"][band] = idd
+    out["flat_lines"] = {band: {f"{c1 * 1e12:.2f}": v for c1, v in s.items()} for band, s in solved.items()}
+    chosen = choose_points(solved)
+    out["chosen"] = chosen
+    ref = refine(corner, vdd, chosen)
+    out["refined"] = ref
+    out["check"] = {f"{t:g}_{w}": v for (t, w), v in check(corner, vdd, ref).items()}
+    return out
+
+
+# ---------------------------------------------------------------- report
+def fmt(x, nd=1, scale=1.0):
+    return "-" if x is None else f"{x * scale:.{nd}f}"
+
+
+def stable_text(c: dict) -> str:
+    if not c:
+        return "-"
+    fo, f5 = c["fits"]["open"], c["fits"]["r50"]
+    po = "RHP" if fo["rhp_hz"] else "ok"
+    p5 = "RHP" if f5["rhp_hz"] else "ok"
+    return f"fit {po}/{p5}, kick {c['kick_open']:.2f}/{c['kick_50']:.2f}"
+
+
+def report(results: dict) -> str:
+    rows = ["| condition | target nH | band | trim uA | C1 pF | C2 @ -10 / 0 / +10 ohm fF | Leq @ -10 / 0 / +10 nH | Leq change % | Idd mA | stability R0 (open/50) | stability R+10 (open/50) | SRF GHz (R0 / R+10) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (c, v), r in results.items():
+        if "error" in r:
+            rows.append(f"| {c} {v} V | run failed: {r['error']} |" + " |" * 10)
+            continue
+        for tgt in TARGETS_NH:
+            ref = r["refined"].get(tgt)
+            ch = r["chosen"].get(tgt)
+            if ref is None or ref["figs"] is None:
+                near = "-" if not ch else f"nearest {ch['l0']:.1f} nH at C1 {ch['c1'] * 1e12:.2f} (band {ch['band']})"
+                rows.append(f"| {c} {v} V | {tgt:g} | miss: {near} |" + " |" * 9)
+                continue
+            f = ref["figs"]
+            ls = (f["l_lo"], f["l0"], f["l_hi"])
+            chg = (max(ls) - min(ls)) / f["l0"] * 100
+            k0 = r["check"].get(f"{tgt:g}_0")
+            kh = r["check"].get(f"{tgt:g}_hi")
+            srf = f"{fmt(k0 and k0['srf_hz'], 2, 1e-9)} / {fmt(kh and kh['srf_hz'], 2, 1e-9)}"
+            rows.append(
+                f"| {c} {v} V | {tgt:g} | {ref['band']} | {ref['trim'] * 1e6:+.1f} | {ref['c1'] * 1e12:.3f} | "
+                f"{f['c2_lo'] * 1e15:.0f} / {f['c2_0'] * 1e15:.0f} / {f['c2_hi'] * 1e15:.0f} | "
+                f"{ls[0]:.1f} / {ls[1]:.1f} / {ls[2]:.1f} | {chg:.1f} | {ref['idd_mA']:.2f} | "
+                f"{stable_text(k0)} | {stable_text(kh)} | {srf} |")
+    return "\n".join(rows)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--only", help="one condition, e.g. tt/1.8")
+    a = ap.parse_args(argv)
+    sim_b.write_netlist()
+    (Path(__file__).parent / "core_b.spice").write_text(
+        "* gyrator_core_b: strategy-B study subckt (written by analysis/redesign/b/study_b.py)\n"
+        + core_b.render_subckt())
+    conds = CONDITIONS if not a.only else [tuple(a.only.split("/"))]
+    workers = max(1, min(MAX_PROCS, len(os.sched_getaffinity(0))))
+    results: dict = {}
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {cv: ex.submit(run_condition, *cv) for cv in conds}
+        for cv, fu in futs.items():
+            try:
+                results[cv] = fu.result()
+            except Exception as e:  # keep the other conditions; the row says what failed
+                results[cv] = {"error": str(e).splitlines()[0]}
+    sim_b.OUT.mkdir(parents=True, exist_ok=True)
+    name = "study_b.json" if not a.only else f"study_b_{tag_of(*conds[0])}.json"
+    (sim_b.OUT / name).write_text(json.dumps({f"{c}/{v}": r for (c, v), r in results.items()},
+                                             indent=1, default=str))
+    print(report(results))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
