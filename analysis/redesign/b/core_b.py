@@ -70,8 +70,15 @@ def render_subckt(fets: dict | None = None, passives: dict | None = None) -> str
     return "\n".join(out) + "\n"
 
 
+REPLICA_SHRINK = 1   # replicas are one finger of the core device (2 tried: the narrower replica shifts Vth and the mirror ratio)
+
+
 def render_bias(fets: dict | None = None, bias: dict | None = None) -> str:
-    return core.render_bias(FETS if fets is None else fets, BIAS if bias is None else bias)
+    """core.render_bias with replicas of W/(nf REPLICA_SHRINK) at the same current density."""
+    fets = FETS if fets is None else fets
+    shrunk = {n: (*f[:7], f[7] * REPLICA_SHRINK) if n in ("M1", "M2", "M6", "MP2") else f
+              for n, f in fets.items()}
+    return core.render_bias(shrunk, BIAS if bias is None else bias)
 
 
 def sizes_copy() -> tuple[dict, dict, dict]:

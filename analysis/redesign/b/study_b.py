@@ -121,9 +121,61 @@ def choose_points(solved: dict) -> dict:
         else:
             # nearest reachable Leq0 on any flat line, for the miss row
             near = [(abs(v["l0"] - tgt), band, c1, v) for band in BANDS for c1, v in solved[band].items()]
-            out[tgt] = None if not near else dict(miss=True, band=min(near)[1], c1=min(near)[2],
-                                                   **min(near)[3])
+            # nearest flat point: the stability step moves the trim and may still reach the target
+            out[tgt] = None if not near else dict(flat_miss=True, band=min(near)[1], c1=min(near)[2],
+                                                   **{k: v for k, v in min(near)[3].items() if k != "c1"})
     return out
+
+
+# ---------------------------------------------------------------- 50-ohm margin: trim scan
+STAB_STEPS_A = tuple(x * 1e-6 for x in range(0, 61, 3))   # added to the flat trim (k lowered)
+MIN_RE_LIMIT = -50.0 + 10.0    # Re Zin + 50 >= 10 ohm at every frequency: Zin + 50 positive real,
+                               # so (with the open port stable) the 50-ohm port has no RHP pole
+
+
+def stability_trim(corner: str, vdd: str, tgt: float, q: dict) -> dict:
+    """Smallest trim >= the flat trim whose Zin keeps Re Zin >= MIN_RE_LIMIT over 0.1-500 MHz
+    at the flat point's C1 and at its C2 of Rloss 0 and +10 ohm (linear between scan steps)."""
+    trims = [q["trim"] + d for d in STAB_STEPS_A]
+    run_dir = sim_b.OUT / f"{tag_of(corner, vdd)}_stab{tgt:g}"
+    lines = [sim_b.header(corner, vdd, band=q["band"]), "IAC 0 in dc 0 ac 1", ".control",
+             f"alter c.xdut.c1 = {q['c1']:g}"]
+    for i, t in enumerate(trims):
+        lines += sim_b.trim_lines(t)
+        for j, c2 in enumerate((q["c2_0"], q["c2_hi"])):
+            lines += [f"alter c.xdut.c2 = {c2:g}", "ac dec 20 1e5 5e8",
+                      "let rr = real(v(in))", "let mr = minimum(rr)", f"echo MINRE {i} {j} $&mr",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    r = ngspice.run("\n".join(lines) + "\n", run_dir, "stab")
+    minre = {}
+    for ln in r.stdout.splitlines():
+        f = ln.split()
+        if f[:1] == ["MINRE"] and len(f) == 4:
+            minre.setdefault(int(f[1]), []).append(float(f[3]))
+    worst = [min(minre[i]) for i in range(len(trims))]
+    for i in range(len(trims)):
+        if worst[i] >= MIN_RE_LIMIT:
+            if i == 0:
+                return dict(trim=trims[0], min_re=worst[0], scan=list(zip(trims, worst)))
+            u = (MIN_RE_LIMIT - worst[i - 1]) / (worst[i] - worst[i - 1])
+            return dict(trim=trims[i - 1] + u * (trims[i] - trims[i - 1]), min_re=MIN_RE_LIMIT,
+                        scan=list(zip(trims, worst)))
+    return dict(trim=None, min_re=max(worst), scan=list(zip(trims, worst)))
+
+
+def solve_at_trim(corner: str, vdd: str, tgt: float, band: int, trim: float) -> dict | None:
+    """C1 x C2 map at one trim: C1 for Leq = tgt at Rloss 0 (linear in C1), with its crossings."""
+    pts = [(trim, a, b) for a in C1S_F for b in C2S_F]
+    arr, _ = sim_b.run_points(corner, vdd, pts, f"fixed{tgt:g}", band=band)
+    per_c1 = {}
+    for c1 in C1S_F:
+        sel = arr[arr[:, 1] == c1]
+        f = line_figures(sel[:, 2], sel[:, 3], sel[:, 4])
+        if f:
+            per_c1[c1] = dict(trim=trim, **{k: v for k, v in f.items() if k != "slope"})
+    q = target_point(per_c1, tgt)
+    return None if q is None else dict(band=band, **q)
 
 
 # ---------------------------------------------------------------- refine (dense C2 at the exact point)
@@ -161,13 +213,15 @@ def check(corner: str, vdd: str, ref: dict) -> dict:
         run_dir = sim_b.OUT / f"{tag_of(corner, vdd)}_check{band}"
         lines = [sim_b.header(corner, vdd, band=band),
                  f"IAC 0 in dc 0 ac 1 pulse(0 {k['AMP']:g} 10n 0.1n 0.1n {k['WIDTH']:g} 1)",
-                 "RLOAD in rl 50", "SLOAD rl 0 sw 0 swmod", "VSWC sw 0 0",
+                 # 50 ohm to the port's own DC level (a 50-ohm source at the operating point)
+                 "RLOAD in rl 50", "SLOAD rl vl sw 0 swmod", "VSWC sw 0 0", "VLOAD vl 0 0",
                  ".model swmod sw vt=0.5 ron=1e-3 roff=1e15", ".control"]
         for i, (tgt, which, r) in enumerate(pts):
             f = r["figs"]
             c2 = f["c2_0"] if which == "0" else f["c2_hi"]
             lines += sim_b.trim_lines(r["trim"]) + [
                 f"alter c.xdut.c1 = {r['c1']:g}", f"alter c.xdut.c2 = {c2:g}", "alter VSWC dc = 0",
+                "op", "let vin0 = v(in)", "alter VLOAD dc = $&vin0", "destroy all",
                 "ac dec 40 1e4 5e9", ngspice.wrdata_lines(f"z{i}.txt", ["v(in)"]).strip(),
                 f"tran {k['TSTEP']:g} {k['TSTOP']:g} 0 {k['TSTEP']:g}",
                 "let dv = abs(v(in) - v(in)[length(v(in))-1])",
@@ -177,7 +231,8 @@ def check(corner: str, vdd: str, ref: dict) -> dict:
                 f"tran {k['TSTEP']:g} {k['TSTOP']:g} 0 {k['TSTEP']:g}",
                 "let dv = abs(v(in) - v(in)[length(v(in))-1])",
                 f"meas tran qa{i} max dv from=10n to={k['TSTOP'] / 2:g}",
-                f"meas tran qb{i} max dv from={k['TSTOP'] / 2:g} to={k['TSTOP']:g}"]
+                f"meas tran qb{i} max dv from={k['TSTOP'] / 2:g} to={k['TSTOP']:g}",
+                "destroy all"]
         lines += [".endc", ".end"]
         r = ngspice.run("\n".join(lines) + "\n", run_dir, "check")
         m = r.measures
@@ -218,6 +273,21 @@ def run_condition(corner: str, vdd: str) -> dict:
         out["idd_mA"][band] = idd
     out["flat_lines"] = {band: {f"{c1 * 1e12:.2f}": v for c1, v in s.items()} for band, s in solved.items()}
     chosen = choose_points(solved)
+    out["chosen_flat"] = chosen
+    # the flat trim puts the mode where it can leave Re Zin below -50 ohm: move the trim up to the
+    # 50-ohm margin, then re-solve C1 (and C2) for the target at that trim
+    out["stab"] = {}
+    for tgt, q in list(chosen.items()):
+        if not q or q.get("miss"):
+            continue
+        st = stability_trim(corner, vdd, tgt, q)
+        out["stab"][tgt] = st
+        if st["trim"] is not None and (st["trim"] > q["trim"] or q.get("flat_miss")):
+            q2 = solve_at_trim(corner, vdd, tgt, q["band"], st["trim"])
+            chosen[tgt] = q2 if q2 is not None else dict(miss=True, band=q["band"], **{
+                k: v for k, v in q.items() if k not in ("band",)})
+        elif q.get("flat_miss"):
+            chosen[tgt] = dict(q, miss=True)
     out["chosen"] = chosen
     ref = refine(corner, vdd, chosen)
     out["refined"] = ref
