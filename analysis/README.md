@@ -210,3 +210,16 @@ schematic's; the schematic comparison is deliverable 2's.
   the port: size the couplings against those gates or DC-couple.  Own-well junctions: 48.98 nH.  M2's
   body at vss (gmb2): 22.13 nH, 180.8 ohm, the mode at -248.36 MHz.  M7's gm -10 %: 48.46 nH,
   173.0 ohm, the mode unmoved (-79.41 MHz); M4's gm -10 %: 44.92 nH, 158.0 ohm.
+
+## Redesign studies for issue 6 (schematic level, not the committed schematic)
+Three transistor-level studies of the redesigned core, each with its netlist, its sweep script and a
+README holding the table it printed and why it misses; the committed schematic builds on the last:
+- `redesign/` (study 1): body ties, the stacked input stage, M9 = M6, M3's gate on a fixed reference,
+  the slow port DC loop.  Misses every row: the loop-gain factor must sit within ~0.5 % of 1.
+- `redesign/a/` (study A): the trim solved continuously; C2 tunes Rloss through 0 with Leq flat but at
+  ~185 nH: the C1-independent part of Leq (70-110 nH) is too large.
+- `redesign/b/` (study B): C1 0.75-4 pF, C2 0.06-1.1 pF, gm scaled (gm7 ~30 mS), band = a switched
+  extra port current, trim root-found per point, 20 pF bypass on vb2/vbp.  80 and 60 nH at Rloss 0 with
+  +-10 ohm and Leq moving 2.5-9.1 % at all six conditions, stable open and into 50 ohm by a pole fit
+  and a kick; 40 nH met at tt 1.8 V only (moves 10.2-13.3 % at ss/ff 1.8, ff 1.62; not reached at
+  tt/ss 1.62 V); SRF at 80 nH 0.97-1.09 GHz; Idd <= 3.83 mA.
