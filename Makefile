@@ -1,11 +1,14 @@
 # prairie-gyrator (SKY130): `make` = set-up + the core flow; `make test` = the tests.
 #
-#   make            setup kit hand netlist gds signoff pex figures kfit report spec   (the main job)
+#   make            setup kit hand netlist maps mc kfit inlevel model spec signoff-v1   (the main job)
 #   make test       .venv/bin/python -m pytest -q tests  (CI runs this; no tests = failure)
-#   make spec       the spec checker alone: the ONE list of unmet binding rows + datasheet
+#   make spec       the spec checker alone: THE ONE list + the datasheet
+#   make yield      the Monte Carlo with more seeds (YIELD_SEEDS, default 200)
+#   make signoff-v1 the sign-off test cell gyrator_core_v1 (the old core): netlist, gds, sign-off, pex
 #
-# Build output only under build/<cell>/.  Flow steps call modules the lead fills in; a
-# step whose module is not written yet stops with a message, it never passes silently.
+# The redesigned core (issue 6) is built at schematic level: its layout is issue 7's, so there is no
+# gds/sign-off/pex of gyrator_core yet; the sign-off gates run on their test cell gyrator_core_v1.
+# Build output only under build/<cell>/.
 
 SHELL       := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -22,12 +25,13 @@ SPEC    := spec/$(CELL).yaml
 FIGURES := $(BUILD)/figures.json
 # make spec SPECFLAGS=--release: every unmet binding row fails
 SPECFLAGS ?=
+YIELD_SEEDS ?= 200
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup kit netlist gds drc lvs signoff pex figures kfit report spec test devices hand clean
+.PHONY: all setup kit netlist maps figures mc yield kfit inlevel model spec test devices hand clean
 
-all: setup kit hand netlist gds signoff pex figures kfit report spec
+all: setup kit hand netlist maps mc kfit inlevel model spec signoff-v1
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -42,58 +46,75 @@ $(VENV)/.installed: requirements.txt
 kit: setup
 	$(PY) -m pgflow.kit $(SPEC)
 
-# $(call need,FILE): stop with a clear message when a flow file is not written yet
-need = test -f $(1) || { echo "make $@: $(1) is not written yet (the flow step is a stub)" >&2; exit 1; }
-
-# ---- the core flow ---------------------------------------------------------------------
-# schematic netlists: build/$(CELL)/$(CELL).lvs.spice (LVS) and $(CELL).sch.spice (benches);
-# fails when xschem/$(CELL).sch/.sym are not what design/$(CELL).yaml gives
+# ---- the core flow (schematic level) ------------------------------------------------------
+# schematic netlists: build/$(CELL)/$(CELL).sch.spice (benches; c1/c2 subckt parameters) and
+# $(CELL).lvs.spice; fails when xschem/$(CELL).sch/.sym are not what design/$(CELL).yaml gives
 netlist: setup kit
-	@$(call need,xschem/gen_$(CELL).py)
 	$(PY) xschem/gen_$(CELL).py --netlist
 
-gds: setup kit
-	@$(call need,layout/$(CELL).py)
-	$(PY) layout/$(CELL).py
+# continuous-code maps at tt/ss/ff x 1.8/1.62 V: every row's figure on the schematic, the C2
+# invariance sweep, SRF, Idd, stability (pole fit + kick) -> figures.json "schematic", maps.json
+maps: setup kit netlist
+	$(PY) sim/$(CELL)/maps.py
+figures: maps
 
-drc: setup kit
-	@$(call need,pgflow/drc.py)
-	$(PY) -m pgflow.drc $(CELL)
+# mismatch Monte Carlo: 40 fixed seeds (tt_mm, 1.62 V) at the nominal codes -> mc_pass_seeds
+mc: setup kit netlist
+	$(PY) sim/$(CELL)/mc.py
 
-lvs: setup kit netlist
-	@$(call need,pgflow/lvs.py)
-	$(PY) -m pgflow.lvs $(CELL)
+yield: setup kit netlist
+	$(PY) sim/$(CELL)/mc.py --seeds $(YIELD_SEEDS)
 
-# both DRC decks, the guard-ring check, LVS and the area -> figures.json "signoff" (exit 1 on a miss)
-signoff: setup kit netlist
-	$(PY) -m pgflow.signoff $(CELL)
-
-pex: setup kit
-	@$(call need,pgflow/pex.py)
-	$(PY) -m pgflow.pex $(CELL)
-
-figures: setup kit netlist
-	@$(call need,sim/$(CELL)/run_benches.py)
-	$(PY) sim/$(CELL)/run_benches.py
-
-# eq. 5's K from a C2 sweep of the schematic core (needs `make hand` for the gm values)
+# eq. 5's K per C1 and overall (needs maps.json for the nominal trim)
 kfit: setup kit netlist
 	$(PY) sim/$(CELL)/fit_k.py
 
-# hand prediction beside the schematic and pex figures, per corner and supply -> summary.md
-report: setup kit
-	$(PY) sim/$(CELL)/report.py
+# input-level sweep at 100 MHz: Leq against the available power, the 5 % point (stretch row)
+inlevel: setup kit netlist
+	$(PY) sim/$(CELL)/input_level.py
 
-# exit 0 with the list printed before the first release; non-zero on missing / NaN
-# figures, a failing sign-off row, or (released / --release) any unmet binding row
+# the hand small-signal model against the schematic (model_vs_schematic_pct; on the list past 20 %)
+model: setup kit netlist
+	$(PY) analysis/core_model_vs_schematic.py
+	$(PY) analysis/sizing_core.py
+
+# exit 0 with the list printed before the first release; non-zero on missing / NaN figures, a
+# measured gate-now row that misses, or (released / --release) anything on the list
 spec: setup kit
 	$(PY) -m pgflow.spec $(SPEC) $(FIGURES) $(SPECFLAGS)
 
-# ---- hand analysis: symbolic Zin, the ideal netlist in ngspice, gm/ID sizing predictions ---------
+# ---- the sign-off test cell gyrator_core_v1: the OLD fixed-code core, out of the binding sign-off,
+# kept as the realistic test cell of the DRC, LVS, ring, area and PEX gates (no benches).
+#   netlist-v1  build/gyrator_core_v1/gyrator_core_v1.{lvs,sch}.spice (checks the committed .sch/.sym)
+#   gds-v1      build/gyrator_core_v1/gyrator_core_v1.gds + layout.json
+#   gates-v1    both DRC decks, ring, LVS, area -> build/gyrator_core_v1/figures.json "signoff"
+#               (exit 1 on a miss); the ring row's licon-gap limit is the project's (V1_RING_SPEC)
+#   pex-v1      build/gyrator_core_v1/gyrator_core_v1.pex.spice (C only) and .pex_rc.spice (R+C)
+#   signoff-v1  all four, in that order (tests/test_flow_gyrator_core_v1.py runs the same steps)
+V1           := gyrator_core_v1
+V1_RING_SPEC := spec/gyrator_core.yaml
+
+.PHONY: signoff-v1 netlist-v1 gds-v1 gates-v1 pex-v1
+
+signoff-v1: netlist-v1 gds-v1 gates-v1 pex-v1
+
+netlist-v1: setup kit
+	$(PY) xschem/gen_$(V1).py --netlist
+
+gds-v1: setup kit
+	$(PY) layout/$(V1).py
+
+gates-v1: setup kit netlist-v1
+	$(PY) -m pgflow.signoff $(V1) --spec $(V1_RING_SPEC)
+
+pex-v1: setup kit
+	$(PY) -m pgflow.pex $(V1) --mode both
+
+# ---- hand analysis: symbolic Zin (the paper's and the stacked input stage), the ideal netlists in
+# ngspice, the small-signal model of the committed core (its comparison with the schematic: `model`)
 hand: setup kit
 	$(PY) analysis/zin_symbolic.py
 	$(PY) analysis/ideal_ngspice.py
-	$(PY) analysis/sizing.py
 	$(PY) analysis/zin_stacked.py --ngspice
 	$(PY) analysis/core_model.py
 

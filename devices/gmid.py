@@ -22,6 +22,18 @@ the table (L, gm/ID or VGS out of range) a ValueError is raised, never an
 extrapolation.  Points below ID_FLOOR (1 pA/um; fA-level currents where junction
 terms leak into the small-signal values) are never chosen for a gm/ID target.  L between two table lengths is interpolated as a power law
 (log value against log L); table lengths are exact.
+
+The VDS axis (gmid_<cell>_vds.csv, written by ``gmid_sweep --vds``; the lvt pair, VSB = 0, |VDS| 0.1..1.2 V, per
+(L, finger W) block of gmid_sweep.VDS_BLOCKS: W = 5 um at the core's lengths and the core's other finger widths):
+
+    q = gmid.lookup_vds("nfet_lvt", "tt", 0.15, vgs=0.55, vds=0.27, w=4)   # finger W 4 um -> id_per_w, gm_per_w,
+                                                                           # gds_per_w, gm_id, gm_gds, cgg/cgd/cdg/cdd_per_w
+    gmid.ids_vds("nfet_lvt", "tt", 0.15, 0.55, 0.27, w=4) * W               # the drain current alone (A/um x um)
+
+Interpolation: bicubic interpolating splines over (|VDS|, |VGS|) of ln ID/W, ln gm/W, ln gds/W and the four
+capacitances per W (scipy RectBivariateSpline, s = 0).  Past the highest |VDS| the current goes on along
+the last gds (caps and gm held); below the lowest (deep triode) ID/W = a VDS + b VDS^2 through the origin,
+matching ID/W and gds at the lowest |VDS| (gm scaled with ID, caps held).  |VGS| outside 0.2..1.8 V raises.
 """
 from __future__ import annotations
 
@@ -43,6 +55,12 @@ _LOG = {"id_per_w", "ft_GHz", "gm_gds", "cgg_per_w"}          # positive, interp
 ID_FLOOR = 1e-12   # A/um: a gm/ID target is only solved where ID/W is at least this (below it: leakage, fA)
 VGS_MIN, VGS_MAX = 0.2, 1.8   # |VGS| range of the tables (V)
 _NUM = ("L", "vsb", "vgs", "id_per_w", "gm_id", "gm_gds", "ft_GHz", "cgg_per_w", "vth")
+
+
+#: the VDS-axis tables (gmid_sweep.VDS_DEVICES)
+VDS_TABLES = {"nfet_lvt": HERE / "gmid_nfet_01v8_lvt_vds.csv", "pfet_lvt": HERE / "gmid_pfet_01v8_lvt_vds.csv"}
+_VDS_LOG = ("id_per_w", "gm_per_w", "gds_per_w")
+_VDS_LIN = ("cgg_per_w", "cgd_per_w", "cdg_per_w", "cdd_per_w")
 
 
 def device_key(device: str) -> str:
@@ -191,3 +209,216 @@ def size(gm: float, gm_id: float, device: str, corner: str, L: float, vsb: float
 def width_for(gm: float, gm_id: float, device: str, corner: str, L: float, vsb: float = 0.0) -> float:
     """W (um) that gives transconductance ``gm`` (S) at ``gm_id`` (1/V)."""
     return size(gm, gm_id, device, corner, L, vsb)["W_um"]
+
+
+# ----------------------------------------------------------------------------------------- the VDS axis
+W_STD = 5.0          # um: the finger width of the standard blocks (and of the |VDS| = 0.9 V tables)
+W_TOL = 5e-3         # a finger width within this fraction of a block's is that block's (per-W figures; 114.29/16 vs 7.14)
+_CAP_COLS = {"cgg_fF_per_um": "cgg_per_w", "cgd_fF_per_um": "cgd_per_w", "cdg_fF_per_um": "cdg_per_w",
+             "cdd_fF_per_um": "cdd_per_w"}
+
+
+@functools.lru_cache(maxsize=None)
+def _load_vds(device: str) -> dict:
+    """{(corner, L, w, nf): {"vds": array, "vgs": array, column: 2-D array [vds, vgs]}} (caps in F/um; gm, gds per W)."""
+    path = VDS_TABLES.get(device)
+    if path is None:
+        raise ValueError(f"{device}: no VDS-axis table (have {sorted(VDS_TABLES)})")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; regenerate with: .venv/bin/python -m devices.gmid_sweep --vds")
+    groups: dict = {}
+    with path.open() as f:
+        for r in csv.DictReader(f):
+            row = {k: float(v) for k, v in r.items() if k != "corner"}
+            for c, q in _CAP_COLS.items():
+                row[q] = row.pop(c) * 1e-15
+            groups.setdefault((r["corner"], row["L"], row["w"], int(row["nf"])), []).append(row)
+    out = {}
+    for key, rows in groups.items():
+        vds = np.array(sorted({r["vds"] for r in rows}))
+        vgs = np.array(sorted({r["vgs"] for r in rows}))
+        if len(rows) != vds.size * vgs.size:
+            raise ValueError(f"{path.name} {key}: not a full VDS x VGS grid")
+        idx = {(r["vds"], r["vgs"]): r for r in rows}
+        grid = {}
+        for q in ("id_per_w", "gm_id", "gm_gds") + _VDS_LIN:
+            grid[q] = np.array([[idx[(a, b)][q] for b in vgs] for a in vds])
+        grid["gm_per_w"] = grid["gm_id"] * grid["id_per_w"]
+        grid["gds_per_w"] = grid["gm_per_w"] / grid["gm_gds"]
+        out[key] = {"vds": vds, "vgs": vgs, **grid}
+    return out
+
+
+def blocks_vds(device: str, corner: str = "tt", nf: int | None = 1) -> list[tuple]:
+    """(L, finger W) pairs of the VDS-axis table's blocks at a corner with that nf; nf None: (L, W, nf) of every block."""
+    keys = [k for k in _load_vds(device_key(device)) if k[0] == corner]
+    if nf is None:
+        return sorted((L, w, n) for (_, L, w, n) in keys)
+    return sorted((L, w) for (_, L, w, n) in keys if n == nf)
+
+
+def lengths_vds(device: str, corner: str = "tt", w: float = W_STD) -> list[float]:
+    return sorted(L for (L, ww) in blocks_vds(device, corner) if math.isclose(ww, w))
+
+
+def _block_w(device: str, corner: str, L: float, w: float) -> float | None:
+    """The finger width of the nf = 1 block of (L, w) at the corner (w within W_TOL), or None."""
+    for a, b in blocks_vds(device, corner):
+        if math.isclose(a, L, rel_tol=1e-9) and math.isclose(b, w, rel_tol=W_TOL):
+            return b
+    return None
+
+
+def has_block_vds(device: str, corner: str, L: float, w: float) -> bool:
+    """The table has the nf = 1 block of (L, finger W) at the corner (W within W_TOL)."""
+    return _block_w(device, corner, L, w) is not None
+
+
+def _nf_ref(device: str, corner: str, L: float, w: float) -> int | None:
+    """The nf > 1 block of (L, w) at the corner (None: none; at tt the kit has no nf dependence)."""
+    n = [k for (a, b, k) in blocks_vds(device, corner, None)
+         if k > 1 and math.isclose(a, L, rel_tol=1e-9) and math.isclose(b, w, rel_tol=1e-9)]
+    return max(n) if n else None
+
+
+@functools.lru_cache(maxsize=None)
+def _splines_vds(device: str, corner: str, L: float, w: float, nf: int = 1) -> dict:
+    from scipy.interpolate import RectBivariateSpline
+    tab = _load_vds(device)
+    cur = None
+    for (c, LL, ww, n), v in tab.items():
+        if c == corner and math.isclose(LL, L, rel_tol=1e-9) and math.isclose(ww, w, rel_tol=1e-9) and n == nf:
+            cur = v
+    if cur is None:
+        raise ValueError(f"{device}: no VDS-axis block for corner={corner!r} L={L} W={w} nf={nf} (have "
+                         f"{sorted(k for k in tab if k[0] == corner)})")
+    sp = {}
+    for q in _VDS_LOG:
+        sp[q] = RectBivariateSpline(cur["vds"], cur["vgs"], np.log(cur[q]), kx=3, ky=3, s=0)
+    for q in _VDS_LIN:
+        sp[q] = RectBivariateSpline(cur["vds"], cur["vgs"], cur[q], kx=3, ky=3, s=0)
+    return {"sp": sp, "vds": (float(cur["vds"][0]), float(cur["vds"][-1])),
+            "vgs": (float(cur["vgs"][0]), float(cur["vgs"][-1]))}
+
+
+def _at_block(device, corner, L, w, nf, vgs, vds, only_id=False) -> dict:
+    t = _splines_vds(device, corner, L, w, nf)
+    g0, g1 = t["vgs"]
+    if not (g0 - 1e-9 <= vgs <= g1 + 1e-9):
+        raise ValueError(f"vgs={vgs} outside the VDS-axis table ({g0}..{g1} V)")
+    vgs = min(max(vgs, g0), g1)
+    d0, d1 = t["vds"]
+    ev = lambda q, x: float(t["sp"][q](x, vgs)[0, 0])  # noqa: E731
+    x = min(max(vds, d0), d1)
+    if only_id and d0 <= vds <= d1:
+        return {"id_per_w": math.exp(ev("id_per_w", x))}
+    out = {q: math.exp(ev(q, x)) for q in _VDS_LOG}
+    out.update({q: ev(q, x) for q in _VDS_LIN})
+    if vds > d1:
+        out["id_per_w"] += out["gds_per_w"] * (vds - d1)
+    elif vds < d0:
+        # deep triode: ID = a v + b v^2 through the origin with ID and gds of the lowest |VDS|
+        i0, g = out["id_per_w"], out["gds_per_w"]
+        b = (g * d0 - i0) / d0 ** 2
+        a = g - 2 * b * d0
+        v = max(vds, 0.0)
+        out["id_per_w"] = max(a * v + b * v * v, 1e-30)
+        out["gds_per_w"] = max(a + 2 * b * v, 1e-30)
+        out["gm_per_w"] *= out["id_per_w"] / i0
+    return out
+
+
+def _mix(a: dict, b: dict, t: float) -> dict:
+    """(1 - t) a + t b: log-linear for the positive columns, linear for the capacitances."""
+    out = {q: math.exp((1 - t) * math.log(a[q]) + t * math.log(b[q])) for q in _VDS_LOG if q in a}
+    out.update({q: (1 - t) * a[q] + t * b[q] for q in _VDS_LIN if q in a})
+    return out
+
+
+def _at_geom(device, corner, L, w, nf, vgs, vds, only_id=False) -> dict:
+    """At a table (L, w): the nf = 1 block, or between it and the nf > 1 block linearly in 1 - 1/nf."""
+    one = _at_block(device, corner, L, w, 1, vgs, vds, only_id)
+    ref = _nf_ref(device, corner, L, w) if nf > 1 else None
+    if ref is None:
+        return one
+    t = (1 - 1 / nf) / (1 - 1 / ref)
+    return _mix(one, _at_block(device, corner, L, w, ref, vgs, vds, only_id), t)
+
+
+def lookup_vds(device: str, corner: str, L: float, vgs: float, vds: float, w: float = W_STD,
+               nf: int = 1) -> dict[str, float]:
+    """Small-signal figures per W (total) at |VGS| = vgs, |VDS| = vds (VSB = 0) of a device of nf fingers w um wide:
+    id_per_w (A/um), gm_per_w, gds_per_w (S/um), gm_id (1/V), gm_gds, cgg_per_w, cgd_per_w, cdg_per_w, cdd_per_w
+    (F/um; Cgd = -dQg/dVd, Cdg = -dQd/dVg, Cdd = dQd/dVd, source and body AC ground, no junctions).  nf > 1: between
+    the nf = 1 block and the nf = NF_REF block linearly in 1 - 1/nf (the kit's ss/ff corner shifts grow so; at a
+    corner without an nf block, tt, the nf = 1 block).  An (L, w) of the table is exact; another L at W_STD is
+    interpolated against log L between the W_STD blocks (log of the positive columns, linear for the capacitances);
+    anything else raises ValueError."""
+    dev = device_key(device)
+    if has_block_vds(dev, corner, L, w):
+        out = _at_geom(dev, corner, L, _block_w(dev, corner, L, w), nf, vgs, vds)
+    else:
+        Ls = lengths_vds(dev, corner, w)
+        if not math.isclose(w, W_STD) or not Ls or not (Ls[0] < L < Ls[-1]):
+            raise ValueError(f"{dev} {corner}: no VDS-axis block for L={L} W={w} and no W={W_STD:g} lengths around it "
+                             f"(blocks {blocks_vds(dev, corner, None)})")
+        lo, hi = max(x for x in Ls if x < L), min(x for x in Ls if x > L)
+        a, b = _at_geom(dev, corner, lo, w, nf, vgs, vds), _at_geom(dev, corner, hi, w, nf, vgs, vds)
+        out = _mix(a, b, (math.log(L) - math.log(lo)) / (math.log(hi) - math.log(lo)))
+    out["gm_id"] = out["gm_per_w"] / out["id_per_w"]
+    out["gm_gds"] = out["gm_per_w"] / out["gds_per_w"]
+    out.update(vgs=float(vgs), vds=float(vds), L=float(L), w=float(w), nf=int(nf))
+    return out
+
+
+def ids_vds(device: str, corner: str, L: float, vgs: float, vds: float, w: float = W_STD, nf: int = 1) -> float:
+    """ID/W (A/um) at |VGS|, |VDS|: lookup_vds's id_per_w, evaluating only the current at a table (L, w)."""
+    dev = device_key(device)
+    if not has_block_vds(dev, corner, L, w):
+        return lookup_vds(dev, corner, L, vgs, vds, w, nf)["id_per_w"]
+    return _at_geom(dev, corner, L, _block_w(dev, corner, L, w), nf, vgs, vds, only_id=True)["id_per_w"]
+
+
+# ----------------------------------------------------------------------------------------- MOS capacitors
+MOSCAP_TABLE = HERE / "gmid_moscap.csv"
+
+
+@functools.lru_cache(maxsize=None)
+def _moscap() -> dict:
+    """{(device, corner, L, w): (vgs array, CubicSpline of Cgg per W in F/um)} from gmid_moscap.csv."""
+    from scipy.interpolate import CubicSpline
+    if not MOSCAP_TABLE.is_file():
+        raise FileNotFoundError(f"{MOSCAP_TABLE} is missing; regenerate with: .venv/bin/python -m devices.gmid_sweep --moscap")
+    groups: dict = {}
+    with MOSCAP_TABLE.open() as f:
+        for r in csv.DictReader(f):
+            key = (r["device"], r["corner"], float(r["L"]), float(r["w"]), int(float(r["nf"])))
+            groups.setdefault(key, []).append((float(r["vgs"]), float(r["cgg_fF_per_um"]) * 1e-15))
+    out = {}
+    for key, rows in groups.items():
+        rows.sort()
+        x = np.array([a for a, _ in rows])
+        out[key] = (x, CubicSpline(x, np.array([b for _, b in rows])))
+    return out
+
+
+def _moscap_key(k, dev, corner, L, w, nf) -> bool:
+    return k[0] == dev and k[1] == corner and math.isclose(k[2], L) and math.isclose(k[3], w) and k[4] == nf
+
+
+def has_moscap(device: str, corner: str, L: float, w: float, nf: int) -> bool:
+    dev = device_key(device)
+    return any(_moscap_key(k, dev, corner, L, w, nf) for k in _moscap())
+
+
+def moscap_cgg(device: str, corner: str, L: float, w: float, nf: int, vgs: float) -> float:
+    """Gate capacitance per W (F/um of total W) of a MOS capacitor (drain = source = body) of nf fingers w um wide at
+    |VGS| (quasi-static, gmid_moscap.csv; cubic spline over |VGS|).  A block not in the table or |VGS| outside:
+    ValueError."""
+    dev = device_key(device)
+    for k, (x, sp) in _moscap().items():
+        if _moscap_key(k, dev, corner, L, w, nf):
+            if not (x[0] - 1e-9 <= vgs <= x[-1] + 1e-9):
+                raise ValueError(f"vgs={vgs} outside the MOS-capacitor table ({x[0]}..{x[-1]} V)")
+            return float(sp(vgs))
+    raise ValueError(f"no MOS-capacitor block for {dev} {corner} L={L} W={w} (have {sorted(_moscap())})")

@@ -31,7 +31,21 @@ Columns: corner, L (um), vsb (V), vgs (V; pfet |VGS|), id_per_w (A/um),
 gm_id (1/V), gm_gds, ft_GHz = gm/(2 pi Cgg), cgg_per_w (F/um, intrinsic +
 overlap), vth (V; pfet |Vth|).
 
+The VDS axis (``--vds``, tables gmid_<cell>_vds.csv, read by gmid.lookup_vds): for the lvt pair the gyrator
+core is built from, per (L, finger W, nf) of VDS_BLOCKS (nf 1 at every corner, nf NF_REF at ss and ff), VSB = 0
+(body on the source, as every nfet of the core), |VDS| in VDS_AXIS, |VGS| 0.2..1.8 V in VGS_STEP_VDS steps.  Per point the DC channel
+current (op ``id``) and the 3-terminal small-signal admittance (source and body AC ground) from two AC
+runs at 1 MHz: gate driven -> gm = Re Y_dg, Cgg = Im Y_gg / w, Cdg = -Im Y_dg / w; drain driven ->
+gds = Re Y_dd, Cdd = Im Y_dd / w, Cgd = -Im Y_gd / w (Y_ij: current into terminal i per volt on j).  No
+junctions (ad = as = pd = ps = 0 in the wrapper): Cdd is the intrinsic part plus the overlap.
+Columns: corner, L, w (finger W, um), nf, vds, vgs, id_per_w, gm_id, gm_gds, cgg/cgd/cdg/cdd_fF_per_um (fF/um;
+per um of total W = w nf).
+
+MOS capacitors (gmid_moscap.csv, gmid.moscap_cgg): drain = source = body, Cgg = Im Y_gg / w at 1 MHz over |VGS|
+(VGS_STEP_VDS grid) at the design's bypass devices' (L, finger W, nf) of MOSCAP_BLOCKS.
+
 Run from the repository root:  .venv/bin/python -m devices.gmid_sweep   (or `make devices`)
+                               .venv/bin/python -m devices.gmid_sweep --vds   (the VDS-axis and MOS-cap tables)
 """
 from __future__ import annotations
 
@@ -76,7 +90,6 @@ COLUMNS = ("corner", "L", "vsb", "vgs", "id_per_w", "gm_id", "gm_gds", "ft_GHz",
 
 DEVICES_DIR = Path(__file__).resolve().parent
 OUT_DIR = paths.BUILD / "devices"
-
 
 def inst(cell: str) -> str:
     """Name of the BSIM4 instance inside the kit's subcircuit for instance Xm1."""
@@ -136,6 +149,212 @@ def deck(dev: str, corner: str, L: float) -> str:
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+
+# ---- the VDS axis (gmid_<cell>_vds.csv)
+# (L um, finger W um, nf) per device: the core's lengths and finger widths (design/gyrator_core.yaml W/nf: M1, M4,
+# M5 4 um; M2, M6, M7, M9, MP2, M3, MPI 5 um; the trim devices MTN 1 um, MTP 2 um), each in the kit's own bin (W = 4
+# um lies inside 3-5 um, 5 um on its edge: at L 0.15 the two differ by ~3 % in ID at low VDS; the band-2 pair MPIB /
+# MRB of the study-C core: 7.14 um).  nf = 1 (the bench's
+# replica fingers) and nf = NF_REF: at ss and ff the kit's corner shifts grow with the finger count as (1 - 1/nf)
+# (measured, L 0.15 W 4: ID +3.2 % at nf 2, +6.1 % at 16, +6.4 % at 64 at ss; -3.6 % at 16 at ff; 0.00 % at tt at
+# every nf), so a multi-finger device is read between its nf = 1 and nf = NF_REF blocks, linearly in 1 - 1/nf
+# (gmid.lookup_vds); the nf = NF_REF blocks only at NF_CORNERS (tt has no nf dependence).  Kept to these blocks to
+# keep the committed files small.
+NF_REF = 16
+NF_CORNERS = ("ss", "ff")
+VDS_BLOCKS = {
+    "nfet_lvt": ((0.15, 4.0, 1), (0.15, 5.0, 1), (0.25, 5.0, 1), (0.5, 1.0, 1),
+                 (0.15, 4.0, NF_REF), (0.15, 5.0, NF_REF), (0.25, 5.0, NF_REF), (0.5, 1.0, NF_REF)),
+    "pfet_lvt": ((0.35, 5.0, 1), (0.5, 2.0, 1), (0.5, 7.14, 1), (0.35, 5.0, NF_REF), (0.5, 2.0, NF_REF),
+                 (0.5, 7.14, NF_REF)),
+}
+VDS_DEVICES = tuple(VDS_BLOCKS)
+VDS_AXIS = (0.1, 0.2, 0.25, 0.3, 0.4, 0.55, 0.75, 0.95, 1.2)   # |VDS|, V
+VGS_STEP_VDS = 0.05                                       # |VGS| grid of the VDS tables, V
+N_VGS_VDS = int(round((VGS_STOP - VGS_START) / VGS_STEP_VDS)) + 1
+# capacitances written in fF/um (shorter rows); gmid.py converts back to F/um
+COLUMNS_VDS = ("corner", "L", "w", "nf", "vds", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_fF_per_um",
+               "cgd_fF_per_um", "cdg_fF_per_um", "cdd_fF_per_um")
+AC_VDS = ("gm_ac", "cgg_ac", "cdg_ac", "gds_ac", "cdd_ac", "cgd_ac")
+
+
+def block_corners(nf: int) -> tuple:
+    return CORNERS if nf == 1 else NF_CORNERS
+
+
+def vds_table_vgs() -> np.ndarray:
+    return VGS_START + VGS_STEP_VDS * np.arange(N_VGS_VDS)
+
+
+def vds_run_name(dev: str, corner: str, L: float, w: float, nf: int = 1) -> str:
+    return f"vds_{dev}_{corner}_L{L:.2f}_W{w:.2f}_nf{nf}".replace(".", "p")
+
+
+def deck_vds(dev: str, corner: str, L: float, w_um: float = W, nf: int = 1) -> str:
+    """One device, corner, L, finger W and nf (total W = w nf): per |VDS| of VDS_AXIS a DC sweep of VGS (op id) and
+    the AC runs per VGS point."""
+    d = DEVICES[dev]
+    s = d["sign"]
+    cell = d["cell"]
+    w = 2 * math.pi * F_AC
+    vgs = vds_table_vgs()
+    pts = " ".join(f"{s * v:.4f}" for v in vgs)
+    lines = [
+        f"* gm/ID VDS axis {cell} corner={corner} W={w_um * nf:g} L={L} nf={nf} VSB=0 T={TEMP}",
+        ngspice.lib_line(corner),
+        f".temp {TEMP}",
+        f".option gmin={GMIN:g}",
+        f"Vd d 0 {s * VDS_AXIS[-1]}",
+        "Vg g 0 0",
+        f"Xm1 d g 0 0 {cell} W={w_um * nf:g} L={L} nf={nf}",
+        ".control",
+        "save all " + vec(cell, "id"),
+    ]
+    for k, vds in enumerate(VDS_AXIS):
+        lines += [
+            f"alter vd dc = {s * vds}",
+            f"dc vg {s * VGS_START:.4f} {s * VGS_STOP:.4f} {s * VGS_STEP_VDS:.4f}",
+            ngspice.wrdata_lines(f"vds{k}.txt", [vec(cell, "id")]).rstrip("\n"),
+            f"foreach v {pts}",
+            "  alter vg dc = $v",
+            "  alter vg acmag = 1",
+            "  alter vd acmag = 0",
+            f"  ac lin 1 {F_AC:g} {F_AC:g}",
+            "  let gm_ac = real(-i(vd))",
+            f"  let cgg_ac = imag(-i(vg))/{w:.10g}",
+            f"  let cdg_ac = imag(i(vd))/{w:.10g}",
+            "  print gm_ac cgg_ac cdg_ac",
+            "  alter vg acmag = 0",
+            "  alter vd acmag = 1",
+            f"  ac lin 1 {F_AC:g} {F_AC:g}",
+            "  let gds_ac = real(-i(vd))",
+            f"  let cdd_ac = imag(-i(vd))/{w:.10g}",
+            f"  let cgd_ac = imag(i(vg))/{w:.10g}",
+            "  print gds_ac cdd_ac cgd_ac",
+            "end",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def jobs_vds(devices=VDS_DEVICES, run_root: Path = OUT_DIR):
+    out = []
+    for dev in devices:
+        for L, w, nf in VDS_BLOCKS[dev]:
+            for corner in block_corners(nf):
+                name = vds_run_name(dev, corner, L, w, nf)
+                out.append(((dev, corner, L, w, nf),
+                            (deck_vds(dev, corner, L, w, nf), run_root / name, name,
+                             {"expect_files": [f"vds{k}.txt" for k in range(len(VDS_AXIS))],
+                              "expect": list(AC_VDS)})))
+    return out
+
+
+def reduce_vds(dev: str, corner: str, L: float, w_um: float, nf: int, res: ngspice.Result) -> list[dict]:
+    """One VDS-axis run -> table rows; raises on anything implausible (fail closed)."""
+    cell = DEVICES[dev]["cell"]
+    vgs = vds_table_vgs()
+    npt, nv = len(vgs), len(VDS_AXIS)
+    ss = {q: np.array(res.series.get(q, [])) for q in AC_VDS}
+    for q, a in ss.items():
+        if a.size != npt * nv:
+            raise ngspice.NgspiceError(f"{res.name}: {a.size} values of {q}, expected {npt * nv}")
+    for q in ("gm_ac", "gds_ac", "cgg_ac"):
+        if not np.all(ss[q] > 0):
+            raise ngspice.NgspiceError(f"{res.name}: non-positive {q}")
+    rows = []
+    for k, vds in enumerate(VDS_AXIS):
+        t = res.wrdata(f"vds{k}.txt")
+        if len(t) != npt:
+            raise ngspice.NgspiceError(f"{res.name}: {len(t)} DC points at VDS {vds}, expected {npt}")
+        if not np.allclose(np.abs(t["v-sweep"]), vgs, atol=1e-6):
+            raise ngspice.NgspiceError(f"{res.name}: unexpected VGS grid at VDS {vds}")
+        idd = np.abs(t[vec(cell, "id")])
+        if np.any(idd <= 0):
+            raise ngspice.NgspiceError(f"{res.name}: zero drain current at VDS {vds}")
+        sl = slice(k * npt, (k + 1) * npt)
+        gm, cgg, cdg, gds, cdd, cgd = (ss[q][sl] for q in AC_VDS)
+        wt = w_um * nf
+        for i, v in enumerate(vgs):
+            rows.append({"corner": corner, "L": L, "w": w_um, "nf": nf, "vds": vds, "vgs": round(float(v), 4),
+                         "id_per_w": idd[i] / wt, "gm_id": gm[i] / idd[i], "gm_gds": gm[i] / gds[i],
+                         "cgg_fF_per_um": cgg[i] / wt * 1e15, "cgd_fF_per_um": cgd[i] / wt * 1e15,
+                         "cdg_fF_per_um": cdg[i] / wt * 1e15, "cdd_fF_per_um": cdd[i] / wt * 1e15})
+    return rows
+
+
+def vds_table_path(dev: str, out: Path = DEVICES_DIR) -> Path:
+    return out / f"gmid_{DEVICES[dev]['cell'].replace('sky130_fd_pr__', '')}_vds.csv"
+
+
+def main_vds(out: Path, workers, devices=VDS_DEVICES, run_root: Path = OUT_DIR) -> int:
+    t0 = time.monotonic()
+    js = jobs_vds(devices, run_root)
+    results = ngspice.run_many([j for _, j in js], workers=workers)
+    rows: dict[str, list[dict]] = {dev: [] for dev in devices}
+    for (key, _), res in zip(js, results):
+        rows[key[0]] += reduce_vds(*key, res)
+    out.mkdir(parents=True, exist_ok=True)
+    for dev, rr in rows.items():
+        path = vds_table_path(dev, out)
+        write_csv(path, rr, COLUMNS_VDS)
+        print(f"wrote {path} ({len(rr)} rows, {path.stat().st_size / 1024:.0f} kB)")
+    cpu = sum(r.elapsed_s for r in results)
+    print(f"{len(results)} ngspice runs (VDS axis), wall {time.monotonic() - t0:.1f} s, sum of run times {cpu:.1f} s")
+    return 0
+
+
+# ---- MOS capacitors (gmid_moscap.csv): drain = source = body, the gate against the rest, at the design's bypass
+# devices' (L, finger W) (design/gyrator_core.yaml MCB2, MCBP); quasi-static Cgg over |VGS| at VDS = 0
+MOSCAP_BLOCKS = {"nfet": ((4.0, 10.0, 70),), "pfet_lvt": ((4.0, 10.0, 100), (4.0, 10.0, 50))}   # (L, finger W, nf)
+COLUMNS_MOSCAP = ("device", "corner", "L", "w", "nf", "vgs", "cgg_fF_per_um")
+MOSCAP_TABLE = DEVICES_DIR / "gmid_moscap.csv"
+
+
+def deck_moscap(dev: str, corner: str, L: float, w_um: float, nf: int) -> str:
+    d = DEVICES[dev]
+    s = d["sign"]
+    w = 2 * math.pi * F_AC
+    pts = " ".join(f"{s * v:.4f}" for v in vds_table_vgs())
+    return "\n".join([
+        f"* MOS capacitor {d['cell']} corner={corner} W={w_um * nf:g} L={L} nf={nf}: d = s = b",
+        ngspice.lib_line(corner), f".temp {TEMP}", f".option gmin={GMIN:g}",
+        "Vg g 0 0 ac 1", f"Xm1 0 g 0 0 {d['cell']} W={w_um * nf:g} L={L} nf={nf}",
+        ".control", f"foreach v {pts}", "  alter vg dc = $v", f"  ac lin 1 {F_AC:g} {F_AC:g}",
+        f"  let cgg_ac = imag(-i(vg))/{w:.10g}", "  print cgg_ac", "end", ".endc", ".end"]) + "\n"
+
+
+def jobs_moscap(run_root: Path = OUT_DIR):
+    out = []
+    for dev, blocks in MOSCAP_BLOCKS.items():
+        for corner in CORNERS:
+            for L, w, nf in blocks:
+                name = f"moscap_{dev}_{corner}_L{L:.2f}_W{w:.2f}_nf{nf}".replace(".", "p")
+                out.append(((dev, corner, L, w, nf), (deck_moscap(dev, corner, L, w, nf), run_root / name, name,
+                                                      {"expect": ["cgg_ac"]})))
+    return out
+
+
+def main_moscap(out: Path, workers, run_root: Path = OUT_DIR) -> int:
+    t0 = time.monotonic()
+    js = jobs_moscap(run_root)
+    results = ngspice.run_many([j for _, j in js], workers=workers)
+    rows = []
+    vgs = vds_table_vgs()
+    for ((dev, corner, L, w, nf), _), res in zip(js, results):
+        c = np.array(res.series.get("cgg_ac", []))
+        if c.size != vgs.size or not np.all(c > 0):
+            raise ngspice.NgspiceError(f"{res.name}: {c.size} Cgg values (expected {vgs.size}, all > 0)")
+        rows += [{"device": dev, "corner": corner, "L": L, "w": w, "nf": nf, "vgs": round(float(v), 4),
+                  "cgg_fF_per_um": c[i] / (w * nf) * 1e15} for i, v in enumerate(vgs)]
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / MOSCAP_TABLE.name
+    write_csv(path, rows, COLUMNS_MOSCAP)
+    print(f"wrote {path} ({len(rows)} rows, {path.stat().st_size / 1024:.0f} kB); {len(results)} ngspice runs, "
+          f"wall {time.monotonic() - t0:.1f} s")
+    return 0
 
 
 def jobs():
@@ -204,28 +423,36 @@ def reduce_run(dev: str, corner: str, L: float, res: ngspice.Result) -> tuple[li
 
 
 def fmt(col: str, v) -> str:
-    if col == "corner":
+    if col in ("corner", "device"):
         return str(v)
-    if col in ("L", "vsb"):
+    if col in ("L", "vsb", "vds", "w", "nf"):
         return f"{v:g}"
     if col == "vgs":
         return f"{v:.3f}"
     return f"{v:.4g}"
 
 
-def write_csv(path: Path, rows: list[dict]) -> None:
+def write_csv(path: Path, rows: list[dict], columns=COLUMNS) -> None:
     with path.open("w", newline="") as f:
         w = csv.writer(f, lineterminator="\n")
-        w.writerow(COLUMNS)
+        w.writerow(columns)
         for r in rows:
-            w.writerow([fmt(c, r[c]) for c in COLUMNS])
+            w.writerow([fmt(c, r[c]) for c in columns])
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--workers", type=int, default=None, help="ngspice processes (default min(usable CPUs, 4))")
     ap.add_argument("--out", type=Path, default=DEVICES_DIR, help="where the CSV tables go")
+    ap.add_argument("--vds", action="store_true", help="the VDS-axis tables (gmid_<cell>_vds.csv) and the MOS "
+                    "capacitor table (gmid_moscap.csv) instead")
+    ap.add_argument("--moscap", action="store_true", help="the MOS capacitor table (gmid_moscap.csv) only")
+    ap.add_argument("--run-root", type=Path, default=OUT_DIR, help="where the run folders go (under build/)")
     a = ap.parse_args(argv)
+    if a.vds:
+        return main_vds(a.out, a.workers, run_root=a.run_root) or main_moscap(a.out, a.workers, a.run_root)
+    if a.moscap:
+        return main_moscap(a.out, a.workers, a.run_root)
 
     t0 = time.monotonic()
     js = jobs()

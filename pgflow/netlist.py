@@ -2,6 +2,7 @@
 
 Only what the gates need: joins '+' continuation lines, drops comments, keeps the
 order of the .subckt blocks (the top cell of a hierarchical Magic netlist is the LAST one).
+Parameters on a .subckt line (`.subckt cell a b c1=2e-12`) are not ports: `Subckt.params`.
 Names are kept as written; look-ups are case-insensitive (SPICE is).
 """
 from __future__ import annotations
@@ -16,6 +17,7 @@ class Subckt:
     name: str
     ports: list[str]
     lines: list[str] = field(default_factory=list)   # element lines (continuations joined)
+    params: dict[str, str] = field(default_factory=dict)  # `name=default` on the .subckt line, as written
 
     def elements(self, prefix: str) -> list[str]:
         """Element lines whose name starts with `prefix` (case-insensitive, e.g. 'X', 'C', 'R')."""
@@ -63,8 +65,10 @@ def subckts(text: str) -> list[Subckt]:
         if m:
             if cur is not None:
                 raise ValueError(f"nested .subckt {m.group(1)} inside {cur.name}")
-            ports = [t for t in m.group(2).split() if "=" not in t]
-            cur = Subckt(m.group(1), ports)
+            toks = m.group(2).split()
+            ports = [t for t in toks if "=" not in t]
+            params = dict(t.split("=", 1) for t in toks if "=" in t)
+            cur = Subckt(m.group(1), ports, params=params)
             continue
         if _ENDS.match(ln):
             if cur is None:

@@ -67,6 +67,9 @@ def _where(obj: kdb.Polygon, dbu: float) -> str:
     return f"({c.x * dbu:.3f}, {c.y * dbu:.3f}) um"
 
 
+#: the project's spec, whose `ring` sign-off row holds the licon-gap limit.  The limit is the
+#: project's (the brief's ring row), not a cell's: test cells without a spec of their own (the
+#: testcell, gyrator_core_v1) are checked against it; pass `spec=` to read another spec.
 SPEC = Path(__file__).resolve().parent.parent / "spec" / "gyrator_core.yaml"
 
 
@@ -77,7 +80,8 @@ def spec_max_licon_gap(spec_path: Path = SPEC) -> float:
 
 
 def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float | None = None,
-                 allow_empty: bool = False) -> RingResult:
+                 allow_empty: bool = False, spec: Path | None = None) -> RingResult:
+    """max_licon_gap (um) given, or read from `spec`'s ring row (default SPEC)."""
     res = RingResult()
     if not layout.has_cell(top):
         res.reasons.append(f"top cell {top} not in layout")
@@ -100,7 +104,11 @@ def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float | None = Non
             res.reasons.append("no nfet diffusion and no capm found: nothing was checked")
         return res
     if max_licon_gap is None:
-        max_licon_gap = spec_max_licon_gap()
+        try:
+            max_licon_gap = spec_max_licon_gap(Path(spec) if spec else SPEC)
+        except Exception as e:   # no spec, no ring row, no limit: fail closed
+            res.reasons.append(f"no licon-gap limit from {spec or SPEC}: {type(e).__name__}: {e}")
+            return res
     gap = int(round(max_licon_gap / dbu))
     if gap <= 0 or gap % 2:
         res.reasons.append(f"max_licon_gap {max_licon_gap} um is not a positive even number of "
@@ -166,8 +174,9 @@ def main(argv=None) -> int:
     ap.add_argument("gds")
     ap.add_argument("top")
     ap.add_argument("--max-licon-gap", type=float, help="um (default: the spec's ring row, max_licon_gap_um)")
+    ap.add_argument("--spec", type=Path, help=f"spec whose ring row gives the limit (default {SPEC.relative_to(SPEC.parents[1])})")
     a = ap.parse_args(argv)
-    r = check_rings(a.gds, a.top, max_licon_gap=a.max_licon_gap)
+    r = check_rings(a.gds, a.top, max_licon_gap=a.max_licon_gap, spec=a.spec)
     print(r.summary())
     return 0 if r.ok else 1
 

@@ -3,13 +3,18 @@ build/<cell>/figures.json under "signoff" (and "area_mm2") for the spec checker.
 
 The area is the KLayout bounding box of the top cell read back from the GDS, checked against an
 independent figure: the outline the layout generator derived from its own placement
-(layout.json beside the GDS, written by layout/gyrator_core.py).  They must agree to one
+(layout.json beside the GDS, written by layout/<cell>.py).  They must agree to one
 database unit (both sit on the 5 nm grid); a mismatch, or a missing layout.json, fails the
 sign-off ("area_outline": false) -- a stray shape outside the placement, or a wrong area figure.
 
 Each gate is the project's own fail-closed runner; a run that did not complete counts as a
 failure (DRC: -1 violations is never written: a failed run writes a huge count instead, so the
-max-0 row fails).  CLI: `python -m pgflow.signoff CELL` exits 1 when any gate fails.
+max-0 row fails).  CLI: `python -m pgflow.signoff CELL [--spec S]` exits 1 when any gate fails.
+
+Everything is the named cell's: build/CELL/CELL.gds (top CELL), xschem/CELL.sch for LVS,
+build/CELL/figures.json.  The guard-ring licon-gap limit comes from the `ring` row of the spec
+(default spec/CELL.yaml); a cell without a spec of its own (the test cell gyrator_core_v1) names
+the spec whose limit it is held to with --spec, and with neither the ring gate fails closed.
 """
 from __future__ import annotations
 
@@ -27,7 +32,7 @@ from . import drc, lvs, paths, ringcheck
 FAILED_RUN = 10**9   # written as the violation count of a DRC run that did not complete
 
 
-OUTLINE_JSON = "layout.json"   # the generator's outline, beside the GDS (layout/gyrator_core.py)
+OUTLINE_JSON = "layout.json"   # the generator's outline, beside the GDS (layout/<cell>.py)
 
 
 def _bbox_um(gds: Path, top: str) -> kdb.DBox:
@@ -101,10 +106,18 @@ def merge_figures(figures: Path, update: dict) -> None:
     figures.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def signoff(cell: str, gds: Path | None = None, figures: Path | None = None) -> tuple[dict, list[str]]:
+def spec_for(cell: str, spec: Path | None = None) -> Path:
+    """The spec whose ring row limits `cell`: `spec` if given, else spec/<cell>.yaml (which may
+    not exist: the ring gate then fails closed, it never falls back to another cell's spec)."""
+    return Path(spec) if spec else paths.REPO / "spec" / f"{cell}.yaml"
+
+
+def signoff(cell: str, gds: Path | None = None, figures: Path | None = None,
+            spec: Path | None = None) -> tuple[dict, list[str]]:
     b = paths.cell_build(cell)
     gds = Path(gds) if gds else b / f"{cell}.gds"
     figures = Path(figures) if figures else b / "figures.json"
+    spec = spec_for(cell, spec)
     lines, seconds = [], {}
     t = time.time()
     k = drc.klayout_drc(gds, cell, b / "drc_klayout")
@@ -113,7 +126,11 @@ def signoff(cell: str, gds: Path | None = None, figures: Path | None = None) -> 
     m = drc.magic_drc(gds, cell, b / "drc_magic")
     seconds["drc_magic"] = time.time() - t
     t = time.time()
-    r = ringcheck.check_rings(gds, cell)
+    if spec.is_file():
+        r = ringcheck.check_rings(gds, cell, spec=spec)
+    else:
+        r = ringcheck.RingResult(reasons=[f"no spec {spec} for the ring row's licon-gap limit "
+                                          f"(give --spec, the spec whose limit {cell} is held to)"])
     seconds["ring"] = time.time() - t
     t = time.time()
     v = lvs.lvs_cell(cell, gds=gds)
@@ -127,7 +144,7 @@ def signoff(cell: str, gds: Path | None = None, figures: Path | None = None) -> 
         "area_outline": bool(a.ok),
     }
     lines += [k.summary(), m.summary(), r.summary(), v.summary(), a.summary()]
-    update = {"signoff": result, "meta": {"signoff_seconds": seconds}}
+    update = {"signoff": result, "meta": {"signoff_seconds": seconds, "signoff_spec": str(spec)}}
     if a.area_mm2 is not None:
         update["area_mm2"] = a.area_mm2
     merge_figures(figures, update)
@@ -139,8 +156,9 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--gds", type=Path)
     ap.add_argument("--figures", type=Path)
+    ap.add_argument("--spec", type=Path, help="spec whose ring row gives the licon-gap limit (default spec/CELL.yaml)")
     a = ap.parse_args(argv)
-    update, lines = signoff(a.cell, a.gds, a.figures)
+    update, lines = signoff(a.cell, a.gds, a.figures, a.spec)
     print("\n".join(lines))
     s = update["signoff"]
     print(f"signoff {a.cell}: {json.dumps(s)} area {update.get('area_mm2', float('nan')):.4f} mm2")

@@ -8,7 +8,8 @@ Prints, in this order:
      a. "UNMET BINDING ROWS": every binding row not met at all of its binding views x corners x
         supplies, with the worst measured figure and where, the limit and the brief's figure;
         a row whose condition is not built yet reads "not yet measured at its condition
-        (needs: ...)" with the fixed-code figure beside it;
+        (needs: ...)" with the figures of its reported views beside it (the schematic at
+        continuous codes: figures.json meta.codes names how a view's codes were set);
      b. "NOT YET BUILT": every inventory item of this release (row, block, bench, view, planted
         fault of the brief) whose proof tests have not all passed, grouped by block;
      c. "NEXT RELEASE": the brief's next-release items, marked, gating nothing.
@@ -29,7 +30,8 @@ without a results file every item with a proof reads "proof not run".
 Exit status (fails closed):
   0  the list was printed; misses of `gate: release` rows and unbuilt items do not fail
      before the release
-  1  a `gate: now` row (sign-off: DRC, LVS, ring) is on the list, or - with --release or
+  1  a measured `gate: now` row (sign-off: DRC, LVS, ring) is on the list (one whose layout is not
+     built yet waits for the release), or - with --release or
      `released: true` in the spec - any binding row or unbuilt first-release item is on the list
   2  input error: spec invalid, figures or results file missing / unparsable / malformed, or a
      measured figure is NaN, null, infinite or an impossible count (< 0, or above its natural bound)
@@ -536,6 +538,9 @@ class Result:
     missing: list[str] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)   # wrong type, NaN at a binding condition
     unbuilt_needs: tuple[str, ...] = ()                  # inventory items the condition waits for
+    # the row's figures in its reported views (e.g. the schematic at continuous codes), printed
+    # beside a row that is not yet measured at its condition: (view, codes, worst, n ok, n, missing)
+    beside: list[tuple[str, str, Sample | None, int, int, int]] = field(default_factory=list)
 
     @property
     def met(self) -> bool:
@@ -547,10 +552,18 @@ class Result:
         if self.status == "needs":
             text = f"not yet measured at its condition (needs: {', '.join(self.unbuilt_needs)})"
             nums = [s for s in self.samples if _is_number(s.value) or isinstance(s.value, bool)]
+            unit = "" if r.type == "boolean" else f" {r.unit}"
             if self.worst is not None and nums:
-                unit = "" if r.type == "boolean" else f" {r.unit}"
                 text += (f"; fixed-code figure: worst {_num(self.worst.value)}{unit} at "
                          f"{self.worst.where}")
+            for view, codes, worst, n_ok, n, n_missing in self.beside:
+                if worst is None:
+                    continue
+                label = f"{view} at {codes} codes" if codes else view
+                text += (f"; {label}: worst {_num(worst.value)}{unit} at {worst.where}, "
+                         f"within the limit at {n_ok} of {n + n_missing} conditions")
+                if n_missing:
+                    text += f" ({n_missing} not measured)"
             return text
         if self.status == "missing":
             return f"not measured: '{r.key}' missing at {_where_list(self.missing)}"
@@ -685,7 +698,14 @@ def evaluate_row(row: Row, figures: dict, built: set[str] | None = None) -> Resu
         return Result(row, "reported", worst_sample(row, samples), samples, missing, problems)
     unbuilt = tuple(n for n in row.needs if n not in (built or set()))
     if unbuilt:
-        return Result(row, "needs", worst_sample(row, samples), samples, missing, problems, unbuilt)
+        beside = []
+        for view in row.views_reported:
+            vs, vmiss, _ = collect(row, figures, (view,), row.corners_binding)
+            codes = ((figures.get("meta") or {}).get("codes") or {}).get(view, "")
+            beside.append((view, str(codes), worst_sample(row, vs), sum(s.ok for s in vs), len(vs),
+                           len(vmiss)))
+        return Result(row, "needs", worst_sample(row, samples), samples, missing, problems, unbuilt,
+                      beside)
     if not samples:
         return Result(row, "missing", None, samples, missing, problems)
     ok = not missing and all(s.ok for s in samples)
@@ -782,8 +802,11 @@ class Report:
         return [r for r in self.results if r.row.kind == "reported"]
 
     def gating_failures(self) -> list[Result]:
-        """Rows on the list that fail the checker now."""
-        return [r for r in self.unmet if r.row.gate == "now" or self.release]
+        """Rows on the list that fail the checker now: a `gate: now` row that was measured (a row
+        whose condition is not built yet cannot be, and waits for the release), and from the
+        release on every row on the list."""
+        return [r for r in self.unmet
+                if self.release or (r.row.gate == "now" and r.status != "needs")]
 
     def gating_items(self) -> list[ItemResult]:
         """Unbuilt first-release items fail the checker from the release on."""
@@ -951,17 +974,19 @@ def _cell_result(row: Row, samples: list[Sample], missing: list[str], reported_o
                  unbuilt: tuple[str, ...] = ()) -> str:
     if row.kind == "reported":
         return "-"
-    if unbuilt:
-        return f"fixed code only, not at its condition (needs: {', '.join(unbuilt)})"
     if not samples:
-        return "missing"
-    if not all(s.ok for s in samples):
+        word = "missing"
+    elif not all(s.ok for s in samples):
         word = "Fail"
     elif missing:
         word = f"Incomplete ({len(missing)} missing)"
     else:
         word = "Pass"
-    return word if not reported_only else f"{word} (reported)"
+    if reported_only:
+        word = f"{word} (reported)"
+    if unbuilt:
+        word = f"{word}; not at its condition (needs: {', '.join(unbuilt)})"
+    return word
 
 
 def _md(text: Any) -> str:

@@ -73,34 +73,57 @@ pins:
     description: Ground, the port's return
     direction: inout
     type: ground
-  # Bias pins are driven by the bench through a bias emulation (tests/cases/bias_emulation.spice):
-  # ideal currents into one-finger replicas of the core's own devices, as the bias block will
-  # do later.  `current` is the core device's total current the replica is scaled to.
+  # Bias, trim and band pins are driven by the bench through a bias emulation
+  # (tests/cases/bias_emulation.spice, rendered by sim/gyrator_core/dut.py): ideal currents into
+  # one-finger replicas of the core's own devices, as the bias block will do later.  `current` is
+  # the core device's total current the replica is scaled to.  The bias lines vb2 and vbp are
+  # decoupled inside the core (MOS caps MCB2, MCBP); an optional `bypass: <F>` would add an ideal
+  # bench capacitor from the pin to its replica's rail.
   vbn1:
     description: Gate bias of M1 (through RB1), NMOS mirror
     direction: input
     type: bias
-    bench_value: {kind: mirror, device: M1, current: 675.0e-6, unit: A, status: design}
+    bench_value: {kind: mirror, device: M1, current: 600.0e-6, unit: A, status: design}
   vbn6:
-    description: Gate bias of M6 (through RB6), NMOS lvt mirror; sets the feedback-cascode current
+    description: Gate bias of M6 (through RB6), NMOS mirror; sets the feedback-stack current
     direction: input
     type: bias
-    bench_value: {kind: mirror, device: M6, current: 550.0e-6, unit: A, status: design}
+    bench_value: {kind: mirror, device: M6, current: 520.0e-6, unit: A, status: design}
   vb2:
     description: Gate of the cascode M2; puts V1 at v1 above an M2 replica carrying I1
     direction: input
     type: bias
-    bench_value: {kind: level, device: M2, current: 500.0e-6, v1: 0.60, unit: V, status: design}
-  vbc:
-    description: Gate of the port cascode M8
-    direction: input
-    type: bias
-    bench_value: {kind: voltage, value: 1.50, unit: V, status: design}
+    bench_value: {kind: level, device: M2, current: 600.0e-6, v1: 0.30, unit: V, status: design}
   vbp:
-    description: PMOS mirror gate of MP2 and MPI (MPI/MP2 width ratio sets the port current)
+    description: PMOS mirror gate of MP2 and MPI (the width ratio sets the port current)
     direction: input
     type: bias
-    bench_value: {kind: mirror, device: MP2, current: 1020.0e-6, unit: A, status: design}
+    bench_value: {kind: mirror, device: MP2, current: 800.0e-6, unit: A, status: design}
+  vg3:
+    description: Gate reference of the follower M3 (through RB3); sets V2 = vg3 + VSG3
+    direction: input
+    type: bias
+    bench_value: {kind: voltage, value: 0.50, unit: V, status: design}
+  vtn:
+    description: Trim reference, NMOS (MTN draws the trim current out of v3, trim > 0)
+    direction: input
+    type: trim
+    bench_value: {kind: trim, device: MTN, unit: A, status: design}
+  vtp:
+    description: Trim reference, PMOS (MTP feeds the trim current into v3, trim < 0)
+    direction: input
+    type: trim
+    bench_value: {kind: trim, device: MTP, unit: A, status: design}
+  band:
+    description: Band select, active high (vdd = band 2, MPIB's extra M7 current on through the switch MSWB; vss = band 1)
+    direction: input
+    type: control
+    bench_value: {kind: band, band2_at: vdd, unit: V, status: design}
+  ibb:
+    description: Band-2 reference current sink (the bias block sinks it through MSWB from the diode MRB)
+    direction: input
+    type: bias
+    bench_value: {kind: sink, current: 50.0e-6, model: nfet_01v8, W: 4.0, L: 0.5, unit: A, status: design}
 
 # --------------------------------------------------------------------------------------
 conditions:
@@ -133,7 +156,7 @@ electrical_parameters:
     brief: "Leq at 100 MHz tunable down to <= 40 nH"
     key: leq_min_nH
     at: code giving the smallest Leq, Rloss code free
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: leq_max_nH
@@ -144,7 +167,7 @@ electrical_parameters:
     brief: "Leq at 100 MHz tunable up to >= 80 nH"
     key: leq_max_nH
     at: code giving the largest Leq, Rloss code free
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: rloss_tune_low
@@ -155,7 +178,7 @@ electrical_parameters:
     brief: "Rloss tunable down to <= -10 ohm"
     key: rloss_low_ohm
     at: code giving the lowest Rloss
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: rloss_tune_high
@@ -166,7 +189,7 @@ electrical_parameters:
     brief: "Rloss tunable up to >= +10 ohm"
     key: rloss_high_ohm
     at: code giving the highest Rloss
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: leq_shift_c2_pct
@@ -177,13 +200,14 @@ electrical_parameters:
     brief: "Leq moves <= 10 % across the C2 range at 100 MHz"
     key: leq_shift_c2_pct
     at: every Leq code, C2 swept over its range; the largest shift
-    needs: [c1_bank, c2_bank, nfet_switches, decoder, core_c2_invariance_bench]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder, core_c2_invariance_bench]
     gate: release
 
-  # ---- binding: measured at the fixed code today, bound at their condition -----------
-  # SRF binds at the largest Leq and Idd at the code drawing the most: both conditions need
-  # the banks, so the rows read "not yet measured at their condition" until the banks are
-  # built, with today's fixed-code figure printed beside them.
+  # ---- binding: SRF at the largest Leq, Idd at the code drawing the most ---------------
+  # Every condition row binds on the R+C extraction of the redesigned core with its banks: until
+  # the layout (core_layout) and the banks exist each row reads "not yet measured at its
+  # condition", with the schematic's figure at continuous codes (sim/gyrator_core/maps.py)
+  # printed beside it.
   - id: srf_GHz
     name: Self-resonant frequency at the largest Leq
     kind: binding
@@ -191,8 +215,8 @@ electrical_parameters:
     spec: {minimum: 1.0}
     brief: "SRF >= 1 GHz at the largest Leq"
     key: srf_GHz
-    at: largest-Leq code (the fixed-code figure is printed beside until the banks exist)
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    at: largest-Leq code (80 nH target), Rloss 0 and +10 ohm, the lower
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   - id: idd_mA
@@ -202,8 +226,8 @@ electrical_parameters:
     spec: {maximum: 4}
     brief: "supply current <= 4 mA"
     key: idd_mA
-    at: the code drawing the most (the fixed-code figure is printed beside until the banks exist)
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    at: the band / trim code drawing the most at each condition
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: release
 
   # ---- binding: Monte Carlo yield ---------------------------------------------------
@@ -224,7 +248,7 @@ electrical_parameters:
       leq_tol_pct: 5
       seed_base: 1            # fixed seeds 1..40
     natural_max: 40           # no more seeds than were run
-    needs: [c1_bank, c2_bank, nfet_switches, decoder, monte_carlo]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder, monte_carlo]
     gate: release
 
   # ---- binding, added by the project ------------------------------------------------
@@ -238,7 +262,27 @@ electrical_parameters:
     brief: "added by the project: the port is stable (no RHP pole, open or into 50 ohm) at every code with Rloss >= 0"
     key: port_stable
     at: every C1/C2 code with Rloss >= 0, port open and into 50 ohm
-    needs: [c1_bank, c2_bank, nfet_switches, decoder, core_stability_bench]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder, core_stability_bench]
+    gate: release
+
+  # ---- binding, added by the project: the hand analysis must predict the schematic ------
+  # analysis/core_model.py (gds, gmb, node capacitances, gm/ID tables with their VDS axis) against the
+  # schematic at tt 1.8 V at the design's operating points (maps.json: the 40/60/80 nH codes at Rloss
+  # -10/0/+10 ohm): the worst relative difference of Leq, Rloss (over max(|Rloss|, 10 ohm)) and the
+  # floating-capacitor mode pole (analysis/core_model_vs_schematic.py; a C1 x C2 grid is printed beside).
+  - id: model_agreement_pct
+    name: Small-signal model against the schematic (Leq, Rloss, mode pole), worst difference
+    kind: binding
+    added_by: project
+    unit: "%"
+    spec: {maximum: 20}
+    brief: "added by the project (issue 6): the hand model predicts the schematic within 20 %"
+    key: model_vs_schematic_pct
+    views: {binding: [schematic], reported: []}
+    corners: {binding: [tt], reported: [ss, ff]}   # ss, ff printed when measured
+    supplies: ["1.8"]
+    at: the 40/60/80 nH codes at Rloss -10/0/+10 ohm, tt 1.8 V
+    needs: []
     gate: release
 
   # ---- stretch: measured only, gate nothing -----------------------------------------
@@ -250,7 +294,7 @@ electrical_parameters:
     brief: "stretch: SRF >= 2 GHz"
     key: srf_GHz
     at: largest-Leq code
-    needs: [c1_bank, c2_bank, nfet_switches, decoder]
+    needs: [core_layout, c1_bank, c2_bank, nfet_switches, decoder]
     gate: never
 
   - id: area_mm2
@@ -261,7 +305,7 @@ electrical_parameters:
     brief: "stretch: core area <= 0.05 mm2"
     key: area_mm2
     scope: layout
-    needs: []
+    needs: [core_layout]
     gate: never
 
   - id: p5pct_dBm
@@ -272,7 +316,7 @@ electrical_parameters:
     brief: "stretch: input level for a 5 % Leq shift >= -10 dBm"
     key: p5pct_dBm
     at: fixed code, 50 ohm source available power
-    needs: [core_input_level_bench]
+    needs: [core_layout, core_input_level_bench]
     gate: never
 
   # ---- reported at the fixed code: the design targets, no limit ---------------------
@@ -320,7 +364,7 @@ signoff:
     brief: "DRC clean"
     key: drc_klayout
     scope: signoff
-    needs: []
+    needs: [core_layout]
     gate: now
 
   - id: drc_magic
@@ -332,7 +376,7 @@ signoff:
     brief: "DRC clean"
     key: drc_magic
     scope: signoff
-    needs: []
+    needs: [core_layout]
     gate: now
 
   - id: lvs
@@ -344,7 +388,7 @@ signoff:
     brief: "LVS clean"
     key: lvs
     scope: signoff
-    needs: []
+    needs: [core_layout]
     gate: now
 
   - id: ring
@@ -357,7 +401,7 @@ signoff:
     key: ring
     scope: signoff
     max_licon_gap_um: 1.0     # the longest licon-free stretch of a guard ring (pgflow/ringcheck.py)
-    needs: []
+    needs: [core_layout]
     gate: now
 
   - id: area_outline
@@ -370,7 +414,7 @@ signoff:
     brief: "added by the project: the area figure checked against an independent measure"
     key: area_outline
     scope: signoff
-    needs: []
+    needs: [core_layout]
     gate: now
 
 # --------------------------------------------------------------------------------------
@@ -419,13 +463,9 @@ inventory:
       - tests/test_gyrator_core_schematic.py::test_sim_netlist_is_the_yaml
   - id: core_layout
     block: inductor core
-    item: full layout of the core, both DRC decks clean, LVS unique, guard ring checked
+    item: "full layout of the redesigned core (isolated p-wells, matched pairs), both DRC decks clean, LVS unique with properties, guard ring checked, R+C extraction holding every row (issue 7; the fixed-code core's layout is kept as the sign-off gates' test cell gyrator_core_v1)"
     release: first
-    proof:
-      - tests/test_gyrator_core_layout.py::test_core_drc_klayout_clean
-      - tests/test_gyrator_core_layout.py::test_core_drc_magic_clean
-      - tests/test_gyrator_core_layout.py::test_core_lvs_passes
-      - tests/test_gyrator_core_layout.py::test_core_rings
+    proof: []
   - id: core_zin_benches
     block: inductor core
     item: Zin benches (Leq, Rloss at 100 MHz, SRF, Idd) on schematic, C-only and R+C views, each figure against an independent method
@@ -596,7 +636,7 @@ inventory:
     block: planted faults
     item: M7 W halved fails LVS (property error)
     release: first
-    proof: [tests/test_gyrator_core_layout.py::test_fault_m7_half_w_is_a_property_error]
+    proof: []   # on the redesigned core's layout (issue 7); gyrator_core_v1 keeps the gate's own test
   - id: fault_m5_open_invariance
     block: planted faults
     item: M5 drain opened fails the invariance row
@@ -606,7 +646,7 @@ inventory:
     block: planted faults
     item: M5 drain opened fails LVS
     release: first
-    proof: [tests/test_gyrator_core_layout.py::test_fault_m5_drain_open_fails_lvs]
+    proof: []   # on the redesigned core's layout (issue 7); gyrator_core_v1 keeps the gate's own test
   - id: fault_c2_short_rloss_range
     block: planted faults
     item: a C2 unit shorted fails the Rloss-range row
@@ -631,7 +671,7 @@ inventory:
     block: planted faults
     item: the guard ring missing around the core fails the ring check
     release: first
-    proof: [tests/test_ringcheck.py::test_core_with_guard_rings_left_out_fails]
+    proof: []   # on the redesigned core's layout (issue 7); gyrator_core_v1 keeps the gate's own test
   - id: fault_ring_missing_mim_array
     block: planted faults
     item: the guard ring missing around the MiM array fails the ring check

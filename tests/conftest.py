@@ -39,3 +39,12 @@ def spice_kit():
     if shutil.which(ngspice.NGSPICE) is None:
         pytest.fail(f"nokit: {ngspice.NGSPICE} is not on PATH", pytrace=False)
     return paths.KIT
+
+
+
+@pytest.fixture(scope="session")
+def flow(spice_kit):
+    """The redesigned core's flow (pgflow/coreflow.py), run once per session: every test that reads
+    its outputs (figures.json, maps.json, mc.json, k_fit.json, input_level.json) asks for it."""
+    from pgflow import coreflow
+    return coreflow.run()

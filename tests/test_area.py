@@ -1,6 +1,7 @@
 """Sign-off area: the KLayout bounding box of the top cell (the figure written to figures.json)
-against an independent measure, the outline layout/gyrator_core.py derives from its own
-placement (layout.json beside the GDS).  They agree to one database unit on the nominal core;
+against an independent measure, the outline the layout generator derives from its own
+placement (layout.json beside the GDS), on the sign-off test cell gyrator_core_v1 (the old
+core, layout/gyrator_core_v1.py).  They agree to one database unit on the nominal test cell;
 a shape 5 nm outside the outline fails and its twin flush with the outline passes; an outline
 figure off by a factor 2 fails; a missing or foreign layout.json fails closed."""
 from __future__ import annotations
@@ -15,11 +16,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import core_area_mismatch  # noqa: E402
-from layout import gyrator_core as G  # noqa: E402
+from layout import gyrator_core_v1 as G  # noqa: E402
 from pgflow.paths import BUILD  # noqa: E402
 from pgflow.signoff import OUTLINE_JSON, area_check  # noqa: E402
 
-TOP = "gyrator_core"
+TOP = "gyrator_core_v1"     # the sign-off test cell (the old core)
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,7 @@
 """Guard-ring check: intact rings pass; a removed or gapped ring fails with the reason; a
 licon-free stretch of the ring at the 1.0 um limit passes and 5 nm more fails (around an nfet
-and around a MiM); the full core with its guard rings left out fails."""
+and around a MiM); the full sign-off test cell gyrator_core_v1 (the old core) with its guard
+rings left out fails, and the same cell drawn with them passes (tests/test_gyrator_core_layout.py)."""
 from __future__ import annotations
 
 import subprocess
@@ -16,7 +17,7 @@ import core_ring_removed  # noqa: E402
 import ring_gapped  # noqa: E402
 import ring_licon_gap  # noqa: E402
 import ring_removed  # noqa: E402
-from layout import gyrator_core as G  # noqa: E402
+from layout import gyrator_core_v1 as G  # noqa: E402
 from layout import primitives as P  # noqa: E402
 from layout import testcell  # noqa: E402
 from pgflow.paths import REPO  # noqa: E402
@@ -76,8 +77,8 @@ def test_licon_gap_limit(ring, stretch_nm, ok):
 
 @pytest.mark.parametrize("which", ["all", "n"])
 def test_core_with_guard_rings_left_out_fails(which):
-    """The core cell itself (not the testcell): every device whose ring was left out is reported
-    'guard ring missing', and only those."""
+    """The full test cell gyrator_core_v1 (the old core, not the small testcell): every device
+    whose ring was left out is reported 'guard ring missing', and only those."""
     d = G.load()
     n_parts = sum(len(G._parts(f)) for f in d.fets.values() if f.kind == "n")
     gds, top = core_ring_removed.build(which)
@@ -110,6 +111,17 @@ def test_nothing_to_check_fails_closed():
     assert not r.ok and "nothing was checked" in r.reasons[0]
     assert not check_layout(ly, "absent").ok
     assert not check_rings(REPO / "build" / "no_such.gds", "x").ok
+
+
+def test_ring_limit_comes_from_the_named_spec():
+    """The licon-gap limit is read from the spec's ring row; a spec that is not there fails the
+    check closed (pgflow.signoff names the spec a test cell such as gyrator_core_v1 is held to)."""
+    gds, top = testcell.build()
+    r = check_rings(gds, top, spec=REPO / "spec" / "gyrator_core.yaml")
+    assert r.ok, r.summary()
+    r = check_rings(gds, top, spec=REPO / "build" / "no_such_spec.yaml")
+    assert not r.ok and "no licon-gap limit" in r.reasons[0], r.reasons
+    assert check_rings(gds, top, max_licon_gap=1.0, spec=REPO / "build" / "no_such_spec.yaml").ok
 
 
 def test_cli_exit_codes():

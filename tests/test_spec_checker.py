@@ -595,3 +595,53 @@ def test_bad_spec_is_rejected(tmp_path, mutate):
 def test_missing_spec_file_fails(tmp_path):
     p = write_figures(tmp_path, good_figures())
     assert run_cli(tmp_path / "nospec.yaml", p).returncode == S.EXIT_INPUT
+
+
+# ---------------------------------------------------------------------------------------
+# rows not yet measurable at their condition: the schematic's figure beside, no gate before release
+# ---------------------------------------------------------------------------------------
+def test_needs_row_prints_the_schematic_figure_at_continuous_codes_beside():
+    """Until the layout and the banks exist a row reads "not yet measured at its condition" and
+    the schematic view's worst figure (continuous codes, figures.json meta.codes) is printed
+    beside it, with how many of its conditions are within the limit."""
+    row = REAL_SPEC.row("leq_shift_c2_pct")
+    figs = good_figures()
+    for v in ("pex_rc", "pex_c"):
+        del figs[v]
+    figs["meta"] = {"codes": {"schematic": "continuous"}}
+    figs = place(figs, row, ("schematic", "ss", "1.62"), 10.5)        # just past 10 %
+    figs = place(figs, row, ("schematic", "ff", "1.8"), 9.99)         # just inside
+    res = S.evaluate(REAL_SPEC, figs).result(row.id)
+    assert res.status == "needs" and not res.met
+    text = res.describe()
+    assert "fixed-code figure" not in text, text
+    assert "schematic at continuous codes: worst 10.5 % at schematic/ss/1.62V, within the limit " \
+           "at 5 of 6 conditions" in text, text
+    # min for max: a minimum row takes the smallest schematic figure
+    row = REAL_SPEC.row("srf_GHz")
+    figs = place(figs, row, ("schematic", "tt", "1.62"), 0.97)
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    assert "worst 0.97 GHz at schematic/tt/1.62V, within the limit at 5 of 6" in text, text
+    # a schematic condition not measured is said so
+    del figs["schematic"]["ff"]["1.8"]["srf_GHz"]
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    assert "within the limit at 4 of 6 conditions (1 not measured)" in text, text
+
+
+def test_signoff_row_waiting_for_the_layout_gates_only_at_the_release():
+    """The sign-off rows need the redesigned core's layout: with no layout they are on the list
+    (not measured), exit 0 before the release and exit 1 with --release; once the layout item is
+    built a missing or failing sign-off figure gates now."""
+    figs = good_figures()
+    del figs["signoff"]
+    rep = S.evaluate(REAL_SPEC, figs, test_results=None)
+    lvs = rep.result("lvs")
+    assert lvs.status == "needs" and lvs.unbuilt_needs == ("core_layout",)
+    assert "lvs" in [r.row.id for r in rep.unmet]
+    assert rep.exit_code() == S.EXIT_OK
+    assert S.evaluate(REAL_SPEC, figs, release=True).exit_code() == S.EXIT_GATE
+    # built (SPEC: every item has a passed stand-in proof): a missing sign-off figure gates now
+    rep = ev(figs)
+    assert rep.result("lvs").status == "missing" and rep.exit_code() == S.EXIT_GATE
+    rep = ev(place(good_figures(), SPEC.row("drc_magic"), None, 1))
+    assert rep.result("drc_magic").status == "unmet" and rep.exit_code() == S.EXIT_GATE

@@ -63,8 +63,12 @@ SIGNOFF_ADDED_BY_PROJECT = {"area_outline"}
 RING_MAX_LICON_GAP_UM = 1.0             # the project's guard-ring rule: longest licon-free stretch
 
 REPORTED_KEYS = {"leq_100M_nH", "rloss_100M_ohm"}   # informational at the fixed code
-PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbc", "vbp"}  # project choice: design/gyrator_core.yaml
-BIAS_PINS = ("vbn1", "vbn6", "vb2", "vbc", "vbp")
+# project choice (design/gyrator_core.yaml): the port, the supplies, the bias lines, the trim references
+# and the band control
+PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbp", "vg3", "vtn", "vtp", "bandn"}
+BIAS_PINS = ("vbn1", "vbn6", "vb2", "vbp", "vg3")
+TRIM_PINS = ("vtn", "vtp")
+CONTROL_PINS = ("bandn",)
 
 # The brief's inventory: block -> item ids (first release), and the next release.
 BRIEF_INVENTORY = {
@@ -85,13 +89,23 @@ BRIEF_INVENTORY = {
 }
 NEXT_RELEASE = {"varactor_tuning", "negative_capacitance_converter", "four_transistor_peer"}
 BANKS = {"c1_bank", "c2_bank", "nfet_switches", "decoder"}
+LAYOUT = {"core_layout"}      # "after extraction": every condition row binds on the core's layout
 # rows whose condition needs built items (the rest are measurable now)
 NEEDS = {
-    "leq_min_nH": BANKS, "leq_max_nH": BANKS, "rloss_tune_low": BANKS, "rloss_tune_high": BANKS,
-    "leq_shift_c2_pct": BANKS | {"core_c2_invariance_bench"},
-    "srf_GHz": BANKS, "idd_mA": BANKS, "mc_yield": BANKS | {"monte_carlo"},
-    "port_stable": BANKS | {"core_stability_bench"},
-    "srf_stretch_GHz": BANKS, "p5pct_dBm": {"core_input_level_bench"}, "area_mm2": set(),
+    "leq_min_nH": LAYOUT | BANKS, "leq_max_nH": LAYOUT | BANKS, "rloss_tune_low": LAYOUT | BANKS,
+    "rloss_tune_high": LAYOUT | BANKS,
+    "leq_shift_c2_pct": LAYOUT | BANKS | {"core_c2_invariance_bench"},
+    "srf_GHz": LAYOUT | BANKS, "idd_mA": LAYOUT | BANKS, "mc_yield": LAYOUT | BANKS | {"monte_carlo"},
+    "port_stable": LAYOUT | BANKS | {"core_stability_bench"},
+    "srf_stretch_GHz": LAYOUT | BANKS, "p5pct_dBm": LAYOUT | {"core_input_level_bench"},
+    "area_mm2": LAYOUT,
+    "drc_klayout": LAYOUT, "drc_magic": LAYOUT, "lvs": LAYOUT, "ring": LAYOUT, "area_outline": LAYOUT,
+}
+# binding rows the project adds to the brief (marked added_by: project), with their own condition:
+# id: (side, value, unit, key, views, corners, supplies)
+PROJECT_BINDING = {
+    # issue 6: the small-signal model predicts the schematic within 20 % (tt 1.8 V)
+    "model_agreement_pct": ("maximum", 20.0, "%", "model_vs_schematic_pct", ["schematic"], ["tt"], ["1.8"]),
 }
 
 
@@ -187,12 +201,27 @@ def mismatches(spec: dict) -> list[str]:
         if (row.get("added_by") == "project") != (rid in SIGNOFF_ADDED_BY_PROJECT):
             bad.append(f"{rid}: added_by {row.get('added_by')!r}")
         _limit(bad, rid, row, side, value)
+        if set(row.get("needs") or []) != NEEDS[rid]:
+            bad.append(f"{rid}: needs {row.get('needs')}, expected {sorted(NEEDS[rid])}")
+    for rid, (side, value, unit, key, views, corners, supplies) in PROJECT_BINDING.items():
+        row = rows.get(rid)
+        if row is None:
+            bad.append(f"project row {rid} missing")
+            continue
+        if row.get("kind") != "binding" or row.get("added_by") != "project" or row.get("unit") != unit \
+                or row.get("key") != key or row.get("gate") != "release":
+            bad.append(f"{rid}: kind/added_by/unit/key/gate")
+        _limit(bad, rid, row, side, value)
+        if (row.get("views") or {}).get("binding") != views or (row.get("corners") or {}).get("binding") != corners \
+                or row.get("supplies") != supplies:
+            bad.append(f"{rid}: condition {row.get('views')} {row.get('corners')} {row.get('supplies')}")
     ring = {r["id"]: r for r in spec.get("signoff") or []}.get("ring", {})
     if ring.get("max_licon_gap_um") != RING_MAX_LICON_GAP_UM:
         bad.append(f"ring: max_licon_gap_um {ring.get('max_licon_gap_um')}, the project's {RING_MAX_LICON_GAP_UM}")
     binding = {r for r, row in rows.items() if row.get("kind") == "binding"}
-    if binding != set(BRIEF_BINDING) | set(BRIEF_SIGNOFF):
-        bad.append(f"binding rows outside the brief: {sorted(binding ^ (set(BRIEF_BINDING) | set(BRIEF_SIGNOFF)))}")
+    known = set(BRIEF_BINDING) | set(BRIEF_SIGNOFF) | set(PROJECT_BINDING)
+    if binding != known:
+        bad.append(f"binding rows outside the brief: {sorted(binding ^ known)}")
     stretch = {r for r, row in rows.items() if row.get("kind") == "stretch"}
     if stretch != set(BRIEF_STRETCH):
         bad.append(f"stretch rows {sorted(stretch)}")
@@ -233,7 +262,7 @@ def _set_limit(spec: dict, rid: str, value) -> dict:
 # eased (and tightened) by one small step on every limit: each must fail
 def _steps():
     out = []
-    for table in (BRIEF_BINDING, BRIEF_STRETCH, BRIEF_SIGNOFF):
+    for table in (BRIEF_BINDING, BRIEF_STRETCH, BRIEF_SIGNOFF, PROJECT_BINDING):
         for rid, (side, value, *_) in table.items():
             if isinstance(value, bool):
                 out.append((rid, not value))
@@ -275,10 +304,12 @@ def test_every_limit_moved_one_step_fails(spec, rid, value):
     lambda s: s.update(PDK="nokit"),
     lambda s: _rows(s)["ring"].update(max_licon_gap_um=1.05),
     lambda s: _rows(s)["area_outline"].pop("added_by"),
+    lambda s: _rows(s)["lvs"].update(needs=[]),
+    lambda s: _rows(s)["model_agreement_pct"]["corners"].update(binding=["ss"]),
 ], ids=["changed-from-brief", "side-swapped", "unit", "corner-dropped", "corner-added", "supply",
         "temperature", "binding-view", "extraction-pair", "mc-rloss", "mc-seeds", "mc-supply",
         "srf-needs-nothing", "stability-not-marked", "inventory-item-dropped", "pdk", "licon-gap-eased",
-        "area-check-not-marked"])
+        "area-check-not-marked", "lvs-without-the-layout", "model-row-corner"])
 def test_planted_condition_change_fails(spec, mutate):
     s = copy.deepcopy(spec)
     mutate(s)
@@ -296,6 +327,10 @@ def test_pins(spec):
         assert bv["kind"] in {"mirror", "level", "voltage"}
         assert bv["unit"] in {"A", "V"}
         assert bv["status"] in {"placeholder", "design", "fixed"}
+    for p in TRIM_PINS:
+        assert pins[p]["type"] == "trim" and pins[p]["bench_value"]["kind"] == "trim"
+    for p in CONTROL_PINS:
+        assert pins[p]["type"] == "control" and pins[p]["bench_value"]["kind"] == "band"
     design = yaml.safe_load((REPO / "design" / "gyrator_core.yaml").read_text())
     assert set(design["pins"]) == PINS, "spec pins and the design's subckt pins differ"
     assert pins["vdd"]["Vmin"] == min(SUPPLIES_V) and pins["vdd"]["Vmax"] == max(SUPPLIES_V)

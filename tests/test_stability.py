@@ -1,8 +1,10 @@
-"""Port stability by two methods that must agree (sim/gyrator_core/stability.py): a rational (AAA)
-pole fit of Z(s) and of 1/(Z(s) + 50 ohm) with no stability enforced, and a transient kick with the
-port open and into 50 ohm.
+"""Port stability by two methods that must agree (sim/gyrator_core/stability.py, run by the maps'
+check benches): a rational (AAA) pole fit of Z(s) and of 1/(Z(s) + 50 ohm) from the wideband Zin
+(tests/cases/map_zin_wide.spice) with no stability enforced, and a transient kick with the port
+open and into 50 ohm (tests/cases/map_kick.spice).
 
-Known answers (ideal DUTs in tests/cases, same benches and bias emulation as the core):
+Known answers (ideal DUTs in tests/cases, the same benches, header and bias emulation as the core,
+through maps.Condition):
   * a parallel tank with a negative / positive resistance RP: the open port's pole pair at
     sigma = +-1 % of omega (just past / just inside the imaginary axis, 100 x RHP_MARGIN) ->
     unstable / stable open by both methods; stable into 50 ohm;
@@ -14,12 +16,12 @@ Known answers (ideal DUTs in tests/cases, same benches and bias emulation as the
     then disagrees with the fit, which is what the agreement check is for);
   * AAA on synthetic rational functions: it finds a right-half-plane pole, and finds none where
     there is none.
-The core itself (schematic, tt, 1.8 V): both methods agree, open and into 50 ohm.
+The core itself (the committed schematic netlist, tt, 1.8 V, one code point of the maps' range):
+both methods agree, open and into 50 ohm.
 """
 from __future__ import annotations
 
 import math
-import os
 import string
 import sys
 from pathlib import Path
@@ -32,13 +34,14 @@ for p in (REPO, REPO / "sim" / "gyrator_core"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-import benches as B  # noqa: E402
+import dut as D  # noqa: E402
+import maps  # noqa: E402
 import stability as S  # noqa: E402
 
-from pgflow import ngspice, paths  # noqa: E402
+from pgflow import paths  # noqa: E402
 
 TB = paths.BUILD / "tests" / "test_stability"
-PINS = ["vbp", "vss", "in", "vdd", "vbc", "vb2", "vbn6", "vbn1"]     # not the yaml order
+PINS = ["vbp", "vss", "in", "ibb", "vdd", "vtn", "vb2", "vbn6", "band", "vg3", "vtp", "vbn1"]   # not the yaml order
 L, C, RS = 60e-9, 0.42e-12, 0.1
 W0 = 1 / math.sqrt(L * C)
 
@@ -51,22 +54,23 @@ def rp_for_sigma(sigma: float) -> float:
 
 def rp_for_growth(growth: float) -> float:
     """RP whose kick response keeps `growth` of its peak-to-peak from one third of the run to the next."""
-    return rp_for_sigma(math.log(growth) / (S.KICK["TSTOP"] / 3))
+    return rp_for_sigma(math.log(growth) / (maps.KICK["TSTOP"] / 3))
 
 
 CASES = {   # name: (cell, values, {termination: expected stable})
     "tank_rhp_1pct": ("stab_dut_parallel", dict(L=L, RS=RS, C=C, RP=rp_for_sigma(+0.01 * W0)),
-                      {"open": False, "50ohm": True}),
+                      {"open": False, "50": True}),
     "tank_lhp_1pct": ("stab_dut_parallel", dict(L=L, RS=RS, C=C, RP=rp_for_sigma(-0.01 * W0)),
-                      {"open": True, "50ohm": True}),
-    "series_m60": ("stab_dut_series", dict(L=L, C=C, R=-60.0), {"50ohm": False}),
-    "series_m40": ("stab_dut_series", dict(L=L, C=C, R=-40.0), {"50ohm": True}),
+                      {"open": True, "50": True}),
+    "series_m60": ("stab_dut_series", dict(L=L, C=C, R=-60.0), {"50": False}),
+    "series_m40": ("stab_dut_series", dict(L=L, C=C, R=-40.0), {"50": True}),
 }
 KICK_LIMIT = {"growth_0p45": rp_for_growth(0.45), "growth_0p55": rp_for_growth(0.55)}
+CODE = dict(band=1, trim=0.0, c1=1e-12, c2=1e-12)        # the stand-ins ignore the code
 
 
 def dut(name: str, cell: str, values: dict) -> Path:
-    text = string.Template((B.CASES / f"{cell}.spice").read_text()).substitute(
+    text = string.Template((D.CASES / f"{cell}.spice").read_text()).substitute(
         PINS=" ".join(PINS), **{k: repr(float(v)) for k, v in values.items()})
     p = TB / name / f"{name}.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -74,59 +78,56 @@ def dut(name: str, cell: str, values: dict) -> Path:
     return p
 
 
+def condition(netlist: Path, root: Path) -> maps.Condition:
+    spec = D.load_spec()
+    codes, _ = maps.codes_of(D.load(netlist))
+    return maps.Condition("tt", "1.8", spec=spec, netlist=netlist, codes=codes, root=root)
+
+
+def check(netlist: Path, root: Path, code: dict) -> dict:
+    """The wideband Zin (pole fit) and the kicks at one code point -> the verdicts."""
+    cond = condition(netlist, root)
+    cps = [(0.0, "0", code["band"], code["trim"], code["c1"], code["c2"])]
+    return dict(cond.step_wide(cps)[0], **cond.step_kick(cps)[0])
+
+
 @pytest.fixture(scope="module")
 def runs(spice_kit):
-    spec, design = B.load_inputs()
-    jobs, slices = [], {}
-    for name, (cell, vals, want) in CASES.items():
-        js = S.jobs_for(TB / name, spec=spec, design=design, corner="tt", supply="1.8",
-                        netlist_path=dut(name, cell, vals), terminations=tuple(want))
-        slices[name] = (len(jobs), len(js))
-        jobs += js
-    for name, rp in KICK_LIMIT.items():
-        nl = dut(name, "stab_dut_parallel", dict(L=L, RS=RS, C=C, RP=rp))
-        deck = S.render("stab_kick", spec=spec, design=design, corner="tt", supply="1.8", netlist_path=nl,
-                        termination="open")
-        slices[name] = (len(jobs), 1)
-        jobs.append((deck, TB / name / "stab_kick_open", "stab_kick", dict(expect_files=["stab_kick.txt"])))
-    nl = B.NETLISTS["schematic"]
-    if not nl.is_file() or nl.stat().st_mtime < B.DESIGN_YAML.stat().st_mtime:
-        import subprocess
-        subprocess.run([sys.executable, str(REPO / "xschem" / "gen_gyrator_core.py"), "--netlist"],
-                       cwd=REPO, check=True, capture_output=True)
-    js = S.jobs_for(TB / "core", spec=spec, design=design, corner="tt", supply="1.8", netlist_path=nl)
-    slices["core"] = (len(jobs), len(js))
-    jobs += js
-    res = ngspice.run_many(jobs, workers=min(4, len(os.sched_getaffinity(0))))
-    return {k: res[i:i + n] for k, (i, n) in slices.items()}
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = {name: (dut(name, cell, vals), CODE) for name, (cell, vals, _) in CASES.items()}
+    jobs.update({name: (dut(name, "stab_dut_parallel", dict(L=L, RS=RS, C=C, RP=rp)), CODE)
+                 for name, rp in KICK_LIMIT.items()})
+    d = D.load(D.NETLIST)
+    codes, _ = maps.codes_of(d)
+    jobs["core"] = (D.NETLIST, dict(band=1, trim=0.0, c1=math.sqrt(codes["c1_min"] * codes["c1_max"]),
+                                    c2=math.sqrt(codes["c2_min"] * codes["c2_max"])))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {n: ex.submit(check, nl, TB / n, code) for n, (nl, code) in jobs.items()}
+        return {n: f.result() for n, f in futs.items()}
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_known_answer_both_methods(runs, name):
     _, _, expected = CASES[name]
-    v = S.verdicts(runs[name], tuple(expected))
+    v = runs[name]
     for term, want in expected.items():
-        assert v[term]["stable_fit"] is want, (term, v[term])
-        assert v[term]["stable_kick"] is want, (term, v[term])
-        assert v[term]["agree"]
+        assert v[f"fit_{term}"] is want, (term, v)
+        assert v[f"kick_{term}"] is want, (term, v)
 
 
 @pytest.mark.parametrize("name,stable", [("growth_0p45", True), ("growth_0p55", False)])
 def test_kick_limit(runs, name, stable):
-    tab = runs[name][0].wrdata("stab_kick.txt")
-    k = S.kick_verdict(tab.col("time"), np.real(tab.col("v(in)")))
+    v = runs[name]
     want = float(name.split("_")[1].replace("p", "."))
-    assert k.growth == pytest.approx(want, rel=0.05), k
-    assert k.stable is stable, k
+    assert v["kick_open_growth"] == pytest.approx(want, rel=0.05), v
+    assert v["kick_open"] is stable, v
 
 
 def test_core_schematic_both_methods_agree(runs):
-    v = S.verdicts(runs["core"])
-    assert all(x["agree"] for x in v.values()), v
-    # the fixed-code core: negative Re Z at its SRF -> the open port runs away (to the rail);
-    # 50 ohm damps it
-    assert v["open"]["stable_fit"] is False and v["50ohm"]["stable_fit"] is True, v
-    assert abs(v["open"]["kick_shift_V"]) > S.RUNAWAY_V, v
+    v = runs["core"]
+    for term in ("open", "50"):
+        assert v[f"fit_{term}"] is not None and v[f"kick_{term}"] is not None, v
+        assert v[f"fit_{term}"] is v[f"kick_{term}"], (term, v)
 
 
 # ---- AAA on synthetic data (no simulation)
@@ -160,4 +161,4 @@ def test_runaway_limit(shift, stable):
     t = np.linspace(0, T, 30001)
     ring = 1e-3 * np.exp(-t / (T / 20)) * np.sin(2 * np.pi * 1e9 * t)   # decays: stable by itself
     v = 1.2 + ring + shift * np.clip((t - 5e-9) / 20e-9, 0, 1)            # settles `shift` away
-    assert S.kick_verdict(t, v).stable is stable
+    assert S.kick_verdict(t, v, tstop=T).stable is stable

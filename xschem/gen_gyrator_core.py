@@ -3,35 +3,61 @@
     python xschem/gen_gyrator_core.py                 write xschem/gyrator_core.sch and .sym
     python xschem/gen_gyrator_core.py --out-dir DIR   write them into DIR instead (tests: build/...)
     python xschem/gen_gyrator_core.py --netlist       (make netlist) check that the committed
-        .sch/.sym equal what the yaml gives, netlist both variants with pgflow.xschem, check every
-        element against the yaml, then write
+        .sch/.sym equal what the yaml gives, netlist both variants with pgflow.xschem, finish and
+        check every element against the yaml, then write
             build/gyrator_core/gyrator_core.lvs.spice   (lvs_netlist 1: what Netgen compares)
             build/gyrator_core/gyrator_core.sch.spice   (lvs_netlist 0: the .subckt benches include)
         exits non-zero (and leaves neither file) on any failure.
+    python xschem/gen_gyrator_core.py --svg [FILE]    render the committed schematic (xschem batch
+        --svg, light colours; then a PNG by Pillow, svg_to_png) into build/gyrator_core/schematic/
+        (not committed)
 
-Kit symbols used (sky130A libs.tech/xschem/sky130_fd_pr), and how the yaml maps onto them:
-  * nfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt: pins D G S B; W = TOTAL width, L, nf; every other
-    parameter (mult, ad/as/pd/ps, nrd/nrs, sa/sb/sd) is the kit symbol's template default.
-  * cap_mim_m3_1: pins c0 c1.  c0 is the TOP plate (capm / met4), c1 the BOTTOM plate (met3):
-    the model is `.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1` and Magic's
-    `device csubcircuit sky130_fd_pr__cap_mim_m3_1 *mimcap *m3` writes the capm node first
-    (checked on build/testcell: `X0 c1_0_0# m2_... sky130_fd_pr__cap_mim_m3_1` with c1_0_0# = CTOP).
-    Netgen's kit setup does NOT permute the MiM pins, so yaml [top, bottom] -> [c0, c1].
-  * res_xhigh_po_0p35: symbol pins M P B, netlisted in that order (the symbol file's order) onto
-    the model's `r0 r1 sub`; L only (W = 0.35 is in the model name; the symbol has no lvs_format,
-    so the LVS line also carries `mult=1 m=1`); B (body) -> vss; yaml [a, b] -> [M, P], so the
-    netlist reads `a b vss` in the yaml order.  Netgen permutes r0/r1 (ends), not the body.
-  * pins: devices/iopin.sym for in, vdd, vss; devices/ipin.sym for the bias inputs.
-No other element: the cell holds kit devices, pins and net labels only.
+What comes from where:
+  * the yaml (pgflow.design): every device, model, net, size, pin and the subckt parameters;
+  * this file: only the drawing -- PLACE (device -> position, rotation, flip; every yaml device must
+    be placed and nothing else), ROUTES (signal net -> its trunk wires), the pin positions.  Pin
+    stubs, body ties, supply/bias labels and junctions are derived from the yaml nets; the drawn
+    connectivity is checked here (`check_drawing`) and again on xschem's own netlist.
+
+Kit symbols (sky130A libs.tech/xschem/sky130_fd_pr), and how the yaml maps onto them:
+  * nfet_01v8(_lvt), pfet_01v8(_lvt): pins D G S B; W = TOTAL width, L, nf; every other parameter
+    (mult, ad/as/pd/ps, nrd/nrs, sa/sb/sd) is the kit symbol's template default.
+  * cap_mim_m3_1: pins c0 c1.  c0 is the TOP plate (capm / met4), c1 the BOTTOM plate (met3)
+    (`.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1`; Magic writes the capm node first); yaml
+    {top, bottom} -> [c0, c1].  Square, W = L from the value (pgflow.design.mim_side); a cap whose
+    value is a subckt parameter carries W = L = '<mim_side_expr(param)>' in the schematic.
+  * res_xhigh_po_0p35 (and every pgflow.design.RES_MODELS resistor, e.g. RS2 = res_high_po_2p85;
+    the kit symbols share one pin geometry and format): symbol pins M P B, netlisted in that order
+    onto the model's `r0 r1 sub`; L from the value (pgflow.design.res_length(model, ohm)); B (body)
+    -> vss; yaml {a, b} -> [M, P].
+  * pins: devices/iopin.sym for in, vdd, vss; devices/ipin.sym for the bias/control inputs;
+    devices/lab_pin.sym for supply and bias/control nets at device pins; devices/lab_wire.sym names
+    each signal net ONCE on its wires (every connection of a signal net is a wire).
+No other element: the cell holds kit devices, pins, wires and labels only.
+
+xschem 3.4.7 cannot put parameters on the `.subckt` line of a top_is_subckt netlist (it writes
+`.subckt CELL <pins>` from the symbol's pins only, measured; a sub-block gets its symbol template, the
+top does not).  So the generator FINISHES the netlists xschem writes (`finish_netlist`), fail-closed:
+  * sim: `.subckt gyrator_core <pins>` -> `.subckt gyrator_core <pins> c1=2e-12 c2=8e-13` (the yaml
+    parameters), the MiM W/L stay the expressions of c1/c2 xschem wrote from the schematic;
+  * LVS: each parameter MiM's W='<expr>' L='<expr>' -> the numeric side at the parameter's default.
+Each rewrite must match exactly once, and the finished netlist is then checked element by element.
+
+Benches loop C1 / C2 by `alter` of the kit subckt's internal capacitor: with the core instanced as
+XDUT, `alter c.xdut.xc1.c1 = <F>` and `alter c.xdut.xc2.c1 = <F>` (read back with
+`@c.xdut.xc1.c1[capacitance]`); tests/test_gyrator_core_schematic.py shows that this gives the same
+Zin as the subckt parameters c1 / c2.  C2 (v2 - c2s) sits in series with RS2 (c2s - v3, a
+res_high_po_2p85, 400 ohm), as study C's `C2 v2 c2s {c2}` / `RS2 c2s v3 {rs2}`.
 """
 from __future__ import annotations
 
 import argparse
-import shutil
+import os
+import re
+import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
-
-import yaml
 
 REPO = Path(__file__).resolve().parent.parent
 if str(REPO) not in sys.path:
@@ -40,18 +66,18 @@ if str(REPO) not in sys.path:
 from pgflow import design as _design  # noqa: E402
 from pgflow import netlist as spnet  # noqa: E402
 from pgflow.design import Design  # noqa: E402
-from pgflow.paths import BUILD  # noqa: E402
+from pgflow.paths import BUILD, XSCHEMRC  # noqa: E402
 
 CELL = "gyrator_core"
 YAML = REPO / "design" / f"{CELL}.yaml"
 SCH_DIR = REPO / "xschem"
 
-FET_MODELS = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+FET_MODELS = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p", "pfet_01v8_lvt": "p"}
 CAP_MODEL = "cap_mim_m3_1"
-RES_MODEL = "res_xhigh_po_0p35"
-#: pins that are device inputs only (ipin); the others are iopin
-INPUT_PINS = ("vbn1", "vbn6", "vb2", "vbc", "vbp")
-#: kit template defaults of the fet symbols (identical for the three fets), in the kit's order
+SUPPLIES = ("vdd", "vss")
+#: pins that are wired (drawn with wires to the devices); every other pin net is a label net
+WIRED_PINS = ("in",)
+#: kit template defaults of the fet symbols (identical for the four fets), in the kit's order
 FET_DEFAULTS = (
     "mult=1",
     "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
@@ -68,17 +94,77 @@ FET_SIM_PARAMS = {
     "nrd": "'0.29 / W'", "nrs": "'0.29 / W'", "sa": "0", "sb": "0", "sd": "0",
 }
 
-# ------------------------------------------------------------------ placement (schematic grid)
-#: (group title, x, [(device, y), ...]); devices drawn unrotated, labels on every pin
-GROUPS = (
-    ("stack A", -250, [("MP2", -560), ("M2", -400), ("M1", -240), ("M3", -80)]),
-    ("stack B", 100, [("M5", -560), ("M9", -400), ("M6", -240)]),
-    ("input stage", 450, [("MPI", -560), ("M8", -400), ("M4", -240), ("M7", -80)]),
+# ------------------------------------------------------------------ the drawing (placement only)
+#: device -> (x, y, rot, flip) of the kit symbol.  Stack A is mirrored (gates to the right, towards
+#: the capacitors); stack B and the input stage are not (gates to the left).
+PLACE: dict[str, tuple[int, int, int, int]] = {
+    # stack A: vdd - MP2 - v2 - M2 - v1 - M1 - vss (mirrored: gates to the right)
+    "MP2": (0, -560, 0, 1), "M2": (0, -320, 0, 1), "M1": (0, -80, 0, 1),
+    # C1 (v2 over v1) and C2 (between the v3 and v2 tracks); their long value texts run right;
+    # RS2 above the v3 track (C2's bottom plate c2s goes up and over to it, then down into v3)
+    "C1": (240, -290, 0, 1), "C2": (240, -460, 2, 0), "RS2": (300, -560, 2, 0),
+    # trim at v3: MTP sources, MTN sinks
+    "MTP": (500, -620, 0, 0), "MTN": (780, -620, 2, 0),
+    # v3 -> CC1 -> M1's gate, v1 -> CC6 -> M6's gate, and their bias resistors
+    "CC1": (850, -80, 1, 0), "RB1": (100, 10, 0, 0),
+    "CC6": (1000, -80, 3, 0), "RB6": (1050, 70, 0, 0),
+    # stack B: vdd - M5 - v3 - M9 - v4 - M6 - vss (M9 mirrored: its gate network to the right)
+    "M5": (1100, -560, 0, 0), "M9": (1140, -320, 0, 1), "M6": (1100, -80, 0, 0),
+    # v2 -> CC9 -> M9's gate; the port divider RT9 / RU9
+    "CC9": (1280, -380, 0, 0), "RU9": (1220, -250, 0, 0), "RT9": (1420, -250, 0, 0),
+    # the follower M3 on v2, its gate coupled from the port (CC3) and biased (RB3)
+    "M3": (1560, -560, 0, 0), "RB3": (1500, -360, 0, 0), "CC3": (1650, -300, 2, 0),
+    # input stage: port - M4 - e - M7; MPI on the port
+    "MPI": (1860, -320, 0, 0),
+    "M4": (1860, -80, 0, 0), "M7": (1860, 160, 0, 0),
+    # bias-line bypass
+    "MCB2": (-260, 260, 0, 0), "MCBP": (-60, 260, 0, 0),
+    # band 2: MPIB (mirrored: gate to the right) into e, its gate line vbpb from the diode MRB, the
+    # switch MSWB (gate band) to ibb below it, the vbpb bypass MCBB (mirrored) off the trunk
+    "MPIB": (2160, -80, 0, 1), "MRB": (2400, -80, 0, 0), "MSWB": (2400, 100, 0, 0), "MCBB": (2220, 160, 0, 1),
+}
+#: signal net -> trunk wires [(x1, y1, x2, y2), ...]; pins reach a trunk by a straight stub out
+#: of the pin; junctions are split so every connection is at wire ends
+ROUTES: dict[str, list[tuple[int, int, int, int]]] = {
+    "v2": [(-20, -530, -20, -350), (-20, -420, 980, -420), (980, -420, 980, -700),
+           (980, -700, 1760, -700), (1760, -700, 1760, -80)],
+    "v1": [(-20, -290, -20, -110), (-20, -200, 960, -200), (960, -200, 960, -80)],
+    "v3": [(1120, -530, 1120, -350), (300, -500, 1120, -500), (900, -500, 900, -80)],
+    "v4": [(1120, -290, 1120, -110), (1120, -140, 1740, -140), (1740, -140, 1740, 160)],
+    "e": [(1880, -50, 1880, 130), (1880, 40, 2140, 40), (2140, 40, 2140, -50)],
+    "in": [(1880, -290, 1880, -110), (1420, -200, 1880, -200), (1880, -200, 2300, -200)],
+    "g1": [(20, -80, 820, -80)],
+    "g6": [(1030, -80, 1080, -80)],
+    "g9": [(1160, -320, 1420, -320)],
+    "g3": [(1480, -560, 1540, -560), (1480, -560, 1480, -420), (1480, -420, 1650, -420)],
+    "vbpb": [(2260, -80, 2260, 160), (2260, 40, 2420, 40)],
+    "c2s": [(240, -490, 240, -620), (240, -620, 300, -620)],
+}
+#: where each signal net's name tag (lab_wire) sits: a point on its route (the wired pins are named
+#: by their pin symbol instead)
+NAME_AT: dict[str, tuple[int, int]] = {
+    "v2": (120, -420), "v1": (120, -200), "v3": (600, -500), "v4": (1400, -140), "e": (1880, 90),
+    "g1": (400, -80), "g6": (1070, -80), "g9": (1330, -320), "g3": (1590, -420), "vbpb": (2340, 40),
+    "c2s": (270, -620),
+}
+#: wired pins: pin -> (x, y) on the route, pin symbol drawn there
+PIN_AT = {"in": (2300, -200)}
+#: label pins (supplies, bias/control inputs): a column of pin symbols at the left
+PIN_X, PIN_Y0, PIN_DY = -560, -620, 40
+TITLES = (
+    ("stack A: vdd - MP2 - v2 - M2 - v1 - M1", -180, -780),
+    ("C1 (v2-v1) = c1, C2 (v2-c2s) = c2: subckt parameters, RS2 (c2s-v3);  trim MTP / MTN at v3", 200, -780),
+    ("stack B: vdd - M5 - v3 - M9 - v4 - M6", 1040, -780),
+    ("follower M3 (gate from the port by CC3)", 1440, -780),
+    ("input stage: port - M4 - e - M7; MPI on the port", 1820, -780),
+    ("band 2: MPIB into e; its gate line vbpb: diode MRB,", 1960, 250),
+    ("switch MSWB (gate band) to ibb, bypass MCBB", 1960, 280),
+    ("feedback: v3 -> CC1 -> M1,  v1 -> CC6 -> M6,  v2 -> CC9 -> M9,  port -> CC3 -> M3,  v4 -> M7", 200, 140),
+    ("bias-line bypass (MOS caps)", -300, 170),
 )
-CAP_ROW = ("capacitors (c0 = top plate met4, c1 = bottom plate met3)", -520, 800, 200)   # title, y, x0, dx
-RES_ROW = ("resistors (xhigh_po 0.35 um, body to vss)", -220, 800, 200)
-PIN_X, PIN_Y0, PIN_DY = -600, -560, 40
-BODY_STUB = 100      # fet body wire length: the label sits right of the model/size texts
+LABEL_STUB = 20      # length of the wire from a device pin to its supply / bias label
+BODY_LABEL_STUB = 120   # a fet body on a label net: the label clears the symbol's texts
+TIE_OUT = 10         # body tie: how far the wire leaves the body pin before turning to the source
 
 
 def fmt(v) -> str:
@@ -87,6 +173,11 @@ def fmt(v) -> str:
     if f.is_integer():
         return str(int(f))
     return repr(f)
+
+
+def label_nets(d: Design) -> list[str]:
+    """Nets connected by labels: the supplies and every pin net that is not wired."""
+    return [n for n in d.pins if n not in WIRED_PINS]
 
 
 def load_design(path=YAML) -> Design:
@@ -98,86 +189,343 @@ def load_design(path=YAML) -> Design:
             errs.append(f"{f.name}: no kit symbol mapped for {f.model}")
         if f.w / f.nf < 0.42:
             errs.append(f"{f.name}: finger width {f.w}/{f.nf} < 0.42 um")
-    placed = [n for _, _, col in GROUPS for n, _ in col]
-    if sorted(placed) != sorted(d.fets):
-        errs.append(f"placement grid {sorted(placed)} does not list the yaml fets {sorted(d.fets)}")
+    for c in d.caps.values():
+        if c.value is None:
+            errs.append(f"{c.name}: give the capacitor as {{top, bottom, value}} (sized from the value)")
+    for r in d.res.values():
+        if r.ohm is None:
+            errs.append(f"{r.name}: give the resistor as {{a, b, ohm}} (sized from the value)")
+    if sorted(PLACE) != sorted(d.names()):
+        errs.append(f"placement table: not placed {sorted(set(d.names()) - set(PLACE))}, "
+                    f"placed but not in the yaml {sorted(set(PLACE) - set(d.names()))}")
     if len(set(d.pins)) != len(d.pins) or "vss" not in d.pins or "vdd" not in d.pins:
         errs.append(f"bad pin list {d.pins}")
+    lab = set(label_nets(d))
+    wired = [n for n in d.nets() if n not in lab]
+    if sorted(ROUTES) != sorted(wired):
+        errs.append(f"routes: signal nets without a route {sorted(set(wired) - set(ROUTES))}, "
+                    f"routes of nets the yaml does not have {sorted(set(ROUTES) - set(wired))}")
+    named = set(NAME_AT) | set(PIN_AT)
+    if sorted(named) != sorted(wired) or set(NAME_AT) & set(PIN_AT):
+        errs.append(f"name tags: {sorted(named)} != signal nets {sorted(wired)}")
     if errs:
         raise ValueError(f"{path}: " + "; ".join(errs))
     return d
 
 
+# ------------------------------------------------------------------ geometry
+#: local pin position and outward direction of each kit symbol
+_FET_N = {"D": ((20, -30), (0, -1)), "G": ((-20, 0), (-1, 0)), "S": ((20, 30), (0, 1)), "B": ((20, 0), (1, 0))}
+_FET_P = {"S": ((20, -30), (0, -1)), "G": ((-20, 0), (-1, 0)), "D": ((20, 30), (0, 1)), "B": ((20, 0), (1, 0))}
+_CAP = {"c0": ((0, -30), (0, -1)), "c1": ((0, 30), (0, 1))}
+_RES = {"P": ((0, -30), (0, -1)), "M": ((0, 30), (0, 1)), "B": ((-20, 0), (-1, 0))}
+#: symbol body box (local) that no foreign wire may cross
+_BOX = {"fet": (-20, -30, 20, 30), "cap": (-25, -30, 25, 30), "res": (-20, -30, 10, 30)}
+
+
+def _xf(p, rot: int, flip: int) -> tuple[int, int]:
+    """xschem's ROTATION() for a point relative to the instance origin."""
+    x, y = p
+    if flip:
+        x = -x
+    if rot == 0:
+        return x, y
+    if rot == 1:
+        return -y, x
+    if rot == 2:
+        return -x, -y
+    return y, -x
+
+
+@dataclass
+class Pin:
+    dev: str
+    pin: str
+    net: str
+    at: tuple[int, int]
+    out: tuple[int, int]
+
+
+@dataclass
+class Drawing:
+    """What sch_text writes, and what check_drawing checks."""
+    instances: list[str] = field(default_factory=list)       # C lines (devices)
+    pins: dict[str, list[Pin]] = field(default_factory=dict)  # net -> device pins
+    wires: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
+    labels: list[tuple[str, int, int, str, int, int]] = field(default_factory=list)  # (sym, x, y, net, rot, flip)
+    boxes: dict[str, tuple[int, int, int, int]] = field(default_factory=dict)        # device -> abs box
+
+
+def _device_pins(d: Design, name: str) -> tuple[str, dict[str, tuple[str, tuple, tuple]]]:
+    """(kind, {pin: (net, local point, local direction)}) of a yaml device."""
+    if name in d.fets:
+        f = d.fets[name]
+        geo = _FET_N if FET_MODELS[f.model] == "n" else _FET_P
+        nets = {"D": f.d, "G": f.g, "S": f.s, "B": f.b}
+        return "fet", {p: (nets[p], *geo[p]) for p in ("D", "G", "S", "B")}
+    if name in d.caps:
+        c = d.caps[name]
+        return "cap", {"c0": (c.top, *_CAP["c0"]), "c1": (c.bottom, *_CAP["c1"])}
+    r = d.res[name]
+    return "res", {"M": (r.a, *_RES["M"]), "P": (r.b, *_RES["P"]), "B": ("vss", *_RES["B"])}
+
+
+def _on_seg(p, s) -> bool:
+    x, y = p
+    x1, y1, x2, y2 = s
+    if x1 == x2 == x:
+        return min(y1, y2) <= y <= max(y1, y2)
+    if y1 == y2 == y:
+        return min(x1, x2) <= x <= max(x1, x2)
+    return False
+
+
+def _ray_hit(p, u, segs):
+    """Nearest point where the ray p + t u (t >= 0) meets one of the axis-parallel segments."""
+    best = None
+    for s in segs:
+        x1, y1, x2, y2 = s
+        if u[0] == 0:          # vertical ray
+            if y1 == y2 and min(x1, x2) <= p[0] <= max(x1, x2):
+                t = (y1 - p[1]) * u[1]
+            elif x1 == x2 == p[0]:
+                t = min((y1 - p[1]) * u[1], (y2 - p[1]) * u[1])
+            else:
+                continue
+        else:                  # horizontal ray
+            if x1 == x2 and min(y1, y2) <= p[1] <= max(y1, y2):
+                t = (x1 - p[0]) * u[0]
+            elif y1 == y2 == p[1]:
+                t = min((x1 - p[0]) * u[0], (x2 - p[0]) * u[0])
+            else:
+                continue
+        if t > 0 and (best is None or t < best):
+            best = t
+    return None if best is None else (p[0] + best * u[0], p[1] + best * u[1])
+
+
+def layout(d: Design, routes: dict | None = None, place: dict | None = None) -> Drawing:
+    """Place the devices, derive every stub, tie and label; raises ValueError when a pin cannot
+    reach its net's route.  `routes` / `place` replace ROUTES / PLACE (planted drawing faults only)."""
+    routes = ROUTES if routes is None else routes
+    place = PLACE if place is None else place
+    dr = Drawing()
+    lab = set(label_nets(d))
+    errs: list[str] = []
+    for net, segs in routes.items():
+        dr.wires[net] = list(segs)
+    for name in d.names():
+        x0, y0, rot, flip = place[name]
+        kind, pins = _device_pins(d, name)
+        bx = _BOX[kind]
+        corners = [_xf((bx[0], bx[1]), rot, flip), _xf((bx[2], bx[3]), rot, flip)]
+        dr.boxes[name] = (x0 + min(c[0] for c in corners), y0 + min(c[1] for c in corners),
+                          x0 + max(c[0] for c in corners), y0 + max(c[1] for c in corners))
+        absp = {}
+        for pn, (net, lp, lu) in pins.items():
+            px, py = _xf(lp, rot, flip)
+            absp[pn] = (net, (x0 + px, y0 + py), _xf(lu, rot, flip))
+        tie = None
+        if kind == "fet":
+            nb = absp["B"][0]
+            tie = "S" if nb == absp["S"][0] else ("D" if nb == absp["D"][0] else None)
+        for pn, (net, p, u) in absp.items():
+            dr.pins.setdefault(net, []).append(Pin(name, pn, net, p, u))
+            if pn == "B" and tie:                      # body tied to its source (or drain) pin
+                q = absp[tie][1]
+                a = (p[0] + TIE_OUT * u[0], p[1] + TIE_OUT * u[1])
+                b = (a[0], q[1])
+                dr.wires.setdefault(net, []).extend([(*p, *a), (*a, *b), (*b, *q)])
+                continue
+            if net in lab:
+                n = BODY_LABEL_STUB if (kind == "fet" and pn == "B") else LABEL_STUB
+                e = (p[0] + n * u[0], p[1] + n * u[1])
+                dr.wires.setdefault(net, []).append((*p, *e))
+                dr.labels.append(("devices/lab_pin.sym", *e, net, 0, 0 if u[0] < 0 else 1))
+                continue
+            segs = routes.get(net, [])
+            if any(_on_seg(p, s) for s in segs):
+                continue
+            hit = _ray_hit(p, u, segs)
+            if hit is None:
+                errs.append(f"{name}.{pn} ({net}) at {p}: no wire of its route out of the pin (direction {u})")
+                continue
+            dr.wires[net].append((*p, int(hit[0]), int(hit[1])))
+    if errs:
+        raise ValueError("drawing: " + "; ".join(errs))
+    for net, (x, y) in NAME_AT.items():
+        dr.labels.append(("devices/lab_wire.sym", x, y, net, 0, 0))
+    return dr
+
+
+def _split(wires: list[tuple[int, int, int, int]], points) -> list[tuple[int, int, int, int]]:
+    """Split every segment at each point lying inside it (junctions at wire ends only)."""
+    out = []
+    for s in wires:
+        x1, y1, x2, y2 = s
+        cuts = {(x1, y1), (x2, y2)}
+        for p in points:
+            if _on_seg(p, s):
+                cuts.add(p)
+        if x1 == x2:
+            ys = sorted({c[1] for c in cuts})
+            out += [(x1, a, x1, b) for a, b in zip(ys, ys[1:])]
+        else:
+            xs = sorted({c[0] for c in cuts})
+            out += [(a, y1, b, y1) for a, b in zip(xs, xs[1:])]
+    return sorted(set(out))
+
+
+def finished_wires(dr: Drawing) -> dict[str, list[tuple[int, int, int, int]]]:
+    out = {}
+    for net, ws in dr.wires.items():
+        pts = {(s[0], s[1]) for s in ws} | {(s[2], s[3]) for s in ws}
+        pts |= {p.at for p in dr.pins.get(net, [])}
+        pts |= {(x, y) for _, x, y, n, _, _ in dr.labels if n == net}
+        if net in PIN_AT:
+            pts.add(PIN_AT[net])
+        out[net] = _split(ws, pts)
+    return out
+
+
+def check_drawing(d: Design, dr: Drawing) -> list[str]:
+    """Connectivity of the drawing by xschem's rules, against the yaml ([] = as the yaml says).
+
+    A wire end touching a wire or pin connects; a crossing without an end does not.  Checked:
+    each net's wires, pins and labels form ONE connected group; no wire end, pin or label of one net
+    lies on another net's wire; no wire runs through a device body except its own pin stubs; no two
+    device bodies overlap; each signal net is named once."""
+    bad: list[str] = []
+    wires = finished_wires(dr)
+    lab = set(label_nets(d))
+    # 1. foreign touches
+    pts_of = {}
+    for net, ws in wires.items():
+        pts = {(s[0], s[1]) for s in ws} | {(s[2], s[3]) for s in ws}
+        pts_of[net] = pts | {p.at for p in dr.pins.get(net, [])}
+    for _, x, y, net, _, _ in dr.labels:
+        pts_of.setdefault(net, set()).add((x, y))
+    for net, pts in pts_of.items():
+        for other, ws in wires.items():
+            if other == net:
+                continue
+            for p in pts:
+                for s in ws:
+                    if _on_seg(p, s):
+                        bad.append(f"{net} point {p} touches a wire of {other} {s}")
+    # 2. one group per net (union-find over wire ends; labels of a label net join by name)
+    for net, ws in wires.items():
+        parent = {}
+
+        def find(a):
+            parent.setdefault(a, a)
+            while parent[a] != a:
+                parent[a] = parent[parent[a]]
+                a = parent[a]
+            return a
+        for s in ws:
+            parent[find((s[0], s[1]))] = find((s[2], s[3]))
+        for p in dr.pins.get(net, []):
+            find(p.at)
+        if net in lab:
+            continue     # label nets join through their labels by name
+        groups = {find(p) for p in list(parent)}
+        if len(groups) != 1:
+            bad.append(f"signal net {net} is drawn as {len(groups)} separate pieces")
+    for net, pins in dr.pins.items():
+        if net not in lab and net not in wires:
+            bad.append(f"signal net {net} has no wire")
+    # 3. wires through device bodies (a stub may start at its own device's pin)
+    for net, ws in wires.items():
+        for s in ws:
+            for name, (bx1, by1, bx2, by2) in dr.boxes.items():
+                x1, y1, x2, y2 = s
+                if x1 == x2:
+                    inside = bx1 < x1 < bx2 and min(y1, y2) < by2 and max(y1, y2) > by1
+                else:
+                    inside = by1 < y1 < by2 and min(x1, x2) < bx2 and max(x1, x2) > bx1
+                if inside:
+                    bad.append(f"wire {s} of {net} runs through {name}")
+    # 4. no two device bodies overlap
+    names = sorted(dr.boxes)
+    for i, a in enumerate(names):
+        ax1, ay1, ax2, ay2 = dr.boxes[a]
+        for b in names[i + 1:]:
+            bx1, by1, bx2, by2 = dr.boxes[b]
+            if ax1 < bx2 and bx1 < ax2 and ay1 < by2 and by1 < ay2:
+                bad.append(f"devices {a} and {b} overlap")
+    # 5. names: each signal net exactly one name tag (lab_wire, or its pin symbol)
+    for net in wires:
+        if net in lab:
+            continue
+        n = sum(1 for lb in dr.labels if lb[3] == net) + (1 if net in PIN_AT else 0)
+        if n != 1:
+            bad.append(f"signal net {net} carries {n} name tags (must be 1: connected by wires)")
+    return bad
+
+
 # ------------------------------------------------------------------ schematic text
-def _lab(x, y, net: str, right: bool, n: list[int]) -> str:
-    n[0] += 1
-    return (f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if right else 0} "
-            f"{{name=l{n[0]} sig_type=std_logic lab={net}}}")
-
-
-def _stub(x, y, dx, dy, net: str, right: bool, n: list[int]) -> list[str]:
-    """A short wire from a device pin at (x, y) to a net label at (x + dx, y + dy)."""
-    return [f"N {x} {y} {x + dx} {y + dy} {{lab={net}}}", _lab(x + dx, y + dy, net, right, n)]
+def _inst_lines(d: Design, name: str) -> list[str]:
+    x, y, rot, flip = PLACE[name]
+    if name in d.fets:
+        f = d.fets[name]
+        return [f"C {{sky130_fd_pr/{f.model}.sym}} {x} {y} {rot} {flip} {{name={f.name}",
+                f"L={fmt(f.l)}", f"W={fmt(f.w)}", f"nf={f.nf}", *FET_DEFAULTS,
+                f"model={f.model}", "spiceprefix=X", "}"]
+    if name in d.caps:
+        c = d.caps[name]
+        side = f"\"'{_design.mim_side_expr(c.param)}'\"" if c.param else fmt(c.w)
+        return [f"C {{sky130_fd_pr/{CAP_MODEL}.sym}} {x} {y} {rot} {flip} "
+                f"{{name={c.name} model={CAP_MODEL} W={side} L={side} MF=1 spiceprefix=X}}"]
+    r = d.res[name]
+    return [f"C {{sky130_fd_pr/{r.model}.sym}} {x} {y} {rot} {flip} "
+            f"{{name={r.name} L={fmt(r.l)} model={r.model} spiceprefix=X mult=1}}"]
 
 
 def sch_text(d: Design) -> str:
+    dr = layout(d)
+    bad = check_drawing(d, dr)
+    if bad:
+        raise ValueError("drawing check failed:\n  " + "\n  ".join(bad))
     out = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     out.append(f"T {{{d.cell}: generated by xschem/gen_{d.cell}.py from design/{d.cell}.yaml -- "
-               f"do not edit by hand}} {PIN_X} -720 0 0 0.4 0.4 {{}}")
-    out.append(f"T {{fet W = total width (nf fingers); MiM W x L in um; res L in um (W = 0.35)}} "
-               f"{PIN_X} -680 0 0 0.25 0.25 {{}}")
+               f"do not edit by hand}} {PIN_X} -900 0 0 0.5 0.5 {{}}")
+    pars = " ".join(f"{k}={v:g}" for k, v in d.params.items())
+    out.append(f"T {{subckt parameters (defaults): {pars}; fet W = total width (nf fingers); MiM W = L in um "
+               f"(C = 2 fF/um2 (W + 0.15)^2); res L in um (W by the model: 0p35 = 0.35 um, RS2 2p85 = 2.85 um)}} {PIN_X} -850 0 0 0.3 0.3 {{}}")
+    out.append(f"T {{the R= / C= texts are the kit symbols' own estimates; W / L follow the kit model "
+               f"(pgflow/design.py)}} {PIN_X} -820 0 0 0.3 0.3 {{}}")
+    for text, x, y in TITLES:
+        out.append(f"T {{{text}}} {x} {y} 0 0 0.3 0.3 {{}}")
+    for net, ws in sorted(finished_wires(dr).items()):
+        out += [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for x1, y1, x2, y2 in ws]
+    for name in d.names():
+        out += _inst_lines(d, name)
+    for i, (sym, x, y, net, rot, flip) in enumerate(dr.labels, start=1):
+        out.append(f"C {{{sym}}} {x} {y} {rot} {flip} {{name=l{i} sig_type=std_logic lab={net}}}")
     out.append(f"T {{pins}} {PIN_X - 20} {PIN_Y0 - 60} 0 0 0.3 0.3 {{}}")
-    fets = d.fets
-    n = [0]
-    for title, x, col in GROUPS:
-        out.append(f"T {{{title}}} {x - 40} {col[0][1] - 90} 0 0 0.3 0.3 {{}}")
-        for name, y in col:
-            f = fets[name]
-            out.append(f"C {{sky130_fd_pr/{f.model}.sym}} {x} {y} 0 0 {{name={f.name}")
-            out.append(f"L={fmt(f.l)}")
-            out.append(f"W={fmt(f.w)}")
-            out.append(f"nf={f.nf}")
-            out.extend(FET_DEFAULTS)
-            out.append(f"model={f.model}")
-            out.append("spiceprefix=X")
-            out.append("}")
-            # nfet: D top, S bottom; pfet: S top, D bottom (kit symbol geometry)
-            top, bot = (f.d, f.s) if FET_MODELS[f.model] == "n" else (f.s, f.d)
-            out += _stub(x + 20, y - 30, 0, -20, top, True, n)
-            out.append(_lab(x - 20, y, f.g, False, n))
-            out += _stub(x + 20, y, BODY_STUB, 0, f.b, True, n)     # past the symbol's texts
-            out += _stub(x + 20, y + 30, 0, 20, bot, True, n)
-    title, y, x0, dx = CAP_ROW
-    out.append(f"T {{{title}}} {x0 - 40} {y - 90} 0 0 0.3 0.3 {{}}")
-    for i, c in enumerate(d.caps.values()):
-        x = x0 + i * dx
-        out.append(f"C {{sky130_fd_pr/{CAP_MODEL}.sym}} {x} {y} 0 0 "
-                   f"{{name={c.name} model={CAP_MODEL} W={fmt(c.w)} L={fmt(c.l)} MF=1 spiceprefix=X}}")
-        out += _stub(x, y - 30, 0, -20, c.top, True, n)      # c0 = top plate (capm / met4)
-        out += _stub(x, y + 30, 0, 20, c.bottom, True, n)    # c1 = bottom plate (met3)
-    title, y, x0, dx = RES_ROW
-    out.append(f"T {{{title}}} {x0 - 40} {y - 90} 0 0 0.3 0.3 {{}}")
-    for i, r in enumerate(d.res.values()):
-        x = x0 + i * dx
-        out.append(f"C {{sky130_fd_pr/{RES_MODEL}.sym}} {x} {y} 0 0 "
-                   f"{{name={r.name} L={fmt(r.l)} model={RES_MODEL} spiceprefix=X mult=1}}")
-        out += _stub(x, y + 30, 0, 20, r.a, True, n)    # M: netlisted first (r0)
-        out += _stub(x, y - 30, 0, -20, r.b, True, n)   # P: netlisted second (r1)
-        out.append(_lab(x - 20, y, "vss", False, n))   # B (body)
+    k = 0
     for i, p in enumerate(d.pins):
-        kind = "ipin" if p in INPUT_PINS else "iopin"
-        out.append(f"C {{devices/{kind}.sym}} {PIN_X} {PIN_Y0 + i * PIN_DY} 0 0 {{name=p{i + 1} lab={p}}}")
+        kind = "iopin" if p in SUPPLIES or p in WIRED_PINS else "ipin"
+        if p in PIN_AT:
+            x, y = PIN_AT[p]
+        else:
+            x, y = PIN_X, PIN_Y0 + k * PIN_DY
+            k += 1
+        out.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{i + 1} lab={p}}}")
     return "\n".join(out) + "\n"
 
 
 # ------------------------------------------------------------------ symbol text
 def sym_text(d: Design) -> str:
     """Box symbol; pins (B 5 lines) in the yaml order = the .subckt port order."""
-    left = [p for p in d.pins if p not in ("vdd", "vss")]
+    left = [p for p in d.pins if p not in SUPPLIES]
     h = 20 * len(left) + 20                      # half height of the body
+    tmpl = " ".join(["name=x1", *(f"{k}={v:g}" for k, v in d.params.items())])
+    fmt_params = " ".join(f"{k}=@{k}" for k in d.params)
     out = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}",
-           "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
-           "V {}", "S {}", "E {}"]
+           "K {type=subcircuit", f'format="@name @pinlist @symname {fmt_params}"'.replace(" \"", "\""),
+           f'template="{tmpl}"', "}", "V {}", "S {}", "E {}"]
     out += [f"L 4 -100 {-h} 100 {-h} {{}}", f"L 4 100 {-h} 100 {h} {{}}",
             f"L 4 100 {h} -100 {h} {{}}", f"L 4 -100 {h} -100 {-h} {{}}"]
     pos = {}
@@ -187,7 +535,7 @@ def sym_text(d: Design) -> str:
     pos["vss"] = (0, h + 20, "bottom")
     for k, p in enumerate(d.pins, start=1):
         x, y, side = pos[p]
-        dirn = "in" if p in INPUT_PINS else "inout"
+        dirn = "inout" if p in SUPPLIES or p in WIRED_PINS else "in"
         if side == "left":
             out.append(f"L 7 -120 {y} -100 {y} {{}}")
             text = f"T {{{p}}} -95 {y - 6} 0 0 0.2 0.2 {{}}"
@@ -201,6 +549,8 @@ def sym_text(d: Design) -> str:
         out.append(text)
     out.append(f"T {{@symname}} -60 {-h - 30} 0 0 0.25 0.25 {{}}")
     out.append(f"T {{@name}} 60 {-h - 30} 0 0 0.25 0.25 {{}}")
+    for i, k in enumerate(d.params):
+        out.append(f"T {{{k}=@{k}}} -60 {-h + 20 * i + 10} 0 0 0.2 0.2 {{}}")
     return "\n".join(out) + "\n"
 
 
@@ -214,8 +564,8 @@ def write(out_dir=SCH_DIR, design: Design | None = None) -> tuple[Path, Path]:
     return sch, sym
 
 
-# ------------------------------------------------------------------ netlist check
-def _split(line: str) -> tuple[list[str], dict[str, str]]:
+# ------------------------------------------------------------------ netlist finishing and check
+def _split_line(line: str) -> tuple[list[str], dict[str, str]]:
     """Element line -> (positional tokens, {param(lower): value}); quoted values kept whole."""
     pos: list[str] = []
     par: dict[str, str] = {}
@@ -248,8 +598,34 @@ def _num_eq(a: str, b: float) -> bool:
         return False
 
 
+def subckt_line(d: Design, lvs: bool) -> str:
+    """The exact .subckt line of a finished netlist."""
+    pars = "" if lvs else "".join(f" {k}={v:g}" for k, v in d.params.items())
+    return f".subckt {d.cell} {' '.join(d.pins)}{pars}"
+
+
+def finish_netlist(text: str, d: Design, lvs: bool) -> str:
+    """xschem's netlist -> the finished one (module docstring); raises ValueError when a rewrite
+    does not match exactly once (a schematic that is not what the yaml gives)."""
+    raw = f".subckt {d.cell} {' '.join(d.pins)}\n"
+    if text.count(raw) != 1:
+        raise ValueError(f"finish: the .subckt line {raw.strip()!r} is not in the netlist exactly once")
+    text = text.replace(raw, subckt_line(d, lvs) + "\n")
+    if lvs:
+        for c in d.caps.values():
+            if not c.param:
+                continue
+            expr = f"'{_design.mim_side_expr(c.param)}'"
+            pat = re.compile(rf"^(X{re.escape(c.name)} \S+ \S+ sky130_fd_pr__{CAP_MODEL}) "
+                             rf"W={re.escape(expr)} L={re.escape(expr)} ", re.M | re.I)
+            text, n = pat.subn(rf"\1 W={fmt(c.w)} L={fmt(c.l)} ", text)
+            if n != 1:
+                raise ValueError(f"finish: {c.name} with W=L={expr} found {n} times (want 1)")
+    return text
+
+
 def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
-    """Problems of an xschem netlist of the cell against the yaml ([] = exactly the yaml)."""
+    """Problems of a FINISHED netlist of the cell against the yaml ([] = exactly the yaml)."""
     bad: list[str] = []
     if "IS MISSING" in text:
         bad.append("netlist has an IS MISSING marker")
@@ -264,6 +640,9 @@ def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
         return bad + [f"no .subckt {d.cell}"]
     if sub.ports != d.pins:
         bad.append(f"ports {sub.ports} != yaml pins {d.pins}")
+    sl = [ln.strip() for ln in text.splitlines() if ln.lower().startswith(".subckt")]
+    if sl != [subckt_line(d, lvs)]:
+        bad.append(f".subckt line {sl} != {subckt_line(d, lvs)!r}")
     want: dict[str, tuple] = {}
     for f in d.fets.values():
         p = {"l": f.l, "w": f.w, "nf": f.nf, "m": 1}
@@ -272,16 +651,20 @@ def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
         want["X" + f.name] = ([f.d, f.g, f.s, f.b], "sky130_fd_pr__" + f.model, p,
                               None if lvs else FET_SIM_PARAMS)
     for c in d.caps.values():
-        p = {"w": c.w, "l": c.l, "m": 1}
-        if not lvs:
-            p["mf"] = 1
-        want["X" + c.name] = ([c.top, c.bottom], "sky130_fd_pr__" + CAP_MODEL, p, None)
+        if c.param and not lvs:
+            expr = f"'{_design.mim_side_expr(c.param)}'"
+            p, s = {"m": 1, "mf": 1}, {"w": expr, "l": expr}
+        else:
+            p, s = {"w": _design.mim_side(c.value), "l": _design.mim_side(c.value), "m": 1}, None
+            if not lvs:
+                p["mf"] = 1
+        want["X" + c.name] = ([c.top, c.bottom], "sky130_fd_pr__" + CAP_MODEL, p, s)
     for r in d.res.values():
-        want["X" + r.name] = ([r.a, r.b, "vss"], "sky130_fd_pr__" + RES_MODEL,
-                              {"l": r.l, "mult": 1, "m": 1}, None)
+        want["X" + r.name] = ([r.a, r.b, "vss"], "sky130_fd_pr__" + r.model,
+                              {"l": _design.res_length(r.model, r.ohm), "mult": 1, "m": 1}, None)
     seen = set()
     for ln in sub.lines:
-        pos, par = _split(ln)
+        pos, par = _split_line(ln)
         if ln.startswith(".") or len(pos) < 2:
             bad.append(f"unexpected line in the cell (control line or no element): {ln}")
             continue
@@ -310,7 +693,7 @@ def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
                 bad.append(f"{name}: {k}={par[k]} != yaml {fmt(v)}")
         for k, v in (strs or {}).items():
             if k in par and par[k] != v:
-                bad.append(f"{name}: {k}={par[k]} != kit default {v}")
+                bad.append(f"{name}: {k}={par[k]} != {v}")
     missing = sorted(set(want) - seen)
     if missing:
         bad.append(f"yaml devices missing from the netlist: {missing}")
@@ -318,7 +701,7 @@ def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
 
 
 def make_netlists(sch_dir=SCH_DIR, out_dir=None) -> int:
-    """`make netlist`: committed source up to date -> both netlists -> checked -> build/<cell>/.
+    """`make netlist`: committed source up to date -> both netlists -> finished, checked -> build/<cell>/.
 
     sch_dir: where the committed .sch/.sym are (tests point it at a planted copy);
     out_dir: default build/<cell>/; run folders <out_dir>/gen, xschem_lvs, xschem_sim.
@@ -344,21 +727,113 @@ def make_netlists(sch_dir=SCH_DIR, out_dir=None) -> int:
         return 1
     staged = {}
     for lvs in (True, False):
-        r = netlist_sch(sch_dir / f"{d.cell}.sch", lvs=lvs, run_dir=cb / f"xschem_{'lvs' if lvs else 'sim'}")
+        kind = "lvs" if lvs else "sim"
+        r = netlist_sch(sch_dir / f"{d.cell}.sch", lvs=lvs, run_dir=cb / f"xschem_{kind}")
         print(r.summary())
         if not r.ok:
             fails += r.reasons
             continue
-        probs = check_netlist(r.spice.read_text(), d, lvs)
-        fails += [f"{'lvs' if lvs else 'sim'} netlist: {p}" for p in probs]
-        staged[lvs] = r.spice
+        try:
+            text = finish_netlist(r.spice.read_text(), d, lvs)
+        except ValueError as e:
+            fails.append(f"{kind} netlist: {e}")
+            continue
+        probs = check_netlist(text, d, lvs)
+        fails += [f"{kind} netlist: {p}" for p in probs]
+        staged[lvs] = text
     if fails:
         print("netlist FAILED:\n  " + "\n  ".join(fails))
         return 1
-    for lvs, src in staged.items():
-        shutil.copyfile(src, outs[lvs])
+    for lvs, text in staged.items():
+        outs[lvs].write_text(text)
         print(f"wrote {outs[lvs]}")
     return 0
+
+
+# ------------------------------------------------------------------ picture (build/ only)
+_SVG_CLASS = re.compile(r"\.(l\d+)\{([^}]*)\}")
+_SVG_ITEM = re.compile(r"<(path|circle|text)([^>]*)>(?:([^<]*)</text>)?")
+_SVG_ATTR = re.compile(r'([a-z-]+)="([^"]*)"')
+
+
+def svg_to_png(svg: Path, png: Path, scale: float = 6.0) -> Path:
+    """Rasterise xschem's SVG (lines, filled boxes, circles, text) with Pillow: ImageMagick's own
+    renderer refuses xschem's SVG of this size ("vector graphics nested too deeply")."""
+    from PIL import Image, ImageColor, ImageDraw, ImageFont
+    text = svg.read_text()
+    w, h = (float(v) for v in re.search(r'<svg[^>]*width="([\d.]+)" height="([\d.]+)"', text).groups())
+    css = {}
+    for cls, body in _SVG_CLASS.findall(text):
+        props = dict((k.strip(), v.strip()) for k, v in (kv.split(":", 1) for kv in body.split(";") if ":" in kv))
+        css[cls] = props
+    img = Image.new("RGB", (int(w * scale), int(h * scale)), "white")
+    dr = ImageDraw.Draw(img)
+    font_file = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf"
+    for kind, attrs, body in _SVG_ITEM.findall(text):
+        a = dict(_SVG_ATTR.findall(attrs))
+        props = css.get(a.get("class", ""), {})
+        color = props.get("stroke", "#000000")
+        if color.lower() == "#ffffff":
+            continue
+        if kind == "path":
+            pts, poly = [], []
+            for cmd, xs, ys in re.findall(r"([MLz])\s*([-\d.]*)\s*([-\d.]*)", a.get("d", "")):
+                if cmd == "M":
+                    if len(pts) > 1:
+                        poly.append(pts)
+                    pts = [(float(xs) * scale, float(ys) * scale)]
+                elif cmd == "L":
+                    pts.append((float(xs) * scale, float(ys) * scale))
+                else:
+                    fill = props.get("fill", color)
+                    if len(pts) > 2 and "fill:none" not in a.get("style", ""):
+                        op = float(props.get("fill-opacity", "1"))
+                        rgb = ImageColor.getrgb(fill)
+                        fc = tuple(int(255 - op * (255 - c)) for c in rgb)
+                        dr.polygon(pts, fill=fc, outline=color)
+                    pts = []
+            if len(pts) > 1:
+                dr.line(pts, fill=color, width=max(1, int(scale * 0.5)))
+        elif kind == "circle":
+            cx, cy, r = (float(a[k]) * scale for k in ("cx", "cy", "r"))
+            filled = "fill:none" not in a.get("style", "")
+            dr.ellipse((cx - r, cy - r, cx + r, cy + r), outline=color, fill=color if filled else None)
+        else:
+            m = re.search(r"translate\(([-\d.]+),\s*([-\d.]+)\)(?:\s*rotate\(([-\d.]+)\))?", a.get("transform", ""))
+            if not m or not body.strip():
+                continue
+            x, y, rot = float(m.group(1)) * scale, float(m.group(2)) * scale, float(m.group(3) or 0)
+            size = max(6, int(float(a.get("font-size", "4")) * scale))
+            font = ImageFont.truetype(font_file, size)
+            s = body.replace("&lt;", "<").replace("&gt;", ">").replace("&amp;", "&")
+            fill = a.get("fill", "#000000")
+            if rot % 360 == 0:
+                dr.text((x, y), s, fill=fill, font=font, anchor="ls")
+            else:                      # rotate about the anchor: SVG rotate() is clockwise
+                bx = dr.textbbox((0, 0), s, font=font, anchor="ls")
+                r = int(max(abs(v) for v in bx)) + 2
+                tile = Image.new("RGBA", (2 * r, 2 * r), (255, 255, 255, 0))
+                ImageDraw.Draw(tile).text((r, r), s, fill=fill, font=font, anchor="ls")
+                tile = tile.rotate(-rot, center=(r, r))
+                img.paste(tile, (int(x) - r, int(y) - r), tile)
+    img.save(png)
+    return png
+
+
+def render(sch=None, out_dir=None) -> tuple[Path, Path]:
+    """SVG by xschem in batch (light colours), PNG by svg_to_png; both under build/<cell>/schematic/."""
+    from pgflow.xschem import fresh_run_dir
+    sch = Path(sch or SCH_DIR / f"{CELL}.sch").resolve()
+    rd = fresh_run_dir(Path(out_dir) if out_dir else BUILD / CELL / "schematic")
+    svg, png = rd / f"{sch.stem}.svg", rd / f"{sch.stem}.png"
+    cmd = ["xschem", "-n", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl", "set dark_colorscheme 0",
+           "--svg", "--plotfile", str(svg), str(sch)]
+    env = dict(os.environ, HOME=str(rd))
+    p = subprocess.run(cmd, cwd=rd, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if p.returncode != 0 or not svg.is_file():
+        raise RuntimeError(f"xschem --svg failed ({p.returncode}): {p.stdout} {p.stderr}")
+    svg_to_png(svg, png)
+    return svg, png
 
 
 def main(argv=None) -> int:
@@ -366,9 +841,14 @@ def main(argv=None) -> int:
     ap.add_argument("--out-dir", help="write the .sch/.sym here instead of xschem/")
     ap.add_argument("--netlist", action="store_true",
                     help="check the committed .sch/.sym and write build/<cell>/<cell>.{lvs,sch}.spice")
+    ap.add_argument("--svg", nargs="?", const="", help="render a schematic (default the committed one) under build/")
     a = ap.parse_args(argv)
     if a.netlist:
         return make_netlists()
+    if a.svg is not None:
+        svg, png = render(a.svg or None)
+        print(f"wrote {svg}\nwrote {png}")
+        return 0
     sch, sym = write(a.out_dir or SCH_DIR)
     print(f"wrote {sch}\nwrote {sym}")
     return 0

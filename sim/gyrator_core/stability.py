@@ -1,35 +1,26 @@
-"""Port stability of gyrator_core by two methods that must agree.
+"""Port stability of gyrator_core by two methods that must agree (the maps' check, maps.py).
 
-    python sim/gyrator_core/stability.py [--view schematic] [--corner tt] [--supply 1.8]
-
-1. Pole fit: tests/cases/stab_ac.spice gives Z(f) over a wide band; AAA rational approximation
-   (Nakatsukasa, Sete, Trefethen 2018; written here, no stability enforced: a fit that forces its
-   poles into the left half-plane could never report an unstable port) of Z(s) gives the poles of
-   the OPEN port, of 1/(Z(s) + RLOAD) those of the port INTO 50 ohm.  A pole inside the fitted band
-   with Re p > RHP_MARGIN |p| and a residue above the fit's noise is a right-half-plane pole.
-2. Transient kick: tests/cases/stab_kick.spice kicks the port with a short current pulse, open and
+1. Pole fit: the wideband Zin of a code point (tests/cases/map_zin_wide.spice, 10 kHz-10 GHz);
+   AAA rational approximation (Nakatsukasa, Sete, Trefethen 2018; written here, no stability
+   enforced: a fit that forces its poles into the left half-plane could never report an unstable
+   port) of Z(s) gives the poles of the OPEN port, of 1/(Z(s) + RLOAD) those of the port INTO
+   50 ohm.  A pole inside the trusted band with Re p > RHP_MARGIN |p| and a residue above the
+   fit's noise is a right-half-plane pole (fit_verdict).
+2. Transient kick: tests/cases/map_kick.spice kicks the port with a short current pulse, open and
    into 50 ohm (through an ideal DC block); the peak-to-peak of V(in) about its straight-line trend
-   over the last third of the run against the middle third: GROWTH_UNSTABLE or more (the response
-   does not decay) is unstable, and so is a port that ran away from its operating point (RUNAWAY_V).
-Both are evaluated per termination; `agree` says whether the two methods give the same verdict.
-Limits by count: points per decade, AAA support points, run length and step are fixed numbers.
+   (quadratic) over the last third of the run against the middle third: GROWTH_UNSTABLE or more (the response
+   does not decay) is unstable, and so is a port that ran away from its operating point
+   (RUNAWAY_V); both windows below KICK_REL_FLOOR of the response's peak have decayed into the
+   transient's own noise (kick_verdict).
+maps.py evaluates both per termination; mapsolve's port_stable needs them to agree.  Limits by
+count: points per decade, AAA support points, run length and step are fixed numbers.
 """
 from __future__ import annotations
 
-import argparse
-import json
 import math
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
-
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import benches as B  # noqa: E402
-
-from pgflow import ngspice  # noqa: E402
 
 RLOAD_OHM = 50.0                                  # the terminated case: a 50 ohm port
 AC = dict(NPD=30, FSTART=1e4, FSTOP=1e10)         # the pole fit's sweep (points per decade, Hz)
@@ -41,14 +32,18 @@ RHP_MARGIN = 1e-4                                 # Re p > RHP_MARGIN |p|: right
 # 50 ohm whose kick did not move at all)
 EDGE = 3.0
 RESIDUE_FLOOR = 1e-8                              # |residue| / (max|F| * |p|) below this: a spurious pole
-KICK = dict(IKICK=1e-6, T1=1e-9, TRISE=1e-11, TKICK=1e-9,   # 1 uA x 1 ns: 1 fC
-            TSTOP=300e-9, TMAX=10e-12)                   # 300 ns in steps of at most 10 ps
+KICK = dict(TSTOP=400e-9)     # the kick run's length (maps.KICK has the whole bench)
 GROWTH_UNSTABLE = 0.5        # last-third p2p / middle-third p2p at or above this: not decaying
 P2P_FLOOR_V = 1e-9           # a response below this in both windows has decayed to nothing
 # a port that ends this far from its operating point ran away (latched to a rail, or a limit cycle
 # about another level): the 1 fC kick itself moves a ~0.4 pF port by a few mV only
 RUNAWAY_V = 0.05
-TERMINATIONS = ("open", "50ohm")
+KICK_REL_FLOOR = 1e-3        # a response 60 dB below its peak has decayed (maps' kick)
+# digits of the wrdata tables the fit reads: AAA fits 7-digit data down to its rounding noise
+# and then places spurious pole/zero pairs (seen on the maps' core: "RHP" poles with residues
+# 1e-8..1e-6 of the data's scale and 80 support points); at 15 digits it stops at ~15 points
+# with the circuit's own poles only
+WRDATA_DIGITS = 15
 
 
 class StabilityError(RuntimeError):
@@ -73,7 +68,7 @@ def aaa(s: np.ndarray, F: np.ndarray, tol: float = AAA_TOL, mmax: int = AAA_MMAX
         z.append(s[j])
         f.append(F[j])
         J[j] = False
-        with np.errstate(divide="ignore"):
+        with np.errstate(divide="ignore", invalid="ignore"):
             col = 1.0 / (s - s[j])
         col[j] = 0.0
         C = np.column_stack([C, col])
@@ -166,17 +161,25 @@ class KickVerdict:
 
 
 def _p2p_detrended(t: np.ndarray, v: np.ndarray) -> float:
-    """Peak-to-peak about the window's straight-line trend: a node relaxing slowly through a large
-    resistance is a drift, not a growing oscillation (a slow real right-half-plane pole is the
-    pole fit's to find: its sweep starts at 10 kHz)."""
-    a, b = np.polyfit(t - t[0], v, 1)
-    return float(np.ptp(v - (a * (t - t[0]) + b)))
+    """Peak-to-peak about the window's quadratic trend: a node relaxing slowly (a real pole far
+    below 1 / the window, e.g. the port's DC loop at ~80 kHz against a 200 ns window) is a drift,
+    not a growing oscillation; its curvature left a straight-line detrend at 0.63 of itself per
+    third of the run on the maps' core (tt 1.62 V, 40 nH), read as "not decaying" while the pole
+    fit had it stable.  A slow real right-half-plane pole is the pole fit's to find (its sweep
+    starts at 10 kHz)."""
+    x = t - t[0]
+    return float(np.ptp(v - np.polyval(np.polyfit(x, v, 2), x)))
 
 
-def kick_verdict(t: np.ndarray, v: np.ndarray) -> KickVerdict:
+def kick_verdict(t: np.ndarray, v: np.ndarray, tstop: float | None = None,
+                 rel_floor: float | None = None) -> KickVerdict:
+    """The kick's verdict over a run of `tstop` s (default KICK["TSTOP"]): thirds of the run.
+    rel_floor: both windows below this share of the response's peak |v - v(0)| (and below
+    P2P_FLOOR_V otherwise) count as decayed: the transient's own tolerance noise (reltol x V
+    + vntol, ~1e-8 V about a 1 V node) stops the decay there and would read as "not decaying"."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
-    T = KICK["TSTOP"]
+    T = KICK["TSTOP"] if tstop is None else float(tstop)
     if t[-1] < T * (1 - 1e-9) or np.any(np.diff(t) <= 0):
         raise StabilityError(f"kick: saved time ends at {t[-1]:g} s, not {T:g} s, or is not increasing")
     mid = (t >= T / 3) & (t < 2 * T / 3)
@@ -188,87 +191,8 @@ def kick_verdict(t: np.ndarray, v: np.ndarray) -> KickVerdict:
     shift = float(np.median(v[last]) - v[0])          # v[0]: the operating point, before the kick
     if abs(shift) > RUNAWAY_V:
         return KickVerdict(False, pl / pm if pm > 0 else math.inf, pm, pl, shift)
-    if pm < P2P_FLOOR_V and pl < P2P_FLOOR_V:
+    floor = P2P_FLOOR_V if rel_floor is None else max(P2P_FLOOR_V, rel_floor * float(np.max(np.abs(v - v[0]))))
+    if pm < floor and pl < floor:
         return KickVerdict(True, 0.0, pm, pl, shift)
     growth = pl / pm if pm > 0 else math.inf
     return KickVerdict(growth < GROWTH_UNSTABLE, growth, pm, pl, shift)
-
-
-# ------------------------------------------------------------------------------ decks
-def _load(termination: str) -> tuple[str, str]:
-    if termination == "open":
-        return "* port open: nothing but the kick source", "nothing (port open)"
-    if termination == "50ohm":
-        return (f"CBLKL in nl {B._fmt(B.CBLK_F)}\nRLOAD nl 0 {B._fmt(RLOAD_OHM)}",
-                f"{RLOAD_OHM:g} ohm through an ideal {B.CBLK_F:g} F DC block")
-    raise StabilityError(f"unknown termination {termination!r}")
-
-
-def render(bench: str, *, spec: dict, design: dict, corner: str, supply: str, netlist_path: Path,
-           termination: str = "open") -> str:
-    vals = B.common_values(spec=spec, design=design, corner=corner, supply=supply, netlist_path=netlist_path)
-    if bench == "stab_ac":
-        vals.update(NPD=str(AC["NPD"]), FSTART=B._fmt(AC["FSTART"]), FSTOP=B._fmt(AC["FSTOP"]),
-                    RLOAD=B._fmt(RLOAD_OHM), WRDATA=ngspice.wrdata_lines("stab_ac.txt", ["v(in)"]).rstrip("\n"))
-    elif bench == "stab_kick":
-        load, text = _load(termination)
-        k = KICK
-        t2 = k["T1"] + k["TRISE"]
-        vals.update(TERMINATION=termination, LOAD=load, LOAD_TEXT=text, IKICK=B._fmt(k["IKICK"]),
-                    TKICK=B._fmt(k["TKICK"]), T1=B._fmt(k["T1"]), T2=B._fmt(t2),
-                    T3=B._fmt(t2 + k["TKICK"]), T4=B._fmt(t2 + k["TKICK"] + k["TRISE"]),
-                    TSTEP=B._fmt(k["TMAX"]), TSTOP=B._fmt(k["TSTOP"]), TMAX=B._fmt(k["TMAX"]),
-                    WRDATA=ngspice.wrdata_lines("stab_kick.txt", ["v(in)"]).rstrip("\n"))
-    else:
-        raise StabilityError(f"unknown bench {bench!r}")
-    return B._template((B.CASES / f"{bench}.spice").read_text(), vals, f"{bench}.spice")
-
-
-def jobs_for(run_root: Path, *, spec, design, corner, supply, netlist_path, tag: str = "",
-             terminations: tuple[str, ...] = TERMINATIONS) -> list[tuple]:
-    """The AC run, then one kick per termination (verdicts() reads them in this order)."""
-    kw = dict(spec=spec, design=design, corner=corner, supply=supply, netlist_path=netlist_path)
-    jobs = [(render("stab_ac", **kw), run_root / f"{tag}stab_ac", "stab_ac", dict(expect_files=["stab_ac.txt"]))]
-    for term in terminations:
-        jobs.append((render("stab_kick", termination=term, **kw), run_root / f"{tag}stab_kick_{term}",
-                     "stab_kick", dict(expect_files=["stab_kick.txt"])))
-    return jobs
-
-
-def verdicts(results: list, terminations: tuple[str, ...] = TERMINATIONS) -> dict:
-    """{termination: {fit, kick, agree}} from the runs of jobs_for (in order)."""
-    ac = results[0].wrdata("stab_ac.txt")
-    f = np.real(ac.col("frequency"))
-    z = ac.col("v(in)")
-    fits = {"open": fit_verdict(f, z), "50ohm": fit_verdict(f, 1.0 / (z + RLOAD_OHM))}
-    out = {}
-    if len(results) != 1 + len(terminations):
-        raise StabilityError(f"{len(results)} runs for {len(terminations)} terminations")
-    for term, r in zip(terminations, results[1:]):
-        tab = r.wrdata("stab_kick.txt")
-        k = kick_verdict(tab.col("time"), np.real(tab.col("v(in)")))
-        fv = fits[term]
-        out[term] = dict(stable_fit=fv.stable, rhp_poles=fv.rhp, n_poles=fv.n_poles, fit_residual=fv.residual,
-                         stable_kick=k.stable, kick_growth=k.growth, kick_shift_V=k.shift_V,
-                         agree=fv.stable == k.stable)
-    return out
-
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--view", default="schematic", choices=sorted(B.NETLISTS))
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--supply", default="1.8")
-    a = ap.parse_args(argv)
-    spec, design = B.load_inputs()
-    root = B.BUILD / B.CELL / "stability" / a.view / a.corner / a.supply
-    jobs = jobs_for(root, spec=spec, design=design, corner=a.corner, supply=a.supply,
-                    netlist_path=B.NETLISTS[a.view])
-    res = ngspice.run_many(jobs, workers=min(3, len(__import__("os").sched_getaffinity(0))))
-    out = verdicts(res)
-    print(json.dumps(out, indent=1, default=float))
-    return 0 if all(v["agree"] for v in out.values()) else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,5 +1,6 @@
-"""Area cross-check fault on the full core: the GDS bounding box against the generator's own
-outline (layout.json beside the GDS, from layout/gyrator_core.py's placement).
+"""Area cross-check fault on the full sign-off test cell gyrator_core_v1 (the old core): the GDS
+bounding box against the generator's own outline (layout.json beside the GDS, from
+layout/gyrator_core_v1.py's placement).
 
 build(kind):
   "stray_5nm_out" -> a 0.5 um met1 square added after the generator ran, its right edge 5 nm
@@ -15,7 +16,7 @@ import sys
 
 from _common import P, cell_build, kdb  # type: ignore  # noqa: F401
 
-from layout import gyrator_core as G  # noqa: E402
+from layout import gyrator_core_v1 as G  # noqa: E402
 
 KINDS = ("stray_5nm_out", "stray_flush", "outline_half")
 
@@ -23,7 +24,7 @@ KINDS = ("stray_5nm_out", "stray_flush", "outline_half")
 def build(kind: str = "stray_5nm_out"):
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}")
-    top = f"case_core_area_{kind}"
+    top = f"case_core_v1_area_{kind}"
     gds, top, built = G.build(cell_build(top), top=top)
     o = built.outline
     if kind.startswith("stray"):

@@ -1,4 +1,5 @@
-"""LVS fault on the full core: the drain of M5 opened.  Every via1 cut under M5's met2 drain
+"""LVS fault on the full sign-off test cell gyrator_core_v1 (the old core, layout/gyrator_core_v1.py):
+the drain of M5 opened.  Every via1 cut under M5's met2 drain
 strap is removed, so M5's drain fingers (met1 columns) no longer reach the strap and the vdd net
 it is routed to: the drain becomes nets of its own while gate and source stay connected.
 Independent of where the router or the supply straps reach the strap."""
@@ -6,9 +7,9 @@ from __future__ import annotations
 
 from _common import P, cell_build, kdb  # type: ignore
 
-from layout import gyrator_core as G  # noqa: E402
+from layout import gyrator_core_v1 as G  # noqa: E402
 
-TOP = "case_core_m5_drain_open"
+TOP = "case_core_v1_m5_drain_open"
 DEVICE = "M5"
 
 

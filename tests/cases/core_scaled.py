@@ -1,16 +1,17 @@
-"""The core generator is parametric: design/gyrator_core.yaml with every size changed (fet W
-halved with nf kept, MiM W/L x 0.7, resistor L x 1.5, all on the 5 nm grid) written to
-build/case_core_scaled/design.yaml, the core built from it, and a reference LVS netlist written
+"""The test-cell generator (layout/gyrator_core_v1.py, the old core) is parametric:
+design/gyrator_core_v1.yaml with every size changed (fet W halved with nf kept, MiM W/L x 0.7,
+resistor L x 1.5, all on the 5 nm grid) written to build/case_core_v1_scaled/design.yaml, the
+cell built from it, and a reference LVS netlist written
 from the same yaml (tests/cases/_gyrator_ref.py).  DRC, ring check and LVS must all pass."""
 from __future__ import annotations
 
 import yaml
-from _common import REPO, cell_build  # type: ignore
+from _common import cell_build  # type: ignore
 from _gyrator_ref import write_ref  # type: ignore
 
-from layout import gyrator_core as G  # noqa: E402
+from layout import gyrator_core_v1 as G  # noqa: E402
 
-TOP = "case_core_scaled"
+TOP = "case_core_v1_scaled"
 W_FACTOR, CAP_FACTOR, RES_FACTOR = 0.5, 0.7, 1.5
 
 
@@ -19,7 +20,7 @@ def _grid(v: float) -> float:
 
 
 def build():
-    y = yaml.safe_load((REPO / "design" / "gyrator_core.yaml").read_text())
+    y = yaml.safe_load(G.YAML.read_text())      # design/gyrator_core_v1.yaml
     for v in y["devices"].values():
         v[5] = _grid(_grid(v[5] * W_FACTOR / v[7]) * v[7])     # finger W on the grid
     for v in y["capacitors"].values():

@@ -9,4 +9,9 @@ RS in m ${R}
 LS m vss ${L}
 CP in vss ${C}
 RDD vdd vss ${RDD}
+* C1 / C2 for the maps' alter lines (dut.py finds them by name): off the port, on a node of
+* their own with a DC path, so they change nothing at the port
+C1 nc1 vss 1p
+C2 nc1 vss 1p
+RC nc1 vss 1k
 .ends

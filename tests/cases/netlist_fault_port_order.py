@@ -5,4 +5,4 @@ from _netlist_faults import replace_once  # type: ignore  # noqa: E402
 
 
 def plant(text: str) -> str:
-    return replace_once(text, ".subckt gyrator_core in vdd vss", ".subckt gyrator_core in vss vdd")
+    return replace_once(text, ".subckt gyrator_core in vdd vss ", ".subckt gyrator_core in vss vdd ")

@@ -1,4 +1,4 @@
-"""The primitives added for gyrator_core in one cell: res_xhigh_po_0p35 serpentines (1 segment;
+"""The primitives added for the first core (now the sign-off test cell gyrator_core_v1) in one cell: res_xhigh_po_0p35 serpentines (1 segment;
 even and odd segment counts; a length that leaves 5 nm for segment 0), an nfet_01v8_lvt beside a
 plain nfet_01v8 in one p-tap ring (LVTN 1.2 um from the non-lvt gates, as the core spaces
 them), a pfet_01v8_lvt (L = 0.35) in an n-tap ring, a MiM with its top plate brought to met2

@@ -9,4 +9,9 @@ RS n vss ${R}
 * a 1 Gohm DC path keeps the port's operating point defined (its poles stay in the left half-plane)
 RDC in vss 1e9
 RDD vdd vss 1k
+* C1 / C2 for the maps' alter lines (dut.py finds them by name): off the port, on a node of
+* their own with a DC path, so they change nothing at the port
+C1 nc1 vss 1p
+C2 nc1 vss 1p
+RC nc1 vss 1k
 .ends

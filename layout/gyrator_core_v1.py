@@ -1,7 +1,12 @@
-"""gyrator_core: the full layout of the inductor core, generated from design/gyrator_core.yaml.
+"""gyrator_core_v1: the full layout of the OLD fixed-code core, generated from design/gyrator_core_v1.yaml.
 
-    python layout/gyrator_core.py                -> build/gyrator_core/gyrator_core.gds (top gyrator_core)
-    python layout/gyrator_core.py --yaml F --out DIR
+    python layout/gyrator_core_v1.py             -> build/gyrator_core_v1/gyrator_core_v1.gds (top gyrator_core_v1)
+    python layout/gyrator_core_v1.py --yaml F --out DIR
+
+This core no longer matches the redesigned gyrator_core schematic: it is a sign-off TEST CELL,
+out of the binding sign-off.  The DRC, LVS, ring, area and PEX gates keep it as their realistic
+test cell (tests/test_flow_gyrator_core_v1.py), and the planted faults are drawn from it
+(tests/cases/core_*.py).
 
 Every size comes from the yaml at run time (devices W/L/nf, MiM W/L, resistor L); nothing here
 repeats a value from it (W/nf must sit on the 5 nm grid: LVS compares W exactly).
@@ -50,7 +55,7 @@ from pgflow import design as _design  # noqa: E402
 from pgflow.design import Cap, Design, Fet, Res  # noqa: E402,F401
 from pgflow.paths import REPO, cell_build  # noqa: E402
 
-TOP = "gyrator_core"
+TOP = "gyrator_core_v1"
 YAML = REPO / "design" / f"{TOP}.yaml"
 OUTLINE_JSON = "layout.json"     # written beside the GDS: the outline from the placement
 
@@ -88,7 +93,10 @@ CAP_KEEP = 0.5               # um around capm kept free of met1/met2 routes
 # ---------------------------------------------------------------- the design
 def load(path: Path = YAML, overrides: dict | None = None) -> Design:
     """Read the yaml (pgflow.design); `overrides` {"M7": {"w": 40}} changes entries (planted-fault cases only)."""
-    return _design.load(path, overrides)
+    d = _design.load(path, overrides)
+    if Path(path) == YAML and d.cell != TOP:
+        raise ValueError(f"{path}: cell {d.cell!r}, but this generator draws {TOP!r}")
+    return d
 
 
 def _ordered(names, order):
@@ -520,7 +528,7 @@ def build(out_dir: Path | None = None, yaml_path: Path = YAML, overrides: dict |
     layout.dbu = 0.001
     b = draw(layout, load(yaml_path, overrides), top=top, rules=rules, route=route,
              leave_out_rings=leave_out_rings)
-    dd = Path(out_dir) if out_dir else cell_build(TOP)
+    dd = Path(out_dir) if out_dir else cell_build(top)
     dd.mkdir(parents=True, exist_ok=True)
     gds = dd / f"{top}.gds"
     layout.write(str(gds))
@@ -536,7 +544,7 @@ def write_outline(path: Path, b: Built, top: str, gds: Path, dbu: float) -> Path
     data = {"top": top, "gds": gds.name, "dbu_um": dbu,
             "outline_um": [round(v * dbu, 6) for v in (o.left, o.bottom, o.right, o.top)],
             "width_um": round(w, 6), "height_um": round(h, 6), "area_mm2": w * h * 1e-6,
-            "from": "layout/gyrator_core.py placement: p-tap ring outer boxes + psdm, pfet n-well, "
+            "from": f"layout/{Path(__file__).name} placement: p-tap ring outer boxes + psdm, pfet n-well, "
                     f"resistors, + EDGE ({EDGE} um) left and right"}
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path

@@ -1,6 +1,7 @@
-"""gyrator_core layout (layout/gyrator_core.py from design/gyrator_core.yaml): it builds, both DRC
+"""The sign-off test cell gyrator_core_v1 (the OLD fixed-code core, retired from the binding
+sign-off: layout/gyrator_core_v1.py from design/gyrator_core_v1.yaml): it builds, both DRC
 decks find it clean, every nfet and MiM sits in a closed p-tap ring, and it passes LVS against
-xschem/gyrator_core.sch with W/L exact (resistor L checked exactly here: Netgen's kit setup
+xschem/gyrator_core_v1.sch with W/L exact (resistor L checked exactly here: Netgen's kit setup
 compares it at 1 %).  The generator is parametric (a yaml with every size changed passes too),
 and planted faults fail the gate that must catch them:
   * M7 with half its W          -> LVS property error (topology still matches);
@@ -26,14 +27,14 @@ import core_m7_half  # noqa: E402
 import core_mim_enclosure  # noqa: E402
 import core_scaled  # noqa: E402
 import prims_res_lvt  # noqa: E402
-from layout import gyrator_core as G  # noqa: E402
+from layout import gyrator_core_v1 as G  # noqa: E402
 from layout import primitives as P  # noqa: E402
 from pgflow import drc, lvs, netlist, paths  # noqa: E402
 from pgflow.paths import BUILD, REPO  # noqa: E402
 from pgflow.ringcheck import check_rings  # noqa: E402
 from pgflow.xschem import netlist_sch  # noqa: E402
 
-TOP = "gyrator_core"
+TOP = "gyrator_core_v1"     # the sign-off test cell (the old core); gyrator_core is the redesign
 SCH = REPO / "xschem" / f"{TOP}.sch"
 
 
@@ -125,8 +126,8 @@ def test_core_builds(core, design):
     assert cell is not None
     bb = cell.bbox()
     area_mm2 = bb.width() * bb.height() * 1e-12
-    print(f"gyrator_core bbox {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um = {area_mm2:.5f} mm2")
-    assert area_mm2 > 0      # the limit lives in spec/gyrator_core.yaml (area_mm2), not here
+    print(f"{TOP} bbox {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um = {area_mm2:.5f} mm2")
+    assert area_mm2 > 0      # a test cell: no area limit (the core's lives in spec/gyrator_core.yaml)
     # every device of the yaml is drawn (parts of split devices add up to nf)
     assert set(built.fets) == set(design.fets)
     for n, f in design.fets.items():
