@@ -126,7 +126,7 @@ devices: setup kit
 # ---- tests -----------------------------------------------------------------------------
 # pytest exit 5 (no tests collected) is a failure, said so in words.
 test: setup
-	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
+	@rc=0; $(PY) -m pytest -q --durations=20 tests || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests - counted as a failure" >&2; fi; \
 	exit $$rc
 

@@ -11,7 +11,8 @@ given C1, C2, trim and band:
 - the poles (generalised eigenvalues of (-G, C)), open port and into 50 ohm, and the residues of Zin;
 - the floating-capacitor mode, two ways that must agree on the model (tests): `mode_pole`, the pole that
   sits at s = 0 in the ideal matched network followed by homotopy as the mismatch and the parasitics are
-  switched on, and `mode_dominant`, the pole of 1-200 MHz whose term dominates Zin at DC -- the rule also
+  switched on (through the poles seen at the port: on its way it crosses the origin, where a node the port does
+  not see may have a pole of its own), and `mode_dominant`, the pole of 1-200 MHz whose term dominates Zin at DC -- the rule also
   applied to the schematic's fitted poles (analysis/core_model_vs_schematic.py);
 - the DC loop gain of the loop v1 -> v4 -> v3 -> v1 in the mid-band picture (`loop_gain_dc`).
 
@@ -29,7 +30,9 @@ Sizing by gm/ID -- what is COMPUTED (`hand_op`, a hand calculation with the comm
       trim < 0: each mirrors a one-finger diode replica at |trim|/nf, at its own VDS), v3 = VDD - VGS5;
       MPI (VSG of the vbp replica, drain in) [+ MPIB in band 2 of the study-B core: gate vbp, source pswn =
       VDD - VDS(MPSW), MPSW in triode at VSG = VDD] - I(RT9) = M4 (KCL at the port); M7 = M4 [+ MPIB in band 2 of
-      the study-C core: drain e, gate vbpb = VDD - VSG of the diode MRB at the ibb sink's current], v4 = VGS7,
+      the study-C core: drain e, gate vbpb = VDD - VSG of the diode MRB at the ibb sink's current; the sink pin
+      ibb where the band switch MSWB (gate VDD, body vss) carries that current at VGS = VDD - ibb, VDS = vbpb - ibb,
+      VSB = ibb], v4 = VGS7,
       e = v2 - VGS4,
       g9 = v4 + VGS9 = V(in) RU9/(RT9+RU9) + VDD RT9/(RT9+RU9) (the port divider);
   HAND_OP_ITER fixed-point sweeps;
@@ -46,7 +49,13 @@ terminal admittances into the same network as the check of the structure: within
   grid points); a FET whose (L, finger W) is not a block falls back to the W = 5 um blocks (L between two) or to the
   |VDS| = 0.9 V tables (the kit's bins: 4 and 5 um fingers differ by ~3 % in ID at low VDS);
 - the quasi-static charge model (no non-quasi-static delay); pfets: no VSB table, so no gmb (only MPIB has its
-  body off its source, by VDS(MPSW) ~ 0.02-0.05 V in band 2);
+  body off its source, by VDS(MPSW) ~ 0.02-0.05 V in band 2 of the study-B core); the study-C band switch MSWB (a
+  regular nfet, source ibb ~0.8 V above its body): its VSB = 0 table at VGS - dVth, dVth = gamma (sqrt(2 phi + VSB)
+  - sqrt(2 phi)), gamma from the table's vth at VSB 0 and 0.3 V, 2 phi = 0.8 V assumed (tt 1.8 V band 2: ibb 0.805
+  V, VDS 0.236 V against the schematic's 0.802 V, 0.240 V); it carries the 50 uA reference only, no signal;
+- an off FET: GDS_OFF_S (1e-12 S) drain-source; the study-C core's vbpb in band 1 (MRB and MSWB off) is held
+  by that and MCBB (~10 pF), a pole near the origin (the schematic's MRB at its pA leakage: ~2 nS, also a pole
+  within ~1e3 rad/s) that the port does not see (|r/p| ~1e-17 of the mode's);
 - drain/source junctions with the xschem symbol's diffusion geometry (AD = int((nf+1)/2) W/nf 0.29 um,
   PD = 2 int((nf+1)/2) (W/nf + 0.29) um; the gate edge W at CJSWG, the rest of PD at CJSWS), tt card
   values at every corner, at the hand-computed reverse bias; a junction whose two sides are one net is
@@ -81,8 +90,8 @@ REPO = Path(__file__).resolve().parent.parent
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from analysis import sizing  # noqa: E402
 from devices import gmid  # noqa: E402
+VSB_TABLE = 0.3              # V: the body-bias step of the nfet gm/ID tables (devices/, VSB 0 and 0.3 V)
 from pgflow import design as pdesign  # noqa: E402
 
 F_HZ = 100e6
@@ -346,25 +355,46 @@ def extra_series_r(f: Fet) -> float:
     return (NETLIST_NRDS_SQ_UM - TABLE_NRDS_SQ_UM) / f.W * (a * f.nf / f.W + b)
 
 
-def ids(f: Fet, corner: str, vgs: float, vds: float) -> float:
-    """Drain current (A; magnitudes for a pfet) at terminal |VGS|, |VDS|: `ids_table` behind the instance's extra
-    series resistance (extra_series_r on source and drain: VGS - I dR, VDS - 2 I dR, a fixed point)."""
+def ids(f: Fet, corner: str, vgs: float, vds: float, vsb: float = 0.0) -> float:
+    """Drain current (A; magnitudes for a pfet) at terminal |VGS|, |VDS| (and VSB: read by a device without a VDS
+    table only, `ids_table`): `ids_table` behind the instance's extra series resistance (extra_series_r on source and
+    drain: VGS - I dR, VDS - 2 I dR, VSB + I dR, a fixed point)."""
     dr = extra_series_r(f)
-    i = ids_table(f, corner, vgs, vds)
+    i = ids_table(f, corner, vgs, vds, vsb)
     if dr:
         for _ in range(SERIES_R_ITER):
-            i = ids_table(f, corner, vgs - i * dr, vds - 2 * i * dr)
+            i = ids_table(f, corner, vgs - i * dr, vds - 2 * i * dr, vsb + i * dr)
     return i
 
 
-def ids_table(f: Fet, corner: str, vgs: float, vds: float) -> float:
+# Body effect of a device without a VSB axis at its VSB (the study-C band switch MSWB: nfet_01v8, body vss, source on
+# ibb ~0.8 V): its VSB = 0 table shifted by dVth = GAMMA (sqrt(PHI2 + VSB) - sqrt(PHI2)), GAMMA fitted to the table's
+# own vth at VSB 0 and VSB_TABLE (0.3 V), PHI2 = 2 phi_F taken as BODY_PHI2_V (an assumption: the usual 0.8 V;
+# at VSB 0.8 V it moves dVth by ~+-10 mV over 0.7-0.9 V).
+BODY_PHI2_V = 0.8
+
+
+def vth_shift(f: Fet, corner: str, vsb: float) -> tuple[float, float]:
+    """(dVth, dVth/dVSB) of f at VSB vsb (>= 0; a pfet or a device at VSB <= 0: no shift)."""
+    if f.pmos or vsb <= 0.0:
+        return 0.0, 0.0
+    v0 = _tab(f, corner, 0.9)["vth"]
+    v3 = _tab(f, corner, 0.9, VSB_TABLE)["vth"]
+    s0 = math.sqrt(BODY_PHI2_V)
+    gamma = (v3 - v0) / (math.sqrt(BODY_PHI2_V + VSB_TABLE) - s0)
+    return gamma * (math.sqrt(BODY_PHI2_V + vsb) - s0), gamma / (2.0 * math.sqrt(BODY_PHI2_V + vsb))
+
+
+def ids_table(f: Fet, corner: str, vgs: float, vds: float, vsb: float = 0.0) -> float:
     """Drain current (A; magnitudes for a pfet) at |VGS|, |VDS|: the VDS-axis table (devices/gmid_*_vds.csv,
     gmid.ids_vds: ID/W at that VGS and VDS, VSB 0) x W.  A device without one (the regular nfet/pfet: only the
-    MOS capacitors here) keeps the first-order estimate: the table's ID/W at VDS_TABLE moved along its output
-    conductance, ID (1 + (VDS - VDS_TABLE) / VA), VA = (gm/gds) / (gm/ID)."""
+    MOS capacitors and the study-C band switch MSWB here) keeps the first-order estimate: the table's ID/W at
+    VDS_TABLE and at VGS - dVth(VSB) (`vth_shift`) moved along its output conductance, ID (1 + (VDS - VDS_TABLE) /
+    VA), VA = (gm/gds) / (gm/ID).  The VDS-axis tables are at VSB 0 (vsb not read: every such FET of the core has its
+    body on its source)."""
     if has_vds_table(f, corner):
         return gmid.ids_vds(f.dev, corner, f.L, _vg(vgs), max(vds, 0.0), f.W / f.nf, f.nf) * f.W
-    p = _tab(f, corner, vgs)
+    p = _tab(f, corner, vgs - vth_shift(f, corner, vsb)[0])
     va = p["gm_gds"] / p["gm_id"]
     return p["id_per_w"] * f.W * max(1.0 + (vds - VDS_TABLE) / va, 0.05)
 
@@ -404,6 +434,7 @@ class OP:
     dev: dict = field(default_factory=dict)   # per FET: the table figures and caps
     vgs: dict = field(default_factory=dict)   # |VGS| per FET (V)
     vds: dict = field(default_factory=dict)   # |VDS| per FET (V)
+    vsb: dict = field(default_factory=dict)   # VSB per FET (V; the source above the body for an nfet)
 
 
 HAND_OP_ITER = 60            # fixed-point sweeps of the hand operating point (a count, not a tolerance)
@@ -509,11 +540,28 @@ def hand_op(core: Core, bias: Bias, corner: str = "tt", vdd: float = 1.8, trim_A
     if band == 1:
         v["pswn"] = vdd
     if b2 == "e":
-        # the band pin (band 2 at vdd), MPIB's gate line (MRB's diode; at vdd when off) and the sink pin behind the
-        # switch MSWB (in triode at a few tens of mV: taken 50 mV below vbpb, it only biases junctions)
+        # the band pin (band 2 at vdd), MPIB's gate line (MRB's diode; at vdd when off) and the sink pin ibb behind the
+        # switch MSWB: in band 2 the level at which MSWB (gate vdd, body vss) carries the sink's current at its own
+        # VGS = vdd - ibb, VDS = vbpb - ibb, VSB = ibb (`ids` with the body effect, `vth_shift`; the schematic: ibb
+        # ~0.80 V, MSWB saturated at VDS ~0.24 V, tt 1.8 V); a follower into the sink's high impedance, MSWB carries
+        # no signal of the core (it only sets ibb, its own figures and junctions)
         v["vbpb"] = vdd - vsg_b if band == 2 else vdd
         v["band"] = vdd if band == 2 else 0.0
-        v["ibb"] = v["vbpb"] - 0.05 if band == 2 else 0.0
+        v["ibb"] = 0.0
+        if band == 2:
+            sw = F("MSWB") if core.has("MSWB") else None
+            if sw is None or sw.d != F("MRB").d or sw.g != "band":
+                raise KeyError(f"{core.source}: band 2 into e needs the switch MSWB from MRB's diode (gate band)")
+            lo, hi = 0.0, v["vbpb"]
+            if ids(sw, corner, vdd - lo, v["vbpb"] - lo, lo) < bias.I_band:
+                raise ValueError(f"MSWB cannot carry the band-2 reference {bias.I_band * 1e6:.0f} uA")
+            for _ in range(VGS_BISECT):
+                m = 0.5 * (lo + hi)
+                if ids(sw, corner, vdd - m, v["vbpb"] - m, m) > bias.I_band:
+                    lo = m
+                else:
+                    hi = m
+            v["ibb"] = 0.5 * (lo + hi)
     # nets no branch above sets (off devices' gates, pins of blocks not modelled here): an off pfet's gate line at
     # VDD, anything else at 0 V (only junction and MOS-capacitor biases read them)
     for f in core.fets:
@@ -524,6 +572,7 @@ def hand_op(core: Core, bias: Bias, corner: str = "tt", vdd: float = 1.8, trim_A
         sg = -1.0 if f.pmos else 1.0
         op.vgs[f.name] = sg * (v.get(f.g, 0.0) - v.get(f.s, 0.0))
         op.vds[f.name] = sg * (v.get(f.d, 0.0) - v.get(f.s, 0.0))
+        op.vsb[f.name] = sg * (v.get(f.s, 0.0) - v.get(f.b, 0.0))
     op.notes = [f"mirror references: one-finger diode replicas (g1 {g1:.3f} V, g6 {g6:.3f} V, vb2 {vb2:.3f} V, "
                 f"VSG(MP2) {vsgp:.3f} V)",
                 f"M1 = M2 = {cur['M1'] * 1e6:.0f} uA at VDS1 = v1 = {v['v1']:.3f} V (bench I1 {bias.I1 * 1e6:.0f} uA); "
@@ -539,14 +588,16 @@ def hand_op(core: Core, bias: Bias, corner: str = "tt", vdd: float = 1.8, trim_A
 
 
 def _fet_figures(f: Fet, i_d: float, corner: str, volts: dict, vgs: float | None = None,
-                 vds: float | None = None) -> dict:
+                 vds: float | None = None, vsb: float = 0.0) -> dict:
     """gm, gds, gmb and the capacitances of one FET carrying i_d at |VGS| vgs, |VDS| vds (module docstring).
 
     With a VDS-axis table (the lvt devices): gm, gds and the 3-terminal charge matrix (Cgg, Cgd = -dQg/dVd,
     Cdg = -dQd/dVg, Cdd; source and body together) per W at (vgs, vds), gmid.lookup_vds; vgs None: the VGS
     that carries i_d at vds; vds None: diode-connected (VDS = VGS).  The drain/source junctions from the model
     cards at the node voltages.  Without one (regular nfet/pfet): the |VDS| = 0.9 V table at the current
-    density (gm/ID, gm/gds, Cgg), Cgd = CGDO W, Cgs = Cgg - Cgd."""
+    density (gm/ID, gm/gds, Cgg), Cgd = CGDO W, Cgs = Cgg - Cgd; an nfet with its body off its source: at VSB vsb
+    the VSB = 0 table at VGS - dVth (`vth_shift`), gmb = gm dVth/dVSB; without vsb given (a lifted source of the old
+    cores) the secant of ID over VSB 0 -> VSB_TABLE at the same VGS, as the first core's sizing did."""
     card = CARDS[f.dev]
     sgn = -1.0 if f.pmos else 1.0
     vd, vs, vb = (volts.get(n, float("nan")) for n in (f.d, f.s, f.b))
@@ -590,21 +641,24 @@ def _fet_figures(f: Fet, i_d: float, corner: str, volts: dict, vgs: float | None
         return dict(id=i_d, on=True, gm=gm, gds=gds, gmb=0.0, cgs=max(cgg - cgd, 0.0), cgd=cgd, cdb=cdb, csb=csb,
                     gm_id=gm / i_d, gm_gds=gm / gds, vgs=vgs, vds=vds, ft_GHz=gm / (2 * math.pi * cgg) / 1e9,
                     cgg=cgg, vsb=0.0, cmat3=((cgg, -cgd), (-cdg, cdd)), id_table=q["id_per_w"] * f.W, series_r=dr)
+    body_off = f.b != f.s and not f.pmos and f.s not in GROUND_NETS
+    shift, dshift = vth_shift(f, corner, vsb) if body_off else (0.0, 0.0)
     if vgs is None:
-        vgs = gmid.at_current(f.dev, corner, f.L, i_d / f.W)["vgs"]
-    p = _tab(f, corner, vgs)
+        vgs = gmid.at_current(f.dev, corner, f.L, i_d / f.W)["vgs"] + shift
+    p = _tab(f, corner, vgs - shift)
     gm = p["gm_id"] * i_d
     cgg = p["cgg_per_w"] * f.W
-    body_off = f.b != f.s and not f.pmos and f.s not in GROUND_NETS
     gmb = 0.0
-    if body_off:
-        # secant of ID over VSB 0 -> sizing.VSB_TABLE at the same VGS (as analysis/sizing.op)
+    if body_off and vsb > 0.0:
+        gmb = gm * dshift
+    elif body_off:
+        # secant of ID over VSB 0 -> VSB_TABLE at the same VGS (the nfet tables' one body-bias step)
         i0 = p["id_per_w"]
-        i3 = _tab(f, corner, vgs, sizing.VSB_TABLE)["id_per_w"]
-        gmb = (i0 - i3) / sizing.VSB_TABLE * f.W * i_d / (i0 * f.W)
+        i3 = _tab(f, corner, vgs, VSB_TABLE)["id_per_w"]
+        gmb = (i0 - i3) / VSB_TABLE * f.W * i_d / (i0 * f.W)
     return dict(id=i_d, on=True, gm=gm, gds=gm / p["gm_gds"], gmb=gmb, cgs=max(cgg - cov, 0.0), cgd=cov, cdb=cdb,
                 csb=csb, gm_id=p["gm_id"], gm_gds=p["gm_gds"], vgs=vgs, vds=vds, ft_GHz=p["ft_GHz"], cgg=cgg,
-                vsb=sizing.VSB_TABLE if body_off else 0.0)
+                vsb=(vsb if vsb > 0.0 else VSB_TABLE) if body_off else 0.0)
 
 
 @functools.lru_cache(maxsize=None)
@@ -613,7 +667,8 @@ def _device_table(core: Core, bias: Bias, bench: Bench, corner: str, vdd: float,
     for f in core.fets:
         # small-signal figures at the FET's own hand operating point: its |VGS| and |VDS| (VDS-axis tables)
         i = op.currents.get(f.name, 0.0)
-        op.dev[f.name] = _fet_figures(f, i, corner, op.volts, op.vgs.get(f.name), op.vds.get(f.name))
+        op.dev[f.name] = _fet_figures(f, i, corner, op.volts, op.vgs.get(f.name), op.vds.get(f.name),
+                                      op.vsb.get(f.name, 0.0))
     refs = {"M1": bias.I1, "M6": bias.I6, "M2": bias.I1, "MP2": bias.IMP2, "MTN": max(trim_A, 0.0),
             "MTP": max(-trim_A, 0.0)}
     for pin, dev, src in bench.replicas:
@@ -914,21 +969,45 @@ MODE_STEPS = 24          # homotopy A: parasitics 1e-6 -> 1 (mid-band network)
 MODE_STEPS_B = 30        # homotopy B: couplings and bench admittances x MODE_B_START -> x 1
 MODE_B_START = 1e4
 MODE_SEEN = 1e-9         # a pole whose |r/p| is below this fraction of the largest is not seen at the port
+MODE_CLEAR = 0.5         # a step is taken when the pole followed is nearer than this x the next candidate ...
+MODE_REFINE = 6          # ... else the step is halved (geometrically), at most this many times (a count)
 
 
-def _follow(p: complex | None, nets) -> complex:
-    """Follow a pole through a sequence of networks (nearest pole at each step).  p None: start from the
-    pole nearest the origin among those seen at the port (|r / p| >= MODE_SEEN x the largest): at the first,
-    nearly ideal step that is the mode (an isolated node of an off FET has a pole there too, unseen)."""
-    for net in nets:
-        if p is None:
-            lam, r = residues(net)
-            w = abs(r / lam)
-            seen = np.nonzero(w >= MODE_SEEN * w.max())[0]
-            p = lam[seen[np.argmin(abs(lam[seen]))]]
-            continue
-        lam, _, _ = _eig(net)
-        p = lam[np.argmin(abs(lam - p))]
+def _seen(net: Network) -> np.ndarray:
+    """The poles of net seen at the port: |r / p| >= MODE_SEEN x the largest.  A node held only by an off device's
+    leakage and its capacitances (the study-C core's vbpb and ibb in band 1: MRB and MSWB off) has a pole near the
+    origin with ~no residue at the port (|r/p| ~1e-17 of the mode's): it is a pole of the network, not of Zin."""
+    lam, r = residues(net)
+    w = abs(r / lam)
+    return lam[w >= MODE_SEEN * w.max()]
+
+
+def _follow(p: complex, make, ks) -> complex:
+    """Follow the pole p through the networks make(k), k along ks (positive, monotone; p is taken to the nearest pole
+    of make(ks[0]) first): at each step the pole seen at the port (`_seen`) nearest the last.  The mode crosses the
+    origin on its way where the loop gain passes 1, right through the near-zero poles of nodes the port does not
+    see (a nearest-pole rule over all poles would stop there: the study-C core's vbpb in band 1).  A step whose
+    nearest seen pole is not clearly the nearest (distance > MODE_CLEAR x the second's) is halved geometrically,
+    at most MODE_REFINE times."""
+    ks = [float(k) for k in ks]
+
+    def nearest(k):
+        lam = _seen(make(k))
+        dist = np.sort(abs(lam - p))
+        clear = len(dist) < 2 or dist[0] <= MODE_CLEAR * dist[1]
+        return complex(lam[np.argmin(abs(lam - p))]), clear
+
+    p = nearest(ks[0])[0]
+    for k0, k1 in zip(ks[:-1], ks[1:]):
+        todo = [(k1, 0)]            # (the step's end, its halvings)
+        at = k0
+        while todo:
+            k, depth = todo.pop()
+            q, clear = nearest(k)
+            if not clear and depth < MODE_REFINE:
+                todo += [(k, depth + 1), (math.sqrt(at * k), depth + 1)]
+                continue
+            p, at = q, k
     return complex(p)
 
 
@@ -963,18 +1042,19 @@ def mode_pole(d: Design, stage: str = "full") -> complex:
     A: in the mid-band picture (couplings short, bias pins ideal AC ground) the ideal matched network (gds,
     gmb, device caps 0; M1 = M2, M6 = M9 = M5 in gm) has the mode at s = 0 (G singular); the mismatch and every
     parasitic are switched on together (`_toward`, t from 1e-6 to 1 in MODE_STEPS geometric steps), taking at
-    each step the pole nearest the last (at the first step the pole whose term dominates Zin at DC).
+    each step the pole seen at the port nearest the last (`_follow`: steps halved where that is not clear; at the
+    first step `_mode_start`).
     B (stage "full"): the real couplings and the bench, with every coupling capacitor and every bench
     admittance x MODE_B_START (the couplings' own poles near the origin, the bias pins near AC ground),
     brought down to x 1 in MODE_STEPS_B steps from the pole A found.  A complex mode: the pole with Im >= 0."""
     mid = replace(d, couplings="short", bench=False, cap_series_r=False)
     ts = np.geomspace(1e-6, 1.0, MODE_STEPS)
     p = _mode_start(build(_toward(mid, ts[0])), build(_toward(mid, 2 * ts[0])))
-    p = _follow(p, (build(_toward(mid, t)) for t in ts[1:]))
+    p = _follow(p, lambda t: build(_toward(mid, t)), ts)
     if stage == "mid":
         return complex(p.real, abs(p.imag))
-    p = _follow(p, (build(replace(d, coupling_scale=k, bench_scale=k, series_r_scale=k))
-                    for k in np.geomspace(MODE_B_START, 1.0, MODE_STEPS_B)))
+    p = _follow(p, lambda k: build(replace(d, coupling_scale=k, bench_scale=k, series_r_scale=k)),
+                np.geomspace(MODE_B_START, 1.0, MODE_STEPS_B))
     return complex(p.real, abs(p.imag))
 
 

@@ -153,7 +153,7 @@ def nominal_trim(corner: str = CORNER, supply: str = SUPPLY) -> tuple[float, str
     (sim/gyrator_core/mc.nominal_point reads it); study B's trim there when there is none."""
     from sim.gyrator_core import mc
     for path in MAPS_JSONS:
-        for tgt in (60.0, 80.0):
+        for tgt in (60.0, 80.8, 80.0):     # the middle target, else the top one (aimed 1 % inside 80 nH)
             try:
                 pt = mc.nominal_point(corner, supply, tgt, path)
             except mc.MCError:
@@ -168,7 +168,7 @@ def nominal_trim(corner: str = CORNER, supply: str = SUPPLY) -> tuple[float, str
 
 
 # ------------------------------------------------------------------------------ the operating points
-OP_TARGETS_NH = (40.0, 60.0, 80.0)
+OP_TARGETS_NH = (40.0, 60.0, 80.0)      # when a maps json does not list its targets
 OP_C2_KEYS = (("c2_lo", -1), ("c2_0", 0), ("c2_hi", +1))   # the C2 of Rloss -R, 0, +R (R = the maps' span)
 
 
@@ -188,7 +188,7 @@ def operating_points(corner: str = CORNER, supply: str = SUPPLY, paths=None) -> 
             tried.append(f"{path}: no {corner} {supply} V targets")
             continue
         out = []
-        for tgt in OP_TARGETS_NH:
+        for tgt in cond.get("targets_nH") or OP_TARGETS_NH:      # the maps' own targets (aimed inside the limits)
             t = cond["targets"].get(f"{tgt:g}")
             if not t or not t.get("point") or not t.get("inv"):
                 raise CompareError(f"{path}: {corner} {supply} V has no {tgt:g} nH point")

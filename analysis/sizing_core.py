@@ -67,8 +67,9 @@ def report(d: cm.Design, sch_devices: dict | None = None, sch_source: str = "") 
                    f"{_f(p['gm'] * 1e3 if on else None, '.3f')} | {_f(p['gds'] * 1e3 if on else None, '.4f')} | "
                    f"{_f(p['gm_gds'] if on else None, '.1f')} | {_f(p['ft_GHz'] if on else None, '.2f')} | "
                    f"{p['cgg'] * 1e15:.1f} |")
-    out += ["", "Off in band 1 at trim 0 (no current): MPIB, MPSW (band 2), MTN/MTP (the trim devices at trim 0); their "
-            "capacitances are in the model.", "", "## Bench replicas (one finger of the mirrored device)", "",
+    off = [f.name for f in core.fets if not op.dev[f.name]["on"] and not f.d == f.s == f.b]
+    out += ["", f"Off at this point (band {d.band}, trim {d.trim_A * 1e6:+.1f} uA; no current): {', '.join(off) or 'none'}; "
+            "their capacitances (and GDS_OFF_S) are in the model.", "", "## Bench replicas (one finger of the mirrored device)", "",
             "| replica | of | W/L um | ID uA | gm/ID | gm mS | gds mS |", "|---|---|---|---|---|---|---|"]
     for pin, dev, _ in cm.load_bench().replicas:
         p = op.dev[f"R:{pin}"]

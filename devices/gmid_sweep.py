@@ -154,9 +154,10 @@ def deck(dev: str, corner: str, L: float) -> str:
 
 # ---- the VDS axis (gmid_<cell>_vds.csv)
 # (L um, finger W um, nf) per device: the core's lengths and finger widths (design/gyrator_core.yaml W/nf: M1, M4,
-# M5 4 um; M2, M6, M7, M9, MP2, M3, MPI 5 um; the trim devices MTN 1 um, MTP 2 um), each in the kit's own bin (W = 4
+# M5 4 um; M2, M7, M9, MP2, M3, MPI 5 um; the trim devices MTN 1 um, MTP 2 um), each in the kit's own bin (W = 4
 # um lies inside 3-5 um, 5 um on its edge: at L 0.15 the two differ by ~3 % in ID at low VDS; the band-2 pair MPIB /
-# MRB of the study-C core: 7.14 um).  nf = 1 (the bench's
+# MRB of the study-C core: 7.14 um; M6 since the mismatch study, 120/0.25 nf 6: 20 um, its one-finger vbn6 reference
+# 20/0.25 halves that mirror's Vth mismatch, analysis/redesign/robust/README.md section 4).  nf = 1 (the bench's
 # replica fingers) and nf = NF_REF: at ss and ff the kit's corner shifts grow with the finger count as (1 - 1/nf)
 # (measured, L 0.15 W 4: ID +3.2 % at nf 2, +6.1 % at 16, +6.4 % at 64 at ss; -3.6 % at 16 at ff; 0.00 % at tt at
 # every nf), so a multi-finger device is read between its nf = 1 and nf = NF_REF blocks, linearly in 1 - 1/nf
@@ -165,8 +166,9 @@ def deck(dev: str, corner: str, L: float) -> str:
 NF_REF = 16
 NF_CORNERS = ("ss", "ff")
 VDS_BLOCKS = {
-    "nfet_lvt": ((0.15, 4.0, 1), (0.15, 5.0, 1), (0.25, 5.0, 1), (0.5, 1.0, 1),
-                 (0.15, 4.0, NF_REF), (0.15, 5.0, NF_REF), (0.25, 5.0, NF_REF), (0.5, 1.0, NF_REF)),
+    "nfet_lvt": ((0.15, 4.0, 1), (0.15, 5.0, 1), (0.25, 5.0, 1), (0.25, 20.0, 1), (0.5, 1.0, 1),
+                 (0.15, 4.0, NF_REF), (0.15, 5.0, NF_REF), (0.25, 5.0, NF_REF), (0.25, 20.0, NF_REF),
+                 (0.5, 1.0, NF_REF)),
     "pfet_lvt": ((0.35, 5.0, 1), (0.5, 2.0, 1), (0.5, 7.14, 1), (0.35, 5.0, NF_REF), (0.5, 2.0, NF_REF),
                  (0.5, 7.14, NF_REF)),
 }
@@ -289,18 +291,62 @@ def vds_table_path(dev: str, out: Path = DEVICES_DIR) -> Path:
     return out / f"gmid_{DEVICES[dev]['cell'].replace('sky130_fd_pr__', '')}_vds.csv"
 
 
-def main_vds(out: Path, workers, devices=VDS_DEVICES, run_root: Path = OUT_DIR) -> int:
+def _block_key(corner: str, L: float, w: float, nf: int) -> tuple:
+    """A block's key as its CSV text (corner, L, w, nf columns)."""
+    return (corner, fmt("L", L), fmt("w", w), fmt("nf", nf))
+
+
+def read_vds_blocks(path: Path) -> dict[tuple, list[str]]:
+    """The existing table's lines per block key (text, verbatim); raises on another header or a block that is not
+    in VDS_BLOCKS (fail closed: --missing never drops or reorders what it does not know)."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != ",".join(COLUMNS_VDS):
+        raise ValueError(f"{path}: header is not {COLUMNS_VDS}")
+    out: dict[tuple, list[str]] = {}
+    for ln in lines[1:]:
+        c = ln.split(",")
+        out.setdefault(tuple(c[:4]), []).append(ln)
+    return out
+
+
+def main_vds(out: Path, workers, devices=VDS_DEVICES, run_root: Path = OUT_DIR, missing: bool = False) -> int:
+    """missing: run only the blocks of VDS_BLOCKS that the existing table in `out` lacks; every existing block's
+    lines are kept verbatim, and the file is written in the order a full run writes it."""
     t0 = time.monotonic()
     js = jobs_vds(devices, run_root)
-    results = ngspice.run_many([j for _, j in js], workers=workers)
-    rows: dict[str, list[dict]] = {dev: [] for dev in devices}
-    for (key, _), res in zip(js, results):
-        rows[key[0]] += reduce_vds(*key, res)
+    have: dict[str, dict[tuple, list[str]]] = {}
+    if missing:
+        for dev in devices:
+            path = vds_table_path(dev, out)
+            have[dev] = read_vds_blocks(path) if path.is_file() else {}
+            want = {_block_key(*key[1:]) for key, _ in js if key[0] == dev}
+            extra = set(have[dev]) - want
+            if extra:
+                raise ValueError(f"{path}: blocks not in VDS_BLOCKS {sorted(extra)}")
+        js_run = [(key, j) for key, j in js if _block_key(*key[1:]) not in have[key[0]]]
+    else:
+        js_run = js
+    results = ngspice.run_many([j for _, j in js_run], workers=workers) if js_run else []
+    new = {key: reduce_vds(*key, res) for (key, _), res in zip(js_run, results)}
     out.mkdir(parents=True, exist_ok=True)
-    for dev, rr in rows.items():
+    for dev in devices:
         path = vds_table_path(dev, out)
-        write_csv(path, rr, COLUMNS_VDS)
-        print(f"wrote {path} ({len(rr)} rows, {path.stat().st_size / 1024:.0f} kB)")
+        if missing:
+            text = [",".join(COLUMNS_VDS)]
+            for key, _ in js:
+                if key[0] != dev:
+                    continue
+                if key in new:
+                    text += [",".join(fmt(c, r[c]) for c in COLUMNS_VDS) for r in new[key]]
+                else:
+                    text += have[dev][_block_key(*key[1:])]
+            path.write_text("\n".join(text) + "\n")
+            n = len(text) - 1
+        else:
+            rr = [r for key, _ in js if key[0] == dev for r in new[key]]
+            write_csv(path, rr, COLUMNS_VDS)
+            n = len(rr)
+        print(f"wrote {path} ({n} rows, {path.stat().st_size / 1024:.0f} kB)")
     cpu = sum(r.elapsed_s for r in results)
     print(f"{len(results)} ngspice runs (VDS axis), wall {time.monotonic() - t0:.1f} s, sum of run times {cpu:.1f} s")
     return 0
@@ -448,7 +494,11 @@ def main(argv=None) -> int:
                     "capacitor table (gmid_moscap.csv) instead")
     ap.add_argument("--moscap", action="store_true", help="the MOS capacitor table (gmid_moscap.csv) only")
     ap.add_argument("--run-root", type=Path, default=OUT_DIR, help="where the run folders go (under build/)")
+    ap.add_argument("--missing", action="store_true", help="the VDS-axis tables only, running only the blocks of "
+                    "VDS_BLOCKS the existing tables in --out lack (existing lines kept verbatim; no MOS capacitors)")
     a = ap.parse_args(argv)
+    if a.missing:
+        return main_vds(a.out, a.workers, run_root=a.run_root, missing=True)
     if a.vds:
         return main_vds(a.out, a.workers, run_root=a.run_root) or main_moscap(a.out, a.workers, a.run_root)
     if a.moscap:

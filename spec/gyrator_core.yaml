@@ -319,36 +319,17 @@ electrical_parameters:
     needs: [core_layout, core_input_level_bench]
     gate: never
 
-  # ---- reported at the fixed code: the design targets, no limit ---------------------
-  - id: leq_100M_nH
-    name: Leq at 100 MHz at the fixed code
+  # ---- reported: no limit ----------------------------------------------------------
+  - id: model_grid_pct
+    name: Small-signal model against the schematic on a C1 x C2 grid (both trims), worst difference
     kind: reported
-    unit: nH
-    target: {typical: 60, status: fixed}          # mid-range, the MC target
-    brief: "design target near 60 nH (mid-range, the MC target)"
-    key: leq_100M_nH
-    at: fixed code
-    needs: []
-    gate: never
-
-  - id: rloss_100M_ohm
-    name: Rloss at 100 MHz at the fixed code
-    kind: reported
-    unit: ohm
-    target: {typical: 0, status: fixed}
-    brief: "design target near 0 ohm"
-    key: rloss_100M_ohm
-    at: fixed code
-    needs: []
-    gate: never
-
-  - id: rez_srf_ohm
-    name: Re Z at the SRF (negative - the open port oscillates there; a terminated port may not)
-    kind: reported
-    unit: ohm
-    brief: "not in the brief: stability of the open port, printed for the designer using the block"
-    key: rez_srf_ohm
-    at: fixed code
+    unit: "%"
+    brief: "not in the brief: the hand model's reach beyond the operating points, printed for the designer"
+    key: model_vs_schematic_grid_pct
+    views: {binding: [schematic], reported: []}
+    corners: {binding: [tt], reported: [ss, ff]}
+    supplies: ["1.8"]
+    at: C1 0.75-3.5 pF x C2 0.1-1.0 pF, trim 0 and nominal
     needs: []
     gate: never
 
@@ -446,12 +427,22 @@ inventory:
     block: hand analysis
     item: gm/ID sizing from the committed tables, checked against the devices alone
     release: first
-    proof: [tests/test_sizing.py::test_predicted_gm_matches_device_alone]
+    proof:
+      - tests/test_gmid_table.py::test_vds_table_matches_independent_measurement
+      - tests/test_gmid_table.py::test_vds_gate_at_its_limit
+      - tests/test_gmid_table.py::test_vds_table_covers_the_core
+      - tests/test_hand_analysis_v2.py::test_hand_op_is_self_consistent
+      - tests/test_hand_analysis_v2.py::test_model_fets_use_the_vds_tables
   - id: hand_k_fit
     block: hand analysis
     item: K of eq. 5 fitted (per C1 and overall, beside the paper's 0.3-0.4)
     release: first
-    proof: []
+    proof:
+      - tests/test_kfit.py::test_flow_k_fit_json
+      - tests/test_kfit.py::test_recovers_k_per_c1
+      - tests/test_kfit.py::test_recovers_k_overall
+      - tests/test_kfit.py::test_tolerance_gate
+      - tests/test_kfit.py::test_gm_slope_check_gate
 
   # ---- (2) the inductor core, its benches, its layout --------------------------------------
   - id: core_schematic
@@ -461,6 +452,9 @@ inventory:
     proof:
       - tests/test_gyrator_core_schematic.py::test_lvs_netlist_is_the_yaml
       - tests/test_gyrator_core_schematic.py::test_sim_netlist_is_the_yaml
+      - tests/test_gyrator_core_schematic.py::test_signal_nets_are_wired_and_named_once
+      - tests/test_gyrator_core_schematic.py::test_drawing_check_passes_the_committed_drawing
+      - tests/test_flow_gyrator_core.py::test_step_ran
   - id: core_layout
     block: inductor core
     item: "full layout of the redesigned core (isolated p-wells, matched pairs), both DRC decks clean, LVS unique with properties, guard ring checked, R+C extraction holding every row (issue 7; the fixed-code core's layout is kept as the sign-off gates' test cell gyrator_core_v1)"
@@ -471,18 +465,30 @@ inventory:
     item: Zin benches (Leq, Rloss at 100 MHz, SRF, Idd) on schematic, C-only and R+C views, each figure against an independent method
     release: first
     proof:
-      - tests/test_flow_gyrator_core.py::test_figures_cover_every_condition
-      - tests/test_flow_gyrator_core.py::test_every_figure_agrees_with_its_independent_method
+      - tests/test_flow_gyrator_core.py::test_maps_cover_every_binding_condition
+      - tests/test_flow_gyrator_core.py::test_every_map_figure_agrees_with_its_second_method
+      - tests/test_maps.py::test_tolerance_just_past_fails_just_inside_passes
+      - tests/test_maps.py::test_factor_2_swapped_sign_and_missing_twin_fail
+      - tests/test_maps.py::test_min_for_max_is_caught
+      - tests/test_maps.py::test_alter_equals_instance_parameters_on_the_real_netlist
   - id: core_c2_invariance_bench
     block: inductor core
     item: "bench: Leq invariance over the whole C2 range at every C1 code"
     release: first
-    proof: []
+    proof:
+      - tests/test_maps.py::test_invariance_line
+      - tests/test_maps.py::test_invariance_interior_extreme_counts
+      - tests/test_flow_gyrator_core.py::test_maps_cover_every_binding_condition
   - id: core_input_level_bench
     block: inductor core
     item: "bench: input-level sweep at 100 MHz (Leq against incident power, the 5 % point)"
     release: first
-    proof: []
+    proof:
+      - tests/test_input_level.py::test_flow_input_level_json
+      - tests/test_input_level.py::test_p5_interpolates_to_the_known_point
+      - tests/test_input_level.py::test_p5_threshold
+      - tests/test_input_level.py::test_level_fourier_known_inductance
+      - tests/test_input_level.py::test_ac_check_gate
   - id: core_stability_bench
     block: inductor core
     item: "bench: port stability, open and into 50 ohm, by a pole fit and a transient kick that agree"
@@ -493,6 +499,7 @@ inventory:
       - tests/test_stability.py::test_runaway_limit
       - tests/test_stability.py::test_fit_finds_the_pole_side
       - tests/test_stability.py::test_core_schematic_both_methods_agree
+      - tests/test_maps.py::test_port_stable_needs_every_verdict_by_both_methods
 
   # ---- (3) C1/C2 banks -------------------------------------------------------------------
   - id: c1_bank
@@ -619,12 +626,20 @@ inventory:
     block: Monte Carlo
     item: mismatch Monte Carlo, 40 fixed seeds in CI
     release: first
-    proof: []
+    proof:
+      - tests/test_mc.py::test_flow_mc_json
+      - tests/test_mc.py::test_fresh_process_tells_seeds_apart
+      - tests/test_mc.py::test_seed_gate_rloss
+      - tests/test_mc.py::test_seed_gate_leq
+      - tests/test_mc.py::test_resim_gate_leq
+      - tests/test_mc.py::test_resim_gate_rloss
+      - tests/test_mc.py::test_stability_of_known_answer
   - id: make_yield
     block: Monte Carlo
     item: "`make yield`: the same with more seeds"
     release: first
-    proof: []
+    proof:
+      - tests/test_mc.py::test_make_yield_more_seeds_same_code
 
   # ---- planted faults, each against its named check ---------------------------------------
   - id: fault_m7_half_rloss_range

@@ -65,3 +65,20 @@ def test_spec_checker_gates(flow):
     assert p.returncode == 0, p.stdout[-4000:] + p.stderr[-2000:]
     assert "UNMET BINDING ROWS" in p.stdout
     assert (FIGURES.parent / "datasheet.md").is_file()
+
+
+def test_every_map_figure_agrees_with_its_second_method(flow):
+    """Each row figure of the maps against its independent twin (voltage-driven Zin for Leq, Rloss,
+    the Leq change and the SRF; the kick's settled supply current for Idd; pole fit and kick for the
+    stability), by mapsolve.crosscheck, at every binding condition."""
+    _ok(flow, "maps")
+    sys.path.insert(0, str(REPO / "sim" / "gyrator_core"))
+    import mapsolve  # noqa: E402
+    spec = yaml.safe_load(SPEC.read_text())
+    cond = spec["conditions"]
+    f = _figures()
+    bad = []
+    for c in cond["corners"]["binding"]:
+        for v in cond["supplies"]:
+            bad += [f"{c}/{v}: {m}" for m in mapsolve.crosscheck(f["schematic"][c][v])]
+    assert not bad, "\n".join(bad)

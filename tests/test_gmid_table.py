@@ -329,7 +329,7 @@ def test_vds_table_shape_and_size():
     assert set(sw.VDS_BLOCKS) == set(gmid.VDS_TABLES)
     for dev, blocks in sw.VDS_BLOCKS.items():
         path = gmid.VDS_TABLES[dev]
-        assert path.stat().st_size < 450 * 1024, f"{path.name} is {path.stat().st_size} bytes"
+        assert path.stat().st_size < 600 * 1024, f"{path.name} is {path.stat().st_size} bytes"   # a small committed view: a block per (L, finger W) the core uses (M6: 20 um fingers)
         with path.open() as f:
             rd = csv.reader(f)
             assert tuple(next(rd)) == sw.COLUMNS_VDS

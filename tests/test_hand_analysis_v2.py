@@ -301,7 +301,8 @@ def test_band2_is_modelled_or_refused():
 
 
 #: conducting FETs that are not read from the VDS-axis tables, and why (the model takes the |VDS| = 0.9 V tables)
-NON_VDS_DEVICES = {"MSWB": "the study-C band switch, nfet_01v8 in triode: no VDS table for the regular nfet"}
+NON_VDS_DEVICES = {"MSWB": "the study-C band switch, nfet_01v8 (source ibb ~0.8 V above its body, VDS ~0.24 V): no "
+                           "VDS table for the regular nfet; the |VDS| = 0.9 V table shifted by its body effect"}
 
 
 @pytest.mark.parametrize("point", list(OP_POINTS))
@@ -335,14 +336,15 @@ def test_model_fets_use_the_vds_tables(point):
 @pytest.mark.parametrize("point", list(OP_POINTS))
 def test_hand_op_is_self_consistent(point):
     """The hand operating point's currents are what each FET carries at its own terminal |VGS|, |VDS| (the tables
-    behind the extra series resistance), and KCL holds at v2, v3 and the port."""
+    behind the extra series resistance; the band switch MSWB, whose source ibb sits above its body, at its VSB through
+    the body-effect shift), and KCL holds at v2, v3 and the port."""
     d = OP_POINTS[point]
     op = d.op()
     core = cm.load_core()
     for f in core.fets:
         i = op.currents[f.name]
-        if i > 0 and not (f.d == f.s == f.b) and f.name not in NON_VDS_DEVICES:   # MSWB: a switch, VDS not solved
-            assert cm.ids(f, d.corner, op.vgs[f.name], op.vds[f.name]) == pytest.approx(i, rel=2e-3), f.name
+        if i > 0 and not (f.d == f.s == f.b):         # MSWB too: ibb solved with its body effect (VSB = ibb)
+            assert cm.ids(f, d.corner, op.vgs[f.name], op.vds[f.name], op.vsb[f.name]) == pytest.approx(i, rel=2e-3), f.name
     c, v = op.currents, op.volts
     assert c["MP2"] == pytest.approx(c["M2"] + c["M3"], rel=1e-9)
     assert c["M5"] == pytest.approx(c["M9"] + c["MTN"] - c["MTP"], rel=1e-9)

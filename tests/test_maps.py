@@ -16,6 +16,10 @@ both methods and the methods to agree; a missing target leaves the range figures
 Cross-check: every tolerance with a case just past (fails) and just inside (passes), above and
 below; a factor 2, a swapped sign, min for max and a missing twin fail.
 Kick: the relative floor (decay into the transient's noise reads decayed; growth does not).
+Seeds (no ngspice, a fake map_op run): the map runs one deck per band, each after its own band's
+seed, over the same band x trim x C1 x C2 points; a band seed drawing under IDD_STATE_FRACTION of
+the previous seed (the core's second DC state) is refused, just above passes; the seed after the
+map sits in the last band any chosen point uses (the middle target's point if it is there).
 DUT: the bias emulation from the yaml (a design change moves the replica), the trim / band alter
 lines, the cap path of an ideal C1 / a MiM XC1 and the refusal of a multiplied MiM, the pins by
 name; on the real netlist (ngspice): C1 / C2 set by `alter` give the same Zin as the same values
@@ -399,7 +403,10 @@ def test_targets_and_span_come_from_the_spec():
     spec = D.load_spec()
     (lo, mid, hi), span, f0 = maps.targets_of(spec)
     rows = {r["key"]: r for r in spec["electrical_parameters"]}
-    assert lo == rows["leq_min_nH"]["spec"]["maximum"] and hi == rows["leq_max_nH"]["spec"]["minimum"]
+    # aimed just inside the limits (a point solved onto a limit lands a few ppm either side of it)
+    assert lo == pytest.approx(rows["leq_min_nH"]["spec"]["maximum"] * (1 - maps.AIM_INSIDE), rel=1e-9)
+    assert hi == pytest.approx(rows["leq_max_nH"]["spec"]["minimum"] * (1 + maps.AIM_INSIDE), rel=1e-9)
+    assert lo < rows["leq_min_nH"]["spec"]["maximum"] and hi > rows["leq_max_nH"]["spec"]["minimum"]
     assert span == rows["rloss_high_ohm"]["spec"]["minimum"] == -rows["rloss_low_ohm"]["spec"]["maximum"]
     assert f0 == spec["conditions"]["frequency_MHz"] * 1e6
     assert lo < mid < hi
@@ -474,3 +481,79 @@ def test_srf_reads_the_admittance_zero_of_a_sharp_resonance():
     srf = maps.srf_hz((fc, z(fc)), (fs, z(fs)), "t")
     assert srf == pytest.approx(f_true, rel=1e-5)
     assert abs(maps.B.srf_refined_hz((fc, z(fc)), (fs, z(fs)), "t") / f_true - 1) > 1e-4
+
+
+# ------------------------------------------------------------------------------ seeds (no ngspice)
+def _bare_condition(monkeypatch, seeds_mA):
+    """A Condition without a netlist: prepare() reads a fake map_op run whose IDD is the next of
+    seeds_mA; header / code are plain strings."""
+    c = object.__new__(maps.Condition)
+    c.codes = dict(maps.STUDY_B_CODES)
+    c.header = c.base_header = "* header\n"
+    c.root = TB / "seeds"
+    c.stats = {"runs": 0, "zin100_points": 0, "ngspice_s": 0.0}
+    c.faults = {}
+    c.code = lambda **kw: repr(sorted(kw.items()))
+    c.span = SPAN
+    idd = iter(seeds_mA)
+
+    def fake_run(deck, run_dir, name, **kw):
+        return ngspice.Result(name=name, run_dir=Path(run_dir), deck_path=Path(run_dir) / "x.sp", returncode=0,
+                              stdout=f"IDD 0 {next(idd) * 1e-3} 0\n", stderr="", elapsed_s=0.0,
+                              measures={"in": 0.9, "xdut.v1": 0.5})
+    monkeypatch.setattr(maps.ngspice, "run", fake_run)
+    monkeypatch.setattr(maps.D, "render_case", lambda *a, **k: "deck")
+    return c
+
+
+def test_map_runs_one_deck_per_band_each_from_its_own_seed(monkeypatch):
+    """The map's band-2 points are solved from a band-2 operating point (not the band-1 seed): one
+    zin_lines call per band, every line of that call in that band, each after that band's seed;
+    the points are the same band x trim x C1 x C2 grid as one deck for all bands."""
+    c = _bare_condition(monkeypatch, [2.6, 3.6])
+    calls = []
+
+    def fake_lines(lines, tag):
+        calls.append((tag, c.op["code"], lines))
+        res = {k: (np.array(c2s), np.zeros(len(c2s)), np.ones(len(c2s))) for k, (_, _, _, c2s) in enumerate(lines)}
+        return res, {(b, t): c.op["idd_mA"] for b, t, _, _ in lines}
+    c.zin_lines = fake_lines
+    monkeypatch.setattr(maps.M, "solve_band", lambda arr, trims, c1s, span: {"rows": len(arr)})
+    g = maps.grids(c.codes)
+    solved, idd = c.step_map(g)
+    mid = (c.codes["trim_min"] + c.codes["trim_max"]) / 2
+    assert [(t, code) for t, code, _ in calls] == [("map_b1", (1, mid)), ("map_b2", (2, mid))]
+    for (tag, (band, _), lines) in calls:
+        assert {ln[0] for ln in lines} == {band}
+    got = sorted((b, t, c1, tuple(c2s)) for _, _, lines in calls for b, t, c1, c2s in lines)
+    want = sorted((b, t, c1, tuple(g["c2s"])) for b in c.codes["bands"] for t in g["trims"] for c1 in g["c1s"])
+    assert got == want
+    assert solved == {b: {"rows": len(g["trims"]) * len(g["c1s"]) * len(g["c2s"])} for b in (1, 2)}
+    assert c.stats["seed_idd_mA"] == pytest.approx({1: 2.6, 2: 3.6})
+    assert ".nodeset v(xdut.v1)" in c.header
+
+
+@pytest.mark.parametrize("second,ok", [(2.6 * maps.IDD_STATE_FRACTION * 1.01, True),
+                                       (2.6 * maps.IDD_STATE_FRACTION * 0.99, False)])
+def test_a_seed_in_the_second_dc_state_is_refused(monkeypatch, second, ok):
+    """A band's seed solved from the previous seed and drawing under IDD_STATE_FRACTION of it (the
+    core's dead state) fails closed; just above passes."""
+    c = _bare_condition(monkeypatch, [2.6, second])
+    c.seed_band(1)
+    if ok:
+        c.seed_band(2)
+        assert c.op["idd_mA"] == pytest.approx(second)
+    else:
+        with pytest.raises(ngspice.NgspiceError, match="second DC state"):
+            c.seed_band(2)
+
+
+@pytest.mark.parametrize("bands,want", [((2, 1, 1), 40.0), ((2, 2, 1), 60.0), ((1, 1, 1), 60.0),
+                                        ((1, 1, 2), 80.0), ((None, 1, 1), 60.0), ((2, None, 2), 40.0)])
+def test_the_seed_after_the_map_sits_in_the_last_band_used(bands, want):
+    """seed_point: the last band any chosen point uses; there, the middle target's point, else the
+    target nearest the middle (the lower on a tie); no chosen point: no seed."""
+    targets = (40.0, 60.0, 80.0)
+    chosen = {t: (None if b is None else dict(band=b, trim=t * 1e-7)) for t, b in zip(targets, bands)}
+    assert maps.seed_point(chosen, targets) is chosen[want]
+    assert maps.seed_point({t: None for t in targets}, targets) is None

@@ -8,6 +8,9 @@ Gates, each with a case just past its limit (fails) and one just inside (passes)
   * the seeds differ: Rloss spread at the nominal code >= SPREAD_MIN_OHM, no two seeds equal;
   * without mismatch the loop lands on the map's code (LAND_REL_TOL) and every seed is the same.
 The parser fails closed on a missing verification or a short Newton trace.
+Every deck carries the maps' operating-point seed (`.nodeset`, op_seed) and tolerates maps.ALLOW only.
+`--seeds N` beyond the spec's count (make yield) runs the same code: `--first 40 --seeds 2` reproduces
+the flow's seed 40 and solves seed 41.
 With ngspice: a seed re-simulated in a fresh process seeded by `.option seed` reproduces the loop's
 Leq/Rloss (the flow's mc.json), and the NEXT seed there does not (the check can tell seeds apart).
 The flow's mc.json (written by the flow test / `make`): 40 seeds 1..40, every check passed, the
@@ -170,33 +173,109 @@ def test_fresh_process_tells_seeds_apart(spice_kit, flow):
     r = next(x for x in d["seeds"] if x["solved"])
     nom = d["nominal"]
     netlist = Path(d["netlist"])
+    op = mc.op_seed(d["corner"], d["supply"], nom, netlist=netlist, root=mc.RUNS / "tests" / "fresh_op")
     jobs = []
     for s in (r["seed"], r["seed"] + 1):
         deck = mc.render_vdrive_deck([dict(c1=r["c1"], c2=r["c2"], trim=nom["trim"], band=nom["band"])],
-                                     corner=d["corner"], supply=d["supply"], f0=B.f0_hz(SPEC), seed=s, netlist=netlist)
+                                     corner=d["corner"], supply=d["supply"], f0=B.f0_hz(SPEC), seed=s, netlist=netlist,
+                                     nodeset=op["nodeset"])
         jobs.append((deck, mc.RUNS / "tests" / f"fresh_seed{s}", "mc_vdrive", dict(expect=["zr0", "zi0"])))
-    res = ngspice.run_many(jobs, workers=2)
+    import maps as MP
+    res = ngspice.run_many(jobs, workers=2, allow=MP.ALLOW)
     got = [mc.vdrive_z(x, 1, B.f0_hz(SPEC))[0] for x in res]
     assert mc.resim_agrees(r, got[0])[0], (r, got[0])
     assert not mc.resim_agrees(r, got[1])[0], (r, got[1])
 
 
 def test_make_yield_more_seeds_same_code(spice_kit, flow):
-    """`--seeds N` (make yield) runs the same code: its seeds 1..3 reproduce the flow's mc.json
-    seeds 1..3 (C1, C2, Leq, Rloss) although the seeds are split over the workers differently,
-    and it writes mc_<N>.json, not figures.json."""
+    """`--seeds N` with N > the spec's count (make yield) runs the same code: here seeds 40..41 of it
+    (`--first 40 --seeds 2`, the run of `--seeds 41` restricted to its last two seeds; a seed is its
+    `setseed`, whatever else the process ran).  The flow's last seed (40) is reproduced (C1, C2, Leq,
+    Rloss, pass) although it is solved in another process, on another worker split; the one beyond
+    the flow's (41) is solved and differs from it; mc_40-41.json is written, figures.json is not."""
     d = _mc_json()
+    last = CRIT["seed_base"] + CRIT["seeds"] - 1
     figs_before = mc.FIGURES_JSON.read_text() if mc.FIGURES_JSON.is_file() else None
-    assert mc.main(["--seeds", "3"]) == 0
-    y = json.loads((mc.OUT / "mc_3.json").read_text())
-    assert [r["seed"] for r in y["seeds"]] == [1, 2, 3]
+    assert mc.main(["--first", str(last), "--seeds", "2"]) == 0
+    default, path = mc.output_path(last, 2, CRIT, dev=False)
+    assert not default and path == mc.OUT / f"mc_{last}-{last + 1}.json"
+    y = json.loads(path.read_text())
+    assert [r["seed"] for r in y["seeds"]] == [last, last + 1]
+    assert y["checks_ok"]
+    ref = next(r for r in d["seeds"] if r["seed"] == last)
     # the same solve to solver noise (C printed with 6 digits, Rloss near 0 to ~1e-5 ohm)
     tol = {"c1": dict(rel=1e-4), "c2": dict(rel=1e-4), "leq_nH": dict(rel=1e-5), "rloss_ohm": dict(abs=1e-3)}
-    for a, b in zip(y["seeds"], d["seeds"][:3]):
-        for k, t in tol.items():
-            assert a[k] == pytest.approx(b[k], **t), (a["seed"], k, a[k], b[k])
-        assert a["pass"] == b["pass"]
+    a = y["seeds"][0]
+    for k, t in tol.items():
+        assert a[k] == pytest.approx(ref[k], **t), (a["seed"], k, a[k], ref[k])
+    assert a["pass"] == ref["pass"]
+    b = y["seeds"][1]          # beyond the flow's seeds: another draw
+    assert b["nominal_code"] != a["nominal_code"]
     assert (mc.FIGURES_JSON.read_text() if mc.FIGURES_JSON.is_file() else None) == figs_before
+
+
+def test_output_paths():
+    """Only the spec's run (seed_base, criterion count) is the default one (mc.json + figures.json)."""
+    base, n = CRIT["seed_base"], CRIT["seeds"]
+    assert mc.output_path(base, n, CRIT, dev=False) == (True, mc.MC_JSON)
+    assert mc.output_path(base, n, CRIT, dev=True) == (True, mc.RUNS / "mc_dev.json")
+    assert mc.output_path(base, n + 1, CRIT, dev=False) == (False, mc.OUT / f"mc_{n + 1}.json")
+    assert mc.output_path(base + 1, n, CRIT, dev=False) == (False, mc.OUT / f"mc_{base + 1}-{base + n}.json")
+    assert mc.output_path(base, 2, CRIT, dev=True, out=True) == (False, mc.RUNS / "mc_2_dev.json")
+
+
+def test_header_carries_the_nodeset():
+    """The operating-point seed's `.nodeset` lines go into the header after the DUT; without them
+    the header is dut.py's."""
+    corner, supply = mc.condition(SPEC)
+    plain = mc.header(corner, supply, mismatch=True)
+    ns = ".nodeset v(in)=1.1\n.nodeset v(xdut.g9)=1.2\n"
+    h = mc.header(corner, supply, mismatch=True, nodeset=ns)
+    assert ".nodeset" not in plain and h == plain.rstrip("\n") + "\n" + ns
+    assert mc.header(corner, supply, mismatch=True, nodeset="") == plain
+
+
+def test_every_run_tolerates_the_maps_allow_list_only(monkeypatch):
+    """The seeds' run and the re-simulation pass maps.ALLOW (by import, the same object) and the
+    seed's `.nodeset` to ngspice; nothing else is allowed."""
+    import maps as MP
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def fake_run(deck, run_dir, name, **kw):
+        seen.append((name, deck, kw.get("allow")))
+        raise Stop
+
+    monkeypatch.setattr(mc.ngspice, "run", fake_run)
+    corner, supply = mc.condition(SPEC)
+    nom = dict(trim=-10e-6, band=2, c1=3e-12, c2=0.8e-12)
+    op = dict(nodeset=".nodeset v(in)=1.15\n", nodes={"in": 1.15}, idd_mA=3.4)
+    with pytest.raises(Stop):
+        mc.run_seeds([1], corner=corner, supply=supply, nom=nom, f0=B.f0_hz(SPEC), crit=CRIT, tag="t",
+                     workers=1, op=op)
+    monkeypatch.setattr(mc.ngspice, "run_many", lambda jobs, workers=None, **kw: seen.append(
+        ("run_many", jobs[0][0], kw.get("allow"))) or (_ for _ in ()).throw(Stop()))
+    with pytest.raises(Stop):
+        mc.resimulate([dict(seed=1, c1=3e-12, c2=0.8e-12)], corner=corner, supply=supply, nom=nom,
+                      f0=B.f0_hz(SPEC), op=op)
+    assert [x[0] for x in seen] == ["mc_seeds", "run_many"]
+    for _, deck, allow in seen:
+        assert allow is MP.ALLOW
+        assert ".nodeset v(in)=1.15" in deck
+
+
+def test_op_seed_is_the_maps_operating_point(spice_kit):
+    """op_seed runs maps.Condition.prepare at the code: a normal core (v(in) near its bias, every
+    gate finite and inside the rails), one `.nodeset` line per node it returns."""
+    corner, supply = mc.condition(SPEC)
+    op = mc.op_seed(corner, supply, dict(band=2, trim=-10e-6), root=mc.RUNS / "tests" / "op_seed")
+    lines = [ln for ln in op["nodeset"].splitlines() if ln.startswith(".nodeset")]
+    assert len(lines) == len(op["nodes"]) >= 2 and op["idd_mA"] > 0
+    vdd = float(supply)
+    assert all(-0.1 <= v <= vdd + 0.1 for v in op["nodes"].values()), op["nodes"]
+    assert 0.3 * vdd < op["nodes"]["in"] < vdd
 
 
 def _stab(open_poles, load_poles):

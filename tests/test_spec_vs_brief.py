@@ -62,13 +62,14 @@ BRIEF_SIGNOFF = {
 SIGNOFF_ADDED_BY_PROJECT = {"area_outline"}
 RING_MAX_LICON_GAP_UM = 1.0             # the project's guard-ring rule: longest licon-free stretch
 
-REPORTED_KEYS = {"leq_100M_nH", "rloss_100M_ohm"}   # informational at the fixed code
+REPORTED_KEYS = {"model_vs_schematic_grid_pct"}   # informational: the hand model on a C1 x C2 grid
 # project choice (design/gyrator_core.yaml): the port, the supplies, the bias lines, the trim references
 # and the band control
-PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbp", "vg3", "vtn", "vtp", "bandn"}
+PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbp", "vg3", "vtn", "vtp", "band", "ibb"}
 BIAS_PINS = ("vbn1", "vbn6", "vb2", "vbp", "vg3")
 TRIM_PINS = ("vtn", "vtp")
-CONTROL_PINS = ("bandn",)
+CONTROL_PINS = ("band",)
+SINK_PINS = ("ibb",)          # the band-2 reference current, sunk by the bias block
 
 # The brief's inventory: block -> item ids (first release), and the next release.
 BRIEF_INVENTORY = {
@@ -331,6 +332,8 @@ def test_pins(spec):
         assert pins[p]["type"] == "trim" and pins[p]["bench_value"]["kind"] == "trim"
     for p in CONTROL_PINS:
         assert pins[p]["type"] == "control" and pins[p]["bench_value"]["kind"] == "band"
+    for p in SINK_PINS:
+        assert pins[p]["type"] == "bias" and pins[p]["bench_value"]["kind"] == "sink"
     design = yaml.safe_load((REPO / "design" / "gyrator_core.yaml").read_text())
     assert set(design["pins"]) == PINS, "spec pins and the design's subckt pins differ"
     assert pins["vdd"]["Vmin"] == min(SUPPLIES_V) and pins["vdd"]["Vmax"] == max(SUPPLIES_V)

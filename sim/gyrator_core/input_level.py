@@ -1,7 +1,8 @@
 """Input-level bench of gyrator_core (issue 6, deliverable 3; stretch row p5pct_dBm).
 
     PYTHONPATH=. taskset -c 0-1 .venv/bin/python sim/gyrator_core/input_level.py [--only tt/1.8]
-        [--workers 2] [--netlist PATH] [--maps PATH]      (--only keeps the other conditions of the json)
+        [--workers 2] [--netlist PATH] [--maps PATH] [--out DIR]
+        (--only keeps the other conditions of the json; --out: run folders and dev outputs under DIR)
 
 Per condition (spec binding corners x supplies, 27 C) at the 60 nH / Rloss 0 point of
 build/gyrator_core/maps.json (band, trim, C1, C2): a 100 MHz sine from a 50 ohm source of available
@@ -14,6 +15,16 @@ level's, interpolated linearly in dB between the levels around the first crossin
 two half-windows disagree (settle_ok) is "unsettled": the scan stops there; a condition whose lowest
 level does not settle (an oscillating port) has no figure ("missing", said so).  When no level
 reaches the shift, the figure is the highest level swept, marked `above_sweep` (a lower bound).
+
+Where the sweep stops (CI time; the figure is unchanged): above the 5 % point the port leaves its
+small-signal state (Rloss ~ +150 ohm, unsettled levels), and those levels cost most of the transient.
+So a short PROBE transient first (PROBE_LEVELS, on the same grid, same deck, NPER_LEVEL periods each)
+extrapolates the shift |Leq / Leq(P_MIN) - 1| from its two top levels as a power law in P (log shift
+linear in dB) to a predicted 5 % point (core C, tt 1.8 V: -30.9 dBm predicted, -30.2 measured); the MAIN transient is the same sweep as before (P_MIN_DBM upwards in P_STEP_DB steps)
+truncated STOP_AFTER_DB above the prediction.  A transient is causal: its levels are the full sweep's
+levels.  When the truncated sweep neither crosses nor hits an unsettled level, the full sweep is run
+(FALLBACK, counted), so the figure is the one the full sweep gives; a probe that does not settle or
+whose shift does not grow gives no prediction: the full sweep.
 
 Independent check: the small-signal AC Leq at the same operating point (the same deck, an AC solve
 before the transient) against the lowest level's transient Leq, within benches.LEQ_REL_TOL.
@@ -65,6 +76,12 @@ PPP = 100                     # max time step = 1/PPP period (trapezoid error ~(
 RELTOL = 1e-4
 SETTLE_TOL = B.SETTLE_TOL     # |Z(first half) - Z(second half)| <= tol |Z|
 MAX_WORKERS = 2
+# the probe transient: levels on the sweep's grid (the first is P_MIN_DBM, the reference); the main
+# sweep stops STOP_AFTER_DB above the predicted 5 % point (two levels: the crossing's bracket and one
+# more: the prediction may sit up to STOP_AFTER_DB - P_STEP_DB below the crossing); on the cores
+# measured the crossing sat 6-10 dB above the top probe level
+PROBE_LEVELS = (-50.0, -44.0, -38.0)
+STOP_AFTER_DB = 4.0
 
 
 class InputLevelError(RuntimeError):
@@ -152,6 +169,32 @@ def p_at_shift(p_dbm: list[float], leq: list[float], settled: list[bool], shift:
     return dict(p5pct_dBm=p_dbm[-1], above_sweep=True, missing=None, dev=dev)
 
 
+def predict_p5(p_dbm: list[float], leq: list[float], settled: list[bool], shift: float = LEQ_SHIFT) -> float | None:
+    """The P where the probe's shift |Leq / Leq(p[0]) - 1| reaches `shift`, extrapolated from its two
+    top levels as a power law in P (a straight line of log(shift) against P in dB: slope 1/10 for the
+    leading term); None when a probe level is unsettled or the shift does not grow (no prediction)."""
+    if len(p_dbm) < 3 or not all(settled) or not all(math.isfinite(x) and x != 0 for x in leq):
+        return None
+    d = [abs(x / leq[0] - 1) for x in leq]
+    if max(d) >= shift:           # already crossed inside the probe: the sweep's grid finds it
+        return next(p for p, x in zip(p_dbm, d) if x >= shift)
+    a, b = d[-2], d[-1]
+    if not (a > 0 and b > a):
+        return None
+    slope = (math.log10(b) - math.log10(a)) / (p_dbm[-1] - p_dbm[-2])     # decades per dB
+    return p_dbm[-1] + (math.log10(shift) - math.log10(b)) / slope
+
+
+def sweep_top(p5_pred: float | None, levels: list[float] | None = None) -> list[float]:
+    """The main sweep: the full grid up to STOP_AFTER_DB above the prediction (at least two levels;
+    the full grid without a prediction)."""
+    levels = levels_dbm() if levels is None else levels
+    if p5_pred is None:
+        return list(levels)
+    out = [p for p in levels if p <= p5_pred + STOP_AFTER_DB + 1e-9]
+    return out if len(out) >= 2 else list(levels[:2])
+
+
 def ac_agrees(leq_ac: float, leq_tran_small: float) -> tuple[bool, float]:
     d = abs(leq_tran_small - leq_ac) / abs(leq_ac)
     return d <= B.LEQ_REL_TOL, d
@@ -187,11 +230,22 @@ def conditions(spec: dict) -> list[tuple[str, str]]:
 
 
 def main(argv=None) -> int:
+    global RUNS
+    runs = RUNS
+    try:
+        return _main(argv)
+    finally:
+        RUNS = runs           # --out moves the run folders for this call only
+
+
+def _main(argv=None) -> int:
+    global RUNS
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", help="one condition, e.g. tt/1.8")
     ap.add_argument("--workers", type=int, default=MAX_WORKERS)
     ap.add_argument("--netlist", help=f"DUT netlist (default {D.NETLIST}); another writes dev outputs")
     ap.add_argument("--maps", help=f"maps.json (default {mc.MAPS_JSON})")
+    ap.add_argument("--out", help=f"folder of the run folders and dev outputs (default {RUNS})")
     a = ap.parse_args(argv)
     spec = D.load_spec()
     netlist = Path(a.netlist).resolve() if a.netlist else None
@@ -205,9 +259,12 @@ def main(argv=None) -> int:
         if want not in conds:
             raise SystemExit(f"--only {a.only}: not a spec condition {conds}")
         conds = [want]
+    if a.out:
+        RUNS = Path(a.out).resolve()
+        dev = dev or RUNS != (OUT / "mc" / "input_level").resolve()
     levels = levels_dbm()
     results: dict = {}
-    jobs, owners = [], []
+    todo = {}             # key -> (corner, supply, nom)
     for corner, supply in conds:
         key = f"{corner} {supply} V"
         try:
@@ -222,25 +279,62 @@ def main(argv=None) -> int:
             results[key] = dict(corner=corner, supply=supply, missing=f"no code: {why}", design_miss=not tool)
             continue
         results[key] = dict(corner=corner, supply=supply, code=nom)
-        jobs.append((render_deck(corner, supply, nom, f0, netlist=netlist, levels=levels),
-                     RUNS / f"{corner}_{supply.replace('.', 'p')}", "input_level",
-                     dict(expect=["zac_re", "zac_im"], expect_files=["input_level.txt"])))
-        owners.append(key)
-    workers = max(1, min(a.workers, MAX_WORKERS, len(os.sched_getaffinity(0)), max(1, len(jobs))))
+        todo[key] = (corner, supply, nom)
+    workers = max(1, min(a.workers, MAX_WORKERS, len(os.sched_getaffinity(0)), max(1, len(todo))))
+
+    def sweep(stage: str, lv: dict) -> dict:
+        """{key: Result or Exception} of one transient per condition at its levels lv[key]."""
+        keys = [k for k in todo if k in lv]
+        jobs = [(render_deck(todo[k][0], todo[k][1], todo[k][2], f0, netlist=netlist, levels=lv[k]),
+                 RUNS / stage / f"{todo[k][0]}_{todo[k][1].replace('.', 'p')}", "input_level",
+                 dict(expect=["zac_re", "zac_im"], expect_files=["input_level.txt"])) for k in keys]
+        res = ngspice.run_many(jobs, workers=min(workers, max(1, len(jobs))), keep_going=True) if jobs else []
+        return dict(zip(keys, res))
+
     t0 = time.monotonic()
-    res = ngspice.run_many(jobs, workers=workers, keep_going=True) if jobs else []
-    wall = time.monotonic() - t0
-    for key, r in zip(owners, res):
-        if isinstance(r, Exception):
-            results[key]["missing"] = f"ngspice failed: {str(r).splitlines()[0]}"
-            results[key]["error"] = str(r)
-            continue
+    # 1. the probe: a predicted 5 % point per condition (none: the full sweep)
+    probe_lv = [p for p in PROBE_LEVELS]
+    main_lv = {}
+    for key, r in sweep("probe", {k: probe_lv for k in todo}).items():
+        pred, why = None, None
         try:
-            results[key].update(evaluate(r, f0, levels))
-        except (InputLevelError, ngspice.NgspiceError, B.BenchError) as e:
-            results[key]["missing"] = f"evaluation failed: {e}"
+            if isinstance(r, Exception):
+                raise r
+            e = evaluate(r, f0, probe_lv)
+            pred = predict_p5(probe_lv, [x["leq_nH"] for x in e["levels"]], [x["settled"] for x in e["levels"]])
+            why = None if pred is not None else "probe unsettled or its shift does not grow"
+        except (InputLevelError, ngspice.NgspiceError, B.BenchError) as ex:
+            why = f"probe failed: {str(ex).splitlines()[0]}"
+        main_lv[key] = sweep_top(pred, levels)
+        results[key]["probe"] = dict(levels_dBm=probe_lv, p5pct_predicted_dBm=pred, note=why,
+                                     top_dBm=main_lv[key][-1])
+    # 2. the main sweep, truncated above the prediction; 3. the full sweep where that was not enough
+    stages = {}
+    for stage in ("main", "fallback"):
+        lv = main_lv if stage == "main" else {k: levels for k in todo if stages.get(k) == "again"}
+        for key, r in sweep(stage, lv).items():
+            results[key]["sweep"] = dict(results[key].get("sweep") or {}, stage=stage, levels_run=len(lv[key]))
+            if isinstance(r, Exception):
+                results[key]["missing"] = f"ngspice failed: {str(r).splitlines()[0]}"
+                results[key]["error"] = str(r)
+                stages[key] = "done"
+                continue
+            try:
+                ev = evaluate(r, f0, lv[key])
+            except (InputLevelError, ngspice.NgspiceError, B.BenchError) as e:
+                results[key]["missing"] = f"evaluation failed: {e}"
+                stages[key] = "done"
+                continue
+            if ev["above_sweep"] and len(lv[key]) < len(levels):
+                stages[key] = "again"         # neither crossed nor unsettled inside the truncated sweep
+                results[key]["sweep"]["fallback_reason"] = (f"no crossing up to {lv[key][-1]:g} dBm "
+                                                            f"(predicted {results[key]['probe']['p5pct_predicted_dBm']})")
+                continue
+            stages[key] = "done"
+            results[key].update(ev)
+    wall = time.monotonic() - t0
     out = dict(view=VIEW, target_nH=TARGET_NH, leq_shift=LEQ_SHIFT, rsrc_ohm=RSRC_OHM, cblk_F=CBLK_F,
-               levels_dBm=levels, nper_level=NPER_LEVEL, nmeas=NMEAS, ppp=PPP, wall_s=wall, workers=workers,
+               levels_dBm=levels, probe_levels_dBm=list(PROBE_LEVELS), stop_after_dB=STOP_AFTER_DB, nper_level=NPER_LEVEL, nmeas=NMEAS, ppp=PPP, wall_s=wall, workers=workers,
                netlist=str(netlist or D.NETLIST), maps=str(maps_path), conditions=results)
     json_path = RUNS / "input_level_dev.json" if dev else JSON_OUT
     if a.only and json_path.is_file():        # one condition: the others of the file are kept
@@ -251,8 +345,8 @@ def main(argv=None) -> int:
             pass
     mc.write_json_atomic(json_path, out)
     ok_all = True          # a tool / evaluation failure or an AC disagreement: exit 1
-    print(f"input level: {len(conds)} condition(s), {len(levels)} levels {levels[0]:g}..{levels[-1]:g} dBm, "
-          f"wall {wall:.0f} s on {workers} worker(s)")
+    print(f"input level: {len(conds)} condition(s), levels {levels[0]:g}..{levels[-1]:g} dBm in {P_STEP_DB:g} dB "
+          f"steps, stopped {STOP_AFTER_DB:g} dB above the probe's prediction; wall {wall:.0f} s on {workers} worker(s)")
     for key, r in results.items():
         if r.get("missing") or r.get("p5pct_dBm") is None:
             # a miss the design gives (no 60 nH code in the maps, a lowest level that does not
@@ -263,6 +357,9 @@ def main(argv=None) -> int:
             continue
         ac = r["ac_check"]
         ok_all &= ac["agree"]
+        pr = r.get("probe") or {}
+        print(f"{key}: probe predicted {pr.get('p5pct_predicted_dBm')} dBm, swept to {r['levels'][-1]['p_dBm']:g} dBm "
+              f"({r['sweep']['stage']})")
         print(f"{key}: p5pct {r['p5pct_dBm']:+.2f} dBm{' (above the sweep: a lower bound)' if r['above_sweep'] else ''}; "
               f"Leq small {r['leq_small_tran_nH']:.3f} nH (tran) vs {r['leq_ac_nH']:.3f} nH (AC): "
               f"{ac['rel_dev'] * 100:.3f} % {'ok' if ac['agree'] else 'DISAGREE'}")

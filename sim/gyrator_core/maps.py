@@ -11,9 +11,14 @@ at most `--workers` (default 2) conditions (ngspice runs) at a time.  The method
 
   op         the operating point at the middle of the trim range, every DUT node -> `.nodeset` of
              every later deck (map_op.spice says why: speed, and the core's second DC state);
-             re-seeded after the map at the middle target's band and flat trim (op_seed)
-  map        Zin at f0 over band x trim x C1 x C2 (tests/cases/map_zin100.spice): the flat-trim
-             line per band and C1, C1 for each target Leq at Rloss 0 (mapsolve.choose_points)
+             one per band for the map (op = the first band, op_b<band> the others, each solved
+             from the previous seed and refused below IDD_STATE_FRACTION of it); re-seeded after
+             the map at a chosen point's band and flat trim (op_seed; seed_point: the last band
+             any chosen point uses, the middle target's point if it is there)
+  map_b<b>   Zin at f0 over trim x C1 x C2 of band b, one deck per band, each from its band's own
+             seed (tests/cases/map_zin100.spice): the flat-trim line per band and C1, C1 for each
+             target Leq at Rloss 0 (mapsolve.choose_points).  One deck for both bands from the
+             band-1 seed left every band-2 solve (1416 of 2832 at tt 1.8 V) in gmin stepping
   margin<k>  per target, the trim raised in steps until Re Zin >= MARGIN_MIN_RE_OHM over the
              margin band at Rloss 0 and +R (map_margin.spice: the 50-ohm margin)
   fixed<k>   per target, a C1 x C2 map at that trim: C1 for the target again
@@ -131,8 +136,15 @@ def snap(xs) -> list[float]:
 
 
 # ------------------------------------------------------------------------------ inputs
+#: the tuning-range targets are aimed this fraction INSIDE the Leq limits (40 nH -> 39.6, 80 -> 80.8):
+#: a point solved onto the limit itself lands a few ppm either side of it, and a figure of 40.0016 nH
+#: would read as a miss of "<= 40 nH" although the code reaches 40 (the limits are untouched)
+AIM_INSIDE = 0.01
+
+
 def targets_of(spec: dict) -> tuple[tuple[float, float, float], float, float]:
-    """((Leq targets, nH), R span ohm, f0 Hz) from the spec's rows."""
+    """((Leq targets, nH), R span ohm, f0 Hz) from the spec's rows: the smallest and largest Leq
+    limits aimed AIM_INSIDE inside, the Monte Carlo target between them."""
     rows = {r["key"]: r for r in spec["electrical_parameters"]}
     try:
         lo = float(rows["leq_min_nH"]["spec"]["maximum"])
@@ -145,7 +157,8 @@ def targets_of(spec: dict) -> tuple[tuple[float, float, float], float, float]:
         raise InputError(f"spec: a limit the maps read is missing: {e}") from e
     if not (lo < mid < hi) or abs(low + span) > 1e-9 or span <= 0:
         raise InputError(f"spec: targets {lo}/{mid}/{hi} nH, Rloss span {low}/{span} ohm do not make a map")
-    return (lo, mid, hi), span, float(spec["conditions"]["frequency_MHz"]) * 1e6
+    return ((round(lo * (1 - AIM_INSIDE), 6), mid, round(hi * (1 + AIM_INSIDE), 6)), span,
+            float(spec["conditions"]["frequency_MHz"]) * 1e6)
 
 
 def codes_of(dut: D.Dut) -> tuple[dict, str]:
@@ -201,6 +214,20 @@ def span_c2(codes: dict, lo: float | None, hi: float | None) -> list[float]:
     return sorted(set(snap(np.linspace(a, b, N_C2_SPAN)))) if b > a else dense_c2(codes, lo, hi)
 
 
+def seed_point(chosen: dict, targets) -> dict | None:
+    """The chosen point whose operating point seeds every step after the map: in the LAST band any
+    chosen point uses, the middle target's point if it is there, else the target nearest the middle.
+    A seed in the higher band serves the lower band's points (no gmin stepping at any condition),
+    not the reverse: at tt 1.8 V a band-1 seed (the middle target's) left the band-2 points of the
+    40 nH target in gmin stepping in every later deck (118 of 351 fixed, 80 of 126 margin points)."""
+    mid = sorted(targets)[len(targets) // 2]
+    pts = {t: q for t, q in chosen.items() if q is not None}
+    if not pts:
+        return None
+    top = max(q["band"] for q in pts.values())
+    return pts[min((t for t, q in pts.items() if q["band"] == top), key=lambda t: (abs(t - mid), t))]
+
+
 # ------------------------------------------------------------------------------ one condition
 class Condition:
     """The runs of one corner / supply; every deck from dut.header and a tests/cases bench."""
@@ -239,7 +266,14 @@ class Condition:
         idd = [ln.split() for ln in r.stdout.splitlines() if ln.startswith("IDD ")]
         if len(nodes) < 2 or not idd or not float(idd[0][2]) > 0:
             raise ngspice.NgspiceError(f"op: no operating point to seed the condition ({len(nodes)} nodes)")
-        self.op = dict(nodes=nodes, idd_mA=float(idd[0][2]) * 1e3)
+        op = dict(nodes=nodes, idd_mA=float(idd[0][2]) * 1e3, code=(band, trim))
+        prev = getattr(self, "op", None)
+        # a new seed solved from the previous one must not sit in the core's second DC state either
+        # (every later point is checked against the seed: a dead seed would pass a dead point)
+        if prev is not None and op["idd_mA"] < IDD_STATE_FRACTION * prev["idd_mA"]:
+            raise ngspice.NgspiceError(f"{tag}: the seed drew {op['idd_mA']:.3g} mA against the previous seed's "
+                                       f"{prev['idd_mA']:.3g} mA: the core's second DC state (see map_op.spice)")
+        self.op = op
         self.header = self.base_header.rstrip("\n") + "\n* operating point seed (map_op.spice)\n" + "\n".join(
             f".nodeset v({k})={fmt(v)}" for k, v in sorted(nodes.items())) + "\n"
         self.prepared = True
@@ -263,17 +297,31 @@ class Condition:
         self.check_state(tag, [v[0] for v in idd.values()])
         return idd
 
+    def mid_trim(self) -> float:
+        return (self.codes["trim_min"] + self.codes["trim_max"]) / 2
+
+    def first_seed(self) -> None:
+        if getattr(self, "prepared", False):
+            return
+        # the first seed: the middle of the trim range (at ff 1.8 V a seed at trim 0 left 4888 of
+        # the map's 8602 solves in gmin stepping, 158 s; seeded at -30 uA none, 35 s); if that
+        # fresh solve fails, the header's default code first and the middle from there
+        mid = dict(band=self.codes["bands"][0], trim=self.mid_trim())
+        try:
+            self.prepare(**mid)
+        except ngspice.NgspiceError:
+            self.prepare(tag="op_default")
+            self.prepare(**mid, tag="op_mid")
+
+    def seed_band(self, band: int) -> None:
+        """The seed of a band's decks: the operating point at the middle of the trim range in that
+        band (the first band's is the first seed; another band's is solved from the current seed)."""
+        self.first_seed()
+        if self.op.get("code") != (band, self.mid_trim()):
+            self.prepare(band=band, trim=self.mid_trim(), tag=f"op_b{band}")
+
     def run(self, case: str, values: dict, items: list, tag: str, expect_files=()) -> ngspice.Result:
-        if not getattr(self, "prepared", False):
-            # the first seed: the middle of the trim range (at ff 1.8 V a seed at trim 0 left 4888 of
-            # the map's 8602 solves in gmin stepping, 158 s; seeded at -30 uA none, 35 s); if that
-            # fresh solve fails, the header's default code first and the middle from there
-            mid = dict(band=self.codes["bands"][0], trim=(self.codes["trim_min"] + self.codes["trim_max"]) / 2)
-            try:
-                self.prepare(**mid)
-            except ngspice.NgspiceError:
-                self.prepare(tag="op_default")
-                self.prepare(**mid, tag="op_mid")
+        self.first_seed()
         deck = D.render_case(CASE[case], dict(HEADER=self.header.rstrip("\n"), **values), items)
         if case in self.faults:
             old, new = self.faults[case]
@@ -322,18 +370,19 @@ class Condition:
 
     # -- the steps
     def step_map(self, g: dict) -> tuple[dict, dict]:
-        lines, owner = [], []
+        """One deck per band, each from its band's own seed (seed_band): the same points as one deck
+        for every band, without the gmin stepping of a seed in another band."""
+        solved, idd = {}, {}
+        seeds = {}
         for band in self.codes["bands"]:
-            for trim in g["trims"]:
-                for c1 in g["c1s"]:
-                    lines.append((band, trim, c1, g["c2s"]))
-                    owner.append((band, trim, c1))
-        res, idd = self.zin_lines(lines, "map")
-        solved = {}
-        for band in self.codes["bands"]:
-            rows = [(t, c1, c2, r, l) for k, (b, t, c1) in enumerate(owner) if b == band
-                    for c2, r, l in zip(*res[k])]
+            self.seed_band(band)
+            seeds[band] = self.op["idd_mA"]
+            lines = [(band, trim, c1, g["c2s"]) for trim in g["trims"] for c1 in g["c1s"]]
+            res, idd_b = self.zin_lines(lines, f"map_b{band}")
+            idd.update(idd_b)
+            rows = [(t, c1, c2, r, l) for k, (_, t, c1, _) in enumerate(lines) for c2, r, l in zip(*res[k])]
             solved[band] = M.solve_band(np.array(rows), g["trims"], g["c1s"], self.span)
+        self.stats["seed_idd_mA"] = seeds
         return solved, idd
 
     def step_margin(self, chosen: dict, tag: str = "margin") -> dict:
@@ -565,7 +614,7 @@ class Condition:
         out["flat_lines"] = {b: {fmt(c1): v for c1, v in s.items()} for b, s in solved.items()}
         chosen = M.choose_points(solved, self.targets, self.codes["bands"])
         out["chosen_flat"] = copy.deepcopy(chosen)
-        seed = chosen.get(sorted(self.targets)[1]) or next((q for q in chosen.values() if q), None)
+        seed = seed_point(chosen, self.targets)
         if seed is not None:          # re-seed the operating point near the points of every later step
             self.prepare(band=seed["band"], trim=seed["trim"], tag="op_seed")
             out["seed"] = dict(band=seed["band"], trim=seed["trim"], idd_mA=self.op["idd_mA"])

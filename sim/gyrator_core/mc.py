@@ -1,13 +1,20 @@
 """Mismatch Monte Carlo of gyrator_core (issue 6, deliverable 6; spec row mc_yield).
 
-    PYTHONPATH=. taskset -c 0-1 .venv/bin/python sim/gyrator_core/mc.py [--seeds N] [--workers 2]
-        [--netlist PATH] [--maps PATH]
+    PYTHONPATH=. taskset -c 0-1 .venv/bin/python sim/gyrator_core/mc.py [--seeds N] [--first K] [--workers 2]
+        [--netlist PATH] [--maps PATH] [--out DIR]
 
 Seeds 1..N (N = the spec's criterion.seeds, 40, unless --seeds), the mismatch section
 spec conditions.mismatch_lib[corner] (tt_mm) at the row's supply (1.62 V), 27 C, the schematic
 netlist (dut.py renders the header).  The code (trim, band) stays at its NOMINAL value, the one of
 the 60 nH / Rloss 0 point of build/gyrator_core/maps.json (no per-die trim); C1 and C2 are
 continuous and solved per seed ("best code pair per seed").
+
+Operating point: the core has a second, dead DC state, and from ngspice's own first guess some
+mismatch draws land on a non-solution (core C, seeds 3 and 28: g9 at 1.6e15 V, v(in) 6 mV, which the
+Newton loop cannot move).  So every deck here gets the maps' operating-point seed: maps.Condition.prepare
+(tests/cases/map_op.spice) at the nominal code on the nominal models, its `.nodeset` lines in the
+header (op_seed), as every maps deck of the condition has them; and every run tolerates maps.ALLOW
+(the kit-model lines ngspice recovers from, e.g. the xhigh_po "out of range for ^" line), nothing else.
 
 Per worker ONE ngspice process loads the kit once and loops over its seeds
 (tests/cases/mc_seeds.spice): `setseed N` + `mc_source` (dut.mismatch_lines), the nominal code,
@@ -38,9 +45,12 @@ Independent checks (the gated ones must pass, else exit 1 and figures.json is no
 Writes build/gyrator_core/mc.json (per seed: seed, C1, C2, Leq, Rloss, stable, pass, the nominal-code
 Leq/Rloss, the Newton trace, the pole-fit verdicts; the checks; wall time and s/seed) and, for the
 spec's seed count, figures.json "schematic"/<corner>/<supply>/mc_pass_seeds (merged, atomic).
---seeds N (make yield) writes build/gyrator_core/mc_<N>.json and leaves figures.json alone.
-Another --netlist than the committed one writes under build/gyrator_core/mc/ (mc_dev.json,
-figures_dev.json).  Run folders: build/gyrator_core/mc/<step>/.
+--seeds N (make yield) writes build/gyrator_core/mc_<N>.json and leaves figures.json alone; --first K
+runs seeds K..K+N-1 (the same code, each seed's result independent of the others: a seed is its
+`setseed`) into mc_<K>-<K+N-1>.json, figures.json left alone (tests/test_mc.py runs 40..41 of it).
+Another --netlist / --maps than the committed one writes under build/gyrator_core/mc/ (mc_dev.json,
+figures_dev.json).  Run folders: build/gyrator_core/mc/<step>/, or --out DIR (then every output is
+a dev output under DIR).
 """
 from __future__ import annotations
 
@@ -109,13 +119,34 @@ class MCError(RuntimeError):
     """The Monte Carlo could not give a verdict (fail closed)."""
 
 
-def header(corner: str, supply: str, *, mismatch: bool, netlist: Path | None = None) -> str:
+def header(corner: str, supply: str, *, mismatch: bool, netlist: Path | None = None, nodeset: str = "") -> str:
     """dut.py's header (models, DUT, bias emulation, supplies) for the middle of a bench whose own
     comment block is the deck's title: a title line that is not a comment is dropped (ngspice would
-    read it as an element)."""
+    read it as an element).  `nodeset`: the operating-point seed lines (op_seed) appended."""
     h = (D.mismatch_header if mismatch else D.header)(corner, supply, netlist=netlist)
     first, rest = h.split("\n", 1)
-    return h if first.lstrip().startswith(("*", ".")) else rest
+    h = h if first.lstrip().startswith(("*", ".")) else rest
+    return h.rstrip("\n") + "\n" + nodeset.strip("\n") + "\n" if nodeset.strip() else h
+
+
+def op_seed(corner: str, supply: str, nom: dict, *, netlist: Path | None = None, root: Path | None = None) -> dict:
+    """The maps' operating-point seed at the nominal code: maps.Condition.prepare (a fresh `op` of
+    tests/cases/map_op.spice on the nominal models at the code's band and trim, every DUT node) and
+    its `.nodeset` lines, as every maps deck of the condition gets them.  Why: the core has a second,
+    dead DC state, and from ngspice's own initial guess some mismatch draws land on a non-solution
+    (core C, seeds 3 and 28: g9 at 1.6e15 V, v(in) 6 mV) that the Newton loop cannot move; seeded,
+    the same draws give a normal core.  -> {nodeset (text), nodes, idd_mA, band, trim}; raises
+    ngspice.NgspiceError when there is no operating point (fail closed)."""
+    spec = D.load_spec()
+    nl = netlist or D.NETLIST
+    codes, _ = MP.codes_of(D.load(nl))
+    cond = MP.Condition(corner, supply, spec=spec, netlist=nl, codes=codes, root=root or RUNS / "op")
+    cond.prepare(band=nom["band"], trim=nom["trim"], tag="op_nominal")
+    base = cond.base_header.rstrip("\n")
+    if not cond.header.startswith(base) or ".nodeset" not in cond.header[len(base):]:
+        raise MCError("maps.Condition.prepare gave no .nodeset lines")
+    return dict(nodeset=cond.header[len(base):].strip("\n") + "\n", nodes=cond.op["nodes"],
+                idd_mA=cond.op["idd_mA"], band=nom["band"], trim=nom["trim"])
 
 
 # ------------------------------------------------------------------------------ inputs
@@ -238,7 +269,8 @@ def seed_block(seed: int, nom: dict, f0: float, target_nH: float, *, leq_tol_nH:
 
 
 def render_seeds_deck(seeds: list[int], *, corner: str, supply: str, nom: dict, f0: float, crit: dict,
-                      mismatch: bool = True, sweeps: bool = True, netlist: Path | None = None) -> str:
+                      mismatch: bool = True, sweeps: bool = True, netlist: Path | None = None,
+                      nodeset: str = "") -> str:
     """tests/cases/mc_seeds.spice with one control block per seed."""
     ctrl: list[str] = []
     target_nH = crit["leq_target_nH"]
@@ -249,13 +281,13 @@ def render_seeds_deck(seeds: list[int], *, corner: str, supply: str, nom: dict, 
     spec = D.load_spec()
     vals = dict(LIB_SECTION=D.lib_section_of(spec, corner, mismatch=mismatch), LEQ_TARGET_NH=f"{target_nH:g}",
                 F0=_fmt(f0), NEWTON_ITERS=str(NEWTON_ITERS), REL_STEP=f"{REL_STEP:g}", IAC=_fmt(IAC_A),
-                HEADER=header(corner, supply, mismatch=mismatch, netlist=netlist).rstrip("\n"),
+                HEADER=header(corner, supply, mismatch=mismatch, netlist=netlist, nodeset=nodeset).rstrip("\n"),
                 CONTROL="\n".join(ctrl))
     return D.template((D.CASES / "mc_seeds.spice").read_text(), vals, "mc_seeds.spice")
 
 
 def render_vdrive_deck(points: list[dict], *, corner: str, supply: str, f0: float, seed: int | None = None,
-                       netlist: Path | None = None) -> str:
+                       netlist: Path | None = None, nodeset: str = "") -> str:
     """tests/cases/mc_vdrive.spice: voltage-driven Z at f0 at each point {c1, c2, trim, band}
     (printed as zr<k>, zi<k>), on the mismatch models seeded by `.option seed` when `seed` is given,
     else on the nominal models."""
@@ -270,7 +302,8 @@ def render_vdrive_deck(points: list[dict], *, corner: str, supply: str, f0: floa
                 SEED_TEXT=f"mismatch seeded at parse time by `.option seed={seed}` (no setseed, no mc_source)"
                 if mism else "no mismatch",
                 SEED_LINE=f".option seed={seed}" if mism else "", VAC="1", CBLK=_fmt(B.CBLK_F), F0=_fmt(f0),
-                HEADER=header(corner, supply, mismatch=mism, netlist=netlist).rstrip("\n"), POINTS="\n".join(pts))
+                HEADER=header(corner, supply, mismatch=mism, netlist=netlist, nodeset=nodeset).rstrip("\n"),
+                POINTS="\n".join(pts))
     return D.template((D.CASES / "mc_vdrive.spice").read_text(), vals, "mc_vdrive.spice")
 
 
@@ -414,7 +447,7 @@ def _run_part(job: tuple) -> list[dict]:
     """One worker: its ngspice run (all its seeds), then its pole fits (in the same process)."""
     deck, run_dir, part, f0, sweeps = job
     files = [f"z_seed{s}.txt" for s in part] if sweeps else []
-    res = ngspice.run(deck, run_dir, "mc_seeds", expect_files=files)
+    res = ngspice.run(deck, run_dir, "mc_seeds", expect_files=files, allow=MP.ALLOW)
     parsed = parse_seeds(res.stdout, part, f0)
     recs = []
     for s in part:
@@ -429,11 +462,13 @@ def _run_part(job: tuple) -> list[dict]:
 
 def run_seeds(seeds: list[int], *, corner: str, supply: str, nom: dict, f0: float, crit: dict, tag: str,
               mismatch: bool = True, workers: int = MAX_WORKERS, sweeps: bool = True,
-              netlist: Path | None = None) -> list[dict]:
-    """The seeds split over `workers` processes, each one ngspice run (one kit load) + its fits."""
+              netlist: Path | None = None, op: dict | None = None) -> list[dict]:
+    """The seeds split over `workers` processes, each one ngspice run (one kit load) + its fits;
+    `op`: the operating-point seed (op_seed) whose `.nodeset` lines go into the deck."""
+    nodeset = op["nodeset"] if op else ""
     parts = chunks(seeds, workers)
     jobs = [(render_seeds_deck(part, corner=corner, supply=supply, nom=nom, f0=f0, crit=crit,
-                               mismatch=mismatch, sweeps=sweeps, netlist=netlist),
+                               mismatch=mismatch, sweeps=sweeps, netlist=netlist, nodeset=nodeset),
              RUNS / tag / f"w{i}", part, f0, sweeps) for i, part in enumerate(parts)]
     if len(jobs) == 1:
         return _run_part(jobs[0])
@@ -443,12 +478,13 @@ def run_seeds(seeds: list[int], *, corner: str, supply: str, nom: dict, f0: floa
 
 
 def resimulate(recs: list[dict], *, corner: str, supply: str, nom: dict, f0: float,
-               netlist: Path | None = None) -> list[dict]:
+               netlist: Path | None = None, op: dict | None = None) -> list[dict]:
     """Fresh processes seeded by `.option seed`, voltage-driven bench, at the found C1/C2."""
+    nodeset = op["nodeset"] if op else ""
     jobs = [(render_vdrive_deck([dict(c1=r["c1"], c2=r["c2"], trim=nom["trim"], band=nom["band"])], corner=corner,
-                                supply=supply, f0=f0, seed=r["seed"], netlist=netlist),
+                                supply=supply, f0=f0, seed=r["seed"], netlist=netlist, nodeset=nodeset),
              RUNS / "check" / f"seed{r['seed']}", "mc_vdrive", dict(expect=["zr0", "zi0"])) for r in recs]
-    res = ngspice.run_many(jobs, workers=min(MAX_WORKERS, len(jobs)))
+    res = ngspice.run_many(jobs, workers=min(MAX_WORKERS, len(jobs)), allow=MP.ALLOW)
     return [dict(seed=r["seed"], **vdrive_z(x, 1, f0)[0]) for r, x in zip(recs, res)]
 
 
@@ -472,11 +508,13 @@ def check_seeds(recs: list[dict], n: int = N_CHECK_SEEDS) -> list[dict]:
 
 
 def kick_check(recs: list[dict], *, corner: str, supply: str, nom: dict, f0: float,
-               netlist: Path | None = None) -> list[dict]:
+               netlist: Path | None = None, op: dict | None = None) -> list[dict]:
     """The second stability method at the chosen seeds: the maps' kick bench (tests/cases/map_kick.spice,
     port open and into 50 ohm) in a fresh process seeded by `.option seed`, at the found C1/C2.
     Per termination `agree` is the kick's verdict against the pole fit's, None where the kick could
-    not see any of the fit's RHP poles (kick_sees)."""
+    not see any of the fit's RHP poles (kick_sees).  With `op` (op_seed) the kick deck is the
+    mismatch header, `.option seed` and op's `.nodeset` lines, and its operating point is state-checked
+    against op's supply current (maps.Condition.check_state); without, maps' own seeding."""
     spec = D.load_spec()
     nl = netlist or D.NETLIST
     codes, _ = MP.codes_of(D.load(nl))
@@ -484,7 +522,10 @@ def kick_check(recs: list[dict], *, corner: str, supply: str, nom: dict, f0: flo
     def one(r):
         cond = MP.Condition(corner, supply, spec=spec, netlist=nl, codes=codes)
         cond.header = (D.mismatch_header(corner, supply, netlist=nl, spec=spec).rstrip("\n")
-                       + f"\n.option seed={r['seed']}\n")
+                       + f"\n.option seed={r['seed']}\n" + (op["nodeset"] if op else ""))
+        if op:
+            # the MC's own seed: no fresh maps op (whose header would be the nominal models')
+            cond.op, cond.prepared = dict(nodes=op["nodes"], idd_mA=op["idd_mA"]), True
         cond.root = RUNS / "kick" / f"seed{r['seed']}"
         return cond.step_kick([(0.0, "mc", nom["band"], nom["trim"], r["c1"], r["c2"])])[0]
 
@@ -566,11 +607,38 @@ def _rhp(rec: dict, term: str) -> str:
     return "ok" if v["stable"] else poles
 
 
+def output_path(first: int, n: int, crit: dict, *, dev: bool, out: bool = False) -> tuple[bool, Path]:
+    """(default, json path) of a run of seeds first..first + n - 1: the spec's seeds (seed_base, the
+    criterion's count) are the default run (mc.json, or mc_dev.json under RUNS for dev inputs), whose
+    count goes to figures.json; any other is mc_<n>.json (seed_base..: make yield) or
+    mc_<first>-<last>.json, never figures.json; with --out (out) every json is under RUNS."""
+    default = n == crit["seeds"] and first == crit["seed_base"]
+    if default:
+        return True, (RUNS / "mc_dev.json" if dev else MC_JSON)
+    name = f"mc_{n}" if first == crit["seed_base"] else f"mc_{first}-{first + n - 1}"
+    return False, (RUNS / f"{name}_dev.json" if out else OUT / f"{name}{'_dev' if dev else ''}.json")
+
+
 def main(argv=None) -> int:
+    global RUNS
+    runs = RUNS
+    try:
+        return _main(argv)
+    finally:
+        RUNS = runs           # --out moves the run folders for this call only
+
+
+def _main(argv=None) -> int:
+    global RUNS
     spec = load_spec()
     crit = criterion(spec)
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--seeds", type=int, default=crit["seeds"], help="number of seeds (make yield: more)")
+    ap.add_argument("--first", type=int, default=crit["seed_base"],
+                    help=f"first seed (default the spec's seed_base, {crit['seed_base']}); another one writes "
+                         "mc_<first>-<last>.json and leaves figures.json alone")
+    ap.add_argument("--out", help=f"folder of the run folders and of the json outputs (default {RUNS}); "
+                                  "another one writes dev outputs only")
     ap.add_argument("--workers", type=int, default=MAX_WORKERS)
     ap.add_argument("--netlist", help=f"DUT netlist (default {D.NETLIST}); another one writes dev outputs "
                                       "under build/gyrator_core/mc/")
@@ -578,22 +646,33 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.seeds < 1:
         raise SystemExit("--seeds must be >= 1")
+    if a.first < 1:
+        raise SystemExit("--first must be >= 1")
     netlist = Path(a.netlist).resolve() if a.netlist else None
     maps_path = Path(a.maps).resolve() if a.maps else MAPS_JSON
     # another netlist or another maps file than the flow's: development outputs, never the flow's files
     dev = (netlist is not None and netlist != D.NETLIST.resolve()) or maps_path != MAPS_JSON.resolve()
+    if a.out:
+        RUNS = Path(a.out).resolve()
+        dev = dev or RUNS != (OUT / "mc").resolve()
     workers = max(1, min(a.workers, MAX_WORKERS, len(os.sched_getaffinity(0))))
     corner, supply = condition(spec)
     lib_mm = D.lib_section_of(spec, corner, mismatch=True)
     lib_nom = D.lib_section_of(spec, corner)
     f0 = B.f0_hz(spec)
     nom = nominal_point(corner, supply, crit["leq_target_nH"], maps_path)
-    seeds = list(range(crit["seed_base"], crit["seed_base"] + a.seeds))
+    seeds = list(range(a.first, a.first + a.seeds))
     print(f"Monte Carlo: {len(seeds)} seeds ({seeds[0]}..{seeds[-1]}), {lib_mm} at {supply} V, "
           f"nominal code band {nom['band']} trim {nom['trim'] * 1e6:+.1f} uA, C1 {nom['c1'] * 1e12:.3f} pF, "
           f"C2 {nom['c2'] * 1e15:.0f} fF ({maps_path}); netlist {netlist or D.NETLIST}; {workers} worker(s)",
           flush=True)
-    kw = dict(corner=corner, supply=supply, nom=nom, f0=f0, netlist=netlist)
+    # the maps' operating-point seed at the nominal code (op_seed): `.nodeset` of every deck below
+    try:
+        op = op_seed(corner, supply, nom, netlist=netlist)
+    except ngspice.NgspiceError as e:
+        raise MCError(f"no operating point at the nominal code to seed the Monte Carlo: {e}") from e
+    print(f"operating-point seed at the nominal code: {len(op['nodes'])} nodes, Idd {op['idd_mA']:.3f} mA", flush=True)
+    kw = dict(corner=corner, supply=supply, nom=nom, f0=f0, netlist=netlist, op=op)
     t0 = time.monotonic()
     recs = run_seeds(seeds, crit=crit, tag=f"seeds{len(seeds)}", workers=workers, **kw)
     wall = time.monotonic() - t0
@@ -630,7 +709,7 @@ def main(argv=None) -> int:
     t_check = time.monotonic() - t1
     checks_ok = all(x["agree"] for x in resim) and sp_ok and land_ok
     out = dict(view=VIEW, corner=corner, supply=supply, lib=lib_mm, netlist=str(netlist or D.NETLIST),
-               maps=str(maps_path), criterion=crit, nominal=nom,
+               maps=str(maps_path), criterion=crit, nominal=nom, op_seed={k: v for k, v in op.items() if k != "nodeset"},
                newton_iters=NEWTON_ITERS, seeds=recs, pass_seeds=npass, solved_seeds=nsolved, n_seeds=len(seeds),
                wall_s=wall, s_per_seed=wall / len(seeds), workers=workers, check_wall_s=t_check,
                suspect_kick=dict(seeds=[r["seed"] for r in suspects], wall_s=t_kick,
@@ -640,8 +719,7 @@ def main(argv=None) -> int:
                                             points=[{k: r[k] for k in ("seed", "c1", "c2", "leq_nH", "rloss_ohm")}
                                                     for r in nomrecs], **land)),
                checks_ok=checks_ok)
-    default = a.seeds == crit["seeds"]
-    json_path = (RUNS / "mc_dev.json" if dev else MC_JSON) if default else OUT / f"mc_{a.seeds}{'_dev' if dev else ''}.json"
+    default, json_path = output_path(a.first, a.seeds, crit, dev=dev, out=bool(a.out))
     write_json_atomic(json_path, out)
     print(f"{'seed':>4} {'C1 pF':>7} {'C2 fF':>7} {'Leq nH':>7} {'Rloss':>7} {'stable':>6} pass  "
           f"(nominal code: Leq, Rloss)")

@@ -44,7 +44,10 @@ FETS = {
     "M2":   (NFET_L, "v2", "vb2", "v1", "v1", 120.0, 0.25, 24),
     "M3":   (PFET_L, "vss", "g3", "v2", "v2", 120.0, 0.35, 24),
     "M5":   (NFET_L, "vdd", "vdd", "v3", "v3", 40.0, 0.15, 10),
-    "M6":   (NFET_L, "v4", "g6", "vss", "vss", 120.0, 0.25, 24),
+    # M6 nf 24 -> 6 (W, L kept: 20 um fingers): the bench's vbn6 reference is one finger of M6 (I6 / nf into it);
+    # a 20/0.25 reference has ~half the Vth mismatch of 5/0.25, and the floating-capacitor mode's 50-ohm margin
+    # hangs on the M6 current (analysis/redesign/robust/README.md, sections 1 and 4: MC 39/40 quick)
+    "M6":   (NFET_L, "v4", "g6", "vss", "vss", 120.0, 0.25, 6),
     "M9":   (NFET_L, "v3", "g9", "v4", "v4", 120.0, 0.25, 24),
     "M4":   (NFET_L, "in", "v2", "e", "e", 64.0, 0.15, 16),
     "M7":   (NFET_L, "e", "v4", "vss", "vss", 480.0, 0.15, 96),

@@ -9,7 +9,7 @@ XM1 v1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 nf=16 ad=9.28 as=10.44
 XM2 v2 vb2 v1 v1 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 nrd=0.002417 nrs=0.002417 m=1
 XM3 vss g3 v2 v2 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 nrd=0.002417 nrs=0.002417 m=1
 XM5 vdd vdd v3 v3 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725 m=1
-XM6 v4 g6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 nrd=0.002417 nrs=0.002417 m=1
+XM6 v4 g6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=120 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 nrd=0.002417 nrs=0.002417 m=1
 XM9 v3 g9 v4 v4 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 nrd=0.002417 nrs=0.002417 m=1
 XM4 in v2 e e sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 m=1
 XM7 e v4 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 nrd=0.0006042 nrs=0.0006042 m=1

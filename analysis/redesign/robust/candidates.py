@@ -52,3 +52,10 @@ CANDIDATES.update({
 for _k in ("tt18", "ss162", "ff18", "ss18", "ff162"):
     CANDIDATES[f"c_m10_{_k}"] = dict(margin=-10.0)
     CANDIDATES[f"c_base_{_k}"] = {}
+for _k in ("tt18", "ss162", "ff18", "ss18", "ff162"):
+    CANDIDATES[f"c_m6nf6_m20_{_k}"] = dict(devices={"M6": (120, 0.25, 6)}, margin=-20.0)
+# M6 nf 24 -> 6 alone (margin as committed, -40 ohm)
+CANDIDATES["c_m6nf6"] = dict(devices={"M6": (120, 0.25, 6)})
+for _k in ("tt18", "ss162", "ff18", "ss18", "ff162"):
+    CANDIDATES[f"c_m6nf6_{_k}"] = dict(devices={"M6": (120, 0.25, 6)})
+CANDIDATES["c_m6nf6_off"] = dict(devices={"M6": (120, 0.25, 6)})   # c_m6nf6, MC with mc.py pole fits

@@ -2,77 +2,113 @@
 
 A tunable gyrator-C bandpass subsystem on sky130A; this release holds its centre, the inductor
 core `gyrator_core` (a CMOS port of the nine-FET active inductor of Leifso, Haslett and McRory),
-taken end to end through hand analysis, schematic, layout, sign-off, extraction and benches.
+redesigned at schematic level (issue 6) so that C1 tunes Leq 40-80 nH and C2 tunes Rloss
++-10 ohm at every corner with a stable port.  Its layout is the next issue's.
 
 ```sh
 make        # set-up (.venv + requirements.txt), the kit check, and the main job: hand analysis,
-            # netlists, GDS, sign-off (both DRC decks, guard rings, LVS, area), PEX (C-only and
-            # R+C), benches at every corner and view, K fit, summary, datasheet and THE ONE LIST
+            # the schematic netlists, the continuous-code maps at every corner and supply (every
+            # row's figure, each against a second method), the Monte Carlo, the K fit, the
+            # input-level sweep, the hand model against the schematic, the datasheet and THE ONE
+            # LIST; then the sign-off gates on their test cell gyrator_core_v1
 make test   # the tests (.venv/bin/python -m pytest -q tests); CI runs this through .ci/run
 ```
 
-`make test` runs the whole flow once (tests/test_flow_gyrator_core.py) and ends with THE ONE LIST
-(`make spec` prints the same from the last run's figures and recorded test results):
+`make test` runs the core's flow once (`pgflow/coreflow.py`, the `flow` fixture of
+`tests/conftest.py`) and ends with THE ONE LIST (`make spec` prints the same from the last run's
+figures and recorded test results):
 
 1. **binding rows not met**, with the worst figure and where, the limit and the brief's figure.
-   A row whose condition is not built yet (SRF at the largest Leq, Idd at the code drawing the
-   most, every tuning row: they need the banks) reads "not yet measured at its condition", with
-   today's fixed-code figure beside it;
+   The rows bind on the R+C extraction of the core with its banks: until the layout
+   (`core_layout`, issue 7) and the banks exist each reads "not yet measured at its condition",
+   with the **schematic's figure at continuous codes** printed beside it and how many of the six
+   conditions it meets;
 2. **every item of the brief not yet built**, grouped by block: the inventory in
    `spec/gyrator_core.yaml` lists every row, block, bench, view and planted fault of the brief with
    the pytest node ids that prove it; an item leaves the list only when all of its proof tests ran
    and passed in the session (`build/test_results.json`, written by `./conftest.py`);
 3. the brief's **next release**, marked, gating nothing.
 
-Before the first release the list is printed and gates only the sign-off rows; from the release on
-(`released: true`, or `make spec SPECFLAGS=--release`) every row and item on it fails.  Stretch
-rows are printed and gate nothing.  No limit differs from the brief: `tests/test_spec_vs_brief.py`
-writes the brief's figures out and fails on any change.
+Before the first release the list is printed and gates only measured sign-off rows; from the
+release on (`released: true`, or `make spec SPECFLAGS=--release`) every row and item on it fails.
+Stretch rows are printed and gate nothing.  No limit differs from the brief:
+`tests/test_spec_vs_brief.py` writes the brief's figures out and fails on any change.
+
+## The core (design/gyrator_core.yaml, xschem/gyrator_core.sch)
+
+Stack A (MP2 - v2 - M2 - v1 - M1, the follower M3 into v2), stack B (M5 - v3 - M9 - v4 - M6), C1
+between v2 and v1, C2 (in series with RS2 = 400 ohm, res_high_po_2p85) between v2 and v3, and the
+stacked input stage: port - M4 - e - M7 (Zin scales as 1/gm7; M4 drops out).  Every off-ground nfet
+has body = source (isolated p-wells in the layout).  The gates of M1, M6, M9 and M3 are AC-coupled
+(5 pF MiMs, bottom plate on the gate side) from v3, v1, v2 and the port; the port's DC is held by a
+slow loop through M9's gate divider (RT9/RU9).  Two per-die codes beside C1/C2: the **band** (pin
+`band`, an nfet switch MSWB that turns on the band-2 current MPIB into node e) and the **trim** (a DC
+current at v3, MTN sinks / MTP feeds, references on `vtn` / `vtp`) that places the floating-capacitor
+mode.  The bias lines vb2, vbp and vbpb are decoupled inside the core by MOS capacitors.  C1 and C2
+are subckt parameters (`c1`, `c2`) sizing cap_mim_m3_1 squares; the banks of the next issues
+replace them.  The design study that produced these sizes, with every attempt, is
+`analysis/redesign/c/README.md`; the mismatch study that set M6's finger count is
+`analysis/redesign/robust/README.md`.
+
+The bias pins are driven by the bench through a bias emulation (`tests/cases/bias_emulation.spice`,
+rendered by `sim/gyrator_core/dut.py` from the spec's `pins.*.bench_value`): ideal currents into
+one-finger replicas of the core's own devices, a fixed `vg3`, the trim references and the band-2
+sink on `ibb`.  `idd_mA` counts every branch the core draws from the supply, the replicas included.
+The core has a second, dead DC state: every bench seeds its operating point (`.nodeset`), and the
+bias block must start the core in the live one.
 
 ## Where things are
 
 | folder | what |
 |---|---|
-| `analysis/` | hand analysis as code: topology search, ideal-VCCS netlist, sympy Zin, ngspice check, gm/ID sizing (`analysis/README.md` has the reconstruction, the DC fixes and the findings) |
-| `devices/` | gm/ID tables of nfet/pfet 01v8 and their lvt twins at tt/ss/ff |
-| `design/gyrator_core.yaml` | the core's devices, nets and sizes: the single source for schematic and layout |
-| `xschem/` | `gyrator_core.sch/.sym`, generated from the yaml by `gen_gyrator_core.py` |
-| `layout/` | klayout.db primitives of our own (`primitives.py`), the router and the core generator |
-| `pgflow/` | fail-closed tool runners: ngspice, DRC (KLayout deck + Magic), ring check, LVS (Magic + Netgen), PEX, sign-off, spec checker; the kit check every flow target runs first (`kit.py`, refuses a kit other than the spec's with `nokit:`) and CI's tool-version check (`toolcheck.py`) |
-| `sim/gyrator_core/` | bench runner (`run_benches.py`), K fit, hand-vs-sim summary |
-| `spec/gyrator_core.yaml` | every limit, condition, corner/extraction pair and bias pin; the checker reads it |
-| `tests/` | pytest; `tests/cases/` holds the generated benches and planted-fault cells (one cell per file) |
+| `analysis/` | hand analysis as code: topology search, ideal-VCCS netlists (the paper's and the stacked stage), sympy Zin, ngspice checks, the small-signal model of the committed core (`core_model.py`) and its comparison with the schematic (`core_model_vs_schematic.py`), the gm/ID sizing report (`sizing_core.py`), the redesign studies (`redesign/`); `analysis/README.md` has the story |
+| `devices/` | gm/ID tables of the kit's FETs at tt/ss/ff, with a VDS axis for the core's devices and a MOS-capacitor table |
+| `design/gyrator_core.yaml` | the core's devices, nets, sizes and code ranges: the single source for the schematic and the benches |
+| `design/gyrator_core_v1.yaml`, `layout/gyrator_core_v1.py`, `xschem/gyrator_core_v1.*` | the first (fixed-code) core, kept as the sign-off gates' realistic test cell (DRC, LVS, ring, area, PEX and their planted faults); it is not the product |
+| `xschem/` | `gyrator_core.sch/.sym`, generated and wired from the yaml by `gen_gyrator_core.py` (which also checks both netlists element by element) |
+| `layout/` | klayout.db primitives of our own (`primitives.py`), the router, the v1 test cell |
+| `pgflow/` | fail-closed tool runners: ngspice, xschem, DRC (KLayout deck + Magic), ring check, LVS (Magic + Netgen), PEX, sign-off, the spec checker, the core's flow (`coreflow.py`); the kit check (`kit.py`, `nokit:`) and CI's tool-version check (`toolcheck.py`) |
+| `sim/gyrator_core/` | `dut.py` (the one deck header: bias emulation, codes by `alter`), `maps.py` + `mapsolve.py` (the continuous-code maps and every row), `stability.py` (pole fit + kick), `mc.py` (Monte Carlo), `fit_k.py`, `input_level.py` |
+| `spec/gyrator_core.yaml` | every limit, condition, corner/extraction pair, bias pin and the inventory; the checker reads it |
+| `tests/` | pytest; `tests/cases/` holds the benches and planted-fault cells (one cell per file) |
 
-Build output only under `build/` (git-ignored): `build/gyrator_core/{gyrator_core.gds, *.spice,
-figures.json, summary.md, datasheet.md}`.
+Build output only under `build/` (git-ignored): `build/gyrator_core/{*.spice, figures.json,
+maps.json, mc.json, k_fit.json, input_level.json, model_vs_schematic.json, datasheet.md}`.
 
-## Conditions and bias
+## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
+
+Each ngspice run loads the kit once and loops its points inside the control script (`alter` of the
+MiM's internal capacitor, the trim and band sources; `setseed` + `mc_source` per seed), one run
+folder per run, one thread each.
+
+- **Maps** (`maps.py`): per condition and band a trim x C1 x C2 map of Zin at 100 MHz; the flat-trim
+  line; the C1 of 40, 60 and 80 nH at Rloss 0; the trim raised until Re Zin >= -40 ohm at Rloss 0 and
+  +10 ohm (the 50-ohm margin); the C1 re-solved; then the **C2-invariance line** (the whole C2 range
+  at the final code: Leq change across the -10..+10 ohm span, the lowest and highest Rloss), the
+  **wideband Zin** 10 kHz-10 GHz (Leq/Rloss at 100 MHz, SRF, Re Zin below the band, Idd at the
+  operating point) and **stability** by an AAA pole fit of Zin and of 1/(Zin + 50 ohm) and a
+  transient kick with the port open and into 50 ohm (both must say stable).
+- **Second methods**: a voltage-driven Zin (V imposed, port current sensed) at every span point and
+  the SRF; Idd from the kick run's settled supply current; `tests/test_flow_gyrator_core.py` fails
+  on any figure outside its twin's tolerance (Leq, SRF, Idd 2 %; Rloss 0.2 ohm + 1 %).
+- **Monte Carlo** (`mc.py`): 40 seeds (1..40), tt_mm at 1.62 V, band and trim at the 60 nH
+  code's nominal values, C1/C2 solved per seed inside ngspice (Newton in ln C), then the pole fits;
+  three seeds are re-simulated in fresh processes seeded another way and read by a voltage drive.
+  `make yield` runs more seeds with the same code.
+- **K** (`fit_k.py`): eq. 5 fitted per C1 and overall over the C2 span, gm from the operating point.
+- **Input level** (`input_level.py`): a 100 MHz sine from a 50 ohm source at the 60 nH code, Leq
+  from the fundamental against the available power; the 5 % point is the stretch row.
+- **Hand model** (`analysis/core_model_vs_schematic.py`): the small-signal model (gds, gmb, node and
+  MOS capacitances from the VDS-axis tables, the hand operating point) against the schematic at the
+  design's operating points; a structure check with the schematic's own device admittances
+  separates network errors from table errors.
+
+## Conditions
 
 Corners tt/ss/ff bind (ll/hh MiM-resistor corners are reported), supplies 1.8 and 1.62 V, 27 C.
 The binding view is the **R+C extraction** (`pex_rc`: series routing resistance adds straight
 into Rloss); the C-only extraction (`pex_c`) and the schematic are reported beside it.  Magic has
-no RC corners, so every corner pairs with the nominal R+C netlist (`conditions.extraction`).  The bias pins (`vbn1`, `vbn6`, `vb2`, `vbc`,
-`vbp`) are driven by the bench through a bias emulation: ideal currents into one-finger replicas of
-the core's own devices (`tests/cases/bias_emulation.spice`), which the bias block will replace.
-`idd_mA` counts every branch the core draws from the supply, these replicas included
-(`idd_core_mA`, the core's own VDD branch alone, is reported beside it).
-
-Every bench figure is checked against an independent method (`sim/gyrator_core/benches.py`):
-Leq and Rloss from a current-driven AC solve (`zin_ac`) against a voltage-driven one that reads the
-port current (`zin_vdrive`) and a small-signal transient (`zin_tran`); SRF `zin_ac` vs `zin_vdrive`
-(both refined by a second sweep around the crossing); Idd at the operating point vs `zin_vdrive`'s
-own operating point and the transient mean.  Leq, SRF and Idd agree within 2 %, Rloss within
-0.2 ohm + 1 % of |Rloss|.  All benches use ngspice's KLU solver (the R+C netlist has ~20k
-resistors).  The R+C transient takes 8-13 minutes a run, so it runs at tt / 1.8 V only; the
-voltage-driven bench checks every figure of every condition.
-
-Port stability (`sim/gyrator_core/stability.py`, tests in `tests/test_stability.py`): an AAA
-rational fit of Z(s) and of 1/(Z(s) + 50 ohm) over 10 kHz-10 GHz with no stability enforced (right-
-half-plane poles inside the trusted band), and a transient kick (1 fC) with the port open and into
-50 ohm (the response must decay and the port must come back to its operating point).  Both
-methods must agree; known-answer tanks with their pole at +-1 % of omega, and the kick's own limits,
-are tested.  The fixed-code core: open port unstable (pole at 1.22 GHz, the port runs to the rail),
-stable into 50 ohm, at tt 1.8 V on the schematic.
+no RC corners, so every corner pairs with the nominal R+C netlist (`conditions.extraction`).
 
 ## CI
 

@@ -10,13 +10,15 @@ was rebuilt from Sections II and IV and eqs. 2-5, then checked symbolically and 
 | `gyrator_ideal.cir` | the chosen topology as one VCCS per FET (`GMk drain source gate source gmk`) |
 | `zin_symbolic.py` | parses that netlist, solves it with sympy, checks eqs. 2-5 as identities |
 | `ideal_ngspice.py` | the same netlist in ngspice `.ac`, compared with the symbolic Leq/Rloss (exit 1 past the 1 % gate) |
-| `sizing.py` | gm/ID sizing from `devices/` tables, hand predictions for the benches |
+| `sizing_core.py` | gm/ID sizing report of the committed core (`sizing_report_core.md`): each FET's current, gm/ID, gm, gds, gain, fT, Cgg from the tables at the hand operating point, the schematic's figures beside |
 | `gyrator_ideal_stacked.cir` | the redesigned input stage (issue 6): M4 stacked on M7 through a node `e` of their own |
 | `zin_stacked.py` | its identities (eqs. 2-5, KCL at `e` and `v1`, Zin ~ 1/gm7); `--ngspice` runs it through `ideal_ngspice.compare` and the 1 % gate |
-| `core_model.py` | small-signal model of the redesigned core with gds, gmb and node capacitances: Leq, Rloss, the floating-capacitor mode, Z_lf, the loop gain, against C1, C2, L and a trim current |
+| `core_model.py` | small-signal model of the committed core (design/gyrator_core.yaml) with gds, gmb and node capacitances from the VDS-axis gm/ID tables at the hand operating point: Leq, Rloss, the floating-capacitor mode, Z_lf, the loop gain, against C1, C2, band and trim |
+| `core_model_vs_schematic.py` | the model against the schematic at the design's operating points (maps.json) and on a C1 x C2 grid; a structure check with the schematic's own device admittances; `model_vs_schematic_pct` for the spec row (limit 20 %) |
 | `../tests/test_hand_analysis_v2.py` | the stacked stage's identities, its ngspice agreement and the 1 % gate at its limit on it (`../tests/cases/ideal_stacked_m7_scaled.py`), planted topologies (`ideal_stacked_old_stage.py`, `ideal_stacked_m7_gate_v2.py`), and the model's known answer (gate `core_model.KNOWN_ANSWER_REL_TOL` = 1e-6 with its cases 1.05x and 0.95x on both sides) |
 | `../tests/test_hand_analysis.py` | the identities, the ngspice gate (`ideal_ngspice.zin_mismatches`: Leq and Rloss each within `ZIN_REL_TOL` = 1 % of the symbolic figure) with its cases 1.05 % (fail) and 0.95 % (pass) above and below, planted in ngspice by `../tests/cases/ideal_m4m7_scaled.py`, and planted wrong topologies |
-| `../tests/test_sizing.py` | the sizing against each device alone in ngspice (`sizing.gm_mismatch`: gm within `GM_CHECK_REL_TOL` = 15 % of the measured gm) with its cases 15.75 % (fail) and 14.25 % (pass) on both sides, planted by scaling M6's multiplier and current together |
+| `../tests/test_gmid_table.py` | the VDS-axis tables against a device alone in ngspice between grid points (ID, gm 1 %, gds 3 %, cases at 1.05x / 0.95x of each tolerance) and their coverage of every core device |
+| `../tests/test_core_model_vs_schematic.py` | the 20 % gate at its limit on each quantity, the 10 ohm Rloss floor, the structure check at its limit, the schematic at one point |
 
 ## The reconstruction
 
@@ -86,7 +88,7 @@ ngspice agrees with the symbolic result to < 1e-6 at 30/100/300 MHz for two para
 4. **Body effect.** M2 (source v1), M4 (source v1), M5 (source v3), M8 (source n8) and M9 (source
    vd) sit off ground.  Their operating-point gmbs/gm (same bench, `@m...[gmbs]` / `[gm]`) is 0.10
    (M2), 0.08 (M4), 0.05 (M5), 0.07 (M8, M9) at tt 1.8 V and 0.035-0.12 over tt/ss/ff at both
-   supplies; the table secant of `sizing_report.md` (VSB 0-0.3 V, an upper estimate) gives
+   supplies; the first core's table secant (VSB 0-0.3 V, an upper estimate) gave
    0.12-0.17.  See the findings below.
 
 ## What the transistor-level design showed (keep for the next designer)
@@ -161,7 +163,31 @@ ngspice, with gm4 9 / 2.5 mS against gm7 7 / 4 mS on purpose: "ngspice vs symbol
 relative difference 3.57e-07 (gate 1%), 0 outside".  M7's gm scaled by 1/(1 +- 1.05 %) fails the gate
 and by 1/(1 +- 0.95 %) passes; M4's gm halved in ngspice changes nothing; M7's gate on v2 fails.
 
-### The small-signal model (`core_model.py`)
+### The small-signal model against the committed schematic (issue 6, deliverable 1)
+
+`core_model.py` now stamps every FET of the committed design (gm, gds, gmb where body != source, the
+full charge matrix Cgg/Cgd/Cdg/Cdd) read from the VDS-axis gm/ID tables (`devices/`) at each device's
+own hand VGS and VDS, with the MOS bypass capacitors from their own table, the resistors' end
+capacitance and the xschem diffusion geometry.  The hand operating point follows the bias
+emulation (replicas at VDS = VGS, KCL, M1 at VDS 0.32 V carrying ~401 uA rather than its 600 uA
+reference, MSWB's body effect).  `core_model_vs_schematic.py` compares it with the schematic at the
+nine operating points per condition of maps.json (the 40/60/80 nH codes at Rloss -10/0/+10 ohm):
+
+| condition | Leq | Rloss (over max(\|R\|, 10 ohm)) | mode pole | figure |
+|---|---|---|---|---|
+| tt 1.8 V | 1.6 % | 2.4 % | 0.9 % | 2.4 % |
+| ss 1.8 V | 2.0 % | 2.9 % | 1.4 % | 2.9 % |
+| ff 1.8 V | 0.9 % | 3.5 % | 0.3 % | 3.5 % |
+
+(study-C netlist of 08:15; the flow reprints it for the netlist it runs).  What it took: the first
+comparison, with the |VDS| = 0.9 V tables, missed by 282 % (Leq), 118 % (Rloss) and 166 % (pole) on
+the grid: gds was 22-27 % low at the low VDS of M1, M9 and M7 and the mode is hypersensitive (1 % on
+gm1 or gm6 moves Zin at 20 MHz by ~50 %).  The VDS axis brought it to 13.5 %, finger-width blocks and
+the netlist's nrd/nrs to 6.6 %, no double-counted gate-edge junction to 5.6 %, the MOS-capacitor
+table to 2.5 %.  The structure check (the same network with the schematic's measured 4 x 4 device
+admittances) agrees within 0.3 %, so what remains is the tables, not the network.
+
+### The small-signal model of the first study (`core_model.py` before the committed core)
 
 Numeric nodal matrices G + sC of the linearised core (why numeric, the assumptions and the nominal
 sizing are in its docstring): gm, gds, Cgg from the committed gm/ID tables at each device's current
@@ -223,3 +249,27 @@ README holding the table it printed and why it misses; the committed schematic b
   +-10 ohm and Leq moving 2.5-9.1 % at all six conditions, stable open and into 50 ohm by a pole fit
   and a kick; 40 nH met at tt 1.8 V only (moves 10.2-13.3 % at ss/ff 1.8, ff 1.62; not reached at
   tt/ss 1.62 V); SRF at 80 nH 0.97-1.09 GHz; Idd <= 3.83 mA.
+
+## The committed core (issue 6): study C, and what the flow measures on it
+`redesign/c/` (study C, `README.md` there with 17 attempts) took study B to every row at all six
+conditions: the band-2 current goes into node e instead of the port (SRF, and headroom at 1.62 V /
+ss), the band switch is an nfet (MSWB) in the DC reference path of the band-2 mirror, RS2 = 400 ohm in
+series with C2 damps the floating-capacitor mode (Leq change at ff 1.8 V, 40 nH: 13.6 -> ~8 %), and the
+bias-line bypasses are MOS capacitors inside the core.  `redesign/robust/` (mismatch study) found that
+the mode's 50-ohm margin hangs on the M6 current, whose error is dominated by the vbn6 reference (one
+finger of M6 in the bench emulation): M6 at 6 fingers of 20 um instead of 24 of 5 um took the
+Monte Carlo from 34 (quick verdict) to 39 of 40 seeds (pole-fit verdict) with every row held; raising
+the 50-ohm margin instead costs the 40 nH flatness (margin -10 ohm: 12.5 % at tt 1.62 V).  The
+committed yaml is study C with that M6.  The flow's figures per condition are in
+`build/gyrator_core/figures.json` and on the list.
+
+### Planted fault "M7 W halved" (schematic view)
+`../tests/cases/core_m7_half_schematic.py` writes the committed netlist and yaml with M7's width
+halved; `sim/gyrator_core/maps.py --only tt/1.8 --netlist N --design D` re-solves every code on it.
+Measured (08:23, study C before the M6 change): 40 / 60 / 80 nH at Rloss 0 are still reached, the
+Rloss range is -21..+35 ohm, the Leq change 5.6 %, the SRF 1.13 GHz, stable open and into 50 ohm.  The
+stacked input stage makes Zin scale as 1/gm7 and drops gm4 out, so M4/M7 matching no longer exists to
+be broken: a smaller gm7 is an Leq scale that the per-die codes (C1, band, trim) absorb.  With
+continuous, re-solved codes no row can catch it; it becomes visible only at a fixed code table (the
+decoder of the banks issue), as a shift of Leq at the code.  `fault_m7_half_rloss_range` therefore
+stays on the list until the decoder exists.

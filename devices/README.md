@@ -16,7 +16,7 @@ Beside them, the **VDS axis** and the MOS capacitors (written by `gmid_sweep.py 
 
 | file | what |
 |---|---|
-| `gmid_nfet_01v8_lvt_vds.csv` | `nfet_01v8_lvt` on a \|VDS\| x \|VGS\| grid, VSB = 0, per (L, finger W, nf) block (411 kB) |
+| `gmid_nfet_01v8_lvt_vds.csv` | `nfet_01v8_lvt` on a \|VDS\| x \|VGS\| grid, VSB = 0, per (L, finger W, nf) block (515 kB) |
 | `gmid_pfet_01v8_lvt_vds.csv` | `pfet_01v8_lvt`, the same (311 kB) |
 | `gmid_moscap.csv` | Cgg of the core's bypass MOS capacitors (d = s = b) over \|VGS\| (6 kB) |
 
@@ -101,10 +101,14 @@ the 0.9 V tables missed the schematic by up to 282 % (Leq) and 166 % (mode pole)
 2.4 % at the design's operating points and 4.0 % over the C1 x C2 grid (tt 1.8 V; `analysis/core_model_vs_schematic.py`).
 
 - Devices and blocks (`VDS_BLOCKS` in `gmid_sweep.py`): the lvt pair the core uses, per (L, finger W, nf):
-  `nfet_01v8_lvt` (0.15, 4), (0.15, 5), (0.25, 5), (0.5, 1); `pfet_01v8_lvt` (0.35, 5), (0.5, 2), (0.5, 7.14) (L,
-  finger W in um), each at nf = 1 (every corner) and nf = 16 (ss and ff).  These are the core's lengths and finger
-  widths (M1, M4, M5: 4 um; M2, M6, M7, M9, MP2, M3, MPI: 5 um; the trim devices MTN 1 um, MTP 2 um; the study-C
+  `nfet_01v8_lvt` (0.15, 4), (0.15, 5), (0.25, 5), (0.25, 20), (0.5, 1); `pfet_01v8_lvt` (0.35, 5), (0.5, 2),
+  (0.5, 7.14) (L, finger W in um), each at nf = 1 (every corner) and nf = 16 (ss and ff).  These are the core's
+  lengths and finger widths (M1, M4, M5: 4 um; M2, M7, M9, MP2, M3, MPI: 5 um; M6 (120/0.25 nf 6, since the
+  mismatch study: its one-finger vbn6 reference 20/0.25 halves that mirror's Vth mismatch,
+  `analysis/redesign/robust/README.md` section 4): 20 um; the trim devices MTN 1 um, MTP 2 um; the study-C
   band-2 pair MPIB (114.29/16) and MRB: 7.14 um, a finger width within 0.5 % of a block's reads that block).
+  At L 0.25 um, VGS 0.6 V, VDS 0.5 V the 20 um finger carries ~8.6 % more ID/W than the 5 um one (tt; narrow-width
+  effect), gm/ID within 1 %.
   - The finger width matters: 4 um lies inside the kit's 3-5 um bin, 5 um on its edge; at L = 0.15 um the two
     differ by ~3 % in ID at low VDS (ID(0.32 V)/ID(0.665 V) at VGS 0.665 V: 0.673 against 0.696).
   - The finger count matters at ss and ff: the kit's corner shifts grow with nf as (1 - 1/nf).  Measured at
@@ -144,5 +148,9 @@ gm within 0.39 %, gds within 0.9 %); the gate at its limit (1.05 x past fails, 0
 block and its body on its source.
 
 Regenerate: `.venv/bin/python -m devices.gmid_sweep --vds` (also rewrites `gmid_moscap.csv`; `--moscap` for that
-alone; `--run-root` puts the run folders elsewhere under `build/`).  Measured on one core (`taskset -c 3`, shared):
+alone; `--run-root` puts the run folders elsewhere under `build/`).  `--missing`: the VDS-axis tables only, running
+just the blocks of `VDS_BLOCKS` the existing tables (in `--out`) lack; every existing line is kept verbatim and the
+file comes out in a full run's order (it refuses a table holding a block that is not in `VDS_BLOCKS`).  The
+(0.25, 20) blocks were added so: 5 runs, 22 s wall on 2 cores; the pfet table came out byte-identical and the nfet
+table's diff is the 1485 inserted rows only.  Measured on one core (`taskset -c 3`, shared):
 30 VDS-axis runs in 253-378 s wall (the core's load), 6 MOS-capacitor runs in 46-54 s (5-7 min in all).  `make devices` (`run_devices.py`) runs both sweeps.
