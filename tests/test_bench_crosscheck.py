@@ -105,7 +105,7 @@ def _fault_figure(name: str) -> dict:
 
 
 @pytest.fixture(scope="module")
-def runs(spice_kit):
+def runs(spice_kit, flow):       # flow: the committed netlist (its first step) exists
     from concurrent.futures import ThreadPoolExecutor
     golden = golden_netlist(TB / "golden" / "known_answer_dut.spice")
     with ThreadPoolExecutor(max_workers=2) as ex:

@@ -110,7 +110,7 @@ def test_operating_points_from_maps(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def one_point():
+def one_point(flow):      # flow: the committed netlist exists (its first step)
     if shutil.which("ngspice") is None:
         pytest.fail("nokit: ngspice not on PATH", pytrace=False)
     pts, _ = mvs.operating_points("tt", "1.8", (OPS_JSON,))

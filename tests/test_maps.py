@@ -413,7 +413,7 @@ def test_targets_and_span_come_from_the_spec():
 
 
 # ------------------------------------------------------------------------------ alter vs instance
-def test_alter_equals_instance_parameters_on_the_real_netlist(spice_kit):
+def test_alter_equals_instance_parameters_on_the_real_netlist(spice_kit, flow):
     """The committed netlist at one point: C1 / C2 by the instance parameters (XDUT ... c1= c2=)
     and the same values by `alter` of the MiM's internal capacitor give the same Zin at f0."""
     spec = D.load_spec()
@@ -452,7 +452,7 @@ def test_mismatch_header_and_seed_lines():
             D.mismatch_lines(bad)
 
 
-def test_mismatch_seeds_differ_and_repeat(spice_kit):
+def test_mismatch_seeds_differ_and_repeat(spice_kit, flow):
     """Per seed `setseed N` + `mc_source` re-draws the mismatch: seeds 1 and 2 give different
     supply currents, seed 1 again gives the first one; the code is set again after each draw."""
     spec = D.load_spec()

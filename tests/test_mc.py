@@ -266,7 +266,7 @@ def test_every_run_tolerates_the_maps_allow_list_only(monkeypatch):
         assert ".nodeset v(in)=1.15" in deck
 
 
-def test_op_seed_is_the_maps_operating_point(spice_kit):
+def test_op_seed_is_the_maps_operating_point(spice_kit, flow):
     """op_seed runs maps.Condition.prepare at the code: a normal core (v(in) near its bias, every
     gate finite and inside the rails), one `.nodeset` line per node it returns."""
     corner, supply = mc.condition(SPEC)

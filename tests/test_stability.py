@@ -92,7 +92,7 @@ def check(netlist: Path, root: Path, code: dict) -> dict:
 
 
 @pytest.fixture(scope="module")
-def runs(spice_kit):
+def runs(spice_kit, flow):       # flow: the committed netlist (its first step) exists
     from concurrent.futures import ThreadPoolExecutor
     jobs = {name: (dut(name, cell, vals), CODE) for name, (cell, vals, _) in CASES.items()}
     jobs.update({name: (dut(name, "stab_dut_parallel", dict(L=L, RS=RS, C=C, RP=rp)), CODE)
