@@ -249,13 +249,26 @@ def _bsim(f: cm.Fet) -> str:
     return f"m.xdut.x{f.name.lower()}.msky130_fd_pr__{f.model}"
 
 
+def op_seed_lines(sets, netlist: Path, corner: str = CORNER, supply: str = SUPPLY) -> str:
+    """The maps' operating-point seed (`.nodeset` lines, sim/gyrator_core/mc.op_seed = maps.Condition.prepare)
+    at the highest band of the sets and that band's first trim: the core has a second, dead DC state, and an
+    unseeded `op` at the 80.8 nH code (band 1, trim -15.4 uA, tt 1.8 V) landed on it (Leq -1.6 nH where the maps
+    read 80.8 nH); a band-2 seed serves band-1 points too (maps.seed_point)."""
+    from sim.gyrator_core import mc
+    band = max(b for b, _, _ in sets)
+    trim = next(t for b, t, _ in sets if b == band)
+    seed = mc.op_seed(corner, supply, dict(band=band, trim=trim), netlist=netlist, root=RUN_ROOT / "op_seed")
+    return seed["nodeset"].rstrip("\n")
+
+
 def deck(sets, netlist: Path, corner: str = CORNER, supply: str = SUPPLY) -> str:
     """sets: [(band, trim, [(c1, c2), ...])]: per set an operating point (node voltages, every FET's op), then
     per point Zin at 100 MHz and the fit sweep."""
     core = cm.load_core()
     excl = absent_devices(netlist)
     fets = [f for f in core.fets if f.name not in excl]
-    lines = [dut.header(corner, supply, netlist=netlist), "IAC 0 in dc 0 ac 1", ".control"]
+    lines = [dut.header(corner, supply, netlist=netlist).rstrip("\n"), op_seed_lines(sets, netlist, corner, supply),
+             "IAC 0 in dc 0 ac 1", ".control"]
     k = 0
     for it, (band, trim, points) in enumerate(sets):
         lines += dut.code_lines(trim=trim, band=band, netlist=netlist) + ["op"]

@@ -265,11 +265,18 @@ committed yaml is study C with that M6.  The flow's figures per condition are in
 
 ### Planted fault "M7 W halved" (schematic view)
 `../tests/cases/core_m7_half_schematic.py` writes the committed netlist and yaml with M7's width
-halved; `sim/gyrator_core/maps.py --only tt/1.8 --netlist N --design D` re-solves every code on it.
-Measured (08:23, study C before the M6 change): 40 / 60 / 80 nH at Rloss 0 are still reached, the
-Rloss range is -21..+35 ohm, the Leq change 5.6 %, the SRF 1.13 GHz, stable open and into 50 ohm.  The
-stacked input stage makes Zin scale as 1/gm7 and drops gm4 out, so M4/M7 matching no longer exists to
-be broken: a smaller gm7 is an Leq scale that the per-die codes (C1, band, trim) absorb.  With
-continuous, re-solved codes no row can catch it; it becomes visible only at a fixed code table (the
-decoder of the banks issue), as a shift of Leq at the code.  `fault_m7_half_rloss_range` therefore
-stays on the list until the decoder exists.
+halved; `sim/gyrator_core/maps.py --only C --netlist N --design D` re-solves every code on it.  The
+stacked input stage makes Zin scale as 1/gm7 and drops gm4 out, so M4/M7 matching no longer exists
+to be broken: a smaller gm7 is mostly an Leq scale that the per-die codes (C1, band, trim) absorb.
+Measured (rows at continuous, re-solved codes):
+
+| condition | Leq min nH | Leq max nH | Rloss low / high ohm | Leq change % | SRF GHz | stable | rows failed |
+|---|---|---|---|---|---|---|---|
+| tt 1.8 V (study C, M6 nf 24) | 40.0 | 80.0 | -21.0 / +35.2 | 5.6 | 1.13 | yes | none |
+| ss 1.62 V (committed, M6 nf 6) | **46.7** (40 nH not reached) | 80.8 | -19.4 / +34.3 | 7.7 | **0.89** | yes | leq_min_nH, srf_GHz |
+| ff 1.8 V (committed) | 39.6 | 80.8 | -10.5 / +36.6 | **11.3** | 1.09 | **no** (fit: RHP pole into 50 ohm at 60 nH; the kick saw it decay) | leq_shift_c2_pct, port_stable |
+
+So the fault is caught by the schematic rows at the corners where headroom or the mode margin is
+thin, but never by the Rloss-range rows the brief names for it: with the codes re-solved the
+-10..+10 ohm span stays reachable everywhere.  At a fixed code table (the decoder of the banks issue)
+it would show as an Leq shift at the code.  `fault_m7_half_rloss_range` stays on the list.
