@@ -56,6 +56,7 @@ for _p in (REPO, HERE):
 
 import benches as B  # noqa: E402
 import dut as D  # noqa: E402
+import maps as MP  # noqa: E402
 import mc  # noqa: E402  (nominal_point, header, merge_figures, write_json_atomic)
 from pgflow import ngspice  # noqa: E402
 
@@ -224,9 +225,7 @@ def evaluate(res: ngspice.Result, f0: float, levels: list[float]) -> dict:
                 ac_check=dict(agree=ok, rel_dev=d, lim=B.LEQ_REL_TOL), **sh)
 
 
-def conditions(spec: dict) -> list[tuple[str, str]]:
-    cond = spec["conditions"]
-    return [(c, str(s)) for c in cond["corners"]["binding"] for s in cond["supplies"]]
+conditions = MP.conditions_of      # the spec's binding corners x supplies, as the maps run them
 
 
 def main(argv=None) -> int:
