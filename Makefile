@@ -48,7 +48,8 @@ kit: setup
 
 # ---- the core flow (schematic level) ------------------------------------------------------
 # schematic netlists: build/$(CELL)/$(CELL).sch.spice (benches; c1/c2 subckt parameters) and
-# $(CELL).lvs.spice; fails when xschem/$(CELL).sch/.sym are not what design/$(CELL).yaml gives
+# $(CELL).lvs.spice, and the same of $(CELL)_active (the layout cell: no C1/C2); fails when
+# xschem/$(CELL)*.sch/.sym are not what design/$(CELL).yaml gives
 netlist: setup kit
 	$(PY) xschem/gen_$(CELL).py --netlist
 
@@ -82,6 +83,26 @@ model: setup kit netlist
 # measured gate-now row that misses, or (released / --release) anything on the list
 spec: setup kit
 	$(PY) -m pgflow.spec $(SPEC) $(FIGURES) $(SPECFLAGS)
+
+# ---- the core's layout (issue 7): gyrator_core_active = the core without its tuning capacitors
+# C1/C2 (the banks attach at its v2 / v1 / c2s pins).
+#   gds-active      build/gyrator_core_active/gyrator_core_active.gds + layout.json (outline, p-wells)
+#   gates-active    both DRC decks, ring (with the outer guard ring), LVS, area -> its figures.json
+#   pex-active      its C-only and R+C netlists
+ACT := gyrator_core_active
+
+.PHONY: layout gds-active gates-active pex-active
+
+layout: gds-active gates-active pex-active
+
+gds-active: setup kit
+	$(PY) layout/$(ACT).py
+
+gates-active: setup kit netlist
+	$(PY) -m pgflow.signoff $(ACT) --spec $(SPEC)
+
+pex-active: setup kit
+	$(PY) -m pgflow.pex $(ACT) --mode both
 
 # ---- the sign-off test cell gyrator_core_v1: the OLD fixed-code core, out of the binding sign-off,
 # kept as the realistic test cell of the DRC, LVS, ring, area and PEX gates (no benches).

@@ -62,7 +62,7 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
-extresist all
+%(ignore)sextresist all
 ext2spice extresist on
 """ + _SPICE_OPTS + r"""ext2spice -o {%(out)s}
 puts "%(sentinel)s"
@@ -89,6 +89,7 @@ class PexResult:
     total_cap_fF: float = 0.0
     seconds: dict = field(default_factory=dict)
     run_dir: Path | None = None
+    accepted_warnings: int = 0                    # Magic warnings accepted: MOS-capacitor fingers (D = S)
 
     def summary(self) -> str:
         t = ", ".join(f"{k} {v:.2f} s" for k, v in self.seconds.items())
@@ -204,8 +205,41 @@ def check_pex_netlist(path: Path, top: str, pins: set[str] | None, res: PexResul
         res.reasons.append("R+C netlist holds no resistor")
 
 
-def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=None) -> PexResult:
+_WARN_TOTAL = re.compile(r"^(?:\S+: (\d+) warnings|Total of (\d+) warnings\.)$")
+
+
+def shorted_fets(path: Path, top: str) -> int:
+    """MOSFET fingers of the extracted top whose drain and source are one node (MOS capacitors)."""
+    sub = netlist.subckts(path.read_text(errors="replace"))[-1]
+    n = 0
+    for ln in sub.elements("X"):
+        toks = [t for t in ln.split("$")[0].split() if "=" not in t]
+        if "fet_" in toks[-1] and len(toks) >= 6 and toks[1] == toks[3]:
+            n += 1
+    return n
+
+
+def accept_shorted_device_warnings(console: str, spice: Path, res: PexResult) -> None:
+    """Magic warns once per MOSFET finger whose drain and source are one net in the (flattened)
+    cell: a MOS capacitor ("device missing 1 terminal; connecting remainder to node").  The
+    console only prints the count, so the count is accepted when it equals the number of such
+    fingers in the extracted netlist, and only then; any other warning count stays a failure."""
+    totals = {int(a or b) for ln in console.splitlines() for a, b in _WARN_TOTAL.findall(ln.strip())}
+    if not totals:
+        return
+    n = shorted_fets(spice, res.top)
+    if totals == {n}:
+        res.reasons = [r for r in res.reasons if not _WARN_TOTAL.match(r.removeprefix("magic printed: "))]
+        res.accepted_warnings = n
+
+
+def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=None,
+        rc_ignore: tuple = ()) -> PexResult:
     """Extract `top` from a flattened copy of `gds`; mode 'c' (C only) or 'rc' (R + C).
+
+    rc_ignore: nets whose resistance the R+C run leaves out (`extresist ignore`, one line per net:
+    Magic reads one name per command) -- supply and bias lines, whose many small resistors would
+    swamp the AC benches; they keep their capacitance.
 
     Writes <out_dir>/<top>.pex.spice (c) or <out_dir>/<top>.pex_rc.spice (rc); default
     out_dir build/<top>/, run folders under build/<top>/pex/ (or run_dir).  flat_gds: reuse a
@@ -242,7 +276,13 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
         return res
     out = rd / f"{top}.spice"
     tcl = MAGIC_PEX_C if mode == "c" else MAGIC_PEX_RC
-    rc, console, dt = run_magic(tcl % {"gds": flat_gds, "top": top, "out": out, "sentinel": SENTINEL},
+    for n in rc_ignore:
+        if not re.fullmatch(r"[A-Za-z0-9_]+", n):
+            res.reasons.append(f"rc_ignore: not a net name: {n!r}")
+            return res
+    ignore = "".join(f"extresist ignore {n}\n" for n in rc_ignore)
+    rc, console, dt = run_magic(tcl % {"gds": flat_gds, "top": top, "out": out, "sentinel": SENTINEL,
+                                       "ignore": ignore},
                                 rd, f"pex_{mode}")
     res.seconds[f"magic_{mode}"] = dt
     check_magic_console(rc, console, top, res)
@@ -250,6 +290,7 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
         res.reasons.append(f"Magic wrote no netlist {out}")
         return res
     check_pex_netlist(out, top, pins, res)
+    accept_shorted_device_warnings(console, out, res)
     if not res.reasons:
         shutil.copyfile(out, final)
         res.spice = final
@@ -290,6 +331,7 @@ def main(argv=None) -> int:
     ap.add_argument("--mode", choices=["c", "rc", "both"], default="both")
     ap.add_argument("--out-dir", help="where <top>.pex.spice goes (default build/<top>/)")
     ap.add_argument("--load-check", action="store_true", help="also load each netlist in ngspice")
+    ap.add_argument("--rc-ignore", default="", help="comma-separated nets whose resistance the R+C run leaves out")
     a = ap.parse_args(argv)
     top = a.top or a.cell
     if not top:
@@ -299,7 +341,8 @@ def main(argv=None) -> int:
     results = []
     flat = None
     for m in modes:
-        r = pex(gds, top, m, out_dir=a.out_dir, flat_gds=flat)
+        r = pex(gds, top, m, out_dir=a.out_dir, flat_gds=flat,
+                rc_ignore=tuple(n for n in a.rc_ignore.split(",") if n))
         if r.ok and flat is None:
             flat = BUILD / top / "pex" / "flatten" / f"{top}_flat.gds"
         if a.load_check:

@@ -17,7 +17,10 @@ What "a ring around X" means here (all on the flattened top cell, klayout.db Reg
   * li    : X lies in a hole of one merged li polygon that covers every licon of the ring;
   * met1  : X lies in a hole of one merged met1 polygon that holds an mcon on that li ring.
 Checked objects: diff (65/20) polygons that interact with poly and not with nwell (nfets),
-and capm (89/44) polygons.  A layout with none of them fails (nothing was checked) unless
+and capm (89/44) polygons.  With outer=True also "the core": the bounding box of every device
+layer (diff, poly, capm, dnwell) must lie in the hole of ONE closed p-tap ring that passes the
+same psdm / licon / li / met1 checks -- the guard ring around the whole cell (a ring only around
+each device does not count: its hole cannot hold the other devices).  A layout with none of them fails (nothing was checked) unless
 allow_empty=True.  pfets (diff in nwell) are not checked.
 """
 from __future__ import annotations
@@ -30,7 +33,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 L = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-     "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20), "psdm": (94, 20), "capm": (89, 44)}
+     "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20), "psdm": (94, 20), "capm": (89, 44),
+     "dnwell": (64, 18)}
 
 
 @dataclass
@@ -79,9 +83,17 @@ def spec_max_licon_gap(spec_path: Path = SPEC) -> float:
     return float(load_spec(spec_path).row("ring").raw["max_licon_gap_um"])
 
 
+def outer_ring_cells(spec_path: Path = SPEC) -> list[str]:
+    """Cells whose sign-off also checks the guard ring around the whole cell (the spec's ring row,
+    `outer_ring_cells`); a spec without the key names none."""
+    from pgflow.spec import load_spec
+    return list(load_spec(spec_path).row("ring").raw.get("outer_ring_cells", []))
+
+
 def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float | None = None,
-                 allow_empty: bool = False, spec: Path | None = None) -> RingResult:
-    """max_licon_gap (um) given, or read from `spec`'s ring row (default SPEC)."""
+                 allow_empty: bool = False, spec: Path | None = None, outer: bool = False) -> RingResult:
+    """max_licon_gap (um) given, or read from `spec`'s ring row (default SPEC); outer=True also
+    checks the guard ring around the whole cell ("core")."""
     res = RingResult()
     if not layout.has_cell(top):
         res.reasons.append(f"top cell {top} not in layout")
@@ -97,6 +109,11 @@ def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float | None = Non
     caps = reg["capm"]
     objects = [("nfet diffusion", p) for p in fets.each_merged()] + [("capm", p) for p in caps.each_merged()]
     res.checked = {"nfet diffusion": fets.count(), "capm": caps.count()}
+    if outer:
+        dev = (reg["diff"] + reg["poly"] + reg["capm"] + reg["dnwell"]).bbox()
+        if not dev.empty():
+            objects.append(("core", kdb.Polygon(dev)))
+        res.checked["core"] = 1
     if not objects:
         if allow_empty:
             res.ok = True
@@ -140,13 +157,15 @@ def check_layout(layout: kdb.Layout, top: str, max_licon_gap: float | None = Non
             b = uncovered.bbox()
             res.reasons.append(f"{where}: tap ring has a licon-free stretch longer than {max_licon_gap} um "
                                f"near ({b.center().x * dbu:.3f}, {b.center().y * dbu:.3f}) um")
-        li_p = _enclosing(reg["li"], obj)
+        # li / met1 are judged over the tap ring only (clipped to it): straps or rails joining the
+        # ring to other rings do not open it, and an outer ring's metal is not taken for this one
+        li_p = _enclosing(reg["li"] & ring, obj)
         if li_p is None:
             res.reasons.append(f"{where}: li ring open or missing over the tap ring")
             continue
         if not (licons - kdb.Region(li_p)).is_empty():
             res.reasons.append(f"{where}: li ring does not cover every licon of the tap ring")
-        m1_p = _enclosing(reg["met1"], obj)
+        m1_p = _enclosing(reg["met1"] & ring, obj)
         if m1_p is None:
             res.reasons.append(f"{where}: met1 ring open or missing")
             continue

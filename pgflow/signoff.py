@@ -127,7 +127,7 @@ def signoff(cell: str, gds: Path | None = None, figures: Path | None = None,
     seconds["drc_magic"] = time.time() - t
     t = time.time()
     if spec.is_file():
-        r = ringcheck.check_rings(gds, cell, spec=spec)
+        r = ringcheck.check_rings(gds, cell, spec=spec, outer=cell in ringcheck.outer_ring_cells(spec))
     else:
         r = ringcheck.RingResult(reasons=[f"no spec {spec} for the ring row's licon-gap limit "
                                           f"(give --spec, the spec whose limit {cell} is held to)"])
