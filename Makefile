@@ -31,7 +31,7 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: all setup kit netlist maps figures mc yield kfit inlevel model spec test devices hand clean
 
-all: setup kit hand netlist maps mc kfit inlevel model spec signoff-v1
+all: setup kit hand netlist maps mc kfit inlevel model layout postmaps spec signoff-v1
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -91,7 +91,7 @@ spec: setup kit
 #   pex-active      its C-only and R+C netlists
 ACT := gyrator_core_active
 
-.PHONY: layout gds-active gates-active pex-active
+.PHONY: layout gds-active gates-active pex-active postmaps
 
 layout: gds-active gates-active pex-active
 
@@ -99,10 +99,20 @@ gds-active: setup kit
 	$(PY) layout/$(ACT).py
 
 gates-active: setup kit netlist
-	$(PY) -m pgflow.signoff $(ACT) --spec $(SPEC)
+	$(PY) -m pgflow.signoff $(ACT) --spec $(SPEC) --figures $(FIGURES)
+
+# the maps on the post-layout views (local to the schematic maps' points, so after `maps`): R+C at
+# every condition (binding; ~2 s per point, so `make test` runs it at tt 1.8 V only), C-only at
+# tt 1.8 V (reported) -> figures.json "pex_rc" / "pex_c"
+postmaps: setup kit
+	$(PY) sim/$(CELL)/maps.py --netlist $(BUILD)/$(CELL).pex_rc.spice --view pex_rc --warm $(BUILD)/maps.json \
+	  --run-root $(BUILD)/maps_pex_rc --figures $(FIGURES) --out $(BUILD)/maps_pex_rc.json
+	$(PY) sim/$(CELL)/maps.py --netlist $(BUILD)/$(CELL).pex_c.spice --view pex_c --warm $(BUILD)/maps.json \
+	  --run-root $(BUILD)/maps_pex_c --figures $(FIGURES) --out $(BUILD)/maps_pex_c.json --only tt/1.8
 
 pex-active: setup kit
-	$(PY) -m pgflow.pex $(ACT) --mode both
+	$(PY) -m pgflow.pex $(ACT) --mode both --rc-ignore @build/$(ACT)/layout.json
+	$(PY) -m pgflow.postlayout
 
 # ---- the sign-off test cell gyrator_core_v1: the OLD fixed-code core, out of the binding sign-off,
 # kept as the realistic test cell of the DRC, LVS, ring, area and PEX gates (no benches).

@@ -48,9 +48,12 @@ from pgflow.paths import REPO, cell_build  # noqa: E402
 
 TOP = "gyrator_core_active"
 YAML = REPO / "design" / "gyrator_core.yaml"
-BANK_CAPS = ("C1", "C2")                 # drawn outside this cell (the banks)
-EXTRA_PINS = ("v2", "v1", "c2s")         # their nodes, pins of this cell
 OUTLINE_JSON = "layout.json"
+# nets whose resistance the R+C extraction leaves out (written to layout.json "rc_ignore", read by
+# `python -m pgflow.pex ... --rc-ignore @layout.json`): the supplies and the bias lines, DC or
+# AC-grounded by their bypass; their ~120k small resistors (MOS-capacitor fingers, rails) would swamp
+# the AC benches (measured: 128k R with them, 7.5k without); they keep their capacitance
+RC_IGNORE = ("vss", "vdd", "vb2", "vbp", "vbpb", "vbn1", "vbn6", "vg3", "vtn", "vtp", "band", "ibb")
 
 # ---------------------------------------------------------------- floorplan (orders, not sizes)
 SHELVES = [
@@ -142,6 +145,8 @@ class Built:
     res: dict = field(default_factory=dict)
     rings: dict = field(default_factory=dict)       # "core" -> Placed outer guard ring, ...
     wells: list = field(default_factory=list)       # isolated p-wells: {member, net, area_um2, perim_um}
+    landed: set = field(default_factory=set)        # (device, terminal) reached by a wide route
+    wide: object = None                             # the WideRouter
     pins: dict = field(default_factory=dict)
     router: Router | None = None
     outline: kdb.Box | None = None
@@ -322,8 +327,8 @@ def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP, rules
     MiM's name; planted faults only)."""
     t0 = time.monotonic()
     d = design or load()
-    missing = [n for n in d.names() if n not in BANK_CAPS
-               and not any(n in names for shelf in SHELVES for _, names in shelf)]
+    missing = [n for n in d.active().names()
+               if not any(n in names for shelf in SHELVES for _, names in shelf)]
     if missing:
         raise ValueError(f"devices of the yaml with no place in SHELVES: {missing}")
     cell = layout.create_cell(top)
@@ -371,11 +376,12 @@ def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP, rules
     out.rings["core"] = ring_core
     core_outer = core_keep.enlarged(um(RING_W_PWR) + 2 * s_enc, um(RING_W_PWR) + 2 * s_enc)
     m = um(EDGE)
-    out.outline = core_outer.enlarged(m, m)
+    # pins on the left, right and top edges; nothing is drawn below the outer ring
+    out.outline = kdb.Box(core_outer.left - m, core_outer.bottom, core_outer.right + m, core_outer.top + m)
     return _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0)
 
 
-PINS_RIGHT = ["in", "v2", "v1", "c2s"]      # the port and the bank nodes; bias pins on the left
+PINS_RIGHT = ["v2", "v1", "c2s"]            # the bank nodes (the banks sit right of the core); the rest left
 TIE_HW = 150                                 # half width of a met2 tie bar (holds via2 at 0.04/0.085)
 
 
@@ -516,9 +522,18 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
         cx = (trunk.left + trunk.right) // 2 // 5 * 5
         out.pins[net] = P.pin(cell, "met3", kdb.Box(cx - pw // 2, o.top - um(1.0), cx + pw // 2, o.top), net)
 
+    # ---------------- the low-impedance nets: landing via stacks up to met3, wide met3/met4 routes
+    wide_group = _wide_routes(layout, cell, d, out, o, name_shape)
+
+    def grp(net, default=None):
+        return f"wide_{net}" if net in wide_group else default
+
     # ---------------- router set-up: every met1/met2 shape with its net
     r = Router(cell, o)
     out.router = r
+    for net, pads in wide_group.items():
+        for bx in pads:
+            r.terminal(net, "met2", bx, group=f"wide_{net}")
     for b in out.blocks:
         for n, pls in b.placed.items():
             if b.kind == "mim":
@@ -539,7 +554,8 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
                 pl = pls[0]
                 for key, net in (("A", rr.a), ("B", rr.b)):
                     name_shape("met1", pl.box(key), net)
-                    r.terminal(net, "met1", pl.box(key), f"{n}.{key}")
+                    r.terminal(net, "met1", pl.box(key), f"{n}.{key}",
+                               group=grp(net) if (n, key) in out.landed else None)
                 continue
             f = d.fets[n]
             for k, pl in enumerate(pls):
@@ -552,7 +568,8 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
                 if (n, k, "G") not in hand:
                     r.terminal(f.g, "met1", _terms_of(b, pl, n, "G")[0], f"{n}.G{k}")
                 if (n, k, "D") not in hand:
-                    r.terminal(f.d, "met2", _terms_of(b, pl, n, "D")[-1], f"{n}.D{k}")
+                    r.terminal(f.d, "met2", _terms_of(b, pl, n, "D")[-1], f"{n}.D{k}",
+                               group=grp(f.d) if (n, "D") in out.landed else None)
                 if (n, k, "S") not in hand:
                     r.terminal(f.s, "met1", _terms_of(b, pl, n, "S")[0], f"{n}.S{k}")
     for b in out.blocks:
@@ -564,10 +581,13 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
                 net = d.fets[n].b
                 for bx in b.ring.boxes(f"{n}.B"):
                     name_shape("met1", bx, net)
-                    r.terminal(net, "met1", bx, group=f"ring_{n}")
+                    r.terminal(net, "met1", bx, group=grp(net, f"ring_{n}") if ({(n, "B"), (n, "S")} & out.landed)
+                               else f"ring_{n}")
             continue
         net = b.ring_net
         group = {"vss": "vss_rings", "vdd": "vdd_rings"}.get(net, f"ring_{b.names[0]}")
+        if {(b.names[0], "B"), (b.names[0], "S")} & out.landed:
+            group = grp(net)
         for bx in b.ring.boxes("B"):
             name_shape("met1", bx, net)
             r.terminal(net, "met1", bx, group=group)
@@ -597,7 +617,7 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
 
     # ---------------- signal pins on the left / right edges, ordered by the height of what they feed
     pp = um(PIN)
-    pins = [p for p in d.pins if p not in ("vdd", "vss")] + [p for p in EXTRA_PINS if p not in d.pins]
+    pins = [p for p in d.active().pins if p not in ("vdd", "vss") and p not in wide_group]
     for side in ("left", "right"):
         names = [p for p in pins if (p in PINS_RIGHT) == (side == "right")]
         want = {}
@@ -641,10 +661,149 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
     return out
 
 
+# the nets that carry the core's AC current at low impedance, with the terminals their wide
+# met3/met4 route joins ("pin": the cell pin, on met4 at the nearest cell edge; "D": every part's
+# met2 drain strap; "S": the met1 source strap (of a device whose source is its body, tied to its
+# ring: the current enters at the fingers, not through the ring); "B": a body ring; "A"/"B" of a
+# resistor); everything else on these nets (MiM plates, gates, trim devices) joins them through the
+# signal router
+WIDE_NETS = {
+    "in": [("pin", ""), ("M4", "D")],
+    "e": [("M4", "S"), ("M7", "D"), ("MPIB", "D")],
+    "v1": [("pin", ""), ("M2", "S"), ("M1", "D")],
+    "v2": [("pin", ""), ("M2", "D"), ("MP2", "D"), ("M3", "S")],
+    "v3": [("M5", "S"), ("M9", "D")],
+    "v4": [("M9", "S"), ("M6", "D")],
+    "c2s": [("pin", ""), ("RS2", "A")],
+}
+WIDE_ORDER = ["in", "e", "v4", "v3", "v1", "v2", "c2s"]
+WIDE_PIN = 2.0               # um, the met4 pin square of a wide net
+LAND_H = 0.7                 # um, height of the met2 landing pad over a drain strap
+
+
+def _band_landing(cell, band: kdb.Box) -> dict:
+    """met1 ring band -> met3: a met2 pad over the band, via1 only where the band has none yet (the
+    source ties' via1 already join it to met2 there: new cuts would sit on or next to theirs), a via2
+    row and the met3 pad.  {"met2": pad, "met3": pad}."""
+    R = P.RULES
+    ly = cell.layout()
+    pad = P.rect(cell, "met2", band)
+    old = kdb.Region(cell.begin_shapes_rec_overlapping(P.layer_index(ly, "via"), band))
+    if old.is_empty():
+        if not P.cut_array(cell, "via", _enc(band, R["m1_via_enc"], R["m1_via_enc1"]), R["via"], R["via_space"]):
+            raise RuntimeError(f"no via1 fits on the band {band}")
+    if not P.cut_array(cell, "via2", _enc(band, R["m2_via2_enc"], R["m2_via2_enc1"]), R["via2"], R["via2_space"]):
+        raise RuntimeError(f"no via2 fits on the band {band}")
+    m3 = P.rect(cell, "met3", _grow_m3(band))
+    return {"met2": pad, "met3": m3}
+
+
+def _grow_m3(b: kdb.Box) -> kdb.Box:
+    """The band grown to met3's minimum width (0.3) and its via2 enclosure (0.065 over a 0.2 cut)."""
+    need = P.RULES["via2"] + 2 * P.RULES["m3_via2_enc"]
+    if b.height() < need:
+        g = -(-(need - b.height()) // 10) * 5
+        b = kdb.Box(b.left, b.bottom - g, b.right, b.top + g)
+    return b
+
+
+def _free(cell, layer: str, box: kdb.Box, own: kdb.Box | None = None) -> bool:
+    """No shape on `layer` (other than `own`) overlaps `box`."""
+    reg = kdb.Region(cell.begin_shapes_rec_overlapping(P.layer_index(cell.layout(), layer), box))
+    if own is not None:
+        reg -= kdb.Region(own)
+    return (reg & kdb.Region(box)).is_empty()
+
+
+def _wide_routes(layout, cell, d: Design, out: Built, o: kdb.Box, name_shape) -> dict:
+    """Landing stacks (met1/met2 -> met3) on WIDE_NETS' terminals, met4 pins, and the wide router.
+    Returns {net: [met2 pads of its landings]} (the signal router's terminals of the net)."""
+    from layout.wide_router import WideRouter
+    um = P.um
+    wr = WideRouter(o)
+    out.wide = wr
+    pads: dict = {}
+    blk = {n: b for b in out.blocks for n in b.names}
+    for net, items in WIDE_NETS.items():
+        for dev, key in items:
+            if dev == "pin":
+                continue
+            b = blk[dev]
+            if b.kind == "res":
+                m1 = out.res[dev][0].box(key)
+                st = P.via_stack(cell, m1, "met1", "met3")
+                pads.setdefault(net, []).append(st["met2"])
+                name_shape("met2", st["met2"], net)
+                wr.terminal(net, "met3", st["met3"], f"{dev}.{key}")
+                out.landed.add((dev, key))
+                continue
+            for k, pl in enumerate(b.placed[dev]):
+                if key == "D":
+                    strap = _terms_of(b, pl, dev, "D")[-1]
+                    cy = (strap.bottom + strap.top) // 2 // 5 * 5
+                    hh = um(LAND_H) // 2 // 5 * 5
+                    pad = P.rect(cell, "met2", kdb.Box(strap.left, cy - hh, strap.right, cy + hh))
+                    st = P.via_stack(cell, pad, "met2", "met3")
+                elif key == "S":   # the source strap (met1, below the diffusion; its ties' via1 on it)
+                    strap = _terms_of(b, pl, dev, "S")[0]
+                    st = _band_landing(cell, strap)
+                    pad = st["met2"]
+                else:   # "B": a side of the member's / block's body ring that no met3 lies over
+                    sides = pl.boxes(f"{dev}.B") if b.kind == "iso" else b.ring.boxes("B")
+                    for band in (sides[0], sides[1], sides[2], sides[3]):
+                        if band.width() < band.height():
+                            band = kdb.Box(band.left, band.bottom + um(0.5), band.right, band.top - um(0.5))
+                        else:
+                            band = kdb.Box(band.left + um(0.5), band.bottom, band.right - um(0.5), band.top)
+                        if _free(cell, "met3", band.enlarged(um(0.4), um(0.4))):
+                            break
+                    else:
+                        raise RuntimeError(f"{dev}: every side of its ring lies under met3")
+                    st = _band_landing(cell, band)
+                    pad = st["met2"]
+                if key == "D" and not _free(cell, "met3", st["met3"].enlarged(um(0.3), um(0.3)), st["met3"]):
+                    raise RuntimeError(f"{dev}: its drain landing would touch other met3")
+                pads.setdefault(net, []).append(pad)
+                name_shape("met2", pad, net)
+                wr.terminal(net, "met3", st["met3"], f"{dev}.{key}{k}")
+            out.landed.add((dev, key))
+    # pins: met4 squares on the nearest left / right edge, at the height of the net's landings
+    pw = um(WIDE_PIN)
+    for net, items in WIDE_NETS.items():
+        if ("pin", "") not in items:
+            continue
+        ys = [t.box.center().y for t in wr.terms[net]]
+        xs = [t.box.center().x for t in wr.terms[net]]
+        y = int(sum(ys) / len(ys)) // 500 * 500
+        right = (net in PINS_RIGHT)
+        x0 = o.right - pw if right else o.left
+        box = kdb.Box(x0, y - pw // 2, x0 + pw, y + pw // 2)
+        P.rect(cell, "met4", box)
+        out.pins[net] = P.pin(cell, "met4", box, net)
+        wr.terminal(net, "met4", box, f"pin.{net}")
+    # obstacles: every met3 / met4 shape already drawn (rails, trunks, landings of other nets), and
+    # the MiM blocks whole (capm keeps unrelated met3 1.34 um away; the plates are met3 / met4)
+    for lay in ("met3", "met4"):
+        it = cell.begin_shapes_rec(P.layer_index(layout, lay))
+        while not it.at_end():
+            wr.obstacle(lay, it.shape().bbox().transformed(it.trans()), None)
+            it.next()
+    for b in out.blocks:
+        if b.kind == "mim":
+            for lay in ("met3", "met4"):
+                wr.obstacle(lay, b.outer, None)
+    # the landings' own met3 were added as obstacles of no net above: drop those duplicates
+    own = {(t.layer, t.box.left, t.box.bottom, t.box.right, t.box.top): t.net for ts in wr.terms.values() for t in ts}
+    wr.shapes = [(l, bx, own.get((l, bx.left, bx.bottom, bx.right, bx.top), n)) for l, bx, n in wr.shapes]
+    wr.route(WIDE_ORDER)
+    wr.draw(cell)
+    return pads
+
+
 def _internal_labels(d: Design, out: Built) -> dict:
     """{net: (layer, box)}: a terminal shape of every net that is neither a pin nor a p-well body
     (those are named by their pins / ring labels)."""
-    named = set(d.pins) | set(EXTRA_PINS) | {w["net"] for w in out.wells}
+    named = set(d.active().pins) | {w["net"] for w in out.wells}
     found = {}
     for n, pl in out.caps.items():
         c = d.caps[n]
@@ -686,8 +845,8 @@ def write_outline(path: Path, b: Built, top: str, gds: Path, dbu: float) -> Path
     data = {"top": top, "gds": gds.name, "dbu_um": dbu,
             "outline_um": [round(v * dbu, 6) for v in (o.left, o.bottom, o.right, o.top)],
             "width_um": round(w, 6), "height_um": round(h, 6), "area_mm2": w * h * 1e-6,
-            "from": f"layout/{Path(__file__).name} placement: the outer guard ring + psdm + EDGE ({EDGE} um)",
-            "wells": b.wells}
+            "from": f"layout/{Path(__file__).name} placement: the outer guard ring + psdm, + EDGE ({EDGE} um) left, right and top (pins)",
+            "wells": b.wells, "rc_ignore": list(RC_IGNORE)}
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path
 

@@ -22,6 +22,13 @@ Schema (every section optional except cell/pins; names are unique across section
                                                               _5p73, res_high_po_0p35 .. _5p73; W from
                                                               the name), L = res_length(M, R)
                 name: [a, b, L]                               (old form: res_xhigh_po_0p35, L in um)
+    bank_caps:  [name, ...]                    capacitors that are NOT part of the layout cell: the
+                                               tuning banks, attached from outside.  `Design.active()`
+                                               is the cell without them: name <cell>_active (ACTIVE_SUFFIX),
+                                               pins = `pins` followed by the banks' nets that are not
+                                               pins yet (first seen over the listed caps, top then
+                                               bottom), parameters = those the remaining caps still
+                                               use.  Absent or empty: no such cell (`active()` raises).
 
 Sizing from the value (kit sky130A, combined models, tt, 27 C):
   * cap_mim_m3_1 (models_capacitors.spice): C = sw_cap_mim_ca (W + dw)(L + dw), dw = sw_cap_mim_dw
@@ -53,6 +60,7 @@ reads one form.
 """
 from __future__ import annotations
 
+import copy
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -62,6 +70,8 @@ import yaml
 from .paths import REPO
 
 FET_MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+#: the cell without its bank capacitors (`bank_caps`) is `<cell>` + this
+ACTIVE_SUFFIX = "_active"
 
 # ---------------------------------------------------------------- kit constants (tt, 27 C)
 MIM_CA = 2e-15          # F/um2, sw_cap_mim_ca (parameters_cap_nom.spice)
@@ -199,9 +209,34 @@ class Design:
     caps: dict[str, Cap] = field(default_factory=dict)
     res: dict[str, Res] = field(default_factory=dict)
     params: dict[str, float] = field(default_factory=dict)  # subckt parameters, yaml order
+    bank_caps: list[str] = field(default_factory=list)     # caps attached from outside (yaml bank_caps)
 
     def names(self) -> list[str]:
         return [*self.fets, *self.caps, *self.res]
+
+    def bank_nets(self) -> list[str]:
+        """The bank caps' nets that are not pins, first seen over bank_caps (top, then bottom)."""
+        out: list[str] = []
+        for n in self.bank_caps:
+            c = self.caps[n]
+            out += [x for x in (c.top, c.bottom) if x not in self.pins and x not in out]
+        return out
+
+    def active(self) -> "Design":
+        """The cell the layout draws: every device but the bank caps; pins = pins + bank_nets();
+        only the parameters its caps still use.  Raises ValueError without bank caps."""
+        if not self.bank_caps:
+            raise ValueError(f"{self.cell}: no bank_caps, so no {self.cell}{ACTIVE_SUFFIX} cell")
+        a = Design(self.cell + ACTIVE_SUFFIX, [*self.pins, *self.bank_nets()])
+        a.fets = copy.deepcopy(self.fets)
+        a.caps = {k: copy.deepcopy(v) for k, v in self.caps.items() if k not in self.bank_caps}
+        a.res = copy.deepcopy(self.res)
+        used = {c.param for c in a.caps.values() if c.param}
+        a.params = {k: v for k, v in self.params.items() if k in used}
+        dangling = [n for n in a.pins if n not in a.nets()]
+        if dangling:
+            raise ValueError(f"{a.cell}: pin(s) {dangling} touch no device of the cell")
+        return a
 
     def nets(self) -> list[str]:
         """Every net a device touches (first-seen order; resistor bodies are vss)."""
@@ -301,6 +336,17 @@ def load(path: Path, overrides: dict | None = None) -> Design:
             errs.append(f"{name}: expected {{a, b, ohm}} or [a, b, L], got {v}")
             continue
         d.res[str(name)] = Res(str(name), str(v[0]), str(v[1]), float(v[2]))
+    bank = y.get("bank_caps") or []
+    if not isinstance(bank, list) or not all(isinstance(b, str) for b in bank):
+        errs.append(f"bank_caps: expected a list of capacitor names, got {bank!r}")
+    else:
+        unknown = [b for b in bank if b not in d.caps]
+        if unknown:
+            errs.append(f"bank_caps: {unknown} are not capacitors of the yaml ({sorted(d.caps)})")
+        elif len(set(bank)) != len(bank):
+            errs.append(f"bank_caps: repeated name in {bank}")
+        else:
+            d.bank_caps = list(bank)
     names = d.names()
     if len({n.lower() for n in names}) != len(names):
         errs.append(f"repeated device name in {names}")

@@ -331,18 +331,23 @@ def main(argv=None) -> int:
     ap.add_argument("--mode", choices=["c", "rc", "both"], default="both")
     ap.add_argument("--out-dir", help="where <top>.pex.spice goes (default build/<top>/)")
     ap.add_argument("--load-check", action="store_true", help="also load each netlist in ngspice")
-    ap.add_argument("--rc-ignore", default="", help="comma-separated nets whose resistance the R+C run leaves out")
+    ap.add_argument("--rc-ignore", default="", help="comma-separated nets whose resistance the R+C run leaves out, or @FILE: "
+                         "the list 'rc_ignore' of a layout.json")
     a = ap.parse_args(argv)
     top = a.top or a.cell
     if not top:
         ap.error("give CELL, or --gds G --top T")
     gds = a.gds or str(BUILD / top / f"{top}.gds")
     modes = ["c", "rc"] if a.mode == "both" else [a.mode]
+    if a.rc_ignore.startswith("@"):          # the list a layout generator wrote (layout.json "rc_ignore")
+        import json
+        ignore = tuple(json.loads(Path(a.rc_ignore[1:]).read_text())["rc_ignore"])
+    else:
+        ignore = tuple(n for n in a.rc_ignore.split(",") if n)
     results = []
     flat = None
     for m in modes:
-        r = pex(gds, top, m, out_dir=a.out_dir, flat_gds=flat,
-                rc_ignore=tuple(n for n in a.rc_ignore.split(",") if n))
+        r = pex(gds, top, m, out_dir=a.out_dir, flat_gds=flat, rc_ignore=ignore)
         if r.ok and flat is None:
             flat = BUILD / top / "pex" / "flatten" / f"{top}_flat.gds"
         if a.load_check:

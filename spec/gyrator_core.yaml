@@ -382,6 +382,8 @@ signoff:
     key: ring
     scope: signoff
     max_licon_gap_um: 1.0     # the longest licon-free stretch of a guard ring (pgflow/ringcheck.py)
+    # cells whose ring check also needs ONE guard ring around the whole cell (the core's outer ring)
+    outer_ring_cells: [gyrator_core_active, gyrator_core_tw]
     needs: [core_layout]
     gate: now
 
@@ -459,6 +461,11 @@ inventory:
     block: inductor core
     item: "full layout of the redesigned core (isolated p-wells, matched pairs), both DRC decks clean, LVS unique with properties, guard ring checked, R+C extraction holding every row (issue 7; the fixed-code core's layout is kept as the sign-off gates' test cell gyrator_core_v1)"
     release: first
+    # Not built while the R+C extraction does not hold the rows (figures.json pex_rc / pex_c beside the
+    # rows; analysis/attempts/).  Drawn and signed off: layout/gyrator_core_active.py with both DRC
+    # decks 0, LVS unique with properties, the rings and the outer guard ring, C-only and R+C
+    # extraction wrapped with C1/C2 and the p-wells' junctions -- tests/test_gyrator_core_active_layout.py,
+    # tests/test_isowell.py, tests/test_postlayout.py, tests/test_warm_maps.py.
     proof: []
   - id: core_zin_benches
     block: inductor core
@@ -471,6 +478,7 @@ inventory:
       - tests/test_maps.py::test_factor_2_swapped_sign_and_missing_twin_fail
       - tests/test_maps.py::test_min_for_max_is_caught
       - tests/test_maps.py::test_alter_equals_instance_parameters_on_the_real_netlist
+      - tests/test_warm_maps.py::test_post_layout_views_are_reported
   - id: core_c2_invariance_bench
     block: inductor core
     item: "bench: Leq invariance over the whole C2 range at every C1 code"
@@ -651,7 +659,8 @@ inventory:
     block: planted faults
     item: M7 W halved fails LVS (property error)
     release: first
-    proof: []   # on the redesigned core's layout (issue 7); gyrator_core_v1 keeps the gate's own test
+    proof:
+      - tests/test_gyrator_core_active_layout.py::test_fault_m7_half_w_fails_lvs_as_a_property_error
   - id: fault_m5_open_invariance
     block: planted faults
     item: M5 drain opened fails the invariance row
@@ -661,7 +670,8 @@ inventory:
     block: planted faults
     item: M5 drain opened fails LVS
     release: first
-    proof: []   # on the redesigned core's layout (issue 7); gyrator_core_v1 keeps the gate's own test
+    proof:
+      - tests/test_gyrator_core_active_layout.py::test_fault_m5_drain_open_fails_lvs
   - id: fault_c2_short_rloss_range
     block: planted faults
     item: a C2 unit shorted fails the Rloss-range row
@@ -686,7 +696,8 @@ inventory:
     block: planted faults
     item: the guard ring missing around the core fails the ring check
     release: first
-    proof: []   # on the redesigned core's layout (issue 7); gyrator_core_v1 keeps the gate's own test
+    proof:
+      - tests/test_gyrator_core_active_layout.py::test_fault_outer_ring_removed_fails_the_ring_check
   - id: fault_ring_missing_mim_array
     block: planted faults
     item: the guard ring missing around the MiM array fails the ring check

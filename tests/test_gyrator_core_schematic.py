@@ -248,8 +248,18 @@ def test_yaml_value_forms(ydesign):
     assert sorted(mos) == ["MCB2", "MCBB", "MCBP"], mos
 
 
+# the changes the layout (issue 7) made to study C's core, each with its reason:
+#   MPIB W 114.29 -> 114.24: W / nf on the 5 nm grid (LVS compares W exactly), 16 x 7.14 = MRB's
+#        finger, so the band-2 mirror is exactly 1:16;
+#   CC1, CC6 plates swapped (bottom plate, which carries the ~57 fF substrate parasitic that the kit
+#        model leaves out, on v3 / v1 instead of g1 / g6): 50 fF on g1 or g6 took the Leq change over
+#        the C2 span from 3.5 to 10 % (analysis/attempts/leq_shift_c2_pct.md)
+LAYOUT_CHANGES = {"MPIB": {"w": 114.24}, "CC1": {"plates_swapped": True}, "CC6": {"plates_swapped": True}}
+
+
 def test_yaml_is_study_c():
-    """design/gyrator_core.yaml is study C's final core (analysis/redesign/c/core_c.py), entry by entry:
+    """design/gyrator_core.yaml is study C's final core (analysis/redesign/c/core_c.py) but for
+    LAYOUT_CHANGES, entry by entry:
     pins, every FET (model, nets, W, L, nf), every coupling (top, bottom, value), every bias resistor
     (nets, ohm), C1 / C2 on v2-v1 / v2-c2s with RS2 = core_c.RS2_OHM from c2s to v3."""
     from analysis.redesign.c import core_c
@@ -257,12 +267,15 @@ def test_yaml_is_study_c():
     assert tuple(d.pins) == core_c.PINS
     assert sorted(d.fets) == sorted(core_c.FETS)
     for n, (model, dn, g, s, b, w, l, nf) in core_c.FETS.items():
+        w = LAYOUT_CHANGES.get(n, {}).get("w", w)
         f = d.fets[n]
         assert ("sky130_fd_pr__" + f.model, f.d, f.g, f.s, f.b, f.w, f.l, f.nf) == (model, dn, g, s, b, w, l, nf), n
     assert sorted([*d.caps, *d.res]) == sorted([*core_c.PASSIVES, "C1", "C2", "RS2"])
     for n, (a, b, v, kind) in core_c.PASSIVES.items():
         if kind == "mim":
             c = d.caps[n]
+            if LAYOUT_CHANGES.get(n, {}).get("plates_swapped"):
+                a, b = b, a
             assert (c.top, c.bottom, c.value, c.param) == (a, b, v, None), n
         else:
             r = d.res[n]
@@ -409,7 +422,7 @@ def test_drawing_check_passes_the_committed_drawing(gen):
 
 def test_drawing_refuses_an_open_route(gen):
     d = gen.load_design()
-    with pytest.raises(ValueError, match=r"CC1\.c0 \(v3\)"):
+    with pytest.raises(ValueError, match=r"CC1\.c1 \(v3\)"):
         gen.layout(d, routes=sch_route_open.plant(gen.ROUTES))          # tests/cases/sch_route_open.py
 
 

@@ -1,13 +1,25 @@
-"""gyrator_core schematic + symbol from design/gyrator_core.yaml (the single source), and the netlists.
+"""gyrator_core schematic + symbol from design/gyrator_core.yaml (the single source), and the netlists;
+the same for gyrator_core_active, the cell the layout draws (every device but the bank caps).
 
-    python xschem/gen_gyrator_core.py                 write xschem/gyrator_core.sch and .sym
+    python xschem/gen_gyrator_core.py                 write xschem/gyrator_core.sch and .sym and
+                                                      xschem/gyrator_core_active.sch and .sym
     python xschem/gen_gyrator_core.py --out-dir DIR   write them into DIR instead (tests: build/...)
     python xschem/gen_gyrator_core.py --netlist       (make netlist) check that the committed
-        .sch/.sym equal what the yaml gives, netlist both variants with pgflow.xschem, finish and
-        check every element against the yaml, then write
-            build/gyrator_core/gyrator_core.lvs.spice   (lvs_netlist 1: what Netgen compares)
-            build/gyrator_core/gyrator_core.sch.spice   (lvs_netlist 0: the .subckt benches include)
-        exits non-zero (and leaves neither file) on any failure.
+        .sch/.sym of both cells equal what the yaml gives, netlist both variants of both cells with
+        pgflow.xschem, finish and check every element against the yaml, check that gyrator_core is
+        gyrator_core_active + C1 + C2 element by element (check_composition), then write
+            build/gyrator_core/gyrator_core.lvs.spice          (lvs_netlist 1: what Netgen compares)
+            build/gyrator_core/gyrator_core.sch.spice          (lvs_netlist 0: the .subckt benches include)
+            build/gyrator_core/gyrator_core_active.lvs.spice   (the layout cell's LVS reference)
+            build/gyrator_core/gyrator_core_active.sch.spice   (its sim netlist: the post-layout
+                                                                wrapper's stand-in, pgflow/postlayout.py)
+        exits non-zero (and leaves none of the four) on any failure.
+
+gyrator_core_active (pgflow.design.Design.active; yaml `bank_caps: [C1, C2]`): every device of the
+yaml except the bank caps, pins = gyrator_core's 12 pins in order followed by v2 v1 c2s (the banks'
+nets), no subckt parameters.  Its drawing is gyrator_core's without C1 / C2 (SHEETS: the same
+placement and routes; v2 / v1 / c2s are wired pins drawn where C1's top and bottom pins and C2's
+bottom pin were), checked by the same check_drawing, check_netlist and the symbol tests.
     python xschem/gen_gyrator_core.py --svg [FILE]    render the committed schematic (xschem batch
         --svg, light colours; then a PNG by Pillow, svg_to_png) into build/gyrator_core/schematic/
         (not committed)
@@ -106,8 +118,8 @@ PLACE: dict[str, tuple[int, int, int, int]] = {
     # trim at v3: MTP sources, MTN sinks
     "MTP": (500, -620, 0, 0), "MTN": (780, -620, 2, 0),
     # v3 -> CC1 -> M1's gate, v1 -> CC6 -> M6's gate, and their bias resistors
-    "CC1": (850, -80, 1, 0), "RB1": (100, 10, 0, 0),
-    "CC6": (1000, -80, 3, 0), "RB6": (1050, 70, 0, 0),
+    "CC1": (850, -80, 3, 0), "RB1": (100, 10, 0, 0),
+    "CC6": (1000, -80, 1, 0), "RB6": (1050, 70, 0, 0),
     # stack B: vdd - M5 - v3 - M9 - v4 - M6 - vss (M9 mirrored: its gate network to the right)
     "M5": (1100, -560, 0, 0), "M9": (1140, -320, 0, 1), "M6": (1100, -80, 0, 0),
     # v2 -> CC9 -> M9's gate; the port divider RT9 / RU9
@@ -162,6 +174,49 @@ TITLES = (
     ("feedback: v3 -> CC1 -> M1,  v1 -> CC6 -> M6,  v2 -> CC9 -> M9,  port -> CC3 -> M3,  v4 -> M7", 200, 140),
     ("bias-line bypass (MOS caps)", -300, 170),
 )
+
+# ------------------------------------------------------------------ the second cell: gyrator_core_active
+#: the cell the layout draws (yaml bank_caps: the tuning banks C1, C2 attach from outside): the same
+#: drawing without the bank caps, their nets v2 / v1 / c2s become wired pins drawn where the caps'
+#: pins were (v2 at C1's top pin, v1 at its bottom pin, c2s at C2's bottom pin)
+ACTIVE_CELL = CELL + _design.ACTIVE_SUFFIX
+#: the caps this drawing leaves out: must be the yaml's bank_caps (load_active_design checks)
+ACTIVE_OMIT = ("C1", "C2")
+ACTIVE_PIN_AT = {**PIN_AT, "v2": (240, -320), "v1": (240, -260), "c2s": (240, -490)}
+#: C1's two pin stubs (what the full drawing derives from C1's pins) become the pins' wires
+ACTIVE_ROUTES = {**ROUTES, "v2": [*ROUTES["v2"], (240, -420, 240, -320)],
+                 "v1": [*ROUTES["v1"], (240, -260, 240, -200)]}
+ACTIVE_TITLES = tuple(
+    ("C1 (v2-v1), C2 (v2-c2s): NOT in this cell (the tuning banks attach at pins v2, v1, c2s), "
+     "RS2 (c2s-v3);  trim MTP / MTN at v3", x, y) if t.startswith("C1 ") else (t, x, y) for t, x, y in TITLES)
+
+
+@dataclass(frozen=True)
+class Sheet:
+    """The drawing tables of one generated cell."""
+    place: dict
+    routes: dict
+    name_at: dict
+    pin_at: dict
+    wired: tuple
+    titles: tuple
+    omit: tuple = ()          # yaml devices this drawing leaves out (the bank caps)
+
+
+SHEETS = {
+    CELL: Sheet(PLACE, ROUTES, NAME_AT, PIN_AT, WIRED_PINS, TITLES),
+    ACTIVE_CELL: Sheet({k: v for k, v in PLACE.items() if k not in ACTIVE_OMIT}, ACTIVE_ROUTES,
+                       {k: v for k, v in NAME_AT.items() if k not in ACTIVE_PIN_AT}, ACTIVE_PIN_AT,
+                       tuple(ACTIVE_PIN_AT), ACTIVE_TITLES, ACTIVE_OMIT),
+}
+
+
+def sheet(d: Design) -> Sheet:
+    if d.cell not in SHEETS:
+        raise ValueError(f"no drawing for cell {d.cell} (drawn: {sorted(SHEETS)})")
+    return SHEETS[d.cell]
+
+
 LABEL_STUB = 20      # length of the wire from a device pin to its supply / bias label
 BODY_LABEL_STUB = 120   # a fet body on a label net: the label clears the symbol's texts
 TIE_OUT = 10         # body tie: how far the wire leaves the body pin before turning to the source
@@ -177,12 +232,32 @@ def fmt(v) -> str:
 
 def label_nets(d: Design) -> list[str]:
     """Nets connected by labels: the supplies and every pin net that is not wired."""
-    return [n for n in d.pins if n not in WIRED_PINS]
+    return [n for n in d.pins if n not in sheet(d).wired]
 
 
 def load_design(path=YAML) -> Design:
     """Read the yaml (pgflow.design) and check what this generator needs on top (raises ValueError)."""
     d = _design.load(path)
+    check_design(d, path)
+    return d
+
+
+def load_active_design(path=YAML) -> Design:
+    """The yaml's cell without its bank caps (pgflow.design.Design.active), checked like load_design;
+    the drawing's left-out caps must be the yaml's bank_caps (raises ValueError)."""
+    d = load_design(path)
+    if sorted(d.bank_caps) != sorted(SHEETS[ACTIVE_CELL].omit):
+        raise ValueError(f"{path}: bank_caps {d.bank_caps} != the caps the {ACTIVE_CELL} drawing leaves out "
+                         f"{list(SHEETS[ACTIVE_CELL].omit)}")
+    a = d.active()
+    check_design(a, path)
+    return a
+
+
+def check_design(d: Design, path) -> None:
+    """What this generator needs of a design on top of pgflow.design (raises ValueError)."""
+    sh = sheet(d)
+    PLACE, ROUTES, NAME_AT, PIN_AT = sh.place, sh.routes, sh.name_at, sh.pin_at
     errs: list[str] = []
     for f in d.fets.values():
         if f.model not in FET_MODELS:
@@ -210,7 +285,6 @@ def load_design(path=YAML) -> Design:
         errs.append(f"name tags: {sorted(named)} != signal nets {sorted(wired)}")
     if errs:
         raise ValueError(f"{path}: " + "; ".join(errs))
-    return d
 
 
 # ------------------------------------------------------------------ geometry
@@ -254,6 +328,7 @@ class Drawing:
     wires: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
     labels: list[tuple[str, int, int, str, int, int]] = field(default_factory=list)  # (sym, x, y, net, rot, flip)
     boxes: dict[str, tuple[int, int, int, int]] = field(default_factory=dict)        # device -> abs box
+    pin_at: dict[str, tuple[int, int]] = field(default_factory=dict)                 # wired pin -> point
 
 
 def _device_pins(d: Design, name: str) -> tuple[str, dict[str, tuple[str, tuple, tuple]]]:
@@ -307,9 +382,10 @@ def _ray_hit(p, u, segs):
 def layout(d: Design, routes: dict | None = None, place: dict | None = None) -> Drawing:
     """Place the devices, derive every stub, tie and label; raises ValueError when a pin cannot
     reach its net's route.  `routes` / `place` replace ROUTES / PLACE (planted drawing faults only)."""
-    routes = ROUTES if routes is None else routes
-    place = PLACE if place is None else place
-    dr = Drawing()
+    sh = sheet(d)
+    routes = sh.routes if routes is None else routes
+    place = sh.place if place is None else place
+    dr = Drawing(pin_at=dict(sh.pin_at))
     lab = set(label_nets(d))
     errs: list[str] = []
     for net, segs in routes.items():
@@ -353,7 +429,7 @@ def layout(d: Design, routes: dict | None = None, place: dict | None = None) -> 
             dr.wires[net].append((*p, int(hit[0]), int(hit[1])))
     if errs:
         raise ValueError("drawing: " + "; ".join(errs))
-    for net, (x, y) in NAME_AT.items():
+    for net, (x, y) in sh.name_at.items():
         dr.labels.append(("devices/lab_wire.sym", x, y, net, 0, 0))
     return dr
 
@@ -382,8 +458,8 @@ def finished_wires(dr: Drawing) -> dict[str, list[tuple[int, int, int, int]]]:
         pts = {(s[0], s[1]) for s in ws} | {(s[2], s[3]) for s in ws}
         pts |= {p.at for p in dr.pins.get(net, [])}
         pts |= {(x, y) for _, x, y, n, _, _ in dr.labels if n == net}
-        if net in PIN_AT:
-            pts.add(PIN_AT[net])
+        if net in dr.pin_at:
+            pts.add(dr.pin_at[net])
         out[net] = _split(ws, pts)
     return out
 
@@ -458,7 +534,7 @@ def check_drawing(d: Design, dr: Drawing) -> list[str]:
     for net in wires:
         if net in lab:
             continue
-        n = sum(1 for lb in dr.labels if lb[3] == net) + (1 if net in PIN_AT else 0)
+        n = sum(1 for lb in dr.labels if lb[3] == net) + (1 if net in dr.pin_at else 0)
         if n != 1:
             bad.append(f"signal net {net} carries {n} name tags (must be 1: connected by wires)")
     return bad
@@ -466,7 +542,7 @@ def check_drawing(d: Design, dr: Drawing) -> list[str]:
 
 # ------------------------------------------------------------------ schematic text
 def _inst_lines(d: Design, name: str) -> list[str]:
-    x, y, rot, flip = PLACE[name]
+    x, y, rot, flip = sheet(d).place[name]
     if name in d.fets:
         f = d.fets[name]
         return [f"C {{sky130_fd_pr/{f.model}.sym}} {x} {y} {rot} {flip} {{name={f.name}",
@@ -487,15 +563,18 @@ def sch_text(d: Design) -> str:
     bad = check_drawing(d, dr)
     if bad:
         raise ValueError("drawing check failed:\n  " + "\n  ".join(bad))
+    sh = sheet(d)
     out = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    out.append(f"T {{{d.cell}: generated by xschem/gen_{d.cell}.py from design/{d.cell}.yaml -- "
+    out.append(f"T {{{d.cell}: generated by xschem/gen_{CELL}.py from design/{CELL}.yaml -- "
                f"do not edit by hand}} {PIN_X} -900 0 0 0.5 0.5 {{}}")
     pars = " ".join(f"{k}={v:g}" for k, v in d.params.items())
-    out.append(f"T {{subckt parameters (defaults): {pars}; fet W = total width (nf fingers); MiM W = L in um "
+    head = (f"subckt parameters (defaults): {pars}" if not sh.omit else
+            f"no subckt parameters ({', '.join(sh.omit)} are outside: pins {', '.join(k for k in sh.pin_at if k not in PIN_AT)})")
+    out.append(f"T {{{head}; fet W = total width (nf fingers); MiM W = L in um "
                f"(C = 2 fF/um2 (W + 0.15)^2); res L in um (W by the model: 0p35 = 0.35 um, RS2 2p85 = 2.85 um)}} {PIN_X} -850 0 0 0.3 0.3 {{}}")
     out.append(f"T {{the R= / C= texts are the kit symbols' own estimates; W / L follow the kit model "
                f"(pgflow/design.py)}} {PIN_X} -820 0 0 0.3 0.3 {{}}")
-    for text, x, y in TITLES:
+    for text, x, y in sh.titles:
         out.append(f"T {{{text}}} {x} {y} 0 0 0.3 0.3 {{}}")
     for net, ws in sorted(finished_wires(dr).items()):
         out += [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for x1, y1, x2, y2 in ws]
@@ -506,9 +585,9 @@ def sch_text(d: Design) -> str:
     out.append(f"T {{pins}} {PIN_X - 20} {PIN_Y0 - 60} 0 0 0.3 0.3 {{}}")
     k = 0
     for i, p in enumerate(d.pins):
-        kind = "iopin" if p in SUPPLIES or p in WIRED_PINS else "ipin"
-        if p in PIN_AT:
-            x, y = PIN_AT[p]
+        kind = "iopin" if p in SUPPLIES or p in sh.wired else "ipin"
+        if p in sh.pin_at:
+            x, y = sh.pin_at[p]
         else:
             x, y = PIN_X, PIN_Y0 + k * PIN_DY
             k += 1
@@ -535,7 +614,7 @@ def sym_text(d: Design) -> str:
     pos["vss"] = (0, h + 20, "bottom")
     for k, p in enumerate(d.pins, start=1):
         x, y, side = pos[p]
-        dirn = "inout" if p in SUPPLIES or p in WIRED_PINS else "in"
+        dirn = "inout" if p in SUPPLIES or p in sheet(d).wired else "in"
         if side == "left":
             out.append(f"L 7 -120 {y} -100 {y} {{}}")
             text = f"T {{{p}}} -95 {y - 6} 0 0 0.2 0.2 {{}}"
@@ -562,6 +641,16 @@ def write(out_dir=SCH_DIR, design: Design | None = None) -> tuple[Path, Path]:
     sch.write_text(sch_text(d))
     sym.write_text(sym_text(d))
     return sch, sym
+
+
+def designs(path=YAML) -> list[Design]:
+    """The cells this generator draws from the yaml: gyrator_core, then gyrator_core_active."""
+    return [load_design(path), load_active_design(path)]
+
+
+def write_all(out_dir=SCH_DIR) -> list[Path]:
+    """.sch/.sym of both cells into out_dir."""
+    return [f for d in designs() for f in write(out_dir, d)]
 
 
 # ------------------------------------------------------------------ netlist finishing and check
@@ -700,35 +789,70 @@ def check_netlist(text: str, d: Design, lvs: bool) -> list[str]:
     return bad
 
 
-def make_netlists(sch_dir=SCH_DIR, out_dir=None) -> int:
-    """`make netlist`: committed source up to date -> both netlists -> finished, checked -> build/<cell>/.
+def bank_line(d: Design, name: str, lvs: bool) -> str:
+    """The element line of capacitor `name` of design `d` exactly as the FINISHED netlist holds it
+    (xschem's rendering of the kit symbol cap_mim_m3_1 with the attributes _inst_lines writes, then
+    finish_netlist): sim `X<name> <top> <bottom> sky130_fd_pr__cap_mim_m3_1 W='<expr>' L='<expr>' MF=1 m=1`
+    (the expression of its parameter, or the number), LVS `... W=<side> L=<side> m=1`.
+    check_composition proves it against xschem's own netlists; pgflow/postlayout.py writes the bank
+    caps C1 / C2 of the post-layout wrapper with it (the same alter paths, the same W/L expressions)."""
+    c = d.caps[name]
+    if lvs:
+        return f"X{c.name} {c.top} {c.bottom} sky130_fd_pr__{CAP_MODEL} W={fmt(c.w)} L={fmt(c.l)} m=1"
+    side = f"'{_design.mim_side_expr(c.param)}'" if c.param else fmt(c.w)
+    return f"X{c.name} {c.top} {c.bottom} sky130_fd_pr__{CAP_MODEL} W={side} L={side} MF=1 m=1"
 
-    sch_dir: where the committed .sch/.sym are (tests point it at a planted copy);
-    out_dir: default build/<cell>/; run folders <out_dir>/gen, xschem_lvs, xschem_sim.
-    """
-    from pgflow.xschem import fresh_run_dir, netlist_sch
-    d = load_design()
-    sch_dir = Path(sch_dir)
-    cb = Path(out_dir) if out_dir else BUILD / d.cell
-    cb.mkdir(parents=True, exist_ok=True)
-    outs = {True: cb / f"{d.cell}.lvs.spice", False: cb / f"{d.cell}.sch.spice"}
-    for o in outs.values():
-        o.unlink(missing_ok=True)
-    fails: list[str] = []
-    gen = fresh_run_dir(cb / "gen")
+
+def check_composition(core_text: str, active_text: str, d: Design, lvs: bool) -> list[str]:
+    """gyrator_core == gyrator_core_active + its bank caps, element by element ([] = it is).
+
+    Both texts are FINISHED netlists of the same variant; d is the full design (load_design).  The
+    active cell's ports are the core's pins followed by the banks' nets; every element line of the
+    core (continuations joined) is an element line of the active cell or a bank line (bank_line, each
+    exactly once in the core), and nothing else: the same names, nets, models and values, each once."""
+    from collections import Counter
+    a = d.active()
+    try:
+        core = spnet.find(spnet.subckts(core_text), d.cell)
+        act = spnet.find(spnet.subckts(active_text), a.cell)
+    except ValueError as e:
+        return [f"unparsable netlist: {e}"]
+    if core is None or act is None:
+        return [f"no .subckt {d.cell if core is None else a.cell}"]
+    bad: list[str] = []
+    if act.ports != a.pins or core.ports != d.pins or act.ports != [*core.ports, *d.bank_nets()]:
+        bad.append(f"ports: {a.cell} {act.ports} != {d.cell} {core.ports} + the banks' nets {d.bank_nets()}")
+    banks = [bank_line(d, n, lvs) for n in d.bank_caps]
+    for b in banks:
+        if core.lines.count(b) != 1:
+            bad.append(f"{d.cell} holds {core.lines.count(b)} of the bank line {b!r} (want 1)")
+    got, want = Counter(core.lines), Counter(act.lines) + Counter(banks)
+    for ln in sorted(set(got) | set(want)):
+        if got[ln] != want[ln]:
+            bad.append(f"{ln.split()[0]}: {got[ln]} x in {d.cell}, {want[ln]} x in {a.cell} + banks: {ln}")
+    return bad
+
+
+def _stale(d: Design, sch_dir: Path, gen: Path) -> list[str]:
+    """A fresh .sch/.sym of d in gen against the committed ones in sch_dir."""
     write(gen, d)
+    fails = []
     for ext in ("sch", "sym"):
         new, old = gen / f"{d.cell}.{ext}", sch_dir / f"{d.cell}.{ext}"
         if not old.is_file() or old.read_bytes() != new.read_bytes():
-            fails.append(f"{old} is not what design/{d.cell}.yaml gives: "
-                         f"run `python xschem/gen_{d.cell}.py` (fresh copy in {new})")
-    if fails:
-        print("\n".join(fails))
-        return 1
+            fails.append(f"{old} is not what design/{CELL}.yaml gives: "
+                         f"run `python xschem/gen_{CELL}.py` (fresh copy in {new})")
+    return fails
+
+
+def _netlists(d: Design, sch_dir: Path, runs: Path) -> tuple[list[str], dict[bool, str]]:
+    """xschem LVS + sim netlists of the committed d.sch, finished and checked -> (fails, {lvs: text})."""
+    from pgflow.xschem import netlist_sch
+    fails: list[str] = []
     staged = {}
     for lvs in (True, False):
         kind = "lvs" if lvs else "sim"
-        r = netlist_sch(sch_dir / f"{d.cell}.sch", lvs=lvs, run_dir=cb / f"xschem_{kind}")
+        r = netlist_sch(sch_dir / f"{d.cell}.sch", lvs=lvs, run_dir=runs / f"xschem_{kind}")
         print(r.summary())
         if not r.ok:
             fails += r.reasons
@@ -739,14 +863,51 @@ def make_netlists(sch_dir=SCH_DIR, out_dir=None) -> int:
             fails.append(f"{kind} netlist: {e}")
             continue
         probs = check_netlist(text, d, lvs)
-        fails += [f"{kind} netlist: {p}" for p in probs]
+        fails += [f"{kind} netlist: {p}" if d.cell == CELL else f"{d.cell} {kind} netlist: {p}" for p in probs]
         staged[lvs] = text
+    return fails, staged
+
+
+def make_netlists(sch_dir=SCH_DIR, out_dir=None) -> int:
+    """`make netlist`: committed sources up to date -> both netlists of both cells -> finished,
+    checked (each against the yaml, and gyrator_core == gyrator_core_active + C1 + C2) -> build/<cell>/.
+
+    sch_dir: where the committed .sch/.sym are (tests point it at a planted copy);
+    out_dir: default build/gyrator_core/; run folders <out_dir>/gen, xschem_lvs, xschem_sim (gyrator_core)
+    and <out_dir>/active/{gen, xschem_lvs, xschem_sim} (gyrator_core_active).  Writes
+    <cell>.lvs.spice and <cell>.sch.spice of both cells into out_dir, all four or none.
+    """
+    from pgflow.xschem import fresh_run_dir
+    d = load_design()
+    a = load_active_design()
+    sch_dir = Path(sch_dir)
+    cb = Path(out_dir) if out_dir else BUILD / d.cell
+    cb.mkdir(parents=True, exist_ok=True)
+    cells = ((d, cb), (a, cb / "active"))
+    outs = {(c.cell, lvs): cb / f"{c.cell}.{'lvs' if lvs else 'sch'}.spice" for c, _ in cells for lvs in (True, False)}
+    for o in outs.values():
+        o.unlink(missing_ok=True)
+    fails: list[str] = []
+    for c, runs in cells:
+        fails += _stale(c, sch_dir, fresh_run_dir(runs / "gen"))
+    if fails:
+        print("\n".join(fails))
+        return 1
+    staged = {}
+    for c, runs in cells:
+        f, staged[c.cell] = _netlists(c, sch_dir, runs)
+        fails += f
+    for lvs in (True, False):
+        if lvs in staged[d.cell] and lvs in staged[a.cell]:
+            probs = check_composition(staged[d.cell][lvs], staged[a.cell][lvs], d, lvs)
+            fails += [f"{'lvs' if lvs else 'sim'} netlists, {d.cell} vs {a.cell} + {d.bank_caps}: {p}" for p in probs]
     if fails:
         print("netlist FAILED:\n  " + "\n  ".join(fails))
         return 1
-    for lvs, text in staged.items():
-        outs[lvs].write_text(text)
-        print(f"wrote {outs[lvs]}")
+    for c, _ in cells:
+        for lvs, text in staged[c.cell].items():
+            outs[(c.cell, lvs)].write_text(text)
+            print(f"wrote {outs[(c.cell, lvs)]}")
     return 0
 
 
@@ -838,9 +999,10 @@ def render(sch=None, out_dir=None) -> tuple[Path, Path]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out-dir", help="write the .sch/.sym here instead of xschem/")
+    ap.add_argument("--out-dir", help="write the .sch/.sym (both cells) here instead of xschem/")
     ap.add_argument("--netlist", action="store_true",
-                    help="check the committed .sch/.sym and write build/<cell>/<cell>.{lvs,sch}.spice")
+                    help="check the committed .sch/.sym of both cells and write "
+                         "build/gyrator_core/<cell>.{lvs,sch}.spice")
     ap.add_argument("--svg", nargs="?", const="", help="render a schematic (default the committed one) under build/")
     a = ap.parse_args(argv)
     if a.netlist:
@@ -849,8 +1011,8 @@ def main(argv=None) -> int:
         svg, png = render(a.svg or None)
         print(f"wrote {svg}\nwrote {png}")
         return 0
-    sch, sym = write(a.out_dir or SCH_DIR)
-    print(f"wrote {sch}\nwrote {sym}")
+    for f in write_all(a.out_dir or SCH_DIR):
+        print(f"wrote {f}")
     return 0
 
 

@@ -72,6 +72,7 @@ from pgflow import ngspice  # noqa: E402
 
 EXIT_OK, EXIT_MISSING, EXIT_INPUT = 0, 1, 2
 VIEW = "schematic"
+VIEWS = ("schematic", "pex_c", "pex_rc")     # figures.json keys: the schematic, C-only and R+C extraction
 RUN_ROOT = D.BUILD / D.CELL / "maps"
 FIGURES_JSON = D.BUILD / D.CELL / "figures.json"
 MAPS_JSON = D.BUILD / D.CELL / "maps.json"
@@ -101,9 +102,17 @@ MARGIN_ROUNDS = 3
 # Also "singular matrix: check node xdut.g9" (seen at tt 1.62 V): the first Newton iteration from
 # the seed at the AC-coupled gates (DC path only through the xhigh_po resistors), after which gmin
 # stepping converges.  Every operating point's supply current is checked against the seed's
-# (IDD_STATE_FRACTION) so a solve that lands elsewhere still fails closed.
+# (IDD_STATE_FRACTION) so a solve that lands elsewhere still fails closed.  The same gates one level
+# down are the same lines: in a post-layout netlist (pgflow/postlayout.py, --netlist) the core's own
+# nets sit inside the extracted active cell, xdut.xactive.g9 (the schematic's lines match as before).
 ALLOW = (r"^Error: \S+, \S+ out of range for \^$", r"^\s*in line b\.xdut\.\S+\.brbody$",
-         r"^Warning: singular matrix:\s+check node xdut\.g[1369]$")
+         r"^Warning: singular matrix:\s+check node xdut\.(?:xactive\.)?g[1369]$")
+# post-layout (warm) runs also tolerate: in the R+C view only the nets are seeded (prepare), so the
+# first Newton pass from the seed fails on the thousands of unseeded sub-nodes and ngspice goes on
+# to true gmin / source stepping, which converge (every point's supply current is still checked
+# against the seed's, check_state); and the kit's pw2dn junction model's own notice about its IKR
+ALLOW_WARM = ALLOW + (r"^Warning: Dynamic gmin stepping failed$",
+                      r"^Warning: xdut\.xactive\.xjunc\d+:diodeint: IKR too small - model effect disabled!$")
 # an operating point drawing less than this share of the seed's (map_op) supply current sits in the
 # core's second DC state (M4 off; seen at ss 1.8 V before the seed: 0.75 against 3.4 mA): fail closed
 IDD_STATE_FRACTION = 0.5
@@ -191,6 +200,51 @@ def grids(codes: dict) -> dict:
         c2s=snap(np.geomspace(codes["c2_min"], codes["c2_max"], N_C2)))
 
 
+BILIN_TOL = 2e-5     # relative misfit of the bilinear Zin(C1, C2) fit at its 9 simulated points
+
+
+def _three(lo: float, hi: float, cmin: float, cmax: float) -> list[float]:
+    """Three sample values spanning [lo, hi] (widened to at least x1.5 apart), inside [cmin, cmax]."""
+    a, b = max(cmin, min(lo, hi / 1.5)), min(cmax, max(hi, lo * 1.5))
+    return snap([a, math.sqrt(a * b), b])
+
+
+def bilinear_fit(rows: list) -> dict:
+    """rows: [(C1, C2, Z)] -> the seven coefficients of Z = (a + b x1 + c x2 + d x1 x2) /
+    (1 + e x1 + f x2 + g x1 x2), x = C / C_ref (the rows' geometric means); fails closed when the
+    rows do not fit it to BILIN_TOL (relative)."""
+    c1s = np.array([r[0] for r in rows])
+    c2s = np.array([r[1] for r in rows])
+    z = np.array([r[2] for r in rows], dtype=complex)
+    r1, r2 = float(np.exp(np.mean(np.log(c1s)))), float(np.exp(np.mean(np.log(c2s))))
+    x1, x2 = c1s / r1, c2s / r2
+    a = np.column_stack([np.ones_like(x1), x1, x2, x1 * x2, -z * x1, -z * x2, -z * x1 * x2]).astype(complex)
+    if len(rows) < 8 or np.linalg.matrix_rank(a) < 7:
+        raise ngspice.NgspiceError(f"bilinear fit: {len(rows)} points of rank {np.linalg.matrix_rank(a)}: too few")
+    coef = np.linalg.lstsq(a, z, rcond=None)[0]
+    fit = dict(coef=coef, ref=(r1, r2))
+    mis = float(np.max(np.abs(bilinear_eval(fit, c1s, c2s) - z) / np.abs(z)))
+    if not mis <= BILIN_TOL:
+        raise ngspice.NgspiceError(f"bilinear fit: misfit {mis:.2e} > {BILIN_TOL:g} (Zin is not bilinear in "
+                                   "C1, C2 here: is the alter still a single capacitor element?)")
+    fit["misfit"] = mis
+    return fit
+
+
+def bilinear_eval(fit: dict, c1, c2):
+    a, b, c, d, e, f, g = fit["coef"]
+    x1, x2 = np.asarray(c1) / fit["ref"][0], np.asarray(c2) / fit["ref"][1]
+    return (a + b * x1 + c * x2 + d * x1 * x2) / (1 + e * x1 + f * x2 + g * x1 * x2)
+
+
+WARM_C1_GRID = 400          # C1 values (geometric over the range) of the trim solve's Leq crossing
+WARM_TRIM_STEP = 20e-6      # the trim solve's first step, A
+WARM_TRIM_ITERS = 4         # at most this many trims per target (each a new operating point)
+WARM_TRIM_TOL_OHM = 0.5     # |Rloss| at the schematic's C2 that ends the trim solve
+WARM_C1 = (0.7, 0.85, 1.0, 1.18, 1.4)   # the local solve's C1 factors around each schematic point
+WARM_SPAN = (0.5, 2.0)                   # its C2 lines: the schematic's span widened by these factors
+
+
 def dense_c2(codes: dict, lo: float | None, hi: float | None) -> list[float]:
     """Geometric over the whole C2 range, plus linear over the span estimate (clipped to it)."""
     xs = list(np.geomspace(codes["c2_min"], codes["c2_max"], N_C2_DENSE))
@@ -233,8 +287,9 @@ class Condition:
     """The runs of one corner / supply; every deck from dut.header and a tests/cases bench."""
 
     def __init__(self, corner: str, supply: str, *, spec: dict, netlist: Path, codes: dict,
-                 root: Path | None = None, faults: dict | None = None):
+                 root: Path | None = None, faults: dict | None = None, warm: dict | None = None):
         self.corner, self.supply, self.spec, self.netlist, self.codes = corner, supply, spec, netlist, codes
+        self.warm = warm          # the schematic's result of this condition: the map grid is local to it
         self.targets, self.span, self.f0 = targets_of(spec)
         self.dut = D.load(netlist)
         self.base_header = self.header = D.header(corner, supply, netlist=netlist, spec=spec)
@@ -255,14 +310,18 @@ class Condition:
         # band 1, -55 uA, "singular matrix" and "Dynamic gmin stepping failed")
         deck = D.render_case(CASE["op"], dict(HEADER=self.header.rstrip("\n"), CODE=code,
                                               IDD="\n".join(D.idd_lines("IDD 0"))), [])
-        r = ngspice.run(deck, self.root / tag, tag, allow=ALLOW)
+        r = ngspice.run(deck, self.root / tag, tag, allow=ALLOW if self.warm is None else ALLOW_WARM)
         self.stats["runs"] += 1
         self.stats["ngspice_s"] += r.elapsed_s
         # the port and the DUT's own nodes only: under KLU a .nodeset on a node without a diagonal
         # matrix element (a pin that only an ideal bench source drives, e.g. vg3 of a stand-in DUT)
         # is refused ("KLU mode cannot create a new element") and the solve fails
+        # In an R+C post-layout view the extracted cell's nets split into sub-nodes (xdut.xactive.v1.t12):
+        # only the nets themselves are seeded (measured: 5177 .nodeset lines made each R+C point 17 s
+        # instead of 1.4 s; the nets alone give the same operating point)
         nodes = {k: v for k, v in r.measures.items()
-                 if "#" not in k and "[" not in k and (k == "in" or k.startswith("xdut."))}
+                 if "#" not in k and "[" not in k and (k == "in" or k.startswith("xdut."))
+                 and not (k.startswith("xdut.xactive.") and "." in k[len("xdut.xactive."):])}
         idd = [ln.split() for ln in r.stdout.splitlines() if ln.startswith("IDD ")]
         if len(nodes) < 2 or not idd or not float(idd[0][2]) > 0:
             raise ngspice.NgspiceError(f"op: no operating point to seed the condition ({len(nodes)} nodes)")
@@ -328,7 +387,8 @@ class Condition:
             if old not in deck:
                 raise ValueError(f"planted fault: {old!r} is not in the {case} deck")
             deck = deck.replace(old, new)
-        r = ngspice.run(deck, self.root / tag, tag, expect_files=list(expect_files), allow=ALLOW)
+        r = ngspice.run(deck, self.root / tag, tag, expect_files=list(expect_files),
+                        allow=ALLOW if self.warm is None else ALLOW_WARM)
         self.stats["runs"] += 1
         self.stats["ngspice_s"] += r.elapsed_s
         self.stats.setdefault("step_s", {})[tag] = round(r.elapsed_s, 1)
@@ -366,6 +426,53 @@ class Condition:
         for k, v in pts.items():
             a = np.array(sorted(v))
             out[k] = (a[:, 0], a[:, 1], a[:, 2])
+        return out, idd
+
+    def zin_lines_bilinear(self, lines: list[tuple[int, float, float, list[float]]], tag: str):
+        """zin_lines for the post-layout (warm) runs, from 9 simulated points per (band, trim).
+
+        C1 and C2 are single capacitor elements (the benches `alter` c.xdut.xc1.c1 / c.xdut.xc2.c1)
+        and leave the operating point alone, so at a fixed band, trim and f0 the input impedance of
+        the linear small-signal network is a bilinear fraction of them:
+            Z = (a + b x1 + c x2 + d x1 x2) / (1 + e x1 + f x2 + g x1 x2),   x = C / C_ref
+        (every element enters the network determinant and its cofactors linearly).  Seven complex
+        coefficients; a 3 x 3 grid of simulated (C1, C2) points spanning the lines asked for fits them
+        by least squares, the two spare points check the fit (BILIN_TOL, fails closed), and every
+        asked point is evaluated from it: 9 ngspice points instead of one per point (an R+C point
+        costs ~1.4 s, its operating point re-solved by every `ac`).  The final points are simulated
+        directly again by the vdrive step (the independent check of every Leq / Rloss figure)."""
+        groups: dict = {}
+        for k, (band, trim, c1, c2s) in enumerate(lines):
+            groups.setdefault((band, trim), []).append(k)
+        cache = self.__dict__.setdefault("bilinear_fits", {})
+        samples, owner = [], []
+        for (band, trim), ks in groups.items():
+            if (band, trim) in cache:
+                continue      # the fit is exact for any C1, C2 at this band and trim: reuse it
+            c1s = [lines[k][2] for k in ks]
+            c2s = [x for k in ks for x in lines[k][3]]
+            g1 = _three(min(c1s), max(c1s), self.codes["c1_min"], self.codes["c1_max"])
+            g2 = _three(min(c2s), max(c2s), self.codes["c2_min"], self.codes["c2_max"])
+            for c1 in g1:
+                samples.append((band, trim, c1, g2))
+                owner.append((band, trim))
+        res, idd = self.zin_lines(samples, tag) if samples else ({}, {})
+        w = 2 * math.pi * self.f0 * 1e-9
+        for key in groups:
+            if key in cache:
+                idd.setdefault(key, cache[key]["idd_mA"])
+                continue
+            rows = [(samples[k][2], c2, r + 1j * l * w) for k, o in enumerate(owner) if o == key
+                    for c2, r, l in zip(*res[k])]
+            cache[key] = dict(bilinear_fit(rows), idd_mA=idd[key])
+        fits = cache
+        out = {}
+        for key, ks in groups.items():
+            for k in ks:
+                band, trim, c1, c2s = lines[k]
+                z = bilinear_eval(fits[key], c1, np.array(sorted(c2s)))
+                out[k] = (np.array(sorted(c2s)), np.real(z), np.imag(z) / w)
+        self.stats["bilinear_points"] = self.stats.get("bilinear_points", 0) + sum(len(x[3]) for x in lines)
         return out, idd
 
     # -- the steps
@@ -463,7 +570,7 @@ class Condition:
                 owner.append((tgt, c1))
         if not lines:
             return pts
-        res, _ = self.zin_lines(lines, tag)
+        res, _ = (self.zin_lines_bilinear if self.warm is not None else self.zin_lines)(lines, tag)
         out = dict(pts)
         for tgt, q in pts.items():
             if q is None or not q["reached"]:
@@ -488,7 +595,7 @@ class Condition:
             q["trim"] = snap([q["trim"]])[0]
             lines.append((q["band"], q["trim"], q["c1"], dense_c2(self.codes, q.get("c2_lo"), q.get("c2_hi"))))
             owner.append(tgt)
-        res, idd = self.zin_lines(lines, tag)
+        res, idd = (self.zin_lines_bilinear if self.warm is not None else self.zin_lines)(lines, tag)
         inv = {}
         raw = {}
         for k, tgt in enumerate(owner):
@@ -555,7 +662,7 @@ class Condition:
         self.check_state("kick", [k["idd_mA_kick"] for k in out.values()])
         return out
 
-    def step_vdrive(self, pts: dict, inv: dict, cps: list) -> tuple[dict, dict]:
+    def step_vdrive(self, pts: dict, inv: dict, cps: list, twin: bool = False):
         items, index, files = [], [], []
         for tgt, q in pts.items():
             v = inv.get(tgt)
@@ -578,7 +685,7 @@ class Condition:
         vals = {k: (str(v) if k.startswith("NPD") else fmt(v)) for k, v in WIDE.items()}
         vals.update(F0=fmt(self.f0), CBLK=fmt(CBLK_VDRIVE))
         r = self.run("vdrive", vals, items, "vdrive", expect_files=files)
-        self.idd_echo(r, "vdrive", len(index))
+        idd_v = self.idd_echo(r, "vdrive", len(index))
         got = {}
         for ln in r.stdout.splitlines():
             f = ln.split()
@@ -589,8 +696,8 @@ class Condition:
         vd: dict = {}
         for i, (tgt, key) in enumerate(index):
             vd.setdefault(tgt, {})[key] = dict(rloss_ohm=got[i][0], leq_nH=got[i][1])
-        srf = {}
-        for i, _ in enumerate(cps):
+        srf, tw = {}, {}
+        for i, (tgt, which, *_rest) in enumerate(cps):
             w, s = r.wrdata(f"vw{i}.txt"), r.wrdata(f"vs{i}.txt")
             zc = w.col("v(in)") / w.col("i(vsns)")
             zf = s.col("v(in)") / s.col("i(vsns)")
@@ -599,10 +706,145 @@ class Condition:
             except B.BenchError as e:
                 srf[i] = None
                 vd.setdefault("errors", []).append(str(e))
-        return vd, srf
+            if twin:
+                tw[i] = twin_verdicts(np.real(w.col("frequency")), zc)
+                k = index.index((tgt, {"0": "0", "hi": "hi"}[which]))
+                tw[i]["idd_mA_kick"] = idd_v[k][0]
+        return (vd, srf, tw) if twin else (vd, srf)
+
+    # -- the post-layout (warm) condition: local to the schematic's final points
+    def warm_start(self) -> dict:
+        """{target: the schematic's final point of this condition} (maps.json "targets")."""
+        got = {}
+        for tgt in self.targets:
+            w = (self.warm.get("targets") or {}).get(f"{tgt:g}")
+            got[tgt] = None if not w or not w.get("point") or not w.get("inv") else dict(
+                band=w["point"]["band"], trim=w["point"]["trim"], c1=w["point"]["c1"],
+                c2_lo=w["inv"]["c2_lo"], c2_0=w["inv"]["c2_0"], c2_hi=w["inv"]["c2_hi"])
+        return got
+
+    def fit_at(self, band: int, trim: float, tag: str) -> dict:
+        """The bilinear Zin(C1, C2) fit at f0 for one band and trim (9 simulated points, cached)."""
+        trim = snap([trim])[0]
+        cache = self.__dict__.setdefault("bilinear_fits", {})
+        if (band, trim) not in cache:
+            c1, c2 = self.codes["c1_min"], self.codes["c2_min"]
+            self.zin_lines_bilinear([(band, trim, c1, [c2]), (band, trim, self.codes["c1_max"],
+                                                              [self.codes["c2_max"]])], tag)
+        return cache[(band, trim)]
+
+    def rloss_at(self, fit: dict, c2: float, l_target: float) -> float | None:
+        """Rloss where Leq = l_target with C2 fixed (C1 solved on a fine geometric grid); None when
+        the C1 range does not reach the target at this C2."""
+        c1s = np.geomspace(self.codes["c1_min"], self.codes["c1_max"], WARM_C1_GRID)
+        z = bilinear_eval(fit, c1s, np.full_like(c1s, c2))
+        leq = np.imag(z) / (2 * math.pi * self.f0) * 1e9
+        for i in range(len(c1s) - 1):
+            a, b = leq[i] - l_target, leq[i + 1] - l_target
+            if a == 0 or a * b < 0:
+                u = a / (a - b)
+                return float(np.real(z[i]) + u * (np.real(z[i + 1]) - np.real(z[i])))
+        return None
+
+    def solve_trim(self, tgt: float, q: dict, c2_ref: float) -> float:
+        """The trim (band fixed) that puts this target's Rloss-0 point back at the schematic's C2:
+        Rloss(trim) at Leq = target and C2 = c2_ref is brought to 0 by the secant rule from the
+        schematic's trim (at most WARM_TRIM_ITERS fits; each a new operating point, 9 points)."""
+        lo, hi = self.codes["trim_min"], self.codes["trim_max"]
+        band = q["band"]
+        t0 = q["trim"]
+        r0 = self.rloss_at(self.fit_at(band, t0, f"trim{tgt:g}_0"), c2_ref, tgt)
+        if r0 is None:
+            return t0
+        if abs(r0) < WARM_TRIM_TOL_OHM:
+            return t0
+        t1 = min(max(t0 + WARM_TRIM_STEP, lo), hi)       # the secant finds the direction
+        for k in range(1, WARM_TRIM_ITERS):
+            r1 = self.rloss_at(self.fit_at(band, t1, f"trim{tgt:g}_{k}"), c2_ref, tgt)
+            if r1 is None or abs(r1) < WARM_TRIM_TOL_OHM or r1 == r0:
+                return t1 if r1 is not None else t0
+            t2 = min(max(t1 - r1 * (t1 - t0) / (r1 - r0), lo), hi)
+            t0, r0, t1 = t1, r1, t2
+        return t1
+
+    def step_local(self, start: dict, tag: str = "local") -> dict:
+        """Per target, at the schematic's band and trim: C2 lines (span_c2 around the schematic's span)
+        at WARM_C1 x the schematic's C1 -> the C1 of the target at Rloss 0 and its span
+        (mapsolve.target_point, as step_fixed on its map); None where no line brackets the target."""
+        lines, owner = [], []
+        for tgt, q in start.items():
+            if q is None:
+                continue
+            c2s = span_c2(self.codes, q["c2_lo"] * WARM_SPAN[0], q["c2_hi"] * WARM_SPAN[1])
+            for k in WARM_C1:
+                c1 = snap([min(max(q["c1"] * k, self.codes["c1_min"]), self.codes["c1_max"])])[0]
+                lines.append((q["band"], q["trim"], c1, c2s))
+                owner.append((tgt, c1))
+        res, _ = self.zin_lines_bilinear(lines, tag)
+        out = {}
+        for tgt, q in start.items():
+            out[tgt] = None
+            if q is None:
+                continue
+            per_c1 = {}
+            for k, (t2, c1) in enumerate(owner):
+                if t2 == tgt:
+                    f = M.line_figures(*res[k], self.span)
+                    if f:
+                        per_c1[c1] = dict(trim=q["trim"], **{a: b for a, b in f.items() if a != "slope"})
+            p = M.target_point(per_c1, tgt)
+            if p is not None:
+                out[tgt] = dict(band=q["band"], reached=True, **p)
+            else:
+                p = M.nearest_point(per_c1, tgt)
+                out[tgt] = None if p is None else dict(band=q["band"], reached=False, **p)
+        return out
+
+    def run_warm(self) -> dict:
+        """The post-layout run: no map and no margin scan -- every target keeps the schematic's band
+        and trim (the schematic's margin scan set it); C1 and the span are solved locally
+        (step_local, then step_c1ref), then the schematic run's own steps (inv, wide, kick, vdrive)
+        and figures.  Far fewer points than run_all (the extracted netlists cost 10-100x a
+        schematic point)."""
+        t0 = time.monotonic()
+        start = self.warm_start()
+        out: dict = dict(corner=self.corner, supply=self.supply, targets_nH=list(self.targets),
+                         span_ohm=self.span, warm_start={f"{t:g}": q for t, q in start.items()})
+        if not any(start.values()):
+            raise InputError("--warm: no schematic point at this condition")
+        # the seed in the highest band any target uses, nearest the middle target (seed_point's rule)
+        top = max(q["band"] for q in start.values() if q)
+        mid = sorted(self.targets)[len(self.targets) // 2]
+        seed = next(q for t, q in sorted(start.items(), key=lambda x: (abs(x[0] - mid), x[0]))
+                    if q and q["band"] == top)
+        self.prepare(band=seed["band"], trim=seed["trim"], tag="op_seed")
+        out["seed"] = dict(band=seed["band"], trim=seed["trim"], idd_mA=self.op["idd_mA"])
+        # the trim: each target's Rloss-0 point back at the schematic's C2 (the extraction's series R
+        # and parasitic C move Rloss by tens of ohms at a fixed code; the C2 range must still hold the
+        # span around it)
+        out["trims"] = {}
+        for tgt, q in start.items():
+            if q is None:
+                continue
+            t = self.solve_trim(tgt, q, q["c2_0"])
+            out["trims"][f"{tgt:g}"] = dict(schematic=q["trim"], post=t)
+            q["trim"] = snap([t])[0]
+        pts = self.step_c1ref(self.step_local(start), "c1ref")
+        out["unreached"] = [f"{t:g}" for t, q in pts.items() if q is None or not q.get("reached")]
+        inv, raw = self.step_inv(pts, "inv")
+        cps = self.check_points(pts, inv)
+        wide = self.step_wide(cps, "wide") if cps else {}
+        final = {}
+        for tgt in start:
+            ws = {cp[1]: wide[i] for i, cp in enumerate(cps) if cp[0] == tgt}
+            final[tgt] = dict(point=pts.get(tgt), inv=inv.get(tgt), line=raw.get(tgt), wide=ws,
+                              cps=[cp for cp in cps if cp[0] == tgt], margin=None, round=0)
+        return self.finish(out, final, t0)
 
     # -- the whole condition
     def run_all(self) -> dict:
+        if self.warm is not None:
+            return self.run_warm()
         t0 = time.monotonic()
         if self.root.is_dir() and self.root.resolve().is_relative_to(RUN_ROOT.resolve()):
             shutil.rmtree(self.root)      # this condition's folders of an earlier run (other step tags)
@@ -648,13 +890,28 @@ class Condition:
                                      c2_lo=v["c2_lo"], c2_0=v["c2_0"], c2_hi=v["c2_hi"], l0=v["l0"])
             out["rounds"].append(dict(margin=margin, redo=sorted(redo)))
             todo = redo
+        return self.finish(out, final, t0)
+
+    def finish(self, out: dict, final: dict, t0: float) -> dict:
+        """The steps after the points are final (kick, vdrive) and the condition's figures."""
         pts = {t: f["point"] for t, f in final.items()}
         inv = {t: f["inv"] for t, f in final.items() if f["inv"] is not None}
         raw = {t: f["line"] for t, f in final.items()}
         cps = [cp for t in sorted(final) for cp in final[t]["cps"]]
         wide = [final[cp[0]]["wide"][cp[1]] for cp in cps]
-        kick = self.step_kick(cps)
-        vd, srf_v = self.step_vdrive(pts, inv, cps)
+        if not cps:      # no target reached (a post-layout view whose Rloss 0 is out of reach)
+            vd, srf_v, kick = {}, {}, {}
+        elif self.warm is None:
+            kick = self.step_kick(cps)
+            vd, srf_v = self.step_vdrive(pts, inv, cps)
+        else:
+            # post-layout views: the 400 ns kick costs 10-100x a schematic's on an extracted netlist
+            # (measured: > 12 min for the 12 transients of one condition on the C-only view), so the
+            # second method of the stability verdicts is the pole fit of the VOLTAGE-driven bench's
+            # Zin (another bench; vdrive already sweeps it at these points) and the supply current's
+            # twin is that bench's operating point at the same code (WARM_TWIN; maps.json "twin")
+            vd, srf_v, kick = self.step_vdrive(pts, inv, cps, twin=True)
+            out["twin"] = WARM_TWIN
         per: dict = {}
         for i, (tgt, which, band, trim, c1, c2) in enumerate(cps):
             c = dict(wide[i], **kick[i], c2=c2, srf_hz_vdrive=srf_v[i])
@@ -714,6 +971,26 @@ def evaluate_wide(f, z, fs, zs, f0: float) -> dict:
         except S.StabilityError as e:
             out[f"fit_{name}"] = None
             out[f"fit_{name}_error"] = str(e)
+    return out
+
+
+WARM_TWIN = ("post-layout views: the stability verdicts' second method is the AAA pole fit of the "
+             "voltage-driven bench's Zin (vdrive), in the kick_* slots; Idd's twin is that bench's "
+             "operating point at the same code")
+
+
+def twin_verdicts(f, z) -> dict:
+    """The kick_* slots of a post-layout point from the voltage-driven bench's Zin: the pole-fit
+    verdicts of Z (open) and 1/(Z + 50) (into 50 ohm) -- another bench than the wide step's."""
+    out = {}
+    for name, h in (("open", z), ("50", 1.0 / (z + S.RLOAD_OHM))):
+        try:
+            v = S.fit_verdict(f, h)
+            out[f"kick_{name}"] = v.stable
+            out[f"kick_{name}_rhp"] = [list(p) for p in v.rhp]
+        except S.StabilityError as e:
+            out[f"kick_{name}"] = None
+            out[f"kick_{name}_error"] = str(e)
     return out
 
 
@@ -849,7 +1126,7 @@ def write_figures(path: Path, results: dict, conds: list, full: bool, meta: dict
             data = json.loads(path.read_text())
         except json.JSONDecodeError:
             raise InputError(f"{path}: unparsable; not overwritten")
-    view = data.setdefault(VIEW, {})
+    view = data.setdefault(meta.get("view", VIEW), {})
     mine = set(M.ALL_FIGURES)
     if full:
         for corner in list(view):
@@ -867,8 +1144,8 @@ def write_figures(path: Path, results: dict, conds: list, full: bool, meta: dict
                 continue
             figs[k] = bool(v) if isinstance(v, (bool, np.bool_)) else float(f"{float(v):.6g}")
     m = data.setdefault("meta", {})
-    m.setdefault("codes", {})[VIEW] = "continuous"
-    m["maps"] = meta
+    m.setdefault("codes", {})[meta.get("view", VIEW)] = "continuous"
+    m["maps" if meta.get("view", VIEW) == VIEW else f"maps_{meta['view']}"] = meta
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
@@ -885,8 +1162,23 @@ def main(argv=None) -> int:
     ap.add_argument("--out", help="maps.json path")
     ap.add_argument("--design", help="design yaml the --netlist was made from (a planted-fault cell of "
                                      f"tests/cases brings its own; default {D.DESIGN_YAML})")
+    ap.add_argument("--view", default=VIEW, help="figures.json key the figures go under (schematic, pex_c, pex_rc)")
+    ap.add_argument("--run-root", help=f"run folders (default {RUN_ROOT})")
+    ap.add_argument("--warm", help="maps.json of the schematic run: the map grid is then local around its "
+                                   "chosen points (post-layout views; pgflow/postlayout.py)")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
+    if a.view not in VIEWS:
+        print(f"maps: input error: --view {a.view}: one of {VIEWS}", file=sys.stderr)
+        return EXIT_INPUT
+    root = Path(a.run_root) if a.run_root else RUN_ROOT
+    warm = None
+    if a.warm:
+        try:
+            warm = json.loads(Path(a.warm).read_text())["conditions"]
+        except (OSError, KeyError, json.JSONDecodeError) as e:
+            print(f"maps: input error: --warm {a.warm}: {e}", file=sys.stderr)
+            return EXIT_INPUT
     if a.design:
         if not a.netlist:
             print("maps: input error: --design needs the --netlist made from it", file=sys.stderr)
@@ -917,7 +1209,13 @@ def main(argv=None) -> int:
 
     def one(cv):
         try:
-            return Condition(*cv, spec=spec, netlist=netlist, codes=codes).run_all()
+            w = None
+            if warm is not None:
+                w = warm.get(f"{cv[0]} {cv[1]} V")
+                if not w or "targets" not in w:
+                    raise InputError(f"--warm: no schematic result for {cv[0]} {cv[1]} V")
+            return Condition(*cv, spec=spec, netlist=netlist, codes=codes,
+                             root=root / f"{cv[0]}_{cv[1].replace('.', 'p')}", warm=w).run_all()
         except Exception as e:  # keep the other conditions; the row says what failed
             return {"error": f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}",
                     "traceback": traceback.format_exc()}
@@ -927,7 +1225,7 @@ def main(argv=None) -> int:
     results = {f"{c} {v} V": r for (c, v), r in zip(conds, res)}
     wall = time.monotonic() - t0
     npts = sum(r.get("stats", {}).get("zin100_points", 0) for r in res)
-    meta = dict(netlist=str(netlist), study_netlist=dut.study, codes=codes, codes_source=codes_src,
+    meta = dict(view=a.view, warm=a.warm, netlist=str(netlist), study_netlist=dut.study, codes=codes, codes_source=codes_src,
                 wall_s=round(wall, 1), workers=workers, zin100_points=npts,
                 s_per_zin100_point=round(wall * workers / npts, 5) if npts else None,
                 date=_dt.datetime.now(_dt.timezone.utc).isoformat(timespec="seconds"))
@@ -958,6 +1256,14 @@ def main(argv=None) -> int:
           f"every other run); figures -> {fig_path}, details -> {out_path}")
     if missing:
         print(f"maps: {len(missing)} figure(s) missing: {missing[:12]}", file=sys.stderr)
+        # a post-layout view whose targets are out of reach (no code gives Rloss 0 at the target Leq,
+        # maps.json "targets": null, "unreached") ran to its end: its missing figures are measured
+        # misses, printed on THE ONE LIST; any run error still fails
+        unreached = warm is not None and not any("error" in r for r in results.values())
+        if unreached:
+            print("maps: post-layout view: the missing figures are targets out of reach (see maps.json)",
+                  file=sys.stderr)
+            return EXIT_OK
         return EXIT_MISSING
     return EXIT_OK
 

@@ -6,5 +6,5 @@ from _netlist_faults import sub_once  # type: ignore  # noqa: E402
 
 
 def plant(text: str) -> str:
-    return sub_once(text, r"^(XCC1 v3 g1 sky130_fd_pr__cap_mim_m3_1 W=)(\S+)",
+    return sub_once(text, r"^(XCC1 g1 v3 sky130_fd_pr__cap_mim_m3_1 W=)(\S+)",
                     lambda m: f"{m.group(1)}{float(m.group(2)) + 0.01:g}")

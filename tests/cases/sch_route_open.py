@@ -1,5 +1,5 @@
 """Drawing fault of the gyrator_core schematic generator: the v3 wire down to CC1 left out of the
-routes, so CC1's bottom plate reaches no wire of v3 (an open).  The generator must refuse to draw."""
+routes, so CC1.s plate on v3 reaches no wire of v3 (an open).  The generator must refuse to draw."""
 from __future__ import annotations
 
 import copy

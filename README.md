@@ -3,7 +3,9 @@
 A tunable gyrator-C bandpass subsystem on sky130A; this release holds its centre, the inductor
 core `gyrator_core` (a CMOS port of the nine-FET active inductor of Leifso, Haslett and McRory),
 redesigned at schematic level (issue 6) so that C1 tunes Leq 40-80 nH and C2 tunes Rloss
-+-10 ohm at every corner with a stable port.  Its layout is the next issue's.
++-10 ohm at every corner with a stable port.  Its layout (issue 7, `gyrator_core_active`: the core
+without C1/C2) is drawn, DRC-clean on both decks and LVS-clean, and extracted; the extracted core does
+not yet hold the rows (analysis/attempts/).
 
 ```sh
 make        # set-up (.venv + requirements.txt), the kit check, and the main job: hand analysis,
@@ -40,7 +42,8 @@ Stack A (MP2 - v2 - M2 - v1 - M1, the follower M3 into v2), stack B (M5 - v3 - M
 between v2 and v1, C2 (in series with RS2 = 400 ohm, res_high_po_2p85) between v2 and v3, and the
 stacked input stage: port - M4 - e - M7 (Zin scales as 1/gm7; M4 drops out).  Every off-ground nfet
 has body = source (isolated p-wells in the layout).  The gates of M1, M6, M9 and M3 are AC-coupled
-(5 pF MiMs, bottom plate on the gate side) from v3, v1, v2 and the port; the port's DC is held by a
+(5 pF MiMs; bottom plate on the gate side for CC3 / CC9, on v3 / v1 for CC1 / CC6, issue 7) from
+v3, v1, v2 and the port; the port's DC is held by a
 slow loop through M9's gate divider (RT9/RU9).  Two per-die codes beside C1/C2: the **band** (pin
 `band`, an nfet switch MSWB that turns on the band-2 current MPIB into node e) and the **trim** (a DC
 current at v3, MTN sinks / MTP feeds, references on `vtn` / `vtp`) that places the floating-capacitor
@@ -65,15 +68,33 @@ bias block must start the core in the live one.
 | `devices/` | gm/ID tables of the kit's FETs at tt/ss/ff, with a VDS axis for the core's devices and a MOS-capacitor table |
 | `design/gyrator_core.yaml` | the core's devices, nets, sizes and code ranges: the single source for the schematic and the benches |
 | `design/gyrator_core_v1.yaml`, `layout/gyrator_core_v1.py`, `xschem/gyrator_core_v1.*` | the first (fixed-code) core, kept as the sign-off gates' realistic test cell (DRC, LVS, ring, area, PEX and their planted faults); it is not the product |
-| `xschem/` | `gyrator_core.sch/.sym`, generated and wired from the yaml by `gen_gyrator_core.py` (which also checks both netlists element by element) |
-| `layout/` | klayout.db primitives of our own (`primitives.py`), the router, the v1 test cell |
-| `pgflow/` | fail-closed tool runners: ngspice, xschem, DRC (KLayout deck + Magic), ring check, LVS (Magic + Netgen), PEX, sign-off, the spec checker, the core's flow (`coreflow.py`); the kit check (`kit.py`, `nokit:`) and CI's tool-version check (`toolcheck.py`) |
+| `xschem/` | `gyrator_core.sch/.sym` and `gyrator_core_active.sch/.sym` (the cell the layout draws: every device but the bank caps C1/C2 of the yaml's `bank_caps`, pins + `v2 v1 c2s`), generated and wired from the yaml by `gen_gyrator_core.py` (which also checks every netlist element by element, and gyrator_core = gyrator_core_active + C1 + C2) |
+| `layout/` | klayout.db primitives of our own (`primitives.py`; `isowell.py`: nfets in isolated p-wells in one deep n-well, dummy poly; `res_poly.py`: res_high_po; `moscap.py`), the routers (`router.py` met1/met2 signals, `wide_router.py` 1.2 um met3/met4 for the low-impedance nets), the core's layout generator `gyrator_core_active.py` (shelves of ringed blocks, supply rails on met3, outer guard ring; layout.json holds the outline, the p-wells' area/perimeter and the nets the R+C extraction leaves out), the v1 test cell |
+| `pgflow/` | fail-closed tool runners: ngspice, xschem, DRC (KLayout deck + Magic), ring check, LVS (Magic + Netgen), PEX, sign-off, the spec checker, the core's flow (`coreflow.py`); the post-layout wrapper (`postlayout.py`: an extracted gyrator_core_active + C1/C2 as the schematic writes them + kit junction diodes, as `.subckt gyrator_core` for the benches' `--netlist`); the kit check (`kit.py`, `nokit:`) and CI's tool-version check (`toolcheck.py`) |
 | `sim/gyrator_core/` | `dut.py` (the one deck header: bias emulation, codes by `alter`), `maps.py` + `mapsolve.py` (the continuous-code maps and every row), `stability.py` (pole fit + kick), `mc.py` (Monte Carlo), `fit_k.py`, `input_level.py` |
 | `spec/gyrator_core.yaml` | every limit, condition, corner/extraction pair, bias pin and the inventory; the checker reads it |
 | `tests/` | pytest; `tests/cases/` holds the benches and planted-fault cells (one cell per file) |
 
 Build output only under `build/` (git-ignored): `build/gyrator_core/{*.spice, figures.json,
 maps.json, mc.json, k_fit.json, input_level.json, model_vs_schematic.json, datasheet.md}`.
+
+## The layout and the post-layout views (issue 7)
+
+`make layout` draws `gyrator_core_active` (`layout/gyrator_core_active.py`), signs it off (both DRC
+decks, the ring check with the outer guard ring, LVS against `xschem/gyrator_core_active.sch` with
+properties, the area against the generator's outline) into the core's `figures.json`, and extracts
+it twice (Magic: C only, and R+C with the supply and bias lines' resistance left out, layout.json
+`rc_ignore`).  `pgflow/postlayout.py` wraps each extraction as `.subckt gyrator_core` with C1/C2 as
+the schematic writes them, the p-wells' `diode_pw2dn` junctions at their drawn area and perimeter
+(Magic extracts none) and 1 Tohm bleeders on floating conductors (the dummy poly).  `make postmaps`
+runs the maps on them with `--warm` (`sim/gyrator_core/maps.py`): the schematic's final points as
+the start, Zin(C1, C2) from a bilinear fit of 9 simulated points per band and trim (exact: C1 and C2
+are single capacitors and leave the operating point alone), the trim re-solved per target, then the
+schematic run's own steps; the stability twin is the pole fit of the voltage-driven bench (a 400 ns
+kick on an extracted netlist costs minutes).  `make test` runs both views at tt 1.8 V; `make
+postmaps` the R+C view at every condition.  The figures go under `pex_c` / `pex_rc` in figures.json
+and are printed beside the rows.  Planted faults on the layout: M5's drain opened and M7 at half W
+fail LVS, the outer guard ring removed fails the ring check (tests/test_gyrator_core_active_layout.py).
 
 ## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
 

@@ -1,0 +1,36 @@
+# Attempts on rows that miss after extraction (issue 7)
+
+One file per spec row that the post-layout views (figures.json `pex_c`, `pex_rc`; `make layout
+postmaps`) miss although the schematic meets it.  Each records what was tried in the layout (and,
+where the layout alone could not do it, in the design), with the figure each attempt reached.
+
+| row | schematic tt 1.8 V | best C-only tt 1.8 V | best R+C tt 1.8 V | file |
+|---|---|---|---|---|
+| leq_shift_c2_pct (<= 10 %) | 3.46 % | 21.1 % | not reached (Rloss 0 out of reach) | [leq_shift_c2_pct.md](leq_shift_c2_pct.md) |
+| srf_GHz (>= 1 GHz) | 1.04 GHz | 0.75 GHz | not reached | [srf_GHz.md](srf_GHz.md) |
+| rloss_low_ohm (<= -10 ohm) / Leq rows at Rloss 0 | -28.95 ohm | -19.2 ohm | Rloss >= +20 ohm at every code | [rloss_rc.md](rloss_rc.md) |
+
+How the post-layout figures are made: `sim/gyrator_core/maps.py --warm` (the schematic maps' final
+points as the start; Zin(C1, C2) from a bilinear fit of 9 simulated points per band and trim, exact
+because C1 and C2 are single capacitors that leave the operating point alone; the trim re-solved so
+that each target's Rloss-0 point sits at the schematic's C2; then the schematic run's own inv / wide /
+vdrive steps).  Run on the schematic it reproduces the full maps' figures (tests/test_warm_maps.py).
+
+Sensitivities measured on the schematic at tt 1.8 V (warm method, codes re-solved), the base being
+Leq change 3.46 %, SRF 1.04 GHz, Rloss -28.95 .. +36.18 ohm:
+
+| 50 fF added at | Leq change % | SRF GHz | | 10 ohm in series with | Leq change % | SRF GHz | Leq min nH |
+|---|---|---|---|---|---|---|---|
+| g1 | 10.09 | 0.99 | | M2 source (v1) | 28.2 | 0.95 | 70.8 (unstable) |
+| g6 | 9.82 | 1.02 | | M5 source (v3) | 37.0 | 1.03 | 75.7 (unstable) |
+| g3 | 3.64 | 0.96 | | M9 source (v4) | 10.3 | 0.88 | 39.6 |
+| in | 3.48 | 0.95 | | M4 source (e) | 4.6 | 1.05 | 39.6 |
+| v1 | 3.92 | 1.05 | | M7 drain (e) | 4.4 | 1.05 | 39.6 |
+| v3 | 3.89 | 1.04 | | M1 drain (v1) | 3.9 | 1.03 | 39.6 |
+| v2 | 3.42 | 1.04 | | M4 drain (port) | 3.5 | 1.04 | 39.6 |
+| v4, e, g9, c2s | <= 3.6 | >= 1.02 | | M6 drain, M9 drain | <= 3.6 | 1.04 | 39.6 |
+
+The core is a cancellation circuit: two gates behind the 5 pF couplings (g1, g6) and the sources of
+the two common-gate stages (M2, M5, whose 1/gm sets the loop gain) are where a few tens of fF or a
+few ohms move the figures most.  The R+C extraction puts 6-8 ohm between the device terminals on v1,
+e, v4 (li columns, contacts, straps; tests/test_gyrator_core_active_layout.py names the nets).

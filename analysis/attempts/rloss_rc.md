@@ -1,0 +1,23 @@
+# Rloss 0 (and every row read at it) on the R+C extraction
+
+With R added (Magic `extresist`; supply and bias lines left out, layout.json `rc_ignore`), no code
+reaches Rloss 0 at 60 nH: at the schematic's 60 nH code Rloss reads +49 ohm, and over the whole C2
+range at 60 nH +24 .. +75 ohm.  The trim (current out of v3, -140 .. +80 uA) moves it by only ~0.12 ohm
+per uA: at +80 uA the lowest is still ~+20 ohm.  So the R+C view gives no figure for the rows read
+at Rloss 0 (Leq min / max, the span, the Leq change, SRF), and the list shows them missing there.
+
+| # | what was tried | Rloss at the 60 nH schematic code (tt 1.8 V, R+C) |
+|---|---|---|
+| 1 | first layout, 0.26 um routes | +89 ohm |
+| 2 | wide met3/met4 routes on in, e, v1..v4, c2s; landings on drain straps and body rings | +49 ohm |
+| 3 | + CC1 / CC6 turned round, landings on the isolated devices' source straps | +49 ohm (trim at +80 uA: >= +20 ohm at every C2) |
+
+Where the resistance is (extracted R between device terminal groups, 1 A in, the other group at 0):
+v1 (M2 source to M1 drain) 7.8 ohm, e (M7 drain to M4 source) 6.1 ohm, v4 and v3 similar, most of it
+in the devices' own li columns and contacts (8 x 23 ohm in parallel on M1's drain) and the straps
+that collect them.  On the schematic 10 ohm in M2's or M5's source alone wrecks every row (README.md).
+
+What is left to try: source / drain columns contacted on both ends and strapped on met2 along the
+fingers (the primitive ties each drain column by one via1 in its middle); M2 and M5 drawn as several
+parallel parts each with its own landing; and in the design, more margin on the common-gate stages
+(larger gm2 / gm5 relative to the source resistance the layout can reach).
