@@ -41,7 +41,7 @@ import klayout.db as kdb
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout import primitives as P  # noqa: E402
 from layout.gyrator_core_v1 import mim_device  # noqa: E402
-from layout.router import Router  # noqa: E402
+from layout.router import Router, edge_pins  # noqa: E402
 from pgflow import design as _design  # noqa: E402
 from pgflow.design import Design  # noqa: E402
 from pgflow.paths import REPO, cell_build  # noqa: E402
@@ -597,49 +597,10 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
     for s in straps:
         name_shape("met1", s, "vss")
         r.terminal("vss", "met1", s, group="vss_rings")
-    it = cell.begin_shapes_rec(P.layer_index(layout, "via"))
-    while not it.at_end():
-        r.cut(it.shape().bbox().transformed(it.trans()))
-        it.next()
-    for lay in ("met1", "met2"):
-        it = cell.begin_shapes_rec(P.layer_index(layout, lay))
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_box() or sh.is_polygon() or sh.is_path():
-                bx = sh.bbox().transformed(it.trans())
-                key = (lay, bx.left, bx.bottom, bx.right, bx.top)
-                if sh.is_box() or sh.polygon.is_box():
-                    r.obstacle(lay, bx, named.get(key))
-                else:
-                    for p in kdb.Region(sh.polygon.transformed(it.trans())).decompose_trapezoids_to_region().each():
-                        r.obstacle(lay, p.bbox(), None)
-            it.next()
-
-    # ---------------- signal pins on the left / right edges, ordered by the height of what they feed
-    pp = um(PIN)
+    r.add_drawn(cell, named)
+    # signal pins on the left / right edges, ordered by the height of what they feed
     pins = [p for p in d.active().pins if p not in ("vdd", "vss") and p not in wide_group]
-    for side in ("left", "right"):
-        names = [p for p in pins if (p in PINS_RIGHT) == (side == "right")]
-        want = {}
-        for p in names:
-            ys = [bx.center().y for t in r.terms.get(p, []) for bx in t.boxes]
-            want[p] = sum(ys) / len(ys) if ys else o.center().y
-        order = sorted(names, key=lambda p: want[p])
-        ys = []
-        for p in order:
-            y = int(want[p]) // 500 * 500
-            if ys and y < ys[-1] + um(2.0):
-                y = ys[-1] + um(2.0)
-            ys.append(y)
-        over = ys[-1] + pp - (o.top - um(3.0)) if ys else 0
-        if over > 0:
-            ys = [y - over // 500 * 500 - 500 for y in ys]
-        for p, y in zip(order, ys):
-            x0 = o.left if side == "left" else o.right - pp
-            box = kdb.Box(x0, y - pp // 2, x0 + pp, y + pp // 2)
-            P.rect(cell, "met2", box)
-            out.pins[p] = P.pin(cell, "met2", box, p)
-            r.terminal(p, "met2", box, f"pin.{p}")
+    out.pins.update(edge_pins(cell, r, o, pins, set(PINS_RIGHT), um(PIN), um(3.0)))
     # names for the internal nets (text only, 68/5 or 69/5): the extraction names them, so the
     # post-layout netlist can be read by net and the R+C extraction can leave out bias lines
     for net, (layer, box) in _internal_labels(d, out).items():

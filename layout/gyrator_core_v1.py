@@ -50,7 +50,7 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout import primitives as P  # noqa: E402
-from layout.router import Router  # noqa: E402
+from layout.router import Router, edge_pins  # noqa: E402
 from pgflow import design as _design  # noqa: E402
 from pgflow.design import Cap, Design, Fet, Res  # noqa: E402,F401
 from pgflow.paths import REPO, cell_build  # noqa: E402
@@ -462,49 +462,10 @@ def draw(layout: kdb.Layout, design: Design | None = None, top: str = TOP,
             name_shape("met2", b, net)
     name_shape("met2", vdd_pad, "vdd")
     name_shape("met2", vss_pad, "vss")
-    it = cell.begin_shapes_rec(P.layer_index(layout, "via"))
-    while not it.at_end():
-        r.cut(it.shape().bbox().transformed(it.trans()))
-        it.next()
-    for lay in ("met1", "met2"):
-        li = P.layer_index(layout, lay)
-        it = cell.begin_shapes_rec(li)
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_box() or sh.is_polygon() or sh.is_path():
-                b = sh.bbox().transformed(it.trans())
-                key = (lay, b.left, b.bottom, b.right, b.top)
-                if sh.is_box() or sh.polygon.is_box():
-                    r.obstacle(lay, b, named.get(key))
-                else:
-                    for p in kdb.Region(sh.polygon.transformed(it.trans())).decompose_trapezoids_to_region().each():
-                        r.obstacle(lay, p.bbox(), None)
-            it.next()
-
+    r.add_drawn(cell, named)
     # signal pins on the left (and right) edge, ordered by the height of what they feed
-    pp = um(PIN)
-    for side in ("left", "right"):
-        names = [p for p in d.pins if p not in ("vdd", "vss") and ((p in PINS_RIGHT) == (side == "right"))]
-        want = {}
-        for p in names:
-            ys = [b.center().y for t in r.terms.get(p, []) for b in t.boxes]
-            want[p] = sum(ys) / len(ys) if ys else outline.center().y
-        order = sorted(names, key=lambda p: want[p])
-        ys = []
-        for p in order:
-            y = int(want[p]) // 500 * 500
-            if ys and y < ys[-1] + um(2.0):
-                y = ys[-1] + um(2.0)
-            ys.append(y)
-        over = ys[-1] + pp - (outline.top - um(1.0)) if ys else 0
-        if over > 0:
-            ys = [y - over // 500 * 500 - 500 for y in ys]
-        for p, y in zip(order, ys):
-            x0 = outline.left if side == "left" else outline.right - pp
-            box = kdb.Box(x0, y - pp // 2, x0 + pp, y + pp // 2)
-            P.rect(cell, "met2", box)
-            out.pins[p] = P.pin(cell, "met2", box, p)
-            r.terminal(p, "met2", box, f"pin.{p}")
+    out.pins.update(edge_pins(cell, r, outline, [p for p in d.pins if p not in ("vdd", "vss")],
+                              set(PINS_RIGHT), um(PIN), um(1.0)))
     missing = [p for p in d.pins if p not in out.pins]
     if missing:
         raise ValueError(f"pins not placed: {missing}")

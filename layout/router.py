@@ -129,6 +129,29 @@ class Router:
         """A via1 cut already in the layout: new vias keep VIA_SPACE from it."""
         self.static_cuts.append(kdb.Box(box))
 
+    def add_drawn(self, cell: kdb.Cell, named: dict) -> None:
+        """Every via1 cut of `cell` (cut) and every met1 / met2 shape (obstacle), each with its net
+        from `named` {(layer, left, bottom, right, top): net} (None: foreign); a non-box polygon goes
+        in as its trapezoids, foreign."""
+        layout = cell.layout()
+        it = cell.begin_shapes_rec(layout.layer(68, 44))
+        while not it.at_end():
+            self.cut(it.shape().bbox().transformed(it.trans()))
+            it.next()
+        for lay, (ln, dt) in (("met1", (68, 20)), ("met2", (69, 20))):
+            it = cell.begin_shapes_rec(layout.layer(ln, dt))
+            while not it.at_end():
+                sh = it.shape()
+                if sh.is_box() or sh.is_polygon() or sh.is_path():
+                    b = sh.bbox().transformed(it.trans())
+                    key = (lay, b.left, b.bottom, b.right, b.top)
+                    if sh.is_box() or sh.polygon.is_box():
+                        self.obstacle(lay, b, named.get(key))
+                    else:
+                        for q in kdb.Region(sh.polygon.transformed(it.trans())).decompose_trapezoids_to_region().each():
+                            self.obstacle(lay, q.bbox(), None)
+                it.next()
+
     def block_area(self, layer: str, box: kdb.Box) -> None:
         """Keep every route off `layer` inside `box` (e.g. met1/met2 under a MiM plate)."""
         l = LAYERS.index(layer)
@@ -554,3 +577,35 @@ class Router:
 
     def report(self) -> dict:
         return {n: {"length_um": r.length / 1000, "vias": r.vias} for n, r in self.results.items()}
+
+
+def edge_pins(cell: kdb.Cell, router: Router, outline: kdb.Box, pins: list[str], right: set,
+              size: int, top_clear: int) -> dict:
+    """Square met2 pins (`size` DBU) on the outline's left / right edge (`right`: the names on the
+    right), each at the mean height of its net's router terminals (2 um apart, kept `top_clear` below
+    the top edge), drawn as pins (primitives.pin) and made router terminals.  {name: pin box}."""
+    from layout import primitives as P
+    out = {}
+    for side in ("left", "right"):
+        names = [p for p in pins if (p in right) == (side == "right")]
+        want = {}
+        for p in names:
+            ys = [b.center().y for t in router.terms.get(p, []) for b in t.boxes]
+            want[p] = sum(ys) / len(ys) if ys else outline.center().y
+        order = sorted(names, key=lambda p: want[p])
+        ys = []
+        for p in order:
+            y = int(want[p]) // 500 * 500
+            if ys and y < ys[-1] + 2000:
+                y = ys[-1] + 2000
+            ys.append(y)
+        over = ys[-1] + size - (outline.top - top_clear) if ys else 0
+        if over > 0:
+            ys = [y - over // 500 * 500 - 500 for y in ys]
+        for p, y in zip(order, ys):
+            x0 = outline.left if side == "left" else outline.right - size
+            box = kdb.Box(x0, y - size // 2, x0 + size, y + size // 2)
+            P.rect(cell, "met2", box)
+            out[p] = P.pin(cell, "met2", box, p)
+            router.terminal(p, "met2", box, f"pin.{p}")
+    return out

@@ -575,16 +575,21 @@ class Condition:
         for tgt, q in pts.items():
             if q is None or not q["reached"]:
                 continue
-            per_c1 = {}
-            for k, (t2, c1) in enumerate(owner):
-                if t2 == tgt:
-                    f = M.line_figures(*res[k], self.span)
-                    if f:
-                        per_c1[c1] = dict(trim=q["trim"], **{a: b for a, b in f.items() if a != "slope"})
+            per_c1 = self.lines_per_c1(res, owner, tgt, q["trim"])
             p = M.target_point(per_c1, tgt)
             if p is not None:
                 out[tgt] = dict(band=q["band"], reached=True, c1_grid=q["c1"], **p)
         return out
+
+    def lines_per_c1(self, res: dict, owner: list, tgt: float, trim: float) -> dict:
+        """{C1: the line's figures (mapsolve.line_figures, slope dropped)} of the lines owned by tgt."""
+        per_c1 = {}
+        for k, (t2, c1) in enumerate(owner):
+            if t2 == tgt:
+                f = M.line_figures(*res[k], self.span)
+                if f:
+                    per_c1[c1] = dict(trim=trim, **{a: b for a, b in f.items() if a != "slope"})
+        return per_c1
 
     def step_inv(self, pts: dict, tag: str = "inv") -> tuple[dict, dict]:
         lines, owner = [], []
@@ -786,12 +791,7 @@ class Condition:
             out[tgt] = None
             if q is None:
                 continue
-            per_c1 = {}
-            for k, (t2, c1) in enumerate(owner):
-                if t2 == tgt:
-                    f = M.line_figures(*res[k], self.span)
-                    if f:
-                        per_c1[c1] = dict(trim=q["trim"], **{a: b for a, b in f.items() if a != "slope"})
+            per_c1 = self.lines_per_c1(res, owner, tgt, q["trim"])
             p = M.target_point(per_c1, tgt)
             if p is not None:
                 out[tgt] = dict(band=q["band"], reached=True, **p)

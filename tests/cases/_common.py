@@ -34,3 +34,19 @@ def cut(cell: kdb.Cell, box: kdb.Box, layers: list[str]) -> None:
         reg = kdb.Region(cell.shapes(li)) - kdb.Region(box)
         cell.shapes(li).clear()
         cell.shapes(li).insert(reg)
+
+
+def open_under(layout: kdb.Layout, cell: kdb.Cell, boxes: list, top: str, what: str) -> tuple[Path, str]:
+    """Flatten `cell`, remove every via1 cut under `boxes` (a drain strap: the drain opened from it),
+    write build/<top>/<top>.gds.  Fails when no cut was there (the fault would not be planted)."""
+    cell.flatten(-1, True)
+    li = P.layer_index(layout, "via")
+    vias = kdb.Region(cell.shapes(li))
+    under = kdb.Region()
+    for b in boxes:
+        under += vias & kdb.Region(b)
+    if under.is_empty():
+        raise RuntimeError(f"no via1 under {what}: the fault would not be planted")
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(vias - under)
+    return write(layout, top)

@@ -4,7 +4,7 @@ flattened into it), so its drain fingers no longer reach the strap and the vdd s
 drain becomes a net of its own while gate and source stay connected."""
 from __future__ import annotations
 
-from _common import P, cell_build, kdb  # type: ignore
+from _common import kdb, open_under  # type: ignore
 
 from layout import gyrator_core_active as G  # noqa: E402
 
@@ -18,20 +18,7 @@ def build():
     b = G.draw(ly, G.load(), top=TOP)
     pl = b.fets[DEVICE][0]
     straps = [bx for bx in pl.boxes(f"{DEVICE}.D", "met2")]
-    cell = b.top
-    cell.flatten(-1, True)
-    li = P.layer_index(ly, "via")
-    vias = kdb.Region(cell.shapes(li))
-    under = kdb.Region()
-    for s in straps:
-        under += vias & kdb.Region(s)
-    if under.is_empty():
-        raise RuntimeError("no via1 under M5's drain strap: the fault would not be planted")
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(vias - under)
-    gds = cell_build(TOP) / f"{TOP}.gds"
-    ly.write(str(gds))
-    return gds, TOP
+    return open_under(ly, b.top, straps, TOP, f"{DEVICE}'s drain strap")
 
 
 if __name__ == "__main__":

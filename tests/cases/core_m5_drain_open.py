@@ -5,7 +5,7 @@ it is routed to: the drain becomes nets of its own while gate and source stay co
 Independent of where the router or the supply straps reach the strap."""
 from __future__ import annotations
 
-from _common import P, cell_build, kdb  # type: ignore
+from _common import kdb, open_under  # type: ignore
 
 from layout import gyrator_core_v1 as G  # noqa: E402
 
@@ -18,20 +18,7 @@ def build():
     ly.dbu = 0.001
     b = G.draw(ly, G.load(), top=TOP)
     straps = [pl.box("D", "met2") for pl in b.fets[DEVICE]]
-    cell = b.top
-    cell.flatten(-1, True)
-    li = P.layer_index(ly, "via")
-    vias = kdb.Region(cell.shapes(li))
-    under = kdb.Region()
-    for s in straps:
-        under += vias & kdb.Region(s)
-    if under.is_empty():
-        raise RuntimeError("no via1 under M5's drain strap: the fault would not be planted")
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(vias - under)
-    gds = cell_build(TOP) / f"{TOP}.gds"
-    ly.write(str(gds))
-    return gds, TOP
+    return open_under(ly, b.top, straps, TOP, f"{DEVICE}'s drain strap")
 
 
 if __name__ == "__main__":
