@@ -286,6 +286,8 @@ def seed_point(chosen: dict, targets) -> dict | None:
 class Condition:
     """The runs of one corner / supply; every deck from dut.header and a tests/cases bench."""
 
+    warm: dict | None = None      # a post-layout run's schematic result (None: the schematic maps)
+
     def __init__(self, corner: str, supply: str, *, spec: dict, netlist: Path, codes: dict,
                  root: Path | None = None, faults: dict | None = None, warm: dict | None = None):
         self.corner, self.supply, self.spec, self.netlist, self.codes = corner, supply, spec, netlist, codes
