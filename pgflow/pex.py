@@ -214,7 +214,8 @@ def shorted_fets(path: Path, top: str) -> int:
     n = 0
     for ln in sub.elements("X"):
         toks = [t for t in ln.split("$")[0].split() if "=" not in t]
-        if "fet_" in toks[-1] and len(toks) >= 6 and toks[1] == toks[3]:
+        # R+C: the drain and source sub-nodes of one net differ (vdd.t12, vdd.t13): compare the nets
+        if "fet_" in toks[-1] and len(toks) >= 6 and toks[1].split(".")[0] == toks[3].split(".")[0]:
             n += 1
     return n
 

@@ -84,10 +84,17 @@ def test_post_layout_views_hold_the_wells_junctions(flow):
     wells = json.loads((BUILD / TOP / "layout.json").read_text())["wells"]
     for view, (_, dst) in postlayout.VIEWS.items():
         text = (BUILD / "gyrator_core" / dst).read_text()
-        lines = [ln for ln in text.splitlines() if ln.startswith(postlayout.JUNCTION_PREFIX)]
-        assert len(lines) == len(wells), view
+        # each junction sits behind a 0 V source on its anode (pgflow/postlayout.py junction_lines)
+        diodes = {ln.split()[1]: ln.split() for ln in text.splitlines() if ln.startswith(postlayout.JUNCTION_PREFIX)}
+        sources = {ln.split()[2]: ln.split()[1] for ln in text.splitlines() if ln.startswith(postlayout.JUNCTION_SOURCE)}
+        assert len(diodes) == len(sources) == len(wells), view
         for w in wells:
-            assert any(f" {w['net']} vdd " in ln and postlayout.PW2DN in ln for ln in lines), (view, w)
+            anode = next(a for a, net in sources.items() if net == w["net"])
+            d = diodes[anode]
+            assert d[2] == "vdd" and d[3] == postlayout.PW2DN, (view, w, d)
+            par = dict(t.split("=", 1) for t in d if "=" in t)
+            assert float(par["area"]) == pytest.approx(w["area_um2"], rel=1e-9), (view, w, d)
+            assert float(par["perim"]) == pytest.approx(w["perim_um"], rel=1e-9), (view, w, d)
 
 
 def test_rc_extraction_has_signal_resistors(flow):
