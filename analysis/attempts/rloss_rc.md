@@ -17,7 +17,26 @@ v1 (M2 source to M1 drain) 7.8 ohm, e (M7 drain to M4 source) 6.1 ohm, v4 and v3
 in the devices' own li columns and contacts (8 x 23 ohm in parallel on M1's drain) and the straps
 that collect them.  On the schematic 10 ohm in M2's or M5's source alone wrecks every row (README.md).
 
+Attribution (attempt 4, `build/gca_try`-style runs, not in the flow): the same layout extracted with
+the resistance of only some nets (Magic `extresist ignore` on the rest), tt 1.8 V, maps --warm:
+
+| resistance extracted on | Rloss 0 at the targets | Leq change | SRF |
+|---|---|---|---|
+| none (C-only view) | reached | 21.1 % | 0.75 GHz |
+| the port `in` only (153 R) | reached but 39.6 nH (38.9 nH at best) | 30.0 % | 0.59 GHz |
+| v4 and e only (3495 R) | reached | 28.0 % | 0.69 GHz |
+| v1 and v3 only: the sources of M2 and M5 (2161 R) | **not reached** (trim to +75..+80 uA) | - | - |
+| the gate nets g1, g3, g6, g9 and v2 (M4's gate) only (2752 R) | **not reached** (trim +35..+68 uA) | - | - |
+| every signal net but v1 and v3 (6401 R) | **not reached** | - | - |
+
+So two things each take Rloss 0 out of reach on their own: the resistance at the sources of the
+two common-gate stages (M2, M5) and the gate resistance of the AC-coupled gates (M6's 20 um poly
+fingers ~200 ohm, M4's gate 63 ohm between its fingers and v2).
+
 What is left to try: source / drain columns contacted on both ends and strapped on met2 along the
 fingers (the primitive ties each drain column by one via1 in its middle); M2 and M5 drawn as several
 parallel parts each with its own landing; and in the design, more margin on the common-gate stages
-(larger gm2 / gm5 relative to the source resistance the layout can reach).
+(larger gm2 / gm5 relative to the source resistance the layout can reach); gates contacted on both
+ends and shorter fingers for M6 / M9 / M1 / M4 (M6's 20 um fingers were chosen for the vbn6
+reference match, analysis/redesign/robust/README.md: that trade has to be made again with the gate
+resistance in it).
