@@ -29,7 +29,6 @@ layout/router.py (met1 horizontal / met2 vertical); the port `in` first.
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import sys
 import time
@@ -40,7 +39,7 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout import primitives as P  # noqa: E402
-from layout.gyrator_core_v1 import mim_device  # noqa: E402
+from layout.gyrator_core_v1 import mim_device, write_cell  # noqa: E402
 from layout.router import Router, edge_pins  # noqa: E402
 from pgflow import design as _design  # noqa: E402
 from pgflow.design import Design  # noqa: E402
@@ -48,7 +47,6 @@ from pgflow.paths import REPO, cell_build  # noqa: E402
 
 TOP = "gyrator_core_active"
 YAML = REPO / "design" / "gyrator_core.yaml"
-OUTLINE_JSON = "layout.json"
 # nets whose resistance the R+C extraction leaves out (written to layout.json "rc_ignore", read by
 # `python -m pgflow.pex ... --rc-ignore @layout.json`): the supplies and the bias lines, DC or
 # AC-grounded by their bypass; their ~120k small resistors (MOS-capacitor fingers, rails) would swamp
@@ -480,8 +478,7 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
                 D = _terms_of(b, pl, n, "D")
                 G = _terms_of(b, pl, n, "G")
                 strap = S[0]
-                dm2 = [t for t in D if t.height() < t.width() and t != D[0]] or D
-                d_m2 = [bx for bx in D][-1]
+                d_m2 = D[-1]                     # the met2 drain strap
                 if f.s == ring_net:
                     ys = (strap.bottom + strap.top) // 2 // 5 * 5
                     yb = (band.bottom + band.top) // 2 // 5 * 5
@@ -561,10 +558,8 @@ def _finish(layout, cell, d, out, trunk_l, trunk_r, route, leave_out_rings, t0):
             for k, pl in enumerate(pls):
                 nets = {"D": f.d, "G": f.g, "S": f.s}
                 for key, net in nets.items():
-                    for bx in _terms_of(b, pl, n, key):
-                        layer = "met2" if (bx in _terms_of(b, pl, n, "D") and bx.height() < bx.width()
-                                           and key == "D" and bx == _terms_of(b, pl, n, "D")[-1]) else "met1"
-                        name_shape(layer, bx, net)
+                    for t in pl.terms[f"{n}.{key}" if b.kind == "iso" else key]:
+                        name_shape(t.layer, t.box, net)
                 if (n, k, "G") not in hand:
                     r.terminal(f.g, "met1", _terms_of(b, pl, n, "G")[0], f"{n}.G{k}")
                 if (n, k, "D") not in hand:
@@ -728,13 +723,12 @@ def _wide_routes(layout, cell, d: Design, out: Built, o: kdb.Box, name_shape) ->
                 name_shape("met2", pad, net)
                 wr.terminal(net, "met3", st["met3"], f"{dev}.{key}{k}")
             out.landed.add((dev, key))
-    # pins: met4 squares on the nearest left / right edge, at the height of the net's landings
+    # pins: met4 squares on the left / right edge (PINS_RIGHT), at the mean height of the net's landings
     pw = um(WIDE_PIN)
     for net, items in WIDE_NETS.items():
         if ("pin", "") not in items:
             continue
         ys = [t.box.center().y for t in wr.terms[net]]
-        xs = [t.box.center().x for t in wr.terms[net]]
         y = int(sum(ys) / len(ys)) // 500 * 500
         right = (net in PINS_RIGHT)
         x0 = o.right - pw if right else o.left
@@ -785,31 +779,18 @@ def _internal_labels(d: Design, out: Built) -> dict:
 def build(out_dir: Path | None = None, yaml_path: Path = YAML, overrides: dict | None = None,
           rules: dict | None = None, top: str = TOP, route: bool = True,
           leave_out_rings: tuple = ()) -> tuple[Path, str, Built]:
+    """GDS + layout.json (gyrator_core_v1.write_cell): the outline, the isolated p-wells' drawn area
+    / perimeter (the post-layout benches add the kit's diode_pw2dn junction of each,
+    pgflow/postlayout.py) and the nets the R+C extraction leaves out (RC_IGNORE)."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     b = draw(layout, load(yaml_path, overrides), top=top, rules=rules, route=route,
              leave_out_rings=leave_out_rings)
-    dd = Path(out_dir) if out_dir else cell_build(top)
-    dd.mkdir(parents=True, exist_ok=True)
-    gds = dd / f"{top}.gds"
-    layout.write(str(gds))
-    write_outline(dd / OUTLINE_JSON, b, top, gds, layout.dbu)
+    gds = write_cell(layout, b, top, out_dir,
+                     f"layout/{Path(__file__).name} placement: the outer guard ring + psdm, + EDGE ({EDGE} um) "
+                     "left, right and top (pins)",
+                     extra={"wells": b.wells, "rc_ignore": list(RC_IGNORE)})
     return gds, top, b
-
-
-def write_outline(path: Path, b: Built, top: str, gds: Path, dbu: float) -> Path:
-    """The generator's own figures beside the GDS: the outline its placement gives (pgflow/signoff.py
-    checks the GDS bounding box against it) and the isolated p-wells' drawn area / perimeter (the
-    post-layout benches add the kit's diode_pw2dn junction of each, pgflow/postlayout.py)."""
-    o = b.outline
-    w, h = o.width() * dbu, o.height() * dbu
-    data = {"top": top, "gds": gds.name, "dbu_um": dbu,
-            "outline_um": [round(v * dbu, 6) for v in (o.left, o.bottom, o.right, o.top)],
-            "width_um": round(w, 6), "height_um": round(h, 6), "area_mm2": w * h * 1e-6,
-            "from": f"layout/{Path(__file__).name} placement: the outer guard ring + psdm, + EDGE ({EDGE} um) left, right and top (pins)",
-            "wells": b.wells, "rc_ignore": list(RC_IGNORE)}
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    return path
 
 
 def main(argv=None) -> int:

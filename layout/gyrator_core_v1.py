@@ -489,26 +489,30 @@ def build(out_dir: Path | None = None, yaml_path: Path = YAML, overrides: dict |
     layout.dbu = 0.001
     b = draw(layout, load(yaml_path, overrides), top=top, rules=rules, route=route,
              leave_out_rings=leave_out_rings)
+    gds = write_cell(layout, b, top, out_dir,
+                     f"layout/{Path(__file__).name} placement: p-tap ring outer boxes + psdm, pfet n-well, "
+                     f"resistors, + EDGE ({EDGE} um) left and right")
+    return gds, top, b
+
+
+def write_cell(layout: kdb.Layout, b, top: str, out_dir: Path | None, source: str,
+               extra: dict | None = None) -> Path:
+    """<out_dir>/<top>.gds (default build/<top>/) and, beside it, the generator's own area figure
+    (OUTLINE_JSON): the outline its placement gives (b.outline; pgflow/signoff.py checks the GDS
+    bounding box against it), `source` saying how it was made, and `extra` keys.  Returns the GDS."""
     dd = Path(out_dir) if out_dir else cell_build(top)
     dd.mkdir(parents=True, exist_ok=True)
     gds = dd / f"{top}.gds"
     layout.write(str(gds))
-    write_outline(dd / OUTLINE_JSON, b, top, gds, layout.dbu)
-    return gds, top, b
-
-
-def write_outline(path: Path, b: Built, top: str, gds: Path, dbu: float) -> Path:
-    """The generator's own area figure beside the GDS: the outline its placement gives
-    (pgflow/signoff.py checks the GDS bounding box against it)."""
+    dbu = layout.dbu
     o = b.outline
     w, h = o.width() * dbu, o.height() * dbu
     data = {"top": top, "gds": gds.name, "dbu_um": dbu,
             "outline_um": [round(v * dbu, 6) for v in (o.left, o.bottom, o.right, o.top)],
             "width_um": round(w, 6), "height_um": round(h, 6), "area_mm2": w * h * 1e-6,
-            "from": f"layout/{Path(__file__).name} placement: p-tap ring outer boxes + psdm, pfet n-well, "
-                    f"resistors, + EDGE ({EDGE} um) left and right"}
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    return path
+            "from": source, **(extra or {})}
+    (dd / OUTLINE_JSON).write_text(json.dumps(data, indent=1) + "\n")
+    return gds
 
 
 def main(argv=None) -> int:

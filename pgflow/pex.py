@@ -249,6 +249,10 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
         raise ValueError("mode is 'c' or 'rc'")
     gds = Path(gds).resolve()
     res = PexResult(gds, top, mode)
+    bad = [n for n in rc_ignore if not re.fullmatch(r"[A-Za-z0-9_]+", n)]
+    if bad:          # each name goes into a Magic command line
+        res.reasons.append(f"rc_ignore: not a net name: {bad}")
+        return res
     base = Path(run_dir) if run_dir else BUILD / top / "pex"
     out_dir = Path(out_dir) if out_dir else cell_build(top)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -277,10 +281,6 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
         return res
     out = rd / f"{top}.spice"
     tcl = MAGIC_PEX_C if mode == "c" else MAGIC_PEX_RC
-    for n in rc_ignore:
-        if not re.fullmatch(r"[A-Za-z0-9_]+", n):
-            res.reasons.append(f"rc_ignore: not a net name: {n!r}")
-            return res
     ignore = "".join(f"extresist ignore {n}\n" for n in rc_ignore)
     rc, console, dt = run_magic(tcl % {"gds": flat_gds, "top": top, "out": out, "sentinel": SENTINEL,
                                        "ignore": ignore},

@@ -371,7 +371,7 @@ def wrap(extracted_spice: Path, active_cell: str, out: Path, junctions=(), c1_de
             cur = st.split()[1]
         elif re.match(r"\.ends\b", low):
             if cur is not None and cur.lower() == active_cell.lower() and jlines:
-                body.append(f"* junctions and floating-node bleeders (pgflow/postlayout.py wrap): area um^2, perim um")
+                body.append("* junctions and floating-node bleeders (pgflow/postlayout.py wrap): area um^2, perim um")
                 body += jlines
             cur = None
         elif cur is None:

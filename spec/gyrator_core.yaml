@@ -698,6 +698,7 @@ inventory:
     release: first
     proof:
       - tests/test_gyrator_core_active_layout.py::test_fault_outer_ring_removed_fails_the_ring_check
+      - tests/test_gyrator_core_active_layout.py::test_fault_outer_ring_gapped_fails_the_ring_check
   - id: fault_ring_missing_mim_array
     block: planted faults
     item: the guard ring missing around the MiM array fails the ring check

@@ -5,8 +5,9 @@ guard ring around the core, the generator's outline) and its extraction; and the
 must fail their gate:
   * the drain of M5 opened   -> LVS (net mismatch);
   * M7 drawn with half its W -> LVS (property error);
-  * the outer guard ring removed -> the ring check's outer-ring ("core") check; every device keeps its
-    own ring, so the same layout passes the per-device check (the outer check is what catches it).
+  * the outer guard ring removed, or cut open -> the ring check's outer-ring ("core") check; every
+    device keeps its own ring, so the same layout passes the per-device check (the outer check is
+    what catches it).
 """
 from __future__ import annotations
 
@@ -21,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import active_m5_drain_open  # noqa: E402
 import active_m7_half  # noqa: E402
+import active_ring_gapped  # noqa: E402
 import active_ring_removed  # noqa: E402
 from layout import gyrator_core_active as G  # noqa: E402
 from pgflow import lvs, netlist, paths, postlayout  # noqa: E402
@@ -130,3 +132,13 @@ def test_fault_outer_ring_removed_fails_the_ring_check(tools):
     assert per_device.ok, per_device.summary()          # every device still has its ring ...
     assert not outer.ok                                 # ... only the outer check catches it
     assert any(r.startswith("core at") for r in outer.reasons), outer.summary()
+
+
+def test_fault_outer_ring_gapped_fails_the_ring_check(tools):
+    """The outer ring cut open (2 um): the outer check finds it open, the per-device check does not
+    look at it; the intact ring passes the same check (test_signoff_rings_and_outer_ring)."""
+    gds, top = active_ring_gapped.build()
+    assert check_rings(gds, top).ok
+    outer = check_rings(gds, top, outer=True)
+    assert not outer.ok
+    assert any(r.startswith("core at") and "open" in r for r in outer.reasons), outer.summary()

@@ -108,3 +108,38 @@ def test_pex_wrong_top_fails(gds):
 def test_pex_missing_gds_fails(kit):
     r = pex.pex(BUILD / "no_such_cell" / "no_such_cell.gds", "no_such_cell", "c")
     assert not r.ok and any("GDS not found" in x for x in r.reasons)
+
+
+# ---- Magic's per-finger warning of a MOS capacitor (drain = source): accepted by COUNT only ----------
+_MOSCAP_NET = """.subckt top a b vss
+X0 vss g vss vss sky130_fd_pr__nfet_01v8 w=10 l=4
+X1 vss.t1 g vss.t2 vss sky130_fd_pr__nfet_01v8 w=10 l=4
+X2 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 a vss 1f
+.ends
+"""
+
+
+@pytest.mark.parametrize("printed,accepted", [(2, True), (1, False), (3, False)])
+def test_shorted_device_warnings_accepted_only_at_their_count(tmp_path, printed, accepted):
+    """Two MOS-capacitor fingers (one with its drain / source on two R+C sub-nodes of one net): a
+    console saying 2 warnings is accepted; 1 or 3 (one short of, one past the fingers) stays a failure."""
+    sp = tmp_path / "top.spice"
+    sp.write_text(_MOSCAP_NET)
+    assert pex.shorted_fets(sp, "top") == 2
+    console = f"top: {printed} warnings\nTotal of {printed} warnings.\n"
+    res = pex.PexResult(gds=tmp_path / "x.gds", top="top", mode="rc")
+    res.reasons = [f"magic printed: top: {printed} warnings", f"magic printed: Total of {printed} warnings.",
+                   "magic printed: something else"]
+    pex.accept_shorted_device_warnings(console, sp, res)
+    left = [r for r in res.reasons if "warnings" in r]
+    assert (not left) == accepted
+    assert "magic printed: something else" in res.reasons        # never dropped
+    assert res.accepted_warnings == (2 if accepted else 0)
+
+
+@pytest.mark.parametrize("name,ok", [("vss_1", True), ("vss; quit", False)])
+def test_rc_ignore_takes_net_names_only(name, ok):
+    r = pex.pex(BUILD / "nowhere.gds", "top", "rc", rc_ignore=(name,))
+    assert not r.ok                                   # no GDS in either case ...
+    assert any(x.startswith("rc_ignore") for x in r.reasons) != ok    # ... the name alone is refused

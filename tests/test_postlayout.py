@@ -419,3 +419,22 @@ def test_maps_operating_point_seed_through_the_wrapper(wrapped_ve):
     for n in ("xdut.v1", "xdut.v2", "xdut.c2s", "xdut.xactive.e", "xdut.xactive.g9", "xdut.xactive.v3"):
         assert f".nodeset v({n})=" in op["nodeset"], n
     assert 0.1 < op["nodes"]["xdut.xactive.e"] < 0.6 and 0.1 < op["nodes"]["xdut.v1"] < 0.7
+
+
+def test_floating_conductors_get_a_bleeder_and_nothing_else():
+    """A node only capacitors touch (a dummy poly stripe) gets one 1 Tohm bleeder to vss; a node a
+    resistor or a device also touches, and a port, get none; a cell without a vss port fails closed."""
+    sub = netlist.subckts(""".subckt act in vss x
+C1 dummy in 1f
+C2 dummy vss 2f
+C3 wired vss 1f
+R1 wired x 10
+X1 in g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C4 g in 1f
+.ends
+""")[0]
+    assert postlayout.floating_nodes(sub) == ["dummy"]
+    assert postlayout.bleeder_lines(sub) == [f"RBLEED1 dummy vss {postlayout.BLEED_OHM:g}"]
+    no_vss = netlist.subckts(".subckt act in gnd\nC1 dummy in 1f\n.ends\n")[0]
+    with pytest.raises(postlayout.WrapError):
+        postlayout.bleeder_lines(no_vss)
