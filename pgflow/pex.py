@@ -23,6 +23,23 @@ Rules the scripts follow (shared notes):
 Checks: Magic's console (sentinel, fatal texts, unknown warning/error lines), the LAST .subckt
 is the top cell, its ports are exactly the GDS pin names (texts on the xx/16 pin layers), it
 holds devices whose W/L are in um, and the count of parasitic capacitors (C elements) > 0.
+
+The R+C netlist's capacitance is rebuilt (rebuild_capacitance): Magic 8.3.629's extresist adds every
+coupling capacitor of a net it splits into sub-nodes to that net's capacitance to the substrate AND
+ext2spice keeps the coupling capacitor itself (Magic issue 550, "extresist converts coupling
+capacitance to substrate capacitance and can double-count preserved coupling caps", open).  Measured
+on gyrator_core_active: each resistive net's capacitance to vss in the R+C netlist equals its TOTAL
+capacitance of the C-only netlist (the port `in`: 284.7 fF against 24.1 fF to vss + 260.5 fF to other
+nets; M1's gate g1: 236.4 against 13.9 fF, the rest its coupling to v3 through CC1), while every
+coupling capacitor is there as well; at the tt 1.8 V code of 60 nH that extra capacitance moved the
+SRF from 1.12 to 0.63 GHz and Rloss by +11 ohm (sim/gyrator_core/view_check.py).  Where extresist
+renames a net (Magic's automatic names: `a_900_7276#` becomes `a_900_7276.n0` ...) the coupling capacitors
+to it are dropped and only their substrate copies are left (the first core, gyrator_core_v1: `in` to
+`a_900_7276#` 87.8 fF in the C-only netlist, none in the R+C one).  So the C-only extraction runs first,
+and the R+C netlist keeps its resistors and devices while its capacitors are replaced by the C-only
+extraction's: a net's capacitance to the substrate spread over its nodes in the proportions Magic gave
+them, each coupling capacitor between the two nets' own nodes.  The raw netlist stays in the run folder
+(<top>.raw.spice); res.undoubled reports, per resistive net, both extractions' figures.
 """
 from __future__ import annotations
 
@@ -90,6 +107,7 @@ class PexResult:
     seconds: dict = field(default_factory=dict)
     run_dir: Path | None = None
     accepted_warnings: int = 0                    # Magic warnings accepted: MOS-capacitor fingers (D = S)
+    undoubled: dict = field(default_factory=dict)  # R+C: per resistive net, the capacitance correction
 
     def summary(self) -> str:
         t = ", ".join(f"{k} {v:.2f} s" for k, v in self.seconds.items())
@@ -205,6 +223,134 @@ def check_pex_netlist(path: Path, top: str, pins: set[str] | None, res: PexResul
         res.reasons.append("R+C netlist holds no resistor")
 
 
+def net_of(node: str) -> str:
+    """The net of a node of an extracted netlist, lower case, as both extractions name it: an extresist
+    sub-node `v1.t62` -> `v1`; Magic's automatic names lose their `#` in the R+C netlist
+    (`a_10260_8990#` in the C-only netlist, `a_10260_8990.n3` in the R+C one) -> `a_10260_8990`."""
+    return node.split(".", 1)[0].lower().rstrip("#")
+
+
+def _cap_fields(ln: str) -> tuple[str, str, str, float]:
+    toks = ln.split("$")[0].split()
+    if len(toks) < 4:
+        raise ValueError(f"unparsable capacitor line: {ln[:80]}")
+    return toks[0], toks[1], toks[2], spice_number(toks[3])
+
+
+def rebuild_capacitance(rc_spice: Path, c_spice: Path, top: str, substrate: str, out: Path) -> dict:
+    """Write `out`: the R+C netlist with its capacitors replaced by the C-only extraction's (module
+    docstring).  Every C-only capacitor between nets A and B is written again:
+      * A resistive, B the substrate net: spread over A's nodes in proportion to the capacitance the
+        R+C netlist puts from each of them to the substrate (Magic's distribution along the net);
+      * otherwise: between A's node and B's node, each the net's own name where the R+C netlist still
+        has it (where Magic kept its coupling capacitors), else the net's node with the most capacitance
+        to the substrate.
+    -> {net: {"rc_to_substrate_fF", "rc_coupling_fF", "c_only_to_substrate_fF", "c_only_coupling_fF"}}
+    for every resistive net; ValueError when the two netlists do not name the same nets."""
+    text = Path(rc_spice).read_text(errors="replace")
+    sub = netlist.subckts(text)[-1]
+    if sub.name.lower() != top.lower():
+        raise ValueError(f"the last .subckt of {rc_spice} is not {top}")
+    csub = netlist.subckts(Path(c_spice).read_text(errors="replace"))[-1]
+    if csub.name.lower() != top.lower():
+        raise ValueError(f"the last .subckt of {c_spice} is not {top}")
+    substrate = substrate.lower()
+    if substrate not in {p.lower() for p in sub.ports}:
+        raise ValueError(f"substrate net {substrate} is not a port of {top}")
+    resistive = {net_of(tok) for ln in sub.elements("R") for tok in ln.split()[1:3]}
+    if not resistive:
+        raise ValueError(f"{rc_spice}: no resistor, not an R+C netlist")
+    nodes: dict[str, set] = {}
+    for ln in sub.lines:
+        for tok in netlist_nodes(ln):
+            nodes.setdefault(net_of(tok), set()).add(tok)
+    for p in sub.ports:
+        nodes.setdefault(net_of(p), set()).add(p)
+    weight: dict[str, dict[str, float]] = {}
+    rc_g: dict[str, float] = {}
+    rc_d: dict[str, float] = {}
+    for ln in sub.elements("C"):
+        _, a, b, v = _cap_fields(ln)
+        na, nb = net_of(a), net_of(b)
+        if na == nb:
+            continue
+        if substrate in (na, nb):
+            node = b if na == substrate else a
+            n = net_of(node)
+            weight.setdefault(n, {})
+            weight[n][node] = weight[n].get(node, 0.0) + v
+            rc_g[n] = rc_g.get(n, 0.0) + v
+        else:
+            for n in (na, nb):
+                rc_d[n] = rc_d.get(n, 0.0) + v
+    sub_node = next((p for p in sub.ports if p.lower() == substrate), substrate)
+
+    def rep(n: str) -> str:
+        have = nodes.get(n)
+        if not have:
+            raise ValueError(f"net {n} of the C-only extraction is not in the R+C netlist")
+        own = [x for x in have if x.lower() == n or x.lower() == n + "#"]
+        if own:
+            return own[0]
+        w = weight.get(n)
+        if w:
+            return max(sorted(w), key=lambda x: w[x])
+        return sorted(have)[0]
+    caps: list[tuple[str, str, float]] = []
+    c_g: dict[str, float] = {}
+    c_d: dict[str, float] = {}
+    for ln in csub.elements("C"):
+        _, a, b, v = _cap_fields(ln)
+        na, nb = net_of(a), net_of(b)
+        if na == nb:
+            continue
+        if substrate in (na, nb):
+            n = nb if na == substrate else na
+            c_g[n] = c_g.get(n, 0.0) + v
+            w = weight.get(n) if n in resistive else None
+            if w and sum(w.values()) > 0:
+                tot = sum(w.values())
+                caps += [(x, sub_node, v * wx / tot) for x, wx in sorted(w.items())]
+            else:
+                caps.append((rep(n), sub_node, v))
+        else:
+            for n in (na, nb):
+                c_d[n] = c_d.get(n, 0.0) + v
+            caps.append((rep(na), rep(nb), v))
+    report = {n: dict(rc_to_substrate_fF=rc_g.get(n, 0.0) * 1e15, rc_coupling_fF=rc_d.get(n, 0.0) * 1e15,
+                      c_only_to_substrate_fF=c_g.get(n, 0.0) * 1e15, c_only_coupling_fF=c_d.get(n, 0.0) * 1e15)
+              for n in sorted(resistive - {substrate})}
+    lines, k, done = [], 0, False
+    for raw in text.splitlines():
+        st = raw.strip()
+        if st[:1] in ("C", "c"):
+            continue
+        if re.match(r"\.ends\b", st, re.I) and not done:
+            lines.append("* capacitance: the C-only extraction's, spread over the R+C nodes (pgflow/pex.py "
+                         "rebuild_capacitance: Magic issue 550)")
+            for a, b, v in caps:
+                if v > 0:
+                    k += 1
+                    lines.append(f"C{k} {a} {b} {v:.6g}")
+            done = True
+        lines.append(raw)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return report
+
+
+def netlist_nodes(line: str) -> list[str]:
+    """The node tokens of one element line of an extracted netlist (R / C: two; X: before the model)."""
+    toks = line.split("$")[0].split()
+    if not toks:
+        return []
+    if toks[0][0] in "RrCc":
+        return toks[1:3]
+    if toks[0][0] in "Xx":
+        pos = [t for t in toks[1:] if "=" not in t]
+        return pos[:-1]
+    return []
+
+
 _WARN_TOTAL = re.compile(r"^(?:\S+: (\d+) warnings|Total of (\d+) warnings\.)$")
 
 
@@ -234,8 +380,11 @@ def accept_shorted_device_warnings(console: str, spice: Path, res: PexResult) ->
         res.accepted_warnings = n
 
 
+SUBSTRATE = "vss"      # the net Magic names the substrate after (the cells' substrate label)
+
+
 def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=None,
-        rc_ignore: tuple = ()) -> PexResult:
+        rc_ignore: tuple = (), substrate: str = SUBSTRATE) -> PexResult:
     """Extract `top` from a flattened copy of `gds`; mode 'c' (C only) or 'rc' (R + C).
 
     rc_ignore: nets whose resistance the R+C run leaves out (`extresist ignore`, one line per net:
@@ -259,6 +408,13 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
     final = out_dir / (f"{top}.pex.spice" if mode == "c" else f"{top}.pex_rc.spice")
     if final.exists():
         final.unlink()   # never leave a stale netlist behind a failed run
+    c_only = out_dir / f"{top}.pex.spice"
+    if mode == "rc" and not c_only.is_file():
+        # the R+C capacitance is corrected against the C-only extraction (undouble_coupling)
+        rc_first = pex(gds, top, "c", out_dir=out_dir, run_dir=run_dir, flat_gds=flat_gds)
+        if not rc_first.ok:
+            res.reasons.append("the C-only extraction the R+C correction needs failed: " + "; ".join(rc_first.reasons))
+            return res
     if not gds.is_file():
         res.reasons.append(f"GDS not found: {gds}")
         return res
@@ -292,6 +448,15 @@ def pex(gds, top: str, mode: str = "c", out_dir=None, run_dir=None, flat_gds=Non
         return res
     check_pex_netlist(out, top, pins, res)
     accept_shorted_device_warnings(console, out, res)
+    if mode == "rc" and not res.reasons:
+        raw = out.with_name(f"{top}.raw.spice")
+        shutil.copyfile(out, raw)
+        try:
+            res.undoubled = rebuild_capacitance(raw, c_only, top, substrate, out)
+            sub = netlist.subckts(out.read_text(errors="replace"))[-1]
+            res.total_cap_fF = sum(_cap_fields(ln)[3] for ln in sub.elements("C")) * 1e15
+        except (ValueError, OSError, IndexError) as e:
+            res.reasons.append(f"R+C capacitance correction: {e}")
     if not res.reasons:
         shutil.copyfile(out, final)
         res.spice = final

@@ -113,6 +113,8 @@ ALLOW = (r"^Error: \S+, \S+ out of range for \^$", r"^\s*in line b\.xdut\.\S+\.b
 # against the seed's, check_state); and the kit's pw2dn junction model's own notice about its IKR
 ALLOW_WARM = ALLOW + (r"^Warning: Dynamic gmin stepping failed$",
                       r"^Warning: xdut\.xactive\.xjunc\d+:diodeint: IKR too small - model effect disabled!$")
+#: the instance of the active cell in a wrapped netlist (pgflow/postlayout.py ACTIVE_INSTANCE), lower case
+PL_ACTIVE_INSTANCE = "xactive"
 # an operating point drawing less than this share of the seed's (map_op) supply current sits in the
 # core's second DC state (M4 off; seen at ss 1.8 V before the seed: 0.75 against 3.4 mA): fail closed
 IDD_STATE_FRACTION = 0.5
@@ -294,6 +296,10 @@ class Condition:
         self.warm = warm          # the schematic's result of this condition: the map grid is local to it
         self.targets, self.span, self.f0 = targets_of(spec)
         self.dut = D.load(netlist)
+        # a wrapped view (an extraction or sch_par around the active cell: pgflow/postlayout.py) carries
+        # the wells' pw2dn junctions and many more nodes: the post-layout runs' tolerated lines
+        self.wrapped = f"\n{PL_ACTIVE_INSTANCE} " in "\n" + Path(netlist).read_text(errors="replace").lower()
+        self.allow = ALLOW_WARM if (warm is not None or self.wrapped) else ALLOW
         self.base_header = self.header = D.header(corner, supply, netlist=netlist, spec=spec)
         self.root = root or RUN_ROOT / f"{corner}_{supply.replace('.', 'p')}"
         # planted faults (tests): {case: (text, replacement)}, the text must occur in the deck
@@ -312,7 +318,7 @@ class Condition:
         # band 1, -55 uA, "singular matrix" and "Dynamic gmin stepping failed")
         deck = D.render_case(CASE["op"], dict(HEADER=self.header.rstrip("\n"), CODE=code,
                                               IDD="\n".join(D.idd_lines("IDD 0"))), [])
-        r = ngspice.run(deck, self.root / tag, tag, allow=ALLOW if self.warm is None else ALLOW_WARM)
+        r = ngspice.run(deck, self.root / tag, tag, allow=self.allow)
         self.stats["runs"] += 1
         self.stats["ngspice_s"] += r.elapsed_s
         # the port and the DUT's own nodes only: under KLU a .nodeset on a node without a diagonal
@@ -390,7 +396,7 @@ class Condition:
                 raise ValueError(f"planted fault: {old!r} is not in the {case} deck")
             deck = deck.replace(old, new)
         r = ngspice.run(deck, self.root / tag, tag, expect_files=list(expect_files),
-                        allow=ALLOW if self.warm is None else ALLOW_WARM)
+                        allow=self.allow)
         self.stats["runs"] += 1
         self.stats["ngspice_s"] += r.elapsed_s
         self.stats.setdefault("step_s", {})[tag] = round(r.elapsed_s, 1)

@@ -1,0 +1,274 @@
+"""The parasitics of gyrator_core_active as a MODEL of the device sizes and the drawing style, fitted on
+the layout's extraction, so that a re-sized schematic carries the parasitics its layout will have.
+
+    model(design, style, landed, landed_design, layout_json) -> (devlines, Parasitics, junctions)
+    python -m pgflow.parasitics --style strapped [--out build/gyrator_core/gyrator_core.sch_par.spice]
+
+What it predicts, and from what:
+
+1. The devices as the layout's fingers (device_lines): every FET of nf fingers becomes nf instances of
+   W/nf (grouped where identical, pgflow/schpar.py group_fingers), each with the drain and source
+   diffusion the primitive (layout/primitives.py _mos) draws: a column between two gates (2 licon_gate +
+   licon wide) is shared, each finger takes half of it (area wf * sd_w / 2, perimeter wf + sd_w), an
+   outer column is the finger's own (area wf * end, perimeter 2 (wf + end)); source columns are the
+   even ones.  Measured on the landed layout's extraction: identical to Magic's ad/as/pd/ps for every
+   finger of every signal FET (tests/test_parasitics.py).
+
+2. The resistance of each net among its terminal groups (pgflow/schpar.py NetR).  The landed layout's
+   extraction gives, per net, the effective resistance omega_AB between every two groups.  A group's
+   part of it is split into the DEVICE-LOCAL resistance (its contacts, its diffusion, its straps: a
+   closed form of the finger geometry and the Magic technology file's sheet and contact resistances,
+   device_r below) and the ROUTE (the rest: the wires between the devices' landings, which the
+   floorplan sets).  The model keeps the landed route and replaces the device-local parts:
+       omega'_AB = omega_AB - local_A(landed) - local_B(landed) + local_A(style, new size) + local_B(...)
+   (the route part floored at ROUTE_FLOOR_OHM), then Kron-reduces omega' to a network (schpar.kron).
+   With the landed style and the landed sizes it returns the extraction's networks exactly.
+
+3. The capacitance between nets: the landed extraction's, per net pair (the routes and the MiM
+   plates do not move with a FET's width; a FET's own capacitance is in its model).
+
+4. The p-well junctions (diode_pw2dn, pgflow/postlayout.py): each isolated device's hole scaled with
+   its diffusion footprint (area with footprint, perimeter with its square root).
+
+Styles (device_r):
+  landed    as layout/primitives.py draws today: licons along every S/D column, li and mcons over them,
+            a met1 column; sources joined by one met1 bar below the diffusion (0.29 um high), drains by a
+            met2 bar at mid-height with ONE via1 per drain column; gates contacted at one end (the poly
+            bar above the diffusion)
+  strapped  issue 14's: every S/D column the same, but both sources and drains on met2 straps over the
+            device with via1 along every column (VIAS_PER_COLUMN), the straps WIDE_STRAP_UM wide and
+            landed at both ends; gates contacted at both ends (a poly bar above and below)
+The contact and sheet resistances are Magic's (sky130A.tech, extract style ngspice: ndc 185, pdc 585,
+pc 152, mcon 9.3, via 4.5 ohm per cut; ndiff 120, pdiff 197, poly 48.2, li 12.8, met1 / met2 0.125 ohm
+per square), the geometry the primitive's rules (layout/primitives.py RULES).
+"""
+from __future__ import annotations
+
+import argparse
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+from . import paths
+from . import postlayout as PL
+from . import schpar as S
+from .design import Design, Fet
+
+# ---- Magic's extraction values (sky130A.tech, "extract" section, style ngspice), ohm
+R_CONTACT = {"n": 185.0, "p": 585.0}      # ndc / pdc, per cut
+R_POLY_CONTACT = 152.0                   # pc
+R_MCON = 9.3
+R_VIA = 4.5
+RSH_DIFF = {"n": 120.0, "p": 197.0}      # ohm / square
+RSH_POLY = 48.2
+RSH_M1 = 0.125
+RSH_M2 = 0.125
+# ---- the drawing styles
+STYLES = ("landed", "strapped")
+VIAS_PER_COLUMN = 2          # strapped: via1 per S/D column (a 5 um column holds many more)
+WIDE_STRAP_UM = 1.0          # strapped: met2 strap width over the device
+S_BAR_UM = 0.29              # landed: the met1 source bar's height (2 m1_mcon_enc1 + mcon)
+D_BAR_UM = 0.26              # landed: the met2 drain strap's height (via + 2 m2_via_enc)
+G_BAR_UM = 0.26              # the met1 gate strap's height
+#: the smallest route part a pair keeps when the device-local parts are swapped (ohm): the landed
+#: split is a model too, and two devices' landings are never closer than one via
+ROUTE_FLOOR_OHM = 0.05
+#: the route part (what is not device-local) of each pair, scaled: the landed routes, or issue 14's
+#: target for the re-drawn layout (wide straps, several landings per terminal, devices that share a
+#: net placed side by side): half the landed route resistance.  It is a budget the next layout must
+#: meet, checked against its own extraction there (pgflow/schpar.py gives the figures per terminal)
+ROUTE_SCALE = {"landed": 1.0, "strapped": 0.5}
+#: the fit of the device-local share per net: alpha in steps of 1 / ALPHA_STEPS
+ALPHA_STEPS = 20
+
+
+class ModelError(ValueError):
+    """The design, the style or the landed parasitics do not give a model."""
+
+
+def _rules() -> dict:
+    sys.path.insert(0, str(paths.REPO))
+    from layout import primitives as P   # noqa: WPS433 (the drawing rules live with the primitives)
+    return {k: v / 1000.0 for k, v in P.RULES.items() if isinstance(v, (int, float))}
+
+
+def geometry(f: Fet) -> dict:
+    """The primitive's finger geometry of FET f (um): wf, sd_w (shared column), end (outer column),
+    contacts per column, column counts, the device's length along its fingers."""
+    r = _rules()
+    wf = f.w / f.nf
+    lc, lg = r["licon"], r["licon_gate"]
+    sd_w = 2 * lg + lc
+    end = max(r["diff_ext"], lg + lc + r["diff_licon_enc"])
+    end = math.ceil(end / 0.005 - 1e-9) * 0.005
+    e = r["diff_licon_enc"]
+    n_c = max(1, int(math.floor((wf - 2 * e - lc) / (lc + r["licon_space"]) + 1e-9)) + 1)
+    n_m = max(1, int(math.floor((wf - r["mcon"]) / (r["mcon"] + r["mcon_space"]) + 1e-9)) + 1)
+    length = 2 * end + f.nf * f.l + (f.nf - 1) * sd_w
+    return dict(wf=wf, sd_w=sd_w, end=end, lg=lg, lc=lc, n_c=n_c, n_m=n_m, length=length,
+                s_cols=f.nf // 2 + 1, d_cols=(f.nf + 1) // 2)
+
+
+def finger_lines(name: str, f: Fet) -> list[S.DevLine]:
+    """The nf finger instances of FET f with the primitive's diffusions (module docstring, 1)."""
+    g = geometry(f)
+    wf, sd_w, end = g["wf"], g["sd_w"], g["end"]
+    model = "sky130_fd_pr__" + f.model
+    out = []
+    for i in range(f.nf):
+        cols = (i, i + 1)
+        sides = {}
+        for c in cols:
+            outer = c in (0, f.nf)
+            a = wf * end if outer else wf * sd_w / 2
+            p = 2 * (wf + end) if outer else wf + sd_w
+            sides["s" if c % 2 == 0 else "d"] = (a, p)
+        (ad, pd), (as_, ps) = sides["d"], sides["s"]
+        tail = (f"{model} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={wf:.6g} l={f.l:.6g}")
+        out.append(S.DevLine(name, ("d", "g", "s", "b"), (f.d.lower(), f.g.lower(), f.s.lower(), f.b.lower()), tail))
+    return out
+
+
+def device_lines(design: Design) -> list[S.DevLine]:
+    """Every element of the active cell as the layout draws it: FETs as fingers, MiMs and resistors
+    as the schematic writes them (one instance each)."""
+    out = []
+    for n, f in design.fets.items():
+        out += finger_lines(n, f)
+    for n, c in design.caps.items():
+        out.append(S.DevLine(n, ("top", "bottom"), (c.top.lower(), c.bottom.lower()),
+                             f"sky130_fd_pr__cap_mim_m3_1 l={c.l:.6g} w={c.w:.6g}"))
+    for n, r in design.res.items():
+        out.append(S.DevLine(n, ("a", "b", "body"), (r.a.lower(), r.b.lower(), "vss"),
+                             f"sky130_fd_pr__{r.model} l={r.l:.6g}"))
+    return S.group_fingers(out)
+
+
+def device_r(f: Fet, role: str, style: str) -> float:
+    """The device-local series resistance of terminal `role` (d, s, g) of FET f in `style` (ohm):
+    from the finger terminals to the device's own strap landing (module docstring)."""
+    if style not in STYLES:
+        raise ModelError(f"style {style!r}: one of {STYLES}")
+    g = geometry(f)
+    k = f.model[0]          # 'n' / 'p'
+    wf, n = g["wf"], f.nf
+    if role in ("d", "s"):
+        cols = g["s_cols"] if role == "s" else g["d_cols"]
+        col = R_CONTACT[k] / g["n_c"] + R_MCON / g["n_m"]
+        spread = RSH_DIFF[k] * (g["lg"] + g["lc"] / 2) / wf / n
+        if style == "landed":
+            if role == "s":
+                strap = RSH_M1 * g["length"] / S_BAR_UM / 3          # one bar, current spread, landed at an end
+            else:
+                strap = R_VIA / cols + RSH_M2 * g["length"] / D_BAR_UM / 3
+        else:
+            strap = R_VIA / (VIAS_PER_COLUMN * cols) + RSH_M2 * g["length"] / WIDE_STRAP_UM / 12
+        return col / cols + spread + strap
+    if role == "g":
+        ends = 3.0 if style == "landed" else 12.0                   # one / both ends contacted
+        finger = RSH_POLY * (wf / f.l) / ends
+        n_pc = max(1, int(g["length"] / 0.34))
+        return finger / n + R_POLY_CONTACT / n_pc + RSH_M1 * g["length"] / G_BAR_UM / 3
+    if role == "b":
+        return 0.0
+    raise ModelError(f"role {role!r}")
+
+
+def _local(design: Design, group: str, style: str) -> float:
+    if group in ("pin", S.CENTRE):
+        return 0.0
+    dev, role = group.rsplit(".", 1)
+    f = design.fets.get(dev)
+    if f is None or f.moscap or role == "b":
+        return 0.0            # MiMs, resistors, bodies, MOS caps: their landed resistance is all route
+    return device_r(f, role, style)
+
+
+def _core(nr: S.NetR, loc: dict, alpha: float) -> dict | None:
+    """omega without alpha x the groups' landed device-local parts, if that is still a network."""
+    pair = {}
+    for key, om in nr.omega.items():
+        a, b = key.split("|")
+        v = om - alpha * (loc[a] + loc[b])
+        if v <= 0:
+            return None
+        pair[(a, b)] = v
+    try:
+        S.kron(list(nr.groups), pair)
+    except S.SchParError:
+        return None
+    return pair
+
+
+def fit_alpha(nr: S.NetR, loc: dict, steps: int = ALPHA_STEPS) -> tuple[float, dict]:
+    """The largest alpha in 1, 1 - 1/steps, ..., 0 for which the landed network less alpha x its
+    device-local parts is still a network (the fit of the device-local formula on the extraction)."""
+    for k in range(steps + 1):
+        alpha = 1.0 - k / steps
+        pair = _core(nr, loc, alpha)
+        if pair is not None:
+            return alpha, pair
+    raise ModelError("internal: alpha 0 must give the landed network back")
+
+
+def model_nets(design: Design, style: str, landed: S.Parasitics, landed_design: Design) -> tuple[dict, dict]:
+    """({net: NetR} of `design` in `style`, {net: alpha}) (module docstring, 2)."""
+    out, alphas = {}, {}
+    for net, nr in landed.nets.items():
+        for g in nr.groups:
+            if g in ("pin", S.CENTRE):
+                continue
+            dev, role = g.rsplit(".", 1)
+            if dev not in design.names():
+                raise ModelError(f"net {net}: the landed group {g} is no device of the design")
+            if role != "b" and S.design_role_net(design, dev, role) != net:
+                raise ModelError(f"net {net}: {g} is on another net in the design")
+        loc0 = {g: _local(landed_design, g, "landed") for g in nr.groups}
+        alpha, core = fit_alpha(nr, loc0)
+        alphas[net] = alpha
+        loc1 = {g: alpha * _local(design, g, style) for g in nr.groups}
+        k = ROUTE_SCALE[style]
+        pair = {(a, b): k * v + loc1[a] + loc1[b] for (a, b), v in core.items()}
+        out[net] = S.net_network(list(nr.groups), pair, net)
+    return out, alphas
+
+
+def model_junctions(design: Design, landed_design: Design, layout_json: Path, nets: dict) -> list[dict]:
+    """The landed wells' junctions, each hole scaled with its member's diffusion footprint."""
+    data = json.loads(Path(layout_json).read_text())
+    out = []
+    for w in data.get("wells") or []:
+        m = w["member"]
+        if m not in design.fets or m not in landed_design.fets:
+            raise ModelError(f"well member {m} is not a FET of both designs")
+        g1, g0 = geometry(design.fets[m]), geometry(landed_design.fets[m])
+        k = (g1["length"] * g1["wf"]) / (g0["length"] * g0["wf"])
+        net = str(w["net"]).lower()
+        anode = S._node(net, m, "b") if net in nets and f"{m}.b" in nets[net].groups else net
+        out.append(dict(model=PL.PW2DN, anode=anode, cathode="vdd", area_um2=float(w["area_um2"]) * k,
+                        perim_um=float(w["perim_um"]) * math.sqrt(k)))
+    return out
+
+
+def model(design: Design, style: str, landed: S.Parasitics, landed_design: Design, layout_json: Path):
+    """(device lines, Parasitics, junctions) of `design` drawn in `style` (module docstring)."""
+    nets, alphas = model_nets(design, style, landed, landed_design)
+    par = S.Parasitics(nets=nets, caps=copy.deepcopy(landed.caps),
+                       source=dict(model="pgflow/parasitics.py", style=style, rc=landed.source.get("rc"),
+                                   c=landed.source.get("c"), alpha=alphas))
+    return device_lines(design), par, model_junctions(design, landed_design, layout_json, par.nets)
+
+
+def write(design: Design, style: str, landed: S.Parasitics, landed_design: Design, layout_json: Path,
+          out: Path) -> Path:
+    lines, par, juncs = model(design, style, landed, landed_design, layout_json)
+    text = S.annotate(lines, par, design, design.pins)
+    act = Path(out).with_name(Path(out).stem + "_active.spice")
+    act.parent.mkdir(parents=True, exist_ok=True)
+    act.write_text(f"* {S.ACTIVE_CELL}: sch_par by the parasitics model, style {style} (pgflow/parasitics.py)\n" + text)
+    try:
+        return PL.wrap(act, S.ACTIVE_CELL, Path(out), junctions=juncs)
+    except PL.WrapError as e:
+        raise ModelError(f"wrap: {e}") from e
