@@ -110,6 +110,9 @@ class Row:
     natural_max: int | None = None
     added_by: str | None = None
     target: Any = None
+    # a reported row of several counts (counts_of): figures <key>_<name>, summing to natural_max
+    counts: tuple[str, ...] = ()
+    on_list: bool = False         # a reported row printed on THE ONE LIST too (gates nothing)
     raw: dict = field(default_factory=dict, repr=False)
 
     @property
@@ -284,6 +287,7 @@ def _parse_row(d: Any, defaults: dict, section: str) -> Row:
     added_by = d.get("added_by")
     if added_by is not None and added_by != "project":
         raise SpecError(f"row {rid}: added_by, when given, is 'project'")
+    counts, on_list = _parse_counts(d, rid, kind, rtype, natural_max)
 
     views = d.get("views") or {}
     corners = d.get("corners") or {}
@@ -293,7 +297,8 @@ def _parse_row(d: Any, defaults: dict, section: str) -> Row:
         id=rid, name=d["name"], kind=kind, unit=d["unit"], type=rtype, key=d["key"],
         scope=scope, gate=gate, brief=d["brief"], minimum=minimum, maximum=maximum,
         equals=equals, needs=tuple(needs), at=str(d.get("at", "")),
-        natural_max=natural_max, added_by=added_by, target=d.get("target"), raw=d,
+        natural_max=natural_max, added_by=added_by, target=d.get("target"), counts=counts,
+        on_list=on_list, raw=d,
     )
     if scope == "condition":
         row.views_binding = _as_tuple(views.get("binding", list(defaults["views_binding"])), VIEWS, "views", rid)
@@ -314,6 +319,25 @@ def _parse_row(d: Any, defaults: dict, section: str) -> Row:
             if k in d:
                 raise SpecError(f"row {rid}: scope {scope} has no {k}")
     return row
+
+
+def _parse_counts(d: dict, rid: str, kind: str, rtype: str, natural_max: int | None) -> tuple[tuple[str, ...], bool]:
+    """`counts: [name, ...]` (a reported count row of several counts, e.g. seeds passing / undecided /
+    failing: figures <key>_<name> that sum to natural_max) and `on_list: true` (a reported row printed
+    on THE ONE LIST too)."""
+    counts = d.get("counts")
+    if counts is not None:
+        if kind != "reported" or rtype != "count":
+            raise SpecError(f"row {rid}: counts: is for a reported row of type count")
+        if not isinstance(counts, list) or len(counts) < 2 or len(set(counts)) != len(counts) \
+                or not all(isinstance(c, str) and c.isidentifier() for c in counts):
+            raise SpecError(f"row {rid}: counts is a list of two or more distinct names")
+        if natural_max is None:
+            raise SpecError(f"row {rid}: a counts row needs natural_max (what its counts sum to)")
+    on_list = d.get("on_list", False)
+    if not isinstance(on_list, bool) or (on_list and kind != "reported"):
+        raise SpecError(f"row {rid}: on_list is true or false, and only a reported row takes it")
+    return tuple(counts or ()), on_list
 
 
 def load_spec(path: str | Path) -> Spec:
@@ -567,6 +591,8 @@ class Result:
             return text
         if self.status == "missing":
             return f"not measured: '{r.key}' missing at {_where_list(self.missing)}"
+        if self.status == "reported" and r.counts:
+            return describe_counts(self)
         if self.status == "reported":
             if not self.samples:
                 return f"not measured ('{r.key}' missing)"
@@ -687,9 +713,54 @@ def worst_sample(row: Row, samples: list[Sample]) -> Sample | None:
     return samples[0]
 
 
+def count_keys(row: Row) -> list[str]:
+    """The figure keys of a counts row: <key>_<name> per count."""
+    return [f"{row.key}_{c}" for c in row.counts]
+
+
+def evaluate_counts(row: Row, figures: dict) -> Result:
+    """A reported counts row at its binding conditions: per condition one sample whose value is
+    {name: count}; a condition missing any count is missing; a count that is not a whole number
+    in 0..natural_max, or counts that do not sum to natural_max, are impossible figures (the
+    checker exits 2: a garbled figure never prints as a count)."""
+    samples: list[Sample] = []
+    missing: list[str] = []
+    problems: list[str] = []
+    for v, c, s in row.binding_conditions():
+        w = where_text(v, c, s)
+        figs = figures.get(v, {}).get(c, {}).get(s, {})
+        if not all(k in figs for k in count_keys(row)):
+            missing.append(w)
+            continue
+        vals = {n: figs[k] for n, k in zip(row.counts, count_keys(row))}
+        bad = [f"'{k}' = {vals[n]!r}" for n, k in zip(row.counts, count_keys(row)) if not value_ok(row, vals[n])[0]]
+        if bad:
+            problems.append(f"{IMPOSSIBLE}: {', '.join(bad)} at {w} (whole counts 0..{row.natural_max})")
+        elif sum(vals.values()) != row.natural_max:
+            problems.append(f"{IMPOSSIBLE}: {'+'.join(_num(x) for x in vals.values())} = "
+                            f"{_num(sum(vals.values()))} at {w}, not {row.natural_max}")
+        samples.append(Sample(w, vals, not bad))
+    return Result(row, "reported", samples[0] if samples else None, samples, missing, problems)
+
+
+def describe_counts(r: Result) -> str:
+    """'75 pass, 2 undecided, 3 fail of 80 at schematic/tt/1.62V'; what is missing, not measured; a
+    garbled figure only its problem (never a score)."""
+    row = r.row
+    parts = [] if r.problems else [f"{', '.join(f'{_num(x)} {n}' for n, x in s.value.items())} of "
+                                   f"{row.natural_max} {row.unit} at {s.where}" for s in r.samples]
+    if r.missing:
+        parts.append(f"not measured: {'/'.join(count_keys(row))} missing at {_where_list(r.missing)}")
+    if r.problems:
+        parts.append("; ".join(r.problems))
+    return "; ".join(parts)
+
+
 def evaluate_row(row: Row, figures: dict, built: set[str] | None = None) -> Result:
     """`built`: the inventory ids built; a row needing an unbuilt item is "needs" (not met),
     whatever figure was taken at the fixed code (kept as samples, printed beside)."""
+    if row.counts:
+        return evaluate_counts(row, figures)
     if row.scope == "condition":
         samples, missing, problems = collect(row, figures, row.views_binding, row.corners_binding)
     else:
@@ -893,7 +964,16 @@ def format_list(report: Report) -> str:
     n = len(report.unmet) + len(report.unbuilt)
     head = f"{LIST_TITLE} ({n} entr{'y' if n == 1 else 'ies'}: {len(report.unmet)} binding rows not met, " \
            f"{len(report.unbuilt)} items not built)"
-    return "\n".join([head, format_unmet(report), format_unbuilt(report), format_next(report)])
+    return "\n".join([head, format_unmet(report), format_unbuilt(report), format_next(report)]
+                     + format_on_list(report))
+
+
+def format_on_list(report: Report) -> list[str]:
+    """Reported rows marked on_list (gate nothing), at the end of THE ONE LIST."""
+    rows = [r for r in report.reported if r.row.on_list]
+    if not rows:
+        return []
+    return [f"{REPORTED_TITLE}, on the list"] + [f"  - {r.row.id}: {r.describe()} | {r.row.brief}" for r in rows]
 
 
 def format_stretch(report: Report) -> str:
@@ -924,7 +1004,7 @@ def format_report(report: Report) -> str:
     parts = [format_list(report), "", format_stretch(report), "", format_reported(report)]
     if report.spec.placeholders:
         parts += ["", "PLACEHOLDERS still to be fixed by the lead: " + ", ".join(report.spec.placeholders)]
-    known = {r.key for r in report.spec.rows}
+    known = {r.key for r in report.spec.rows} | {k for r in report.spec.rows for k in count_keys(r)}
     extra = sorted({n for v in VIEWS for c in report.figures.get(v, {}).values()
                     for sfigs in c.values() for n in sfigs if n not in known}
                    | {n for n in report.figures.get("signoff", {}) if n not in known})
@@ -1017,6 +1097,10 @@ def render_datasheet(report: Report) -> str:
         out.append("|---|---|---|---|---|---|---|---|---|---|---|")
         for row in s.rows:
             if row.scope != "condition" or view not in row.views_binding + row.views_reported:
+                continue
+            if row.counts:
+                out.append(f"| {row.id} | {_md(row.name)} | {row.kind} | {row.gate} | - | {_md(row.brief)} | "
+                           f"{_md(describe_counts(evaluate_counts(row, report.figures)))} | | | | - |")
                 continue
             samples, missing, _ = collect(row, report.figures, (view,), row.corners_binding)
             mn, mx = _stats(row, samples)

@@ -333,6 +333,24 @@ electrical_parameters:
     needs: []
     gate: never
 
+  - id: mc_extra_seeds
+    name: Mismatch seeds of a second draw by mc_yield's criterion, passing / undecided (pole fit and kick part, no finer method settled it) / failing
+    kind: reported
+    type: count
+    unit: seeds
+    brief: "not in the brief: 80 more seeds (20261217..20261296) by the mc_yield criterion, a reported score that gates nothing"
+    key: mc_extra_seeds
+    counts: [pass, undecided, fail]   # figures mc_extra_seeds_pass / _undecided / _fail, summing to natural_max
+    natural_max: 80
+    on_list: true
+    draw: {first: 20261217, seeds: 80}   # sim/gyrator_core/mc.py --extra runs exactly these (make mc-extra)
+    views: {binding: [schematic], reported: []}
+    corners: {binding: [tt], reported: []}
+    supplies: ["1.62"]
+    at: 1.62 V, mismatch models, the mc_yield criterion and code, seeds 20261217..20261296
+    needs: []
+    gate: never
+
 # --------------------------------------------------------------------------------------
 # Sign-off rows (as the efabless template's physical parameters): gate now.
 signoff:

@@ -62,7 +62,8 @@ BRIEF_SIGNOFF = {
 SIGNOFF_ADDED_BY_PROJECT = {"area_outline"}
 RING_MAX_LICON_GAP_UM = 1.0             # the project's guard-ring rule: longest licon-free stretch
 
-REPORTED_KEYS = {"model_vs_schematic_grid_pct"}   # informational: the hand model on a C1 x C2 grid
+REPORTED_KEYS = {"model_vs_schematic_grid_pct",    # informational: the hand model on a C1 x C2 grid
+                 "mc_extra_seeds"}                 # a second Monte Carlo draw (issue 12), a score
 # project choice (design/gyrator_core.yaml): the port, the supplies, the bias lines, the trim references
 # and the band control
 PINS = {"in", "vdd", "vss", "vbn1", "vbn6", "vb2", "vbp", "vg3", "vtn", "vtp", "band", "ibb"}
