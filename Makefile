@@ -4,6 +4,7 @@
 #   make test       .venv/bin/python -m pytest -q tests  (CI runs this; no tests = failure)
 #   make spec       the spec checker alone: THE ONE list + the datasheet
 #   make yield      the Monte Carlo with more seeds (YIELD_SEEDS, default 200)
+#   make mc-extra   the Monte Carlo's second draw (80 seeds of the reported row mc_extra_seeds)
 #   make signoff-v1 the sign-off test cell gyrator_core_v1 (the old core): netlist, gds, sign-off, pex
 #
 # The redesigned core (issue 6) is built at schematic level: its layout is issue 7's, so there is no
@@ -29,9 +30,9 @@ YIELD_SEEDS ?= 200
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup kit netlist maps figures mc yield kfit inlevel model spec test devices hand clean
+.PHONY: all setup kit netlist maps figures mc mc-extra yield kfit inlevel model spec test devices hand clean
 
-all: setup kit hand netlist maps mc kfit inlevel model layout postmaps spec signoff-v1
+all: setup kit hand netlist maps mc mc-extra kfit inlevel model layout postmaps spec signoff-v1
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -62,6 +63,11 @@ figures: maps
 # mismatch Monte Carlo: 40 fixed seeds (tt_mm, 1.62 V) at the nominal codes -> mc_pass_seeds
 mc: setup kit netlist
 	$(PY) sim/$(CELL)/mc.py
+
+# the reported row mc_extra_seeds: its draw (spec `draw:`, seeds 20261217..20261296), the same code;
+# counts passing / undecided / failing -> figures.json mc_extra_seeds_{pass,undecided,fail} (gate nothing)
+mc-extra: setup kit netlist
+	$(PY) sim/$(CELL)/mc.py --extra
 
 yield: setup kit netlist
 	$(PY) sim/$(CELL)/mc.py --seeds $(YIELD_SEEDS)

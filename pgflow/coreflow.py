@@ -4,6 +4,7 @@ runs it once (tests/conftest.py, fixture `flow`):
     netlist  xschem/gen_gyrator_core.py --netlist        the committed schematic -> sim/LVS netlists
     maps     sim/gyrator_core/maps.py                    continuous-code maps, every row per condition
     mc       sim/gyrator_core/mc.py                      40 mismatch seeds at tt_mm 1.62 V
+    mc_extra sim/gyrator_core/mc.py --extra              80 more seeds (the reported row mc_extra_seeds)
     kfit     sim/gyrator_core/fit_k.py                   eq. 5's K per C1 and overall
     inlevel  sim/gyrator_core/input_level.py             Leq against input power, the 5 % point
     model    analysis/core_model_vs_schematic.py         the hand model against the schematic
@@ -41,6 +42,7 @@ STEPS = {
     "netlist": ["xschem/gen_gyrator_core.py", "--netlist"],
     "maps": ["sim/gyrator_core/maps.py"],
     "mc": ["sim/gyrator_core/mc.py"],
+    "mc_extra": ["sim/gyrator_core/mc.py", "--extra"],
     "kfit": ["sim/gyrator_core/fit_k.py"],
     "inlevel": ["sim/gyrator_core/input_level.py"],
     "model": ["analysis/core_model_vs_schematic.py"],

@@ -6,7 +6,13 @@ Gates, each with a case just past its limit (fails) and one just inside (passes)
   * the re-simulation check: Leq within benches.LEQ_REL_TOL, Rloss within RLOSS_ABS_TOL_OHM +
     RLOSS_REL_TOL |Rloss|;
   * the seeds differ: Rloss spread at the nominal code >= SPREAD_MIN_OHM, no two seeds equal;
-  * without mismatch the loop lands on the map's code (LAND_REL_TOL) and every seed is the same.
+  * without mismatch the loop lands on the map's code (LAND_REL_TOL) and every seed is the same;
+  * stability by both methods (pole fit, kick) per termination: where they agree their verdict,
+    where they part (either order) or one gave none the seed is UNDECIDED -- never a pass -- until the
+    finer method settles it (settle, seed_verdict, seed_status; both orders, with and without a
+    finer verdict); a kick in the core's second DC state gives no verdict (IDD_STATE_FRACTION);
+  * the counts pass / undecided / fail cover every seed once; the reported draw is read from the
+    spec row mc_extra_seeds (a garbled row fails closed).
 The parser fails closed on a missing verification or a short Newton trace.
 Every deck carries the maps' operating-point seed (`.nodeset`, op_seed) and tolerates maps.ALLOW only.
 `--seeds N` beyond the spec's count (make yield) runs the same code: `--first 40 --seeds 2` reproduces
@@ -43,7 +49,7 @@ RMAX = CRIT["rloss_abs_max_ohm"]
 
 
 def rec(leq=None, r=0.0, stable=True):
-    return dict(leq_nH=LT if leq is None else leq, rloss_ohm=r, stable=stable)
+    return dict(leq_nH=LT if leq is None else leq, rloss_ohm=r, stable=stable, verdict={})
 
 
 def test_criterion_is_the_spec_rows():
@@ -160,8 +166,17 @@ def test_flow_mc_json(flow):
     assert d["checks_ok"], d["checks"]
     assert all(x["agree"] for x in d["checks"]["resim"]) and len(d["checks"]["resim"]) == mc.N_CHECK_SEEDS
     assert d["checks"]["spread"]["ok"] and d["checks"]["no_mismatch"]["ok"]
-    assert len(d["checks"]["kick"]["seeds"]) == mc.N_CHECK_SEEDS       # reported beside, not gated
     assert d["pass_seeds"] == sum(mc.seed_passes(r, CRIT) for r in d["seeds"])
+    assert d["counts"] == mc.counts_of(d["seeds"], CRIT) and sum(d["counts"].values()) == CRIT["seeds"]
+    assert d["sweep_digits"] == mc.SWEEP_DIGITS
+    for r in d["seeds"]:           # every solved seed has both methods and a settled verdict per termination
+        if not r["solved"]:
+            continue
+        for t in mc.TERMS:
+            v = r["verdict"][t]
+            assert v["fit"] == r["stability"][t]["stable"] and v["kick"] == r["kick"][t]["stable"], (r["seed"], t)
+            assert v["how"] == "fit and kick agree" or r.get("fine"), (r["seed"], t, v)
+        assert r["pass"] == (r["verdict"]["settled"] == "stable")
     figs = json.loads(mc.FIGURES_JSON.read_text())
     assert figs[mc.VIEW][d["corner"]][d["supply"]]["mc_pass_seeds"] == d["pass_seeds"]
 
@@ -215,13 +230,40 @@ def test_make_yield_more_seeds_same_code(spice_kit, flow):
 
 
 def test_output_paths():
-    """Only the spec's run (seed_base, criterion count) is the default one (mc.json + figures.json)."""
+    """Only the spec's run (seed_base, criterion count) is the binding one (mc.json + mc_pass_seeds),
+    only the reported row's draw the extra one (mc_extra.json + its counts); any other leaves
+    figures.json alone."""
     base, n = CRIT["seed_base"], CRIT["seeds"]
-    assert mc.output_path(base, n, CRIT, dev=False) == (True, mc.MC_JSON)
-    assert mc.output_path(base, n, CRIT, dev=True) == (True, mc.RUNS / "mc_dev.json")
-    assert mc.output_path(base, n + 1, CRIT, dev=False) == (False, mc.OUT / f"mc_{n + 1}.json")
-    assert mc.output_path(base + 1, n, CRIT, dev=False) == (False, mc.OUT / f"mc_{base + 1}-{base + n}.json")
-    assert mc.output_path(base, 2, CRIT, dev=True, out=True) == (False, mc.RUNS / "mc_2_dev.json")
+    ex = mc.extra_draw(SPEC)
+    assert mc.output_path(base, n, CRIT, ex, dev=False) == ("binding", mc.MC_JSON)
+    assert mc.output_path(base, n, CRIT, ex, dev=True) == ("binding", mc.RUNS / "mc_dev.json")
+    assert mc.output_path(ex["first"], ex["seeds"], CRIT, ex, dev=False) == ("extra", mc.OUT / "mc_extra.json")
+    assert mc.output_path(ex["first"], ex["seeds"], CRIT, ex, dev=True) == ("extra", mc.RUNS / "mc_extra_dev.json")
+    assert mc.output_path(ex["first"], ex["seeds"] - 1, CRIT, ex, dev=False)[0] is None
+    assert mc.output_path(ex["first"] + 1, ex["seeds"], CRIT, ex, dev=False)[0] is None
+    assert mc.output_path(base, n + 1, CRIT, ex, dev=False) == (None, mc.OUT / f"mc_{n + 1}.json")
+    assert mc.output_path(base + 1, n, CRIT, ex, dev=False) == (None, mc.OUT / f"mc_{base + 1}-{base + n}.json")
+    assert mc.output_path(base, 2, CRIT, ex, dev=True, out=True) == (None, mc.RUNS / "mc_2_dev.json")
+
+
+def test_extra_draw_is_the_spec_rows():
+    r = mc.row(SPEC, mc.EXTRA_ROW_ID)
+    assert r["kind"] == "reported" and r["gate"] == "never" and "spec" not in r
+    ex = mc.extra_draw(SPEC)
+    assert ex == dict(first=20261217, seeds=80) and r["natural_max"] == ex["seeds"]
+    assert tuple(r["counts"]) == mc.COUNTS
+
+
+@pytest.mark.parametrize("mutate", [
+    lambda r: r.pop("draw"), lambda r: r.__setitem__("draw", {"first": "x", "seeds": 80}),
+    lambda r: r["draw"].pop("seeds"), lambda r: r.__setitem__("natural_max", 79),
+    lambda r: r.__setitem__("counts", ["pass", "fail"]), lambda r: r["draw"].__setitem__("seeds", 0)])
+def test_extra_draw_fails_closed(mutate):
+    import copy
+    spec = copy.deepcopy(SPEC)
+    mutate(mc.row(spec, mc.EXTRA_ROW_ID))
+    with pytest.raises(mc.MCError):
+        mc.extra_draw(spec)
 
 
 def test_header_carries_the_nodeset():
@@ -278,57 +320,9 @@ def test_op_seed_is_the_maps_operating_point(spice_kit, flow):
     assert 0.3 * vdd < op["nodes"]["in"] < vdd
 
 
-def _stab(open_poles, load_poles):
-    v = lambda p: dict(stable=not p, rhp_poles=[[f, 0.1] for f in p])   # noqa: E731
-    return dict(seed=7, stable=not (open_poles or load_poles),
-                stability=dict(open=v(open_poles), **{"50ohm": v(load_poles)}))
-
-
-@pytest.mark.parametrize("frac,suspect", [(1.01, True), (0.99, False)])
-def test_suspect_pole_limit(frac, suspect):
-    """A fit verdict resting only on poles >= SUSPECT_F_HZ goes to the kick; one pole below keeps it."""
-    r = _stab([frac * mc.SUSPECT_F_HZ], [])
-    assert bool(mc.suspect_terms(r)) is suspect
-    r = _stab([2 * mc.SUSPECT_F_HZ], [frac * mc.SUSPECT_F_HZ])
-    assert bool(mc.suspect_terms(r)) is suspect
-
-
-@pytest.mark.parametrize("kick_stable", [True, False])
-def test_confirm_by_kick(monkeypatch, kick_stable):
-    r = _stab([2 * mc.SUSPECT_F_HZ], [])
-    fake = [dict(seed=7, open=dict(kick_stable=kick_stable, kick_growth=0.0 if kick_stable else 3.0),
-                 **{"50ohm": dict(kick_stable=True, kick_growth=0.0)})]
-    monkeypatch.setattr(mc, "kick_check", lambda recs, **kw: fake)
-    mc.confirm_by_kick([r])
-    assert r["stable"] is kick_stable
-    assert ("fit_overridden" in r["stability"]["open"]) is kick_stable
-
-
-@pytest.mark.parametrize("frac,sees", [(1.01, True), (0.99, False)])
-def test_kick_sees_limit(frac, sees):
-    """The kick is asked only about poles that grow by KICK_SEES_EFOLDS over a third of its run."""
-    import maps as MP
-    f = 200e6
-    re_rel = frac * mc.KICK_SEES_EFOLDS * 3 / (2 * math.pi * f * MP.KICK["TSTOP"])
-    assert mc.kick_sees(f, re_rel) is sees
-    r = _stab([f], [])
-    r["stability"]["open"]["rhp_poles"] = [[f, re_rel]]
-    assert bool(mc.suspect_terms(r)) is sees
-
-
-@pytest.mark.parametrize("frac,kept", [(0.99, True), (1.01, False)])
-def test_consistent_poles_limit(frac, kept):
-    """A pole of the full fit counts when both half-sample fits find it within POLE_MATCH_REL."""
-    f = 25e6
-    full = [[f, 0.05]]
-    near = [[f * (1 + frac * mc.POLE_MATCH_REL), 0.05]]
-    assert bool(mc.consistent_poles(full, [near, [[f, 0.05]]])) is kept
-    assert not mc.consistent_poles(full, [[[f, 0.05]], []])       # missing in one half: spurious
-
-
 def test_stability_of_known_answer():
     """A series R-L with R = -60 ohm: open port (no loop) stable, into 50 ohm the loop has -10 ohm:
-    a real right-half-plane pole at (60 - 50) / (2 pi L) = 26.5 MHz, found by all three fits."""
+    a real right-half-plane pole at (60 - 50) / (2 pi L) = 26.5 MHz."""
     import stability as S
     f = np.logspace(math.log10(S.AC["FSTART"]), math.log10(S.AC["FSTOP"]), 6 * S.AC["NPD"] + 1)
     L = 60e-9
@@ -338,4 +332,85 @@ def test_stability_of_known_answer():
     (p, _), = v["50ohm"]["rhp_poles"]
     assert p == pytest.approx(10.0 / (2 * math.pi * L), rel=1e-3)
     z = -40.0 + 2j * np.pi * f * L                                  # loop +10 ohm: stable
-    assert mc.stability_of(f, z)["stable"]
+    v = mc.stability_of(f, z)
+    assert v["open"]["stable"] is True and v["50ohm"]["stable"] is True
+
+
+def test_stability_of_no_fit_is_no_verdict():
+    """A fit that does not converge gives None (no verdict), never True."""
+    f = np.logspace(4, 10, 181)
+    z = np.random.default_rng(1).normal(size=f.size) * 1e3 + 1j * np.random.default_rng(2).normal(size=f.size)
+    v = mc.stability_of(f, z)
+    assert all(v[t]["stable"] is None and "error" in v[t] for t in mc.TERMS)
+
+
+# ------------------------------------------------------------------------------ settled verdicts
+def _seed(fit, kick, fine=None, solved=True):
+    """A seed record with per-termination fit / kick (and finer) verdicts."""
+    r = dict(seed=7, leq_nH=LT, rloss_ohm=0.0 if solved else 1.01 * RMAX,
+             stability={t: dict(stable=fit[i]) for i, t in enumerate(mc.TERMS)},
+             kick={t: dict(stable=kick[i]) for i, t in enumerate(mc.TERMS)})
+    if fine is not None:
+        r["fine"] = {t: dict(stable=fine[i], how="dense AC fit") for i, t in enumerate(mc.TERMS) if fine[i] is not None}
+    mc.seed_verdict(r)
+    return r
+
+
+@pytest.mark.parametrize("fit,kick", [(True, False), (False, True), (None, True), (True, None), (None, None)])
+def test_methods_that_part_leave_the_seed_undecided(fit, kick):
+    """Fit stable / kick unstable and fit unstable / kick stable (and a method with no verdict): the
+    termination is undecided, the seed is not a pass, and it is counted undecided."""
+    r = _seed((True, fit), (True, kick))
+    assert r["verdict"]["50ohm"]["settled"] is None and r["stable"] is None
+    assert not mc.seed_passes(r, CRIT) and mc.seed_status(r, CRIT) == "undecided"
+    assert mc.undecided_terms(r) == ["50ohm"]
+
+
+@pytest.mark.parametrize("fit,kick,fine,status", [
+    (True, False, True, "pass"), (True, False, False, "fail"),
+    (False, True, True, "pass"), (False, True, False, "fail")])
+def test_the_finer_method_settles_both_orders(fit, kick, fine, status):
+    r = _seed((fit, True), (kick, True), fine=(fine, None))
+    assert r["verdict"]["open"]["settled"] is fine and "dense AC fit" in r["verdict"]["open"]["how"]
+    assert mc.seed_status(r, CRIT) == status
+
+
+def test_agreement_needs_no_finer_method():
+    assert mc.seed_status(_seed((True, True), (True, True)), CRIT) == "pass"
+    r = _seed((True, False), (True, False))
+    assert mc.seed_status(r, CRIT) == "fail" and r["verdict"]["50ohm"]["how"] == "fit and kick agree"
+    assert not mc.undecided_terms(r)
+
+
+def test_an_unstable_termination_outweighs_an_undecided_one():
+    r = _seed((False, True), (False, False))         # open settled unstable, 50 ohm undecided
+    assert r["stable"] is False and mc.seed_status(r, CRIT) == "fail"
+
+
+def test_unsolved_seed_fails_whatever_its_port():
+    assert mc.seed_status(_seed((True, True), (True, True), solved=False), CRIT) == "fail"
+    assert mc.seed_status(_seed((True, True), (True, False), solved=False), CRIT) == "fail"
+
+
+def test_counts_by_seed():
+    recs = [_seed((True, True), (True, True)), _seed((True, True), (True, False)),
+            _seed((True, False), (True, False)), _seed((True, True), (True, True), solved=False),
+            _seed((True, True), (False, True), fine=(True, None))]
+    assert mc.counts_of(recs, CRIT) == {"pass": 2, "undecided": 1, "fail": 2}
+
+
+@pytest.mark.parametrize("frac,dead", [(0.99, True), (1.01, False)])
+def test_kick_in_the_second_dc_state_gives_no_verdict(frac, dead):
+    """A kick whose supply current is below IDD_STATE_FRACTION of the seed's operating point sat in
+    the dead DC state: no verdict (the seed is then undecided, never a pass)."""
+    import maps as MP
+    T = MP.KICK["TSTOP"]
+    t = np.linspace(0, T, 20001)
+    v = 1.1 + 1e-3 * np.exp(-t / (T / 30)) * np.sin(2 * np.pi * 50e6 * t)
+    idd_op = 3.4
+    idd = np.full_like(t, frac * MP.IDD_STATE_FRACTION * idd_op * 1e-3)
+    k = mc.kick_record(t, v, idd, t, v, idd_op)
+    for term in mc.TERMS:
+        assert (k[term]["stable"] is None) is dead and (("error" in k[term]) is dead)
+        if not dead:
+            assert k[term]["stable"] is True

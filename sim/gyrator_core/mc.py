@@ -1,13 +1,13 @@
-"""Mismatch Monte Carlo of gyrator_core (issue 6, deliverable 6; spec row mc_yield).
+"""Mismatch Monte Carlo of gyrator_core (issue 6, deliverable 6; spec row mc_yield; issue 12 item 4).
 
-    PYTHONPATH=. taskset -c 0-1 .venv/bin/python sim/gyrator_core/mc.py [--seeds N] [--first K] [--workers 2]
-        [--netlist PATH] [--maps PATH] [--out DIR]
+    PYTHONPATH=. taskset -c 0-1 .venv/bin/python sim/gyrator_core/mc.py [--seeds N] [--first K | --extra]
+        [--workers 2] [--netlist PATH] [--maps PATH] [--view V] [--figures PATH] [--out DIR]
 
 Seeds 1..N (N = the spec's criterion.seeds, 40, unless --seeds), the mismatch section
 spec conditions.mismatch_lib[corner] (tt_mm) at the row's supply (1.62 V), 27 C, the schematic
-netlist (dut.py renders the header).  The code (trim, band) stays at its NOMINAL value, the one of
-the 60 nH / Rloss 0 point of build/gyrator_core/maps.json (no per-die trim); C1 and C2 are
-continuous and solved per seed ("best code pair per seed").
+netlist (dut.py renders the header; --netlist another view's: nothing here depends on which).  The
+code (trim, band) stays at its NOMINAL value, the one of the 60 nH / Rloss 0 point of the view's
+maps.json (no per-die trim); C1 and C2 are continuous and solved per seed ("best code pair per seed").
 
 Operating point: the core has a second, dead DC state, and from ngspice's own first guess some
 mismatch draws land on a non-solution (core C, seeds 3 and 28: g9 at 1.6e15 V, v(in) 6 mV, which the
@@ -21,36 +21,43 @@ Per worker ONE ngspice process loads the kit once and loops over its seeds
 then NEWTON_ITERS steps of a finite-difference Newton solve of (Leq - 60 nH, Rloss) = 0 in
 (ln C1, ln C2) inside ngspice (a 3-point C1 x C2 stencil around the current point, interpolated
 linearly, each step limited to MAX_STEP in ln C), then a verification AC solve at the best point
-evaluated (merit max(|Leq - 60| / 5 %, |Rloss| / 2 ohm)) and a 10 kHz-10 GHz sweep for the AAA pole
-fit of sim/gyrator_core/stability.py (open port and into 50 ohm; a pole counts when the fits on
-the even and on the odd samples find it again, consistent_poles).  A seed passes when
-|Rloss| <= 2 ohm, |Leq - 60| <= 5 % of 60 (the spec row's criterion, read, never retyped) and
-both pole fits find no right-half-plane pole -- except that a fit verdict resting only on poles at
-or above SUSPECT_F_HZ, each fast enough for the kick to see (kick_sees), is put to the kick (maps'
-kick bench, fresh process, `.option seed`), whose verdict then stands (recorded as fit_overridden).  At most 2 workers; each does its own fits.
+evaluated (merit max(|Leq - 60| / 5 %, |Rloss| / 2 ohm)) and a 10 kHz-10 GHz sweep written at
+stability.WRDATA_DIGITS (15) digits.  A seed is SOLVED when |Rloss| <= 2 ohm and |Leq - 60| <= 5 %
+of 60 (the spec row's criterion, read, never retyped).
+
+Stability of every solved seed by BOTH methods of the maps, port open and into 50 ohm:
+  * the pole fit: stability.fit_verdict (AAA, no stability enforced) of Z and of 1/(Z + 50) from the
+    sweep (stability_of);
+  * the kick: the maps' kick bench (tests/cases/map_kick.spice, maps.KICK, maps.evaluate_kick), one
+    process per worker, each seed by `setseed` + `mc_source` at its solved point (run_kicks).
+Where the two agree the verdict is theirs.  Where they part, or one gave none, the termination is
+UNDECIDED -- never a pass -- until the finer method settles it (settle): a dense AC sweep around each
+suspect pole (stability.suspect_freqs / windows: the fit's RHP poles or its least damped pole, and
+the kick's ringing frequency) fitted together with the wide sweep (stability.fine_verdict; run_fine,
+a process per worker).  A seed PASSES when it is solved and both terminations are settled stable; it
+is UNDECIDED when solved, no termination settled unstable and one is not settled; else it FAILS.
+mc.json and the printed table give per seed and termination: the fit's, the kick's and the settled
+verdict and how it was settled.
 
 Independent checks (the gated ones must pass, else exit 1 and figures.json is not written):
   * re-simulation: N_CHECK_SEEDS seeds (the first, the first passing, the one whose C2 moved most)
     in fresh processes seeded by `.option seed=N` (no setseed / mc_source) and read by a
     voltage-driven bench (tests/cases/mc_vdrive.spice) at the found C1/C2: Leq within
     benches.LEQ_REL_TOL, Rloss within benches.RLOSS_ABS_TOL_OHM + RLOSS_REL_TOL |Rloss|;
-  * (reported, not a gate) stability by the second method at the same seeds: the maps' kick bench
-    (port open and into 50 ohm, `.option seed=N`) against the pole fit, wherever the kick can see
-    the pole (kick_sees); the two part at marginal points;
   * the seeds differ: the spread (std) over seeds of Rloss at the nominal code >= SPREAD_MIN_OHM and
     no two seeds give the same (Leq, Rloss) there;
   * without mismatch (conditions.model_lib, two seeds) the loop lands on the map's point: C1, C2
     within LAND_REL_TOL of the map's, and the two seeds identical.
 
-Writes build/gyrator_core/mc.json (per seed: seed, C1, C2, Leq, Rloss, stable, pass, the nominal-code
-Leq/Rloss, the Newton trace, the pole-fit verdicts; the checks; wall time and s/seed) and, for the
-spec's seed count, figures.json "schematic"/<corner>/<supply>/mc_pass_seeds (merged, atomic).
---seeds N (make yield) writes build/gyrator_core/mc_<N>.json and leaves figures.json alone; --first K
-runs seeds K..K+N-1 (the same code, each seed's result independent of the others: a seed is its
-`setseed`) into mc_<K>-<K+N-1>.json, figures.json left alone (tests/test_mc.py runs 40..41 of it).
-Another --netlist / --maps than the committed one writes under build/gyrator_core/mc/ (mc_dev.json,
-figures_dev.json).  Run folders: build/gyrator_core/mc/<step>/, or --out DIR (then every output is
-a dev output under DIR).
+Outputs (output_path): the spec's draw (seed_base, criterion.seeds) writes build/gyrator_core/mc.json
+and figures.json <view>/<corner>/<supply>/mc_pass_seeds; the draw of the reported row mc_extra_seeds
+(its `draw: {first, seeds}`; --extra runs it, make mc-extra) writes mc_extra.json and the row's counts
+mc_extra_seeds_pass / _undecided / _fail there; any other draw writes mc_<N>.json (seed_base..: make
+yield) or mc_<first>-<last>.json and leaves figures.json alone (tests/test_mc.py runs 40..41 of it).
+Another --netlist / --maps than the committed one, or --out, writes dev outputs (mc_dev.json,
+mc_extra_dev.json, figures_dev.json under the run root) unless --figures names the figures file;
+--view names the figures.json view (default schematic).  Run folders: build/gyrator_core/mc/<step>/,
+or --out DIR.
 """
 from __future__ import annotations
 
@@ -100,19 +107,12 @@ N_CHECK_SEEDS = 3         # seeds re-simulated in fresh processes
 SPREAD_MIN_OHM = 0.5      # std over seeds of Rloss at the nominal code: below this, no mismatch
 LAND_REL_TOL = 0.02       # no-mismatch solve vs the map's C1, C2
 MAX_WORKERS = 2
-# the kick (maps.KICK: a run of TSTOP, thirds compared, linear trend removed) sees a right-half-plane
-# pole only when it grows by e or more over a third of the run: Re p * TSTOP / 3 >= KICK_SEES_EFOLDS
-KICK_SEES_EFOLDS = 1.0
-# a right-half-plane pole of the AAA fit at or above this (near the SRF, ~1 GHz) is confirmed by the
-# kick before it fails a seed: measured on this core, every such pole the kick was asked about was
-# spurious (the 1 fC response decayed to nothing where a real pole of that growth would blow up in ns)
-SUSPECT_F_HZ = 100e6
-# a right-half-plane pole of the fit on every sample counts only when the fits on the even and on the
-# odd samples find it again within this relative |p| (consistent_poles): measured on this core, the
-# full fit alone put poles with Re p / |p| ~ 0.7-0.99 at 0.1-5 MHz and 0.2-3 GHz into seeds whose
-# min Re Z had not moved by 0.1 ohm between two runs; the cross-validated poles were the 23-27 MHz
-# mode into 50 ohm wherever min Re Z < -50 ohm
-POLE_MATCH_REL = 0.05
+# the pole fit reads its sweep at this many digits (stability.WRDATA_DIGITS, as the maps' fit does):
+# at ngspice's default 7 the fit ran to AAA_MMAX support points and put spurious "RHP" poles at
+# 0.1-3000 MHz into every seed (analysis/attempts/mc_yield.md: seeds 27, 36, 39 of the landed flow)
+SWEEP_DIGITS = S.WRDATA_DIGITS
+TERMS = ("open", "50ohm")
+KICK_KEY = {"open": "open", "50ohm": "50"}          # maps.evaluate_kick's names
 
 
 class MCError(RuntimeError):
@@ -264,7 +264,7 @@ def seed_block(seed: int, nom: dict, f0: float, target_nH: float, *, leq_tol_nH:
         a = S.AC
         out += ['set c1s = "$&x1"', 'set c2s = "$&x2"', *D.code_lines(c1="$c1s", c2="$c2s", netlist=netlist),
                 f"ac dec {a['NPD']} {_fmt(a['FSTART'])} {_fmt(a['FSTOP'])}",
-                ngspice.wrdata_lines(sweep_file, ["v(in)"]).rstrip("\n"), "destroy all"]
+                ngspice.wrdata_lines(sweep_file, ["v(in)"], SWEEP_DIGITS).rstrip("\n"), "destroy all"]
     return out
 
 
@@ -352,38 +352,24 @@ def parse_seeds(stdout: str, seeds: list[int], f0: float) -> dict[int, dict]:
     return out
 
 
-def consistent_poles(full: list, halves: list[list], tol: float = POLE_MATCH_REL) -> list:
-    """The right-half-plane poles of the fit on every sample that the fits on each half of the
-    samples find again (|p| within tol): a pole of the circuit does not depend on which samples are
-    fitted, a spurious pole pair of the rational fit (a Froissart doublet) does."""
-    return [p for p in full if all(any(abs(q[0] / p[0] - 1) <= tol for q in h) for h in halves)]
+def fit_record(v: "S.FitVerdict") -> dict:
+    return dict(stable=bool(v.stable), rhp_poles=[list(map(float, q)) for q in v.rhp],
+                poles=[list(map(float, q)) for q in v.poles], n_poles=v.n_poles, residual=v.residual)
 
 
 def stability_of(f: np.ndarray, z: np.ndarray) -> dict:
-    """Pole fit (stability.fit_verdict) of the open port and into RLOAD_OHM, on every sample and on
-    the even / odd samples; a right-half-plane pole counts when all three fits find it
-    (consistent_poles).  A fit that does not converge on every sample gives stable=False with the
-    reason (fail closed); one that does not on a half keeps the full fit's poles."""
+    """The pole fit (stability.fit_verdict, as the maps run it) of the open port (Z) and into
+    RLOAD_OHM (1/(Z + RLOAD_OHM)): per termination {stable, rhp_poles, poles, n_poles, residual}; a
+    fit that does not converge gives stable None with the reason (no verdict: the seed is undecided
+    until the finer method gives one).  Beside the fits (not a verdict): the most negative Re Z
+    below the trusted band's top and where."""
     out = {}
-    for term, F in (("open", z), ("50ohm", 1.0 / (z + S.RLOAD_OHM))):
+    for term, F in zip(TERMS, (z, 1.0 / (z + S.RLOAD_OHM))):
         try:
             with np.errstate(divide="ignore", invalid="ignore"):   # AAA's own support-point columns
-                v = S.fit_verdict(f, F)
-                halves = []
-                for sl in (slice(0, None, 2), slice(1, None, 2)):
-                    try:
-                        halves.append(S.fit_verdict(f[sl], F[sl]).rhp)
-                    except S.StabilityError:
-                        halves = None
-                        break
-            raw = [list(map(float, p)) for p in v.rhp]
-            rhp = raw if halves is None else consistent_poles(raw, halves)
-            out[term] = dict(stable=not rhp, rhp_poles=rhp, rhp_poles_full_fit=raw, n_poles=v.n_poles,
-                             residual=v.residual, halves_fitted=halves is not None)
+                out[term] = fit_record(S.fit_verdict(f, F))
         except S.StabilityError as e:
-            out[term] = dict(stable=False, error=str(e))
-    out["stable"] = all(out[t]["stable"] for t in ("open", "50ohm"))
-    # reported beside the fits (not a verdict): the most negative Re Z below the trusted band's top
+            out[term] = dict(stable=None, error=str(e))
     band = f <= f[-1] / S.EDGE
     k = int(np.argmin(np.real(z[band])))
     out["min_rez_ohm"], out["min_rez_f_Hz"] = float(np.real(z[band][k])), float(f[band][k])
@@ -398,8 +384,67 @@ def seed_solved(rec: dict, crit: dict) -> bool:
 
 
 def seed_passes(rec: dict, crit: dict) -> bool:
-    """The spec's criterion and a stable port (both pole fits: open and into 50 ohm)."""
+    """The spec's criterion and a port SETTLED stable open and into 50 ohm (rec["stable"] is True:
+    an undecided seed, None, is not a pass)."""
     return seed_solved(rec, crit) and rec.get("stable") is True
+
+
+def seed_status(rec: dict, crit: dict) -> str:
+    """pass | undecided (solved, no termination settled unstable, one not settled) | fail."""
+    if seed_passes(rec, crit):
+        return "pass"
+    if seed_solved(rec, crit) and rec.get("stable") is None and "verdict" in rec:
+        return "undecided"
+    return "fail"
+
+
+def counts_of(recs: list[dict], crit: dict) -> dict:
+    """{pass, undecided, fail}: every seed counted once."""
+    out = {"pass": 0, "undecided": 0, "fail": 0}
+    for r in recs:
+        out[seed_status(r, crit)] += 1
+    return out
+
+
+# ------------------------------------------------------------------------------ the verdicts
+def settle(fit: bool | None, kick: bool | None, fine: bool | None = None, fine_how: str = "") -> tuple[bool | None, str]:
+    """(settled verdict, how) of one termination: the fit's and the kick's when they agree; where
+    they part (or one gave none) the finer method's (`fine`, None: not run or no verdict), else
+    None (undecided)."""
+    if fit is not None and kick is not None and fit is kick:
+        return fit, "fit and kick agree"
+    part = f"fit {_yn(fit)} / kick {_yn(kick)}"
+    if fine is None:
+        return None, f"undecided ({part}; {fine_how or 'no finer verdict'})"
+    return fine, f"{fine_how} ({part})"
+
+
+def _yn(x: bool | None) -> str:
+    return "none" if x is None else ("stable" if x else "unstable")
+
+
+def seed_verdict(rec: dict) -> None:
+    """rec["verdict"] per termination {fit, kick, fine, settled, how} from rec["stability"] (the fit),
+    rec["kick"] and rec["fine"] (the finer method, where it ran); rec["stable"]: True when both are
+    settled stable, False when one is settled unstable, None (undecided) otherwise."""
+    v = {}
+    for t in TERMS:
+        fit = rec["stability"][t].get("stable")
+        kick = (rec.get("kick") or {}).get(t, {}).get("stable")
+        fine = (rec.get("fine") or {}).get(t)
+        settled, how = settle(fit, kick, None if fine is None else fine.get("stable"),
+                              "" if fine is None else fine["how"])
+        v[t] = dict(fit=fit, kick=kick, fine=None if fine is None else fine.get("stable"), settled=settled, how=how)
+    s = [v[t]["settled"] for t in TERMS]
+    rec["stable"] = False if any(x is False for x in s) else (True if all(x is True for x in s) else None)
+    v["settled"] = {True: "stable", False: "unstable", None: "undecided"}[rec["stable"]]
+    rec["verdict"] = v
+
+
+def undecided_terms(rec: dict) -> list[str]:
+    """Terminations whose fit and kick part (or gave none): they go to the finer method."""
+    return [t for t in TERMS if settle(rec["stability"][t].get("stable"),
+                                       (rec.get("kick") or {}).get(t, {}).get("stable"))[0] is None]
 
 
 def resim_agrees(main: dict, other: dict) -> tuple[bool, dict]:
@@ -455,21 +500,22 @@ def _run_part(job: tuple) -> list[dict]:
         if sweeps:
             tab = res.wrdata(f"z_seed{s}.txt")
             rec["stability"] = stability_of(np.real(tab.col("frequency")), tab.col("v(in)") / IAC_A)
-            rec["stable"] = rec["stability"]["stable"]
+            rec["sweep"] = str(Path(run_dir) / f"z_seed{s}.txt")     # the finer method fits it again
         recs.append(rec)
     return recs
 
 
 def run_seeds(seeds: list[int], *, corner: str, supply: str, nom: dict, f0: float, crit: dict, tag: str,
               mismatch: bool = True, workers: int = MAX_WORKERS, sweeps: bool = True,
-              netlist: Path | None = None, op: dict | None = None) -> list[dict]:
+              netlist: Path | None = None, op: dict | None = None, root: Path | None = None) -> list[dict]:
     """The seeds split over `workers` processes, each one ngspice run (one kit load) + its fits;
-    `op`: the operating-point seed (op_seed) whose `.nodeset` lines go into the deck."""
+    `op`: the operating-point seed (op_seed) whose `.nodeset` lines go into the deck; run folders
+    under `root` (default RUNS) / tag."""
     nodeset = op["nodeset"] if op else ""
     parts = chunks(seeds, workers)
     jobs = [(render_seeds_deck(part, corner=corner, supply=supply, nom=nom, f0=f0, crit=crit,
                                mismatch=mismatch, sweeps=sweeps, netlist=netlist, nodeset=nodeset),
-             RUNS / tag / f"w{i}", part, f0, sweeps) for i, part in enumerate(parts)]
+             (root or RUNS) / tag / f"w{i}", part, f0, sweeps) for i, part in enumerate(parts)]
     if len(jobs) == 1:
         return _run_part(jobs[0])
     with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
@@ -507,80 +553,187 @@ def check_seeds(recs: list[dict], n: int = N_CHECK_SEEDS) -> list[dict]:
     return chosen[:n]
 
 
-def kick_check(recs: list[dict], *, corner: str, supply: str, nom: dict, f0: float,
-               netlist: Path | None = None, op: dict | None = None) -> list[dict]:
-    """The second stability method at the chosen seeds: the maps' kick bench (tests/cases/map_kick.spice,
-    port open and into 50 ohm) in a fresh process seeded by `.option seed`, at the found C1/C2.
-    Per termination `agree` is the kick's verdict against the pole fit's, None where the kick could
-    not see any of the fit's RHP poles (kick_sees).  With `op` (op_seed) the kick deck is the
-    mismatch header, `.option seed` and op's `.nodeset` lines, and its operating point is state-checked
-    against op's supply current (maps.Condition.check_state); without, maps' own seeding."""
+def kick_items(recs: list[dict], nom: dict, netlist: Path | None = None) -> tuple[list, list[str]]:
+    """The maps' kick bench blocks (tests/cases/map_kick.spice `point`), one per seed: `setseed` +
+    `mc_source` (the seed's draw, as in the seeds' run), the nominal code and the seed's C1/C2."""
+    items, files = [], []
+    for j, r in enumerate(recs):
+        code = D.mismatch_lines(r["seed"]) + D.code_lines(c1=r["c1"], c2=r["c2"], trim=nom["trim"], band=nom["band"],
+                                                          netlist=netlist)
+        items.append(("point", dict(
+            CODE="\n".join(code),
+            WRDATA_OPEN=ngspice.wrdata_lines(f"ko{j}.txt", ["v(in)", "iddk"], MP.DIGITS).rstrip("\n"),
+            WRDATA_LOAD=ngspice.wrdata_lines(f"kl{j}.txt", ["v(in)"], MP.DIGITS).rstrip("\n"))))
+        files += [f"ko{j}.txt", f"kl{j}.txt"]
+    return items, files
+
+
+def render_kick_deck(recs: list[dict], *, corner: str, supply: str, nom: dict, netlist: Path | None = None,
+                     nodeset: str = "") -> tuple[str, list[str]]:
+    """maps.py's kick bench (its template and maps.KICK) on the mismatch models, one block per seed."""
+    k = MP.KICK
+    t2 = k["T1"] + k["TRISE"]
+    vals = dict(HEADER=header(corner, supply, mismatch=True, netlist=netlist, nodeset=nodeset).rstrip("\n"),
+                IKICK=MP.fmt(k["IKICK"]), TKICK=MP.fmt(k["TKICK"]), T1=MP.fmt(k["T1"]), T2=MP.fmt(t2),
+                T3=MP.fmt(t2 + k["TKICK"]), T4=MP.fmt(t2 + k["TKICK"] + k["TRISE"]), TSTOP=MP.fmt(k["TSTOP"]),
+                TMAX=MP.fmt(k["TMAX"]), ROPEN=MP.fmt(k["ROPEN"]), RLOAD=MP.fmt(k["RLOAD"]), CBLK=MP.fmt(k["CBLK"]))
+    items, files = kick_items(recs, nom, netlist)
+    return D.render_case(MP.CASE["kick"], vals, items), files
+
+
+def kick_record(t, v, idd, tl, vl, idd_op_mA: float) -> dict:
+    """Per termination {stable, growth, shift_V, ring_Hz, error}: maps.evaluate_kick's verdicts (the
+    maps' own reading of the bench) and, where the kick did not decay, its ringing frequency
+    (stability.ring_hz, a suspect of the finer method).  A kick whose supply current is below
+    maps.IDD_STATE_FRACTION of the operating-point seed's sat in the core's second DC state: no
+    verdict (None: the seed is undecided, never a pass)."""
+    e = MP.evaluate_kick(t, v, idd, tl, vl)
+    dead = not e["idd_mA_kick"] >= MP.IDD_STATE_FRACTION * idd_op_mA
+    out = {"idd_mA": e["idd_mA_kick"]}
+    for term, (tt, vv) in zip(TERMS, ((t, v), (tl, vl))):
+        kk = KICK_KEY[term]
+        x = dict(stable=None if dead else e.get(f"kick_{kk}"), growth=e.get(f"kick_{kk}_growth"),
+                 shift_V=e.get(f"kick_{kk}_shift_V"))
+        if dead:
+            x["error"] = (f"supply current {e['idd_mA_kick']:.3g} mA against the seed's {idd_op_mA:.3g} mA: "
+                          "the second DC state")
+        elif f"kick_{kk}_error" in e:
+            x["error"] = e[f"kick_{kk}_error"]
+        x["ring_Hz"] = S.ring_hz(tt, vv, MP.KICK["TSTOP"]) if x["stable"] is False else None
+        out[term] = x
+    return out
+
+
+def _kick_part(job: tuple) -> list[dict]:
+    deck, run_dir, n, idd_op, files = job
+    r = ngspice.run(deck, run_dir, "mc_kick", expect_files=files, allow=MP.ALLOW)
+    out = []
+    for j in range(n):
+        o, lo = r.wrdata(f"ko{j}.txt"), r.wrdata(f"kl{j}.txt")
+        out.append(kick_record(np.real(o.col("time")), np.real(o.col("v(in)")), np.real(o.col("iddk")),
+                               np.real(lo.col("time")), np.real(lo.col("v(in)")), idd_op))
+    return out
+
+
+def run_kicks(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict, tag: str = "kick",
+              workers: int = MAX_WORKERS, netlist: Path | None = None, root: Path | None = None, **_) -> None:
+    """The kick (second method) at every seed of `recs`, into rec["kick"]: one process per worker
+    (run folders under `root`, default RUNS, / tag)."""
+    if not recs:
+        return
+    parts = [recs[i::max(1, workers)] for i in range(max(1, min(workers, len(recs))))]
+    jobs = []
+    for i, part in enumerate(parts):
+        deck, files = render_kick_deck(part, corner=corner, supply=supply, nom=nom, netlist=netlist,
+                                       nodeset=op["nodeset"])
+        jobs.append((deck, (root or RUNS) / tag / f"w{i}", len(part), op["idd_mA"], files))
+    if len(jobs) == 1:
+        res = [_kick_part(jobs[0])]
+    else:
+        with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
+            res = list(ex.map(_kick_part, jobs))
+    for part, ks in zip(parts, res):
+        for r, k in zip(part, ks):
+            r["kick"] = k
+
+
+def fine_windows(rec: dict, terms: list[str]) -> list[tuple[float, float, float]]:
+    """The dense sweeps of one seed: the suspects (stability.suspect_freqs) of each undecided
+    termination, merged (one AC sweep of Z serves both terminations)."""
+    freqs = []
+    for t in terms:
+        fv = rec["stability"][t]
+        fit = None if fv.get("stable") is None else S.FitVerdict(
+            stable=fv["stable"], rhp=[tuple(q) for q in fv["rhp_poles"]], poles=[tuple(q) for q in fv["poles"]])
+        freqs += S.suspect_freqs(fit, (rec.get("kick") or {}).get(t, {}).get("ring_Hz"))
+    if not freqs:       # neither method gave a frequency: the fast side of the floating-capacitor mode
+        freqs = [rec["stability"]["min_rez_f_Hz"]]
+    return S.windows(freqs)
+
+
+def render_fine_deck(jobs: list[tuple[dict, list]], *, corner: str, supply: str, nom: dict,
+                     netlist: Path | None = None, nodeset: str = "") -> tuple[str, list[str]]:
+    """tests/cases/mc_fine.spice: per seed `setseed` + `mc_source`, the nominal code, its C1/C2, and
+    per window FINE["NPTS"] linear AC points written at SWEEP_DIGITS."""
+    ctrl, files = [], []
+    for r, wins in jobs:
+        ctrl += [f"* ---- seed {r['seed']}", "destroy all", *D.mismatch_lines(r["seed"]),
+                 *D.code_lines(c1=r["c1"], c2=r["c2"], trim=nom["trim"], band=nom["band"], netlist=netlist)]
+        for j, (f1, f2, _) in enumerate(wins):
+            fn = f"fine_s{r['seed']}_w{j}.txt"
+            ctrl += [f"ac lin {S.FINE['NPTS']} {_fmt(f1)} {_fmt(f2)}",
+                     ngspice.wrdata_lines(fn, ["v(in)"], SWEEP_DIGITS).rstrip("\n"), "destroy all"]
+            files.append(fn)
     spec = D.load_spec()
-    nl = netlist or D.NETLIST
-    codes, _ = MP.codes_of(D.load(nl))
-
-    def one(r):
-        cond = MP.Condition(corner, supply, spec=spec, netlist=nl, codes=codes)
-        cond.header = (D.mismatch_header(corner, supply, netlist=nl, spec=spec).rstrip("\n")
-                       + f"\n.option seed={r['seed']}\n" + (op["nodeset"] if op else ""))
-        if op:
-            # the MC's own seed: no fresh maps op (whose header would be the nominal models')
-            cond.op, cond.prepared = dict(nodes=op["nodes"], idd_mA=op["idd_mA"]), True
-        cond.root = RUNS / "kick" / f"seed{r['seed']}"
-        return cond.step_kick([(0.0, "mc", nom["band"], nom["trim"], r["c1"], r["c2"])])[0]
-
-    with ThreadPoolExecutor(max_workers=min(MAX_WORKERS, len(recs))) as ex:
-        kicks = list(ex.map(one, recs))
-    out = []
-    for r, k in zip(recs, kicks):
-        row = dict(seed=r["seed"])
-        for term, kk in (("open", "kick_open"), ("50ohm", "kick_50")):
-            fitv = r["stability"][term]
-            fit_stable = fitv["stable"] and "fit_overridden" not in fitv      # the fit's own verdict
-            ks = k.get(kk)
-            visible = "error" not in fitv and (fit_stable or any(kick_sees(f, x) for f, x in fitv["rhp_poles"]))
-            row[term] = dict(fit_stable=fit_stable, kick_stable=ks, kick_growth=k.get(f"{kk}_growth"),
-                             agree=(ks == fit_stable) if (visible and ks is not None) else None,
-                             kick_error=k.get(f"{kk}_error"))
-        out.append(row)
-    return out
+    vals = dict(LIB_SECTION=D.lib_section_of(spec, corner, mismatch=True), IAC=_fmt(IAC_A),
+                NPTS=str(S.FINE["NPTS"]), HALF_WIDTH=f"{S.FINE['HALF_WIDTH']:g}",
+                HEADER=header(corner, supply, mismatch=True, netlist=netlist, nodeset=nodeset).rstrip("\n"),
+                CONTROL="\n".join(ctrl))
+    return D.template((D.CASES / "mc_fine.spice").read_text(), vals, "mc_fine.spice"), files
 
 
-def kick_sees(f_hz: float, re_rel: float, tstop: float | None = None) -> bool:
-    """A right-half-plane pole at |p| = 2 pi f_hz, Re p = re_rel |p| grows by KICK_SEES_EFOLDS or more
-    over a third of the kick's run (maps.KICK TSTOP)."""
-    tstop = MP.KICK["TSTOP"] if tstop is None else tstop
-    return 2 * math.pi * f_hz * re_rel * tstop / 3 >= KICK_SEES_EFOLDS
-
-
-def suspect_terms(rec: dict) -> list[str]:
-    """Terminations whose fit verdict is unstable on poles >= SUSPECT_F_HZ only, each of which the
-    kick would see (kick_sees); [] when any unstable termination has another pole (a verdict the
-    kick is not asked about)."""
-    out = []
-    for t in ("open", "50ohm"):
-        v = rec["stability"][t]
-        if v["stable"]:
+def fine_record(rec: dict, terms: list[str], wins: list, fd: np.ndarray, zd: np.ndarray) -> dict:
+    """The finer method's verdict per undecided termination: stability.fine_verdict on the seed's
+    wide sweep and the dense windows; {stable (None: no fit), how, rhp_poles, poles near the windows}."""
+    tab = ngspice.read_wrdata(rec["sweep"])
+    f, z = np.real(tab.col("frequency")), tab.col("v(in)") / IAC_A
+    where = ", ".join(f"{c / 1e6:.3g}" for _, _, c in wins)
+    how = f"dense AC fit ({len(fd)} points around {where} MHz with the wide sweep)"
+    out = {}
+    for t in terms:
+        F, Fd = (z, zd) if t == "open" else (1.0 / (z + S.RLOAD_OHM), 1.0 / (zd + S.RLOAD_OHM))
+        try:
+            with np.errstate(divide="ignore", invalid="ignore"):
+                v = S.fine_verdict(f, F, fd, Fd)
+        except S.StabilityError as e:
+            out[t] = dict(stable=None, how=f"dense AC fit: no verdict ({e})", windows_Hz=[list(w) for w in wins])
             continue
-        if "error" in v or not v["rhp_poles"] or any(f < SUSPECT_F_HZ or not kick_sees(f, x)
-                                                      for f, x in v["rhp_poles"]):
-            return []
-        out.append(t)
+        near = [list(q) for q in v.poles if any(a <= q[0] <= b for a, b, _ in wins)]
+        worst = max(near, key=lambda q: q[1]) if near else None
+        out[t] = dict(stable=bool(v.stable), how=how + (f": least damped pole there {worst[0] / 1e6:.3g} MHz, "
+                                                          f"Re p/|p| {worst[1]:+.2e}" if worst else ""),
+                      rhp_poles=[list(q) for q in v.rhp], poles_in_windows=near, residual=v.residual,
+                      windows_Hz=[list(w) for w in wins])
     return out
 
 
-def confirm_by_kick(recs: list[dict], **kw) -> None:
-    """Kick the suspect seeds (kick_check); a suspect termination whose kick decays (stability.py's
-    kick verdict: stable) is stable, recorded as overridden; the seed's `stable` is recomputed."""
-    for r, k in zip(recs, kick_check(recs, **kw)):
-        for t in suspect_terms(r):
-            v = r["stability"][t]
-            v["kick_stable"], v["kick_growth"] = k[t]["kick_stable"], k[t]["kick_growth"]
-            if k[t]["kick_stable"] is True:
-                v["stable"] = True
-                v["fit_overridden"] = (f"fit RHP pole(s) at {', '.join(f'{f / 1e6:.0f}' for f, _ in v['rhp_poles'])} MHz "
-                                       "not confirmed: the kick response decays")
-        r["stable"] = r["stability"]["stable"] = all(r["stability"][t]["stable"] for t in ("open", "50ohm"))
+def _fine_part(job: tuple) -> list[tuple[np.ndarray, np.ndarray]]:
+    deck, run_dir, groups = job
+    files = [fn for g in groups for fn in g]
+    r = ngspice.run(deck, run_dir, "mc_fine", expect_files=files, allow=MP.ALLOW)
+    out = []
+    for g in groups:
+        tabs = [r.wrdata(fn) for fn in g]
+        out.append((np.concatenate([np.real(t.col("frequency")) for t in tabs]),
+                    np.concatenate([t.col("v(in)") / IAC_A for t in tabs])))
+    return out
+
+
+def run_fine(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict, tag: str = "fine",
+             workers: int = MAX_WORKERS, netlist: Path | None = None, root: Path | None = None, **_) -> None:
+    """The finer method at every seed with an undecided termination, into rec["fine"]; then every
+    seed's verdict again (seed_verdict)."""
+    todo = [(r, undecided_terms(r)) for r in recs]
+    todo = [(r, ts, fine_windows(r, ts)) for r, ts in todo if ts]
+    if todo:
+        parts = [todo[i::max(1, workers)] for i in range(max(1, min(workers, len(todo))))]
+        jobs = []
+        for i, part in enumerate(parts):
+            deck, files = render_fine_deck([(r, w) for r, _, w in part], corner=corner, supply=supply, nom=nom,
+                                           netlist=netlist, nodeset=op["nodeset"])
+            groups = [[f"fine_s{r['seed']}_w{j}.txt" for j in range(len(w))] for r, _, w in part]
+            jobs.append((deck, (root or RUNS) / tag / f"w{i}", groups))
+        if len(jobs) == 1:
+            res = [_fine_part(jobs[0])]
+        else:
+            with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
+                res = list(ex.map(_fine_part, jobs))
+        for part, got in zip(parts, res):
+            for (r, ts, w), (fd, zd) in zip(part, got):
+                r["fine"] = fine_record(r, ts, w, fd, zd)
+    for r in recs:
+        if "kick" in r:
+            seed_verdict(r)
 
 
 def write_json_atomic(path: Path, data) -> None:
@@ -597,26 +750,60 @@ def merge_figures(corner: str, supply: str, figs: dict, path: Path = FIGURES_JSO
     write_json_atomic(path, data)
 
 
-def _rhp(rec: dict, term: str) -> str:
-    v = rec["stability"][term]
-    if "error" in v:
-        return "no fit"
-    poles = "RHP " + ",".join(f"{f / 1e6:.1f}MHz" for f, _ in v["rhp_poles"])
-    if "fit_overridden" in v:
-        return f"ok by the kick (fit {poles})"
-    return "ok" if v["stable"] else poles
+def _v(x: bool | None) -> str:
+    return "-" if x is None else ("ok" if x else "RHP")
 
 
-def output_path(first: int, n: int, crit: dict, *, dev: bool, out: bool = False) -> tuple[bool, Path]:
-    """(default, json path) of a run of seeds first..first + n - 1: the spec's seeds (seed_base, the
-    criterion's count) are the default run (mc.json, or mc_dev.json under RUNS for dev inputs), whose
-    count goes to figures.json; any other is mc_<n>.json (seed_base..: make yield) or
-    mc_<first>-<last>.json, never figures.json; with --out (out) every json is under RUNS."""
-    default = n == crit["seeds"] and first == crit["seed_base"]
-    if default:
-        return True, (RUNS / "mc_dev.json" if dev else MC_JSON)
+def _k(x: bool | None) -> str:
+    return "-" if x is None else ("ok" if x else "GROWS")
+
+
+def seed_line(r: dict, crit: dict) -> str:
+    """One seed of the printed table: the point, per termination fit / kick -> settled, the status."""
+    head = (f"{r['seed']:>8d} {r['c1'] * 1e12:7.3f} {r['c2'] * 1e15:7.1f} {r['leq_nH']:7.2f} {r['rloss_ohm']:7.2f}")
+    st = seed_status(r, crit)
+    if "verdict" not in r:
+        return f"{head}  {'not solved':<40s} {st.upper():9s} min Re Z {r['stability']['min_rez_ohm']:.0f} ohm"
+    v = r["verdict"]
+    cells = " ".join(f"{_v(v[t]['fit'])}/{_k(v[t]['kick'])}->{_v(v[t]['settled']) if v[t]['settled'] is not None else '?'}"
+                     for t in TERMS)
+    how = "; ".join(f"{t}: {v[t]['how']}" for t in TERMS if v[t]["how"] != "fit and kick agree")
+    return (f"{head}  {cells:<40s} {st.upper() if st != 'pass' else 'pass':9s} min Re Z "
+            f"{r['stability']['min_rez_ohm']:.0f} ohm at {r['stability']['min_rez_f_Hz'] / 1e6:.1f} MHz"
+            + (f"  [{how}]" if how else ""))
+
+
+EXTRA_ROW_ID = "mc_extra_seeds"
+COUNTS = ("pass", "undecided", "fail")
+
+
+def extra_draw(spec: dict) -> dict:
+    """{first, seeds} of the reported row mc_extra_seeds (its `draw`), checked against its counts
+    (pass / undecided / fail) and natural_max (= seeds)."""
+    r = row(spec, EXTRA_ROW_ID)
+    try:
+        d = dict(first=int(r["draw"]["first"]), seeds=int(r["draw"]["seeds"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise MCError(f"{EXTRA_ROW_ID}: no draw {{first, seeds}} ({type(e).__name__}: {e})") from e
+    if tuple(r.get("counts") or ()) != COUNTS or r.get("natural_max") != d["seeds"] or d["first"] < 1 or d["seeds"] < 1:
+        raise MCError(f"{EXTRA_ROW_ID}: counts {r.get('counts')} / natural_max {r.get('natural_max')} do not match "
+                      f"the draw {d} (counts {list(COUNTS)}, natural_max = seeds)")
+    return d
+
+
+def output_path(first: int, n: int, crit: dict, extra: dict | None = None, *, dev: bool,
+                out: bool = False) -> tuple[str | None, Path]:
+    """(kind, json path) of a run of seeds first..first + n - 1.  kind "binding": the spec's seeds
+    (seed_base, the criterion's count): mc.json (mc_dev.json under RUNS for dev inputs), its count
+    into figures.json; "extra": the reported row's draw (`extra`, {first, seeds}): mc_extra.json
+    (mc_extra_dev.json), its counts into figures.json; None: any other, mc_<n>.json (seed_base..:
+    make yield) or mc_<first>-<last>.json, never figures.json; with --out (out) every json is under RUNS."""
+    if n == crit["seeds"] and first == crit["seed_base"]:
+        return "binding", (RUNS / "mc_dev.json" if dev else MC_JSON)
+    if extra is not None and (first, n) == (extra["first"], extra["seeds"]):
+        return "extra", (RUNS / "mc_extra_dev.json" if dev else OUT / "mc_extra.json")
     name = f"mc_{n}" if first == crit["seed_base"] else f"mc_{first}-{first + n - 1}"
-    return False, (RUNS / f"{name}_dev.json" if out else OUT / f"{name}{'_dev' if dev else ''}.json")
+    return None, (RUNS / f"{name}_dev.json" if out else OUT / f"{name}{'_dev' if dev else ''}.json")
 
 
 def main(argv=None) -> int:
@@ -632,22 +819,35 @@ def _main(argv=None) -> int:
     global RUNS
     spec = load_spec()
     crit = criterion(spec)
+    extra = extra_draw(spec)
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--seeds", type=int, default=crit["seeds"], help="number of seeds (make yield: more)")
     ap.add_argument("--first", type=int, default=crit["seed_base"],
                     help=f"first seed (default the spec's seed_base, {crit['seed_base']}); another one writes "
                          "mc_<first>-<last>.json and leaves figures.json alone")
+    ap.add_argument("--extra", action="store_true",
+                    help=f"the draw of the reported row {EXTRA_ROW_ID} (seeds {extra['first']}.."
+                         f"{extra['first'] + extra['seeds'] - 1}): its counts go to figures.json")
     ap.add_argument("--out", help=f"folder of the run folders and of the json outputs (default {RUNS}); "
                                   "another one writes dev outputs only")
     ap.add_argument("--workers", type=int, default=MAX_WORKERS)
     ap.add_argument("--netlist", help=f"DUT netlist (default {D.NETLIST}); another one writes dev outputs "
-                                      "under build/gyrator_core/mc/")
+                                      "under build/gyrator_core/mc/ unless --figures")
     ap.add_argument("--maps", help=f"maps.json with the nominal code (default {MAPS_JSON})")
+    ap.add_argument("--view", default=VIEW, help=f"figures.json view the counts go under (one of {MP.VIEWS})")
+    ap.add_argument("--figures", help="figures.json to update (default: the flow's for the committed netlist and "
+                                      "maps, figures_dev.json under the run root for others)")
     a = ap.parse_args(argv)
+    if a.extra:
+        if "--first" in (argv if argv is not None else sys.argv[1:]) or "--seeds" in (argv if argv is not None else sys.argv[1:]):
+            raise SystemExit("--extra is the reported row's draw: no --first / --seeds with it")
+        a.first, a.seeds = extra["first"], extra["seeds"]
     if a.seeds < 1:
         raise SystemExit("--seeds must be >= 1")
     if a.first < 1:
         raise SystemExit("--first must be >= 1")
+    if a.view not in MP.VIEWS:
+        raise SystemExit(f"--view {a.view}: one of {MP.VIEWS}")
     netlist = Path(a.netlist).resolve() if a.netlist else None
     maps_path = Path(a.maps).resolve() if a.maps else MAPS_JSON
     # another netlist or another maps file than the flow's: development outputs, never the flow's files
@@ -664,8 +864,8 @@ def _main(argv=None) -> int:
     seeds = list(range(a.first, a.first + a.seeds))
     print(f"Monte Carlo: {len(seeds)} seeds ({seeds[0]}..{seeds[-1]}), {lib_mm} at {supply} V, "
           f"nominal code band {nom['band']} trim {nom['trim'] * 1e6:+.1f} uA, C1 {nom['c1'] * 1e12:.3f} pF, "
-          f"C2 {nom['c2'] * 1e15:.0f} fF ({maps_path}); netlist {netlist or D.NETLIST}; {workers} worker(s)",
-          flush=True)
+          f"C2 {nom['c2'] * 1e15:.0f} fF ({maps_path}); netlist {netlist or D.NETLIST}; view {a.view}; "
+          f"{workers} worker(s)", flush=True)
     # the maps' operating-point seed at the nominal code (op_seed): `.nodeset` of every deck below
     try:
         op = op_seed(corner, supply, nom, netlist=netlist)
@@ -678,16 +878,20 @@ def _main(argv=None) -> int:
     wall = time.monotonic() - t0
     for r in recs:
         r["solved"] = seed_solved(r, crit)
-    # fit verdicts that rest only on poles >= SUSPECT_F_HZ: the kick decides (confirm_by_kick)
-    suspects = [r for r in recs if r["solved"] and not r["stable"] and suspect_terms(r)]
-    t_kick = time.monotonic()
-    if suspects:
-        confirm_by_kick(suspects, **kw)
-    t_kick = time.monotonic() - t_kick
+    solved = [r for r in recs if r["solved"]]
+    # the second method at every solved seed, then the finer method where the two part
+    t1 = time.monotonic()
+    run_kicks(solved, tag=f"kick{len(seeds)}", workers=workers, **kw)
+    t_kick = time.monotonic() - t1
+    t1 = time.monotonic()
+    run_fine(solved, tag=f"fine{len(seeds)}", workers=workers, **kw)
+    t_fine = time.monotonic() - t1
     for r in recs:
-        r["pass"] = seed_passes(r, crit)
-    npass = sum(r["pass"] for r in recs)
-    nsolved = sum(r["solved"] for r in recs)
+        r["status"] = seed_status(r, crit)
+        r["pass"] = r["status"] == "pass"
+    counts = counts_of(recs, crit)
+    npass = counts["pass"]
+    nsolved = len(solved)
     # independent checks
     t1 = time.monotonic()
     chosen = check_seeds(recs)
@@ -697,52 +901,43 @@ def _main(argv=None) -> int:
         ok, dev_ = resim_agrees(r, o)
         resim.append(dict(seed=r["seed"], loop=dict(leq_nH=r["leq_nH"], rloss_ohm=r["rloss_ohm"]),
                           fresh_vdrive=dict(leq_nH=o["leq_nH"], rloss_ohm=o["rloss_ohm"]), agree=ok, **dev_))
-    kicks = kick_check(chosen, **kw)
-    # reported beside the verdicts, not a gate: the two methods part at marginal points (a slowly
-    # decaying mode the kick reads "not decaying"; a slowly growing one it has no time to see)
-    kick_agree = sum(x[t]["agree"] is True for x in kicks for t in ("open", "50ohm"))
-    kick_disagree = sum(x[t]["agree"] is False for x in kicks for t in ("open", "50ohm"))
     sp_ok, sp = spread_ok(recs)
     nomrecs = run_seeds([seeds[0], seeds[0] + 1], crit=crit, tag="nomismatch", mismatch=False, workers=1,
                         sweeps=False, **kw)
     land_ok, land = lands_on_nominal(nomrecs, nom)
     t_check = time.monotonic() - t1
     checks_ok = all(x["agree"] for x in resim) and sp_ok and land_ok
-    out = dict(view=VIEW, corner=corner, supply=supply, lib=lib_mm, netlist=str(netlist or D.NETLIST),
-               maps=str(maps_path), criterion=crit, nominal=nom, op_seed={k: v for k, v in op.items() if k != "nodeset"},
-               newton_iters=NEWTON_ITERS, seeds=recs, pass_seeds=npass, solved_seeds=nsolved, n_seeds=len(seeds),
-               wall_s=wall, s_per_seed=wall / len(seeds), workers=workers, check_wall_s=t_check,
-               suspect_kick=dict(seeds=[r["seed"] for r in suspects], wall_s=t_kick,
-                                 overridden=[r["seed"] for r in suspects if r["stable"]]),
-               checks=dict(resim=resim, kick=dict(agree=kick_agree, disagree=kick_disagree, gate=False, seeds=kicks), spread=dict(ok=sp_ok, **sp),
+    kind, json_path = output_path(a.first, a.seeds, crit, extra, dev=dev, out=bool(a.out))
+    undecided_then = [r["seed"] for r in solved if r.get("fine")]
+    out = dict(view=a.view, corner=corner, supply=supply, lib=lib_mm, netlist=str(netlist or D.NETLIST),
+               maps=str(maps_path), criterion=crit, draw=kind, nominal=nom,
+               op_seed={k: v for k, v in op.items() if k != "nodeset"},
+               newton_iters=NEWTON_ITERS, sweep_digits=SWEEP_DIGITS, fine=dict(S.FINE), seeds=recs,
+               pass_seeds=npass, undecided_seeds=counts["undecided"], fail_seeds=counts["fail"],
+               solved_seeds=nsolved, n_seeds=len(seeds), counts=counts,
+               settled_by_finer_method=undecided_then,
+               wall_s=wall, s_per_seed=wall / len(seeds), workers=workers, kick_wall_s=t_kick, fine_wall_s=t_fine,
+               check_wall_s=t_check,
+               checks=dict(resim=resim, spread=dict(ok=sp_ok, **sp),
                            no_mismatch=dict(ok=land_ok, lib=lib_nom,
                                             points=[{k: r[k] for k in ("seed", "c1", "c2", "leq_nH", "rloss_ohm")}
                                                     for r in nomrecs], **land)),
                checks_ok=checks_ok)
-    default, json_path = output_path(a.first, a.seeds, crit, dev=dev, out=bool(a.out))
     write_json_atomic(json_path, out)
-    print(f"{'seed':>4} {'C1 pF':>7} {'C2 fF':>7} {'Leq nH':>7} {'Rloss':>7} {'stable':>6} pass  "
-          f"(nominal code: Leq, Rloss)")
+    print(f"{'seed':>8} {'C1 pF':>7} {'C2 fF':>7} {'Leq nH':>7} {'Rloss':>7}  "
+          f"{'open / 50 ohm: fit/kick->settled':<40s} {'status':9s} (nominal code Leq, Rloss; how, where undecided)")
     for r in recs:
-        print(f"{r['seed']:4d} {r['c1'] * 1e12:7.3f} {r['c2'] * 1e15:7.1f} {r['leq_nH']:7.2f} {r['rloss_ohm']:7.2f} "
-              f"{str(r['stable']):>6} {'yes' if r['pass'] else 'NO':4s}  ({r['nominal_code']['leq_nH']:.2f} nH, "
-              f"{r['nominal_code']['rloss_ohm']:+.2f} ohm)  open {_rhp(r, 'open')}, 50 ohm {_rhp(r, '50ohm')}, "
-              f"min Re Z {r['stability']['min_rez_ohm']:.0f} ohm at {r['stability']['min_rez_f_Hz'] / 1e6:.1f} MHz")
-    print(f"solved (Leq, Rloss): {nsolved}, of them stable open and into {S.RLOAD_OHM:g} ohm: {npass}")
-    if suspects:
-        print(f"fit RHP poles only >= {SUSPECT_F_HZ / 1e6:g} MHz at seeds {[r['seed'] for r in suspects]}: kicked "
-              f"({t_kick:.1f} s); not confirmed (stable) at {[r['seed'] for r in suspects if r['stable']]}")
-    print(f"pass: {npass} of {len(seeds)} seeds; wall {wall:.1f} s on {workers} worker(s), "
-          f"{wall / len(seeds):.2f} s/seed (checks {t_check:.1f} s)")
+        print(seed_line(r, crit) + f"  ({r['nominal_code']['leq_nH']:.2f} nH, {r['nominal_code']['rloss_ohm']:+.2f} ohm)")
+    print(f"solved (Leq, Rloss): {nsolved}; pass (settled stable open and into {S.RLOAD_OHM:g} ohm): {npass}, "
+          f"undecided: {counts['undecided']}, fail: {counts['fail']} of {len(seeds)} seeds")
+    print(f"fit and kick parted at {len(undecided_then)} seed(s) {undecided_then}: finer method (dense AC fit) "
+          f"{t_fine:.1f} s; kicks {t_kick:.1f} s")
+    print(f"pass: {npass} of {len(seeds)} seeds; wall {wall:.1f} s (seeds) + {t_kick:.1f} s (kicks) + {t_fine:.1f} s "
+          f"(finer) + {t_check:.1f} s (checks) on {workers} worker(s)")
     for x in resim:
         print(f"re-simulated seed {x['seed']} (.option seed, voltage drive): Leq {x['fresh_vdrive']['leq_nH']:.4f} "
               f"vs {x['loop']['leq_nH']:.4f} nH, Rloss {x['fresh_vdrive']['rloss_ohm']:.4f} vs "
               f"{x['loop']['rloss_ohm']:.4f} ohm: {'agree' if x['agree'] else 'DISAGREE'}")
-    for x in kicks:
-        print(f"stability of seed {x['seed']}, pole fit vs kick: " + ", ".join(
-            f"{t} {x[t]['fit_stable']}/{x[t]['kick_stable']} "
-            f"({'agree' if x[t]['agree'] else 'not visible to the kick' if x[t]['agree'] is None else 'DISAGREE'})"
-            for t in ("open", "50ohm")))
     print(f"spread at the nominal code: Rloss std {sp['rloss_std_ohm']:.2f} ohm, Leq std {sp['leq_std_nH']:.2f} nH, "
           f"{sp['distinct']} distinct of {sp['n']}: {'ok' if sp_ok else 'FAIL'}")
     print(f"no mismatch ({lib_nom}): C1 {land['c1_rel_dev'] * 100:.3f} %, C2 {land['c2_rel_dev'] * 100:.3f} % from "
@@ -750,10 +945,13 @@ def _main(argv=None) -> int:
     if not checks_ok:
         print("mc: an independent check failed; figures.json not written", file=sys.stderr)
         return 1
-    if default:
-        fig_path = RUNS / "figures_dev.json" if dev else FIGURES_JSON
-        merge_figures(corner, supply, {"mc_pass_seeds": npass}, path=fig_path)
-        print(f"{fig_path}: {VIEW}/{corner}/{supply}/mc_pass_seeds = {npass}; details {json_path}")
+    if kind is not None:
+        fig_path = Path(a.figures) if a.figures else (RUNS / "figures_dev.json" if dev else FIGURES_JSON)
+        figs = ({"mc_pass_seeds": npass} if kind == "binding"
+                else {f"{EXTRA_ROW_ID}_{c}": counts[c] for c in COUNTS})
+        merge_figures(corner, supply, figs, path=fig_path, view=a.view)
+        print(f"{fig_path}: {a.view}/{corner}/{supply}: " + ", ".join(f"{k} = {v}" for k, v in figs.items())
+              + f"; details {json_path}")
     return 0
 
 

@@ -115,6 +115,7 @@ class FitVerdict:
     rhp: list = field(default_factory=list)       # (f Hz, Re p / |p|) of each right-half-plane pole
     n_poles: int = 0
     residual: float = 0.0                          # max relative fit error on the samples
+    poles: list = field(default_factory=list)     # (f Hz, Re p / |p|) of every pole kept (trusted band)
 
 
 def fit_verdict(f_hz: np.ndarray, F: np.ndarray) -> FitVerdict:
@@ -134,9 +135,9 @@ def fit_verdict(f_hz: np.ndarray, F: np.ndarray) -> FitVerdict:
     real = np.abs(res) >= RESIDUE_FLOOR * np.max(np.abs(F)) * np.abs(poles)
     keep = band & real
     # a conjugate pair is one mode: keep the pole with Im p >= 0 (real poles have Im p = 0)
-    rhp = [(abs(p) / (2 * np.pi), p.real / abs(p)) for p in poles[keep]
-           if p.real > RHP_MARGIN * abs(p) and p.imag >= -1e-9 * abs(p)]
-    return FitVerdict(stable=not rhp, rhp=rhp, n_poles=int(keep.sum()), residual=residual)
+    kept = [(float(abs(p) / (2 * np.pi)), float(p.real / abs(p))) for p in poles[keep] if p.imag >= -1e-9 * abs(p)]
+    rhp = [(f, x) for f, x in kept if x > RHP_MARGIN]
+    return FitVerdict(stable=not rhp, rhp=rhp, n_poles=int(keep.sum()), residual=residual, poles=sorted(kept))
 
 
 def _eval(s, z, f, w):
@@ -196,3 +197,81 @@ def kick_verdict(t: np.ndarray, v: np.ndarray, tstop: float | None = None,
         return KickVerdict(True, 0.0, pm, pl, shift)
     growth = pl / pm if pm > 0 else math.inf
     return KickVerdict(growth < GROWTH_UNSTABLE, growth, pm, pl, shift)
+
+
+# ------------------------------------------------------------------------------ the finer method
+# Where the pole fit and the kick part (sim/gyrator_core/mc.py: the seed is undecided), each suspect
+# pole gets a dense AC sweep of FINE["NPTS"] linear points over f_s (1 -+ FINE["HALF_WIDTH"]), and the
+# AAA fit runs again on the wide sweep and the dense windows together (fine_verdict: the same
+# fit_verdict, no stability enforced, the same RHP_MARGIN).  The suspects: the fit's right-half-plane
+# poles, else its least damped pole; and the kick's ringing frequency when the kick did not decay
+# (suspect_freqs).  Chosen over a longer kick on known-answer tanks with a pole just inside / just
+# outside the right half-plane (tests/test_stability_fine.py; analysis/attempts/mc_yield.md): the
+# kick's verdict over a run T reads any mode with -ln(GROWTH_UNSTABLE) * 3 / T > -Re p > 0 as "not
+# decaying" and misses a growing one with Re p * T / 3 << 1 (a 17 MHz mode at |Re p| / |p| = 0.03
+# needs T ~ 1 us, at 0.003 ~ 10 us: 25-250 x the kick's cost), where the dense fit reads the sign of
+# the pole at the fit's own RHP_MARGIN at the cost of a few AC points.
+FINE = dict(NPTS=201, HALF_WIDTH=0.25, MAX_WINDOWS=3)
+
+
+def suspect_freqs(fit: "FitVerdict | None", ring: float | None = None) -> list[float]:
+    """Frequencies (Hz) the dense sweep goes to, most suspect first: the fit's right-half-plane poles
+    (or, with none, its least damped pole), then the kick's ringing frequency `ring` (None: the kick
+    decayed or gave no frequency); windows that overlap are merged (windows)."""
+    out: list[float] = []
+    if fit is not None:
+        out += [f for f, _ in sorted(fit.rhp, key=lambda p: -p[1])]
+        if not fit.rhp and fit.poles:
+            out.append(max(fit.poles, key=lambda p: p[1])[0])
+    if ring is not None and math.isfinite(ring) and ring > 0:
+        out.append(float(ring))
+    return [w[2] for w in windows(out)]
+
+
+def windows(freqs: list[float]) -> list[tuple[float, float, float]]:
+    """[(f1, f2, centre)] of the dense sweeps around `freqs` (order kept, at most FINE["MAX_WINDOWS"]);
+    a frequency inside an earlier window adds none."""
+    h = FINE["HALF_WIDTH"]
+    out: list[tuple[float, float, float]] = []
+    for f in freqs:
+        if any(a <= f <= b for a, b, _ in out):
+            continue
+        out.append((f * (1 - h), f * (1 + h), f))
+        if len(out) == FINE["MAX_WINDOWS"]:
+            break
+    return out
+
+
+def fine_verdict(f: np.ndarray, F: np.ndarray, fd: np.ndarray, Fd: np.ndarray) -> FitVerdict:
+    """fit_verdict on the wide sweep (f, F) and the dense windows (fd, Fd) together: every frequency
+    once (a dense point on a wide one keeps the wide one), sorted.  Raises StabilityError when there
+    is no dense point (the finer method did not run) or the fit does not converge (fail closed)."""
+    f, F, fd, Fd = (np.asarray(x) for x in (f, F, fd, Fd))
+    if fd.size == 0:
+        raise StabilityError("finer method: no dense AC point")
+    new = ~np.isin(fd, f)
+    fu = np.concatenate([np.asarray(f, float), np.asarray(fd[new], float)])
+    Fu = np.concatenate([F, Fd[new]])
+    k = np.argsort(fu)
+    return fit_verdict(fu[k], Fu[k])
+
+
+def ring_hz(t: np.ndarray, v: np.ndarray, tstop: float | None = None) -> float | None:
+    """The kick's ringing frequency over the last third of its run: V(in) about its quadratic trend,
+    (sign changes - 1) / 2 over the time between the first and the last (each interpolated); None
+    with fewer than 3 sign changes or a residue below P2P_FLOOR_V (no ringing)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    T = KICK["TSTOP"] if tstop is None else float(tstop)
+    last = t >= 2 * T / 3
+    if last.sum() < 100:
+        return None
+    x = t[last] - t[last][0]
+    r = v[last] - np.polyval(np.polyfit(x, v[last], 2), x)
+    if np.ptp(r) < P2P_FLOOR_V:
+        return None
+    k = np.nonzero(np.diff(np.signbit(r)))[0]
+    if len(k) < 3:
+        return None
+    tz = x[k] - r[k] * (x[k + 1] - x[k]) / (r[k + 1] - r[k])
+    return float((len(k) - 1) / 2 / (tz[-1] - tz[0]))
