@@ -660,6 +660,9 @@ inventory:
       - tests/test_mc.py::test_resim_gate_leq
       - tests/test_mc.py::test_resim_gate_rloss
       - tests/test_mc.py::test_stability_of_known_answer
+      - tests/test_mc.py::test_methods_that_part_leave_the_seed_undecided
+      - tests/test_mc.py::test_the_finer_method_settles_both_orders
+      - tests/test_stability_fine.py::test_known_answer_settled
   - id: make_yield
     block: Monte Carlo
     item: "`make yield`: the same with more seeds"

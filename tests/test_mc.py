@@ -181,6 +181,20 @@ def test_flow_mc_json(flow):
     assert figs[mc.VIEW][d["corner"]][d["supply"]]["mc_pass_seeds"] == d["pass_seeds"]
 
 
+def test_flow_mc_extra_json(flow):
+    """The reported row's draw (flow step mc_extra): exactly its seeds, every check passed, its
+    counts (pass / undecided / fail) in figures.json equal to mc_extra.json's, every seed once."""
+    ex = mc.extra_draw(SPEC)
+    path = mc.OUT / "mc_extra.json"
+    assert path.is_file(), f"{path} missing: run `make mc-extra` (or the flow test) first"
+    d = json.loads(path.read_text())
+    assert [r["seed"] for r in d["seeds"]] == list(range(ex["first"], ex["first"] + ex["seeds"]))
+    assert d["checks_ok"] and d["draw"] == "extra"
+    assert d["counts"] == mc.counts_of(d["seeds"], CRIT) and sum(d["counts"].values()) == ex["seeds"]
+    figs = json.loads(mc.FIGURES_JSON.read_text())[d["view"]][d["corner"]][d["supply"]]
+    assert {c: figs[f"{mc.EXTRA_ROW_ID}_{c}"] for c in mc.COUNTS} == d["counts"]
+
+
 def test_fresh_process_tells_seeds_apart(spice_kit, flow):
     """The seed the loop solved, re-simulated by `.option seed=N` (voltage drive), agrees; the same
     code under seed N + 1 does not (a check that could not tell seeds apart would pass both)."""
@@ -302,10 +316,23 @@ def test_every_run_tolerates_the_maps_allow_list_only(monkeypatch):
     with pytest.raises(Stop):
         mc.resimulate([dict(seed=1, c1=3e-12, c2=0.8e-12)], corner=corner, supply=supply, nom=nom,
                       f0=B.f0_hz(SPEC), op=op)
-    assert [x[0] for x in seen] == ["mc_seeds", "run_many"]
+    # the kicks and the finer method (one worker: in this process)
+    r = dict(seed=1, c1=3e-12, c2=0.8e-12, stability={t: dict(stable=True, rhp_poles=[], poles=[[17e6, -0.03]])
+                                                        for t in mc.TERMS},
+             kick={t: dict(stable=False, ring_Hz=17.5e6) for t in mc.TERMS})
+    kw = dict(corner=corner, supply=supply, nom=nom, op=op, workers=1)
+    with pytest.raises(Stop):
+        mc.run_kicks([r], **kw)
+    with pytest.raises(Stop):
+        mc.run_fine([r], **kw)
+    assert [x[0] for x in seen] == ["mc_seeds", "run_many", "mc_kick", "mc_fine"]
     for _, deck, allow in seen:
         assert allow is MP.ALLOW
         assert ".nodeset v(in)=1.15" in deck
+    # the kick deck is the maps' kick bench, the seed's draw by setseed + mc_source; the finer
+    # method's windows sit around the suspect (17 MHz: the fit's least damped pole, the kick's ring)
+    assert "map_kick" in seen[2][1] and "setseed 1\nmc_source" in seen[2][1]
+    assert "ac lin" in seen[3][1] and "setseed 1\nmc_source" in seen[3][1]
 
 
 def test_op_seed_is_the_maps_operating_point(spice_kit, flow):

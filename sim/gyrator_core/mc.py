@@ -691,7 +691,7 @@ def fine_record(rec: dict, terms: list[str], wins: list, fd: np.ndarray, zd: np.
         near = [list(q) for q in v.poles if any(a <= q[0] <= b for a, b, _ in wins)]
         worst = max(near, key=lambda q: q[1]) if near else None
         out[t] = dict(stable=bool(v.stable), how=how + (f": least damped pole there {worst[0] / 1e6:.3g} MHz, "
-                                                          f"Re p/|p| {worst[1]:+.2e}" if worst else ""),
+                                                          f"Re p / abs(p) {worst[1]:+.2e}" if worst else ""),
                       rhp_poles=[list(q) for q in v.rhp], poles_in_windows=near, residual=v.residual,
                       windows_Hz=[list(w) for w in wins])
     return out

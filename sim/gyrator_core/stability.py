@@ -206,11 +206,12 @@ def kick_verdict(t: np.ndarray, v: np.ndarray, tstop: float | None = None,
 # fit_verdict, no stability enforced, the same RHP_MARGIN).  The suspects: the fit's right-half-plane
 # poles, else its least damped pole; and the kick's ringing frequency when the kick did not decay
 # (suspect_freqs).  Chosen over a longer kick on known-answer tanks with a pole just inside / just
-# outside the right half-plane (tests/test_stability_fine.py; analysis/attempts/mc_yield.md): the
-# kick's verdict over a run T reads any mode with -ln(GROWTH_UNSTABLE) * 3 / T > -Re p > 0 as "not
-# decaying" and misses a growing one with Re p * T / 3 << 1 (a 17 MHz mode at |Re p| / |p| = 0.03
-# needs T ~ 1 us, at 0.003 ~ 10 us: 25-250 x the kick's cost), where the dense fit reads the sign of
-# the pole at the fit's own RHP_MARGIN at the cost of a few AC points.
+# outside the right half-plane (tests/test_stability_fine.py; analysis/attempts/mc_yield.md, 40
+# verdicts: dense fit 0 wrong, the 400 ns kick 11, a 4 us kick 8): a kick of length T reads any mode
+# with 3 ln(1 / GROWTH_UNSTABLE) / T > -Re p > 0 as "not decaying" and misses a growing one with
+# Re p T / 3 << 1 (to read a 17 MHz mode at Re p / |p| = -0.03 as decaying T must exceed 0.65 us, at
+# -0.003 6.5 us: 1.6-16 x the kick's run), where the dense fit reads the sign of the pole at the
+# fit's own RHP_MARGIN at the cost of a few hundred AC points.
 FINE = dict(NPTS=201, HALF_WIDTH=0.25, MAX_WINDOWS=3)
 
 

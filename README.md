@@ -10,9 +10,10 @@ not yet hold the rows (analysis/attempts/).
 ```sh
 make        # set-up (.venv + requirements.txt), the kit check, and the main job: hand analysis,
             # the schematic netlists, the continuous-code maps at every corner and supply (every
-            # row's figure, each against a second method), the Monte Carlo, the K fit, the
-            # input-level sweep, the hand model against the schematic, the datasheet and THE ONE
-            # LIST; then the sign-off gates on their test cell gyrator_core_v1
+            # row's figure, each against a second method), the Monte Carlo (and its second,
+            # reported draw), the K fit, the input-level sweep, the hand model against the
+            # schematic, the datasheet and THE ONE LIST; then the sign-off gates on their test
+            # cell gyrator_core_v1
 make test   # the tests (.venv/bin/python -m pytest -q tests); CI runs this through .ci/run
 ```
 
@@ -113,9 +114,16 @@ folder per run, one thread each.
   the SRF; Idd from the kick run's settled supply current; `tests/test_flow_gyrator_core.py` fails
   on any figure outside its twin's tolerance (Leq, SRF, Idd 2 %; Rloss 0.2 ohm + 1 %).
 - **Monte Carlo** (`mc.py`): 40 seeds (1..40), tt_mm at 1.62 V, band and trim at the 60 nH
-  code's nominal values, C1/C2 solved per seed inside ngspice (Newton in ln C), then the pole fits;
-  three seeds are re-simulated in fresh processes seeded another way and read by a voltage drive.
-  `make yield` runs more seeds with the same code.
+  code's nominal values, C1/C2 solved per seed inside ngspice (Newton in ln C); the wide sweep is
+  written at 15 digits for the pole fit.  Every solved seed gets **both** stability methods, open and
+  into 50 ohm: the pole fit and the maps' kick bench.  Where they part the seed is **undecided**,
+  never a pass, until the finer method settles it: a dense AC sweep around the suspect poles, fitted
+  together with the wide sweep (chosen on known-answer tanks, `analysis/attempts/mc_yield.md`).
+  mc.json and the printed table give per seed the fit's, the kick's and the settled verdict and how.
+  Three seeds are re-simulated in fresh processes seeded another way and read by a voltage drive.
+  `make mc-extra` runs the reported row `mc_extra_seeds` (80 more seeds, 20261217..20261296; counts
+  passing / undecided / failing, on the list, gating nothing); `make yield` runs more seeds with the
+  same code.
 - **K** (`fit_k.py`): eq. 5 fitted per C1 and overall over the C2 span, gm from the operating point.
 - **Input level** (`input_level.py`): a 100 MHz sine from a 50 ohm source at the 60 nH code, Leq
   from the fundamental against the available power; the 5 % point is the stretch row.

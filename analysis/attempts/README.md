@@ -10,6 +10,7 @@ where the layout alone could not do it, in the design), with the figure each att
 | srf_GHz (>= 1 GHz) | 1.04 GHz | 0.75 GHz | not reached | [srf_GHz.md](srf_GHz.md) |
 | rloss_low_ohm (<= -10 ohm) / Leq rows at Rloss 0 | -28.95 ohm | -19.2 ohm | Rloss >= +20 ohm at every code | [rloss_rc.md](rloss_rc.md) |
 | supply drop at the devices (issue 7 target < 5 mV) | - | - | 16.9 mV | [supply_drop.md](supply_drop.md) |
+| mc_yield (>= 38 of 40 seeds; schematic, tt_mm 1.62 V) | 39 of 40 (landed flow: 36, a 7-digit pole fit) | - | - | [mc_yield.md](mc_yield.md) |
 
 How the post-layout figures are made: `sim/gyrator_core/maps.py --warm` (the schematic maps' final
 points as the start; Zin(C1, C2) from a bilinear fit of 9 simulated points per band and trim, exact
