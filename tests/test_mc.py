@@ -426,10 +426,11 @@ def test_counts_by_seed():
     assert mc.counts_of(recs, CRIT) == {"pass": 2, "undecided": 1, "fail": 2}
 
 
-@pytest.mark.parametrize("frac,dead", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("frac,dead", [(0.99, True), (1.01, False), (math.nan, True)])
 def test_kick_in_the_second_dc_state_gives_no_verdict(frac, dead):
     """A kick whose supply current is below IDD_STATE_FRACTION of the seed's operating point sat in
-    the dead DC state: no verdict (the seed is then undecided, never a pass)."""
+    the dead DC state: no verdict (the seed is then undecided, never a pass); so does a supply
+    current that is not a number."""
     import maps as MP
     T = MP.KICK["TSTOP"]
     t = np.linspace(0, T, 20001)
