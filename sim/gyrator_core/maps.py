@@ -909,12 +909,15 @@ class Condition:
         wide = [final[cp[0]]["wide"][cp[1]] for cp in cps]
         if not cps:      # no target reached (a post-layout view whose Rloss 0 is out of reach)
             vd, srf_v, kick = {}, {}, {}
-        elif self.warm is None:
+        elif self.warm is None and not self.wrapped:
             kick = self.step_kick(cps)
             vd, srf_v = self.step_vdrive(pts, inv, cps)
         else:
             # post-layout views: the 400 ns kick costs 10-100x a schematic's on an extracted netlist
-            # (measured: > 12 min for the 12 transients of one condition on the C-only view), so the
+            # (measured: > 12 min for the 12 transients of one condition on the C-only view), and on a
+            # wrapped view with the wells' pw2dn junctions ngspice's transient stops at the kick's edge
+            # ("Timestep too small", measured on sch_par at ff 1.8 V with KLU and with SPARSE; without
+            # the junctions SPARSE runs it, KLU reports "out of memory"), so the
             # second method of the stability verdicts is the pole fit of the VOLTAGE-driven bench's
             # Zin (another bench; vdrive already sweeps it at these points) and the supply current's
             # twin is that bench's operating point at the same code (WARM_TWIN; maps.json "twin")
