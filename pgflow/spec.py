@@ -8,8 +8,11 @@ Prints, in this order:
      a. "UNMET BINDING ROWS": every binding row not met at all of its binding views x corners x
         supplies, with the worst measured figure and where, the limit and the brief's figure;
         a row whose condition is not built yet reads "not yet measured at its condition
-        (needs: ...)" with the figures of its reported views beside it (the schematic at
-        continuous codes: figures.json meta.codes names how a view's codes were set);
+        (needs: ...)" followed by each of its views in VIEWS order -- the binding R+C extraction
+        first, then sch_par, pex_c and the schematic -- with the view's worst figure and where,
+        how many conditions are within the limit, and a target out of reach as 'not reached'
+        with the best figure found and its code (figures.json meta.codes names how a view's
+        codes were set: "continuous" for the maps);
      b. "NOT YET BUILT": every inventory item of this release (row, block, bench, view, planted
         fault of the brief) whose proof tests have not all passed, grouped by block;
      c. "NEXT RELEASE": the brief's next-release items, marked, gating nothing.
@@ -22,6 +25,15 @@ Worst case: a row with a minimum limit takes the smallest figure over its bindin
 conditions, a row with a maximum limit the largest; a row with both takes the figure
 with the least margin (or the one outside).  A missing figure at a binding condition
 leaves the row unmet.  NaN / null / inf never pass.
+
+Targets out of reach: figures.json <view>/<corner>/<supply>/unreached/<figure key> =
+{goal: leq|rloss0|span_lo|span_hi, what, target, best, unit, at[, also]} (the maps) says that the
+figure at that condition rests on a target no code reached, with the best figure found and the
+code there.  Such a condition is "not reached": never within the limit, whatever figure sits beside
+the record (the row is unmet; the worst record over the conditions is printed: the most severe
+goal, then the farthest from it).  A record that is not of that form (a field missing or of the
+wrong type, a best that is not finite or that meets its own goal) makes the condition "not
+measured" for the rows reading it, with the reason; it never passes.
 
 An inventory item is built only when every one of its proof tests ran and passed in the
 recorded results (build/test_results.json, written by each pytest session, see ./conftest.py);
@@ -52,7 +64,16 @@ EXIT_OK = 0
 EXIT_GATE = 1
 EXIT_INPUT = 2
 
-VIEWS = ("pex_rc", "pex_c", "schematic")  # order used in reports: the binding view (R+C extraction) first
+# order used in reports: the binding view (R+C extraction) first, then the parasitic-annotated
+# schematic, the C-only extraction and the schematic
+VIEWS = ("pex_rc", "sch_par", "pex_c", "schematic")
+# a condition's record of the targets out of reach: <view>/<corner>/<supply>/unreached/<figure key>
+# (sim/gyrator_core/maps.py); read per row, a missing or malformed record is "not measured"
+UNREACHED = "unreached"
+# what was out of reach (the maps' goals), most severe first: the Leq itself, Rloss 0 at the Leq,
+# an end of the Rloss span
+GOAL_SEVERITY = {"leq": 3, "rloss0": 2, "span_lo": 1, "span_hi": 1}
+RECORD_FIELDS = ("goal", "what", "target", "best", "unit", "at")
 CORNERS = ("tt", "ss", "ff", "ll", "hh")
 SUPPLIES = ("1.8", "1.62")
 KINDS = ("binding", "stretch", "reported")
@@ -481,6 +502,8 @@ def validate_figures(data: Any, where: str = "figures") -> None:
                     if not isinstance(figs, dict):
                         raise FiguresError(f"{where}: {top}/{corner}/{supply} must be {{figure: value}}")
                     for name, v in figs.items():
+                        if name == UNREACHED:
+                            continue        # judged per row (unreached_record): malformed = not measured
                         if not _scalar_ok(v):
                             raise FiguresError(f"{where}: {top}/{corner}/{supply}/{name} is not a number: {v!r}")
         elif top == "signoff":
@@ -510,7 +533,8 @@ def nonfinite_figures(data: dict) -> list[str]:
             for corner, by_supply in val.items():
                 for supply, figs in by_supply.items():
                     for name, v in figs.items():
-                        chk(f"{top}/{corner}/{supply}/{name}", v)
+                        if name != UNREACHED:
+                            chk(f"{top}/{corner}/{supply}/{name}", v)
         elif top == "signoff":
             for name, v in val.items():
                 chk(f"signoff/{name}", v)
@@ -530,6 +554,144 @@ class Sample:
 
 
 @dataclass
+class Unreached:
+    """A condition whose figure rests on a target out of reach (figures.json .../unreached/<key>)."""
+    where: str
+    goal: str
+    what: str
+    target: float
+    best: float
+    unit: str
+    at: str
+    also: tuple[str, ...] = ()
+
+    @property
+    def word(self) -> str:
+        if self.goal == "leq":
+            return "nearest"
+        return "lowest" if self.best > self.target else "highest"
+
+    @property
+    def severity(self) -> tuple[int, float]:
+        """(how severe the goal, how far the best figure is from it): the larger, the worse."""
+        return GOAL_SEVERITY[self.goal], abs(self.best - self.target)
+
+    def text(self) -> str:
+        best = f"{self.best:+.4g}" if self.unit == "ohm" else _num(self.best)
+        also = f" (also out of reach: {', '.join(self.also)})" if self.also else ""
+        return f"{self.what} out of reach, {self.word} {best} {self.unit} at {self.at}{also}"
+
+
+def unreached_clause(recs: list[Unreached]) -> str:
+    """'not reached at <where> [<the worst record>]' (with how many conditions when several)."""
+    u = worst_unreached(recs)
+    at = f"at {u.where}" if len(recs) == 1 else f"at {len(recs)} conditions, the worst at {u.where}"
+    return f"not reached {at} [{u.text()}]"
+
+
+def worst_unreached(recs: list[Unreached]) -> Unreached | None:
+    """The most severe goal, then the farthest from it; a tie keeps the first (condition order)."""
+    worst = None
+    for r in recs:
+        if worst is None or r.severity > worst.severity:
+            worst = r
+    return worst
+
+
+def _record_problem(rec: Any) -> str | None:
+    """Why a record is not of the documented form (None: it is)."""
+    if not isinstance(rec, dict):
+        return f"not a mapping: {rec!r}"
+    unknown = sorted(set(rec) - set(RECORD_FIELDS) - {"also"})
+    if unknown:
+        return f"unknown fields {unknown}"
+    gone = [k for k in RECORD_FIELDS if k not in rec]
+    if gone:
+        return f"fields {gone} missing"
+    if rec["goal"] not in GOAL_SEVERITY:
+        return f"goal {rec['goal']!r} not in {list(GOAL_SEVERITY)}"
+    for k in ("what", "unit", "at"):
+        if not isinstance(rec[k], str) or not rec[k].strip():
+            return f"{k} is not a non-empty text: {rec[k]!r}"
+    for k in ("target", "best"):
+        v = rec[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            return f"{k} is not a finite number: {v!r}"
+    b, t = rec["best"], rec["target"]
+    # a best figure at (or past) its own goal is no miss: the record contradicts itself
+    if b == t or (rec["goal"] == "span_lo" and b < t) or (rec["goal"] == "span_hi" and b > t):
+        return f"best {_num(b)} {rec['unit']} reaches its goal {_num(t)} ({rec['goal']})"
+    also = rec.get("also", [])
+    if not isinstance(also, list) or not all(isinstance(a, str) for a in also):
+        return f"also is not a list of texts: {also!r}"
+    return None
+
+
+def unreached_record(figures: dict, row: Row, view: str, corner: str,
+                     supply: str) -> tuple[Unreached | None, str | None]:
+    """(the row's record at a condition, why the record is malformed); (None, None) without one."""
+    figs = figures.get(view, {}).get(corner, {}).get(supply, {})
+    if UNREACHED not in figs:
+        return None, None
+    box = figs[UNREACHED]
+    if not isinstance(box, dict):
+        return None, f"'{UNREACHED}' is not a mapping of figure keys: {box!r}"
+    if row.key not in box:
+        return None, None
+    prob = _record_problem(box[row.key])
+    if prob:
+        return None, prob
+    rec = box[row.key]
+    return Unreached(where_text(view, corner, supply), rec["goal"], rec["what"], float(rec["target"]),
+                     float(rec["best"]), rec["unit"], rec["at"], tuple(rec.get("also", ()))), None
+
+
+MALFORMED = "unreached record malformed"
+
+
+@dataclass
+class ViewSummary:
+    """A row's figures in one view over its binding corners and supplies, printed on the list."""
+    view: str
+    codes: str                     # figures.json meta.codes[view] ("continuous"), or ""
+    samples: list[Sample]
+    worst: Sample | None
+    missing: list[str]
+    unreached: list[Unreached]
+    problems: list[str]
+
+    @property
+    def n_ok(self) -> int:
+        return sum(s.ok for s in self.samples)
+
+    @property
+    def n(self) -> int:
+        return len(self.samples) + len(self.missing) + len(self.unreached)
+
+    def text(self, row: Row) -> str:
+        unit = "" if row.type == "boolean" else f" {row.unit}"
+        label = f"{self.view} at {self.codes} codes" if self.codes else self.view
+        bad = [p for p in self.problems if p.startswith(MALFORMED)]
+        why = f" ({_where_list(bad, 1)})" if bad else ""
+        if not self.samples and not self.unreached:
+            return f"{label}: not measured{why}"
+        parts = []
+        u = worst_unreached(self.unreached)
+        if u is not None:
+            parts.append(unreached_clause(self.unreached))
+        if self.worst is not None:
+            parts.append(f"worst {_num(self.worst.value)}{unit} at {self.worst.where}")
+        notes = []
+        if self.unreached:
+            notes.append(f"{len(self.unreached)} not reached")
+        if self.missing:
+            notes.append(f"{len(self.missing)} not measured{': ' + _where_list(bad, 1) if bad else ''}")
+        parts.append(f"within the limit at {self.n_ok} of {self.n} conditions"
+                     + (f" ({', '.join(notes)})" if notes else ""))
+        return f"{label}: " + ", ".join(parts)
+
+
+@dataclass
 class Result:
     row: Row
     status: str                   # met | unmet | needs | missing | reported
@@ -538,9 +700,11 @@ class Result:
     missing: list[str] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)   # wrong type, NaN at a binding condition
     unbuilt_needs: tuple[str, ...] = ()                  # inventory items the condition waits for
-    # the row's figures in its reported views (e.g. the schematic at continuous codes), printed
-    # beside a row that is not yet measured at its condition: (view, codes, worst, n ok, n, missing)
-    beside: list[tuple[str, str, Sample | None, int, int, int]] = field(default_factory=list)
+    # every view of the row (binding first, then the reported ones, in VIEWS order), printed on the
+    # list for a row that is not yet measured at its condition; the reported views beside a binding
+    # row that is not met
+    views: list[ViewSummary] = field(default_factory=list)
+    unreached: list[Unreached] = field(default_factory=list)   # binding conditions not reached
 
     @property
     def met(self) -> bool:
@@ -551,22 +715,14 @@ class Result:
         r = self.row
         if self.status == "needs":
             text = f"not yet measured at its condition (needs: {', '.join(self.unbuilt_needs)})"
-            nums = [s for s in self.samples if _is_number(s.value) or isinstance(s.value, bool)]
-            unit = "" if r.type == "boolean" else f" {r.unit}"
-            if self.worst is not None and nums:
-                text += (f"; fixed-code figure: worst {_num(self.worst.value)}{unit} at "
-                         f"{self.worst.where}")
-            for view, codes, worst, n_ok, n, n_missing in self.beside:
-                if worst is None:
-                    continue
-                label = f"{view} at {codes} codes" if codes else view
-                text += (f"; {label}: worst {_num(worst.value)}{unit} at {worst.where}, "
-                         f"within the limit at {n_ok} of {n + n_missing} conditions")
-                if n_missing:
-                    text += f" ({n_missing} not measured)"
+            for v in self.views:
+                text += f"; {v.text(r)}"
             return text
         if self.status == "missing":
-            return f"not measured: '{r.key}' missing at {_where_list(self.missing)}"
+            text = f"not measured: '{r.key}' missing at {_where_list(self.missing)}"
+            if self.problems:
+                text += f" ({'; '.join(self.problems)})"
+            return text + self._beside()
         if self.status == "reported":
             if not self.samples:
                 return f"not measured ('{r.key}' missing)"
@@ -575,6 +731,8 @@ class Result:
                 return "no finite figure"
             return f"{_num(min(vals))} .. {_num(max(vals))} {r.unit}"
         parts = []
+        if self.unreached:
+            parts.append(unreached_clause(self.unreached))
         if self.worst is not None:
             unit = "" if r.type == "boolean" else f" {r.unit}"
             word = "worst" if len(self.samples) > 1 else "measured"
@@ -583,7 +741,13 @@ class Result:
             parts.append(f"missing at {_where_list(self.missing)}")
         if self.problems:
             parts.append("; ".join(self.problems))
-        return ", ".join(parts) if parts else "-"
+        return (", ".join(parts) if parts else "-") + (self._beside() if not self.met else "")
+
+    def _beside(self) -> str:
+        """The reported views of a binding row that is not met, beside its figure."""
+        if self.row.kind != "binding":
+            return ""
+        return "".join(f"; {v.text(self.row)}" for v in self.views if v.view not in self.row.views_binding)
 
 
 def _where_list(ws: list[str], most: int = 4) -> str:
@@ -636,16 +800,28 @@ def where_text(view: str, corner: str, supply: str) -> str:
 
 
 def collect(row: Row, figures: dict, views: Iterable[str], corners: Iterable[str],
-            supplies: Iterable[str] | None = None) -> tuple[list[Sample], list[str], list[str]]:
-    """Samples, missing places and problems of a row over the given conditions."""
+            supplies: Iterable[str] | None = None
+            ) -> tuple[list[Sample], list[str], list[str], list[Unreached]]:
+    """Samples, missing places, problems and targets out of reach of a row over the given
+    conditions.  A condition with a record of a target out of reach is not reached (its figure, if
+    any, is not a sample); with a malformed record it is missing, the reason among the problems."""
     samples: list[Sample] = []
     missing: list[str] = []
     problems: list[str] = []
+    unreached: list[Unreached] = []
     if row.scope == "condition":
         for v in views:
             for c in corners:
                 for s in (row.supplies if supplies is None else supplies):
                     w = where_text(v, c, s)
+                    rec, bad = unreached_record(figures, row, v, c, s)
+                    if bad:
+                        missing.append(w)
+                        problems.append(f"{MALFORMED} at {w}: {bad}")
+                        continue
+                    if rec is not None:
+                        unreached.append(rec)
+                        continue
                     present, val = _lookup(figures, row, v, c, s)
                     if not present:
                         missing.append(w)
@@ -664,7 +840,7 @@ def collect(row: Row, figures: dict, views: Iterable[str], corners: Iterable[str
                 problems.append(prob)
         else:
             missing.append(w)
-    return samples, missing, problems
+    return samples, missing, problems, unreached
 
 
 def worst_sample(row: Row, samples: list[Sample]) -> Sample | None:
@@ -687,29 +863,42 @@ def worst_sample(row: Row, samples: list[Sample]) -> Sample | None:
     return samples[0]
 
 
+def view_order(row: Row) -> list[str]:
+    """The row's views as the list prints them: the binding ones first, then the reported ones,
+    each in VIEWS order (pex_rc, sch_par, pex_c, schematic)."""
+    return ([v for v in VIEWS if v in row.views_binding]
+            + [v for v in VIEWS if v in row.views_reported and v not in row.views_binding])
+
+
+def view_summaries(row: Row, figures: dict) -> list[ViewSummary]:
+    out = []
+    for view in view_order(row):
+        vs, vmiss, vprob, vun = collect(row, figures, (view,), row.corners_binding)
+        codes = ((figures.get("meta") or {}).get("codes") or {}).get(view, "")
+        out.append(ViewSummary(view, str(codes), vs, worst_sample(row, vs), vmiss, vun, vprob))
+    return out
+
+
 def evaluate_row(row: Row, figures: dict, built: set[str] | None = None) -> Result:
     """`built`: the inventory ids built; a row needing an unbuilt item is "needs" (not met),
-    whatever figure was taken at the fixed code (kept as samples, printed beside)."""
+    whatever its figures (each view's printed on the list).  A binding condition not reached
+    (a target out of reach) leaves the row unmet."""
     if row.scope == "condition":
-        samples, missing, problems = collect(row, figures, row.views_binding, row.corners_binding)
+        samples, missing, problems, unreached = collect(row, figures, row.views_binding, row.corners_binding)
     else:
-        samples, missing, problems = collect(row, figures, (), ())
+        samples, missing, problems, unreached = collect(row, figures, (), ())
     if row.kind == "reported":
         return Result(row, "reported", worst_sample(row, samples), samples, missing, problems)
+    views = view_summaries(row, figures) if row.scope == "condition" else []
     unbuilt = tuple(n for n in row.needs if n not in (built or set()))
     if unbuilt:
-        beside = []
-        for view in row.views_reported:
-            vs, vmiss, _ = collect(row, figures, (view,), row.corners_binding)
-            codes = ((figures.get("meta") or {}).get("codes") or {}).get(view, "")
-            beside.append((view, str(codes), worst_sample(row, vs), sum(s.ok for s in vs), len(vs),
-                           len(vmiss)))
         return Result(row, "needs", worst_sample(row, samples), samples, missing, problems, unbuilt,
-                      beside)
-    if not samples:
-        return Result(row, "missing", None, samples, missing, problems)
-    ok = not missing and all(s.ok for s in samples)
-    return Result(row, "met" if ok else "unmet", worst_sample(row, samples), samples, missing, problems)
+                      views, unreached)
+    if not samples and not unreached:
+        return Result(row, "missing", None, samples, missing, problems, views=views)
+    ok = not missing and not unreached and all(s.ok for s in samples)
+    return Result(row, "met" if ok else "unmet", worst_sample(row, samples), samples, missing, problems,
+                  views=views, unreached=unreached)
 
 
 # ---------------------------------------------------------------------------------------
@@ -926,7 +1115,7 @@ def format_report(report: Report) -> str:
         parts += ["", "PLACEHOLDERS still to be fixed by the lead: " + ", ".join(report.spec.placeholders)]
     known = {r.key for r in report.spec.rows}
     extra = sorted({n for v in VIEWS for c in report.figures.get(v, {}).values()
-                    for sfigs in c.values() for n in sfigs if n not in known}
+                    for sfigs in c.values() for n in sfigs if n not in known and n != UNREACHED}
                    | {n for n in report.figures.get("signoff", {}) if n not in known})
     if extra:
         parts += ["", "note: figures not named by any spec row (ignored): " + ", ".join(extra)]
@@ -971,10 +1160,12 @@ def _stats(row: Row, samples: list[Sample]) -> tuple[str, str]:
 
 
 def _cell_result(row: Row, samples: list[Sample], missing: list[str], reported_only: bool,
-                 unbuilt: tuple[str, ...] = ()) -> str:
+                 unbuilt: tuple[str, ...] = (), unreached: int = 0) -> str:
     if row.kind == "reported":
         return "-"
-    if not samples:
+    if unreached:
+        word = f"Fail ({unreached} not reached)"
+    elif not samples:
         word = "missing"
     elif not all(s.ok for s in samples):
         word = "Fail"
@@ -1015,22 +1206,29 @@ def render_datasheet(report: Report) -> str:
         out.append(f"| ID | Parameter | Kind | Gate | Limit | Brief | Min | Typ | Max | "
                    f"{'/'.join(s.corners_reported) or 'reported'} | Result |")
         out.append("|---|---|---|---|---|---|---|---|---|---|---|")
+        notes = []
         for row in s.rows:
             if row.scope != "condition" or view not in row.views_binding + row.views_reported:
                 continue
-            samples, missing, _ = collect(row, report.figures, (view,), row.corners_binding)
+            samples, missing, _, unreached = collect(row, report.figures, (view,), row.corners_binding)
+            if unreached:
+                notes.append(f"- {row.id}: {unreached_clause(unreached)}, of "
+                             f"{len(samples) + len(missing) + len(unreached)} conditions")
             mn, mx = _stats(row, samples)
             typ_c = "tt" if "tt" in row.corners_binding else row.corners_binding[0]
             tp = [x for x in samples if x.where == where_text(view, typ_c, row.supplies[0])]
             typ = _num(tp[0].value) if tp else "-"
-            rs, _, _ = collect(row, report.figures, (view,), row.corners_reported)
+            rs, _, _, _ = collect(row, report.figures, (view,), row.corners_reported)
             rmn, rmx = _stats(row, rs)
             rep = "-" if not rs else (rmn if rmn == rmx else f"{rmn} .. {rmx}")
             res = _cell_result(row, samples, missing, reported_only=view not in row.views_binding,
-                               unbuilt=report.result(row.id).unbuilt_needs)
+                               unbuilt=report.result(row.id).unbuilt_needs, unreached=len(unreached))
             out.append(f"| {row.id} | {_md(row.name)} | {row.kind} | {row.gate} | {row.limit_text()} | "
                        f"{_md(row.brief)} | {mn} | {typ} | {mx} | {rep} | {res} |")
         out.append("")
+        if notes:
+            out += ["Targets out of reach (the best figure found and its code; Min / Max leave these "
+                    "conditions out):", ""] + notes + [""]
     out.append("## Sign-off and layout")
     out.append("")
     out.append("| ID | Parameter | Kind | Gate | Limit | Brief | Value | Result |")

@@ -29,8 +29,9 @@
 #   supplies    list of supply keys, override of conditions.supplies
 #   at          the operating point / code the figure is taken at
 #   needs       inventory ids that must be built before the row is measured at its condition;
-#               until then the row reads "not yet measured at its condition" (a figure taken at
-#               the fixed code is printed beside it) and stays on the list
+#               until then the row reads "not yet measured at its condition" (each view's figure
+#               follows: pex_rc first, then sch_par, pex_c, schematic; a target out of reach as
+#               'not reached' with the best figure and its code) and stays on the list
 #   natural_max (count rows) the largest count that can exist (e.g. 40 of 40 seeds); a count
 #               above it, or below 0, is an impossible figure and fails the checker
 #   added_by    project - a row the project added to the brief (printed as such)
@@ -141,7 +142,11 @@ conditions:
   extraction: {tt: rc_nom, ss: rc_nom, ff: rc_nom, ll: rc_nom, hh: rc_nom}
   views:
     binding: [pex_rc]              # limits bind on the R+C extraction (series R adds into Rloss)
-    reported: [pex_c, schematic]   # C-only extraction and pre-layout figures: printed beside, never gate
+    # printed beside, never gate: the parasitic-annotated schematic (sch_par, added by the project:
+    # the schematic with lumped R per device terminal and C per net reduced from the extractions),
+    # the C-only extraction and the pre-layout figures; the list prints pex_rc, sch_par, pex_c,
+    # schematic in that order
+    reported: [sch_par, pex_c, schematic]
   frequency_MHz: 100               # the frequency of every "at 100 MHz" figure
 
 # --------------------------------------------------------------------------------------
@@ -206,8 +211,9 @@ electrical_parameters:
   # ---- binding: SRF at the largest Leq, Idd at the code drawing the most ---------------
   # Every condition row binds on the R+C extraction of the redesigned core with its banks: until
   # the layout (core_layout) and the banks exist each row reads "not yet measured at its
-  # condition", with the schematic's figure at continuous codes (sim/gyrator_core/maps.py)
-  # printed beside it.
+  # condition", with each view's figure at continuous codes (sim/gyrator_core/maps.py) after it:
+  # the R+C extraction's first (or 'not reached' with the best figure and its code), then sch_par,
+  # the C-only extraction and the schematic.
   - id: srf_GHz
     name: Self-resonant frequency at the largest Leq
     kind: binding

@@ -317,32 +317,34 @@ def test_missing_binding_figure_keeps_row_on_list():
 
 def test_rows_whose_condition_is_not_built_are_not_met():
     """With the real inventory (banks not built) every row needing them reads "not yet measured
-    at its condition" whatever its figure, and the fixed-code figure is printed beside it."""
+    at its condition" whatever its figure, and the binding view's figure (R+C) is printed first."""
     figs = good_figures()
     rep = S.evaluate(REAL_SPEC, figs, test_results=None)
-    needing = [r for r in REAL_SPEC.rows if r.needs and r.kind == "binding"]
+    needing = [r for r in REAL_SPEC.rows if r.needs and r.kind == "binding" and r.scope == "condition"]
     assert {"srf_GHz", "idd_mA", "leq_min_nH", "mc_yield", "port_stable"} <= {r.id for r in needing}
     for r in needing:
         res = rep.result(r.id)
         assert res.status == "needs" and not res.met, r.id
         text = res.describe()
         assert text.startswith("not yet measured at its condition (needs: "), text
-        assert "fixed-code figure: worst " in text, text
+        assert "; pex_rc: worst " in text, text
         assert r.id in [u.row.id for u in rep.unmet]
     assert rep.exit_code() == S.EXIT_OK
     assert S.evaluate(REAL_SPEC, figs, release=True).exit_code() == S.EXIT_GATE
-    # the fixed-code figure is the worst one, where it was taken
+    # the binding view's figure is the worst one, where it was taken
     row = REAL_SPEC.row("srf_GHz")
     cond = row.binding_conditions()[1]
     text = S.evaluate(REAL_SPEC, place(figs, row, cond, 0.57)).result("srf_GHz").describe()
-    assert f"worst 0.57 GHz at {S.where_text(*cond)}" in text
-    # no figure at all: still not yet measured, nothing beside it
+    assert f"pex_rc: worst 0.57 GHz at {S.where_text(*cond)}, within the limit at 5 of 6" in text, text
+    # no figure at all: still not yet measured, and every view says so
     for v in S.VIEWS:
         for c in S.CORNERS:
             for s in S.SUPPLIES:
                 figs[v][c][s].pop("srf_GHz")
     text = S.evaluate(REAL_SPEC, figs).result("srf_GHz").describe()
-    assert text.startswith("not yet measured at its condition") and "fixed-code" not in text
+    assert text.startswith("not yet measured at its condition") and "worst" not in text, text
+    assert "; pex_rc: not measured; sch_par: not measured; pex_c: not measured; schematic: not measured" \
+        in text, text
 
 
 def test_needs_built_then_the_figure_binds():
