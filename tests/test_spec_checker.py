@@ -647,3 +647,247 @@ def test_signoff_row_waiting_for_the_layout_gates_only_at_the_release():
     assert rep.result("lvs").status == "missing" and rep.exit_code() == S.EXIT_GATE
     rep = ev(place(good_figures(), SPEC.row("drc_magic"), None, 1))
     assert rep.result("drc_magic").status == "unmet" and rep.exit_code() == S.EXIT_GATE
+
+
+# ---------------------------------------------------------------------------------------
+# the binding view first: the R+C figure, or 'not reached' with the best figure and its code;
+# then sch_par, pex_c and the schematic
+# ---------------------------------------------------------------------------------------
+def _rec(**kw) -> dict:
+    """A well-formed record of a target out of reach (as sim/gyrator_core/maps.py writes it)."""
+    rec = dict(goal="rloss0", what="Rloss 0 at 60 nH", target=0.0, best=35.3, unit="ohm",
+               at="band 2, trim +80 uA, C1 4.96 pF, C2 60 fF")
+    rec.update(kw)
+    return rec
+
+
+def put_record(figs: dict, key: str, cond: tuple[str, str, str], rec) -> dict:
+    f = copy.deepcopy(figs)
+    v, c, s = cond
+    f[v][c][s].setdefault(S.UNREACHED, {})[key] = rec
+    return f
+
+
+VIEW_ORDER = ("pex_rc", "sch_par", "pex_c", "schematic")
+NEEDS_ROWS = [r for r in REAL_SPEC.rows if r.scope == "condition" and r.kind == "binding" and r.needs]
+
+
+def _positions(text: str) -> list[int]:
+    return [text.index(f"; {v}") for v in VIEW_ORDER]
+
+
+def test_view_order_pex_rc_sch_par_pex_c_schematic():
+    """Every binding row waiting for its condition prints all four views, the binding R+C one first,
+    in the same order whatever order the spec lists its reported views in; the datasheet too."""
+    assert S.VIEWS == VIEW_ORDER
+    figs = good_figures()
+    rep = S.evaluate(REAL_SPEC, figs)
+    assert NEEDS_ROWS
+    for r in NEEDS_ROWS:
+        text = rep.result(r.id).describe()
+        pos = _positions(text)
+        assert pos == sorted(pos), (r.id, text)
+    data = yaml.safe_load(SPEC_PATH.read_text())
+    assert data["conditions"]["views"]["reported"] == ["sch_par", "pex_c", "schematic"]
+    data["conditions"]["views"]["reported"] = ["schematic", "pex_c", "sch_par"]      # listed backwards
+    rev = S.spec_from_dict(data)
+    for r in NEEDS_ROWS:
+        text = S.evaluate(rev, figs).result(r.id).describe()
+        pos = _positions(text)
+        assert pos == sorted(pos), (r.id, text)
+    for spec in (REAL_SPEC, rev):
+        ds = S.render_datasheet(S.evaluate(spec, figs))
+        pos = [ds.index(f"## View: {v} (") for v in VIEW_ORDER]
+        assert pos == sorted(pos)
+        assert "## View: pex_rc (binding)" in ds and "## View: sch_par (reported only" in ds
+
+
+@pytest.mark.parametrize("row_id,side,past,inside", [c for c in LIMIT_CASES if c[0] in {r.id for r in NEEDS_ROWS}],
+                         ids=[f"{c[0]}-{c[1]}" for c in LIMIT_CASES if c[0] in {r.id for r in NEEDS_ROWS}])
+def test_rc_figure_printed_first_just_past_and_just_inside(row_id, side, past, inside):
+    """The R+C figure of a row waiting for its condition: just past the limit at one condition reads
+    'within the limit at 5 of 6' with that figure as the worst, where it was taken; just inside, 6 of 6."""
+    row = REAL_SPEC.row(row_id)
+    base = good_figures()
+    base["meta"] = {"codes": {"pex_rc": "continuous"}}
+    n = len(row.binding_conditions())
+    unit = "" if row.type == "boolean" else f" {row.unit}"
+    for cond in row.binding_conditions():
+        text = S.evaluate(REAL_SPEC, place(base, row, cond, past)).result(row_id).describe()
+        first = text.split("; ")[1]
+        assert first.startswith("pex_rc at continuous codes: "), text
+        assert (f"worst {S._num(past)}{unit} at {S.where_text(*cond)}, within the limit at {n - 1} of {n} "
+                "conditions") in first, text
+        for ok in inside:
+            text = S.evaluate(REAL_SPEC, place(base, row, cond, ok)).result(row_id).describe()
+            assert f"within the limit at {n} of {n} conditions" in text.split("; ")[1], text
+
+
+def test_unreached_record_prints_best_figure_and_code():
+    """A target out of reach on the R+C view: 'not reached' with the best figure and the code where it
+    was found, first on the row; the figure written beside the record is not counted."""
+    row = REAL_SPEC.row("leq_min_nH")
+    cond = ("pex_rc", "tt", "1.8")
+    figs = put_record(good_figures(), row.key, cond, _rec(also=["Rloss 0 at 39.6 nH", "Rloss 0 at 80.8 nH"]))
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    first = text.split("; ")[1]
+    assert first.startswith("pex_rc: not reached at pex_rc/tt/1.8V [Rloss 0 at 60 nH out of reach, lowest "
+                            "+35.3 ohm at band 2, trim +80 uA, C1 4.96 pF, C2 60 fF (also out of reach: "
+                            "Rloss 0 at 39.6 nH, Rloss 0 at 80.8 nH)]"), text
+    assert "within the limit at 5 of 6 conditions (1 not reached)" in first, text
+    # with the condition built the row is unmet, although a figure inside the limit sits beside the record
+    res = ev(figs).result(row.id)
+    assert res.status == "unmet" and not res.met and len(res.unreached) == 1
+    assert S.where_text(*cond) not in [s.where for s in res.samples]
+    assert res.describe().startswith("not reached at pex_rc/tt/1.8V [Rloss 0 at 60 nH out of reach")
+    assert "; sch_par: " in res.describe() and "; schematic: " in res.describe()   # the views beside
+    assert row.id in [r.row.id for r in ev(figs).unmet]
+    assert ev(figs, release=True).exit_code() == S.EXIT_GATE
+    assert ev(good_figures(), release=True).exit_code() == S.EXIT_OK             # the record removed
+    # every record of the row's key at another view or corner counts there only
+    assert ev(put_record(good_figures(), row.key, ("pex_c", "tt", "1.8"), _rec())).result(row.id).met
+    assert ev(put_record(good_figures(), row.key, ("pex_rc", "ll", "1.8"), _rec())).result(row.id).met
+    assert ev(put_record(good_figures(), "idd_mA", cond, _rec())).result(row.id).met
+
+
+def test_unreached_record_reaches_the_cli_list_and_datasheet(tmp_path):
+    row = REAL_SPEC.row("srf_GHz")
+    figs = put_record(good_figures(), row.key, ("pex_rc", "ss", "1.62"),
+                      _rec(what="Rloss 0 at 80.8 nH", best=41.2))
+    p = write_figures(tmp_path, figs)
+    r = built_cli(tmp_path, p)
+    assert r.returncode == S.EXIT_OK, r.stdout + r.stderr       # before the release: listed, no gate
+    line = next(ln for ln in r.stdout.splitlines() if ln.startswith("  - srf_GHz: "))
+    assert "not reached at pex_rc/ss/1.62V [Rloss 0 at 80.8 nH out of reach, lowest +41.2 ohm at band 2" in line
+    # the record is no figure of its own: not among the figures no row names
+    assert not [ln for ln in r.stdout.splitlines() if ln.startswith("note: ") and S.UNREACHED in ln]
+    ds = (tmp_path / "datasheet.md").read_text()
+    assert "| srf_GHz |" in ds and "Fail (1 not reached)" in ds
+    assert "- srf_GHz: not reached at pex_rc/ss/1.62V [Rloss 0 at 80.8 nH out of reach" in ds
+    r = built_cli(tmp_path, p, "--release")
+    assert r.returncode == S.EXIT_GATE
+
+
+@pytest.mark.parametrize("rec,word", [
+    (_rec(best=35.3), "lowest +35.3 ohm"),
+    (_rec(best=-12.0), "highest -12 ohm"),
+    (_rec(goal="span_lo", what="Rloss -10 ohm at 60 nH", target=-10.0, best=-5.0), "lowest -5 ohm"),
+    (_rec(goal="span_hi", what="Rloss +10 ohm at 60 nH", target=10.0, best=7.5), "highest +7.5 ohm"),
+    (_rec(goal="leq", what="Leq 80.8 nH at Rloss 0", target=80.8, best=78.0, unit="nH"), "nearest 78 nH"),
+], ids=["rloss0-above", "rloss0-below", "span-lo", "span-hi", "leq"])
+def test_unreached_record_words(rec, word):
+    row = SPEC.row("rloss_tune_low")
+    res = ev(put_record(good_figures(), row.key, ("pex_rc", "ff", "1.62"), rec)).result(row.id)
+    assert res.status == "unmet"
+    assert f"{rec['what']} out of reach, {word} at band 2" in res.describe(), res.describe()
+
+
+MALFORMED_RECORDS = [
+    ("not-a-mapping", "lowest"),
+    ("goal-unknown", _rec(goal="rloss1")),
+    ("field-missing", {k: v for k, v in _rec().items() if k != "at"}),
+    ("field-unknown", _rec(reached=False)),
+    ("best-nan", _rec(best=float("nan"))),
+    ("best-inf", _rec(best=float("inf"))),
+    ("best-null", _rec(best=None)),
+    ("best-text", _rec(best="35")),
+    ("best-bool", _rec(best=True)),
+    ("target-text", _rec(target="0")),
+    ("what-empty", _rec(what=" ")),
+    ("at-not-text", _rec(at=2)),
+    ("also-not-a-list", _rec(also="Rloss 0 at 39.6 nH")),
+    ("best-at-its-goal", _rec(best=0.0)),
+    ("span-lo-reached", _rec(goal="span_lo", target=-10.0, best=-10.5)),
+    ("span-hi-reached", _rec(goal="span_hi", target=10.0, best=10.5)),
+]
+
+
+@pytest.mark.parametrize("name,rec", MALFORMED_RECORDS, ids=[m[0] for m in MALFORMED_RECORDS])
+def test_malformed_unreached_record_is_not_measured(tmp_path, name, rec):
+    """A garbled record makes its condition 'not measured' with the reason -- never a pass, whatever
+    figure sits beside it -- and never an input error of the figures file."""
+    row = SPEC.row("leq_max_nH")
+    cond = ("pex_rc", "ss", "1.8")
+    figs = put_record(good_figures(), row.key, cond, rec)
+    res = ev(figs).result(row.id)
+    assert res.status == "unmet" and not res.met
+    assert res.missing == [S.where_text(*cond)] and not res.unreached
+    assert any(p.startswith(f"unreached record malformed at {S.where_text(*cond)}: ") for p in res.problems)
+    assert ev(figs, release=True).exit_code() == S.EXIT_GATE
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    assert "(1 not measured: unreached record malformed at pex_rc/ss/1.8V: " in text.split("; ")[1], text
+    r = built_cli(tmp_path, write_figures(tmp_path, figs))
+    assert r.returncode == S.EXIT_OK and "- leq_max_nH: " in r.stdout, r.stdout + r.stderr
+    assert built_cli(tmp_path, write_figures(tmp_path, figs), "--release").returncode == S.EXIT_GATE
+    # the same record well formed reads 'not reached'; removed, the row is met
+    assert ev(put_record(good_figures(), row.key, cond, _rec())).result(row.id).unreached
+    assert ev(good_figures()).result(row.id).met
+
+
+def test_garbled_record_container_makes_every_row_there_not_measured():
+    figs = good_figures()
+    figs["pex_rc"]["tt"]["1.62"][S.UNREACHED] = ["leq_min_nH"]
+    rep = ev(figs)
+    for r in SPEC.rows:
+        if r.scope == "condition" and r.kind != "reported" and "pex_rc" in r.views_binding \
+                and "1.62" in r.supplies and "tt" in r.corners_binding:
+            res = rep.result(r.id)
+            assert res.status in ("unmet", "missing") and "pex_rc/tt/1.62V" in res.missing, r.id
+    # the rows that do not read that condition are untouched
+    assert rep.result("model_agreement_pct").met
+
+
+def test_a_record_removed_leaves_the_condition_not_measured():
+    """Without its figure and without a record a condition is 'not measured': the record is never
+    assumed."""
+    row = SPEC.row("leq_min_nH")
+    figs = good_figures()
+    del figs["pex_rc"]["tt"]["1.8"][row.key]
+    res = ev(figs).result(row.id)
+    assert res.status == "unmet" and res.missing == ["pex_rc/tt/1.8V"] and not res.unreached
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    assert "within the limit at 5 of 6 conditions (1 not measured)" in text.split("; ")[1], text
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["in-order", "swapped"])
+def test_worst_unreached_record_either_order(swap):
+    """Of two records the worse is printed whichever condition holds it: the farther from its goal
+    (+41 ohm before +20 ohm), and a Leq out of reach before any Rloss miss."""
+    row = SPEC.row("rloss_tune_high")
+    a, b = ("pex_rc", "tt", "1.8"), ("pex_rc", "ss", "1.62")
+    if swap:
+        a, b = b, a
+    figs = put_record(good_figures(), row.key, a, _rec(what="Rloss 0 at 39.6 nH", best=20.0))
+    figs = put_record(figs, row.key, b, _rec(best=41.0))
+    res = ev(figs).result(row.id)
+    assert res.describe().startswith(f"not reached at 2 conditions, the worst at {S.where_text(*b)} "
+                                     "[Rloss 0 at 60 nH out of reach, lowest +41 ohm"), res.describe()
+    # below 0 the distance counts the same way: -30 is farther than +20
+    figs = put_record(figs, row.key, b, _rec(best=-30.0))
+    assert f"the worst at {S.where_text(*b)} [Rloss 0 at 60 nH out of reach, highest -30 ohm" in ev(figs) \
+        .result(row.id).describe()
+    # a Leq out of reach is worse than a larger Rloss miss
+    figs = put_record(figs, row.key, a, _rec(goal="leq", what="Leq 39.6 nH at Rloss 0", target=39.6, best=39.9,
+                                             unit="nH"))
+    assert f"the worst at {S.where_text(*a)} [Leq 39.6 nH at Rloss 0 out of reach, nearest 39.9 nH" in ev(figs) \
+        .result(row.id).describe()
+    # equal records: the first condition in the spec's order
+    figs = put_record(put_record(good_figures(), row.key, a, _rec(what="first")), row.key, b, _rec(what="second"))
+    first = min((a, b), key=lambda c: row.binding_conditions().index(c))
+    assert f"the worst at {S.where_text(*first)} [" in ev(figs).result(row.id).describe()
+
+
+@pytest.mark.parametrize("goal,target,best,ok", [
+    ("span_lo", -10.0, -10.0 + 1e-6, True), ("span_lo", -10.0, -10.0, False), ("span_lo", -10.0, -10.0 - 1e-6, False),
+    ("span_hi", 10.0, 10.0 - 1e-6, True), ("span_hi", 10.0, 10.0, False), ("span_hi", 10.0, 10.0 + 1e-6, False),
+    ("rloss0", 0.0, 1e-9, True), ("rloss0", 0.0, -1e-9, True), ("rloss0", 0.0, 0.0, False),
+    ("leq", 80.8, 80.8 - 1e-6, True), ("leq", 80.8, 80.8 + 1e-6, True), ("leq", 80.8, 80.8, False),
+])
+def test_record_best_against_its_own_goal(goal, target, best, ok):
+    """A record's best figure must miss its goal: just short of it is a well-formed 'not reached', at
+    or past it the record contradicts itself and the condition is 'not measured'."""
+    rec = _rec(goal=goal, target=target, best=best, unit="nH" if goal == "leq" else "ohm")
+    assert (S._record_problem(rec) is None) is ok
+    res = ev(put_record(good_figures(), "leq_min_nH", ("pex_rc", "tt", "1.8"), rec)).result("leq_min_nH")
+    assert res.status == "unmet"
+    assert bool(res.unreached) is ok and bool(res.missing) is not ok
