@@ -41,7 +41,15 @@ trim_max in A); without that section (or on the study-B netlist) study B's range
 
 Figures -> figures.json "schematic"/<corner>/<supply> (mapsolve.FIGURES and their twins;
 meta.codes.schematic = "continuous", meta.maps: netlist, codes, wall time); every other key of
-the file is kept.  Per-target details -> build/gyrator_core/maps.json.
+the file is kept.  Targets out of reach -> <view>/<corner>/<supply>/unreached: {figure key: {goal,
+what, target, best, unit, at, also}} (mapsolve.unreached_by_figure), printed on THE ONE LIST as 'not
+reached' with the best figure and its code: a figure that could not be made because a target has no
+point (a post-layout view whose local solve found no Rloss 0 at the target Leq: then searched over the
+whole C1 x C2 range at every fitted band and trim and the trim range's ends in every band, the code
+nearest Rloss 0 at that Leq), and rloss_low_ohm / rloss_high_ohm when a -R / +R span end lies outside
+the C2 range at a final code (the lowest / highest Rloss there and its C2).  --view: schematic,
+sch_par (the parasitic-annotated schematic), pex_c, pex_rc.  Per-target details ->
+build/gyrator_core/maps.json ("out_of_reach": every target's record, "unreached_figures").
 Exit: 0 every figure produced, 1 a figure missing, 2 an input error (spec, design, netlist, codes).
 """
 from __future__ import annotations
@@ -72,7 +80,11 @@ from pgflow import ngspice  # noqa: E402
 
 EXIT_OK, EXIT_MISSING, EXIT_INPUT = 0, 1, 2
 VIEW = "schematic"
-VIEWS = ("schematic", "pex_c", "pex_rc")     # figures.json keys: the schematic, C-only and R+C extraction
+# figures.json keys: the schematic, the parasitic-annotated schematic, the C-only and R+C extraction
+VIEWS = ("schematic", "sch_par", "pex_c", "pex_rc")
+# figures.json <view>/<corner>/<supply>/unreached: {figure key: the target out of reach it rests on,
+# the best figure found and the code there} (mapsolve.unreached_by_figure; read by pgflow/spec.py)
+UNREACHED = "unreached"
 RUN_ROOT = D.BUILD / D.CELL / "maps"
 FIGURES_JSON = D.BUILD / D.CELL / "figures.json"
 MAPS_JSON = D.BUILD / D.CELL / "maps.json"
@@ -794,13 +806,52 @@ class Condition:
             if q is None:
                 continue
             per_c1 = self.lines_per_c1(res, owner, tgt, q["trim"])
-            p = M.target_point(per_c1, tgt)
-            if p is not None:
-                out[tgt] = dict(band=q["band"], reached=True, **p)
+            # lines that cross Rloss 0 but not the whole -R..+R span inside the C2 range (as step_fixed):
+            # the target is then reached at Rloss 0 and the span ends out of reach are the inv step's
+            zero = {}
+            for k, (t2, c1) in enumerate(owner):
+                z = M.crossing(*res[k], 0.0) if t2 == tgt else None
+                if z:
+                    zero[c1] = dict(trim=q["trim"], c2_0=z[0], l0=z[1])
+            for cand in (per_c1, zero):
+                p = M.target_point(cand, tgt)
+                if p is not None:
+                    out[tgt] = dict(band=q["band"], reached=True, **p)
+                    break
             else:
-                p = M.nearest_point(per_c1, tgt)
+                p = M.nearest_point(per_c1, tgt) or M.nearest_point(zero, tgt)
                 out[tgt] = None if p is None else dict(band=q["band"], reached=False, **p)
         return out
+
+    def search_out_of_reach(self, tgt: float) -> dict | None:
+        """The record of a target whose Rloss-0 point the local solve did not find (post-layout views):
+        the code nearest Rloss 0 at Leq = target over the whole C1 x C2 range, at every band and trim
+        fitted in this condition plus the ends of the trim range in every band (mapsolve.best_at_leq
+        on the exact bilinear fits: 9 simulated points per band and trim); when no code gives the Leq,
+        the code nearest it (mapsolve.nearest_leq).  None when nothing was fitted."""
+        cache = self.__dict__.setdefault("bilinear_fits", {})
+        want = [(b, t) for b in self.codes["bands"]
+                for t in snap([self.codes["trim_min"], self.codes["trim_max"]]) if (b, t) not in cache]
+        if want:
+            lines = [ln for b, t in want for ln in ((b, t, self.codes["c1_min"], [self.codes["c2_min"]]),
+                                                    (b, t, self.codes["c1_max"], [self.codes["c2_max"]]))]
+            try:
+                self.zin_lines_bilinear(lines, "reach")
+            except ngspice.NgspiceError as e:       # the search goes on over the fits there are
+                self.stats.setdefault("reach_errors", []).append(str(e).splitlines()[0] if str(e) else "")
+        fits = {k: (lambda c1, c2, f=f: bilinear_eval(f, c1, c2)) for k, f in cache.items()}
+        if not fits:
+            return None
+        b = M.best_at_leq(fits, self.codes, self.f0, tgt)
+        if b is not None:
+            rec = M.out_of_reach(tgt, "rloss0", b["rloss"], b["band"], b["trim"], b["c1"], b["c2"], self.span)
+            if b["straddles"]:      # reachable in the code range, but not where the local solve looked
+                rec["what"] += " (reachable in the code range; not on the local solve's lines)"
+        else:
+            b = M.nearest_leq(fits, self.codes, self.f0, tgt)
+            rec = M.out_of_reach(tgt, "leq", b["leq"], b["band"], b["trim"], b["c1"], b["c2"], self.span)
+        rec["searched"] = [dict(band=k[0], trim=k[1]) for k in sorted(fits)]
+        return rec
 
     def run_warm(self) -> dict:
         """The post-layout run: no map and no margin scan -- every target keeps the schematic's band
@@ -833,6 +884,10 @@ class Condition:
             q["trim"] = snap([t])[0]
         pts = self.step_c1ref(self.step_local(start), "c1ref")
         out["unreached"] = [f"{t:g}" for t, q in pts.items() if q is None or not q.get("reached")]
+        # each target out of reach: the best figure and the code where it was found (figures.json
+        # <view>/<corner>/<supply>/unreached, printed on THE ONE LIST)
+        self.out_of_reach = [r for t, q in sorted(pts.items()) if q is None or not q.get("reached")
+                             for r in [self.search_out_of_reach(t)] if r is not None]
         inv, raw = self.step_inv(pts, "inv")
         cps = self.check_points(pts, inv)
         wide = self.step_wide(cps, "wide") if cps else {}
@@ -930,6 +985,12 @@ class Condition:
         figs = M.condition_figures({t: (v and dict(inv=v["inv"], check=v["check"], vdrive=v["vdrive"]))
                                     for t, v in targets.items()}, self.targets)
         out["figures"] = figs
+        # targets out of reach: the warm search's records (Rloss 0 not found), a target whose point is
+        # only the nearest (the schematic maps: no line brackets the Leq at Rloss 0), the span ends a
+        # final code does not reach inside the C2 range
+        recs = M.condition_records(self.targets, pts, inv, self.span, getattr(self, "out_of_reach", []))
+        out["out_of_reach"] = recs
+        out["unreached_figures"] = M.unreached_by_figure(recs, self.targets, figs)
         out["crosscheck"] = M.crosscheck(figs)
         out["stats"] = dict(self.stats, wall_s=time.monotonic() - t0)
         return out
@@ -1129,7 +1190,7 @@ def write_figures(path: Path, results: dict, conds: list, full: bool, meta: dict
         except json.JSONDecodeError:
             raise InputError(f"{path}: unparsable; not overwritten")
     view = data.setdefault(meta.get("view", VIEW), {})
-    mine = set(M.ALL_FIGURES)
+    mine = set(M.ALL_FIGURES) | {UNREACHED}
     if full:
         for corner in list(view):
             for supply in list(view[corner]):
@@ -1145,6 +1206,8 @@ def write_figures(path: Path, results: dict, conds: list, full: bool, meta: dict
             if v is None:
                 continue
             figs[k] = bool(v) if isinstance(v, (bool, np.bool_)) else float(f"{float(v):.6g}")
+        if r.get("unreached_figures"):
+            figs[UNREACHED] = _clean(r["unreached_figures"])
     m = data.setdefault("meta", {})
     m.setdefault("codes", {})[meta.get("view", VIEW)] = "continuous"
     m["maps" if meta.get("view", VIEW) == VIEW else f"maps_{meta['view']}"] = meta
@@ -1164,7 +1227,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", help="maps.json path")
     ap.add_argument("--design", help="design yaml the --netlist was made from (a planted-fault cell of "
                                      f"tests/cases brings its own; default {D.DESIGN_YAML})")
-    ap.add_argument("--view", default=VIEW, help="figures.json key the figures go under (schematic, pex_c, pex_rc)")
+    ap.add_argument("--view", default=VIEW, help=f"figures.json key the figures go under ({', '.join(VIEWS)})")
     ap.add_argument("--run-root", help=f"run folders (default {RUN_ROOT})")
     ap.add_argument("--warm", help="maps.json of the schematic run: the map grid is then local around its "
                                    "chosen points (post-layout views; pgflow/postlayout.py)")

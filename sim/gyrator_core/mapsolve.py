@@ -347,3 +347,158 @@ def crosscheck(figs: dict, checks: tuple = CHECKS) -> list[str]:
         if not dev <= lim:
             out.append(f"{c.main}: {c.second} = {vals[1]:.6g} vs {vals[0]:.6g}: deviation {dev:.4g} > {lim:.4g}")
     return out
+
+
+# ------------------------------------------------------------------------------ targets out of reach
+#: what a target out of reach is, most severe first: the Leq itself (no code gives it), Rloss 0 at the
+#: target Leq, an end of the -R..+R span inside the C2 range at the final code
+GOALS = ("leq", "rloss0", "span_lo", "span_hi")
+#: the targets each row figure rests on (condition_figures' definitions): "min" / "max" the smallest /
+#: largest target, "all" every target.  A figure that could not be made (None) because such a target
+#: has no point is explained by that target's record (goal leq or rloss0)
+FIGURE_TARGETS = {"leq_min_nH": "min", "leq_max_nH": "max", "srf_GHz": "max", "rloss_low_ohm": "all",
+                  "rloss_high_ohm": "all", "leq_shift_c2_pct": "all", "idd_mA": "all", "port_stable": "all"}
+#: figures that ARE a span end's best figure (the lowest / highest Rloss in the C2 range): with a span
+#: end out of reach they carry its record beside them (the figure misses its limit by itself)
+SPAN_FIGURES = {"rloss_low_ohm": "span_lo", "rloss_high_ohm": "span_hi"}
+
+
+def cap_text(c: float) -> str:
+    return f"{c * 1e12:.3g} pF" if c >= 1e-12 else f"{c * 1e15:.3g} fF"
+
+
+def code_text(band, trim: float, c1: float, c2: float | None) -> str:
+    """The code of a point as the list prints it: 'band 2, trim +80 uA, C1 4.96 pF, C2 60 fF'."""
+    return (f"band {band}, trim {trim * 1e6:+.3g} uA, C1 {cap_text(c1)}, "
+            f"C2 {'-' if c2 is None else cap_text(c2)}")
+
+
+def out_of_reach(target_nH: float, goal: str, best: float, band, trim: float, c1: float, c2: float,
+                 span: float = 0.0) -> dict:
+    """One target's record: what is out of reach (goal), the best figure found and the code there.
+    target: the goal's value (Leq nH for "leq", 0 for "rloss0", -span / +span for the span ends)."""
+    if goal not in GOALS:
+        raise ValueError(f"goal {goal!r} not in {GOALS}")
+    value = {"leq": target_nH, "rloss0": 0.0, "span_lo": -span, "span_hi": span}[goal]
+    what = (f"Leq {target_nH:g} nH at Rloss 0" if goal == "leq"
+            else f"Rloss {value:+g} ohm at {target_nH:g} nH" if value else f"Rloss 0 at {target_nH:g} nH")
+    return dict(target_nH=float(target_nH), goal=goal, what=what, target=float(value), best=float(best),
+                unit="nH" if goal == "leq" else "ohm", at=code_text(band, trim, c1, c2))
+
+
+def miss_of(rec: dict) -> tuple[int, float]:
+    """How far a record is from its goal, for picking the worst: (severity, distance); the Leq
+    itself out of reach is worst, then Rloss 0, then a span end."""
+    sev = {"leq": 3, "rloss0": 2, "span_lo": 1, "span_hi": 1}[rec["goal"]]
+    return sev, abs(rec["best"] - rec["target"])
+
+
+def unreached_by_figure(records: list[dict], targets, figs: dict) -> dict:
+    """{figure key: the record it rests on} for figures.json <view>/<corner>/<supply>/unreached:
+      - a figure that could not be made (None in figs): the worst leq / rloss0 record of the targets it
+        rests on (FIGURE_TARGETS);
+      - rloss_low_ohm / rloss_high_ohm: the worst record of their span end (SPAN_FIGURES) over every
+        target (the figure, the worst over the targets, is that record's best).
+    The worst: miss_of (a tie keeps the first target); `also` names the other records that bear on
+    it.  A figure that was made from a point (a nearest point included) carries no record: it is judged
+    as measured."""
+    lo_t, hi_t = min(targets), max(targets)
+    out = {}
+    for key, which in FIGURE_TARGETS.items():
+        tg = {"min": (lo_t,), "max": (hi_t,), "all": tuple(targets)}[which]
+        if figs.get(key) is None:
+            goals = ("leq", "rloss0") + ((SPAN_FIGURES[key],) if key in SPAN_FIGURES else ())
+        elif key in SPAN_FIGURES:
+            goals = (SPAN_FIGURES[key],)
+        else:
+            continue
+        mine = sorted((r for r in records if r["goal"] in goals and any(
+            math.isclose(r["target_nH"], t) for t in tg)), key=lambda r: (r["target_nH"], GOALS.index(r["goal"])))
+        if not mine or (figs.get(key) is None and not any(r["goal"] in ("leq", "rloss0") for r in mine)):
+            continue      # a missing figure is explained only by a target without a point
+        worst = mine[0]
+        for r in mine[1:]:
+            if miss_of(r) > miss_of(worst):
+                worst = r
+        out[key] = dict({k: worst[k] for k in ("goal", "what", "target", "best", "unit", "at")},
+                        also=[r["what"] for r in mine if r is not worst])
+    return out
+
+
+def span_records(target_nH: float, point: dict, inv: dict, span: float) -> list[dict]:
+    """The span ends a reached target's final code does not reach inside the C2 range (invariance():
+    lo_reached / hi_reached False): the lowest / highest Rloss on its dense C2 line and the C2 there."""
+    out = []
+    if not point or not inv or inv.get("c2_0") is None:
+        return out
+    for goal, flag, r, c2 in (("span_lo", "lo_reached", "r_min", "c2_at_r_min"),
+                              ("span_hi", "hi_reached", "r_max", "c2_at_r_max")):
+        if inv.get(flag) is False:
+            out.append(out_of_reach(target_nH, goal, inv[r], point["band"], point["trim"], point["c1"],
+                                    inv[c2], span))
+    return out
+
+
+def condition_records(targets, pts: dict, inv: dict, span: float, searched: list[dict] = ()) -> list[dict]:
+    """Every target out of reach at one condition: `searched` (the post-layout search's records, one
+    per target whose Rloss-0 point was not found), then per other target with a point and a dense C2
+    line: a point that is only the nearest (no line brackets the Leq at Rloss 0: the Leq at Rloss 0
+    there, the code) or the span ends its final code does not reach (span_records)."""
+    recs = list(searched)
+    done = {r["target_nH"] for r in recs}
+    for tgt in targets:
+        q, v = pts.get(tgt), inv.get(tgt)
+        if q is None or v is None or tgt in done:
+            continue
+        if not q.get("reached", True):
+            l0 = v["l0"] if v.get("l0") is not None else q["l0"]
+            c2 = v["c2_0"] if v.get("c2_0") is not None else q.get("c2_0")
+            recs.append(out_of_reach(tgt, "leq", l0, q["band"], q["trim"], q["c1"], c2, span))
+        else:
+            recs += span_records(tgt, q, v, span)
+    return recs
+
+
+def best_at_leq(zfuncs: dict, codes: dict, f0: float, l_target: float, n_c1: int = 400,
+                n_c2: int = 121) -> dict | None:
+    """The code nearest Rloss 0 among those giving Leq = l_target, over every (band, trim) of zfuncs
+    ({(band, trim): z(c1s, c2s) -> complex Zin at f0, broadcasting}) and the whole C1 x C2 range
+    (geometric grids; C1 solved by linear interpolation between grid points where Leq crosses the
+    target).  -> dict(rloss, band, trim, c1, c2, straddles: Rloss 0 lies between two of the candidates
+    found, i.e. it is reachable at this Leq); None when no code gives the Leq."""
+    c1s = np.geomspace(codes["c1_min"], codes["c1_max"], n_c1)
+    c2s = np.geomspace(codes["c2_min"], codes["c2_max"], n_c2)
+    w = 2 * math.pi * f0 * 1e-9
+    best, signs = None, set()
+    for (band, trim), zf in sorted(zfuncs.items()):
+        z = np.asarray(zf(c1s[None, :], c2s[:, None]), dtype=complex)      # [c2, c1]
+        leq = np.imag(z) / w - l_target
+        rr = np.real(z)
+        for j in range(len(c2s)):
+            a, b = leq[j, :-1], leq[j, 1:]
+            for i in np.nonzero((a == 0) | (a * b < 0))[0]:
+                u = a[i] / (a[i] - b[i])
+                r = float(rr[j, i] + u * (rr[j, i + 1] - rr[j, i]))
+                signs.add(r > 0)
+                if best is None or abs(r) < abs(best["rloss"]):
+                    best = dict(rloss=r, band=band, trim=float(trim), c1=float(c1s[i] + u * (c1s[i + 1] - c1s[i])),
+                                c2=float(c2s[j]))
+    if best is not None:
+        best["straddles"] = len(signs) > 1
+    return best
+
+
+def nearest_leq(zfuncs: dict, codes: dict, f0: float, l_target: float, n_c1: int = 60,
+                n_c2: int = 60) -> dict | None:
+    """The code whose Leq is nearest l_target over every (band, trim) of zfuncs and the C1 x C2 range
+    (when no code gives the Leq at all)."""
+    c1s = np.geomspace(codes["c1_min"], codes["c1_max"], n_c1)
+    c2s = np.geomspace(codes["c2_min"], codes["c2_max"], n_c2)
+    w = 2 * math.pi * f0 * 1e-9
+    best = None
+    for (band, trim), zf in sorted(zfuncs.items()):
+        leq = np.imag(np.asarray(zf(c1s[None, :], c2s[:, None]), dtype=complex)) / w
+        j, i = np.unravel_index(int(np.argmin(np.abs(leq - l_target))), leq.shape)
+        if best is None or abs(leq[j, i] - l_target) < abs(best["leq"] - l_target):
+            best = dict(leq=float(leq[j, i]), band=band, trim=float(trim), c1=float(c1s[i]), c2=float(c2s[j]))
+    return best
