@@ -23,8 +23,11 @@ figures and recorded test results):
 1. **binding rows not met**, with the worst figure and where, the limit and the brief's figure.
    The rows bind on the R+C extraction of the core with its banks: until the layout
    (`core_layout`, issue 7) and the banks exist each reads "not yet measured at its condition",
-   with the **schematic's figure at continuous codes** printed beside it and how many of the six
-   conditions it meets;
+   followed by **each view's figure at continuous codes, the R+C extraction's first**, then
+   `sch_par`, the C-only extraction and the schematic: the worst figure and where, how many of the
+   six conditions it meets, and a target out of reach as **not reached** with the best figure found
+   and its code (figures.json `<view>/<corner>/<supply>/unreached`, written by the maps; a missing or
+   malformed record is "not measured", never a pass);
 2. **every item of the brief not yet built**, grouped by block: the inventory in
    `spec/gyrator_core.yaml` lists every row, block, bench, view and planted fault of the brief with
    the pytest node ids that prove it; an item leaves the list only when all of its proof tests ran
@@ -93,7 +96,9 @@ are single capacitors and leave the operating point alone), the trim re-solved p
 schematic run's own steps; the stability twin is the pole fit of the voltage-driven bench (a 400 ns
 kick on an extracted netlist costs minutes).  `make test` runs both views at tt 1.8 V; `make
 postmaps` the R+C view at every condition.  The figures go under `pex_c` / `pex_rc` in figures.json
-and are printed beside the rows.  Planted faults on the layout: M5's drain opened and M7 at half W
+and are printed with the rows; a target whose Rloss-0 point the local solve does not find is searched
+over the whole C1 x C2 range at every fitted band and trim and the trim range's ends, and the code
+nearest Rloss 0 at that Leq is recorded (`unreached`) and printed as 'not reached'.  Planted faults on the layout: M5's drain opened and M7 at half W
 fail LVS, the outer guard ring removed fails the ring check (tests/test_gyrator_core_active_layout.py).
 
 ## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
@@ -128,7 +133,8 @@ folder per run, one thread each.
 
 Corners tt/ss/ff bind (ll/hh MiM-resistor corners are reported), supplies 1.8 and 1.62 V, 27 C.
 The binding view is the **R+C extraction** (`pex_rc`: series routing resistance adds straight
-into Rloss); the C-only extraction (`pex_c`) and the schematic are reported beside it.  Magic has
+into Rloss); the parasitic-annotated schematic (`sch_par`, added by the project), the C-only
+extraction (`pex_c`) and the schematic are reported beside it, in that order.  Magic has
 no RC corners, so every corner pairs with the nominal R+C netlist (`conditions.extraction`).
 
 ## CI
