@@ -676,8 +676,7 @@ class ViewSummary:
         if not self.samples and not self.unreached:
             return f"{label}: not measured{why}"
         parts = []
-        u = worst_unreached(self.unreached)
-        if u is not None:
+        if self.unreached:
             parts.append(unreached_clause(self.unreached))
         if self.worst is not None:
             parts.append(f"worst {_num(self.worst.value)}{unit} at {self.worst.where}")

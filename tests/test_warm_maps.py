@@ -14,6 +14,8 @@ stability twin.
 from __future__ import annotations
 
 import json
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -336,3 +338,64 @@ def test_search_goes_on_over_the_fits_there_are_when_the_ends_fail():
     assert rec["best"] == pytest.approx(45.0 + RK * 0.04, abs=1e-6) and rec["searched"] == [dict(band=1, trim=-10e-6)]
     assert c.stats["reach_errors"] == ["reach: the trim ends' operating points did not solve"]
     assert _FailingCondition({}, None).search_out_of_reach(60.0) is None
+
+
+# ---------------------------------------------------------------------------------------------------
+# on ngspice: a planted series resistance at M2's source (an edited copy of the schematic netlist) takes
+# Rloss 0 out of reach; the warm maps record each target's best figure and code, and the list prints it
+# ---------------------------------------------------------------------------------------------------
+PLANT_R_OHM = 60.0      # 20 ohm there is still within the trim's reach at tt 1.8 V (every target reached)
+
+
+def plant_source_resistance(src: Path, dst: Path, ohm: float) -> Path:
+    """A copy of the schematic netlist with `ohm` in series with M2's source (its body follows the
+    source, as on the schematic)."""
+    text = src.read_text()
+    head = "XM2 v2 vb2 v1 v1 "
+    assert text.count(head) == 1, "M2's instance line is not where the plant expects it"
+    dst.write_text(text.replace(head, f"RPLANT v1s v1 {ohm:g}\nXM2 v2 vb2 v1s v1s "))
+    return dst
+
+
+def run_planted(build_cell: Path, ohm: float, tag: str) -> tuple[subprocess.CompletedProcess, dict, Path]:
+    root = build_cell / tag
+    if root.exists():
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
+    net = plant_source_resistance(build_cell / "gyrator_core.sch.spice", root / "planted.spice", ohm)
+    args = [sys.executable, str(HERE.parent / "sim" / "gyrator_core" / "maps.py"), "--only", "tt/1.8",
+            "--view", "pex_rc", "--netlist", str(net), "--warm", str(build_cell / "maps.json"),
+            "--run-root", str(root / "run"), "--figures", str(root / "figures.json"), "--out", str(root / "maps.json")]
+    p = subprocess.run(args, cwd=HERE.parent, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    figs = json.loads((root / "figures.json").read_text()) if (root / "figures.json").is_file() else {}
+    return p, figs, root
+
+
+def test_planted_source_resistance_prints_not_reached(flow):
+    p, figs, root = run_planted(coreflow.FIGURES.parent, PLANT_R_OHM, "planted_m2_source_r")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    cond = figs["pex_rc"]["tt"]["1.8"]
+    recs = cond[M.UNREACHED]
+    assert set(recs) == set(MS.FIGURE_TARGETS), recs         # no figure made: each carries its record
+    for key, rec in recs.items():
+        assert SP._record_problem(rec) is None, (key, rec)
+        assert rec["goal"] == "rloss0" and rec["best"] > 0, (key, rec)      # series R adds loss
+        assert rec["at"].startswith("band "), rec
+        assert key not in cond
+    assert recs["leq_min_nH"]["what"] == "Rloss 0 at 39.6 nH" and recs["leq_max_nH"]["what"] == "Rloss 0 at 80.8 nH"
+    spec = SP.load_spec(HERE.parent / "spec" / "gyrator_core.yaml")
+    text = SP.evaluate(spec, figs).result("leq_min_nH").describe()
+    assert "; pex_rc at continuous codes: not reached at pex_rc/tt/1.8V [Rloss 0 at 39.6 nH out of reach, lowest +" \
+        in text, text
+    # the records removed (the input garbled): the same figures read 'not measured', never met
+    del cond[M.UNREACHED]
+    text = SP.evaluate(spec, figs).result("leq_min_nH").describe()
+    assert "; pex_rc at continuous codes: not measured" in text, text
+
+
+def test_a_reached_view_carries_no_record(flow):
+    """The warm method on the schematic (the flow's warm_check: every target reached with its span)
+    writes no record."""
+    figs = json.loads((coreflow.WARM_CHECK / "figures.json").read_text())
+    assert M.UNREACHED not in figs["pex_c"]["tt"]["1.8"]
+    assert "leq_min_nH" in figs["pex_c"]["tt"]["1.8"]
