@@ -714,6 +714,11 @@ class Result:
         r = self.row
         if self.status == "needs":
             text = f"not yet measured at its condition (needs: {', '.join(self.unbuilt_needs)})"
+            if r.scope != "condition":      # a sign-off / layout figure taken before its condition
+                nums = [s for s in self.samples if _is_number(s.value) or isinstance(s.value, bool)]
+                unit = "" if r.type == "boolean" else f" {r.unit}"
+                if self.worst is not None and nums:
+                    text += f"; fixed-code figure: worst {_num(self.worst.value)}{unit} at {self.worst.where}"
             for v in self.views:
                 text += f"; {v.text(r)}"
             return text

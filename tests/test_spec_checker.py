@@ -345,6 +345,16 @@ def test_rows_whose_condition_is_not_built_are_not_met():
     assert text.startswith("not yet measured at its condition") and "worst" not in text, text
     assert "; pex_rc: not measured; sch_par: not measured; pex_c: not measured; schematic: not measured" \
         in text, text
+    # a sign-off figure taken before its condition is built is printed beside, as before; garbled, it
+    # is not
+    for r in [r for r in REAL_SPEC.rows if r.scope == "signoff"]:
+        res = rep.result(r.id)
+        assert res.status == "needs"
+        want = "true" if r.type == "boolean" else "0 count"
+        assert res.describe().endswith(f"; fixed-code figure: worst {want} at signoff"), res.describe()
+        bad = copy.deepcopy(good_figures())
+        bad["signoff"][r.key] = None
+        assert "fixed-code" not in S.evaluate(REAL_SPEC, bad).result(r.id).describe()
 
 
 def test_needs_built_then_the_figure_binds():
