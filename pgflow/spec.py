@@ -27,13 +27,14 @@ with the least margin (or the one outside).  A missing figure at a binding condi
 leaves the row unmet.  NaN / null / inf never pass.
 
 Targets out of reach: figures.json <view>/<corner>/<supply>/unreached/<figure key> =
-{goal: leq|rloss0|span_lo|span_hi, what, target, best, unit, at[, also]} (the maps) says that the
-figure at that condition rests on a target no code reached, with the best figure found and the
-code there.  Such a condition is "not reached": never within the limit, whatever figure sits beside
-the record (the row is unmet; the worst record over the conditions is printed: the most severe
-goal, then the farthest from it).  A record that is not of that form (a field missing or of the
-wrong type, a best that is not finite or that meets its own goal) makes the condition "not
-measured" for the rows reading it, with the reason; it never passes.
+{goal: leq|rloss0|span_lo|span_hi|elsewhere, what, target, best, unit, at[, also]} (the maps) says
+that the figure at that condition rests on a target no code reached, with the best figure found and
+the code there (goal elsewhere: Rloss 0 found only away from the code the maps solve from, the
+figure not measured there).  Such a condition is "not reached": never within the limit, whatever
+figure sits beside the record (the row is unmet; the worst record over the conditions is printed:
+the most severe goal, then the farthest from it).  A record that is not of that form (a field
+missing or of the wrong type, a best that is not finite or, but for elsewhere, that meets its own
+goal) makes the condition "not measured" for the rows reading it, with the reason; it never passes.
 
 An inventory item is built only when every one of its proof tests ran and passed in the
 recorded results (build/test_results.json, written by each pytest session, see ./conftest.py);
@@ -71,8 +72,9 @@ VIEWS = ("pex_rc", "sch_par", "pex_c", "schematic")
 # (sim/gyrator_core/maps.py); read per row, a missing or malformed record is "not measured"
 UNREACHED = "unreached"
 # what was out of reach (the maps' goals), most severe first: the Leq itself, Rloss 0 at the Leq,
-# an end of the Rloss span
-GOAL_SEVERITY = {"leq": 3, "rloss0": 2, "span_lo": 1, "span_hi": 1}
+# an end of the Rloss span; then "elsewhere": Rloss 0 at the Leq found only away from the code the
+# maps solve from (the figures were not measured there)
+GOAL_SEVERITY = {"leq": 3, "rloss0": 2, "span_lo": 1, "span_hi": 1, "elsewhere": 0}
 RECORD_FIELDS = ("goal", "what", "target", "best", "unit", "at")
 CORNERS = ("tt", "ss", "ff", "ll", "hh")
 SUPPLIES = ("1.8", "1.62")
@@ -566,6 +568,10 @@ class Unreached:
     also: tuple[str, ...] = ()
 
     @property
+    def elsewhere(self) -> bool:
+        return self.goal == "elsewhere"
+
+    @property
     def word(self) -> str:
         if self.goal == "leq":
             return "nearest"
@@ -579,6 +585,9 @@ class Unreached:
     def text(self) -> str:
         best = f"{self.best:+.4g}" if self.unit == "ohm" else _num(self.best)
         also = f" (also out of reach: {', '.join(self.also)})" if self.also else ""
+        if self.elsewhere:
+            return (f"{self.what} found only away from the code the maps solve from, at {self.at} "
+                    f"({best} {self.unit} there): not measured there{also}")
         return f"{self.what} out of reach, {self.word} {best} {self.unit} at {self.at}{also}"
 
 
@@ -587,6 +596,12 @@ def unreached_clause(recs: list[Unreached]) -> str:
     u = worst_unreached(recs)
     at = f"at {u.where}" if len(recs) == 1 else f"at {len(recs)} conditions, the worst at {u.where}"
     return f"not reached {at} [{u.text()}]"
+
+
+def _reach_notes(recs: list[Unreached]) -> list[str]:
+    n_else = sum(r.elsewhere for r in recs)
+    out = [f"{len(recs) - n_else} not reached"] if len(recs) > n_else else []
+    return out + ([f"{n_else} with Rloss 0 found away from the maps' code"] if n_else else [])
 
 
 def worst_unreached(recs: list[Unreached]) -> Unreached | None:
@@ -618,8 +633,10 @@ def _record_problem(rec: Any) -> str | None:
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             return f"{k} is not a finite number: {v!r}"
     b, t = rec["best"], rec["target"]
-    # a best figure at (or past) its own goal is no miss: the record contradicts itself
-    if b == t or (rec["goal"] == "span_lo" and b < t) or (rec["goal"] == "span_hi" and b > t):
+    # a best figure at (or past) its own goal is no miss: the record contradicts itself (elsewhere:
+    # Rloss 0 was found, only not at the maps' code)
+    if rec["goal"] != "elsewhere" and (b == t or (rec["goal"] == "span_lo" and b < t)
+                                       or (rec["goal"] == "span_hi" and b > t)):
         return f"best {_num(b)} {rec['unit']} reaches its goal {_num(t)} ({rec['goal']})"
     also = rec.get("also", [])
     if not isinstance(also, list) or not all(isinstance(a, str) for a in also):
@@ -680,9 +697,7 @@ class ViewSummary:
             parts.append(unreached_clause(self.unreached))
         if self.worst is not None:
             parts.append(f"worst {_num(self.worst.value)}{unit} at {self.worst.where}")
-        notes = []
-        if self.unreached:
-            notes.append(f"{len(self.unreached)} not reached")
+        notes = _reach_notes(self.unreached)
         if self.missing:
             notes.append(f"{len(self.missing)} not measured{': ' + _where_list(bad, 1) if bad else ''}")
         parts.append(f"within the limit at {self.n_ok} of {self.n} conditions"

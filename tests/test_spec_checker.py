@@ -901,3 +901,31 @@ def test_record_best_against_its_own_goal(goal, target, best, ok):
     res = ev(put_record(good_figures(), "leq_min_nH", ("pex_rc", "tt", "1.8"), rec)).result("leq_min_nH")
     assert res.status == "unmet"
     assert bool(res.unreached) is ok and bool(res.missing) is not ok
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["in-order", "swapped"])
+def test_rloss0_found_elsewhere_is_not_measured_and_yields_to_a_miss(swap):
+    """Rloss 0 found only away from the maps' code (goal elsewhere; its best may sit at 0): the condition
+    is never within the limit and reads so; beside a real miss at another condition the miss is the
+    one printed, whichever condition holds which."""
+    row = SPEC.row("leq_min_nH")
+    a, b = ("pex_rc", "tt", "1.62"), ("pex_rc", "ff", "1.8")
+    if swap:
+        a, b = b, a
+    found = _rec(goal="elsewhere", best=0.0, at="band 2, trim +20 uA, C1 4.96 pF, C2 60 fF")
+    assert S._record_problem(found) is None
+    figs = put_record(good_figures(), row.key, a, found)
+    res = ev(figs).result(row.id)
+    assert res.status == "unmet"
+    assert res.describe().startswith(f"not reached at {S.where_text(*a)} [Rloss 0 at 60 nH found only away from "
+                                     "the code the maps solve from, at band 2, trim +20 uA, C1 4.96 pF, C2 60 fF "
+                                     "(+0 ohm there): not measured there]"), res.describe()
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    assert "(1 with Rloss 0 found away from the maps' code)" in text, text
+    figs = put_record(figs, row.key, b, _rec(goal="span_lo", what="Rloss -10 ohm at 39.6 nH", target=-10.0,
+                                             best=-9.9))
+    res = ev(figs).result(row.id)
+    assert res.describe().startswith(f"not reached at 2 conditions, the worst at {S.where_text(*b)} "
+                                     "[Rloss -10 ohm at 39.6 nH out of reach, lowest -9.9 ohm"), res.describe()
+    text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
+    assert "(1 not reached, 1 with Rloss 0 found away from the maps' code)" in text, text

@@ -280,23 +280,59 @@ def _bilin(r0: float) -> dict:
     return dict(coef=np.array([r0, 1j * W9 * LK, RK, 0, 0, 0, 0]), ref=(1e-12, 1e-12))
 
 
-def test_search_covers_the_trim_ends_of_every_band():
-    """The search fits the trim range's ends in every band it has no fit for, then takes the code
-    nearest Rloss 0 at the target Leq over every fit; the record names it."""
-    c = _FakeCondition({(1, -10e-6): _bilin(45.0)}, lambda b, t: _bilin(40.0 - (10.0 if b == 2 and t > 0 else 0.0)))
+def test_search_covers_the_trim_ends_of_every_band_then_refines_the_best():
+    """The search fits the trim range's ends in every band it has no fit for, then REACH_ROUNDS more
+    trims of the best band (halfway towards the better neighbour: Rloss falls with the trim here and
+    never reaches 0), and takes the code nearest Rloss 0 at the target Leq over every fit; the record
+    names it and what was searched."""
+    assert M.REACH_ROUNDS == 2
+    c = _FakeCondition({(1, -10e-6): _bilin(45.0)}, lambda b, t: _bilin(45.0 if b == 1 else 40.0 - 1e5 * t))
     rec = c.search_out_of_reach(60.0)
-    assert sorted(c.asked) == sorted({(b, t) for b in (1, 2) for t in (-140e-6, 80e-6)})
-    assert rec["goal"] == "rloss0" and rec["best"] == pytest.approx(30.0 + RK * 0.04, abs=1e-6)
-    assert rec["at"].startswith("band 2, trim +80 uA, C1 3 pF, C2 40 fF")
-    assert len(rec["searched"]) == 5 and SP._record_problem(
-        {k: rec[k] for k in ("goal", "what", "target", "best", "unit", "at")}) is None
-    # nothing new asked once every end is fitted
+    ends = [(b, t) for b in (1, 2) for t in (-140e-6, 80e-6)]
+    assert c.asked == ends + [(2, -30e-6), (2, 25e-6)]
+    assert rec["goal"] == "rloss0" and rec["best"] == pytest.approx(32.0 + RK * 0.04, abs=1e-6)
+    assert rec["at"] == "band 2, trim +80 uA, C1 3 pF, C2 40 fF"
+    assert rec["over"] == "searched: band 1 at trims -140, -10, +80 uA; band 2 at trims -140, -30, +25, +80 uA"
+    assert len(rec["searched"]) == 7
+    w = MS.unreached_by_figure([rec], TGTS, dict(NONE_FIGS))["idd_mA"]
+    assert w["what"] == "Rloss 0 at 60 nH (" + rec["over"] + ")" and SP._record_problem(w) is None
+    # a second target: the ends are there, the refinement goes on from the best trim (+25 .. +80 uA)
     c.asked.clear()
     c.search_out_of_reach(60.0)
-    assert c.asked == []
+    assert c.asked == [(2, 52.5e-6), (2, 66.25e-6)]
     # a Leq no code gives: the nearest Leq (the top of the C1 range)
     rec = c.search_out_of_reach(150.0)
     assert rec["goal"] == "leq" and rec["best"] == pytest.approx(100.0) and rec["unit"] == "nH"
+
+
+def test_search_finds_rloss0_between_trims_and_says_elsewhere():
+    """Rloss falling through 0 between the ends of the trim range: the secant's zero is fitted next and
+    reaches it; the record then says Rloss 0 was found away from the maps' code (goal elsewhere)."""
+    zf = lambda b, t: dict(coef=np.array([(10.0 - 2e5 * t) if b == 2 else 45.0, 1j * W9 * LK, 0, 0, 0, 0, 0]),  # noqa: E731
+                           ref=(1e-12, 1e-12))
+    c = _FakeCondition({}, zf)
+    rec = c.search_out_of_reach(60.0)
+    assert (2, 50e-6) in c.asked                       # 80 - (-6) x (-140 - 80) / (38 + 6) uA
+    assert rec["goal"] == "elsewhere" and rec["at"].startswith("band 2, trim +50 uA") and "over" not in rec
+    w = MS.unreached_by_figure([rec], TGTS, dict(NONE_FIGS))["idd_mA"]
+    assert SP._record_problem(w) is None
+    u = SP.Unreached("pex_rc/tt/1.8V", w["goal"], w["what"], w["target"], w["best"], w["unit"], w["at"])
+    assert u.text().startswith("Rloss 0 at 60 nH found only away from the code the maps solve from, at band 2, "
+                               "trim +50 uA")
+
+
+@pytest.mark.parametrize("per,want", [
+    ({-140e-6: 40.0, 80e-6: 30.0}, -30e-6),                   # halfway towards the better neighbour
+    ({80e-6: 30.0, -140e-6: 40.0}, -30e-6),                   # the same, given the other way round
+    ({-140e-6: 40.0, -30e-6: 20.0, 80e-6: 30.0}, 25e-6),      # best inside: towards the nearer-0 side
+    ({-140e-6: 30.0, -30e-6: 20.0, 80e-6: 40.0}, -85e-6),
+    ({-140e-6: 38.0, 80e-6: -6.0}, 50e-6),                    # a sign change: the secant's zero
+    ({80e-6: -6.0, -140e-6: 38.0}, 50e-6),
+    ({0.0: 5.0}, None),
+])
+def test_next_trim(per, want):
+    got = MS.next_trim(per)
+    assert (got is None) if want is None else got == pytest.approx(want)
 
 
 def test_write_figures_puts_the_records_where_the_checker_reads_them(tmp_path):

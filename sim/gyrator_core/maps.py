@@ -255,6 +255,7 @@ WARM_TRIM_ITERS = 4         # at most this many trims per target (each a new ope
 WARM_TRIM_TOL_OHM = 0.5     # |Rloss| at the schematic's C2 that ends the trim solve
 WARM_C1 = (0.7, 0.85, 1.0, 1.18, 1.4)   # the local solve's C1 factors around each schematic point
 WARM_SPAN = (0.5, 2.0)                   # its C2 lines: the schematic's span widened by these factors
+REACH_ROUNDS = 2    # a target out of reach: more trims fitted in the best band after the trim range's ends
 
 
 def dense_c2(codes: dict, lo: float | None, hi: float | None) -> list[float]:
@@ -823,34 +824,60 @@ class Condition:
                 out[tgt] = None if p is None else dict(band=q["band"], reached=False, **p)
         return out
 
+    def fit_trims(self, keys: list, tag: str) -> None:
+        """The bilinear fits of these (band, trim) not fitted yet, in one run; a run that fails leaves
+        the search to the fits there are (stats reach_errors)."""
+        cache = self.__dict__.setdefault("bilinear_fits", {})
+        want = [k for k in dict.fromkeys(keys) if k not in cache]
+        if not want:
+            return
+        lines = [ln for b, t in want for ln in ((b, t, self.codes["c1_min"], [self.codes["c2_min"]]),
+                                                (b, t, self.codes["c1_max"], [self.codes["c2_max"]]))]
+        try:
+            self.zin_lines_bilinear(lines, tag)
+        except ngspice.NgspiceError as e:
+            self.stats.setdefault("reach_errors", []).append(str(e).splitlines()[0] if str(e) else "")
+
     def search_out_of_reach(self, tgt: float) -> dict | None:
         """The record of a target whose Rloss-0 point the local solve did not find (post-layout views):
-        the code nearest Rloss 0 at Leq = target over the whole C1 x C2 range, at every band and trim
-        fitted in this condition plus the ends of the trim range in every band (mapsolve.best_at_leq
-        on the exact bilinear fits: 9 simulated points per band and trim); when no code gives the Leq,
-        the code nearest it (mapsolve.nearest_leq).  None when nothing was fitted."""
+        the code nearest Rloss 0 at Leq = target over the whole C1 x C2 range (mapsolve.best_at_leq on
+        the exact bilinear fits, 9 simulated points per band and trim) at every band and trim fitted
+        in this condition, the trim range's ends in every band, and REACH_ROUNDS more trims in the
+        best band (mapsolve.next_trim: the secant's zero where Rloss changes sign between trims, else
+        halfway towards the better neighbour).  Rloss 0 reached at some (band, trim) -> goal
+        "elsewhere" (found away from the code the maps solve from: not measured there); else goal
+        "rloss0" with the searched bands and trims in "over"; when no code gives the Leq, goal "leq"
+        (mapsolve.nearest_leq).  None when nothing was fitted."""
         cache = self.__dict__.setdefault("bilinear_fits", {})
-        want = [(b, t) for b in self.codes["bands"]
-                for t in snap([self.codes["trim_min"], self.codes["trim_max"]]) if (b, t) not in cache]
-        if want:
-            lines = [ln for b, t in want for ln in ((b, t, self.codes["c1_min"], [self.codes["c2_min"]]),
-                                                    (b, t, self.codes["c1_max"], [self.codes["c2_max"]]))]
-            try:
-                self.zin_lines_bilinear(lines, "reach")
-            except ngspice.NgspiceError as e:       # the search goes on over the fits there are
-                self.stats.setdefault("reach_errors", []).append(str(e).splitlines()[0] if str(e) else "")
-        fits = {k: (lambda c1, c2, f=f: bilinear_eval(f, c1, c2)) for k, f in cache.items()}
-        if not fits:
+        self.fit_trims([(b, t) for b in self.codes["bands"]
+                        for t in snap([self.codes["trim_min"], self.codes["trim_max"]])], "reach")
+
+        def fits():
+            return {k: (lambda c1, c2, f=f: bilinear_eval(f, c1, c2)) for k, f in cache.items()}
+        if not cache:
             return None
-        b = M.best_at_leq(fits, self.codes, self.f0, tgt)
+        b = M.best_at_leq(fits(), self.codes, self.f0, tgt)
+        for rnd in range(REACH_ROUNDS):
+            if b is None or b["straddles"]:
+                break
+            t = M.next_trim({k[1]: r for k, r in b["per_fit"].items() if k[0] == b["band"]})
+            if t is None or (b["band"], snap([t])[0]) in cache:
+                break
+            self.fit_trims([(b["band"], snap([t])[0])], f"reach{tgt:g}_{rnd + 1}")
+            b = M.best_at_leq(fits(), self.codes, self.f0, tgt)
+        searched = sorted(cache)
         if b is not None:
-            rec = M.out_of_reach(tgt, "rloss0", b["rloss"], b["band"], b["trim"], b["c1"], b["c2"], self.span)
-            if b["straddles"]:      # reachable in the code range, but not where the local solve looked
-                rec["what"] += " (reachable in the code range; not on the local solve's lines)"
+            rec = M.out_of_reach(tgt, "elsewhere" if b["straddles"] else "rloss0", b["rloss"], b["band"],
+                                 b["trim"], b["c1"], b["c2"], self.span)
+            if not b["straddles"]:
+                rec["over"] = "searched: " + "; ".join(
+                    f"band {band} at trims " + ", ".join(f"{t * 1e6:+.3g}" for _, t in
+                                                         [k for k in searched if k[0] == band]) + " uA"
+                    for band in sorted({k[0] for k in searched}))
         else:
-            b = M.nearest_leq(fits, self.codes, self.f0, tgt)
+            b = M.nearest_leq(fits(), self.codes, self.f0, tgt)
             rec = M.out_of_reach(tgt, "leq", b["leq"], b["band"], b["trim"], b["c1"], b["c2"], self.span)
-        rec["searched"] = [dict(band=k[0], trim=k[1]) for k in sorted(fits)]
+        rec["searched"] = [dict(band=k[0], trim=k[1]) for k in searched]
         return rec
 
     def run_warm(self) -> dict:

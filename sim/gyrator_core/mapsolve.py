@@ -351,8 +351,10 @@ def crosscheck(figs: dict, checks: tuple = CHECKS) -> list[str]:
 
 # ------------------------------------------------------------------------------ targets out of reach
 #: what a target out of reach is, most severe first: the Leq itself (no code gives it), Rloss 0 at the
-#: target Leq, an end of the -R..+R span inside the C2 range at the final code
-GOALS = ("leq", "rloss0", "span_lo", "span_hi")
+#: target Leq, an end of the -R..+R span inside the C2 range at the final code; and "elsewhere": Rloss 0
+#: at the target Leq found by the post-layout search away from the code the maps solve from (not
+#: measured there)
+GOALS = ("leq", "rloss0", "span_lo", "span_hi", "elsewhere")
 #: the targets each row figure rests on (condition_figures' definitions): "min" / "max" the smallest /
 #: largest target, "all" every target.  A figure that could not be made (None) because such a target
 #: has no point is explained by that target's record (goal leq or rloss0)
@@ -379,7 +381,7 @@ def out_of_reach(target_nH: float, goal: str, best: float, band, trim: float, c1
     target: the goal's value (Leq nH for "leq", 0 for "rloss0", -span / +span for the span ends)."""
     if goal not in GOALS:
         raise ValueError(f"goal {goal!r} not in {GOALS}")
-    value = {"leq": target_nH, "rloss0": 0.0, "span_lo": -span, "span_hi": span}[goal]
+    value = {"leq": target_nH, "rloss0": 0.0, "span_lo": -span, "span_hi": span, "elsewhere": 0.0}[goal]
     what = (f"Leq {target_nH:g} nH at Rloss 0" if goal == "leq"
             else f"Rloss {value:+g} ohm at {target_nH:g} nH" if value else f"Rloss 0 at {target_nH:g} nH")
     return dict(target_nH=float(target_nH), goal=goal, what=what, target=float(value), best=float(best),
@@ -389,7 +391,7 @@ def out_of_reach(target_nH: float, goal: str, best: float, band, trim: float, c1
 def miss_of(rec: dict) -> tuple[int, float]:
     """How far a record is from its goal, for picking the worst: (severity, distance); the Leq
     itself out of reach is worst, then Rloss 0, then a span end."""
-    sev = {"leq": 3, "rloss0": 2, "span_lo": 1, "span_hi": 1}[rec["goal"]]
+    sev = {"leq": 3, "rloss0": 2, "span_lo": 1, "span_hi": 1, "elsewhere": 0}[rec["goal"]]
     return sev, abs(rec["best"] - rec["target"])
 
 
@@ -407,21 +409,24 @@ def unreached_by_figure(records: list[dict], targets, figs: dict) -> dict:
     for key, which in FIGURE_TARGETS.items():
         tg = {"min": (lo_t,), "max": (hi_t,), "all": tuple(targets)}[which]
         if figs.get(key) is None:
-            goals = ("leq", "rloss0") + ((SPAN_FIGURES[key],) if key in SPAN_FIGURES else ())
+            goals = ("leq", "rloss0", "elsewhere") + ((SPAN_FIGURES[key],) if key in SPAN_FIGURES else ())
         elif key in SPAN_FIGURES:
             goals = (SPAN_FIGURES[key],)
         else:
             continue
         mine = sorted((r for r in records if r["goal"] in goals and any(
             math.isclose(r["target_nH"], t) for t in tg)), key=lambda r: (r["target_nH"], GOALS.index(r["goal"])))
-        if not mine or (figs.get(key) is None and not any(r["goal"] in ("leq", "rloss0") for r in mine)):
+        if not mine or (figs.get(key) is None and not any(r["goal"] in ("leq", "rloss0", "elsewhere")
+                                                          for r in mine)):
             continue      # a missing figure is explained only by a target without a point
         worst = mine[0]
         for r in mine[1:]:
             if miss_of(r) > miss_of(worst):
                 worst = r
-        out[key] = dict({k: worst[k] for k in ("goal", "what", "target", "best", "unit", "at")},
-                        also=[r["what"] for r in mine if r is not worst])
+        rec = {k: worst[k] for k in ("goal", "what", "target", "best", "unit", "at")}
+        if worst.get("over"):
+            rec["what"] += f" ({worst['over']})"
+        out[key] = dict(rec, also=[r["what"] for r in mine if r is not worst])
     return out
 
 
@@ -464,28 +469,53 @@ def best_at_leq(zfuncs: dict, codes: dict, f0: float, l_target: float, n_c1: int
     """The code nearest Rloss 0 among those giving Leq = l_target, over every (band, trim) of zfuncs
     ({(band, trim): z(c1s, c2s) -> complex Zin at f0, broadcasting}) and the whole C1 x C2 range
     (geometric grids; C1 solved by linear interpolation between grid points where Leq crosses the
-    target).  -> dict(rloss, band, trim, c1, c2, straddles: Rloss 0 lies between two of the candidates
-    found, i.e. it is reachable at this Leq); None when no code gives the Leq."""
+    target).  A (band, trim) whose codes at that Leq give Rloss of both signs reaches Rloss 0 there
+    ("straddles"); the best code is then taken among such (band, trim) only.
+    -> dict(rloss, band, trim, c1, c2, straddles, per_fit: {(band, trim): the Rloss nearest 0 there});
+    None when no code gives the Leq."""
     c1s = np.geomspace(codes["c1_min"], codes["c1_max"], n_c1)
     c2s = np.geomspace(codes["c2_min"], codes["c2_max"], n_c2)
     w = 2 * math.pi * f0 * 1e-9
-    best, signs = None, set()
+    fits = {}
     for (band, trim), zf in sorted(zfuncs.items()):
         z = np.asarray(zf(c1s[None, :], c2s[:, None]), dtype=complex)      # [c2, c1]
         leq = np.imag(z) / w - l_target
         rr = np.real(z)
+        best, signs = None, set()
         for j in range(len(c2s)):
             a, b = leq[j, :-1], leq[j, 1:]
             for i in np.nonzero((a == 0) | (a * b < 0))[0]:
                 u = a[i] / (a[i] - b[i])
                 r = float(rr[j, i] + u * (rr[j, i + 1] - rr[j, i]))
-                signs.add(r > 0)
+                signs.update((True, False) if r == 0 else (r > 0,))       # exactly 0: reached
                 if best is None or abs(r) < abs(best["rloss"]):
                     best = dict(rloss=r, band=band, trim=float(trim), c1=float(c1s[i] + u * (c1s[i + 1] - c1s[i])),
                                 c2=float(c2s[j]))
-    if best is not None:
-        best["straddles"] = len(signs) > 1
-    return best
+        if best is not None:
+            fits[(band, trim)] = dict(best, straddles=len(signs) > 1)
+    if not fits:
+        return None
+    pool = [f for f in fits.values() if f["straddles"]] or list(fits.values())
+    out = dict(min(pool, key=lambda f: abs(f["rloss"])))
+    out["per_fit"] = {k: f["rloss"] for k, f in fits.items()}
+    return out
+
+
+def next_trim(per_trim: dict) -> float | None:
+    """The next trim to fit in the search of one band ({trim: the Rloss nearest 0 at the target Leq}):
+    where Rloss changes sign between the best trim and a neighbour, the secant's zero between them;
+    else the midpoint towards the neighbour nearer 0; None with fewer than two trims."""
+    ts = sorted(per_trim)
+    if len(ts) < 2:
+        return None
+    k = min(range(len(ts)), key=lambda i: (abs(per_trim[ts[i]]), i))
+    nbrs = [i for i in (k - 1, k + 1) if 0 <= i < len(ts)]
+    for i in nbrs:
+        a, b = per_trim[ts[k]], per_trim[ts[i]]
+        if a * b < 0:
+            return ts[k] - a * (ts[i] - ts[k]) / (b - a)
+    i = min(nbrs, key=lambda i: (abs(per_trim[ts[i]]), i))
+    return (ts[k] + ts[i]) / 2
 
 
 def nearest_leq(zfuncs: dict, codes: dict, f0: float, l_target: float, n_c1: int = 60,
