@@ -97,8 +97,10 @@ schematic run's own steps; the stability twin is the pole fit of the voltage-dri
 kick on an extracted netlist costs minutes).  `make test` runs both views at tt 1.8 V; `make
 postmaps` the R+C view at every condition.  The figures go under `pex_c` / `pex_rc` in figures.json
 and are printed with the rows; a target whose Rloss-0 point the local solve does not find is searched
-over the whole C1 x C2 range at every fitted band and trim and the trim range's ends, and the code
-nearest Rloss 0 at that Leq is recorded (`unreached`) and printed as 'not reached'.  Planted faults on the layout: M5's drain opened and M7 at half W
+over the whole C1 x C2 range at every fitted band and trim, the trim range's ends in every band and a
+few more trims of the best band, and the code nearest Rloss 0 at that Leq is recorded (`unreached`):
+printed as 'not reached' with the bands and trims searched, or, where Rloss 0 is found at some band
+and trim, as found away from the code the maps solve from (the figures are not measured there).  Planted faults on the layout: M5's drain opened and M7 at half W
 fail LVS, the outer guard ring removed fails the ring check (tests/test_gyrator_core_active_layout.py).
 
 ## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
