@@ -292,7 +292,7 @@ def test_search_covers_the_trim_ends_of_every_band_then_refines_the_best():
     assert c.asked == ends + [(2, -30e-6), (2, 25e-6)]
     assert rec["goal"] == "rloss0" and rec["best"] == pytest.approx(32.0 + RK * 0.04, abs=1e-6)
     assert rec["at"] == "band 2, trim +80 uA, C1 3 pF, C2 40 fF"
-    assert rec["over"] == "searched: band 1 at trims -140, -10, +80 uA; band 2 at trims -140, -30, +25, +80 uA"
+    assert rec["over"] == "searched: band 1 at 3 trims, band 2 at 4 trims over -140..+80 uA"
     assert len(rec["searched"]) == 7
     w = MS.unreached_by_figure([rec], TGTS, dict(NONE_FIGS))["idd_mA"]
     assert w["what"] == "Rloss 0 at 60 nH (" + rec["over"] + ")" and SP._record_problem(w) is None

@@ -870,10 +870,10 @@ class Condition:
             rec = M.out_of_reach(tgt, "elsewhere" if b["straddles"] else "rloss0", b["rloss"], b["band"],
                                  b["trim"], b["c1"], b["c2"], self.span)
             if not b["straddles"]:
-                rec["over"] = "searched: " + "; ".join(
-                    f"band {band} at trims " + ", ".join(f"{t * 1e6:+.3g}" for _, t in
-                                                         [k for k in searched if k[0] == band]) + " uA"
-                    for band in sorted({k[0] for k in searched}))
+                ts = [k[1] for k in searched]
+                rec["over"] = ("searched: " + ", ".join(f"band {band} at {sum(k[0] == band for k in searched)} trims"
+                                                        for band in sorted({k[0] for k in searched}))
+                               + f" over {min(ts) * 1e6:+.3g}..{max(ts) * 1e6:+.3g} uA")
         else:
             b = M.nearest_leq(fits(), self.codes, self.f0, tgt)
             rec = M.out_of_reach(tgt, "leq", b["leq"], b["band"], b["trim"], b["c1"], b["c2"], self.span)
