@@ -584,7 +584,7 @@ class Unreached:
 
     def text(self) -> str:
         best = f"{self.best:+.4g}" if self.unit == "ohm" else _num(self.best)
-        also = f" (also out of reach: {', '.join(self.also)})" if self.also else ""
+        also = f" (also: {'; '.join(self.also)})" if self.also else ""
         if self.elsewhere:
             return (f"{self.what} found only away from the code the maps solve from, at {self.at} "
                     f"({best} {self.unit} there): not measured there{also}")

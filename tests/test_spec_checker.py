@@ -682,6 +682,14 @@ VIEW_ORDER = ("pex_rc", "sch_par", "pex_c", "schematic")
 NEEDS_ROWS = [r for r in REAL_SPEC.rows if r.scope == "condition" and r.kind == "binding" and r.needs]
 
 
+def _first_view(text: str) -> str:
+    """The first view's part of a line of the list (up to the next view's '; <view>')."""
+    start = text.index("; ") + 2
+    ends = [text.find(f"; {v}", start) for v in VIEW_ORDER]
+    ends = [e for e in ends if e >= 0]
+    return text[start:min(ends)] if ends else text[start:]
+
+
 def _positions(text: str) -> list[int]:
     return [text.index(f"; {v}") for v in VIEW_ORDER]
 
@@ -724,13 +732,13 @@ def test_rc_figure_printed_first_just_past_and_just_inside(row_id, side, past, i
     unit = "" if row.type == "boolean" else f" {row.unit}"
     for cond in row.binding_conditions():
         text = S.evaluate(REAL_SPEC, place(base, row, cond, past)).result(row_id).describe()
-        first = text.split("; ")[1]
+        first = _first_view(text)
         assert first.startswith("pex_rc at continuous codes: "), text
         assert (f"worst {S._num(past)}{unit} at {S.where_text(*cond)}, within the limit at {n - 1} of {n} "
                 "conditions") in first, text
         for ok in inside:
             text = S.evaluate(REAL_SPEC, place(base, row, cond, ok)).result(row_id).describe()
-            assert f"within the limit at {n} of {n} conditions" in text.split("; ")[1], text
+            assert f"within the limit at {n} of {n} conditions" in _first_view(text), text
 
 
 def test_unreached_record_prints_best_figure_and_code():
@@ -738,12 +746,13 @@ def test_unreached_record_prints_best_figure_and_code():
     was found, first on the row; the figure written beside the record is not counted."""
     row = REAL_SPEC.row("leq_min_nH")
     cond = ("pex_rc", "tt", "1.8")
-    figs = put_record(good_figures(), row.key, cond, _rec(also=["Rloss 0 at 39.6 nH", "Rloss 0 at 80.8 nH"]))
+    figs = put_record(good_figures(), row.key, cond, _rec(also=["Rloss 0 at 39.6 nH out of reach",
+                                                                "Rloss 0 at 80.8 nH found at band 2, trim +20 uA"]))
     text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
-    first = text.split("; ")[1]
+    first = _first_view(text)
     assert first.startswith("pex_rc: not reached at pex_rc/tt/1.8V [Rloss 0 at 60 nH out of reach, lowest "
-                            "+35.3 ohm at band 2, trim +80 uA, C1 4.96 pF, C2 60 fF (also out of reach: "
-                            "Rloss 0 at 39.6 nH, Rloss 0 at 80.8 nH)]"), text
+                            "+35.3 ohm at band 2, trim +80 uA, C1 4.96 pF, C2 60 fF (also: Rloss 0 at 39.6 nH "
+                            "out of reach; Rloss 0 at 80.8 nH found at band 2, trim +20 uA)]"), text
     assert "within the limit at 5 of 6 conditions (1 not reached)" in first, text
     # with the condition built the row is unmet, although a figure inside the limit sits beside the record
     res = ev(figs).result(row.id)
@@ -825,7 +834,7 @@ def test_malformed_unreached_record_is_not_measured(tmp_path, name, rec):
     assert any(p.startswith(f"unreached record malformed at {S.where_text(*cond)}: ") for p in res.problems)
     assert ev(figs, release=True).exit_code() == S.EXIT_GATE
     text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
-    assert "(1 not measured: unreached record malformed at pex_rc/ss/1.8V: " in text.split("; ")[1], text
+    assert "(1 not measured: unreached record malformed at pex_rc/ss/1.8V: " in _first_view(text), text
     r = built_cli(tmp_path, write_figures(tmp_path, figs))
     assert r.returncode == S.EXIT_OK and "- leq_max_nH: " in r.stdout, r.stdout + r.stderr
     assert built_cli(tmp_path, write_figures(tmp_path, figs), "--release").returncode == S.EXIT_GATE
@@ -856,7 +865,7 @@ def test_a_record_removed_leaves_the_condition_not_measured():
     res = ev(figs).result(row.id)
     assert res.status == "unmet" and res.missing == ["pex_rc/tt/1.8V"] and not res.unreached
     text = S.evaluate(REAL_SPEC, figs).result(row.id).describe()
-    assert "within the limit at 5 of 6 conditions (1 not measured)" in text.split("; ")[1], text
+    assert "within the limit at 5 of 6 conditions (1 not measured)" in _first_view(text), text
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["in-order", "swapped"])

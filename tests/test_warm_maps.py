@@ -198,7 +198,7 @@ def test_the_worst_target_is_picked_either_order(swap):
     assert got["leq_min_nH"]["best"] == 20.0 and got["leq_max_nH"]["best"] == 41.0
     assert got["srf_GHz"]["best"] == 41.0
     for k in ("rloss_low_ohm", "rloss_high_ohm", "leq_shift_c2_pct", "idd_mA", "port_stable"):
-        assert got[k]["best"] == 41.0 and got[k]["also"] == ["Rloss 0 at 39.6 nH"], k
+        assert got[k]["best"] == 41.0 and got[k]["also"] == ["Rloss 0 at 39.6 nH out of reach"], k
     # below zero the distance counts: -30 is farther than +20
     recs = [_r0(39.6, 20.0), _r0(60.0, -30.0)]
     got = MS.unreached_by_figure(recs[::-1] if swap else recs, TGTS, dict(NONE_FIGS))
@@ -217,7 +217,7 @@ def test_span_ends_ride_on_their_figures_either_order(swap):
     assert set(got) == {"rloss_low_ohm", "rloss_high_ohm"}
     assert got["rloss_low_ohm"]["best"] == -5.0 == figs["rloss_low_ohm"]
     assert got["rloss_low_ohm"]["what"] == "Rloss -10 ohm at 39.6 nH"
-    assert got["rloss_low_ohm"]["also"] == ["Rloss -10 ohm at 80.8 nH"]
+    assert got["rloss_low_ohm"]["also"] == ["Rloss -10 ohm at 80.8 nH out of reach"]
     assert got["rloss_high_ohm"]["best"] == 7.0 and got["rloss_high_ohm"]["target"] == 10.0
     for r in got.values():
         assert SP._record_problem(r) is None
@@ -228,7 +228,8 @@ def test_rloss0_out_of_reach_is_worse_than_a_span_end_either_order():
     recs = [_span(39.6, "span_lo", -2.0), _r0(60.0, 0.5)]      # the span end 8 ohm short, Rloss 0 0.5 ohm
     for rs in (recs, recs[::-1]):
         got = MS.unreached_by_figure(rs, TGTS, figs)
-        assert got["rloss_low_ohm"]["goal"] == "rloss0" and got["rloss_low_ohm"]["also"] == ["Rloss -10 ohm at 39.6 nH"]
+        assert got["rloss_low_ohm"]["goal"] == "rloss0"
+        assert got["rloss_low_ohm"]["also"] == ["Rloss -10 ohm at 39.6 nH out of reach"]
 
 
 def test_a_made_figure_carries_no_record():
@@ -316,6 +317,10 @@ def test_search_finds_rloss0_between_trims_and_says_elsewhere():
     assert rec["goal"] == "elsewhere" and rec["at"].startswith("band 2, trim +50 uA") and "over" not in rec
     w = MS.unreached_by_figure([rec], TGTS, dict(NONE_FIGS))["idd_mA"]
     assert SP._record_problem(w) is None
+    # beside a miss at another target it is named as found, not as out of reach
+    both = MS.unreached_by_figure([rec, _r0(80.8, 12.0)], TGTS, dict(NONE_FIGS))["idd_mA"]
+    assert both["what"] == "Rloss 0 at 80.8 nH" and both["also"] == [
+        "Rloss 0 at 60 nH found at band 2, trim +50 uA, C1 3 pF, C2 " + rec["at"].split("C2 ")[1]]
     u = SP.Unreached("pex_rc/tt/1.8V", w["goal"], w["what"], w["target"], w["best"], w["unit"], w["at"])
     assert u.text().startswith("Rloss 0 at 60 nH found only away from the code the maps solve from, at band 2, "
                                "trim +50 uA")

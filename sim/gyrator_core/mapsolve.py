@@ -395,6 +395,12 @@ def miss_of(rec: dict) -> tuple[int, float]:
     return sev, abs(rec["best"] - rec["target"])
 
 
+def also_text(rec: dict) -> str:
+    """A record named beside the worst one: 'Rloss 0 at 60 nH out of reach' or, found away from the
+    maps' code, 'Rloss 0 at 60 nH found at band 2, trim +20 uA, ...'."""
+    return f"{rec['what']} found at {rec['at']}" if rec["goal"] == "elsewhere" else f"{rec['what']} out of reach"
+
+
 def unreached_by_figure(records: list[dict], targets, figs: dict) -> dict:
     """{figure key: the record it rests on} for figures.json <view>/<corner>/<supply>/unreached:
       - a figure that could not be made (None in figs): the worst leq / rloss0 record of the targets it
@@ -426,7 +432,7 @@ def unreached_by_figure(records: list[dict], targets, figs: dict) -> dict:
         rec = {k: worst[k] for k in ("goal", "what", "target", "best", "unit", "at")}
         if worst.get("over"):
             rec["what"] += f" ({worst['over']})"
-        out[key] = dict(rec, also=[r["what"] for r in mine if r is not worst])
+        out[key] = dict(rec, also=[also_text(r) for r in mine if r is not worst])
     return out
 
 
