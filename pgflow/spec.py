@@ -1231,8 +1231,7 @@ def render_datasheet(report: Report) -> str:
                 continue
             samples, missing, _, unreached = collect(row, report.figures, (view,), row.corners_binding)
             if unreached:
-                notes.append(f"- {row.id}: {unreached_clause(unreached)}, of "
-                             f"{len(samples) + len(missing) + len(unreached)} conditions")
+                notes.append(f"- {row.id}: {unreached_clause(unreached)}")
             mn, mx = _stats(row, samples)
             typ_c = "tt" if "tt" in row.corners_binding else row.corners_binding[0]
             tp = [x for x in samples if x.where == where_text(view, typ_c, row.supplies[0])]
