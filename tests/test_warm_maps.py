@@ -423,11 +423,13 @@ def test_planted_source_resistance_prints_not_reached(flow):
         assert rec["goal"] == "rloss0" and rec["best"] > 0, (key, rec)      # series R adds loss
         assert rec["at"].startswith("band "), rec
         assert key not in cond
-    assert recs["leq_min_nH"]["what"] == "Rloss 0 at 39.6 nH" and recs["leq_max_nH"]["what"] == "Rloss 0 at 80.8 nH"
+    assert recs["leq_min_nH"]["what"].startswith("Rloss 0 at 39.6 nH (searched: band 1 at ")
+    assert recs["leq_max_nH"]["what"].startswith("Rloss 0 at 80.8 nH (searched: band 1 at ")
     spec = SP.load_spec(HERE.parent / "spec" / "gyrator_core.yaml")
     text = SP.evaluate(spec, figs).result("leq_min_nH").describe()
-    assert "; pex_rc at continuous codes: not reached at pex_rc/tt/1.8V [Rloss 0 at 39.6 nH out of reach, lowest +" \
+    assert "; pex_rc at continuous codes: not reached at pex_rc/tt/1.8V [Rloss 0 at 39.6 nH (searched: band 1 at " \
         in text, text
+    assert " uA) out of reach, lowest +" in text, text
     # the records removed (the input garbled): the same figures read 'not measured', never met
     del cond[M.UNREACHED]
     text = SP.evaluate(spec, figs).result("leq_min_nH").describe()
