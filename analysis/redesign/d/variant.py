@@ -73,7 +73,9 @@ def main(argv=None) -> int:
     ap.add_argument("--landed-yaml", default=None, help="the design of the landed layout (default: HEAD's)")
     ap.add_argument("--probe", action="append", default=[])
     ap.add_argument("--maps", default="")
+    ap.add_argument("--reach", action="append", default=[], help="COND[:BANDS] (analysis/redesign/d/reach.py)")
     ap.add_argument("--workers", default="2")
+    ap.add_argument("--tau", type=float, default=None, help="exploration: C2 branch with a series R of TAU / C2 (tau_patch.py)")
     ap.add_argument("--reuse", action="store_true", help="keep an existing copy (no re-copy, no re-edit)")
     a = ap.parse_args(argv)
     root = REPO / "build" / "study_d" / a.name
@@ -105,6 +107,8 @@ print("view", out)
 """
     subprocess.run([py, "-c", code], cwd=repo, env=env, check=True)
     view = repo / "build" / "gyrator_core" / "gyrator_core.sch_par.spice"
+    if a.tau:
+        subprocess.run([py, "analysis/redesign/d/tau_patch.py", str(view), str(a.tau)], cwd=repo, env=env, check=True)
     for p in a.probe:
         cond, band, c1s = p.split(":")
         cmd = [py, "analysis/parasitics/probe.py", str(view), "--cond", cond, "--band", band,
@@ -113,6 +117,12 @@ print("view", out)
             cmd += ["--c1", c1]
         print(f"== {a.name} probe {p}", flush=True)
         subprocess.run(cmd, cwd=repo, env=env, check=True)
+    for r in a.reach:
+        cond, _, bands = r.partition(":")
+        cmd = [py, "analysis/redesign/d/reach.py", str(view), "--cond", cond, "--bands", bands or "1,2",
+               "--root", str(repo / "build" / "reach" / r.replace(":", "_").replace("/", "_").replace(",", "_"))]
+        print(f"== {a.name} reach {r}", flush=True)
+        subprocess.run(cmd, cwd=repo, env=env)
     for cond in [c for c in a.maps.split(",") if c]:
         t = cond.replace("/", "_").replace(".", "p")
         cmd = [py, "sim/gyrator_core/maps.py", "--netlist", str(view), "--view", "pex_c", "--only", cond,
