@@ -1,4 +1,14 @@
-# Attempts on rows that miss after extraction (issue 7)
+# Attempts on rows that miss after extraction (issues 7 and 12)
+
+**Issue 12 (read first).**  Every R+C figure below the issue-12 section was made on the R+C netlist as
+Magic wrote it, which counts each resistive net's coupling capacitance a second time to the substrate
+(Magic issue 550; pgflow/pex.py now rebuilds the capacitance from the C-only extraction).  At the
+schematic's codes, tt 1.8 V, the rebuilt R+C view reads 43.8 / 67.4 / 90.9 nH, +22.6 / +33.3 / +30.9
+ohm, SRF 1.41 / 1.12 / 1.01 GHz where Magic's read 44.3 / 68.1 / 95.5 nH, +28.9 / +43.7 / +40.5 ohm,
+0.76 / 0.63 / 0.54 GHz (analysis/redesign/d/README.md, section 1).  The re-sizing against the
+parasitics (sch_par, the model of pgflow/parasitics.py in the target drawing style) and every variant
+tried, with the figure each reached on sch_par, are in analysis/redesign/d/README.md; the row files
+below carry the issue-12 attempts per row.
 
 One file per spec row that the post-layout views (figures.json `pex_c`, `pex_rc`; `make layout
 postmaps`) miss although the schematic meets it.  Each records what was tried in the layout (and,

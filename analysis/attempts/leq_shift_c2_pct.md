@@ -21,3 +21,11 @@ What is left to try (design, not layout): re-solve study C with the extracted no
 (pex_c per-node totals, tests/test_gyrator_core_active_layout.py) in the sizing loop; couplings with a
 larger C per parasitic (cap_mim_m4_2 stacked on cap_mim_m3_1); M1 / M6 gates driven from a buffer
 rather than through 5 pF / 200 kohm.
+
+## Issue 12
+- The C-only view's 21 % at the schematic's codes is before the codes are re-solved; on sch_par the
+  flat-trim lines exist at 60 and 80.8 nH at every condition with M6 at 24 fingers (<= 8 %), and at
+  39.6 nH at none (analysis/redesign/d/README.md, sections 3 and 4: the flat trim carries a
+  C1-independent Leq of ~40 nH, so 39.6 nH sits at small C1 where the -10 ohm end is out of reach).
+- vT2 (C2 branch + 1.2 ns / C2): 2.1-3.9 % at all six conditions on sch_par; 19-43 % on the plain
+  schematic at tt / ss.

@@ -40,3 +40,17 @@ parallel parts each with its own landing; and in the design, more margin on the 
 ends and shorter fingers for M6 / M9 / M1 / M4 (M6's 20 um fingers were chosen for the vbn6
 reference match, analysis/redesign/robust/README.md: that trade has to be made again with the gate
 resistance in it).
+
+## Issue 12: on the rebuilt R+C view and on sch_par
+- The R+C view with its capacitance rebuilt (pgflow/pex.py): at the schematic's 60 nH code Rloss +33.3 ohm
+  (Magic's netlist: +43.7), so Rloss 0 needs the codes re-solved, not a layout that removes 33 ohm.
+- Where it comes from (sch_par_x, one net's resistance at a time on the caps-only view, 60 nH code):
+  g6 +11.9 ohm, v3 +6.3, v1 +5.2, in +4.2, g1 +1.9, v4 +1.3; one terminal: M5's source +9.1 ohm and
+  +45 % Leq, M2's source +3.0 ohm and +15 % Leq (analysis/redesign/d/README.md, section 2).
+- The floor (Rloss at C2 min) is the row that binds after re-solving (ff 1.8 V, C1 3.5 pF, flat trim):
+  schematic -54.6, + extracted devices -60.0, + C-only capacitance -37.6, + resistance +9.8 ohm;
+  M6 at 24 fingers and the strapped drawing style (model): -15.2 ohm.
+- Sizing attempts on sch_par with the floor each reached at 39.6 / 60 / 80.8 nH (reach.py, Leq change
+  <= 8 %): analysis/redesign/d/README.md, section 4 -- the committed sizes reach no 39.6 nH line at any
+  condition; the tau / C2 branch (vT2) reaches -20.6 ohm at ff 1.8 V and deeper elsewhere, at the cost
+  of the SRF and the stability margin.
