@@ -2,7 +2,18 @@
 the layout's extraction, so that a re-sized schematic carries the parasitics its layout will have.
 
     model(design, style, landed, landed_design, layout_json) -> (devlines, Parasitics, junctions)
-    python -m pgflow.parasitics --style strapped [--out build/gyrator_core/gyrator_core.sch_par.spice]
+    python -m pgflow.parasitics [--style strapped] [--landed build/gyrator_core_active]
+        [--out build/gyrator_core/gyrator_core.sch_par.spice] [--json .../parasitics.json] [--md .../parasitics.md]
+
+The flow step (main, `make schpar`): the view "sch_par" = the model of the COMMITTED design
+(design/gyrator_core.yaml) in the target style (TARGET_STYLE, the next layout's), fitted on the
+extraction of the landed layout (build/gyrator_core_active: C-only and R+C, pgflow/schpar.py
+from_extraction) whose design is the committed one too; beside it parasitics.json and a short table
+parasitics.md: per sensitive terminal (the common-gate sources, every gate on a resistive net, the
+coupling capacitors' plates, the port) the star resistance landed against the style, and per signal
+net its capacitance.  The extraction-based view of the layout as drawn is pgflow/schpar.py's
+(sch_par_x, checked against the R+C view by sim/gyrator_core/view_check.py); this one is the design
+view the sizing runs on (issue 12).
 
 What it predicts, and from what:
 
@@ -82,6 +93,12 @@ ROUTE_FLOOR_OHM = 0.05
 ROUTE_SCALE = {"landed": 1.0, "strapped": 0.5}
 #: the fit of the device-local share per net: alpha in steps of 1 / ALPHA_STEPS
 ALPHA_STEPS = 20
+#: the style the flow's sch_par view is drawn in: the next layout's (main)
+TARGET_STYLE = "strapped"
+#: the port of the core (a pin of the design): a sensitive terminal of the report
+PORT = "in"
+#: the nets the report counts as the rails (capacitance to them is capacitance to AC ground)
+RAILS = ("vss", "vdd")
 
 
 class ModelError(ValueError):
@@ -272,3 +289,133 @@ def write(design: Design, style: str, landed: S.Parasitics, landed_design: Desig
         return PL.wrap(act, S.ACTIVE_CELL, Path(out), junctions=juncs)
     except PL.WrapError as e:
         raise ModelError(f"wrap: {e}") from e
+
+
+# ------------------------------------------------------------------------------ the flow step
+def sensitive_terminals(design: Design, resistive: set, port: str = PORT) -> tuple[list[tuple], list[str]]:
+    """([(group, net, what)], [gates left out]) of the report, in this order: the common-gate
+    sources (a FET, no MOS capacitor, whose gate sits on a net without extracted resistance -- a
+    supply or bias line, AC ground -- and whose source is on a resistive net: M2 and M5 of the core),
+    every gate on a resistive net, the plates of every MiM of the cell (the coupling capacitors), the
+    port's landing.  The gates on the supply / bias lines have no resistance in either view (layout.json
+    rc_ignore): listed apart as "gate (net)"."""
+    if port not in design.pins:
+        raise ModelError(f"the port {port!r} is not a pin of {design.cell}")
+    fets = [(n, f) for n, f in design.fets.items() if not f.moscap]
+    out = []
+    for n, f in fets:
+        if f.g.lower() not in resistive and f.s.lower() in resistive:
+            out.append((f"{n}.s", f.s.lower(), "common-gate source"))
+    left = []
+    for n, f in fets:
+        if f.g.lower() in resistive:
+            out.append((f"{n}.g", f.g.lower(), "gate"))
+        else:
+            left.append(f"{n}.g ({f.g.lower()})")
+    for n, c in design.caps.items():
+        for role in ("top", "bottom"):
+            net = getattr(c, role).lower()
+            if net in resistive:
+                out.append((f"{n}.{role}", net, "coupling capacitor plate"))
+    out.append(("pin", port.lower(), "port landing"))
+    return out, left
+
+
+def _star(par: S.Parasitics) -> dict:
+    """{(group, net): star ohm} of every group of every resistive net (Parasitics.term_r, per net)."""
+    out = {}
+    for (dev, role), v in par.term_r().items():
+        if dev == "pin":
+            out[("pin", role)] = v
+        else:
+            out[(f"{dev}.{role}", None)] = v
+    return out
+
+
+def report(design: Design, style: str, landed: S.Parasitics, par: S.Parasitics) -> dict:
+    """The figures of parasitics.json / .md: the sensitive terminals' star resistance (the non-negative
+    least-squares star of each net's effective resistances, exact for three groups: schpar.star_fit)
+    landed against `style`, and per signal net its capacitance (the model keeps the landed one)."""
+    resistive = set(par.nets)
+    if resistive != set(landed.nets):
+        raise ModelError(f"the model's resistive nets {sorted(resistive)} are not the extraction's "
+                         f"{sorted(landed.nets)}")
+    terms, left = sensitive_terminals(design, resistive)
+    r0, r1 = _star(landed), _star(par)
+    rows = []
+    for g, net, what in terms:
+        key = ("pin", net) if g == "pin" else (g, None)
+        if key not in r0 or key not in r1:
+            raise ModelError(f"terminal {g} of net {net}: no star resistance in "
+                             f"{'the extraction' if key not in r0 else 'the model'}")
+        rows.append(dict(terminal=f"pin {net}" if g == "pin" else g, net=net, what=what,
+                         landed_ohm=r0[key], style_ohm=r1[key]))
+    signal = [n.lower() for n in design.nets() if n.lower() not in RAILS
+              and (n.lower() in resistive or n.lower() not in set(landed.source.get("ignore") or ()))]
+    nets = {}
+    for n in signal:
+        to = {(b if a == n else a): c for (a, b), c in par.caps.items() if n in (a, b)}
+        if not to:
+            raise ModelError(f"net {n}: no capacitance in the C-only extraction")
+        nets[n] = dict(c_total_F=sum(to.values()), c_rails_F=sum(v for k, v in to.items() if k in RAILS),
+                       c_to_F=dict(sorted(to.items(), key=lambda kv: -kv[1])))
+    return dict(style=style, terminals=rows, gates_on_ac_ground=left, nets=nets,
+                alpha=par.source.get("alpha"), route_scale=ROUTE_SCALE[style])
+
+
+def markdown(rep: dict, view: Path, landed_dir: Path) -> str:
+    st = rep["style"]
+    out = [f"# sch_par: the parasitics model of the committed design, style `{st}`", "",
+           f"View: `{view}`; fitted on the extraction in `{landed_dir}` (pgflow/parasitics.py; route "
+           f"resistance x {rep['route_scale']:g} in this style).", "",
+           "## Star resistance per sensitive terminal (ohm)", "",
+           f"| terminal | net | what | landed | {st} | {st} / landed |", "|---|---|---|---|---|---|"]
+    for r in rep["terminals"]:
+        out.append(f"| {r['terminal']} | {r['net']} | {r['what']} | {r['landed_ohm']:.2f} | {r['style_ohm']:.2f} | "
+                   f"{r['style_ohm'] / r['landed_ohm']:.2f} |" if r["landed_ohm"] > 0 else
+                   f"| {r['terminal']} | {r['net']} | {r['what']} | {r['landed_ohm']:.2f} | {r['style_ohm']:.2f} | - |")
+    out += ["", "Gates on a supply or bias line (no resistance extracted, layout.json `rc_ignore`): "
+            + ", ".join(rep["gates_on_ac_ground"]), "",
+            "## Capacitance per signal net (fF; the model keeps the landed extraction's)", "",
+            "| net | total | to vss / vdd | largest to another net |", "|---|---|---|---|"]
+    for n, c in rep["nets"].items():
+        other = [(k, v) for k, v in c["c_to_F"].items() if k not in RAILS]
+        big = f"{other[0][0]} {other[0][1] * 1e15:.1f}" if other else "-"
+        out.append(f"| {n} | {c['c_total_F'] * 1e15:.1f} | {c['c_rails_F'] * 1e15:.1f} | {big} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    core = paths.cell_build(PL.WRAPPER_CELL)
+    ap = argparse.ArgumentParser(prog="python -m pgflow.parasitics", description=__doc__.splitlines()[0])
+    ap.add_argument("--style", default=TARGET_STYLE, choices=STYLES)
+    ap.add_argument("--landed", default=str(paths.cell_build(S.ACTIVE_CELL)),
+                    help="the landed layout's build folder (layout.json and both extractions)")
+    ap.add_argument("--out", default=str(core / f"{PL.WRAPPER_CELL}.sch_par.spice"))
+    ap.add_argument("--json", default=str(core / "parasitics.json"))
+    ap.add_argument("--md", default=str(core / "parasitics.md"))
+    a = ap.parse_args(argv)
+    b = Path(a.landed)
+    try:
+        design = PL.core_design().active()
+        landed = S.from_extraction(b, design=design)
+        lines, par, juncs = model(design, a.style, landed, design, b / "layout.json")
+        rep = report(design, a.style, landed, par)
+        out = write(design, a.style, landed, design, b / "layout.json", Path(a.out))
+    except (ModelError, S.SchParError, PL.WrapError, OSError, KeyError, TypeError, ValueError,
+            json.JSONDecodeError) as e:
+        print(f"parasitics: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    data = dict(view=str(out), landed=str(b), design=str(PL.DESIGN_YAML), **rep,
+                model=par.to_json(), landed_parasitics=landed.to_json())
+    Path(a.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.json).write_text(json.dumps(data, indent=1) + "\n")
+    md = markdown(rep, out, b)
+    Path(a.md).write_text(md)
+    print(md)
+    print(f"parasitics: {out} (style {a.style}, {len(par.nets)} resistive nets); {a.json}; {a.md}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

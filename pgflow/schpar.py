@@ -1,6 +1,13 @@
 """sch_par: the schematic of gyrator_core annotated with the parasitics its layout adds.  Fails closed.
 
-    python -m pgflow.schpar [--from-extraction | --from-model STYLE]   (the flow step, see main())
+    python -m pgflow.schpar [--out build/gyrator_core/gyrator_core.sch_par_x.spice] [--json .../sch_par_x.json]
+        (the flow step, `make schpar`, see main())
+
+Two views carry a layout's parasitics.  This module's, "sch_par_x", is the layout AS DRAWN: reduced
+from the two extractions of the landed layout cell, checked against the R+C view it was reduced from
+(sim/gyrator_core/view_check.py, build/gyrator_core/view_check.json).  "sch_par", the design view of
+issue 12, is pgflow/parasitics.py's: the same reduction made a model of the device sizes and the
+drawing style, written for the committed design in the next layout's style.
 
 Why: the core is a cancellation circuit (analysis/attempts/README.md): a few ohms at a common-gate
 source or tens of fF on a coupling divider move its rows more than a code can take back, so the
@@ -70,6 +77,8 @@ BRANCH_MAX_OHM = 1e7
 CENTRE = "x"
 #: capacitances below this (F) are not written
 C_WRITE_MIN_F = 1e-18
+#: the name of this module's view (the layout as drawn; "sch_par" is pgflow/parasitics.py's model view)
+VIEW_X = "sch_par_x"
 
 
 class SchParError(ValueError):
@@ -674,15 +683,16 @@ def from_extraction(active_build: Path | None = None, design: Design | None = No
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m pgflow.schpar", description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=str(paths.cell_build(CORE) / f"{CORE}.sch_par.spice"))
-    ap.add_argument("--json", default=str(paths.cell_build(CORE) / "sch_par.json"))
+    ap.add_argument("--out", default=str(paths.cell_build(CORE) / f"{CORE}.{VIEW_X}.spice"))
+    ap.add_argument("--json", default=str(paths.cell_build(CORE) / f"{VIEW_X}.json"))
     a = ap.parse_args(argv)
     try:
         par = from_extraction()
         d = PL.core_design().active()
         b = paths.cell_build(ACTIVE_CELL)
         lines = extracted_lines(b / f"{ACTIVE_CELL}.pex.spice", d)
-        out = write_view(lines, par, d, b / "layout.json", Path(a.out))
+        out = write_view(lines, par, d, b / "layout.json", Path(a.out),
+                         active_out=Path(a.out).with_name(f"{ACTIVE_CELL}.{VIEW_X}.spice"))
     except (SchParError, OSError, KeyError, json.JSONDecodeError) as e:
         print(f"schpar: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
