@@ -52,7 +52,9 @@ EXIT_OK = 0
 EXIT_GATE = 1
 EXIT_INPUT = 2
 
-VIEWS = ("pex_rc", "pex_c", "schematic")  # order used in reports: the binding view (R+C extraction) first
+# order used in reports: the binding view (R+C extraction) first, then the parasitic-annotated
+# schematic, the C-only extraction and the schematic
+VIEWS = ("pex_rc", "sch_par", "pex_c", "schematic")
 CORNERS = ("tt", "ss", "ff", "ll", "hh")
 SUPPLIES = ("1.8", "1.62")
 KINDS = ("binding", "stretch", "reported")

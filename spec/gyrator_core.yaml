@@ -141,7 +141,11 @@ conditions:
   extraction: {tt: rc_nom, ss: rc_nom, ff: rc_nom, ll: rc_nom, hh: rc_nom}
   views:
     binding: [pex_rc]              # limits bind on the R+C extraction (series R adds into Rloss)
-    reported: [pex_c, schematic]   # C-only extraction and pre-layout figures: printed beside, never gate
+    # printed beside, never gate: the parasitic-annotated schematic (sch_par, added by the project:
+    # the schematic with lumped R per device terminal and C per net reduced from the extractions),
+    # the C-only extraction and the pre-layout figures; the list prints pex_rc, sch_par, pex_c,
+    # schematic in that order
+    reported: [sch_par, pex_c, schematic]
   frequency_MHz: 100               # the frequency of every "at 100 MHz" figure
 
 # --------------------------------------------------------------------------------------

@@ -24,7 +24,9 @@ REPORTED_CORNERS = {"ll", "hh"}                 # MiM / resistor corners: the pr
 SUPPLIES_V = {1.8, 1.62}
 TEMPERATURE_C = 27                              # the brief names none; the project's one temperature
 BINDING_VIEWS = {"pex_rc"}                      # "after extraction": R+C, series R adds into Rloss
-REPORTED_VIEWS = {"pex_c", "schematic"}
+# added by the project (issue 12): the parasitic-annotated schematic, REPORTED only, never binding
+PROJECT_REPORTED_VIEWS = {"sch_par"}
+REPORTED_VIEWS = {"pex_c", "schematic"} | PROJECT_REPORTED_VIEWS
 EXTRACTION = {"tt": "rc_nom", "ss": "rc_nom", "ff": "rc_nom"}   # Magic: one nominal R+C extraction
 
 # id: (side, value, unit, key)
@@ -144,8 +146,11 @@ def mismatches(spec: dict) -> list[str]:
         bad.append(f"supplies {c['supplies']} (strings as in figures.json)")
     if not _eq(c["temperature_C"], TEMPERATURE_C):
         bad.append(f"temperature {c['temperature_C']}")
-    if set(c["views"]["binding"]) != BINDING_VIEWS or set(c["views"].get("reported") or []) != REPORTED_VIEWS:
+    if set(c["views"]["binding"]) != BINDING_VIEWS or set(c["views"].get("reported") or []) != REPORTED_VIEWS \
+            or len(c["views"]["binding"]) != len(BINDING_VIEWS):
         bad.append(f"views {c['views']}")
+    if PROJECT_REPORTED_VIEWS & set(c["views"]["binding"]):
+        bad.append(f"a project-added view binds: {sorted(PROJECT_REPORTED_VIEWS & set(c['views']['binding']))}")
     for corner, ext in EXTRACTION.items():
         if c["extraction"].get(corner) != ext:
             bad.append(f"corner {corner} pairs with extraction {c['extraction'].get(corner)!r}, not {ext}")
@@ -296,6 +301,10 @@ def test_every_limit_moved_one_step_fails(spec, rid, value):
     lambda s: s["conditions"].update(supplies=["1.8", "1.6"]),
     lambda s: s["conditions"].update(temperature_C=25),
     lambda s: s["conditions"]["views"].update(binding=["pex_c"]),
+    lambda s: s["conditions"]["views"].update(binding=["sch_par"]),
+    lambda s: s["conditions"]["views"]["binding"].append("sch_par"),
+    lambda s: s["conditions"]["views"]["reported"].remove("sch_par"),
+    lambda s: s["conditions"]["views"]["binding"].append("pex_rc"),
     lambda s: s["conditions"]["extraction"].update(ss="c_nom"),
     lambda s: _rows(s)["mc_yield"]["criterion"].update(rloss_abs_max_ohm=2.5),
     lambda s: _rows(s)["mc_yield"]["criterion"].update(seeds=41),
@@ -309,7 +318,8 @@ def test_every_limit_moved_one_step_fails(spec, rid, value):
     lambda s: _rows(s)["lvs"].update(needs=[]),
     lambda s: _rows(s)["model_agreement_pct"]["corners"].update(binding=["ss"]),
 ], ids=["changed-from-brief", "side-swapped", "unit", "corner-dropped", "corner-added", "supply",
-        "temperature", "binding-view", "extraction-pair", "mc-rloss", "mc-seeds", "mc-supply",
+        "temperature", "binding-view", "sch-par-binding-instead", "sch-par-binding-too",
+        "sch-par-not-reported", "binding-view-twice", "extraction-pair", "mc-rloss", "mc-seeds", "mc-supply",
         "srf-needs-nothing", "stability-not-marked", "inventory-item-dropped", "pdk", "licon-gap-eased",
         "area-check-not-marked", "lvs-without-the-layout", "model-row-corner"])
 def test_planted_condition_change_fails(spec, mutate):
