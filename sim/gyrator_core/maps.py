@@ -72,7 +72,9 @@ from pgflow import ngspice  # noqa: E402
 
 EXIT_OK, EXIT_MISSING, EXIT_INPUT = 0, 1, 2
 VIEW = "schematic"
-VIEWS = ("schematic", "pex_c", "pex_rc")     # figures.json keys: the schematic, C-only and R+C extraction
+# figures.json keys: the schematic, the parasitic-annotated schematic (pgflow/schpar.py, pgflow/parasitics.py),
+# the C-only and the R+C extraction
+VIEWS = ("schematic", "sch_par", "pex_c", "pex_rc")
 RUN_ROOT = D.BUILD / D.CELL / "maps"
 FIGURES_JSON = D.BUILD / D.CELL / "figures.json"
 MAPS_JSON = D.BUILD / D.CELL / "maps.json"
@@ -115,6 +117,14 @@ ALLOW_WARM = ALLOW + (r"^Warning: Dynamic gmin stepping failed$",
                       r"^Warning: xdut\.xactive\.xjunc\d+:diodeint: IKR too small - model effect disabled!$")
 #: the instance of the active cell in a wrapped netlist (pgflow/postlayout.py ACTIVE_INSTANCE), lower case
 PL_ACTIVE_INSTANCE = "xactive"
+
+
+def is_wrapped(netlist) -> bool:
+    """A wrapped view: a netlist that instances the active cell as PL_ACTIVE_INSTANCE (an extraction or
+    sch_par around it, pgflow/postlayout.py wrap())."""
+    return f"\n{PL_ACTIVE_INSTANCE} " in "\n" + Path(netlist).read_text(errors="replace").lower()
+
+
 # an operating point drawing less than this share of the seed's (map_op) supply current sits in the
 # core's second DC state (M4 off; seen at ss 1.8 V before the seed: 0.75 against 3.4 mA): fail closed
 IDD_STATE_FRACTION = 0.5
@@ -298,7 +308,7 @@ class Condition:
         self.dut = D.load(netlist)
         # a wrapped view (an extraction or sch_par around the active cell: pgflow/postlayout.py) carries
         # the wells' pw2dn junctions and many more nodes: the post-layout runs' tolerated lines
-        self.wrapped = f"\n{PL_ACTIVE_INSTANCE} " in "\n" + Path(netlist).read_text(errors="replace").lower()
+        self.wrapped = is_wrapped(netlist)
         self.allow = ALLOW_WARM if (warm is not None or self.wrapped) else ALLOW
         self.base_header = self.header = D.header(corner, supply, netlist=netlist, spec=spec)
         self.root = root or RUN_ROOT / f"{corner}_{supply.replace('.', 'p')}"
