@@ -17,13 +17,16 @@ view the sizing runs on (issue 12).
 
 What it predicts, and from what:
 
-1. The devices as the layout's fingers (device_lines): every FET of nf fingers becomes nf instances of
+1. The devices as the layout's fingers (device_lines): every FET of nf fingers is drawn as the layout
+   generator splits it (layout/gyrator_core_active.py parts: equal parallel parts of at most MAX_NF
+   fingers, MOS capacitors MAX_NF_CAP), each part one row of fingers, and becomes nf instances of
    W/nf (grouped where identical, pgflow/schpar.py group_fingers), each with the drain and source
    diffusion the primitive (layout/primitives.py _mos) draws: a column between two gates (2 licon_gate +
    licon wide) is shared, each finger takes half of it (area wf * sd_w / 2, perimeter wf + sd_w), an
    outer column is the finger's own (area wf * end, perimeter 2 (wf + end)); source columns are the
-   even ones.  Measured on the landed layout's extraction: identical to Magic's ad/as/pd/ps for every
-   finger of every signal FET (tests/test_parasitics.py).
+   even ones of each part.  Measured on the landed layout's extraction: identical to Magic's
+   ad/as/pd/ps for every finger of every signal FET (tests/test_parasitics.py); without the parts
+   (one row of 96 / 26 fingers) M7 and MPI had 6 / 2 outer columns too few.
 
 2. The resistance of each net among its terminal groups (pgflow/schpar.py NetR).  The landed layout's
    extraction gives, per net, the effective resistance omega_AB between every two groups.  A group's
@@ -128,8 +131,26 @@ def geometry(f: Fet) -> dict:
                 s_cols=f.nf // 2 + 1, d_cols=(f.nf + 1) // 2)
 
 
+def parts(f: Fet) -> list[Fet]:
+    """FET f as the layout generator draws it: its parts (layout/gyrator_core_active.py parts), each a
+    FET of the same finger width with its share of the fingers."""
+    sys.path.insert(0, str(paths.REPO))
+    from layout.gyrator_core_active import parts as split   # noqa: WPS433 (the generator's rule)
+    wf = f.w / f.nf
+    out = []
+    for k in split(f):
+        p = copy.copy(f)
+        p.w, p.nf = wf * k, k
+        out.append(p)
+    return out
+
+
 def finger_lines(name: str, f: Fet) -> list[S.DevLine]:
-    """The nf finger instances of FET f with the primitive's diffusions (module docstring, 1)."""
+    """The nf finger instances of FET f with the primitive's diffusions, part by part (module
+    docstring, 1)."""
+    ps = parts(f)
+    if len(ps) > 1:
+        return [ln for p in ps for ln in finger_lines(name, p)]
     g = geometry(f)
     wf, sd_w, end = g["wf"], g["sd_w"], g["end"]
     model = "sky130_fd_pr__" + f.model
@@ -165,9 +186,13 @@ def device_lines(design: Design) -> list[S.DevLine]:
 
 def device_r(f: Fet, role: str, style: str) -> float:
     """The device-local series resistance of terminal `role` (d, s, g) of FET f in `style` (ohm):
-    from the finger terminals to the device's own strap landing (module docstring)."""
+    from the finger terminals to the device's own strap landing (module docstring); a FET drawn in
+    several parts (parts) is its parts in parallel, each with its own landing."""
     if style not in STYLES:
         raise ModelError(f"style {style!r}: one of {STYLES}")
+    ps = parts(f)
+    if len(ps) > 1:
+        return 1.0 / sum(1.0 / device_r(p, role, style) for p in ps) if role != "b" else 0.0
     g = geometry(f)
     k = f.model[0]          # 'n' / 'p'
     wf, n = g["wf"], f.nf
