@@ -256,7 +256,14 @@ def fit_alpha(nr: S.NetR, loc: dict, steps: int = ALPHA_STEPS) -> tuple[float, d
 
 
 def model_nets(design: Design, style: str, landed: S.Parasitics, landed_design: Design) -> tuple[dict, dict]:
-    """({net: NetR} of `design` in `style`, {net: alpha}) (module docstring, 2)."""
+    """({net: NetR} of `design` in `style`, {net: alpha}) (module docstring, 2).  Fails closed on a device
+    of the design that the landed layout does not have (its parasitics have no fit) and on a landed
+    terminal that is not the design's."""
+    if style not in STYLES:
+        raise ModelError(f"style {style!r}: one of {STYLES}")
+    missing = [n for n in design.names() if n not in landed_design.names()]
+    if missing:
+        raise ModelError(f"devices {missing} of the design are not in the landed layout: no fit of their parasitics")
     out, alphas = {}, {}
     for net, nr in landed.nets.items():
         for g in nr.groups:
@@ -280,8 +287,10 @@ def model_nets(design: Design, style: str, landed: S.Parasitics, landed_design: 
 def model_junctions(design: Design, landed_design: Design, layout_json: Path, nets: dict) -> list[dict]:
     """The landed wells' junctions, each hole scaled with its member's diffusion footprint."""
     data = json.loads(Path(layout_json).read_text())
+    if not data.get("wells"):
+        raise ModelError(f"{layout_json}: no isolated p-wells listed (key 'wells')")
     out = []
-    for w in data.get("wells") or []:
+    for w in data["wells"]:
         m = w["member"]
         if m not in design.fets or m not in landed_design.fets:
             raise ModelError(f"well member {m} is not a FET of both designs")
