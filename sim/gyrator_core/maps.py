@@ -119,6 +119,16 @@ ALLOW_WARM = ALLOW + (r"^Warning: Dynamic gmin stepping failed$",
 PL_ACTIVE_INSTANCE = "xactive"
 
 
+def twin_header(header: str, solver: str = None) -> str:
+    """`header` with its linear-solver line (dut.SOLVER_OPTION, exactly once) replaced by `solver`
+    (default TWIN_SOLVER); fails closed when the header has no such line."""
+    solver = TWIN_SOLVER if solver is None else solver
+    lines = header.split("\n")
+    if lines.count(D.SOLVER_OPTION) != 1:
+        raise ValueError(f"header: {lines.count(D.SOLVER_OPTION)} lines {D.SOLVER_OPTION!r}, expected 1")
+    return "\n".join(solver if ln == D.SOLVER_OPTION else ln for ln in lines)
+
+
 def is_wrapped(netlist) -> bool:
     """A wrapped view: a netlist that instances the active cell as PL_ACTIVE_INSTANCE (an extraction or
     sch_par around it, pgflow/postlayout.py wrap())."""
@@ -139,6 +149,16 @@ WIDE = dict(NPD=S.AC["NPD"], FSTART=S.AC["FSTART"], FSTOP=S.AC["FSTOP"],
 KICK = dict(IKICK=1e-6, T1=10e-9, TRISE=10e-12, TKICK=1e-9, TSTOP=S.KICK["TSTOP"], TMAX=50e-12,
             ROPEN=1e12, RLOAD=S.RLOAD_OHM, CBLK=1e-6)
 CBLK_VDRIVE = 1e-6
+#: the linear solver of the voltage-driven bench when its pole fit is the second stability method (a
+#: wrapped view, WARM_TWIN): ngspice's Sparse instead of the header's KLU (dut.SOLVER_OPTION).  Why:
+#: the kit's pw2dn junction model (rs ~1e-9 ohm x its area scale) leaves KLU's solve of the port
+#: current i(vsns) with relative noise of 1e-8..5e-7 (measured on sch_par, tt 1.8 V, the maps' six
+#: final points: AAA ran to its AAA_MMAX support points against 17 on the current-driven sweep and
+#: placed spurious right-half-plane poles, Re p / |p| 0.2-0.99, at 4 of the 6 points, where the
+#: current-driven fit had none; without the junctions the two sweeps agree to 3e-12); with Sparse
+#: 32-36 support points and every verdict the current-driven fit's.  The node voltages of the
+#: current-driven benches are not affected (17 support points under KLU)
+TWIN_SOLVER = ".option sparse"
 DIGITS = S.WRDATA_DIGITS      # wrdata digits of every table read here
 MAX_WORKERS = 2
 
@@ -397,9 +417,13 @@ class Condition:
         if self.op.get("code") != (band, self.mid_trim()):
             self.prepare(band=band, trim=self.mid_trim(), tag=f"op_b{band}")
 
-    def run(self, case: str, values: dict, items: list, tag: str, expect_files=()) -> ngspice.Result:
+    def run(self, case: str, values: dict, items: list, tag: str, expect_files=(),
+            solver: str | None = None) -> ngspice.Result:
+        """One bench run at the condition's header; `solver`: another linear-solver line in place of
+        the header's (dut.SOLVER_OPTION), e.g. TWIN_SOLVER."""
         self.first_seed()
-        deck = D.render_case(CASE[case], dict(HEADER=self.header.rstrip("\n"), **values), items)
+        header = self.header if solver is None else twin_header(self.header, solver)
+        deck = D.render_case(CASE[case], dict(HEADER=header.rstrip("\n"), **values), items)
         if case in self.faults:
             old, new = self.faults[case]
             if old not in deck:
@@ -707,7 +731,7 @@ class Condition:
                 WRDATA_SRF=ngspice.wrdata_lines(f"vs{i}.txt", ["v(in)", "i(vsns)"], DIGITS).rstrip("\n"))))
         vals = {k: (str(v) if k.startswith("NPD") else fmt(v)) for k, v in WIDE.items()}
         vals.update(F0=fmt(self.f0), CBLK=fmt(CBLK_VDRIVE))
-        r = self.run("vdrive", vals, items, "vdrive", expect_files=files)
+        r = self.run("vdrive", vals, items, "vdrive", expect_files=files, solver=TWIN_SOLVER if twin else None)
         idd_v = self.idd_echo(r, "vdrive", len(index))
         got = {}
         for ln in r.stdout.splitlines():
