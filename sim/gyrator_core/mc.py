@@ -30,6 +30,13 @@ Stability of every solved seed by BOTH methods of the maps, port open and into 5
     sweep (stability_of);
   * the kick: the maps' kick bench (tests/cases/map_kick.spice, maps.KICK, maps.evaluate_kick), one
     process per worker, each seed by `setseed` + `mc_source` at its solved point (run_kicks).
+    On a WRAPPED view (an extraction or sch_par around the active cell, maps.is_wrapped) the kick
+    cannot run: with the wells' pw2dn junctions ngspice's transient stops at the kick's edge
+    ("Timestep too small"), so there, as the maps do on such views, the second method is the pole
+    fit of the VOLTAGE-driven bench's Zin (tests/cases/mc_vdrive_wide.spice: the maps' vdrive
+    bench, each seed by `setseed` + `mc_source`, its supply current checked against the seed's;
+    run_vdrive_fits), in the kick's slots (rec["kick"], method "vdrive_fit"; mc.json
+    second_method).  Every run on a wrapped view tolerates maps.ALLOW_WARM, as the maps' do.
 Where the two agree the verdict is theirs.  Where they part, or one gave none, the termination is
 UNDECIDED -- never a pass -- until the finer method settles it (settle): a dense AC sweep around each
 suspect pole (stability.suspect_freqs / windows: the fit's RHP poles or its least damped pole, and
@@ -54,10 +61,13 @@ and figures.json <view>/<corner>/<supply>/mc_pass_seeds; the draw of the reporte
 (its `draw: {first, seeds}`; --extra runs it, make mc-extra) writes mc_extra.json and the row's counts
 mc_extra_seeds_pass / _undecided / _fail there; any other draw writes mc_<N>.json (seed_base..: make
 yield) or mc_<first>-<last>.json and leaves figures.json alone (tests/test_mc.py runs 40..41 of it).
-Another --netlist / --maps than the committed one, or --out, writes dev outputs (mc_dev.json,
-mc_extra_dev.json, figures_dev.json under the run root) unless --figures names the figures file;
---view names the figures.json view (default schematic).  Run folders: build/gyrator_core/mc/<step>/,
-or --out DIR.
+--view names the figures.json view (default schematic); each view has its flow inputs (flow_inputs:
+the schematic netlist and maps.json; for another view V build/gyrator_core/gyrator_core.V.spice and
+maps_V.json, the defaults of --netlist / --maps then) and its flow outputs (mc_V.json, mc_extra_V.json,
+run folders build/gyrator_core/mc_V/; the schematic's without the suffix).  Other inputs than the
+view's, or --out, write dev outputs (mc_dev.json, mc_extra_dev.json, figures_dev.json under the run
+root) unless --figures names the figures file.  Run folders: build/gyrator_core/mc[_V]/<step>/, or
+--out DIR.
 """
 from __future__ import annotations
 
@@ -117,6 +127,25 @@ KICK_KEY = {"open": "open", "50ohm": "50"}          # maps.evaluate_kick's names
 
 class MCError(RuntimeError):
     """The Monte Carlo could not give a verdict (fail closed)."""
+
+
+def wrapped(netlist: Path | None) -> bool:
+    """The netlist is a wrapped view (maps.is_wrapped); None is the schematic's."""
+    return netlist is not None and MP.is_wrapped(netlist)
+
+
+def allow_of(netlist: Path | None) -> tuple:
+    """The ngspice lines every run of this netlist tolerates: the maps' (maps.ALLOW), on a wrapped
+    view the maps' post-layout list (maps.ALLOW_WARM: the pw2dn junctions' IKR notice, gmin stepping
+    from the seeded nets)."""
+    return MP.ALLOW_WARM if wrapped(netlist) else MP.ALLOW
+
+
+#: the second stability method on a wrapped view, in the kick's slots (mc.json second_method)
+VDRIVE_TWIN = ("wrapped view: the second stability method is the AAA pole fit of the voltage-driven bench's "
+               "Zin (tests/cases/mc_vdrive_wide.spice), in the kick slots (method vdrive_fit): the kick's "
+               "transient stops at the kick's edge with the wells' pw2dn junctions")
+KICK_METHOD = "the maps' kick bench (tests/cases/map_kick.spice)"
 
 
 def header(corner: str, supply: str, *, mismatch: bool, netlist: Path | None = None, nodeset: str = "") -> str:
@@ -490,9 +519,9 @@ def chunks(seeds: list[int], n: int) -> list[list[int]]:
 
 def _run_part(job: tuple) -> list[dict]:
     """One worker: its ngspice run (all its seeds), then its pole fits (in the same process)."""
-    deck, run_dir, part, f0, sweeps = job
+    deck, run_dir, part, f0, sweeps, allow = job
     files = [f"z_seed{s}.txt" for s in part] if sweeps else []
-    res = ngspice.run(deck, run_dir, "mc_seeds", expect_files=files, allow=MP.ALLOW)
+    res = ngspice.run(deck, run_dir, "mc_seeds", expect_files=files, allow=allow)
     parsed = parse_seeds(res.stdout, part, f0)
     recs = []
     for s in part:
@@ -515,7 +544,7 @@ def run_seeds(seeds: list[int], *, corner: str, supply: str, nom: dict, f0: floa
     parts = chunks(seeds, workers)
     jobs = [(render_seeds_deck(part, corner=corner, supply=supply, nom=nom, f0=f0, crit=crit,
                                mismatch=mismatch, sweeps=sweeps, netlist=netlist, nodeset=nodeset),
-             (root or RUNS) / tag / f"w{i}", part, f0, sweeps) for i, part in enumerate(parts)]
+             (root or RUNS) / tag / f"w{i}", part, f0, sweeps, allow_of(netlist)) for i, part in enumerate(parts)]
     if len(jobs) == 1:
         return _run_part(jobs[0])
     with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
@@ -530,7 +559,7 @@ def resimulate(recs: list[dict], *, corner: str, supply: str, nom: dict, f0: flo
     jobs = [(render_vdrive_deck([dict(c1=r["c1"], c2=r["c2"], trim=nom["trim"], band=nom["band"])], corner=corner,
                                 supply=supply, f0=f0, seed=r["seed"], netlist=netlist, nodeset=nodeset),
              RUNS / "check" / f"seed{r['seed']}", "mc_vdrive", dict(expect=["zr0", "zi0"])) for r in recs]
-    res = ngspice.run_many(jobs, workers=min(MAX_WORKERS, len(jobs)), allow=MP.ALLOW)
+    res = ngspice.run_many(jobs, workers=min(MAX_WORKERS, len(jobs)), allow=allow_of(netlist))
     return [dict(seed=r["seed"], **vdrive_z(x, 1, f0)[0]) for r, x in zip(recs, res)]
 
 
@@ -605,8 +634,8 @@ def kick_record(t, v, idd, tl, vl, idd_op_mA: float) -> dict:
 
 
 def _kick_part(job: tuple) -> list[dict]:
-    deck, run_dir, n, idd_op, files = job
-    r = ngspice.run(deck, run_dir, "mc_kick", expect_files=files, allow=MP.ALLOW)
+    deck, run_dir, n, idd_op, files, allow = job
+    r = ngspice.run(deck, run_dir, "mc_kick", expect_files=files, allow=allow)
     out = []
     for j in range(n):
         o, lo = r.wrdata(f"ko{j}.txt"), r.wrdata(f"kl{j}.txt")
@@ -626,7 +655,7 @@ def run_kicks(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict
     for i, part in enumerate(parts):
         deck, files = render_kick_deck(part, corner=corner, supply=supply, nom=nom, netlist=netlist,
                                        nodeset=op["nodeset"])
-        jobs.append((deck, (root or RUNS) / tag / f"w{i}", len(part), op["idd_mA"], files))
+        jobs.append((deck, (root or RUNS) / tag / f"w{i}", len(part), op["idd_mA"], files, allow_of(netlist)))
     if len(jobs) == 1:
         res = [_kick_part(jobs[0])]
     else:
@@ -637,15 +666,106 @@ def run_kicks(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict
             r["kick"] = k
 
 
+def _fit_of(fv: dict) -> "S.FitVerdict | None":
+    """A fit record (fit_record) as stability.FitVerdict; None when it gave no verdict."""
+    if fv.get("stable") is None:
+        return None
+    return S.FitVerdict(stable=fv["stable"], rhp=[tuple(q) for q in fv["rhp_poles"]],
+                        poles=[tuple(q) for q in fv["poles"]])
+
+
+def render_twin_deck(recs: list[dict], *, corner: str, supply: str, nom: dict, netlist: Path | None = None,
+                     nodeset: str = "") -> tuple[str, list[str]]:
+    """tests/cases/mc_vdrive_wide.spice (the second method on a wrapped view), one block per seed:
+    `setseed` + `mc_source`, the nominal code and the seed's C1 / C2, the operating point's supply
+    current (`IDD <j>`), the voltage-driven sweep over stability.AC written at SWEEP_DIGITS; on the
+    maps' twin solver (maps.TWIN_SOLVER: KLU's port current is noisy with the pw2dn junctions)."""
+    a = S.AC
+    items, files = [], []
+    for j, r in enumerate(recs):
+        code = D.mismatch_lines(r["seed"]) + D.code_lines(c1=r["c1"], c2=r["c2"], trim=nom["trim"], band=nom["band"],
+                                                          netlist=netlist)
+        items.append(("seed", dict(SEED=str(r["seed"]), CODE="\n".join(code), IDD="\n".join(D.idd_lines(f"IDD {j}")),
+                                   WRDATA=ngspice.wrdata_lines(f"vw{j}.txt", ["v(in)", "i(vsns)"],
+                                                               SWEEP_DIGITS).rstrip("\n"))))
+        files.append(f"vw{j}.txt")
+    spec = D.load_spec()
+    vals = dict(HEADER=MP.twin_header(header(corner, supply, mismatch=True, netlist=netlist, nodeset=nodeset)
+                                      ).rstrip("\n"),
+                LIB_SECTION=D.lib_section_of(spec, corner, mismatch=True), VAC="1", CBLK=_fmt(MP.CBLK_VDRIVE),
+                NPD=str(a["NPD"]), FSTART=_fmt(a["FSTART"]), FSTOP=_fmt(a["FSTOP"]))
+    return D.render_case(D.CASES / "mc_vdrive_wide.spice", vals, items), files
+
+
+def twin_record(f: np.ndarray, z: np.ndarray, idd_mA: float, idd_op_mA: float) -> dict:
+    """The second method's record on a wrapped view, in the kick's form: per termination the pole fit
+    (stability_of: {stable, rhp_poles, poles, ...}, ring_Hz None) of the voltage-driven Zin; a supply
+    current below maps.IDD_STATE_FRACTION of the operating-point seed's (or not a number) sat in the
+    core's second DC state: no verdict (the seed is undecided, never a pass)."""
+    st = stability_of(f, z)
+    dead = not idd_mA >= MP.IDD_STATE_FRACTION * idd_op_mA
+    out = {"method": "vdrive_fit", "idd_mA": idd_mA}
+    for t in TERMS:
+        x = dict(st[t], ring_Hz=None)
+        if dead:
+            x["stable"] = None
+            x["error"] = (f"supply current {idd_mA:.3g} mA against the seed's {idd_op_mA:.3g} mA: "
+                          "the second DC state")
+        out[t] = x
+    return out
+
+
+def _twin_part(job: tuple) -> list[dict]:
+    deck, run_dir, n, idd_op, files, allow = job
+    r = ngspice.run(deck, run_dir, "mc_vdrive_wide", expect_files=files, allow=allow)
+    idd = {}
+    for ln in r.stdout.splitlines():
+        f = ln.split()
+        if f[:1] == ["IDD"] and len(f) == 4:
+            try:
+                idd[int(f[1])] = float(f[2]) * 1e3
+            except ValueError:
+                raise MCError(f"mc_vdrive_wide: unparsable line {ln!r}") from None
+    if sorted(idd) != list(range(n)):
+        raise MCError(f"mc_vdrive_wide: {len(idd)} of {n} operating points printed")
+    out = []
+    for j in range(n):
+        w = r.wrdata(f"vw{j}.txt")
+        out.append(twin_record(np.real(w.col("frequency")), w.col("v(in)") / w.col("i(vsns)"), idd[j], idd_op))
+    return out
+
+
+def run_vdrive_fits(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict, tag: str = "vdrive",
+                    workers: int = MAX_WORKERS, netlist: Path | None = None, root: Path | None = None, **_) -> None:
+    """The second method on a wrapped view (module docstring) at every seed of `recs`, into rec["kick"]:
+    one process per worker (run folders under `root`, default RUNS, / tag)."""
+    if not recs:
+        return
+    parts = [recs[i::max(1, workers)] for i in range(max(1, min(workers, len(recs))))]
+    jobs = []
+    for i, part in enumerate(parts):
+        deck, files = render_twin_deck(part, corner=corner, supply=supply, nom=nom, netlist=netlist,
+                                       nodeset=op["nodeset"])
+        jobs.append((deck, (root or RUNS) / tag / f"w{i}", len(part), op["idd_mA"], files, allow_of(netlist)))
+    if len(jobs) == 1:
+        res = [_twin_part(jobs[0])]
+    else:
+        with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
+            res = list(ex.map(_twin_part, jobs))
+    for part, ks in zip(parts, res):
+        for r, k in zip(part, ks):
+            r["kick"] = k
+
+
 def fine_windows(rec: dict, terms: list[str]) -> list[tuple[float, float, float]]:
     """The dense sweeps of one seed: the suspects (stability.suspect_freqs) of each undecided
     termination, merged (one AC sweep of Z serves both terminations)."""
     freqs = []
     for t in terms:
-        fv = rec["stability"][t]
-        fit = None if fv.get("stable") is None else S.FitVerdict(
-            stable=fv["stable"], rhp=[tuple(q) for q in fv["rhp_poles"]], poles=[tuple(q) for q in fv["poles"]])
-        freqs += S.suspect_freqs(fit, (rec.get("kick") or {}).get(t, {}).get("ring_Hz"))
+        second = (rec.get("kick") or {}).get(t, {})
+        freqs += S.suspect_freqs(_fit_of(rec["stability"][t]), second.get("ring_Hz"))
+        if (rec.get("kick") or {}).get("method") == "vdrive_fit":     # the twin's own suspects
+            freqs += S.suspect_freqs(_fit_of(second))
     if not freqs:       # neither method gave a frequency: the fast side of the floating-capacitor mode
         freqs = [rec["stability"]["min_rez_f_Hz"]]
     return S.windows(freqs)
@@ -698,9 +818,9 @@ def fine_record(rec: dict, terms: list[str], wins: list, fd: np.ndarray, zd: np.
 
 
 def _fine_part(job: tuple) -> list[tuple[np.ndarray, np.ndarray]]:
-    deck, run_dir, groups = job
+    deck, run_dir, groups, allow = job
     files = [fn for g in groups for fn in g]
-    r = ngspice.run(deck, run_dir, "mc_fine", expect_files=files, allow=MP.ALLOW)
+    r = ngspice.run(deck, run_dir, "mc_fine", expect_files=files, allow=allow)
     out = []
     for g in groups:
         tabs = [r.wrdata(fn) for fn in g]
@@ -722,7 +842,7 @@ def run_fine(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict,
             deck, files = render_fine_deck([(r, w) for r, _, w in part], corner=corner, supply=supply, nom=nom,
                                            netlist=netlist, nodeset=op["nodeset"])
             groups = [[f"fine_s{r['seed']}_w{j}.txt" for j in range(len(w))] for r, _, w in part]
-            jobs.append((deck, (root or RUNS) / tag / f"w{i}", groups))
+            jobs.append((deck, (root or RUNS) / tag / f"w{i}", groups, allow_of(netlist)))
         if len(jobs) == 1:
             res = [_fine_part(jobs[0])]
         else:
@@ -765,7 +885,8 @@ def seed_line(r: dict, crit: dict) -> str:
     if "verdict" not in r:
         return f"{head}  {'not solved':<40s} {st.upper():9s} min Re Z {r['stability']['min_rez_ohm']:.0f} ohm"
     v = r["verdict"]
-    cells = " ".join(f"{_v(v[t]['fit'])}/{_k(v[t]['kick'])}->{_v(v[t]['settled']) if v[t]['settled'] is not None else '?'}"
+    second = _v if (r.get("kick") or {}).get("method") == "vdrive_fit" else _k
+    cells = " ".join(f"{_v(v[t]['fit'])}/{second(v[t]['kick'])}->{_v(v[t]['settled']) if v[t]['settled'] is not None else '?'}"
                      for t in TERMS)
     how = "; ".join(f"{t}: {v[t]['how']}" for t in TERMS if v[t]["how"] != "fit and kick agree")
     return (f"{head}  {cells:<40s} {st.upper() if st != 'pass' else 'pass':9s} min Re Z "
@@ -791,19 +912,34 @@ def extra_draw(spec: dict) -> dict:
     return d
 
 
+def flow_inputs(view: str = VIEW) -> tuple[Path, Path]:
+    """(netlist, maps.json) of the flow's run on `view`: the schematic's, or for another view V
+    build/gyrator_core/gyrator_core.V.spice and maps_V.json (make schpar / schpar-maps)."""
+    if view == VIEW:
+        return D.NETLIST, MAPS_JSON
+    return OUT / f"{D.CELL}.{view}.spice", OUT / f"maps_{view}.json"
+
+
+def runs_of(view: str = VIEW) -> Path:
+    """The flow's run folder of `view`: build/gyrator_core/mc (the schematic's) or mc_<view>."""
+    return OUT / ("mc" if view == VIEW else f"mc_{view}")
+
+
 def output_path(first: int, n: int, crit: dict, extra: dict | None = None, *, dev: bool,
-                out: bool = False) -> tuple[str | None, Path]:
+                out: bool = False, view: str = VIEW) -> tuple[str | None, Path]:
     """(kind, json path) of a run of seeds first..first + n - 1.  kind "binding": the spec's seeds
     (seed_base, the criterion's count): mc.json (mc_dev.json under RUNS for dev inputs), its count
     into figures.json; "extra": the reported row's draw (`extra`, {first, seeds}): mc_extra.json
     (mc_extra_dev.json), its counts into figures.json; None: any other, mc_<n>.json (seed_base..:
-    make yield) or mc_<first>-<last>.json, never figures.json; with --out (out) every json is under RUNS."""
+    make yield) or mc_<first>-<last>.json, never figures.json; with --out (out) every json is under RUNS.
+    Another view than the schematic: the same names with `_<view>` (mc_sch_par.json)."""
+    sfx = "" if view == VIEW else f"_{view}"
     if n == crit["seeds"] and first == crit["seed_base"]:
-        return "binding", (RUNS / "mc_dev.json" if dev else MC_JSON)
+        return "binding", (RUNS / "mc_dev.json" if dev else OUT / f"mc{sfx}.json")
     if extra is not None and (first, n) == (extra["first"], extra["seeds"]):
-        return "extra", (RUNS / "mc_extra_dev.json" if dev else OUT / "mc_extra.json")
+        return "extra", (RUNS / "mc_extra_dev.json" if dev else OUT / f"mc_extra{sfx}.json")
     name = f"mc_{n}" if first == crit["seed_base"] else f"mc_{first}-{first + n - 1}"
-    return None, (RUNS / f"{name}_dev.json" if out else OUT / f"{name}{'_dev' if dev else ''}.json")
+    return None, (RUNS / f"{name}_dev.json" if out else OUT / f"{name}{sfx}{'_dev' if dev else ''}.json")
 
 
 def main(argv=None) -> int:
@@ -831,9 +967,10 @@ def _main(argv=None) -> int:
     ap.add_argument("--out", help=f"folder of the run folders and of the json outputs (default {RUNS}); "
                                   "another one writes dev outputs only")
     ap.add_argument("--workers", type=int, default=MAX_WORKERS)
-    ap.add_argument("--netlist", help=f"DUT netlist (default {D.NETLIST}); another one writes dev outputs "
-                                      "under build/gyrator_core/mc/ unless --figures")
-    ap.add_argument("--maps", help=f"maps.json with the nominal code (default {MAPS_JSON})")
+    ap.add_argument("--netlist", help=f"DUT netlist (default the view's: {D.NETLIST} for the schematic); another "
+                                      "one writes dev outputs under the run folder unless --figures")
+    ap.add_argument("--maps", help=f"maps.json with the nominal code (default the view's: {MAPS_JSON} for the "
+                                   "schematic)")
     ap.add_argument("--view", default=VIEW, help=f"figures.json view the counts go under (one of {MP.VIEWS})")
     ap.add_argument("--figures", help="figures.json to update (default: the flow's for the committed netlist and "
                                       "maps, figures_dev.json under the run root for others)")
@@ -848,13 +985,18 @@ def _main(argv=None) -> int:
         raise SystemExit("--first must be >= 1")
     if a.view not in MP.VIEWS:
         raise SystemExit(f"--view {a.view}: one of {MP.VIEWS}")
-    netlist = Path(a.netlist).resolve() if a.netlist else None
-    maps_path = Path(a.maps).resolve() if a.maps else MAPS_JSON
-    # another netlist or another maps file than the flow's: development outputs, never the flow's files
-    dev = (netlist is not None and netlist != D.NETLIST.resolve()) or maps_path != MAPS_JSON.resolve()
+    flow_netlist, flow_maps = flow_inputs(a.view)
+    netlist = Path(a.netlist).resolve() if a.netlist else (None if a.view == VIEW else flow_netlist.resolve())
+    maps_path = Path(a.maps).resolve() if a.maps else flow_maps
+    # other inputs than the view's flow inputs: development outputs, never the flow's files
+    dev = (netlist is not None and netlist != flow_netlist.resolve()) or maps_path != flow_maps.resolve()
+    RUNS = runs_of(a.view)
     if a.out:
         RUNS = Path(a.out).resolve()
-        dev = dev or RUNS != (OUT / "mc").resolve()
+        dev = dev or RUNS != runs_of(a.view).resolve()
+    if netlist is not None and not netlist.is_file():
+        raise SystemExit(f"--netlist {netlist}: no such file")
+    twin = wrapped(netlist)
     workers = max(1, min(a.workers, MAX_WORKERS, len(os.sched_getaffinity(0))))
     corner, supply = condition(spec)
     lib_mm = D.lib_section_of(spec, corner, mismatch=True)
@@ -866,9 +1008,10 @@ def _main(argv=None) -> int:
           f"nominal code band {nom['band']} trim {nom['trim'] * 1e6:+.1f} uA, C1 {nom['c1'] * 1e12:.3f} pF, "
           f"C2 {nom['c2'] * 1e15:.0f} fF ({maps_path}); netlist {netlist or D.NETLIST}; view {a.view}; "
           f"{workers} worker(s)", flush=True)
+    print(f"second stability method: {VDRIVE_TWIN if twin else KICK_METHOD}", flush=True)
     # the maps' operating-point seed at the nominal code (op_seed): `.nodeset` of every deck below
     try:
-        op = op_seed(corner, supply, nom, netlist=netlist)
+        op = op_seed(corner, supply, nom, netlist=netlist, root=RUNS / "op")
     except ngspice.NgspiceError as e:
         raise MCError(f"no operating point at the nominal code to seed the Monte Carlo: {e}") from e
     print(f"operating-point seed at the nominal code: {len(op['nodes'])} nodes, Idd {op['idd_mA']:.3f} mA", flush=True)
@@ -881,7 +1024,10 @@ def _main(argv=None) -> int:
     solved = [r for r in recs if r["solved"]]
     # the second method at every solved seed, then the finer method where the two part
     t1 = time.monotonic()
-    run_kicks(solved, tag=f"kick{len(seeds)}", workers=workers, **kw)
+    if twin:
+        run_vdrive_fits(solved, tag=f"vdrive{len(seeds)}", workers=workers, **kw)
+    else:
+        run_kicks(solved, tag=f"kick{len(seeds)}", workers=workers, **kw)
     t_kick = time.monotonic() - t1
     t1 = time.monotonic()
     run_fine(solved, tag=f"fine{len(seeds)}", workers=workers, **kw)
@@ -907,11 +1053,12 @@ def _main(argv=None) -> int:
     land_ok, land = lands_on_nominal(nomrecs, nom)
     t_check = time.monotonic() - t1
     checks_ok = all(x["agree"] for x in resim) and sp_ok and land_ok
-    kind, json_path = output_path(a.first, a.seeds, crit, extra, dev=dev, out=bool(a.out))
+    kind, json_path = output_path(a.first, a.seeds, crit, extra, dev=dev, out=bool(a.out), view=a.view)
     undecided_then = [r["seed"] for r in solved if r.get("fine")]
     out = dict(view=a.view, corner=corner, supply=supply, lib=lib_mm, netlist=str(netlist or D.NETLIST),
                maps=str(maps_path), criterion=crit, draw=kind, nominal=nom,
                op_seed={k: v for k, v in op.items() if k != "nodeset"},
+               second_method=VDRIVE_TWIN if twin else KICK_METHOD,
                newton_iters=NEWTON_ITERS, sweep_digits=SWEEP_DIGITS, fine=dict(S.FINE), seeds=recs,
                pass_seeds=npass, undecided_seeds=counts["undecided"], fail_seeds=counts["fail"],
                solved_seeds=nsolved, n_seeds=len(seeds), counts=counts,
@@ -925,13 +1072,14 @@ def _main(argv=None) -> int:
                checks_ok=checks_ok)
     write_json_atomic(json_path, out)
     print(f"{'seed':>8} {'C1 pF':>7} {'C2 fF':>7} {'Leq nH':>7} {'Rloss':>7}  "
-          f"{'open / 50 ohm: fit/kick->settled':<40s} {'status':9s} (nominal code Leq, Rloss; how, where undecided)")
+          f"{'open / 50 ohm: fit/' + ('vdrive fit' if twin else 'kick') + '->settled':<40s} {'status':9s} "
+          "(nominal code Leq, Rloss; how, where undecided)")
     for r in recs:
         print(seed_line(r, crit) + f"  ({r['nominal_code']['leq_nH']:.2f} nH, {r['nominal_code']['rloss_ohm']:+.2f} ohm)")
     print(f"solved (Leq, Rloss): {nsolved}; pass (settled stable open and into {S.RLOAD_OHM:g} ohm): {npass}, "
           f"undecided: {counts['undecided']}, fail: {counts['fail']} of {len(seeds)} seeds")
-    print(f"fit and kick parted at {len(undecided_then)} seed(s) {undecided_then}: finer method (dense AC fit) "
-          f"{t_fine:.1f} s; kicks {t_kick:.1f} s")
+    print(f"fit and {'vdrive fit' if twin else 'kick'} parted at {len(undecided_then)} seed(s) {undecided_then}: "
+          f"finer method (dense AC fit) {t_fine:.1f} s; {'vdrive fits' if twin else 'kicks'} {t_kick:.1f} s")
     print(f"pass: {npass} of {len(seeds)} seeds; wall {wall:.1f} s (seeds) + {t_kick:.1f} s (kicks) + {t_fine:.1f} s "
           f"(finer) + {t_check:.1f} s (checks) on {workers} worker(s)")
     for x in resim:
