@@ -442,3 +442,154 @@ def test_kick_in_the_second_dc_state_gives_no_verdict(frac, dead):
         assert (k[term]["stable"] is None) is dead and (("error" in k[term]) is dead)
         if not dead:
             assert k[term]["stable"] is True
+
+
+# ------------------------------------------------------------------------------ wrapped views
+# On a wrapped view (an extraction or sch_par around the active cell) the second stability method is
+# the voltage-driven bench's pole fit (tests/cases/mc_vdrive_wide.spice, the maps' twin solver), in the
+# kick's slots: its record, its dead-state gate, its parser, the runs' allow list, the outputs per view.
+def _tank(r_ohm: float):
+    import stability as S
+    f = np.logspace(math.log10(S.AC["FSTART"]), math.log10(S.AC["FSTOP"]), 6 * S.AC["NPD"] + 1)
+    return f, r_ohm + 2j * np.pi * f * 60e-9
+
+
+def test_twin_record_known_answer():
+    """The series R-L of test_stability_of_known_answer read as the twin: open stable, into 50 ohm the
+    real RHP pole at 26.5 MHz; method vdrive_fit, no ringing frequency."""
+    f, z = _tank(-60.0)
+    k = mc.twin_record(f, z, 3.4, 3.4)
+    assert k["method"] == "vdrive_fit" and k["idd_mA"] == 3.4
+    assert k["open"]["stable"] is True and k["50ohm"]["stable"] is False
+    assert k["open"]["ring_Hz"] is None
+    (p, _), = k["50ohm"]["rhp_poles"]
+    assert p == pytest.approx(10.0 / (2 * math.pi * 60e-9), rel=1e-3)
+
+
+@pytest.mark.parametrize("frac,dead", [(0.99, True), (1.01, False), (math.nan, True)])
+def test_twin_in_the_second_dc_state_gives_no_verdict(frac, dead):
+    """The twin's operating point below IDD_STATE_FRACTION of the seed's (or not a number): no verdict
+    (the seed is then undecided, never a pass); just above it the fit's verdict stands."""
+    import maps as MP
+    f, z = _tank(-40.0)
+    idd_op = 3.4
+    k = mc.twin_record(f, z, frac * MP.IDD_STATE_FRACTION * idd_op, idd_op)
+    for term in mc.TERMS:
+        assert (k[term]["stable"] is None) is dead and ("error" in k[term]) is dead
+        if not dead:
+            assert k[term]["stable"] is True
+
+
+class _FakeResult:
+    def __init__(self, stdout: str, tables: dict):
+        self.stdout, self.tables = stdout, tables
+
+    def wrdata(self, name):
+        return self.tables[name]
+
+
+class _Tab:
+    def __init__(self, f, z):
+        self.c = {"frequency": f.astype(complex), "v(in)": z * 1e-3, "i(vsns)": np.full_like(z, 1e-3)}
+
+    def col(self, k):
+        return self.c[k]
+
+
+@pytest.mark.parametrize("stdout,ok", [("IDD 0 3.4e-3 3.2e-3\n", True), ("", False),
+                                       ("IDD 0 nan-ish 3.2e-3\n", False), ("IDD 1 3.4e-3 3.2e-3\n", False)])
+def test_twin_parser_fails_closed(monkeypatch, stdout, ok):
+    """mc_vdrive_wide's output: one `IDD <j>` line per seed; a missing, unparsable or misnumbered line
+    fails closed (MCError), never a verdict."""
+    f, z = _tank(-40.0)
+    monkeypatch.setattr(mc.ngspice, "run", lambda *a, **k: _FakeResult(stdout, {"vw0.txt": _Tab(f, z)}))
+    job = ("deck", Path("x"), 1, 3.4, ["vw0.txt"], ())
+    if ok:
+        (k,) = mc._twin_part(job)
+        assert k["open"]["stable"] is True and k["idd_mA"] == pytest.approx(3.4)
+    else:
+        with pytest.raises(mc.MCError):
+            mc._twin_part(job)
+
+
+def test_twin_suspects_feed_the_finer_method():
+    """A seed whose current-driven fit is stable (least damped pole 17 MHz) and whose twin sees a RHP
+    pole at 40 MHz: the dense windows go round both."""
+    r = dict(seed=1, stability={t: dict(stable=True, rhp_poles=[], poles=[[17e6, -0.03]]) for t in mc.TERMS},
+             kick={"method": "vdrive_fit", "idd_mA": 3.4,
+                   **{t: dict(stable=False, rhp_poles=[[40e6, 0.01]], poles=[[40e6, 0.01]], ring_Hz=None)
+                      for t in mc.TERMS}})
+    centres = [c for _, _, c in mc.fine_windows(r, list(mc.TERMS))]
+    assert any(c == pytest.approx(17e6) for c in centres) and any(c == pytest.approx(40e6) for c in centres)
+
+
+def test_output_paths_per_view():
+    """Another view's flow outputs carry its name (mc_sch_par.json, mc_extra_sch_par.json, run folders
+    mc_sch_par/); its flow inputs are its netlist and its maps; the schematic's are unchanged."""
+    ex = mc.extra_draw(SPEC)
+    base, n = CRIT["seed_base"], CRIT["seeds"]
+    assert mc.output_path(base, n, CRIT, ex, dev=False, view="sch_par") == ("binding", mc.OUT / "mc_sch_par.json")
+    assert mc.output_path(ex["first"], ex["seeds"], CRIT, ex, dev=False, view="sch_par") == \
+        ("extra", mc.OUT / "mc_extra_sch_par.json")
+    assert mc.output_path(base, n, CRIT, ex, dev=False) == ("binding", mc.MC_JSON)
+    assert mc.flow_inputs("sch_par") == (mc.OUT / "gyrator_core.sch_par.spice", mc.OUT / "maps_sch_par.json")
+    assert mc.flow_inputs() == (mc.D.NETLIST, mc.MAPS_JSON)
+    assert mc.runs_of("sch_par") == mc.OUT / "mc_sch_par" and mc.runs_of() == mc.OUT / "mc"
+
+
+def test_twin_header_swaps_the_solver_once():
+    """The twin's deck header: the header's KLU line replaced by maps.TWIN_SOLVER; a header without
+    exactly one solver line fails closed."""
+    import maps as MP
+    corner, supply = mc.condition(SPEC)
+    h = mc.header(corner, supply, mismatch=True)
+    t = MP.twin_header(h)
+    assert mc.D.SOLVER_OPTION not in t.split("\n") and t.split("\n").count(MP.TWIN_SOLVER) == 1
+    assert t.replace(MP.TWIN_SOLVER, mc.D.SOLVER_OPTION) == h
+    for bad in (h.replace(mc.D.SOLVER_OPTION, ""), h + mc.D.SOLVER_OPTION + "\n"):
+        with pytest.raises(ValueError):
+            MP.twin_header(bad)
+
+
+def test_wrapped_view_runs_the_twin_on_the_post_layout_allow_list(flow, monkeypatch):
+    """On the flow's sch_par view (wrapped): every run tolerates maps.ALLOW_WARM, and the second
+    method's run is the voltage-driven bench (VSNS, i(vsns) written) on the twin solver, the seed's draw
+    by setseed + mc_source; the schematic keeps maps.ALLOW and the kick."""
+    import maps as MP
+    from pgflow import coreflow
+    p = flow.get("parasitics")
+    assert p is not None and p.returncode == 0, "the flow's sch_par view was not written"
+    view = coreflow.SCH_PAR
+    assert mc.wrapped(view) and not mc.wrapped(None)
+    assert mc.allow_of(view) is MP.ALLOW_WARM and mc.allow_of(None) is MP.ALLOW
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def fake_run(deck, run_dir, name, **kw):
+        seen.append((name, deck, kw.get("allow")))
+        raise Stop
+
+    monkeypatch.setattr(mc.ngspice, "run", fake_run)
+    corner, supply = mc.condition(SPEC)
+    nom = dict(trim=-10e-6, band=2, c1=3e-12, c2=0.8e-12)
+    op = dict(nodeset=".nodeset v(in)=1.15\n", nodes={"in": 1.15}, idd_mA=3.4)
+    r = dict(seed=1, c1=3e-12, c2=0.8e-12, stability={t: dict(stable=True, rhp_poles=[], poles=[[17e6, -0.03]])
+                                                        for t in mc.TERMS})
+    kw = dict(corner=corner, supply=supply, nom=nom, op=op, workers=1, netlist=view)
+    with pytest.raises(Stop):
+        mc.run_seeds([1], f0=B.f0_hz(SPEC), crit=CRIT, tag="t", **kw)
+    with pytest.raises(Stop):
+        mc.run_vdrive_fits([r], **kw)
+    r["kick"] = {"method": "vdrive_fit", **{t: dict(stable=False, rhp_poles=[[40e6, 0.01]], poles=[[40e6, 0.01]],
+                                                    ring_Hz=None) for t in mc.TERMS}}
+    with pytest.raises(Stop):
+        mc.run_fine([r], **kw)
+    assert [x[0] for x in seen] == ["mc_seeds", "mc_vdrive_wide", "mc_fine"]
+    for _, deck, allow in seen:
+        assert allow is MP.ALLOW_WARM and ".nodeset v(in)=1.15" in deck
+    twin = seen[1][1]
+    assert "mc_vdrive_wide" in twin and "VSNS p in" in twin and "i(vsns)" in twin
+    assert "setseed 1\nmc_source" in twin and MP.TWIN_SOLVER in twin.split("\n")
+    assert mc.D.SOLVER_OPTION not in twin.split("\n")
