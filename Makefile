@@ -6,6 +6,9 @@
 #   make yield      the Monte Carlo with more seeds (YIELD_SEEDS, default 200)
 #   make mc-extra   the Monte Carlo's second draw (80 seeds of the reported row mc_extra_seeds)
 #   make signoff-v1 the sign-off test cell gyrator_core_v1 (the old core): netlist, gds, sign-off, pex
+#   make schpar     the parasitic-annotated views: sch_par_x (the layout as drawn) checked against the R+C
+#                   view, and sch_par (the parasitics model of the committed design, strapped style)
+#   make schpar-maps / schpar-mc  the maps at every condition / the Monte Carlo on sch_par
 #
 # The redesigned core (issue 6) is built at schematic level: its layout is issue 7's, so there is no
 # gds/sign-off/pex of gyrator_core yet; the sign-off gates run on their test cell gyrator_core_v1.
@@ -32,7 +35,7 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: all setup kit netlist maps figures mc mc-extra yield kfit inlevel model spec test devices hand clean
 
-all: setup kit hand netlist maps mc mc-extra kfit inlevel model layout postmaps spec signoff-v1
+all: setup kit hand netlist maps mc mc-extra kfit inlevel model layout postmaps schpar schpar-maps schpar-mc spec signoff-v1
 
 # ---- set-up: the venv in the tree ------------------------------------------------------
 setup: $(VENV)/.installed
@@ -119,6 +122,32 @@ postmaps: setup kit
 pex-active: setup kit
 	$(PY) -m pgflow.pex $(ACT) --mode both --rc-ignore @build/$(ACT)/layout.json
 	$(PY) -m pgflow.postlayout
+
+# ---- the parasitic-annotated views (issue 12), from the extractions of pex-active:
+#   schpar       sch_par_x = the layout as drawn (pgflow/schpar.py: the extraction's fingers, the R per net
+#                among its terminals, the C per net pair, the wells' junctions), checked against the R+C
+#                view at tt 1.8 V at the schematic maps' three target codes (so after `maps`) ->
+#                view_check.json, exit 1 on a disagreement outside view_check.py's TOL; then sch_par =
+#                the parasitics model (pgflow/parasitics.py) of the committed design in the next
+#                layout's style (strapped), fitted on this extraction -> parasitics.json / .md
+#   schpar-maps  the full maps (no --warm) on sch_par at every condition -> figures.json "sch_par"
+#   schpar-mc    the Monte Carlo on sch_par at the nominal code of its maps (second stability method: the
+#                voltage-driven bench's pole fit, as on every wrapped view) -> sch_par mc_pass_seeds
+.PHONY: schpar schpar-maps schpar-mc
+
+schpar: setup kit
+	$(PY) -m pgflow.schpar
+	$(PY) sim/$(CELL)/view_check.py --view sch_par_x=$(BUILD)/$(CELL).sch_par_x.spice \
+	  --ref pex_rc=$(BUILD)/$(CELL).pex_rc.spice --out $(BUILD)/view_check.json
+	$(PY) -m pgflow.parasitics
+
+schpar-maps: setup kit
+	$(PY) sim/$(CELL)/maps.py --netlist $(BUILD)/$(CELL).sch_par.spice --view sch_par \
+	  --run-root $(BUILD)/maps_sch_par --figures $(FIGURES) --out $(BUILD)/maps_sch_par.json
+
+schpar-mc: setup kit
+	$(PY) sim/$(CELL)/mc.py --netlist $(BUILD)/$(CELL).sch_par.spice --maps $(BUILD)/maps_sch_par.json \
+	  --view sch_par --figures $(FIGURES)
 
 # ---- the sign-off test cell gyrator_core_v1: the OLD fixed-code core, out of the binding sign-off,
 # kept as the realistic test cell of the DRC, LVS, ring, area and PEX gates (no benches).

@@ -15,6 +15,14 @@ runs it once (tests/conftest.py, fixture `flow`):
                                                          the p-wells' junctions)
     maps_pex_rc / maps_pex_c  sim/gyrator_core/maps.py   the maps on the post-layout views (--warm: local
                                                          to the schematic's points) -> figures "pex_rc"/"pex_c"
+    schpar_x python -m pgflow.schpar                     sch_par_x: the layout as drawn, reduced from both
+                                                         extractions
+    view_check sim/gyrator_core/view_check.py            sch_par_x against pex_rc at tt 1.8 V, the schematic
+                                                         maps' three target codes -> view_check.json
+    parasitics python -m pgflow.parasitics               sch_par: the parasitics model of the committed
+                                                         design in the target (strapped) style
+    maps_sch_par sim/gyrator_core/maps.py                the full maps on sch_par (SCHPAR_MAPS_ARGS)
+    mc_sch_par sim/gyrator_core/mc.py --view sch_par     the Monte Carlo on sch_par -> sch_par mc_pass_seeds
 
 Each step's output goes to build/flow_logs/<step>.log.  A failed `netlist` or `maps` stops the rest
 (they read its output); the others go on so that every test reports on its own step.
@@ -34,6 +42,10 @@ ACTIVE = "gyrator_core_active"      # the core's layout cell (without the bank c
 # every condition
 POST_MAPS_ARGS = {"pex_rc": ["--only", "tt/1.8"], "pex_c": ["--only", "tt/1.8"]}
 WARM_CHECK = BUILD / CELL / "warm_check"      # the warm (post-layout) method run on the schematic
+SCH_PAR = BUILD / CELL / f"{CELL}.sch_par.spice"     # the parasitics model's view (pgflow/parasitics.py)
+VIEW_CHECK = BUILD / CELL / "view_check.json"        # sch_par_x against pex_rc (sim/gyrator_core/view_check.py)
+# the maps on sch_par: every condition, as `make schpar-maps` (a sch_par point costs about a schematic's)
+SCHPAR_MAPS_ARGS: list[str] = []
 FIGURES = BUILD / CELL / "figures.json"
 LOGS = BUILD / "flow_logs"
 PY = sys.executable
@@ -63,9 +75,22 @@ STEPS = {
                      "--run-root", str(BUILD / CELL / f"maps_{v}"), "--figures", str(FIGURES),
                      "--out", str(BUILD / CELL / f"maps_{v}.json"), *POST_MAPS_ARGS[v]]
        for v in ("pex_rc", "pex_c")},
+    # the parasitic-annotated views (issue 12): the layout as drawn checked against pex_rc, the model view,
+    # its maps and its Monte Carlo (as `make schpar schpar-maps schpar-mc`)
+    "schpar_x": ["-m", "pgflow.schpar"],
+    "view_check": ["sim/gyrator_core/view_check.py",
+                   "--view", f"sch_par_x={BUILD / CELL / f'{CELL}.sch_par_x.spice'}",
+                   "--ref", f"pex_rc={BUILD / CELL / f'{CELL}.pex_rc.spice'}", "--out", str(VIEW_CHECK)],
+    "parasitics": ["-m", "pgflow.parasitics"],
+    "maps_sch_par": ["sim/gyrator_core/maps.py", "--netlist", str(SCH_PAR), "--view", "sch_par",
+                     "--run-root", str(BUILD / CELL / "maps_sch_par"), "--figures", str(FIGURES),
+                     "--out", str(BUILD / CELL / "maps_sch_par.json"), *SCHPAR_MAPS_ARGS],
+    "mc_sch_par": ["sim/gyrator_core/mc.py", "--netlist", str(SCH_PAR), "--maps",
+                   str(BUILD / CELL / "maps_sch_par.json"), "--view", "sch_par", "--figures", str(FIGURES)],
 }
-CRITICAL = ("netlist", "maps", "layout", "pex", "postlayout")
-LAYOUT_CHAIN = ("layout", "signoff", "pex", "postlayout", "maps_pex_rc", "maps_pex_c")
+CRITICAL = ("netlist", "maps", "layout", "pex", "postlayout", "parasitics")
+LAYOUT_CHAIN = ("layout", "signoff", "pex", "postlayout", "maps_pex_rc", "maps_pex_c",
+                "schpar_x", "view_check", "parasitics", "maps_sch_par", "mc_sch_par")
 
 
 def step(args: list[str], log: Path) -> subprocess.CompletedProcess:

@@ -12,8 +12,9 @@ make        # set-up (.venv + requirements.txt), the kit check, and the main job
             # the schematic netlists, the continuous-code maps at every corner and supply (every
             # row's figure, each against a second method), the Monte Carlo (and its second,
             # reported draw), the K fit, the input-level sweep, the hand model against the
-            # schematic, the datasheet and THE ONE LIST; then the sign-off gates on their test
-            # cell gyrator_core_v1
+            # schematic, the layout and its post-layout views, the parasitic-annotated views
+            # (sch_par_x checked against R+C; the maps and the Monte Carlo on sch_par), the
+            # datasheet and THE ONE LIST; then the sign-off gates on their test cell gyrator_core_v1
 make test   # the tests (.venv/bin/python -m pytest -q tests); CI runs this through .ci/run
 ```
 
@@ -96,6 +97,28 @@ kick on an extracted netlist costs minutes).  `make test` runs both views at tt 
 postmaps` the R+C view at every condition.  The figures go under `pex_c` / `pex_rc` in figures.json
 and are printed beside the rows.  Planted faults on the layout: M5's drain opened and M7 at half W
 fail LVS, the outer guard ring removed fails the ring check (tests/test_gyrator_core_active_layout.py).
+
+## The parasitic-annotated views (issue 12)
+
+Two views carry a layout's parasitics at about a schematic's cost (a few tens of lumped elements instead
+of the extraction's ~8.6k resistors), both wrapped like the extractions (`XACTIVE`, C1/C2, the wells'
+junctions):
+
+- **`sch_par_x`** (`pgflow/schpar.py`): the landed layout as drawn, reduced from its two extractions
+  (the extraction's fingers, per resistive net the Kron-reduced network among its device terminals, per
+  net pair the C-only extraction's capacitance).  `make schpar` checks it against the R+C view at tt
+  1.8 V at the schematic maps' three target codes (`sim/gyrator_core/view_check.py`: Leq 3 %, Rloss
+  2 ohm + 5 %, SRF 3 %; build/gyrator_core/view_check.json) and fails on a disagreement.
+- **`sch_par`** (`pgflow/parasitics.py`): the parasitics as a model of the device sizes and the drawing
+  style, fitted on that extraction, written for the committed design in the next layout's style
+  (strapped); build/gyrator_core/parasitics.json / .md give per sensitive terminal (the common-gate
+  sources, the gates, the coupling capacitors' plates, the port) the star resistance landed against
+  strapped, and per signal net its capacitance.  This is the design view of issue 12: `make
+  schpar-maps` runs the full maps on it at every condition (figures.json `sch_par`, reported, never
+  binding), `make schpar-mc` the Monte Carlo.  On a wrapped view the kick's transient stops at the
+  kick's edge with the pw2dn junctions, so the stability verdicts' second method there (maps and Monte
+  Carlo) is the pole fit of the voltage-driven bench, solved with ngspice's Sparse solver (KLU's port
+  current is noisy with the junctions' models and put spurious right-half-plane poles into the fit).
 
 ## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
 
