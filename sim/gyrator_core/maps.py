@@ -1026,11 +1026,12 @@ WARM_TWIN = ("post-layout views: the stability verdicts' second method is the AA
 
 def twin_verdicts(f, z) -> dict:
     """The kick_* slots of a post-layout point from the voltage-driven bench's Zin: the pole-fit
-    verdicts of Z (open) and 1/(Z + 50) (into 50 ohm) -- another bench than the wide step's."""
+    verdicts of Z (open) and 1/(Z + 50) (into 50 ohm) -- another bench than the wide step's, its fit
+    stopped at the noise of its data (stability.TWIN_AAA_TOL)."""
     out = {}
     for name, h in (("open", z), ("50", 1.0 / (z + S.RLOAD_OHM))):
         try:
-            v = S.fit_verdict(f, h)
+            v = S.fit_verdict(f, h, tol=S.TWIN_AAA_TOL)
             out[f"kick_{name}"] = v.stable
             out[f"kick_{name}_rhp"] = [list(p) for p in v.rhp]
         except S.StabilityError as e:

@@ -386,7 +386,7 @@ def fit_record(v: "S.FitVerdict") -> dict:
                 poles=[list(map(float, q)) for q in v.poles], n_poles=v.n_poles, residual=v.residual)
 
 
-def stability_of(f: np.ndarray, z: np.ndarray) -> dict:
+def stability_of(f: np.ndarray, z: np.ndarray, tol: float = S.AAA_TOL) -> dict:
     """The pole fit (stability.fit_verdict, as the maps run it) of the open port (Z) and into
     RLOAD_OHM (1/(Z + RLOAD_OHM)): per termination {stable, rhp_poles, poles, n_poles, residual}; a
     fit that does not converge gives stable None with the reason (no verdict: the seed is undecided
@@ -396,7 +396,7 @@ def stability_of(f: np.ndarray, z: np.ndarray) -> dict:
     for term, F in zip(TERMS, (z, 1.0 / (z + S.RLOAD_OHM))):
         try:
             with np.errstate(divide="ignore", invalid="ignore"):   # AAA's own support-point columns
-                out[term] = fit_record(S.fit_verdict(f, F))
+                out[term] = fit_record(S.fit_verdict(f, F, tol=tol))
         except S.StabilityError as e:
             out[term] = dict(stable=None, error=str(e))
     band = f <= f[-1] / S.EDGE
@@ -699,10 +699,11 @@ def render_twin_deck(recs: list[dict], *, corner: str, supply: str, nom: dict, n
 
 def twin_record(f: np.ndarray, z: np.ndarray, idd_mA: float, idd_op_mA: float) -> dict:
     """The second method's record on a wrapped view, in the kick's form: per termination the pole fit
-    (stability_of: {stable, rhp_poles, poles, ...}, ring_Hz None) of the voltage-driven Zin; a supply
+    (stability_of at stability.TWIN_AAA_TOL: {stable, rhp_poles, poles, ...}, ring_Hz None) of the
+    voltage-driven Zin; a supply
     current below maps.IDD_STATE_FRACTION of the operating-point seed's (or not a number) sat in the
     core's second DC state: no verdict (the seed is undecided, never a pass)."""
-    st = stability_of(f, z)
+    st = stability_of(f, z, tol=S.TWIN_AAA_TOL)
     dead = not idd_mA >= MP.IDD_STATE_FRACTION * idd_op_mA
     out = {"method": "vdrive_fit", "idd_mA": idd_mA}
     for t in TERMS:

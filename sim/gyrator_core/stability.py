@@ -25,6 +25,17 @@ import numpy as np
 RLOAD_OHM = 50.0                                  # the terminated case: a 50 ohm port
 AC = dict(NPD=30, FSTART=1e4, FSTOP=1e10)         # the pole fit's sweep (points per decade, Hz)
 AAA_TOL = 1e-10                                   # relative fit residual that ends AAA
+# ... on the voltage-driven bench's Zin where its pole fit is the second stability method (a wrapped
+# view: maps.twin_verdicts, mc.twin_record).  Its port current is a branch current of an ngspice solve
+# that the pw2dn junction models condition badly (maps.TWIN_SOLVER): measured on the sch_par maps (six
+# conditions, 36 points, Sparse) AAA needed 17-36 support points at AAA_TOL against 15-17 on the
+# current-driven sweep of the same points, i.e. the data's noise lies between 1e-10 and 1e-9 of its
+# scale, and at AAA_TOL the fit placed a Froissart doublet (a "RHP" pole at 535 MHz, Re p / |p| 0.95,
+# relative residue 1.1e-8, just above RESIDUE_FLOOR) where the current-driven fit had none; stopped
+# at 1e-9 (16 support points) it has none.  Known answers (tests/test_stability_twin.py): the
+# stand-in tanks with a mode just inside / just outside the right half-plane, with 1e-9 relative noise
+# on Z, are read right at this tolerance
+TWIN_AAA_TOL = 1e-9
 AAA_MMAX = 80                                     # at most this many support points
 RHP_MARGIN = 1e-4                                 # Re p > RHP_MARGIN |p|: right half-plane
 # poles are trusted inside [FSTART * EDGE, FSTOP / EDGE] only: near the ends of the sweep AAA places
@@ -118,12 +129,12 @@ class FitVerdict:
     poles: list = field(default_factory=list)     # (f Hz, Re p / |p|) of every pole kept (trusted band)
 
 
-def fit_verdict(f_hz: np.ndarray, F: np.ndarray) -> FitVerdict:
-    """Right-half-plane poles of the rational fit of F over the band of f_hz."""
+def fit_verdict(f_hz: np.ndarray, F: np.ndarray, tol: float = AAA_TOL) -> FitVerdict:
+    """Right-half-plane poles of the rational fit of F over the band of f_hz (AAA stopped at `tol`)."""
     f_hz = np.asarray(f_hz, float)
     s = 2j * np.pi * f_hz
     sn = 2 * np.pi * 1e9                            # normalise s to Grad/s for conditioning
-    z, fv, w = aaa(s / sn, F)
+    z, fv, w = aaa(s / sn, F, tol=tol)
     R = _eval(s / sn, z, fv, w)
     residual = float(np.max(np.abs(R - F)) / np.max(np.abs(F)))
     if residual > 1e-4:
