@@ -68,7 +68,8 @@ def test_view_check_agrees_on_the_landed_layout(flow):
     d = json.loads(coreflow.VIEW_CHECK.read_text())
     assert d["condition"] == "tt/1.8" and d["tol"] == VC.TOL
     assert set(d["results"]) == {"sch_par_x", "pex_rc"}
-    assert d["views"]["sch_par_x"] == str(SCH_PAR_X) and d["views"]["pex_rc"].endswith(".pex_rc.spice")
+    assert (REPO / d["views"]["sch_par_x"]).resolve() == SCH_PAR_X.resolve()
+    assert (REPO / d["views"]["pex_rc"]).resolve() == (CORE / f"{coreflow.CELL}.pex_rc.spice").resolve()
     assert len(d["points"]) == 3
     for view in d["results"].values():
         assert len(view) == 3

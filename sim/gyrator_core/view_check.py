@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import argparse
 import json
+from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
 from pathlib import Path
@@ -31,6 +32,7 @@ import maps as MP  # noqa: E402
 from pgflow import ngspice  # noqa: E402
 
 OUT = D.BUILD / D.CELL / "view_check.json"
+MAX_WORKERS = 2           # views run at a time (CI's two cores)
 RUN_ROOT = D.BUILD / D.CELL / "view_check"
 #: agreement a reduced view must reach against the view it was reduced from, per figure:
 #: Leq relative, Rloss absolute + relative, SRF relative.  Why these: the reduction lumps each net's
@@ -118,9 +120,13 @@ def main(argv=None) -> int:
         print(f"view_check: input: {e}", file=sys.stderr)
         return 2
     res = {}
+    views = [a.view, a.ref, *a.also]
     try:
-        for name, path in [a.view, a.ref, *a.also]:
-            res[name] = run_view(name, path, pts, corner, supply, a.run_root)
+        # the views side by side (each its own ngspice runs, one thread each): the R+C view's three
+        # points take about twice the annotated view's
+        with ThreadPoolExecutor(max_workers=max(1, min(MAX_WORKERS, len(views)))) as ex:
+            futs = {name: ex.submit(run_view, name, path, pts, corner, supply, a.run_root) for name, path in views}
+            res = {name: f.result() for name, f in futs.items()}
     except (D.DutError, MP.InputError) as e:
         print(f"view_check: input: {e}", file=sys.stderr)
         return 2
