@@ -20,7 +20,7 @@ from pgflow import kit, paths
 REPO = paths.REPO
 BUILD = paths.BUILD
 MEASURED_PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-FLOW_TARGETS = ("netlist", "maps", "gds-v1", "gates-v1")   # each runs the kit check first
+FLOW_TARGETS = ("netlist", "maps", "gds-v1", "gates-v1", "schpar", "schpar-maps", "schpar-mc")   # each runs the kit check first
 
 
 def _env(**kw) -> dict:
