@@ -114,3 +114,35 @@ def test_twin_on_garbled_data_gives_no_verdict():
     assert all(k[t]["stable"] is None and "error" in k[t] for t in mc.TERMS)
     tw = MP.twin_verdicts(f, z)
     assert tw["kick_open"] is None and tw["kick_50"] is None
+
+
+@pytest.mark.parametrize("twin", [True, False])
+def test_maps_twin_bench_runs_on_the_twin_solver(flow, monkeypatch, twin):
+    """maps' voltage-driven bench on the flow's sch_par view: as the second stability method (twin)
+    its deck carries maps.TWIN_SOLVER in place of the header's KLU line; as the Leq / Rloss / SRF twin
+    of a schematic-style run it keeps the header's solver."""
+    import dut as D
+    from pgflow import coreflow
+    p = flow.get("parasitics")
+    assert p is not None and p.returncode == 0, "the flow's sch_par view was not written"
+    spec = D.load_spec()
+    codes, _ = MP.codes_of(D.load(coreflow.SCH_PAR))
+    cond = MP.Condition("tt", "1.8", spec=spec, netlist=coreflow.SCH_PAR, codes=codes,
+                        root=coreflow.BUILD / "test_stability_twin" / "deck")
+    cond.prepared, cond.op = True, dict(nodes={}, idd_mA=3.4, code=(None, None))
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def fake_run(deck, run_dir, name, **kw):
+        seen.append(deck)
+        raise Stop
+    monkeypatch.setattr(MP.ngspice, "run", fake_run)
+    q = dict(band=2, trim=0.0, c1=3e-12)
+    inv = {60.0: dict(c2_lo=4e-13, c2_m=4e-13, c2_0=4e-13, c2_p=4e-13, c2_hi=4e-13, c2_at_r_min=4e-13,
+                      c2_at_r_max=4e-13)}
+    with pytest.raises(Stop):
+        cond.step_vdrive({60.0: q}, inv, [(60.0, "0", 2, 0.0, 3e-12, 4e-13)], twin=twin)
+    lines = seen[0].split("\n")
+    assert (MP.TWIN_SOLVER in lines) is twin and (D.SOLVER_OPTION in lines) is (not twin)
