@@ -80,7 +80,8 @@ from pgflow import ngspice  # noqa: E402
 
 EXIT_OK, EXIT_MISSING, EXIT_INPUT = 0, 1, 2
 VIEW = "schematic"
-# figures.json keys: the schematic, the parasitic-annotated schematic, the C-only and R+C extraction
+# figures.json keys: the schematic, the parasitic-annotated schematic (pgflow/schpar.py, pgflow/parasitics.py),
+# the C-only and the R+C extraction
 VIEWS = ("schematic", "sch_par", "pex_c", "pex_rc")
 # figures.json <view>/<corner>/<supply>/unreached: {figure key: the target out of reach it rests on,
 # the best figure found and the code there} (mapsolve.unreached_by_figure; read by pgflow/spec.py)
@@ -127,6 +128,24 @@ ALLOW_WARM = ALLOW + (r"^Warning: Dynamic gmin stepping failed$",
                       r"^Warning: xdut\.xactive\.xjunc\d+:diodeint: IKR too small - model effect disabled!$")
 #: the instance of the active cell in a wrapped netlist (pgflow/postlayout.py ACTIVE_INSTANCE), lower case
 PL_ACTIVE_INSTANCE = "xactive"
+
+
+def twin_header(header: str, solver: str = None) -> str:
+    """`header` with its linear-solver line (dut.SOLVER_OPTION, exactly once) replaced by `solver`
+    (default TWIN_SOLVER); fails closed when the header has no such line."""
+    solver = TWIN_SOLVER if solver is None else solver
+    lines = header.split("\n")
+    if lines.count(D.SOLVER_OPTION) != 1:
+        raise ValueError(f"header: {lines.count(D.SOLVER_OPTION)} lines {D.SOLVER_OPTION!r}, expected 1")
+    return "\n".join(solver if ln == D.SOLVER_OPTION else ln for ln in lines)
+
+
+def is_wrapped(netlist) -> bool:
+    """A wrapped view: a netlist that instances the active cell as PL_ACTIVE_INSTANCE (an extraction or
+    sch_par around it, pgflow/postlayout.py wrap())."""
+    return f"\n{PL_ACTIVE_INSTANCE} " in "\n" + Path(netlist).read_text(errors="replace").lower()
+
+
 # an operating point drawing less than this share of the seed's (map_op) supply current sits in the
 # core's second DC state (M4 off; seen at ss 1.8 V before the seed: 0.75 against 3.4 mA): fail closed
 IDD_STATE_FRACTION = 0.5
@@ -141,6 +160,16 @@ WIDE = dict(NPD=S.AC["NPD"], FSTART=S.AC["FSTART"], FSTOP=S.AC["FSTOP"],
 KICK = dict(IKICK=1e-6, T1=10e-9, TRISE=10e-12, TKICK=1e-9, TSTOP=S.KICK["TSTOP"], TMAX=50e-12,
             ROPEN=1e12, RLOAD=S.RLOAD_OHM, CBLK=1e-6)
 CBLK_VDRIVE = 1e-6
+#: the linear solver of the voltage-driven bench when its pole fit is the second stability method (a
+#: wrapped view, WARM_TWIN): ngspice's Sparse instead of the header's KLU (dut.SOLVER_OPTION).  Why:
+#: the kit's pw2dn junction model (rs ~1e-9 ohm x its area scale) leaves KLU's solve of the port
+#: current i(vsns) with relative noise of 1e-8..5e-7 (measured on sch_par, tt 1.8 V, the maps' six
+#: final points: AAA ran to its AAA_MMAX support points against 17 on the current-driven sweep and
+#: placed spurious right-half-plane poles, Re p / |p| 0.2-0.99, at 4 of the 6 points, where the
+#: current-driven fit had none; without the junctions the two sweeps agree to 3e-12); with Sparse
+#: 32-36 support points and every verdict the current-driven fit's.  The node voltages of the
+#: current-driven benches are not affected (17 support points under KLU)
+TWIN_SOLVER = ".option sparse"
 DIGITS = S.WRDATA_DIGITS      # wrdata digits of every table read here
 MAX_WORKERS = 2
 
@@ -311,7 +340,7 @@ class Condition:
         self.dut = D.load(netlist)
         # a wrapped view (an extraction or sch_par around the active cell: pgflow/postlayout.py) carries
         # the wells' pw2dn junctions and many more nodes: the post-layout runs' tolerated lines
-        self.wrapped = f"\n{PL_ACTIVE_INSTANCE} " in "\n" + Path(netlist).read_text(errors="replace").lower()
+        self.wrapped = is_wrapped(netlist)
         self.allow = ALLOW_WARM if (warm is not None or self.wrapped) else ALLOW
         self.base_header = self.header = D.header(corner, supply, netlist=netlist, spec=spec)
         self.root = root or RUN_ROOT / f"{corner}_{supply.replace('.', 'p')}"
@@ -400,9 +429,13 @@ class Condition:
         if self.op.get("code") != (band, self.mid_trim()):
             self.prepare(band=band, trim=self.mid_trim(), tag=f"op_b{band}")
 
-    def run(self, case: str, values: dict, items: list, tag: str, expect_files=()) -> ngspice.Result:
+    def run(self, case: str, values: dict, items: list, tag: str, expect_files=(),
+            solver: str | None = None) -> ngspice.Result:
+        """One bench run at the condition's header; `solver`: another linear-solver line in place of
+        the header's (dut.SOLVER_OPTION), e.g. TWIN_SOLVER."""
         self.first_seed()
-        deck = D.render_case(CASE[case], dict(HEADER=self.header.rstrip("\n"), **values), items)
+        header = self.header if solver is None else twin_header(self.header, solver)
+        deck = D.render_case(CASE[case], dict(HEADER=header.rstrip("\n"), **values), items)
         if case in self.faults:
             old, new = self.faults[case]
             if old not in deck:
@@ -710,7 +743,7 @@ class Condition:
                 WRDATA_SRF=ngspice.wrdata_lines(f"vs{i}.txt", ["v(in)", "i(vsns)"], DIGITS).rstrip("\n"))))
         vals = {k: (str(v) if k.startswith("NPD") else fmt(v)) for k, v in WIDE.items()}
         vals.update(F0=fmt(self.f0), CBLK=fmt(CBLK_VDRIVE))
-        r = self.run("vdrive", vals, items, "vdrive", expect_files=files)
+        r = self.run("vdrive", vals, items, "vdrive", expect_files=files, solver=TWIN_SOLVER if twin else None)
         idd_v = self.idd_echo(r, "vdrive", len(index))
         got = {}
         for ln in r.stdout.splitlines():
@@ -1080,11 +1113,12 @@ WARM_TWIN = ("post-layout views: the stability verdicts' second method is the AA
 
 def twin_verdicts(f, z) -> dict:
     """The kick_* slots of a post-layout point from the voltage-driven bench's Zin: the pole-fit
-    verdicts of Z (open) and 1/(Z + 50) (into 50 ohm) -- another bench than the wide step's."""
+    verdicts of Z (open) and 1/(Z + 50) (into 50 ohm) -- another bench than the wide step's, its fit
+    stopped at the noise of its data (stability.TWIN_AAA_TOL)."""
     out = {}
     for name, h in (("open", z), ("50", 1.0 / (z + S.RLOAD_OHM))):
         try:
-            v = S.fit_verdict(f, h)
+            v = S.fit_verdict(f, h, tol=S.TWIN_AAA_TOL)
             out[f"kick_{name}"] = v.stable
             out[f"kick_{name}_rhp"] = [list(p) for p in v.rhp]
         except S.StabilityError as e:
