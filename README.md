@@ -5,7 +5,11 @@ core `gyrator_core` (a CMOS port of the nine-FET active inductor of Leifso, Hasl
 redesigned at schematic level (issue 6) so that C1 tunes Leq 40-80 nH and C2 tunes Rloss
 +-10 ohm at every corner with a stable port.  Its layout (issue 7, `gyrator_core_active`: the core
 without C1/C2) is drawn, DRC-clean on both decks and LVS-clean, and extracted; the extracted core does
-not yet hold the rows (analysis/attempts/).
+not yet hold the rows (analysis/attempts/).  Issue 12 added the parasitic-annotated views (`sch_par_x`
+of the layout as drawn, checked against R+C; `sch_par`, a model of the parasitics for any sizing in
+the next layout's drawing style) and the study that re-sizes against them
+(`analysis/redesign/d/README.md`); the committed sizes are still study C's: no sizing tried so far
+holds every row on `sch_par`.
 
 ```sh
 make        # set-up (.venv + requirements.txt), the kit check, and the main job: hand analysis,
@@ -89,7 +93,11 @@ maps.json, mc.json, k_fit.json, input_level.json, model_vs_schematic.json, datas
 decks, the ring check with the outer guard ring, LVS against `xschem/gyrator_core_active.sch` with
 properties, the area against the generator's outline) into the core's `figures.json`, and extracts
 it twice (Magic: C only, and R+C with the supply and bias lines' resistance left out, layout.json
-`rc_ignore`).  `pgflow/postlayout.py` wraps each extraction as `.subckt gyrator_core` with C1/C2 as
+`rc_ignore`).  The R+C netlist's capacitance is rebuilt from the C-only extraction (`pgflow/pex.py`
+rebuild_capacitance): Magic 8.3.629's extresist counts each coupling capacitor of a net it splits a
+second time as capacitance to the substrate (Magic issue 550), which had put the core's SRF at
+0.54-0.76 GHz instead of 1.01-1.41 GHz at the schematic's codes; the raw netlist stays in the run
+folder.  `pgflow/postlayout.py` wraps each extraction as `.subckt gyrator_core` with C1/C2 as
 the schematic writes them, the p-wells' `diode_pw2dn` junctions at their drawn area and perimeter
 (Magic extracts none) and 1 Tohm bleeders on floating conductors (the dummy poly).  `make postmaps`
 runs the maps on them with `--warm` (`sim/gyrator_core/maps.py`): the schematic's final points as
@@ -126,6 +134,11 @@ junctions):
   kick's edge with the pw2dn junctions, so the stability verdicts' second method there (maps and Monte
   Carlo) is the pole fit of the voltage-driven bench, solved with ngspice's Sparse solver (KLU's port
   current is noisy with the junctions' models and put spurious right-half-plane poles into the fit).
+
+The re-sizing study (issue 12) is `analysis/redesign/d/README.md`: where the parasitics act (one net's
+or one terminal's resistance at a time), eqs. 4 and 5 with the common-gate source resistance
+(`analysis/parasitics/eq45_rs.py`), what each sizing variant reached on `sch_par` (`reach.py`,
+`variant.py`), and why the next step is the C2 bank's switches.
 
 ## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
 
