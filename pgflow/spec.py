@@ -171,6 +171,39 @@ class Item:
 
 
 @dataclass
+class Find:
+    """A fault found in a file the project cannot change (a tool, the kit): on THE ONE LIST with what
+    the project does about it; it gates nothing (spec `finds:`)."""
+    id: str
+    where: str          # the tool / file, as its maker names it
+    what: str           # what is wrong, measured
+    handling: str       # what the flow does about it (a workaround, or "none": then it says why)
+
+
+FIND_FIELDS = ("id", "where", "what", "handling")
+
+
+def _parse_finds(items: Any, path: Path) -> list[Find]:
+    """The spec's `finds:` (optional); every field a non-empty text, ids unique; else SpecError."""
+    if items is None:
+        return []
+    if not isinstance(items, list):
+        raise SpecError(f"{path}: 'finds' must be a list")
+    out, seen = [], set()
+    for d in items:
+        if not isinstance(d, dict) or set(d) != set(FIND_FIELDS):
+            raise SpecError(f"{path}: a find needs exactly the fields {FIND_FIELDS}, got {d!r}")
+        bad = [k for k in FIND_FIELDS if not isinstance(d[k], str) or not d[k].strip()]
+        if bad:
+            raise SpecError(f"{path}: find {d.get('id')!r}: empty or non-text {bad}")
+        if d["id"] in seen:
+            raise SpecError(f"{path}: duplicate find id {d['id']!r}")
+        seen.add(d["id"])
+        out.append(Find(**{k: d[k].strip() for k in FIND_FIELDS}))
+    return out
+
+
+@dataclass
 class Spec:
     path: Path
     name: str
@@ -186,6 +219,7 @@ class Spec:
     placeholders: list[str]
     inventory: list[Item] = field(default_factory=list)
     raw: dict = field(repr=False, default_factory=dict)
+    finds: list[Find] = field(default_factory=list)
 
     def item(self, item_id: str) -> Item:
         for it in self.inventory:
@@ -450,7 +484,8 @@ def spec_from_dict(data: Any, path: str | Path = "<dict>") -> Spec:
     return Spec(path=path, name=str(data["name"]), released=released, temperature_C=temperature,
                 supplies=supplies, corners_binding=corners_b, corners_reported=corners_r,
                 extraction=extraction, views_binding=views_b, views_reported=views_r,
-                rows=rows, placeholders=placeholders, inventory=inventory, raw=data)
+                rows=rows, placeholders=placeholders, inventory=inventory, raw=data,
+                finds=_parse_finds(data.get("finds"), path))
 
 
 def _parse_inventory(items: Any, path: Path) -> list[Item]:
@@ -1173,7 +1208,17 @@ def format_list(report: Report) -> str:
     head = f"{LIST_TITLE} ({n} entr{'y' if n == 1 else 'ies'}: {len(report.unmet)} binding rows not met, " \
            f"{len(report.unbuilt)} items not built)"
     return "\n".join([head, format_unmet(report), format_unbuilt(report), format_next(report)]
-                     + format_on_list(report))
+                     + format_on_list(report) + format_finds(report))
+
+
+FINDS_TITLE = "FINDS IN FILES THE PROJECT CANNOT CHANGE (tools, kit; on the list, gating nothing)"
+
+
+def format_finds(report: Report) -> list[str]:
+    """The spec's finds, at the end of THE ONE LIST."""
+    if not report.spec.finds:
+        return []
+    return [FINDS_TITLE] + [f"  - {f.id} ({f.where}): {f.what} | handling: {f.handling}" for f in report.spec.finds]
 
 
 def format_on_list(report: Report) -> list[str]:

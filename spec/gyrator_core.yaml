@@ -748,3 +748,24 @@ inventory:
     item: the four-transistor two-loop peer
     release: next
     proof: []
+
+# --------------------------------------------------------------------------------------
+# FINDS: faults found in files the project cannot change (the tools, the kit), each with what the
+# flow does about it.  Printed at the end of THE ONE LIST; they gate nothing (pgflow/spec.py Find).
+finds:
+  - id: magic_extresist_double_count
+    where: "Magic 8.3.629 extresist / ext2spice (Magic issue 550, open)"
+    what: "each coupling capacitor of a net split into sub-nodes is added again as capacitance to the substrate while the coupling capacitor is kept (where the net is renamed, the coupling is dropped instead); on gyrator_core_active it put the SRF at 0.54-0.76 GHz instead of 1.01-1.41 GHz at the schematic's codes"
+    handling: "pgflow/pex.py rebuilds the R+C netlist's capacitance from the C-only extraction (tests/test_pex_capacitance.py)"
+  - id: magic_mim_overlap
+    where: "Magic 8.3.629 C extraction, sky130A.tech (metal4 over metal3 overlap, 84.03 aF/um2)"
+    what: "inside each cap_mim_m3_1 the met4 strap over the met3 bottom plate is extracted as a coupling capacitor in parallel with the MiM model (about 215 fF, 4.3 %, on each 5 pF coupling capacitor of the core)"
+    handling: "none yet: it stays in pex_c, pex_rc and sch_par (a coupling capacitor 4.3 % larger); the banks issue must count it once for the C1 / C2 units"
+  - id: ngspice_include_all_spice
+    where: "ngspice-45 with libs.tech/combined/sky130.lib.spice"
+    what: "a deck that .include's a netlist from a folder holding a file named all.spice loads that file as the kit's own all.spice (the kit includes it by a relative name): 'redefinition of .subckt ..., ignored' and the wrong circuit simulated"
+    handling: "no flow file is named all.spice; noted here for anyone naming run outputs"
+  - id: ngspice_pw2dn_transient
+    where: "ngspice-45 with the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (series resistance ~1e-11 ohm)"
+    what: "on a wrapped view with the wells' junctions the kick's transient stops at the kick's edge ('Timestep too small', KLU and Sparse; KLU alone also 'out of memory' without the junctions), and KLU's port current in the AC bench carries 1e-8..5e-7 relative noise"
+    handling: "on wrapped views the second stability method is the voltage-driven bench's pole fit, solved with Sparse (sim/gyrator_core/maps.py, mc.py)"
