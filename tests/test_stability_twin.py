@@ -41,30 +41,8 @@ def sweep() -> np.ndarray:
 
 
 def zin(el: list, f: np.ndarray) -> np.ndarray:
-    """Zin at node `in` of the element list (nodal analysis with inductor currents, as stab_tank.poles)."""
-    nodes = sorted({n for _, a, b, _ in el for n in (a, b)} - {"vss"})
-    ind = [e for e in el if e[0] == "L"]
-    n = len(nodes) + len(ind)
-    ix = {nd: i for i, nd in enumerate(nodes)}
-    G, C = np.zeros((n, n)), np.zeros((n, n))
-
-    def stamp(M, a, b, y):
-        for p, q, sgn in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            if p in ix and q in ix:
-                M[ix[p], ix[q]] += sgn * y
-    k = len(nodes)
-    for t, a, b, v in el:
-        if t == "R":
-            stamp(G, a, b, 1 / v)
-        elif t == "C":
-            stamp(C, a, b, v)
-        else:
-            for nd, sgn in ((a, 1), (b, -1)):
-                if nd in ix:
-                    G[ix[nd], k] += sgn
-                    G[k, ix[nd]] += sgn
-            C[k, k] = -v
-            k += 1
+    """Zin at node `in` of the element list (stab_tank.mna: nodal analysis with inductor currents)."""
+    G, C, ix, n = T.mna(el)
     e = np.zeros(n)
     e[ix["in"]] = 1.0
     return np.array([np.linalg.solve(G + 2j * math.pi * x * C, e)[ix["in"]] for x in f])

@@ -52,9 +52,9 @@ def elements(kind: str, r: float, f_hz: float = F_MODE) -> list[tuple[str, str, 
     return el
 
 
-def poles(el: list, load_ohm: float | None) -> np.ndarray:
-    """Natural frequencies (rad/s) of the element list, the port open (None) or into load_ohm."""
-    el = list(el) + ([("R", "in", "vss", load_ohm)] if load_ohm else [])
+def mna(el: list) -> tuple[np.ndarray, np.ndarray, dict, int]:
+    """(G, C, {node: index}, size) of the element list: nodal analysis with one current unknown per
+    inductor (vss is the reference)."""
     nodes = sorted({n for _, a, b, _ in el for n in (a, b)} - {"vss"})
     ind = [e for e in el if e[0] == "L"]
     n = len(nodes) + len(ind)
@@ -79,6 +79,13 @@ def poles(el: list, load_ohm: float | None) -> np.ndarray:
                     G[k, ix[nd]] += sgn
             C[k, k] = -v
             k += 1
+    return G, C, ix, n
+
+
+def poles(el: list, load_ohm: float | None) -> np.ndarray:
+    """Natural frequencies (rad/s) of the element list, the port open (None) or into load_ohm."""
+    el = list(el) + ([("R", "in", "vss", load_ohm)] if load_ohm else [])
+    G, C, _, _ = mna(el)
     w = eig(-G, C, right=False)
     return w[np.isfinite(w)]
 
