@@ -644,26 +644,34 @@ def _kick_part(job: tuple) -> list[dict]:
     return out
 
 
-def run_kicks(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict, tag: str = "kick",
-              workers: int = MAX_WORKERS, netlist: Path | None = None, root: Path | None = None, **_) -> None:
-    """The kick (second method) at every seed of `recs`, into rec["kick"]: one process per worker
-    (run folders under `root`, default RUNS, / tag)."""
+def _second_method(recs: list[dict], render, part_fn, *, corner: str, supply: str, nom: dict, op: dict,
+                   tag: str, workers: int, netlist: Path | None, root: Path | None) -> None:
+    """One deck per worker over the seeds of `recs` (render: its deck and files; part_fn: reads a part's
+    verdicts), run side by side, each seed's verdict into rec["kick"] (run folders under `root`, default
+    RUNS, / tag)."""
     if not recs:
         return
     parts = [recs[i::max(1, workers)] for i in range(max(1, min(workers, len(recs))))]
     jobs = []
     for i, part in enumerate(parts):
-        deck, files = render_kick_deck(part, corner=corner, supply=supply, nom=nom, netlist=netlist,
-                                       nodeset=op["nodeset"])
+        deck, files = render(part, corner=corner, supply=supply, nom=nom, netlist=netlist, nodeset=op["nodeset"])
         jobs.append((deck, (root or RUNS) / tag / f"w{i}", len(part), op["idd_mA"], files, allow_of(netlist)))
     if len(jobs) == 1:
-        res = [_kick_part(jobs[0])]
+        res = [part_fn(jobs[0])]
     else:
         with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
-            res = list(ex.map(_kick_part, jobs))
+            res = list(ex.map(part_fn, jobs))
     for part, ks in zip(parts, res):
         for r, k in zip(part, ks):
             r["kick"] = k
+
+
+def run_kicks(recs: list[dict], *, corner: str, supply: str, nom: dict, op: dict, tag: str = "kick",
+              workers: int = MAX_WORKERS, netlist: Path | None = None, root: Path | None = None, **_) -> None:
+    """The kick (second method) at every seed of `recs`, into rec["kick"]: one process per worker
+    (run folders under `root`, default RUNS, / tag)."""
+    _second_method(recs, render_kick_deck, _kick_part, corner=corner, supply=supply, nom=nom, op=op, tag=tag,
+                   workers=workers, netlist=netlist, root=root)
 
 
 def _fit_of(fv: dict) -> "S.FitVerdict | None":
@@ -740,22 +748,8 @@ def run_vdrive_fits(recs: list[dict], *, corner: str, supply: str, nom: dict, op
                     workers: int = MAX_WORKERS, netlist: Path | None = None, root: Path | None = None, **_) -> None:
     """The second method on a wrapped view (module docstring) at every seed of `recs`, into rec["kick"]:
     one process per worker (run folders under `root`, default RUNS, / tag)."""
-    if not recs:
-        return
-    parts = [recs[i::max(1, workers)] for i in range(max(1, min(workers, len(recs))))]
-    jobs = []
-    for i, part in enumerate(parts):
-        deck, files = render_twin_deck(part, corner=corner, supply=supply, nom=nom, netlist=netlist,
-                                       nodeset=op["nodeset"])
-        jobs.append((deck, (root or RUNS) / tag / f"w{i}", len(part), op["idd_mA"], files, allow_of(netlist)))
-    if len(jobs) == 1:
-        res = [_twin_part(jobs[0])]
-    else:
-        with ProcessPoolExecutor(max_workers=len(jobs)) as ex:
-            res = list(ex.map(_twin_part, jobs))
-    for part, ks in zip(parts, res):
-        for r, k in zip(part, ks):
-            r["kick"] = k
+    _second_method(recs, render_twin_deck, _twin_part, corner=corner, supply=supply, nom=nom, op=op, tag=tag,
+                   workers=workers, netlist=netlist, root=root)
 
 
 def fine_windows(rec: dict, terms: list[str]) -> list[tuple[float, float, float]]:
