@@ -493,6 +493,7 @@ def _bare_condition(monkeypatch, seeds_mA):
     c.root = TB / "seeds"
     c.stats = {"runs": 0, "zin100_points": 0, "ngspice_s": 0.0}
     c.faults = {}
+    c.allow = maps.ALLOW
     c.code = lambda **kw: repr(sorted(kw.items()))
     c.span = SPAN
     idd = iter(seeds_mA)

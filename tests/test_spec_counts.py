@@ -51,7 +51,10 @@ def test_counts_print_on_the_list():
     line = next(ln for ln in text.splitlines() if ln.lstrip().startswith("- mc_extra_seeds:"))
     assert f"75 pass, 2 undecided, 3 fail of {N} seeds at {S.where_text(VIEW, CORNER, SUPPLY)}" in line
     assert text.index(S.REPORTED_TITLE) > text.index(S.NEXT_TITLE)          # after the list's sections
-    assert "mc_extra_seeds" in S.format_report(rep) and "ignored" not in S.format_report(rep)
+    report = S.format_report(rep)
+    # every count key is named by the row: none of them in the checker's "figures not named by any
+    # spec row (ignored)" note (the spec's finds section may say "ignored" of its own)
+    assert "mc_extra_seeds" in report and "not named by any spec row" not in report
     assert "75 pass" in S.render_datasheet(rep)
 
 
