@@ -215,3 +215,44 @@ The per-seed table of the 40-seed run (`tables.py seeds build/gyrator_core/mc.js
 | 40 | 2.629 | 967 | 60.00 | -0.00 | stable / stable -> stable | stable / UNSTABLE -> stable | 50ohm: dense AC fit (201 points around 16.3 MHz with the wide sweep): least damped pole there 16.3 MHz, Re p/\|p\| -4.21e-02 (fit stable / kick unstable) | 16.3, -0.0421 | -47.7 (14.7) | pass |
 
 39 pass, 0 undecided, 1 fail of 40; wall 13 s seeds + 128 s kicks + 7 s finer + 18 s checks on 2 workers
+
+## Issue 12: the Monte Carlo on sch_par (27 of 40) -- the margin trim against the Leq flatness
+
+Runs: the flow's `make schpar-mc` in a clean clone of main at 9c661ed (CI run of 2026-12-18, 2 cores):
+sch_par of the committed design, tt_mm 1.62 V, seeds 1..40, nominal code of its maps (60 nH: band 2, trim
++1.184 uA, C1 2.611 pF, C2 379 fF): **27 pass, 0 undecided, 13 fail** (seeds 9, 15, 20, 21, 23, 24, 25, 31, 32,
+33, 37, 39, 40).  Every failing seed is stable open and unstable into 50 ohm (fit and twin agree): the
+floating-capacitor mode, RHP poles at 15.7-19.7 MHz.  Per seed the most negative Re Zin (0.1-500 MHz):
+
+| view (run) | nominal min Re Zin | over 40 seeds: mean / std / lowest | pass |
+|---|---|---|---|
+| schematic (same CI run, `make mc`) | -20.0 ohm at 17.1 MHz | -23.3 / 11.2 / -54.7 ohm | 39 |
+| sch_par (same CI run, `make schpar-mc`) | -39.6 ohm at 15.8 MHz | -51.6 / 33.3 / -163.8 ohm | 27 |
+| sch_par, margin target -25 ohm (below) | -25.6 ohm at 15.8 MHz | -33.4 / 20.7 / -95.3 ohm | 35 |
+
+**Why sch_par spreads three times wider.**  The mismatch acts on this mode much as a trim offset does.  The
+maps' margin scan (maps_sch_par.json / maps.json of the same run, tt 1.62 V, 60 nH, worst min Re Zin at Rloss 0
+and +10 ohm against the trim, 3 uA steps) shows where each view's nominal trim sits:
+
+| trim from the flat one | 0 | +3 uA | +6 uA | +9 uA |
+|---|---|---|---|---|
+| schematic (flat trim -9.75 uA) | -19.9 | -13.4 | -8.5 | -4.7 |
+| sch_par (flat trim -10.6 uA) | -282.7 | -147.7 | -93.5 | -58.9 (then -38.4 at +12 uA, -25.2 at +15 uA) |
+
+On the schematic the flat trim (the one that keeps Leq put over the C2 span) already has 30 ohm of the
+50-ohm margin; on sch_par the flat trim is deep inside the unstable region and the maps raise the trim
+(mapsolve.margin_trim) just until min Re Zin reaches MARGIN_MIN_RE_OHM (-40 ohm), where the curve still falls
+~7 ohm per uA (schematic ~2 ohm per uA there).  The parasitics move the flat trim towards the mode's edge: the
+Leq flatness and the 50-ohm margin want different trims.  The hand estimate: seed 28 of the schematic MC (the
+one failure, 2.3 sigma) and the spread above put the mismatch's trim-equivalent at sigma ~2.5 uA; the -50 ohm
+crossing on sch_par is at ~-0.3 uA, 1.5 uA (0.6 sigma) below the nominal, i.e. ~73 % of seeds pass (27 of 40 =
+68 % measured).  38 of 40 needs ~2 sigma, ~5 uA above the crossing.
+
+**The trade measured** (exploration in a copy, build/study_d/mg25/repo: `analysis/redesign/d/variant.py mg25`,
+then in the copy only MARGIN_MIN_RE_OHM = -50 + 25 in sim/gyrator_core/mapsolve.py; maps at tt 1.62 V and the MC
+on that view): the maps raise the 60 nH trim from +1.18 to +4.50 uA; **MC 35 of 40** (seeds 15, 23, 24, 39, 40
+unstable into 50 ohm); the rows at tt 1.62 V move: Leq change over the span 7.58 -> **10.66 %** (row limit 10 %,
+issue 12's re-centre aim 8 %), Leq min 54.07 -> 52.13 nH, Rloss low -17.66 -> -17.74 ohm, SRF 0.88 GHz, Idd 3.46
+mA.  So on the committed sizes the margin buys yield with flatness, and neither reaches its aim: the re-centre
+has to move the mode's edge away from the flat trim (more damping of the floating-capacitor mode), not the
+trim.  The committed maps keep MARGIN_MIN_RE_OHM at -40 ohm.
