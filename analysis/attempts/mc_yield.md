@@ -256,3 +256,12 @@ issue 12's re-centre aim 8 %), Leq min 54.07 -> 52.13 nH, Rloss low -17.66 -> -1
 mA.  So on the committed sizes the margin buys yield with flatness, and neither reaches its aim: the re-centre
 has to move the mode's edge away from the flat trim (more damping of the floating-capacitor mode), not the
 trim.  The committed maps keep MARGIN_MIN_RE_OHM at -40 ohm.
+
+**The vT2 variant of study D** (analysis/redesign/d/README.md: M6 24 fingers, RS2 210 ohm, C1 <= 10 pF, C2 <= 4 pF,
+the C2 branch with a series tau / C2, tau 1.2 ns; build/study_d/mc_vT2/repo: maps at tt 1.62 V on its sch_par,
+then `mc.py --view sch_par` there): its maps meet the tt 1.62 V rows except the SRF (Leq 39.60 / 80.79 nH,
+Rloss -35.17 / +45.26 ohm, Leq change 2.07 %, SRF 0.80 GHz, Idd 3.38 mA, stable), but the MC reads **26 of 40**:
+the mismatch spreads Rloss at the nominal code by 25.2 ohm (committed sch_par: 15.5 ohm), 11 seeds find no code
+with |Rloss| <= 2 ohm at 60 nH +- 5 % (the re-solve stops at Rloss +3..+25 ohm with C2 at 15-170 fF: the branch's
+R = tau / C2 takes C2's lever away at small C2, so the floor moves up with the seed), and 3 solved seeds are
+unstable into 50 ohm.  The deeper floor of vT2 at its nominal code is not a floor under mismatch.
