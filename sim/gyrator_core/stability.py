@@ -37,6 +37,7 @@ AAA_TOL = 1e-10                                   # relative fit residual that e
 # on Z, are read right at this tolerance
 TWIN_AAA_TOL = 1e-9
 AAA_MMAX = 80                                     # at most this many support points
+TOL_ROUNDING = 1.000001                            # the residual re-evaluated outside AAA: rounding only
 RHP_MARGIN = 1e-4                                 # Re p > RHP_MARGIN |p|: right half-plane
 # poles are trusted inside [FSTART * EDGE, FSTOP / EDGE] only: near the ends of the sweep AAA places
 # poles that fit the data's edge, not the circuit (seen: a 7.8 GHz "RHP" pole of the schematic into
@@ -134,11 +135,17 @@ def fit_verdict(f_hz: np.ndarray, F: np.ndarray, tol: float = AAA_TOL) -> FitVer
     f_hz = np.asarray(f_hz, float)
     s = 2j * np.pi * f_hz
     sn = 2 * np.pi * 1e9                            # normalise s to Grad/s for conditioning
-    z, fv, w = aaa(s / sn, F, tol=tol)
+    z, fv, w = aaa(s / sn, F, tol=tol, mmax=AAA_MMAX)
     R = _eval(s / sn, z, fv, w)
     residual = float(np.max(np.abs(R - F)) / np.max(np.abs(F)))
-    if residual > 1e-4:
-        raise StabilityError(f"AAA did not fit the data (relative residual {residual:.2g})")
+    # AAA stops at `tol` or at its cap of support points; a fit that did not reach its tolerance
+    # fitted noise (study E, analysis/redesign/e/STABILITY.md: on stable known-answer data with
+    # 1e-8..1e-5 relative noise 35-100 % of such fits put a right-half-plane pole, 239 of 240 of them
+    # at the cap): no verdict, never one either way
+    if not residual <= tol * TOL_ROUNDING:
+        raise StabilityError(f"AAA stopped at {len(z)} support points (cap {AAA_MMAX}) short of its "
+                             f"tolerance {tol:g} (relative residual {residual:.2g}): the data carry noise "
+                             f"above the tolerance; no verdict")
     poles, res = aaa_poles(z, fv, w)
     poles = poles * sn
     res = res * sn
