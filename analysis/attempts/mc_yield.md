@@ -218,7 +218,8 @@ The per-seed table of the 40-seed run (`tables.py seeds build/gyrator_core/mc.js
 
 ## Issue 12: the Monte Carlo on sch_par (27 of 40) -- the margin trim against the Leq flatness
 
-Runs: the flow's `make schpar-mc` in a clean clone of main at 9c661ed (CI run of 2026-12-18, 2 cores):
+Runs: the flow's `make schpar-mc` in clean clones of main at 9c661ed and 8495b41 (the two CI runs of 2026-12-18,
+2 cores; identical figures):
 sch_par of the committed design, tt_mm 1.62 V, seeds 1..40, nominal code of its maps (60 nH: band 2, trim
 +1.184 uA, C1 2.611 pF, C2 379 fF): **27 pass, 0 undecided, 13 fail** (seeds 9, 15, 20, 21, 23, 24, 25, 31, 32,
 33, 37, 39, 40).  Every failing seed is stable open and unstable into 50 ohm (fit and twin agree): the
