@@ -1,0 +1,114 @@
+# Study E (issue 12): the SRF, the stability verdicts and the Monte Carlo on sch_par
+
+Study D (../d/README.md) left three questions: where the SRF at 80.8 nH goes on the parasitic-annotated view,
+whether its best variant (vT2) was really unstable, and whether any sizing holds the re-centre rows of
+issue 12 (Rloss floor at the smallest C2 <= -20 ohm at 40 / 60 / 80 nH, +10 ohm reached, Leq change <= 8 %,
+SRF at 80.8 nH >= 1.1 GHz, Idd <= 4 mA, stable open and into 50 ohm) together with the Monte Carlo
+(>= 38 of 40 seeds, tt_mm 1.62 V).  Every figure is on sch_par (pgflow/parasitics.py, style strapped,
+fitted on the landed layout's extraction), 27 C, continuous codes.  Run folders:
+`build/study_d/<variant>/repo/build/` of the working tree (not committed).
+
+**Result: not met.**  A sizing was found that holds every re-centre row at the six conditions on sch_par
+(srf_z5, below, two rows on their limits), but its Monte Carlo reads 24 of 40; raising its nominal trim
+by 12 uA above the maps' choice gives 37 of 40.  No variant of studies D and E reaches 38 of 40 on
+sch_par.  The committed design is unchanged; what each part measured follows, the details are in
+SRF.md (the SRF) and STABILITY.md (the verdicts).
+
+| file | what |
+|---|---|
+| SRF.md | the SRF attribution at the 80.8 nH code and the sizing variants (srf_*) |
+| STABILITY.md | vT2's verdicts settled by finer methods, the tau / RS2 family (stab_*) |
+| srf_attr.py, srf_devcaps.py | SRF / Leq / Rloss at fixed codes with one modification of the view; BSIM4 operating-point capacitances |
+| srf_run_variant.sh, srf_maps_more.sh, srf_summary.py | a variant (../d/variant.py) with hand edits of its view, maps at six conditions, the table |
+| fine.py, batch.py, points.py, ana.py, summary.py, refit_vdrive.py, modes.py, rows.py, rhpcount.py, zeta.sh | the finer stability methods (dense AC on both benches and solvers, a long transient kick with a matrix pencil), their tables |
+| noise_test.py, cap_check.py | the pole fit on noisy copies of clean data |
+
+## 1. The verdicts: vT2 was stable; the pole fit now refuses a fit short of its tolerance
+Study D's "twin no" for vT2 was the twin's artefact: the voltage-driven bench's port current under KLU
+carries 1e-7..2e-5 relative noise with the wells' pw2dn junctions (the project's find
+`ngspice_pw2dn_transient`), and AAA fitted that noise with Froissart doublets whose residues pass the fixed
+spurious-pole floor.  On today's tree (twin on Sparse, stopped at 1e-9) both methods agree, and a 1 us
+kick with the junctions' near-zero series resistance removed decays at every checked code, its modes
+matching the fit's poles to 3-4 digits (STABILITY.md sections 1-3).  Every variant of the tau / RS2 family
+is stable; RS2 is the element that damps the ~15 MHz floating-capacitor mode into 50 ohm (Re p / |p|
+-0.09..-0.12 at 210 ohm, -0.25..-0.34 at 600 ohm).
+
+Product change from this (stability.fit_verdict, tests/test_stability_noise.py): a fit that stops at its
+support-point cap short of its tolerance gives no verdict (the callers' undecided / not stable), where
+it used to give one; the flow's 760 fits of the CI run of 2026-12-18 all reach their tolerance (largest
+73 support points, on the R+C view's wide sweeps), so no figure moved.  Still open: on noisy data a fit can
+reach its tolerance by interpolating the few large samples and report a spurious right-half-plane pole
+(a false fail, never a false pass in the known-answer tests); the flow's data stay at or below 1e-9.
+
+## 2. The SRF at 80.8 nH: M3's gate, then the port's and g3's wiring
+Effective port capacitance Cp = 1 / (Leq w_srf^2); 1.1 GHz at 80.8 nH needs Cp <= 259 fF.  The committed
+design has 355 fF (tt 1.8 V) / 429 fF (ss 1.62 V).  The largest term is M3's gate capacitance (150-180 fF,
+all of it to v2, which does not follow the port at GHz: cancelling it alone gives 1.24-1.68 GHz), then the
+port's wiring (~68 fF of net, ~85 fF of Cp) and g3's (~88 fF, 57 of it CC3's bottom plate), MPI's drain
+(50-70 fF of Cp), M4's gate overlap, g9, v2, v3 (~20-25 fF each); the p-well junctions < 10 fF each.  In
+vT2 the gyrator's own Leq rises with frequency (80 nH at 100 MHz, 104-151 nH at 500 MHz: the tau / C2
+branch is a resistor above ~130 MHz), which multiplies every fF at the port (SRF.md section 1).
+
+## 3. A sizing that holds the re-centre rows on sch_par: srf_z5
+On vT2 (M6 24 fingers, C1 <= 10 pF, the C2 branch with a series tau / C2 at tau 1.2 ns): band 2 at every
+target; M3 an svt pfet_01v8 72 / 0.18 um, 18 fingers, vg3 0.14 V (gate capacitance 178 -> ~75 fF at nearly
+the same gm); CC3 1 pF; RS2 550 ohm; C2 up to 6 pF; and two hand edits of the view: CC3's bottom-plate
+parasitic scaled to the 1 pF MiM, and a 500 ohm resistor in series with CC3's top plate (hides M3's gate
+from the port at GHz and adds the follower lag the low-end floor needs).  Exact arguments: SRF.md
+section 3.
+
+| sch_par | tt 1.8 | tt 1.62 | ss 1.8 | ss 1.62 | ff 1.8 | ff 1.62 |
+|---|---|---|---|---|---|---|
+| SRF at 80.8 nH, GHz (aim >= 1.1) | 1.487 | 1.299 | 1.335 | **1.102** | 1.625 | 1.461 |
+| floor 39.6 / 60 / 80.8 nH, ohm (aim <= -20) | -45 / -83 / -115 | -64 / -117 / -167 | -83 / -143 / -195 | -113 / -224 / -337 | **-20.5** / -44 / -64 | -31 / -63 / -91 |
+| Rloss high, ohm (>= +10) | 30.6 | 30.2 | 21.5 | 21.2 | 38.0 | 37.7 |
+| Leq change, % (aim <= 8) | 1.7 | 1.0 | 2.1 | 1.7 | 2.2 | 1.3 |
+| Leq min / max, nH | 39.59 / 80.80 | 39.60 / 80.80 | 39.60 / 80.80 | 39.60 / 80.79 | 39.60 / 80.80 | 39.60 / 80.80 |
+| Idd, mA (<= 4) | 3.59 | 3.33 | 3.44 | 3.18 | 3.78 | 3.52 |
+| stable (fit / twin) | yes / yes | yes / yes | yes / yes | yes / yes | yes / yes | yes / yes |
+
+Against the committed design on sch_par (CI run of 2026-12-18): SRF 0.93 / 0.88 / 0.90 / 0.85 / 0.98 / 0.90 GHz,
+Leq min 52.8 / 54.1 / 39.7 / 56.1 / 56.1 / 55.0 nH, Rloss low -17.2 / -17.7 / -6.0 / -21.5 / -14.8 / -14.5 ohm,
+Leq change 8.5 / 7.6 / 13.3 / 5.8 / 11.4 / 10.3 %.
+
+What srf_z5 is not yet: a schematic.  The 500 ohm resistor and the scaled plate are edits of the view; the
+tau / C2 branch models a C2 bank whose every unit carries a series switch sized with the unit (tau = Ron C
+of each unit), a property of the bank issue's switches, not an element of the core; vg3 0.14 V must come
+from the bias block; two rows sit on their aims (ss 1.62 V SRF, ff 1.8 V floor) and vg3 trades one against
+the other (srf_z3, vg3 0.18 V: 1.07 GHz / -23.0 ohm).
+
+## 4. The Monte Carlo on sch_par: the mismatch acts like a trim offset
+Seeds 1..40, tt_mm 1.62 V, continuous C1 / C2 re-solved per seed at the nominal band and trim of the maps'
+60 nH point (mc.py, the flow's rule), both stability methods:
+
+| design (sch_par) | nominal trim, C1, C2 | Rloss / Leq spread at the nominal code (std) | pass of 40 |
+|---|---|---|---|
+| committed (CI run of 2026-12-18) | +1.18 uA, 2.61 pF, 379 fF | 15.5 ohm / 4.9 nH | 27 (13 unstable into 50 ohm) |
+| committed, maps' margin target -25 ohm (mg25) | +4.50 uA, 2.72 pF, 414 fF | | 35 (Leq change at tt 1.62 V 7.6 -> 10.7 %) |
+| vT2 (mc_vT2) | +2.07 uA (band 1), 2.87 pF, 559 fF | 25.2 ohm / 11.9 nH | 26 (11 not solved, 3 unstable) |
+| srf_y4 (RS2 550, 500 ohm on CC3, vg3 0.25 V) | -5.72 uA, 6.19 pF, 2.10 pF | 20.5 ohm / 22.2 nH | 25 |
+| srf_z5 | -6.69 uA, 6.18 pF, 1.86 pF | 20.0 ohm / 20.0 nH | 24 (14 unstable into 50 ohm, 2 not solved) |
+| srf_z5, nominal trim -6 / -3 / +3 / +6 / +9 / +12 uA | | | 13 / 17 / 31 / 33 / 36 / 37 |
+
+(mg25, mc_vT2: analysis/attempts/mc_yield.md; the srf_z5 trim steps: the MC run on a copy of the maps
+json with the 60 nH point's trim shifted, its no-mismatch self-check then failing by construction at
++-6 uA and beyond, the seed verdicts read from its log.)
+
+Every unstable seed is the floating-capacitor mode into 50 ohm (10-20 MHz).  The maps choose the flat trim
+(Leq put over the C2 span) and raise it only until min Re Zin >= -40 ohm; on sch_par that trim sits where
+min Re Zin falls ~7 ohm per uA (schematic ~2), and the mismatch moves each seed like a trim offset of sigma
+~2.5 uA.  A higher trim buys yield with flatness: on the committed sizes 35 of 40 at 10.7 % Leq change,
+on srf_z5 (1.0 % at tt 1.62 V) 37 of 40 at +12 uA -- srf_z5 has the flatness to spend, which is the
+next step (its maps with a margin target that holds 2 sigma of trim; section 5).
+
+## 5. What is left for issue 12
+- Re-run srf_z5's maps with the margin rule moved from "min Re Zin >= -40 ohm at the nominal trim" to a
+  margin that holds at the nominal trim minus ~2 sigma of the mismatch's trim offset (~5 uA), then its MC,
+  then the six-condition rows (their Leq change has 6 points of room).  First runs of the margin target
+  alone: below.
+- Make srf_z5 a schematic: the CC3 series resistor as a res_high_po element, CC3 1 pF, M3 svt, RS2 550 ohm,
+  the band-2-only code plan, vg3 from the bias emulation, and the C2 branch's tau as the bank's switch
+  resistance (the banks issue), then the schematic's own maps and MC, and the sch_par model of the new
+  sizes (the CC3 plate scaled by the model, not by hand).
+- The layout that the model assumes (the next issue): short port and g3 routes (the last ~0.07 GHz at
+  ss 1.62 V), strapped common-gate sources.
