@@ -89,6 +89,13 @@ Seeds 1..40, tt_mm 1.62 V, continuous C1 / C2 re-solved per seed at the nominal 
 | srf_y4 (RS2 550, 500 ohm on CC3, vg3 0.25 V) | -5.72 uA, 6.19 pF, 2.10 pF | 20.5 ohm / 22.2 nH | 25 |
 | srf_z5 | -6.69 uA, 6.18 pF, 1.86 pF | 20.0 ohm / 20.0 nH | 24 (14 unstable into 50 ohm, 2 not solved) |
 | srf_z5, nominal trim -6 / -3 / +3 / +6 / +9 / +12 uA | | | 13 / 17 / 31 / 33 / 36 / 37 |
+| srf_z5, maps' margin target -25 / -20 / -15 / -10 / -8 ohm (z5m25 .. z5m08) | -3.48 / -2.05 / -0.39 / +1.48 / +3.45 uA | ~20 ohm / ~21 nH | 31 / 31 / 33 / 36 / **37** |
+
+The margin runs (copies of srf_z5 with mapsolve.MARGIN_MIN_RE_OHM edited in the copy, maps at tt 1.62 V, then the
+MC): the Leq change at tt 1.62 V goes 1.0 (-40 ohm) -> 1.3 / 1.8 / 2.4 / 3.2 / 3.9 % (-25 .. -8 ohm); at -5 ohm the
+scan never reaches the target (the curve's top is ~-2 ohm) and the point stays unstable.  At -8 ohm the three
+failing seeds are 21, 23 and 39, unstable into 50 ohm at every trim tried (-6..+12 uA): their mismatch moves
+C1 at the solution from 6.5 to 3.8-5.0 pF, where the mode has less damping at this trim.
 
 (mg25, mc_vT2: analysis/attempts/mc_yield.md; the srf_z5 trim steps: the MC run on a copy of the maps
 json with the 60 nH point's trim shifted, its no-mismatch self-check then failing by construction at
@@ -112,3 +119,29 @@ next step (its maps with a margin target that holds 2 sigma of trim; section 5).
   sizes (the CC3 plate scaled by the model, not by hand).
 - The layout that the model assumes (the next issue): short port and g3 routes (the last ~0.07 GHz at
   ss 1.62 V), strapped common-gate sources.
+
+## 6. The impedance level (issue 12, item 2): kept, and why
+The figures (the committed design; parasitics.md of the flow's `make schpar`, CI run of 2026-12-18; gm at the
+60 nH code, tt 1.8 V, analysis/parasitics/eq45_rs.py):
+
+| figure | landed layout | strapped model (sch_par) | aim |
+|---|---|---|---|
+| gm2 x Rs(M2 source) | 7.18 mS x 2.33 ohm = 0.017 | x 1.15 ohm = 0.008 | <= 0.05 |
+| gm5 x Rs(M5 source) | 8.16 mS x 7.15 ohm = 0.058 | x 4.28 ohm = 0.035 | <= 0.05 |
+| v1 (C1's bottom node): parasitic C / C1 | 148 fF / 1.9-6.2 pF = 2.4-7.8 % | same C | <= 2 % |
+| v3 (C2's node through RS2): parasitic C / C2 | 118 fF / 0.33-2.1 pF = 6-36 % | same C | <= 2 % |
+| g1, g6 (coupling dividers): parasitic C / CC | 21 / 27 fF / 5 pF = 0.4 / 0.5 % | same | <= 2 % |
+| g3, g9 (coupling dividers) | 89 / 80 fF / 5 pF = 1.8 / 1.6 % | same | <= 2 % |
+
+(Parasitic C per net without the 215 fF that Magic extracts inside each 5 pF MiM, the project's find
+`magic_mim_overlap`.)  Hand analysis (eqs. 4 and 5 with the source resistance, eq45_rs.py): the loop error is
+eps = gm2 Rs2 + gm5 Rs5, and scaling the core's impedance does not move it -- widths and currents x k give
+gm x k and, with the contacts along the width, Rs / k.  What scaling moves: C1 and C2 for the same Leq and Rloss
+go as k^2 (Leq = C1 (gm2 + gm3 + 2 gm5) / (2 gm2 gm3 gm4) ~ C1 / k^2), a node's device capacitance as k and its
+wiring as 1, so the shares fall as 1/k..1/k^2; the port's capacitance goes as k (SRF ~ 1/sqrt(Leq Cp) falls);
+Idd goes as k.  The committed level draws 3.3-3.9 mA on sch_par (3.92 mA at ff 1.8 V) against the 4 mA row, so
+k > 1 is closed, and k < 1 raises every share and lowers the Rloss floor (the negative reach goes as C1 / C2 at a
+fixed trim).  The level is therefore kept (k = 1): gm x Rs is brought under 0.05 by the drawing style (strapped
+sources, several landings: the model's 0.008 / 0.035), not by scaling; v1's and v3's shares stay above 2 %
+(v3's largest term is CC1's bottom plate, placed on v3 on purpose: issue 7) and are carried by the sizing
+instead: srf_z5's C1 at 60 nH is 6.2-6.5 pF (v1 share ~2.3 %) and its C2 0.8-2 pF at Rloss 0 (v3 ~6-15 %).
