@@ -120,6 +120,11 @@ def main(argv=None):
     code = "\n".join(D.code_lines(c1=a.c1, c2=a.c2, trim=a.trim, band=a.band, netlist=view) + a.extra)
     idd = "\n".join(D.idd_lines("IDD"))
     f1, f2 = a.dense.split(",")
+
+    def sweeps(stem):
+        """The wide and the dense AC sweep of one termination -> STEM.txt, STEMd.txt."""
+        return (f"ac dec {a.npd} 1e4 1e10\n{wr(stem + '.txt', NODES)}\ndestroy all\n"
+                f"ac dec {a.npd_dense} {f1} {f2}\n{wr(stem + 'd.txt', NODES)}\ndestroy all")
     if a.bench == "ac":
         deck = f"""* study E ac bench {a.cond} band {a.band} trim {a.trim} c1 {a.c1} c2 {a.c2}
 {hdr}
@@ -136,19 +141,9 @@ op
 {idd}
 print v(in) v(xdut.v1) v(xdut.v2) v(xdut.xactive.v3__m9_d) v(xdut.xactive.v4__m6_d)
 destroy all
-ac dec {a.npd} 1e4 1e10
-{wr('zo.txt', NODES)}
-destroy all
-ac dec {a.npd_dense} {f1} {f2}
-{wr('zod.txt', NODES)}
-destroy all
+{sweeps('zo')}
 alter rload = 50
-ac dec {a.npd} 1e4 1e10
-{wr('z50.txt', NODES)}
-destroy all
-ac dec {a.npd_dense} {f1} {f2}
-{wr('z50d.txt', NODES)}
-destroy all
+{sweeps('z50')}
 alter rload = 1e12
 alter iac ac = 0
 alter vdrv ac = 1

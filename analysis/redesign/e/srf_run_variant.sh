@@ -22,14 +22,4 @@ v.write_text(g['apply'](v.read_text(), sys.argv[1]) + f"\n* study E hand edits: 
 print('edited', v, sys.argv[1])
 PY
 fi
-cd $R
-run_stream() {
-  for cond in $(echo $1 | tr ',' ' '); do
-    t=$(echo $cond | tr '/' '_' | tr '.' 'p')
-    PYTHONPATH=. taskset -c 4,5 .venv/bin/python sim/gyrator_core/maps.py --netlist $V --view pex_c --only $cond \
-      --run-root $R/build/maps_sp/$t --figures $R/build/fig_$t.json --out $R/build/maps_$t.json > $R/build/maps_$t.log 2>&1 || true
-  done
-}
-for s in $CONDS; do run_stream $s & done
-wait
-cd $REPO && .venv/bin/python analysis/redesign/e/srf_summary.py $NAME
+exec "$REPO/analysis/redesign/e/srf_maps_more.sh" "$NAME" "$CONDS"
