@@ -8,11 +8,14 @@ SRF at 80.8 nH >= 1.1 GHz, Idd <= 4 mA, stable open and into 50 ohm) together wi
 fitted on the landed layout's extraction), 27 C, continuous codes.  Run folders:
 `build/study_d/<variant>/repo/build/` of the working tree (not committed).
 
-**Result: not met.**  A sizing was found that holds every re-centre row at the six conditions on sch_par
-(srf_z5, below, two rows on their limits), but its Monte Carlo reads 24 of 40; raising its nominal trim
-by 12 uA above the maps' choice gives 37 of 40.  No variant of studies D and E reaches 38 of 40 on
-sch_par.  The committed design is unchanged; what each part measured follows, the details are in
-SRF.md (the SRF) and STABILITY.md (the verdicts).
+**Result: a candidate on sch_par, not yet a design.**  srf_z5 (section 3) holds every re-centre row at the
+six conditions on sch_par (two on their limits) but its Monte Carlo reads 24 of 40.  z6d (section 5: srf_z5
+with RS2 650 ohm, C1 to 12 pF, C2 to 8 pF, and the maps' 50-ohm margin target at -8 ohm instead of -40)
+reads **39 of 40** on sch_par and holds every re-centre row at the six conditions but one: the SRF at
+80.8 nH at ss 1.62 V is 1.096 GHz (aim 1.1, row limit 1.0).  Both are sch_par views with two hand edits and
+the C2 branch of study D's exploration: not a schematic, so the committed design is unchanged and issue 12
+stays open (section 7 lists what adopting z6d takes).  The details are in SRF.md (the SRF) and
+STABILITY.md (the verdicts).
 
 | file | what |
 |---|---|
@@ -22,6 +25,7 @@ SRF.md (the SRF) and STABILITY.md (the verdicts).
 | srf_run_variant.sh, srf_maps_more.sh, srf_summary.py | a variant (../d/variant.py) with hand edits of its view, maps at six conditions, the table |
 | fine.py, batch.py, points.py, ana.py, summary.py, refit_vdrive.py, modes.py, rows.py, rhpcount.py, zeta.sh | the finer stability methods (dense AC on both benches and solvers, a long transient kick with a matrix pencil), their tables |
 | noise_test.py, cap_check.py | the pole fit on noisy copies of clean data |
+| mc_variant.sh, mc_trim.sh | a variant with view edits and a margin target: maps and the Monte Carlo; the MC at a shifted nominal trim |
 
 ## 1. The verdicts: vT2 was stable; the pole fit now refuses a fit short of its tolerance
 Study D's "twin no" for vT2 was the twin's artefact: the voltage-driven bench's port current under KLU
@@ -97,9 +101,10 @@ scan never reaches the target (the curve's top is ~-2 ohm) and the point stays u
 failing seeds are 21, 23 and 39, unstable into 50 ohm at every trim tried (-6..+12 uA): their mismatch moves
 C1 at the solution from 6.5 to 3.8-5.0 pF, where the mode has less damping at this trim.
 
-(mg25, mc_vT2: analysis/attempts/mc_yield.md; the srf_z5 trim steps: the MC run on a copy of the maps
-json with the 60 nH point's trim shifted, its no-mismatch self-check then failing by construction at
-+-6 uA and beyond, the seed verdicts read from its log.)
+(mg25, mc_vT2: analysis/attempts/mc_yield.md; the srf_z5 trim steps: mc_trim.sh, the MC on a copy of the
+maps json with the 60 nH point's trim shifted, its no-mismatch self-check then failing by construction at
++-6 uA and beyond, the seed verdicts read from its log; the margin targets: mc_variant.sh with srf_z5's
+arguments and edits.)
 
 Every unstable seed is the floating-capacitor mode into 50 ohm (10-20 MHz).  The maps choose the flat trim
 (Leq put over the C2 span) and raise it only until min Re Zin >= -40 ohm; on sch_par that trim sits where
@@ -108,17 +113,35 @@ min Re Zin falls ~7 ohm per uA (schematic ~2), and the mismatch moves each seed 
 on srf_z5 (1.0 % at tt 1.62 V) 37 of 40 at +12 uA -- srf_z5 has the flatness to spend, which is the
 next step (its maps with a margin target that holds 2 sigma of trim; section 5).
 
-## 5. What is left for issue 12
-- Re-run srf_z5's maps with the margin rule moved from "min Re Zin >= -40 ohm at the nominal trim" to a
-  margin that holds at the nominal trim minus ~2 sigma of the mismatch's trim offset (~5 uA), then its MC,
-  then the six-condition rows (their Leq change has 6 points of room).  First runs of the margin target
-  alone: below.
-- Make srf_z5 a schematic: the CC3 series resistor as a res_high_po element, CC3 1 pF, M3 svt, RS2 550 ohm,
-  the band-2-only code plan, vg3 from the bias emulation, and the C2 branch's tau as the bank's switch
-  resistance (the banks issue), then the schematic's own maps and MC, and the sch_par model of the new
-  sizes (the CC3 plate scaled by the model, not by hand).
-- The layout that the model assumes (the next issue): short port and g3 routes (the last ~0.07 GHz at
-  ss 1.62 V), strapped common-gate sources.
+## 5. z6d: srf_z5 with more damping, a wider code range and a 50-ohm margin that holds under mismatch
+srf_z5's three seeds that no trim saved (21, 23, 39) sit at C1 3.8-5.0 pF, where RS2 550 ohm damps the
+mode too little; z6a raised RS2 to 650 ohm (C2 to 8 pF for the +10 ohm end it moves up) and lost 80.8 nH at
+the three 1.8 V conditions (C1 at its 10 pF end gave 74.5-78.0 nH); z6d is z6a with C1 to 12 pF.  Both with
+the maps' margin target MARGIN_MIN_RE_OHM = -8 ohm (edited in the copy).  Runs: mc_variant.sh
+(variant.py z6d with srf_z5's arguments but `--set RS2.ohm=650 --set codes.c1_max=12e-12 --set
+codes.c2_max=8e-12`, the same two view edits, the margin target, maps at tt 1.62 V and mc.py there; the
+other conditions by srf_maps_more.sh);
+folders build/study_d/z6d/repo/build/ (fig_<cond>.json, maps_<cond>.json, mc/).
+
+| sch_par, z6d | tt 1.8 | tt 1.62 | ss 1.8 | ss 1.62 | ff 1.8 | ff 1.62 |
+|---|---|---|---|---|---|---|
+| SRF at 80.8 nH, GHz (aim >= 1.1) | 1.489 | 1.299 | 1.336 | **1.096** | 1.628 | 1.462 |
+| floor 39.6 / 60 / 80.8 nH, ohm (aim <= -20) | -54.5 / -95.3 / -131.0 | -76.6 / -145.5 / -199.5 | -98.1 / -164.6 / -231.0 | -147.9 / -284.2 / -420.4 | -23.5 / -49.6 / -71.3 | -34.7 / -70.7 / -101.9 |
+| Rloss high, ohm (>= +10) | +32.2 | +30.7 | +21.3 | +17.0 | +39.6 | +39.4 |
+| Leq change, % (aim <= 8) | 1.69 | 4.41 | 1.11 | 1.02 | 2.18 | 1.03 |
+| Leq min / max, nH | 39.60 / 80.80 | 39.60 / 80.80 | 39.60 / 80.80 | 39.60 / 80.79 | 39.60 / 80.80 | 39.60 / 80.80 |
+| Idd, mA (<= 4) | 3.59 | 3.35 | 3.45 | 3.18 | 3.78 | 3.52 |
+| stable (fit / twin) | yes / yes | yes / yes | yes / yes | yes / **no** | yes / yes | yes / yes |
+| Monte Carlo, tt_mm 1.62 V, seeds 1..40 | | **39 of 40** | | | | |
+
+(z6a, C1 to 10 pF: the same Monte Carlo, 39 of 40.)  The one disagreement, ss 1.62 V at the 39.6 nH +10 ohm
+point (band 2, trim +23.64 uA, C1 4.580 pF, C2 2.493 pF): the twin's fit put a pole at 1.085 GHz with
+Re p / |p| = +0.62, the current-driven fit none.  Settled by study E's finer methods at that code
+(analysis/redesign/e/fine.py and ana.py, folders build/study_e_z6d/hi_ac, hi_tran): on Sparse data (the
+two benches agree to 3e-10 median, 2.4e-8 worst) every fit at 1e-10 and 1e-9, open and into 50 ohm, is
+stable; the 1 us kick (junctions without their series resistance) decays open (7.71 MHz, Re p / |p|
+-0.345) and into 50 ohm (8.71 MHz, -0.140, the fit's 8.72 MHz -0.140).  The twin's pole is the artefact of
+section 1; the maps' rule still counts that condition "not stable" (undecided), as it must.
 
 ## 6. The impedance level (issue 12, item 2): kept, and why
 The figures (the committed design; parasitics.md of the flow's `make schpar`, CI run of 2026-12-18; gm at the
@@ -145,3 +168,18 @@ fixed trim).  The level is therefore kept (k = 1): gm x Rs is brought under 0.05
 sources, several landings: the model's 0.008 / 0.035), not by scaling; v1's and v3's shares stay above 2 %
 (v3's largest term is CC1's bottom plate, placed on v3 on purpose: issue 7) and are carried by the sizing
 instead: srf_z5's C1 at 60 nH is 6.2-6.5 pF (v1 share ~2.3 %) and its C2 0.8-2 pF at Rloss 0 (v3 ~6-15 %).
+
+## 7. What is left for issue 12: adopting z6d
+- The schematic: CC3 1 pF with a 500 ohm res_high_po element in series on its port side (a net of its own),
+  M3 svt 72 / 0.18 um, 18 fingers, vg3 0.14 V in the bias emulation, M6 24 fingers, RS2 650 ohm, the code
+  plan band 2 only, C1 to 12 pF, C2 to 8 pF; the C2 branch's tau / C2 as the C2 bank's switch resistance
+  (each unit's switch sized with the unit: a model element of the bank until the banks issue draws it);
+  then its own maps, MC and symbol, the hand model (analysis/core_model.py) and the benches following.
+- The maps' 50-ohm margin target from -40 to -8 ohm (mapsolve.MARGIN_MIN_RE_OHM), for every view: the trim
+  then sits where the mismatch's trim-like offset (sigma ~2.5 uA) keeps the mode damped; its cost is Leq
+  flatness (z6d: 1.0-4.4 % against the 8 % aim).
+- The sch_par model of the new sizes (CC3's plate scaled by pgflow/parasitics.py, not by hand) and the
+  layout trailing it (pinned to the landed design until the next issue redraws it).
+- The SRF at ss 1.62 V (1.096 GHz): the port's and g3's wiring and MPI's drain are what is left
+  (SRF.md section 3); the next layout's short port / g3 routes are the lever.
+
