@@ -7,8 +7,10 @@ schematic's codes, tt 1.8 V, the rebuilt R+C view reads 43.8 / 67.4 / 90.9 nH, +
 ohm, SRF 1.41 / 1.12 / 1.01 GHz where Magic's read 44.3 / 68.1 / 95.5 nH, +28.9 / +43.7 / +40.5 ohm,
 0.76 / 0.63 / 0.54 GHz (analysis/redesign/d/README.md, section 1).  The re-sizing against the
 parasitics (sch_par, the model of pgflow/parasitics.py in the target drawing style) and every variant
-tried, with the figure each reached on sch_par, are in analysis/redesign/d/README.md; the row files
-below carry the issue-12 attempts per row.
+tried, with the figure each reached on sch_par, are in analysis/redesign/d/README.md and (the SRF, the
+stability verdicts, the Monte Carlo on sch_par) analysis/redesign/e/README.md; the row files below carry
+the issue-12 attempts per row.  Best on sch_par so far (study E's z6d, a view with two hand edits, not yet a
+schematic): every re-centre row at the six conditions but the ss 1.62 V SRF (1.096 GHz), 39 of 40 seeds.
 
 One file per spec row that the post-layout views (figures.json `pex_c`, `pex_rc`; `make layout
 postmaps`) miss although the schematic meets it.  Each records what was tried in the layout (and,

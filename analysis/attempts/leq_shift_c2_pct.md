@@ -29,3 +29,7 @@ rather than through 5 pF / 200 kohm.
   C1-independent Leq of ~40 nH, so 39.6 nH sits at small C1 where the -10 ohm end is out of reach).
 - vT2 (C2 branch + 1.2 ns / C2): 2.1-3.9 % at all six conditions on sch_par; 19-43 % on the plain
   schematic at tt / ss.
+
+- Study E (analysis/redesign/e/README.md): the Leq change over the -10..+10 ohm span on sch_par, worst of
+  six conditions: committed 13.3 % (ss 1.8 V); vT2 3.9 %; srf_z5 2.2 %; z6d 4.4 % (tt 1.62 V: the margin
+  target -8 ohm raises the trim off the flat one; 1.0-2.2 % elsewhere).

@@ -266,3 +266,7 @@ the mismatch spreads Rloss at the nominal code by 25.2 ohm (committed sch_par: 1
 with |Rloss| <= 2 ohm at 60 nH +- 5 % (the re-solve stops at Rloss +3..+25 ohm with C2 at 15-170 fF: the branch's
 R = tau / C2 takes C2's lever away at small C2, so the floor moves up with the seed), and 3 solved seeds are
 unstable into 50 ohm.  The deeper floor of vT2 at its nominal code is not a floor under mismatch.
+
+**Study E's candidates on sch_par** (analysis/redesign/e/README.md, section 4-5): srf_z5 24 of 40 at the maps'
+margin target (-40 ohm), 31 / 31 / 33 / 36 / 37 at -25 / -20 / -15 / -10 / -8 ohm; z6d (RS2 650 ohm, C1 to
+12 pF, C2 to 8 pF, target -8 ohm) **39 of 40**.

@@ -54,3 +54,8 @@ resistance in it).
   <= 8 %): analysis/redesign/d/README.md, section 4 -- the committed sizes reach no 39.6 nH line at any
   condition; the tau / C2 branch (vT2) reaches -20.6 ohm at ff 1.8 V and deeper elsewhere, at the cost
   of the SRF and the stability margin.
+
+- Study E (analysis/redesign/e/README.md): the floor at the smallest C2 on sch_par, worst of the three
+  targets and six conditions: committed design -6.0 ohm (ss 1.8 V, 39.6 nH; the 40 nH target's span not
+  reached there); vT2 -18.2 (ff 1.8 V, 39.6 nH); srf_z5 -20.5; z6d -23.5 ohm (ff 1.8 V, 39.6 nH), -34.7 ..
+  -420 elsewhere.

@@ -23,3 +23,11 @@ trim a few fF off the port; it cannot give back 0.25 GHz: the core needs SRF mar
   "sch_par" (the flow's schpar-maps step).  The variant that meets every Leq and Rloss row on sch_par
   (vT2: C2 branch + 1.2 ns / C2, C1 up to 10 pF) reads 0.75-0.89 GHz: the branch is a resistor between
   v2 and v3 above ~130 MHz (analysis/redesign/d/README.md, section 4).
+
+- Study E (analysis/redesign/e/README.md and SRF.md): the effective port capacitance at the 80.8 nH code is
+  355 fF (tt 1.8 V) / 429 fF (ss 1.62 V) on the committed sch_par against 259 fF for 1.1 GHz; M3's gate
+  (150-180 fF, to v2) is the largest term, then the port's and g3's wiring, MPI's drain, M4's overlap.
+  Iterations on sch_par (SRF at 80.8 nH, worst of six conditions): vT2 0.74; M3 60 um lvt 0.77 (tt 1.62 V);
+  band 2 only 0.79 (ss 1.62 V); M3 svt 72/0.18 0.88; + CC3 1 pF 0.95; + MPI halved 1.03 (other rows lost);
+  + 500 ohm in series with CC3, RS2 550 ohm, vg3 0.14 V (srf_z5) 1.102; + RS2 650 ohm, C1 to 12 pF, C2 to
+  8 pF, margin target -8 ohm (z6d) 1.096 GHz at ss 1.62 V, 1.30-1.63 GHz elsewhere.
