@@ -8,8 +8,10 @@ without C1/C2) is drawn, DRC-clean on both decks and LVS-clean, and extracted; t
 not yet hold the rows (analysis/attempts/).  Issue 12 added the parasitic-annotated views (`sch_par_x`
 of the layout as drawn, checked against R+C; `sch_par`, a model of the parasitics for any sizing in
 the next layout's drawing style) and the study that re-sizes against them
-(`analysis/redesign/d/README.md`); the committed sizes are still study C's: no sizing tried so far
-holds every row on `sch_par`.
+(`analysis/redesign/d/README.md`, `analysis/redesign/e/README.md`); the committed sizes are still study
+C's.  The best sizing found on `sch_par` (study E's z6d, a view with two hand edits, not yet a schematic)
+holds every re-centre row of issue 12 at the six conditions but the ss 1.62 V SRF (1.096 GHz against the
+1.1 GHz aim) and passes 39 of 40 Monte Carlo seeds there; adopting it is issue 12's next step.
 
 ```sh
 make        # set-up (.venv + requirements.txt), the kit check, and the main job: hand analysis,
@@ -138,7 +140,11 @@ junctions):
 The re-sizing study (issue 12) is `analysis/redesign/d/README.md`: where the parasitics act (one net's
 or one terminal's resistance at a time), eqs. 4 and 5 with the common-gate source resistance
 (`analysis/parasitics/eq45_rs.py`), what each sizing variant reached on `sch_par` (`reach.py`,
-`variant.py`), and why the next step is the C2 bank's switches.
+`variant.py`), and why the next step is the C2 bank's switches.  Study E
+(`analysis/redesign/e/README.md`) follows it: where the SRF at 80.8 nH goes (M3's gate, the port's and
+g3's wiring), the stability verdicts settled by finer methods (a dense AC fit on both benches and a 1 us
+kick with the junctions' series resistance removed), the Monte Carlo on `sch_par` against the trim (the
+mismatch acts like a trim offset of sigma ~2.5 uA), and the impedance level kept, with the reason.
 
 ## Benches and methods (schematic, tt/ss/ff x 1.8/1.62 V, 27 C)
 
