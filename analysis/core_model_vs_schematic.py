@@ -84,7 +84,8 @@ STRUCTURE_REL_LIMIT = 0.01           # the network at the schematic's own admitt
 FIGURE_KEY = "model_vs_schematic_pct"  # figures.json schematic/<corner>/<supply>/<key>: spec row model_agreement_pct
 GRID_FIGURE_KEY = "model_vs_schematic_grid_pct"   # the grid's worst (reported beside it, no spec row)
 FIT_NPD, FIT_F0, FIT_F1 = 40, 1e4, 1e10
-FIT_MAX_RESIDUAL = 1e-4              # AAA's relative residual on the samples (stability.fit_verdict's own gate)
+FIT_MAX_RESIDUAL = 1e-4              # AAA's relative residual on the samples (the gate stability.fit_verdict had
+                                     # before it refused every fit short of its own tolerance)
 OP_PARAMS = ("gm", "gds", "gmbs", "id", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css",
              "csb", "cbg", "cbd", "cbs", "cbb", "capbd", "capbs", "cgso", "cgdo", "cgbo")
 TERMS = ("g", "d", "s", "b")

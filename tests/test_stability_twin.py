@@ -75,8 +75,8 @@ def test_twin_reads_the_known_answers_through_its_noise(name):
 
 
 def test_twin_tolerance_is_the_twins_only():
-    """The current-driven fit keeps AAA_TOL; the twin's is looser, and both stay far below the
-    residual at which a fit is refused (1e-4)."""
+    """The current-driven fit keeps AAA_TOL; the twin's is looser (a fit that does not reach its own
+    tolerance is refused: tests/test_stability_noise.py)."""
     import inspect
     assert inspect.signature(S.fit_verdict).parameters["tol"].default == S.AAA_TOL
     assert inspect.signature(mc.stability_of).parameters["tol"].default == S.AAA_TOL
