@@ -143,6 +143,16 @@ stable; the 1 us kick (junctions without their series resistance) decays open (7
 -0.345) and into 50 ohm (8.71 MHz, -0.140, the fit's 8.72 MHz -0.140).  The twin's pole is the artefact of
 section 1; the maps' rule still counts that condition "not stable" (undecided), as it must.
 
+**z6d without its parasitics.**  The same sizing on the plain schematic (the copy's schematic netlist with the
+500 ohm on CC3 and the tau / C2 branch written in, `maps.py --view schematic`, folder
+build/study_d/z6d/repo/build/maps_sch_*): ff 1.62 V Leq change 13.95 %, SRF 2.58 GHz; ff 1.8 V 80.8 nH not
+reached (76.1 nH), change 14.4 %; tt 1.8 V Leq max 77.1 nH, change 1.4 %, **unstable**; ss 1.8 V Leq max
+36.6 nH, change 130 %, unstable, the kick landing in the second DC state (1.99 against 3.45 mA); tt 1.62 V
+no operating point at the map's seed; ss 1.62 V the second DC state (1.35 against 3.19 mA).  So z6d is
+centred on the layout's resistance and capacitance and is no schematic-level design: a schematic of it
+has to carry the parasitics it relies on as drawn elements (or the layout must hold them), and the second
+DC state at ss 1.62 V is a start-up question for the bias (the brief's start-up bench).
+
 ## 6. The impedance level (issue 12, item 2): kept, and why
 The figures (the committed design; parasitics.md of the flow's `make schpar`, CI run of 2026-12-18; gm at the
 60 nH code, tt 1.8 V, analysis/parasitics/eq45_rs.py):
@@ -169,7 +179,7 @@ sources, several landings: the model's 0.008 / 0.035), not by scaling; v1's and 
 (v3's largest term is CC1's bottom plate, placed on v3 on purpose: issue 7) and are carried by the sizing
 instead: srf_z5's C1 at 60 nH is 6.2-6.5 pF (v1 share ~2.3 %) and its C2 0.8-2 pF at Rloss 0 (v3 ~6-15 %).
 
-## 7. What is left for issue 12: adopting z6d
+## 7. What is left for issue 12: adopting z6d (or re-centring it so that its schematic holds too)
 - The schematic: CC3 1 pF with a 500 ohm res_high_po element in series on its port side (a net of its own),
   M3 svt 72 / 0.18 um, 18 fingers, vg3 0.14 V in the bias emulation, M6 24 fingers, RS2 650 ohm, the code
   plan band 2 only, C1 to 12 pF, C2 to 8 pF; the C2 branch's tau / C2 as the C2 bank's switch resistance
