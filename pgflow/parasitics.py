@@ -38,8 +38,10 @@ What it predicts, and from what:
    (the route part floored at ROUTE_FLOOR_OHM), then Kron-reduces omega' to a network (schpar.kron).
    With the landed style and the landed sizes it returns the extraction's networks exactly.
 
-3. The capacitance between nets: the landed extraction's, per net pair (the routes and the MiM
-   plates do not move with a FET's width; a FET's own capacitance is in its model).
+3. The capacitance between nets: the landed extraction's, per net pair (the routes do not move with a
+   FET's width; a FET's own capacitance is in its model), except the MiMs' plates: a MiM resized (or
+   moved to other nets) has its plate terms re-made at its new size (MIM_PLATE, rescale_mims; the
+   kit's MiM model carries none of them).
 
 4. The p-well junctions (diode_pw2dn, pgflow/postlayout.py): each isolated device's hole scaled with
    its diffusion footprint (area with footprint, perimeter with its square root).
@@ -104,8 +106,61 @@ PORT = "in"
 RAILS = ("vss", "vdd")
 
 
+#: the plate parasitics of a cap_mim_m3_1 as Magic extracts them (C-only, sky130A.tech's nominal values) for
+#: layout/primitives.py's mim_cap, fitted on its extraction alone at capm 10, 22.21 and 49.85 um square
+#: (analysis/parasitics/mim_plate.py, 2026-12-18; residuals < 0.04 fF): (aF per um2, aF per um) of
+#:   bottom_vss  the met3 bottom plate (capm + MIM_ENC_UM on every side) to the substrate
+#:   top_vss     the met4 top plate and its tab to the substrate (perimeter only)
+#:   top_bottom  met4 over met3 beside the MiM device (the spec's find magic_mim_overlap), per capm area and
+#:               perimeter
+#: The kit's MiM model carries none of them: a MiM resized by a design keeps the landed routes' capacitance
+#: and gets these at its new size (rescale_mims).
+MIM_PLATE = {"bottom_vss": (12.18, 74.76), "top_vss": (0.0, 39.29), "top_bottom": (84.02, 29.78)}
+MIM_ENC_UM = 0.14            # the bottom plate's enclosure of capm (layout/primitives.py RULES m3_capm_enc)
+#: a landed net pair may hold less than the plate model takes out of it by this much (rounding); more: an error
+MIM_SLACK_F = 0.5e-15
+
+
 class ModelError(ValueError):
     """The design, the style or the landed parasitics do not give a model."""
+
+
+def mim_plate_caps(w: float, l: float) -> dict:
+    """{"bottom_vss", "top_vss", "top_bottom": F} of one MiM of capm w x l um (MIM_PLATE)."""
+    bw, bl = w + 2 * MIM_ENC_UM, l + 2 * MIM_ENC_UM
+    geo = {"bottom_vss": (bw * bl, 2 * (bw + bl)), "top_vss": (bw * bl, 2 * (bw + bl)),
+           "top_bottom": (w * l, 2 * (w + l))}
+    return {k: (MIM_PLATE[k][0] * a + MIM_PLATE[k][1] * p) * 1e-18 for k, (a, p) in geo.items()}
+
+
+def _mim_pairs(c, substrate: str) -> dict:
+    return {"bottom_vss": tuple(sorted((c.bottom, substrate))), "top_vss": tuple(sorted((c.top, substrate))),
+            "top_bottom": tuple(sorted((c.top, c.bottom)))}
+
+
+def rescale_mims(caps: dict, design: Design, landed_design: Design, substrate: str = "vss") -> dict:
+    """The landed net-pair capacitance `caps` ({(a, b) sorted: F}) turned into `design`'s: every MiM of the
+    cell whose size or nets differ from the landed design's MiM of the same name has its plate terms
+    (mim_plate_caps) taken out at its landed size and nets and put in at its new ones; a MiM only in the
+    landed design is taken out, one only in `design` put in.  A pair that would go below zero by more than
+    MIM_SLACK_F (the landed extraction holds less than the plate) is a ModelError.  Returns a new dict."""
+    out = dict(caps)
+    old, new = landed_design.caps, design.caps
+    for name in sorted(set(old) | set(new)):
+        a, b = old.get(name), new.get(name)
+        if a is not None and b is not None and (a.w, a.l, a.top, a.bottom) == (b.w, b.l, b.top, b.bottom):
+            continue
+        for cap, sign in ((a, -1.0), (b, +1.0)):
+            if cap is None:
+                continue
+            plate = mim_plate_caps(cap.w, cap.l)
+            for term, pair in _mim_pairs(cap, substrate).items():
+                out[pair] = out.get(pair, 0.0) + sign * plate[term]
+    for pair, v in out.items():
+        if v < -MIM_SLACK_F:
+            raise ModelError(f"net pair {pair}: the landed extraction holds {caps.get(pair, 0.0) * 1e15:.2f} fF, "
+                             f"less than the MiM plate terms the model takes out of it")
+    return {k: max(v, 0.0) for k, v in out.items() if v > 0.0 or k in caps}
 
 
 def _rules() -> dict:
@@ -306,7 +361,7 @@ def model_junctions(design: Design, landed_design: Design, layout_json: Path, ne
 def model(design: Design, style: str, landed: S.Parasitics, landed_design: Design, layout_json: Path):
     """(device lines, Parasitics, junctions) of `design` drawn in `style` (module docstring)."""
     nets, alphas = model_nets(design, style, landed, landed_design)
-    par = S.Parasitics(nets=nets, caps=copy.deepcopy(landed.caps),
+    par = S.Parasitics(nets=nets, caps=rescale_mims(copy.deepcopy(landed.caps), design, landed_design),
                        source=dict(model="pgflow/parasitics.py", style=style, rc=landed.source.get("rc"),
                                    c=landed.source.get("c"), alpha=alphas))
     return device_lines(design), par, model_junctions(design, landed_design, layout_json, par.nets)

@@ -75,6 +75,12 @@ Against the committed design on sch_par (CI run of 2026-12-18): SRF 0.93 / 0.88 
 Leq min 52.8 / 54.1 / 39.7 / 56.1 / 56.1 / 55.0 nH, Rloss low -17.2 / -17.7 / -6.0 / -21.5 / -14.8 / -14.5 ohm,
 Leq change 8.5 / 7.6 / 13.3 / 5.8 / 11.4 / 10.3 %.
 
+(Since this study pgflow/parasitics.py re-makes a resized MiM's plate terms itself (MIM_PLATE, fitted on
+Magic extractions of the mim_cap primitive alone, analysis/parasitics/mim_plate.py): a variant view made now
+must not get the `ccs` hand edit on top.  For CC3 5 -> 1 pF the model takes 32.7 fF off g3-vss, 4.5 fF off
+in-vss and leaves 44.1 fF in-g3, where the hand edit took 43.1 fF off g3-vss (a 57 fF plate assumed) and left
+43 fF; so srf_z5 / z6d re-made with the model carry ~10 fF more on g3 than the figures below.)
+
 What srf_z5 is not yet: a schematic.  The 500 ohm resistor and the scaled plate are edits of the view; the
 tau / C2 branch models a C2 bank whose every unit carries a series switch sized with the unit (tau = Ron C
 of each unit), a property of the bank issue's switches, not an element of the core; vg3 0.14 V must come
