@@ -150,7 +150,7 @@ floor = Rloss at C2 min at each target's final code (inv r_min), top = at C2 max
 | ff 1.8 V | 39.59 / 80.80 | -18.17 / +39.46 | **-18.2** / -28.8 / -51.2 | 2.14 | 0.89 | 3.86 | True (True / True) |
 | ff 1.62 V | 39.60 / 80.79 | -20.92 / +43.80 | -20.9 / -35.5 / -63.9 | 3.87 | 0.84 | 3.59 | True (True / True) |
 
-So vT2's only failing spec row on sch_par is the SRF (0.74-0.89 GHz against 1.0; another worker's study).
+So vT2's only failing spec row on sch_par is the SRF (0.74-0.89 GHz against 1.0; SRF.md's study).
 Against issue 12's aim (floor <= -20 ohm at every target) the maps' own 39.6 nH code at ff 1.8 V has -18.2 ohm
 (study D's reach.py found a line with -20.6 there: the maps choose the flat-trim code, not the deepest one).
 
@@ -254,7 +254,7 @@ NAME <args> --maps ss/1.62,ff/1.8` (the two conditions that bind: ss 1.62 V has 
 weakest floor), folders `build/study_d/<NAME>/repo/build/maps_<cond>.json`; modes by `analysis/redesign/e/zeta.sh
 NAME` (`build/study_e_stab/zeta/<NAME>/`), table by `analysis/redesign/e/rows.py`.  "rows": floor <= -20 ohm at
 all three targets at the maps' final codes, Rloss +10 reached, Leq change <= 8 %, Idd <= 4 mA, Leq 40 / 80 nH
-reached.  SRF shown for the other worker's study; it fails (< 1.0 GHz) everywhere here.
+reached.  SRF shown for SRF.md's study; it fails (< 1.0 GHz) everywhere here.
 
 Variants (all: M6 24 fingers, C1 <= 10 pF, C2 <= 4 pF, the C2 branch with R = tau / C2; stab_vT2 = study D's vT2):
 
