@@ -155,9 +155,18 @@ build/study_d/z6d/repo/build/maps_sch_*): ff 1.62 V Leq change 13.95 %, SRF 2.58
 reached (76.1 nH), change 14.4 %; tt 1.8 V Leq max 77.1 nH, change 1.4 %, **unstable**; ss 1.8 V Leq max
 36.6 nH, change 130 %, unstable, the kick landing in the second DC state (1.99 against 3.45 mA); tt 1.62 V
 no operating point at the map's seed; ss 1.62 V the second DC state (1.35 against 3.19 mA).  So z6d is
-centred on the layout's resistance and capacitance and is no schematic-level design: a schematic of it
-has to carry the parasitics it relies on as drawn elements (or the layout must hold them), and the second
-DC state at ss 1.62 V is a start-up question for the bias (the brief's start-up bench).
+centred on the layout's resistance and capacitance and is no schematic-level design.  SCHEMATIC.md takes it
+apart: the two "DC" failures are not second DC states (tt 1.62 V: the operating point exists, 3.31 mA,
+every device saturated, but the maps seed the band-2 solve from a band-1 one and refuse the gmin fallback's
+warning; ss 1.62 V: the 1.35 mA is a snapshot of a relaxation oscillation, the large-signal end of the
+~8 MHz floating-capacitor mode); of sch_par's parts, the resistance of net v1 -- on the plain schematic just
+the ~50 ohm between CC6's bottom plate and v1 -- is what damps that mode (it moves the maps' flat trim out
+of the undamped region), and the capacitance (C1's plates, the MiM bottom plates, e, g9) is what gives the
+80.8 nH reach.  Drawn on the plain schematic, a resistor between CC6 and v1 with ~66 / 90 / 54 fF on v2 / e /
+g9 and the MiM plates modelled holds tt 1.8 V at 100-500 ohm, but trades ss (needs >= 500 ohm) against the
+ff 1.8 V floor (needs <= 175 ohm); the same parts drawn into sch_par lift the ss 1.62 V SRF to 1.19-1.30 GHz
+and settle its disputed point, at the cost of the ff 1.8 V floor (-12.8 .. -6.7 ohm).  No single set of
+drawn elements was found that holds tt, ss and ff at 1.8 V on both views.
 
 ## 6. The impedance level (issue 12, item 2): kept, and why
 The figures (the committed design; parasitics.md of the flow's `make schpar`, CI run of 2026-12-18; gm at the
@@ -186,6 +195,10 @@ sources, several landings: the model's 0.008 / 0.035), not by scaling; v1's and 
 instead: srf_z5's C1 at 60 nH is 6.2-6.5 pF (v1 share ~2.3 %) and its C2 0.8-2 pF at Rloss 0 (v3 ~6-15 %).
 
 ## 7. What is left for issue 12: adopting z6d (or re-centring it so that its schematic holds too)
+- Damp the floating-capacitor mode by design rather than by the layout's v1 resistance: SCHEMATIC.md
+  section 8 lists the candidates not yet tried (RS2 raised with wider C1 / C2 ranges, a margin target per
+  corner, vg3 re-centred); the CC6-side resistor alone trades ss against the ff floor.
+- The maps' seeding of a band-2 operating point from a band-1 one (tt 1.62 V on z6d's schematic).
 - The schematic: CC3 1 pF with a 500 ohm res_high_po element in series on its port side (a net of its own),
   M3 svt 72 / 0.18 um, 18 fingers, vg3 0.14 V in the bias emulation, M6 24 fingers, RS2 650 ohm, the code
   plan band 2 only, C1 to 12 pF, C2 to 8 pF; the C2 branch's tau / C2 as the C2 bank's switch resistance
