@@ -109,14 +109,13 @@ RAILS = ("vss", "vdd")
 #: the plate parasitics of a cap_mim_m3_1 as Magic extracts them (C-only, sky130A.tech's nominal values) for
 #: layout/primitives.py's mim_cap, fitted on its extraction alone at capm 10, 22.21 and 49.85 um square
 #: (analysis/parasitics/mim_plate.py, 2026-12-18; residuals < 0.04 fF): (aF per um2, aF per um) of
-#:   bottom_vss  the met3 bottom plate (capm + MIM_ENC_UM on every side) to the substrate
+#:   bottom_vss  the met3 bottom plate (capm + the primitive's m3_capm_enc on every side) to the substrate
 #:   top_vss     the met4 top plate and its tab to the substrate (perimeter only)
 #:   top_bottom  met4 over met3 beside the MiM device (the spec's find magic_mim_overlap), per capm area and
 #:               perimeter
 #: The kit's MiM model carries none of them: a MiM resized by a design keeps the landed routes' capacitance
 #: and gets these at its new size (rescale_mims).
 MIM_PLATE = {"bottom_vss": (12.18, 74.76), "top_vss": (0.0, 39.29), "top_bottom": (84.02, 29.78)}
-MIM_ENC_UM = 0.14            # the bottom plate's enclosure of capm (layout/primitives.py RULES m3_capm_enc)
 #: a landed net pair may hold less than the plate model takes out of it by this much (rounding); more: an error
 MIM_SLACK_F = 0.5e-15
 
@@ -127,7 +126,8 @@ class ModelError(ValueError):
 
 def mim_plate_caps(w: float, l: float) -> dict:
     """{"bottom_vss", "top_vss", "top_bottom": F} of one MiM of capm w x l um (MIM_PLATE)."""
-    bw, bl = w + 2 * MIM_ENC_UM, l + 2 * MIM_ENC_UM
+    enc = _rules()["m3_capm_enc"]          # the bottom plate's enclosure of capm, as the primitive draws it
+    bw, bl = w + 2 * enc, l + 2 * enc
     geo = {"bottom_vss": (bw * bl, 2 * (bw + bl)), "top_vss": (bw * bl, 2 * (bw + bl)),
            "top_bottom": (w * l, 2 * (w + l))}
     return {k: (MIM_PLATE[k][0] * a + MIM_PLATE[k][1] * p) * 1e-18 for k, (a, p) in geo.items()}

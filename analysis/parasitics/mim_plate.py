@@ -53,10 +53,10 @@ def build(w: float, d: Path) -> tuple[Path, str]:
 def caps(spice: Path) -> dict:
     out = {}
     for ln in spice.read_text().splitlines():
-        f = ln.split()
-        if f and f[0][:1] in "Cc" and len(f) >= 4:
-            a, b = sorted((X.net_of(f[1]).lower(), X.net_of(f[2]).lower()))
-            out[(a, b)] = out.get((a, b), 0.0) + X.spice_number(f[3])
+        if ln.startswith(("C", "c")):
+            _, n1, n2, v = X._cap_fields(ln)
+            a, b = sorted((X.net_of(n1), X.net_of(n2)))
+            out[(a, b)] = out.get((a, b), 0.0) + v
     return out
 
 
