@@ -549,6 +549,37 @@ def test_a_seed_in_the_second_dc_state_is_refused(monkeypatch, second, ok):
             c.seed_band(2)
 
 
+@pytest.mark.parametrize("bands", [[1, 2], [2]])
+def test_the_fallback_seed_is_solved_in_the_first_band(monkeypatch, bands):
+    """When the fresh solve at the middle of the trim range fails, the fallback seed (op_default) is
+    the header's default trim IN THE CONDITION'S FIRST BAND, then the middle from there (op_mid): a
+    band-2-only code plan is never seeded from a band-1 operating point (z6d's plain schematic at
+    tt 1.62 V: dynamic gmin failed from the band-1 seed, refused warning).  With bands [1, 2] the
+    fallback is the band-1 default code as before; a first solve that works is the only run."""
+    c = _bare_condition(monkeypatch, [3.3, 3.3, 3.3])
+    c.codes["bands"] = bands
+    runs = []
+    real = maps.ngspice.run
+
+    def run(deck, run_dir, name, **kw):
+        runs.append((name, c._last_code))
+        if name == "op":
+            raise ngspice.NgspiceError("ngspice run 'op' failed")
+        return real(deck, run_dir, name, **kw)
+    c.code = lambda **kw: setattr(c, "_last_code", dict(kw)) or repr(sorted(kw.items()))
+    monkeypatch.setattr(maps.ngspice, "run", run)
+    c.first_seed()
+    mid = c.mid_trim()
+    assert runs == [("op", dict(band=bands[0], trim=mid)), ("op_default", dict(band=bands[0], trim=None)),
+                    ("op_mid", dict(band=bands[0], trim=mid))]
+    assert c.op["code"] == (bands[0], mid)
+    # a first solve that works: one run, no fallback
+    c2 = _bare_condition(monkeypatch, [3.3])
+    c2.codes["bands"] = bands
+    c2.first_seed()
+    assert c2.op["code"] == (bands[0], mid) and c2.stats["runs"] == 1
+
+
 @pytest.mark.parametrize("bands,want", [((2, 1, 1), 40.0), ((2, 2, 1), 60.0), ((1, 1, 1), 60.0),
                                         ((1, 1, 2), 80.0), ((None, 1, 1), 60.0), ((2, None, 2), 40.0)])
 def test_the_seed_after_the_map_sits_in_the_last_band_used(bands, want):

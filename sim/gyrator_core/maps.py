@@ -414,12 +414,17 @@ class Condition:
             return
         # the first seed: the middle of the trim range (at ff 1.8 V a seed at trim 0 left 4888 of
         # the map's 8602 solves in gmin stepping, 158 s; seeded at -30 uA none, 35 s); if that
-        # fresh solve fails, the header's default code first and the middle from there
-        mid = dict(band=self.codes["bands"][0], trim=self.mid_trim())
+        # fresh solve fails, the header's default trim first -- in the condition's first band, not the
+        # header's default band (band 1): a code plan without band 1 (bands [2]) seeded from a band-1
+        # op must move the band path (vbpb, MPIB) and the trim in one solve, which on z6d's plain
+        # schematic at tt 1.62 V failed dynamic gmin stepping ("singular matrix: check node xdut.g9")
+        # -- and the middle from there
+        band = self.codes["bands"][0]
+        mid = dict(band=band, trim=self.mid_trim())
         try:
             self.prepare(**mid)
         except ngspice.NgspiceError:
-            self.prepare(tag="op_default")
+            self.prepare(band=band, tag="op_default")
             self.prepare(**mid, tag="op_mid")
 
     def seed_band(self, band: int) -> None:
