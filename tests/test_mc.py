@@ -74,6 +74,78 @@ def test_seed_gate_leq(sign, frac, ok):
     assert mc.seed_passes(rec(leq=LT + sign * frac * LTOL), CRIT) is ok
 
 
+# the banks' code ranges (a maps.json meta.codes as maps.py writes it; tests/cases/mc_codes_maps.json)
+CODES_CASE = Path(__file__).parent / "cases" / "mc_codes_maps.json"
+
+
+def _codes():
+    return mc.code_ranges(CODES_CASE)
+
+
+def test_code_ranges_are_the_maps_meta_codes():
+    m = json.loads(CODES_CASE.read_text())["meta"]["codes"]
+    assert _codes() == {"c1": (m["c1_min"], m["c1_max"]), "c2": (m["c2_min"], m["c2_max"])}
+
+
+@pytest.mark.parametrize("key", ["c1", "c2"])
+@pytest.mark.parametrize("end", [0, 1])
+@pytest.mark.parametrize("frac,ok", [(1.001, False), (0.999, True), (1.0, True)])
+def test_seed_gate_code_range(key, end, frac, ok):
+    """A seed solved (Leq and Rloss inside the criterion, port stable) at a C1 or C2 the banks cannot make
+    is not solved: just past either end of either range fails, just inside and on the limit pass."""
+    codes = _codes()
+    crit = dict(CRIT, codes=codes)
+    lo, hi = codes[key]
+    inside = {"c1": sum(codes["c1"]) / 2, "c2": sum(codes["c2"]) / 2}
+    # just past the end: below the minimum (end 0) or above the maximum (end 1); just inside: the other way
+    x = (lo / frac) if end == 0 else (hi * frac)
+    r = dict(rec(), **inside)
+    r[key] = x
+    assert mc.seed_solved(r, crit) is ok and mc.seed_passes(r, crit) is ok
+    assert mc.seed_status(r, crit) == ("pass" if ok else "fail")
+    # the other key alone out of range fails too, whatever this one is
+    other = "c2" if key == "c1" else "c1"
+    assert not mc.seed_solved(dict(r, **{other: codes[other][1] * 1.001}), crit)
+
+
+@pytest.mark.parametrize("edit", ["no_meta", "no_codes", "no_c2_max", "text", "reversed", "zero", "truncated"])
+def test_code_ranges_fail_closed(tmp_path, edit):
+    """A maps.json without its code ranges, or with garbled ones, gives no count (MCError)."""
+    d = json.loads(CODES_CASE.read_text())
+    c = d["meta"]["codes"]
+    if edit == "no_meta":
+        del d["meta"]
+    elif edit == "no_codes":
+        del d["meta"]["codes"]
+    elif edit == "no_c2_max":
+        del c["c2_max"]
+    elif edit == "text":
+        c["c1_min"] = "0.6 pF"
+    elif edit == "reversed":
+        c["c2_min"], c["c2_max"] = c["c2_max"], c["c2_min"]
+    elif edit == "zero":
+        c["c1_min"] = 0.0
+    p = tmp_path / "maps.json"
+    text = json.dumps(d)
+    p.write_text(text[: len(text) // 2] if edit == "truncated" else text)
+    with pytest.raises(mc.MCError):
+        mc.code_ranges(p)
+    with pytest.raises(mc.MCError):
+        mc.code_ranges(tmp_path / "absent.json")
+
+
+def test_the_run_reads_the_code_ranges_before_any_simulation(tmp_path, monkeypatch):
+    """mc.py on a maps.json whose nominal point is there but whose meta has no code ranges stops before
+    the first ngspice run (no count without the ranges)."""
+    d = json.loads(CODES_CASE.read_text())
+    del d["meta"]["codes"]
+    p = tmp_path / "maps.json"
+    p.write_text(json.dumps(d))
+    monkeypatch.setattr(mc, "op_seed", lambda *a, **k: pytest.fail("simulated without the code ranges"))
+    with pytest.raises(mc.MCError, match="code ranges"):
+        mc.main(["--maps", str(p), "--out", str(tmp_path / "runs"), "--figures", str(tmp_path / "fig.json")])
+
+
 def test_seed_gate_needs_a_stable_port():
     assert mc.seed_solved(rec(stable=False), CRIT) and not mc.seed_passes(rec(stable=False), CRIT)
     assert not mc.seed_passes(rec(stable=None), CRIT)
@@ -159,15 +231,25 @@ def _mc_json() -> dict:
     return json.loads(mc.MC_JSON.read_text())
 
 
+def _run_crit(d: dict) -> dict:
+    """The criterion the run counted with: the spec's, plus the code ranges of the run's maps.json (read
+    again here, and equal to what the run wrote)."""
+    codes = mc.code_ranges(Path(d["maps"]))
+    assert {k: tuple(v) for k, v in d["criterion"]["codes"].items()} == codes
+    return dict(CRIT, codes=codes)
+
+
 def test_flow_mc_json(flow):
     d = _mc_json()
+    crit = _run_crit(d)
     seeds = [r["seed"] for r in d["seeds"]]
     assert seeds == list(range(CRIT["seed_base"], CRIT["seed_base"] + CRIT["seeds"]))
     assert d["checks_ok"], d["checks"]
     assert all(x["agree"] for x in d["checks"]["resim"]) and len(d["checks"]["resim"]) == mc.N_CHECK_SEEDS
     assert d["checks"]["spread"]["ok"] and d["checks"]["no_mismatch"]["ok"]
-    assert d["pass_seeds"] == sum(mc.seed_passes(r, CRIT) for r in d["seeds"])
-    assert d["counts"] == mc.counts_of(d["seeds"], CRIT) and sum(d["counts"].values()) == CRIT["seeds"]
+    assert d["pass_seeds"] == sum(mc.seed_passes(r, crit) for r in d["seeds"])
+    assert d["counts"] == mc.counts_of(d["seeds"], crit) and sum(d["counts"].values()) == CRIT["seeds"]
+    assert all(r["solved"] == mc.seed_solved(r, crit) for r in d["seeds"])
     assert d["sweep_digits"] == mc.SWEEP_DIGITS
     for r in d["seeds"]:           # every solved seed has both methods and a settled verdict per termination
         if not r["solved"]:
@@ -190,7 +272,7 @@ def test_flow_mc_extra_json(flow):
     d = json.loads(path.read_text())
     assert [r["seed"] for r in d["seeds"]] == list(range(ex["first"], ex["first"] + ex["seeds"]))
     assert d["checks_ok"] and d["draw"] == "extra"
-    assert d["counts"] == mc.counts_of(d["seeds"], CRIT) and sum(d["counts"].values()) == ex["seeds"]
+    assert d["counts"] == mc.counts_of(d["seeds"], _run_crit(d)) and sum(d["counts"].values()) == ex["seeds"]
     figs = json.loads(mc.FIGURES_JSON.read_text())[d["view"]][d["corner"]][d["supply"]]
     assert {c: figs[f"{mc.EXTRA_ROW_ID}_{c}"] for c in mc.COUNTS} == d["counts"]
 

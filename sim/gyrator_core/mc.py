@@ -23,7 +23,9 @@ then NEWTON_ITERS steps of a finite-difference Newton solve of (Leq - 60 nH, Rlo
 linearly, each step limited to MAX_STEP in ln C), then a verification AC solve at the best point
 evaluated (merit max(|Leq - 60| / 5 %, |Rloss| / 2 ohm)) and a 10 kHz-10 GHz sweep written at
 stability.WRDATA_DIGITS (15) digits.  A seed is SOLVED when |Rloss| <= 2 ohm and |Leq - 60| <= 5 %
-of 60 (the spec row's criterion, read, never retyped).
+of 60 (the spec row's criterion, read, never retyped) AND its C1 and C2 lie inside the code ranges the
+view's maps searched (maps.json meta.codes: the banks' C1 / C2 ranges, limits inclusive; a seed solved
+at a C1 or C2 the banks cannot make is not solved).
 
 Stability of every solved seed by BOTH methods of the maps, port open and into 50 ohm:
   * the pole fit: stability.fit_verdict (AAA, no stability enforced) of Z and of 1/(Z + 50) from the
@@ -405,11 +407,32 @@ def stability_of(f: np.ndarray, z: np.ndarray, tol: float = S.AAA_TOL) -> dict:
     return out
 
 
+def code_ranges(maps_path: Path = MAPS_JSON) -> dict:
+    """{"c1": (min, max), "c2": (min, max)} in F: the code ranges the view's maps searched (maps.json
+    meta.codes, written by sim/gyrator_core/maps.py from design/gyrator_core.yaml codes:), the C1 / C2 a
+    seed's solution may use.  Missing or garbled: MCError (no count without them)."""
+    try:
+        c = json.loads(Path(maps_path).read_text())["meta"]["codes"]
+        out = {k: (float(c[f"{k}_min"]), float(c[f"{k}_max"])) for k in ("c1", "c2")}
+    except (OSError, KeyError, TypeError, ValueError) as e:
+        raise MCError(f"{maps_path}: no code ranges in meta.codes ({type(e).__name__}: {e})") from e
+    if not all(math.isfinite(a) and math.isfinite(b) and 0 < a < b for a, b in out.values()):
+        raise MCError(f"{maps_path}: bad code ranges {out}")
+    return out
+
+
+def in_code_range(rec: dict, codes: dict) -> bool:
+    """C1 and C2 of the seed's point inside the code ranges (limits inclusive)."""
+    return all(codes[k][0] <= rec[k] <= codes[k][1] for k in ("c1", "c2"))
+
+
 def seed_solved(rec: dict, crit: dict) -> bool:
-    """The spec's criterion on the verified point (limits inclusive)."""
+    """The spec's criterion on the verified point (limits inclusive) and, when the criterion carries the
+    maps' code ranges (crit["codes"], always in a run: _main), C1 and C2 inside them."""
     leq_ok = abs(rec["leq_nH"] - crit["leq_target_nH"]) <= crit["leq_tol_pct"] / 100 * crit["leq_target_nH"]
     r_ok = abs(rec["rloss_ohm"]) <= crit["rloss_abs_max_ohm"]
-    return bool(leq_ok and r_ok)
+    codes_ok = in_code_range(rec, crit["codes"]) if "codes" in crit else True
+    return bool(leq_ok and r_ok and codes_ok)
 
 
 def seed_passes(rec: dict, crit: dict) -> bool:
@@ -878,7 +901,9 @@ def seed_line(r: dict, crit: dict) -> str:
     head = (f"{r['seed']:>8d} {r['c1'] * 1e12:7.3f} {r['c2'] * 1e15:7.1f} {r['leq_nH']:7.2f} {r['rloss_ohm']:7.2f}")
     st = seed_status(r, crit)
     if "verdict" not in r:
-        return f"{head}  {'not solved':<40s} {st.upper():9s} min Re Z {r['stability']['min_rez_ohm']:.0f} ohm"
+        why = "not solved" if seed_solved(r, {k: v for k, v in crit.items() if k != "codes"}) is False \
+            else "outside the code range"
+        return f"{head}  {why:<40s} {st.upper():9s} min Re Z {r['stability']['min_rez_ohm']:.0f} ohm"
     v = r["verdict"]
     second = _v if (r.get("kick") or {}).get("method") == "vdrive_fit" else _k
     cells = " ".join(f"{_v(v[t]['fit'])}/{second(v[t]['kick'])}->{_v(v[t]['settled']) if v[t]['settled'] is not None else '?'}"
@@ -998,6 +1023,8 @@ def _main(argv=None) -> int:
     lib_nom = D.lib_section_of(spec, corner)
     f0 = B.f0_hz(spec)
     nom = nominal_point(corner, supply, crit["leq_target_nH"], maps_path)
+    # a seed counts only at a C1 / C2 the banks can make: the ranges the maps searched
+    crit = dict(crit, codes=code_ranges(maps_path))
     seeds = list(range(a.first, a.first + a.seeds))
     print(f"Monte Carlo: {len(seeds)} seeds ({seeds[0]}..{seeds[-1]}), {lib_mm} at {supply} V, "
           f"nominal code band {nom['band']} trim {nom['trim'] * 1e6:+.1f} uA, C1 {nom['c1'] * 1e12:.3f} pF, "
