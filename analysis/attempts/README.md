@@ -11,6 +11,10 @@ tried, with the figure each reached on sch_par, are in analysis/redesign/d/READM
 stability verdicts, the Monte Carlo on sch_par) analysis/redesign/e/README.md; the row files below carry
 the issue-12 attempts per row.  Best on sch_par so far (study E's z6d, a view with two hand edits, not yet a
 schematic): every re-centre row at the six conditions but the ss 1.62 V SRF (1.096 GHz), 39 of 40 seeds.
+Study F (analysis/redesign/f/README.md): with the MiM plate model z6d reads 1.080 GHz and 8.16 % (tt 1.62 V);
+a resistor drawn at CC6's v1 side or RS2 775 ohm + 50 ohm hold every re-centre map row at the six
+conditions on sch_par, but counted inside the banks' code ranges (mc.py since 84b23af) no candidate's
+Monte Carlo reaches 38 of 40 on sch_par with every row held (36-38).
 
 One file per spec row that the post-layout views (figures.json `pex_c`, `pex_rc`; `make layout
 postmaps`) miss although the schematic meets it.  Each records what was tried in the layout (and,

@@ -33,3 +33,9 @@ rather than through 5 pF / 200 kohm.
 - Study E (analysis/redesign/e/README.md): the Leq change over the -10..+10 ohm span on sch_par, worst of
   six conditions: committed 13.3 % (ss 1.8 V); vT2 3.9 %; srf_z5 2.2 %; z6d 4.4 % (tt 1.62 V: the margin
   target -8 ohm raises the trim off the flat one; 1.0-2.2 % elsewhere).
+
+- Study F (analysis/redesign/f/README.md): on the plain schematic no trim is both stable and <= 8 % flat
+  (fixed-code scans: the port into 50 ohm turns stable where the 39.6 nH change is 10.8 % at tt 1.8 V,
+  15.1 % at ss 1.8 V, 11.4 % at tt 1.62 V); on sch_par z6d + 15 ohm drawn at CC6's v1 side 1.0-2.3 % at the
+  six conditions (C1 <= 12 pF); with C1 / C2 to 16 pF the ss 1.8 V 60 nH margin trim jumps to +69 uA and the
+  change to 10.1 % (the -8 ohm margin target on a nearly flat curve).

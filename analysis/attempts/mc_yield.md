@@ -270,3 +270,11 @@ unstable into 50 ohm.  The deeper floor of vT2 at its nominal code is not a floo
 **Study E's candidates on sch_par** (analysis/redesign/e/README.md, section 4-5): srf_z5 24 of 40 at the maps'
 margin target (-40 ohm), 31 / 31 / 33 / 36 / 37 at -25 / -20 / -15 / -10 / -8 ohm; z6d (RS2 650 ohm, C1 to
 12 pF, C2 to 8 pF, target -8 ohm) **39 of 40**.
+
+- Study F (analysis/redesign/f/README.md, sections 3 and 5), and a product change: mc.py now counts a seed
+  only when its solved C1 / C2 lie inside the code ranges its maps searched (84b23af; before, a seed could
+  pass at a C1 or C2 no bank makes).  Re-judged runs: the committed schematic 39 of 40 (unchanged), the
+  committed sch_par 27 -> 25 (two seeds at C2 ~10 fF, under the 40 fF residual), z6d 39 -> 37 (seeds 5 / 24
+  need C1 12.7 / 16.1 pF of 12); z6d + 15 ohm at CC6 36; + 250 ohm 37 (C1 <= 12 pF) and 38 (C1, C2 <= 16 pF);
+  RS2 775 + 50 ohm (C1 <= 13, C2 <= 16 pF) 31; the plain schematic with 500 ohm at CC6 37 (C1 <= 12 pF) and 38
+  (C1, C2 <= 16 pF).  Seed 15 is "not solved" in every run (Leq at the nominal code -9..-89 nH).

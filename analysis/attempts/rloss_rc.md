@@ -59,3 +59,8 @@ resistance in it).
   targets and six conditions: committed design -6.0 ohm (ss 1.8 V, 39.6 nH; the 40 nH target's span not
   reached there); vT2 -18.2 (ff 1.8 V, 39.6 nH); srf_z5 -20.5; z6d -23.5 ohm (ff 1.8 V, 39.6 nH), -34.7 ..
   -420 elsewhere.
+
+- Study F (analysis/redesign/f/README.md): the ff 1.8 V floor at 39.6 nH on sch_par against the resistor drawn
+  at CC6's v1 side: 0 -23.0, +15 -21.9, +250 -9.9, +450 ohm not reached; RS2 775 / 900 ohm deepens it (-25 /
+  -29 ohm) but loses the ss 1.62 V reach (69.8 / 42.5 nH); RS2 775 + 50 ohm with C1 <= 13 pF -21.6 ohm with
+  every other row held at the six conditions.

@@ -31,3 +31,8 @@ trim a few fF off the port; it cannot give back 0.25 GHz: the core needs SRF mar
   band 2 only 0.79 (ss 1.62 V); M3 svt 72/0.18 0.88; + CC3 1 pF 0.95; + MPI halved 1.03 (other rows lost);
   + 500 ohm in series with CC3, RS2 550 ohm, vg3 0.14 V (srf_z5) 1.102; + RS2 650 ohm, C1 to 12 pF, C2 to
   8 pF, margin target -8 ohm (z6d) 1.096 GHz at ss 1.62 V, 1.30-1.63 GHz elsewhere.
+
+- Study F (analysis/redesign/f/README.md): z6d re-made with the MiM plate model 1.080 GHz at ss 1.62 V (the
+  model leaves ~10 fF more on g3 than the hand edit); CC3-series 600 / 750 ohm, CC3 0.8 pF, MPI 0.8x at most
+  1.085; a resistor at CC6's v1 side lifts it: +15 ohm 1.12, +250 ohm 1.37, +450 ohm 1.39 GHz (worst of six
+  1.12 / 1.37 / 1.39), at the cost of the ff 1.8 V floor above +15 ohm.
