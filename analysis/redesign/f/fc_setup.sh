@@ -14,16 +14,7 @@ PYTHONPATH=. taskset -c 6,7 .venv/bin/python analysis/redesign/d/variant.py $NAM
 R=$REPO/build/study_d/$NAME/repo
 cd $R
 cp build/gyrator_core/gyrator_core.sch_par.spice build/gyrator_core/gyrator_core.sch_par.spice.model
-SRF_ATTR=$REPO/analysis/redesign/e/srf_attr.py PYTHONPATH=. .venv/bin/python - "rins:XCC3_1:in__cc3_top:500" <<'PY'
-import os, sys
-from pathlib import Path
-src = open(os.environ['SRF_ATTR']).read().split('\ndef main')[0]
-g = {}
-exec(compile(src, 'srf_attr', 'exec'), g)
-v = Path('build/gyrator_core/gyrator_core.sch_par.spice')
-v.write_text(g['apply'](v.read_text(), sys.argv[1]) + f"\n* study E hand edits: {sys.argv[1]}\n")
-print('edited', v, sys.argv[1])
-PY
+PYTHONPATH=. .venv/bin/python "$REPO/analysis/redesign/f/view_edit.py" "rins:XCC3_1:in__cc3_top:500" "study E hand edits"
 sed -i "s/^MARGIN_MIN_RE_OHM = .*/MARGIN_MIN_RE_OHM = $MARG/" sim/gyrator_core/mapsolve.py
 grep -n "^MARGIN_MIN_RE_OHM" sim/gyrator_core/mapsolve.py
 $REPO/.venv/bin/python $REPO/analysis/redesign/f/fc_sch.py build/gyrator_core/gyrator_core.sch.spice build/gyrator_core/gyrator_core.sch_fc.spice

@@ -2,25 +2,7 @@
 # Study F part fd (two-state damping): z6d (today's tree) with extra sch_par view edits, maps at CONDS on
 # cores 2,3, no Monte Carlo (mc.py is run separately, by hand, only where the map holds; commands in fd_damp.md).
 #   analysis/redesign/f/fd_one.sh NAME "EXTRA VIEW EDITS" "CONDS" ["EXTRA variant.py ARGS"]
-# = variant.py NAME <z6d's arguments> EXTRA_VARIANT_ARGS (a later --set wins); srf_attr.py apply "rins:XCC3_1:in__cc3_top:500&EXTRA" on the copy's
-#   sch_par view; MARGIN_MIN_RE_OHM = -8 in the copy; analysis/redesign/e/srf_maps_more.sh NAME CONDS
-#   (each space-separated group one stream: at most two ngspice processes at a time)
-REPO=$(cd "$(dirname "$0")/../../.." && pwd)
-NAME=$1; EXTRA=$2; CONDS=$3; VEXTRA=${4:-}
-Z6D="--set M6.nf=24 --set codes.c1_max=12e-12 --set codes.bands=[2] --tau 1.2e-9 --set M3.model=pfet_01v8 --set M3.l=0.18 --set M3.w=72 --set M3.nf=18 --set CC3.value=1e-12 --set RS2.ohm=650 --set codes.c2_max=8e-12 --bias vg3.value=0.14"
-EDITS="rins:XCC3_1:in__cc3_top:500"; [ -n "$EXTRA" ] && EDITS="$EDITS&$EXTRA"
-cd $REPO
-PYTHONPATH=. taskset -c 2,3 .venv/bin/python analysis/redesign/d/variant.py $NAME $Z6D $VEXTRA > /dev/null || exit 1
-R=$REPO/build/study_d/$NAME/repo
-cd $R
-SRF_ATTR=$REPO/analysis/redesign/e/srf_attr.py PYTHONPATH=. .venv/bin/python - "$EDITS" <<'PY'
-import os, sys
-from pathlib import Path
-src = open(os.environ['SRF_ATTR']).read().split('\ndef main')[0]
-g = {}
-exec(compile(src, 'srf_attr', 'exec'), g)
-v = Path('build/gyrator_core/gyrator_core.sch_par.spice')
-v.write_text(g['apply'](v.read_text(), sys.argv[1]) + f"\n* study E hand edits: {sys.argv[1]}\n")
-PY
-sed -i "s/^MARGIN_MIN_RE_OHM = .*/MARGIN_MIN_RE_OHM = -8/" sim/gyrator_core/mapsolve.py
-[ -n "$CONDS" ] && CORES=2,3 "$REPO/analysis/redesign/e/srf_maps_more.sh" "$NAME" "$CONDS"
+# = fz_one.sh: variant.py NAME <z6d's arguments> EXTRA_VARIANT_ARGS (a later --set wins); srf_attr.py's apply of
+#   "rins:XCC3_1:in__cc3_top:500&EXTRA" on the copy's sch_par view; MARGIN_MIN_RE_OHM = -8 in the copy;
+#   analysis/redesign/e/srf_maps_more.sh NAME CONDS (each space-separated group one stream)
+VARGS="${4:-}" CORES=${CORES:-2,3} exec "$(dirname "$0")/fz_one.sh" "$1" "$2" "$3"

@@ -1,16 +1,5 @@
 #!/bin/bash
-# fe study: maps at one condition of a variant copy, one ngspice worker, pinned to cores 6,7.
-#   analysis/redesign/f/fe_maps.sh NAME VIEW COND   VIEW: sch (plain schematic + R6, gyrator_core.sch_fe.spice,
-#   --view schematic) or par (sch_par with its two hand edits, --view pex_c); COND e.g. tt/1.8
-# outputs in the copy's build/: fe_<VIEW>_<cond>.{json,log}, fefig_<VIEW>_<cond>.json, runs fe_sp/<VIEW>_<cond>
-REPO=$(cd "$(dirname "$0")/../../.." && pwd)
-NAME=$1; VW=$2; COND=$3
-R=$REPO/build/study_d/$NAME/repo
-C=${COND/\//_}; C=${C/./p}
-if [ $VW = sch ]; then NL=$R/build/gyrator_core/gyrator_core.sch_fe.spice; KEY=schematic
-else NL=$R/build/gyrator_core/gyrator_core.sch_par.spice; KEY=pex_c; fi
-echo "start $NAME $VW $COND $(date -u +%H:%M:%S)"
-cd $R && PYTHONPATH=$PWD taskset -c 6,7 .venv/bin/python sim/gyrator_core/maps.py --netlist $NL --view $KEY \
-  --only $COND --workers 1 --run-root $R/build/fe_sp/${VW}_$C --figures $R/build/fefig_${VW}_$C.json \
-  --out $R/build/fe_${VW}_$C.json > $R/build/fe_${VW}_$C.log 2>&1
-echo "done $NAME $VW $COND rc=$? $(date -u +%H:%M:%S)"
+# fe study: maps at one condition of a variant copy (plain schematic + R6, gyrator_core.sch_fe.spice, or sch_par
+# with its two hand edits), one ngspice worker, cores 6,7: fc_maps.sh with the fe prefix.
+#   analysis/redesign/f/fe_maps.sh NAME VIEW COND   -> the copy's build/fe_<VIEW>_<cond>.{json,log}, fefig_*, fe_sp/
+PFX=fe exec "$(dirname "$0")/fc_maps.sh" "$@"

@@ -16,16 +16,7 @@ R=$D/repo; cd $R
 rm -rf build/fe_* build/fefig_* build/fc_sp build/fc_*.log build/fc_*.json
 V=build/gyrator_core/gyrator_core.sch_par.spice
 cp $V $V.pre_fe
-SRF_ATTR=$REPO/analysis/redesign/e/srf_attr.py PYTHONPATH=. .venv/bin/python - "rins:XCC6_1:v1__cc6_bottom:$R6" <<'PY'
-import os, sys
-from pathlib import Path
-src = open(os.environ['SRF_ATTR']).read().split('\ndef main')[0]
-g = {}
-exec(compile(src, 'srf_attr', 'exec'), g)
-v = Path('build/gyrator_core/gyrator_core.sch_par.spice')
-v.write_text(g['apply'](v.read_text(), sys.argv[1]) + f"\n* fe hand edit: {sys.argv[1]}\n")
-print('edited', v, sys.argv[1])
-PY
+PYTHONPATH=. .venv/bin/python "$REPO/analysis/redesign/f/view_edit.py" "rins:XCC6_1:v1__cc6_bottom:$R6" "fe hand edit"
 $REPO/.venv/bin/python $REPO/analysis/redesign/e/sch_add.py build/gyrator_core/gyrator_core.sch_fc.spice \
   build/gyrator_core/gyrator_core.sch_fe.spice "rs:XCC6:2:$R6${MODS:+&$MODS}"
 grep -n "CC6\|RINS\|RADD\|RS2" $V build/gyrator_core/gyrator_core.sch_fe.spice

@@ -14,14 +14,6 @@ cd $REPO
 PYTHONPATH=. taskset -c ${CORES:-0,1} .venv/bin/python analysis/redesign/d/variant.py $NAME $Z6D $VARGS > /dev/null || exit 1
 R=$REPO/build/study_d/$NAME/repo
 cd $R
-SRF_ATTR=$REPO/analysis/redesign/e/srf_attr.py PYTHONPATH=. .venv/bin/python - "$EDITS" <<'PY'
-import os, sys
-from pathlib import Path
-src = open(os.environ['SRF_ATTR']).read().split('\ndef main')[0]
-g = {}
-exec(compile(src, 'srf_attr', 'exec'), g)
-v = Path('build/gyrator_core/gyrator_core.sch_par.spice')
-v.write_text(g['apply'](v.read_text(), sys.argv[1]) + f"\n* study E hand edits: {sys.argv[1]}\n")
-PY
+PYTHONPATH=. .venv/bin/python "$REPO/analysis/redesign/f/view_edit.py" "$EDITS" "study E hand edits"
 sed -i "s/^MARGIN_MIN_RE_OHM = .*/MARGIN_MIN_RE_OHM = -8/" sim/gyrator_core/mapsolve.py
 [ -n "$CONDS" ] && CORES=${CORES:-0,1} "$REPO/analysis/redesign/e/srf_maps_more.sh" "$NAME" "$CONDS"

@@ -122,17 +122,31 @@ earlier runs re-judged without simulation by `fz_recount.py` (the runs' own per-
 | plain z6d, no resistor (fa, fb) | schematic | 0.6-12 / 0.04-8 | 38 | 27 | 12-13 seeds |
 
 (Seed 15 is also "not solved" in every run: its mismatch puts Leq at the nominal code at -9..-89 nH.)
+fd re-ran its Monte Carlo runs with the new mc.py (fd_damp.md section 3c): the solved points identical seed
+by seed, the counts those of the re-judging above -- sch_par 37 at +450 / +350 / +250 ohm, the plain schematic
+37 at 500 and 450 ohm, 30 at 250 ohm (C1 <= 12 pF).
 With the ranges widened to 16 pF (runs of this part, mc.py of HEAD, so counted inside the ranges):
 
 | run | C1 / C2 range, pF | rows on sch_par (maps' rule) | MC |
 |---|---|---|---|
 | fz_w15: z6d + 15 ohm | 0.6-16 / 0.04-16 | every row at five conditions; ss 1.8 V Leq change 10.1 % (60 nH margin trim +69.3 uA) | **37** (15 not solved, 24 at C1 16.01 pF, 34 unstable open by the settled verdict) |
 | fz_w250: + 250 ohm | 0.6-16 / 0.04-16 | ff 1.8 / ff 1.62 V floors -10.5 / -16.6 ohm; tt 1.62 and ss 1.62 V one twin verdict | **38** (15 not solved, 23 unstable into 50 ohm) |
-| fz_pw500: plain schematic, 500 ohm | 0.6-16 / 0.04-16 | (tt 1.62 V map) | see fz_pw500 below |
+| fz_pw500: plain schematic, 500 ohm at CC6 | 0.6-16 / 0.04-16 | tt 1.62 V map: every row, change 1.03 %, every point stable | **38** (15 not solved; 24 into 50 ohm: fit stable, kick grows, the dense AC fit finds an RHP pole at 11.6 MHz) |
+| plain schematic, 300 ohm | 0.6-16 / 0.04-16 | tt 1.62 V map: change **8.91 %** (39.6 nH), every point stable | **39** (15 not solved) |
+| plain schematic, 250 ohm | 0.6-16 / 0.04-16 | tt 1.62 V map: every row, change 7.30 %, every point stable | **38** (15 not solved; 32 into 50 ohm by the settled verdict) |
 
 Commands: `VARGS="--set codes.c1_max=16e-12 --set codes.c2_max=16e-12" CORES=a,b analysis/redesign/f/fz_run.sh
 fz_w15 "rins:XCC6_1:v1__cc6_bottom:15" "..."` (and `... fz_w250 ...:250`), the other conditions by
-analysis/redesign/e/srf_maps_more.sh; the plain run by fz_pw.sh.
+analysis/redesign/e/srf_maps_more.sh; the plain runs by fz_pw.sh (500 ohm) and fz_pwr.sh R CORES (250 / 300
+ohm), in the copy fz_pw500 (fd_r450's copy with c1_max = c2_max = 16 pF).
+
+Reading: with C1 and C2 to 16 pF the plain schematic with 250-500 ohm at CC6 reaches 38-39 of 40 inside the
+ranges at tt 1.62 V; on `sch_par` the same drawn values (+250 ohm) lose the ff floors, and the value the
+ff floors allow (+15 ohm) reaches 37 with one ss 1.8 V map row lost to the margin rule's cliff.  A switched
+element (low at tt / ff, high at ss) holds the six `sch_par` conditions, and its Monte Carlo condition
+(tt 1.62 V) reads on `sch_par` 36 / 37 of 40 in the low state (C1 <= 12 / 16 pF) and 37 / 38 in the high
+state (the 16 pF high-state map carrying one undecided second-method verdict at tt 1.62 V): on the limit at
+best, where the plain schematic in the high state reads 38-39.
 
 ## 6. What is left for issue 12
 - A sizing whose Monte Carlo holds inside the ranges: seeds 5 / 24 need C1 to ~16 pF at the 60 nH
