@@ -40,7 +40,8 @@ with the exact command and run folder of every figure:
 4. **On `sch_par` alone two sizings hold every re-centre map row at the six conditions** (section 4):
    z6d + 15 ohm drawn (fz_ron15, C1 <= 12 pF) and RS2 775 ohm + 50 ohm drawn with C1 <= 13 pF / C2 <= 16 pF
    (fe_r775k50c13), and a switched element (0 / +250 ohm, chosen per condition) does too; but their Monte
-   Carlo, counted inside the code ranges, is 36, 31 and 37 of 40 (section 5).
+   Carlo, counted inside the code ranges, is 36, 31 and 37 of 40 (section 5); with C1 and C2 to 20 pF z6d + 15 ohm
+   reads 38 with ss 1.8 V at 8.4 % (aim 8) and two undecided second-method verdicts.
 5. **The Monte Carlo was counting seeds the banks cannot make** (product change 84b23af, section 5): mc.py
    solved C1 / C2 per seed without bounds; now a seed counts only inside the code ranges its maps searched.
    The committed schematic keeps 39 of 40 (every seed inside); the committed `sch_par` goes 27 -> 25
@@ -130,6 +131,8 @@ With the ranges widened to 16 pF (runs of this part, mc.py of HEAD, so counted i
 | run | C1 / C2 range, pF | rows on sch_par (maps' rule) | MC |
 |---|---|---|---|
 | fz_w15: z6d + 15 ohm | 0.6-16 / 0.04-16 | every row at five conditions; ss 1.8 V Leq change 10.1 % (60 nH margin trim +69.3 uA) | **37** (15 not solved, 24 at C1 16.01 pF, 34 unstable open by the settled verdict) |
+| fz_w15c18: z6d + 15 ohm | 0.6-18 / 0.04-16 | every row at five conditions; ss 1.8 V change 9.8 % and one second-method verdict | **34** (nominal trim +4.4 uA; 15 not solved, 24 at C2 20.0 pF (range 16), 12 / 21 / 23 / 39 unstable) |
+| fz_w15c20: z6d + 15 ohm | 0.6-20 / 0.04-20 | every row but ss 1.8 V change 8.4 %; tt 1.62 and ss 1.62 V one second-method verdict each | **38** (nominal trim +12.6 uA; 15 not solved, 23 unstable) |
 | fz_w250: + 250 ohm | 0.6-16 / 0.04-16 | ff 1.8 / ff 1.62 V floors -10.5 / -16.6 ohm; tt 1.62 and ss 1.62 V one twin verdict | **38** (15 not solved, 23 unstable into 50 ohm) |
 | fz_pw500: plain schematic, 500 ohm at CC6 | 0.6-16 / 0.04-16 | tt 1.62 V map: every row, change 1.03 %, every point stable | **38** (15 not solved; 24 into 50 ohm: fit stable, kick grows, the dense AC fit finds an RHP pole at 11.6 MHz) |
 | plain schematic, 300 ohm | 0.6-16 / 0.04-16 | tt 1.62 V map: change **8.91 %** (39.6 nH), every point stable | **39** (15 not solved) |
@@ -139,6 +142,10 @@ Commands: `VARGS="--set codes.c1_max=16e-12 --set codes.c2_max=16e-12" CORES=a,b
 fz_w15 "rins:XCC6_1:v1__cc6_bottom:15" "..."` (and `... fz_w250 ...:250`), the other conditions by
 analysis/redesign/e/srf_maps_more.sh; the plain runs by fz_pw.sh (500 ohm) and fz_pwr.sh R CORES (250 / 300
 ohm), in the copy fz_pw500 (fd_r450's copy with c1_max = c2_max = 16 pF).
+
+The two z6d + 15 ohm runs with C1 to 18 and 20 pF differ mostly by the nominal trim the maps chose at tt
+1.62 V (+4.4 against +12.6 uA) and read 34 against 38: the count follows the nominal trim (the mismatch acts
+like a trim offset of sigma ~2.5 uA, study E section 4), i.e. the margin rule's choice, more than the ranges.
 
 Reading: with C1 and C2 to 16 pF the plain schematic with 250-500 ohm at CC6 reaches 38-39 of 40 inside the
 ranges at tt 1.62 V; on `sch_par` the same drawn values (+250 ohm) lose the ff floors, and the value the
