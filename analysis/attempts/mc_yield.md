@@ -277,4 +277,5 @@ margin target (-40 ohm), 31 / 31 / 33 / 36 / 37 at -25 / -20 / -15 / -10 / -8 oh
   committed sch_par 27 -> 25 (two seeds at C2 ~10 fF, under the 40 fF residual), z6d 39 -> 37 (seeds 5 / 24
   need C1 12.7 / 16.1 pF of 12); z6d + 15 ohm at CC6 36; + 250 ohm 37 (C1 <= 12 pF) and 38 (C1, C2 <= 16 pF);
   RS2 775 + 50 ohm (C1 <= 13, C2 <= 16 pF) 31; the plain schematic with 500 ohm at CC6 37 (C1 <= 12 pF) and 38
-  (C1, C2 <= 16 pF).  Seed 15 is "not solved" in every run (Leq at the nominal code -9..-89 nH).
+  (C1, C2 <= 16 pF); z6d + 15 ohm with C1 / C2 to 18 / 20 pF 34 / 38 (nominal trim +4.4 / +12.6 uA: the count follows
+  the trim the maps choose).  Seed 15 is "not solved" in every run (Leq at the nominal code -9..-89 nH).
